@@ -1,0 +1,469 @@
+// ----------------------------------------------------------------------------
+// deck.rs : passes, stimulus timelines and ngspice control scripts
+// ----------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+
+use sha2::{Digest, Sha256};
+
+use crate::cell::{ArcDef, CellDef};
+use crate::corner::Corner;
+use crate::fail;
+use crate::model::{Edge, Result};
+use crate::netlist::Polarity;
+use crate::profile::Profile;
+
+const CONTROL: &str = include_str!("../decks/control.cir");
+const FLOP: &str = include_str!("../decks/flop.cir");
+const CAPACITANCE: &str = include_str!("../decks/capacitance.cir");
+const CAPACITANCE_RC: &str = include_str!("../decks/capacitance_rc.cir");
+
+// ----------------------------------------------------------------------------
+// Simulation settings
+// ----------------------------------------------------------------------------
+
+pub const MAX_STEP_PS: f64 = 5.0;
+pub const MIN_STEP_PS: f64 = 0.5;
+pub const STEPS_PER_EDGE: f64 = 20.0;
+pub const WINDOW_LIMIT_PS: f64 = 50_000.0;
+pub const SETTLE_TAU: f64 = 6.0;
+pub const START_PS: f64 = 50.0;
+pub const DATA_RAMP_PS: f64 = 20.0;
+pub const DATA_DELAY_PS: f64 = 50.0;
+pub const SETUP_GAP_PS: f64 = 150.0;
+pub const DRIVE_OHMS: f64 = 1e-3;
+pub const CAPACITANCE_SLEW_PS: f64 = 20.0;
+pub const CAPACITANCE_SETTLE_PS: f64 = 150.0;
+pub const RC_DRIVE_KOHM: f64 = 50.0;
+pub const RC_STEP_PS: f64 = 1.0;
+pub const RC_WINDOW_PS: f64 = 400.0;
+pub const RC_MAX_STEP_PS: f64 = 1.0;
+
+// ----------------------------------------------------------------------------
+// Gate offsets
+// ----------------------------------------------------------------------------
+
+/// A gate-offset source of the prepared netlist, by its ngspice path.
+#[derive(Debug, Clone, PartialEq)]
+pub struct OffsetSource {
+    pub path: String,
+    pub polarity: Polarity,
+}
+
+/// Value given to a gate-offset source. The source sits between the gate
+/// net (+) and the device's inner gate (-), so a positive value lowers the
+/// inner gate. An NMOS is slowed by lowering its gate and a PMOS by raising
+/// it, which makes the PMOS value negative.
+pub fn offset_value(polarity: Polarity, profile: &Profile) -> f64 {
+    match polarity {
+        Polarity::N => profile.nmos,
+        Polarity::P => -profile.pmos,
+    }
+}
+
+/// Ageing state as the list of per-device offsets in volts.
+pub fn ageing_state(sources: &[OffsetSource], profile: &Profile) -> Vec<(String, f64)> {
+    sources.iter().map(|s| (s.path.clone(), offset_value(s.polarity, profile))).collect()
+}
+
+// ----------------------------------------------------------------------------
+// Deck: one netlist of one cell at one corner
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone)]
+pub struct Deck {
+    pub name: String,
+    pub cell: CellDef,
+    pub corner: Corner,
+    pub netlist: String,
+    pub model_card: String,
+    pub sources: Vec<OffsetSource>,
+    /// Hash of the netlist, model card, OSDI file, ngspice version and templates.
+    pub identity: String,
+}
+
+impl Deck {
+    pub fn new(
+        name: &str,
+        cell: &CellDef,
+        corner: &Corner,
+        netlist: String,
+        model_card: &str,
+        sources: Vec<OffsetSource>,
+        tool_identity: &str,
+    ) -> Deck {
+        let mut hasher = Sha256::new();
+        for part in [netlist.as_str(), tool_identity, CONTROL, FLOP, CAPACITANCE, CAPACITANCE_RC] {
+            hasher.update(part.as_bytes());
+            hasher.update([0u8]);
+        }
+        hasher.update(format!("{} {} {}", corner.vdd, corner.temperature, model_card).as_bytes());
+        Deck {
+            name: name.to_string(),
+            cell: cell.clone(),
+            corner: corner.clone(),
+            netlist,
+            model_card: model_card.to_string(),
+            sources,
+            identity: hex(&hasher.finalize()),
+        }
+    }
+
+    pub fn half(&self) -> f64 {
+        self.corner.vdd / 2.0
+    }
+}
+
+pub fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|b| format!("{:02x}", b)).collect()
+}
+
+// ----------------------------------------------------------------------------
+// Passes
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Stimulus {
+    /// Clock-to-output of a flip-flop: one falling and one rising output.
+    Flop { arc: usize, slew_ps: f64, load_ff: f64 },
+    /// Charge drawn by one input over a rising and a falling ramp.
+    Capacitance { pin: String, state: BTreeMap<String, u8>, slew_ps: f64 },
+    /// Input driven by a step through a resistor, for a second capacitance.
+    CapacitanceRc { pin: String, state: BTreeMap<String, u8> },
+}
+
+#[derive(Debug, Clone)]
+pub struct Pass {
+    pub deck: usize,
+    pub label: String,
+    pub stimulus: Stimulus,
+    pub max_step_ps: f64,
+    /// None for a fresh pass, which carries no offsets in its hash.
+    pub offsets: Option<Vec<(String, f64)>>,
+}
+
+/// Piecewise-linear waveform as (time ps, volts) points.
+pub type Wave = Vec<(f64, f64)>;
+
+/// Maximum time step of a timing pass. The 10 to 90 % crossings of a fast
+/// output moved by 0.2 ps between a 2.5 ps and a 1.25 ps step, so the step is
+/// held to a twentieth of the output transition estimated from the cell's
+/// conservative drive.
+pub fn max_step_ps(cell: &CellDef, load_ff: f64) -> f64 {
+    let transition = 2.2 * cell.drive_kohm * load_ff + 10.0;
+    (transition / STEPS_PER_EDGE).clamp(MIN_STEP_PS, MAX_STEP_PS)
+}
+
+/// Times of a flop pass. Three clock rises: the first stores the level that
+/// gives a high output, the second launches the falling output and the
+/// third the rising one.
+#[derive(Debug, Clone, PartialEq)]
+pub struct FlopTimeline {
+    pub ramp: f64,
+    pub segment: f64,
+    pub fall_start: f64,
+    pub fall_end: f64,
+    pub rise_start: f64,
+    pub rise_end: f64,
+    pub stop: f64,
+    pub clock: Wave,
+    pub data: Wave,
+}
+
+pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, vdd: f64) -> Result<FlopTimeline> {
+    let ramp = slew_ps / 0.8;
+    let tau = cell.drive_kohm * load_ff;
+    let segment = ramp + cell.intrinsic_ps + SETTLE_TAU * tau;
+    let low = ramp + DATA_DELAY_PS + DATA_RAMP_PS + SETUP_GAP_PS;
+
+    let mut clock: Wave = vec![(0.0, 0.0)];
+    let mut data: Wave = Vec::new();
+    let level = |bit: u8| if bit == 1 { vdd } else { 0.0 };
+    let first = level(arc.data_for(Edge::Rise));
+    let second = level(arc.data_for(Edge::Fall));
+    data.push((0.0, first));
+
+    let mut rises = Vec::new();
+    let mut t = START_PS;
+    for cycle in 0..3 {
+        rises.push(t);
+        clock.push((t, 0.0));
+        clock.push((t + ramp, vdd));
+        if cycle == 2 {
+            break;
+        }
+        let fall = t + segment;
+        clock.push((fall, vdd));
+        clock.push((fall + ramp, 0.0));
+        let change = fall + ramp + DATA_DELAY_PS;
+        let (from, to) = if cycle == 0 { (first, second) } else { (second, first) };
+        data.push((change, from));
+        data.push((change + DATA_RAMP_PS, to));
+        t = fall + low;
+    }
+    let stop = rises[2] + segment;
+    if stop > WINDOW_LIMIT_PS {
+        fail!(
+            "window of {:.0} ps at {} ps and {} fF exceeds the 50 ns limit",
+            stop, slew_ps, load_ff
+        );
+    }
+    Ok(FlopTimeline {
+        ramp,
+        segment,
+        fall_start: rises[1],
+        fall_end: rises[1] + segment - 1.0,
+        rise_start: rises[2],
+        rise_end: stop - 1.0,
+        stop,
+        clock,
+        data,
+    })
+}
+
+/// Times of a capacitance pass: the pin rises, settles, falls and settles.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CapacitanceTimeline {
+    pub rise_start: f64,
+    pub rise_end: f64,
+    pub fall_start: f64,
+    pub fall_end: f64,
+    pub stop: f64,
+    pub pin: Wave,
+}
+
+pub fn capacitance_timeline(ramp: f64, settle: f64, vdd: f64) -> CapacitanceTimeline {
+    let rise_start = START_PS + settle;
+    let rise_end = rise_start + ramp + settle;
+    let fall_start = rise_end + 1.0;
+    let fall_end = fall_start + ramp + settle;
+    CapacitanceTimeline {
+        rise_start,
+        rise_end,
+        fall_start,
+        fall_end,
+        stop: fall_end + 1.0,
+        pin: vec![(0.0, 0.0), (rise_start, 0.0), (rise_start + ramp, vdd), (fall_start, vdd), (fall_start + ramp, 0.0)],
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Pass identity
+// ----------------------------------------------------------------------------
+
+impl Pass {
+    /// Hash of everything that can change this pass's result.
+    pub fn hash(&self, deck: &Deck) -> String {
+        let mut hasher = Sha256::new();
+        hasher.update(deck.identity.as_bytes());
+        hasher.update(format!("{:?}|{}", self.stimulus, self.max_step_ps).as_bytes());
+        if let Stimulus::Flop { arc, slew_ps, load_ff } = &self.stimulus {
+            if let Ok(timeline) = flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, deck.corner.vdd) {
+                hasher.update(format!("{:?}", timeline).as_bytes());
+            }
+        }
+        if let Some(offsets) = &self.offsets {
+            for (path, value) in offsets {
+                hasher.update(format!("|{}={:e}", path, value).as_bytes());
+            }
+        }
+        hex(&hasher.finalize())[..24].to_string()
+    }
+
+    pub fn is_fresh(&self) -> bool {
+        self.offsets.is_none()
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Rendering
+// ----------------------------------------------------------------------------
+
+fn fill(template: &str, values: &[(&str, String)]) -> String {
+    let mut text = template.to_string();
+    for (key, value) in values {
+        text = text.replace(&format!("{{{{{}}}}}", key), value);
+    }
+    text
+}
+
+fn pwl(wave: &Wave) -> String {
+    let mut text = String::from("[");
+    for (t, v) in wave {
+        let _ = write!(text, " {}p {}", num(*t), num(*v));
+    }
+    text.push_str(" ]");
+    text
+}
+
+/// Plain decimal text of a number, enough digits for a deck.
+pub fn num(value: f64) -> String {
+    let text = format!("{:.6}", value);
+    let text = text.trim_end_matches('0').trim_end_matches('.').to_string();
+    if text == "-0" {
+        "0".to_string()
+    } else {
+        text
+    }
+}
+
+fn driver_name(pin: &str) -> String {
+    format!("v{}", pin.to_lowercase())
+}
+
+fn output_pin(deck: &Deck) -> Result<String> {
+    match deck.cell.outputs().first() {
+        Some(pin) => Ok(pin.name.clone()),
+        None => fail!("{}: no output pin", deck.cell.name),
+    }
+}
+
+pub fn control_script(deck: &Deck, passes: &[(&Pass, String)]) -> Result<String> {
+    let mut drivers = String::new();
+    for pin in deck.cell.inputs() {
+        let _ = writeln!(drivers, "{} {}_drive 0 pwl(0 0 1n 0)", driver_name(&pin.name), pin.name);
+        let _ = writeln!(drivers, "r{} {}_drive {} {}", pin.name.to_lowercase(), pin.name, pin.name, DRIVE_OHMS);
+    }
+    let mut bodies = String::new();
+    for (pass, hash) in passes {
+        bodies.push_str(&pass_body(deck, pass, hash)?);
+    }
+    Ok(fill(
+        CONTROL,
+        &[
+            ("cell", deck.cell.name.clone()),
+            ("corner", deck.corner.name.to_string()),
+            ("deck", deck.name.clone()),
+            ("model_card", deck.model_card.clone()),
+            ("netlist", "netlist.sp".to_string()),
+            ("temperature", num(deck.corner.temperature)),
+            ("vdd", num(deck.corner.vdd)),
+            ("drivers", drivers.trim_end().to_string()),
+            ("ports", deck.cell.ports.join(" ")),
+            ("output", output_pin(deck)?),
+            ("passes", bodies.trim_end().to_string()),
+        ],
+    ))
+}
+
+fn common_alters(deck: &Deck, pass: &Pass, waves: &BTreeMap<String, Wave>, load_ff: f64, rc_pin: Option<&str>) -> Result<String> {
+    let mut text = String::new();
+    for pin in deck.cell.inputs() {
+        let wave = match waves.get(&pin.name) {
+            Some(w) => w,
+            None => fail!("{}: no waveform for input {}", pass.label, pin.name),
+        };
+        let _ = writeln!(text, "alter @{}[pwl] = {}", driver_name(&pin.name), pwl(wave));
+        let ohms = if Some(pin.name.as_str()) == rc_pin { RC_DRIVE_KOHM * 1e3 } else { DRIVE_OHMS };
+        let _ = writeln!(text, "alter r{} {}", pin.name.to_lowercase(), ohms);
+    }
+    let _ = writeln!(text, "alter cload {}f", num(load_ff));
+    let zero: Vec<(String, f64)> = deck.sources.iter().map(|s| (s.path.clone(), 0.0)).collect();
+    let offsets = pass.offsets.as_ref().unwrap_or(&zero);
+    if !deck.sources.is_empty() && offsets.len() != deck.sources.len() {
+        fail!("{}: {} offsets for {} gate-offset sources", pass.label, offsets.len(), deck.sources.len());
+    }
+    for (path, value) in offsets {
+        let _ = writeln!(text, "alter @{}[dc] = {}", path, num(*value));
+    }
+    Ok(text.trim_end().to_string())
+}
+
+fn held(deck: &Deck, state: &BTreeMap<String, u8>, stop: f64) -> BTreeMap<String, Wave> {
+    let mut waves = BTreeMap::new();
+    for pin in deck.cell.inputs() {
+        let level = if state.get(&pin.name) == Some(&1) { deck.corner.vdd } else { 0.0 };
+        waves.insert(pin.name.clone(), vec![(0.0, level), (stop, level)]);
+    }
+    waves
+}
+
+fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
+    let vdd = deck.corner.vdd;
+    let common = |stop: f64| {
+        vec![
+            ("hash", hash.to_string()),
+            ("print_step", num(pass.max_step_ps)),
+            ("max_step", num(pass.max_step_ps)),
+            ("stop", num(stop)),
+            ("half", num(vdd / 2.0)),
+            ("low", num(vdd * 0.1)),
+            ("high", num(vdd * 0.9)),
+        ]
+    };
+    match &pass.stimulus {
+        Stimulus::Flop { arc, slew_ps, load_ff } => {
+            let arc_def = &deck.cell.arc[*arc];
+            let timeline = flop_timeline(&deck.cell, arc_def, *slew_ps, *load_ff, vdd)?;
+            let mut waves = held(deck, &BTreeMap::new(), timeline.stop);
+            waves.insert(arc_def.related_pin.clone(), timeline.clock.clone());
+            waves.insert(arc_def.data_pin.clone(), timeline.data.clone());
+            let mut values = common(timeline.stop);
+            values.extend([
+                ("alters", common_alters(deck, pass, &waves, *load_ff, None)?),
+                ("clock", arc_def.related_pin.clone()),
+                ("output", arc_def.pin.clone()),
+                ("fall_start", num(timeline.fall_start)),
+                ("fall_end", num(timeline.fall_end)),
+                ("rise_start", num(timeline.rise_start)),
+                ("rise_end", num(timeline.rise_end)),
+            ]);
+            Ok(fill(FLOP, &values))
+        }
+        Stimulus::Capacitance { pin, state, slew_ps } => {
+            let timeline = capacitance_timeline(slew_ps / 0.8, CAPACITANCE_SETTLE_PS, vdd);
+            let mut waves = held(deck, state, timeline.stop);
+            waves.insert(pin.clone(), timeline.pin.clone());
+            let mut values = common(timeline.stop);
+            values.extend([
+                ("alters", common_alters(deck, pass, &waves, 1.0, None)?),
+                ("pin", pin.to_lowercase()),
+                ("rise_start", num(timeline.rise_start)),
+                ("rise_end", num(timeline.rise_end)),
+                ("fall_start", num(timeline.fall_start)),
+                ("fall_end", num(timeline.fall_end)),
+            ]);
+            Ok(fill(CAPACITANCE, &values))
+        }
+        Stimulus::CapacitanceRc { pin, state } => {
+            let timeline = capacitance_timeline(RC_STEP_PS, RC_WINDOW_PS, vdd);
+            let mut waves = held(deck, state, timeline.stop);
+            waves.insert(pin.clone(), timeline.pin.clone());
+            let mut values = common(timeline.stop);
+            values.extend([
+                ("alters", common_alters(deck, pass, &waves, 1.0, Some(pin))?),
+                ("pin", pin.clone()),
+                ("rise_start", num(timeline.rise_start)),
+                ("rise_end", num(timeline.rise_end)),
+                ("fall_start", num(timeline.fall_start)),
+                ("fall_end", num(timeline.fall_end)),
+            ]);
+            Ok(fill(CAPACITANCE_RC, &values))
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn profile(pmos: f64, nmos: f64) -> Profile {
+        Profile { name: "t".into(), pmos, nmos }
+    }
+
+    #[test]
+    fn offsets_slow_both_polarities() {
+        let p = profile(0.050, 0.025);
+        assert_eq!(offset_value(Polarity::N, &p), 0.025);
+        assert_eq!(offset_value(Polarity::P, &p), -0.050);
+    }
+
+    #[test]
+    fn number_text() {
+        assert_eq!(num(5.76), "5.76");
+        assert_eq!(num(320.0), "320");
+        assert_eq!(num(-0.0), "0");
+        assert_eq!(num(-0.05), "-0.05");
+    }
+}

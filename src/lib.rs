@@ -1,0 +1,19 @@
+// ----------------------------------------------------------------------------
+// lib.rs : the cravel crate
+// ----------------------------------------------------------------------------
+
+pub mod model;
+
+pub mod cell;
+pub mod corner;
+pub mod flow;
+pub mod deck;
+pub mod lef;
+pub mod liberty;
+pub mod measure;
+pub mod netlist;
+pub mod profile;
+pub mod reference;
+pub mod run;
+pub mod surrogate;
+pub mod verify;

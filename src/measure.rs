@@ -1,0 +1,255 @@
+// ----------------------------------------------------------------------------
+// measure.rs : result parsing, derived figures and convergence check
+// ----------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+
+use crate::deck::{self, Deck, Pass, Stimulus, RC_STEP_PS};
+use crate::fail;
+use crate::model::{Edge, Error, Result};
+
+/// Settled output, as a share of VDD from its rail.
+pub const SETTLE_SHARE: f64 = 0.02;
+/// End of the transient against its stop time, in ps.
+pub const END_TOLERANCE_PS: f64 = 0.5;
+
+pub type Raw = BTreeMap<String, f64>;
+
+// ----------------------------------------------------------------------------
+// Result file
+// ----------------------------------------------------------------------------
+
+/// Splits a results file into the raw values of each pass by hash. A pass
+/// whose END marker is missing is left out, so its caller reports it.
+pub fn parse_results(text: &str) -> Result<BTreeMap<String, Raw>> {
+    let mut passes = BTreeMap::new();
+    let mut current: Option<(String, Raw)> = None;
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() {
+            continue;
+        }
+        if let Some(hash) = line.strip_prefix("CRAVEL BEGIN ") {
+            current = Some((hash.trim().to_string(), Raw::new()));
+            continue;
+        }
+        if let Some(hash) = line.strip_prefix("CRAVEL END ") {
+            match current.take() {
+                Some((open, raw)) if open == hash.trim() => {
+                    passes.insert(open, raw);
+                }
+                _ => fail!("results line {}: END {} without its BEGIN", number + 1, hash.trim()),
+            }
+            continue;
+        }
+        let Some((_, raw)) = current.as_mut() else {
+            fail!("results line {}: value outside a pass: '{}'", number + 1, line);
+        };
+        let Some((name, value)) = line.split_once('=') else {
+            fail!("results line {}: unparsed '{}'", number + 1, line);
+        };
+        let value: f64 = value
+            .trim()
+            .parse()
+            .map_err(|_| Error(format!("results line {}: unparsed value in '{}'", number + 1, line)))?;
+        raw.insert(name.trim().to_lowercase(), value);
+    }
+    Ok(passes)
+}
+
+/// Cache text of one pass, the same form as the results file.
+pub fn cache_text(hash: &str, raw: &Raw) -> String {
+    let mut text = format!("CRAVEL BEGIN {}\n", hash);
+    for (name, value) in raw {
+        text.push_str(&format!("{} = {:e}\n", name, value));
+    }
+    text.push_str(&format!("CRAVEL END {}\n", hash));
+    text
+}
+
+// ----------------------------------------------------------------------------
+// Derived figures
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct EdgeFigures {
+    pub delay_ps: f64,
+    pub transition_ps: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Figures {
+    Flop { rise: EdgeFigures, fall: EdgeFigures },
+    /// Input capacitance in fF, rising and falling.
+    Capacitance { rise_ff: f64, fall_ff: f64 },
+}
+
+impl Figures {
+    pub fn edge(&self, edge: Edge) -> Result<EdgeFigures> {
+        match (self, edge) {
+            (Figures::Flop { rise, .. }, Edge::Rise) => Ok(*rise),
+            (Figures::Flop { fall, .. }, Edge::Fall) => Ok(*fall),
+            _ => fail!("pass has no output edges"),
+        }
+    }
+
+    pub fn capacitance(&self) -> Result<(f64, f64)> {
+        match self {
+            Figures::Capacitance { rise_ff, fall_ff } => Ok((*rise_ff, *fall_ff)),
+            _ => fail!("pass has no capacitance"),
+        }
+    }
+}
+
+fn value(raw: &Raw, name: &str, label: &str) -> Result<f64> {
+    match raw.get(name) {
+        Some(v) if v.is_finite() => Ok(*v),
+        Some(_) => fail!("{}: measure {} is not finite", label, name),
+        None => fail!("{}: measure {} found no crossing", label, name),
+    }
+}
+
+/// Convergence check and figures of one pass. Any failure names the pass.
+pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
+    let label = &pass.label;
+    let vdd = deck.corner.vdd;
+    let ps = |name: &str| value(raw, name, label).map(|v| v * 1e12);
+    let volts = |name: &str| value(raw, name, label);
+    match &pass.stimulus {
+        Stimulus::Flop { arc, slew_ps, load_ff } => {
+            let timeline = deck::flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, vdd)?;
+            check_end(ps("tend")?, timeline.stop, label)?;
+            let mut edges = Vec::new();
+            for edge in [Edge::Fall, Edge::Rise] {
+                let name = edge.name();
+                let (before, after) = match edge {
+                    Edge::Rise => (0.0, vdd),
+                    Edge::Fall => (vdd, 0.0),
+                };
+                check_level(volts(&format!("pre_{}", name))?, before, vdd, label, &format!("before the {} edge", name))?;
+                check_level(volts(&format!("end_{}", name))?, after, vdd, label, &format!("at the end of the {} window", name))?;
+                let clock = ps(&format!("clk_{}", name))?;
+                let out50 = ps(&format!("out50_{}", name))?;
+                let out10 = ps(&format!("out10_{}", name))?;
+                let out90 = ps(&format!("out90_{}", name))?;
+                let delay = out50 - clock;
+                let transition = match edge {
+                    Edge::Rise => out90 - out10,
+                    Edge::Fall => out10 - out90,
+                };
+                check_span(delay, timeline.segment, label, &format!("{} delay", name))?;
+                check_span(transition, timeline.segment, label, &format!("{} transition", name))?;
+                edges.push(EdgeFigures { delay_ps: delay, transition_ps: transition });
+            }
+            Ok(Figures::Flop { fall: edges[0], rise: edges[1] })
+        }
+        Stimulus::Capacitance { slew_ps, .. } => {
+            let timeline = deck::capacitance_timeline(slew_ps / 0.8, deck::CAPACITANCE_SETTLE_PS, vdd);
+            check_end(ps("tend")?, timeline.stop, label)?;
+            check_level(volts("end_rise")?, vdd, vdd, label, "after the rising ramp")?;
+            check_level(volts("end_fall")?, 0.0, vdd, label, "after the falling ramp")?;
+            let rise = value(raw, "charge_rise", label)?.abs() / vdd * 1e15;
+            let fall = value(raw, "charge_fall", label)?.abs() / vdd * 1e15;
+            for c in [rise, fall] {
+                if !(c > 0.0) {
+                    fail!("{}: capacitance {} fF is not positive", label, c);
+                }
+            }
+            Ok(Figures::Capacitance { rise_ff: rise, fall_ff: fall })
+        }
+        Stimulus::CapacitanceRc { .. } => {
+            let timeline = deck::capacitance_timeline(RC_STEP_PS, deck::RC_WINDOW_PS, vdd);
+            check_end(ps("tend")?, timeline.stop, label)?;
+            check_level(volts("end_rise")?, vdd, vdd, label, "after the rising step")?;
+            check_level(volts("end_fall")?, 0.0, vdd, label, "after the falling step")?;
+            let rise = value(raw, "charge_rise", label)?.abs() / vdd * 1e15;
+            let fall = value(raw, "charge_fall", label)?.abs() / vdd * 1e15;
+            Ok(Figures::Capacitance { rise_ff: rise, fall_ff: fall })
+        }
+    }
+}
+
+fn check_end(tend_ps: f64, stop_ps: f64, label: &str) -> Result<()> {
+    if tend_ps < stop_ps - END_TOLERANCE_PS {
+        fail!("{}: transient ended at {:.1} ps before its stop at {:.1} ps", label, tend_ps, stop_ps);
+    }
+    Ok(())
+}
+
+fn check_level(volts: f64, rail: f64, vdd: f64, label: &str, place: &str) -> Result<()> {
+    if (volts - rail).abs() > SETTLE_SHARE * vdd {
+        fail!("{}: output not settled {}: {:.4} V against the {:.2} V rail", label, place, volts, rail);
+    }
+    Ok(())
+}
+
+fn check_span(value: f64, window: f64, label: &str, what: &str) -> Result<()> {
+    if !(value > 0.0) || value >= window {
+        fail!("{}: {} of {:.3} ps is outside (0, {:.1}) ps", label, what, value, window);
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Half-step agreement
+// ----------------------------------------------------------------------------
+
+pub const HALF_STEP_PS: f64 = 0.1;
+pub const HALF_STEP_SHARE: f64 = 0.002;
+
+/// A figure at the normal step against the same at half the step.
+pub fn half_step_agrees(normal: f64, half: f64) -> bool {
+    let bound = HALF_STEP_PS.max(HALF_STEP_SHARE * half.abs());
+    (normal - half).abs() <= bound
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn parses_passes() {
+        let text = "CRAVEL BEGIN ab\nclk_fall = 1.0e-10\ntend = 2e-9\nCRAVEL END ab\n";
+        let passes = parse_results(text).unwrap();
+        assert_eq!(passes["ab"]["clk_fall"], 1.0e-10);
+    }
+
+    #[test]
+    fn garbled_results_fail() {
+        assert!(parse_results("CRAVEL BEGIN ab\nclk_fall 1\nCRAVEL END ab\n").is_err());
+        assert!(parse_results("CRAVEL BEGIN ab\nx = abc\nCRAVEL END ab\n").is_err());
+        assert!(parse_results("x = 1\n").is_err());
+        assert!(parse_results("CRAVEL BEGIN ab\nCRAVEL END cd\n").is_err());
+    }
+
+    #[test]
+    fn unfinished_pass_is_left_out() {
+        let passes = parse_results("CRAVEL BEGIN ab\nx = 1\n").unwrap();
+        assert!(passes.is_empty());
+    }
+
+    #[test]
+    fn half_step_bound_either_side() {
+        assert!(half_step_agrees(100.0, 100.2));
+        assert!(!half_step_agrees(100.0, 100.21));
+        assert!(!half_step_agrees(100.21, 100.0));
+        assert!(half_step_agrees(10.0, 10.1));
+        assert!(!half_step_agrees(10.0, 10.11));
+    }
+
+    #[test]
+    fn settle_level_limit() {
+        assert!(check_level(0.7 - 0.0139, 0.7, 0.7, "p", "x").is_ok());
+        assert!(check_level(0.7 - 0.0141, 0.7, 0.7, "p", "x").is_err());
+        assert!(check_level(0.0141, 0.0, 0.7, "p", "x").is_err());
+    }
+
+    #[test]
+    fn span_and_end_limits() {
+        assert!(check_span(0.0, 10.0, "p", "d").is_err());
+        assert!(check_span(10.0, 10.0, "p", "d").is_err());
+        assert!(check_span(f64::NAN, 10.0, "p", "d").is_err());
+        assert!(check_end(99.6, 100.0, "p").is_ok());
+        assert!(check_end(99.4, 100.0, "p").unwrap_err().0.contains("ended"));
+    }
+}

@@ -1,0 +1,213 @@
+// ----------------------------------------------------------------------------
+// run.rs : pass cache and ngspice workers
+// ----------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::time::Instant;
+
+use rayon::prelude::*;
+use sha2::{Digest, Sha256};
+
+use crate::deck::{self, Deck, Pass};
+use crate::fail;
+use crate::measure::{self, Figures, Raw};
+use crate::model::{Error, Result};
+
+/// Most passes per control script; a larger set is split so the cores stay busy.
+pub const PASSES_PER_SCRIPT: usize = 6;
+
+#[derive(Debug, Clone)]
+pub struct Runner {
+    pub cache: PathBuf,
+    pub runs: PathBuf,
+    pub jobs: usize,
+    pub osdi: PathBuf,
+}
+
+/// Outcome of a set of passes, in the order they were given.
+#[derive(Debug, Clone)]
+pub struct Outcome {
+    pub figures: Vec<Figures>,
+    pub simulated: usize,
+    pub cached: usize,
+    /// Wall seconds of each script and its pass count.
+    pub scripts: Vec<(f64, usize)>,
+}
+
+// ----------------------------------------------------------------------------
+// Tool identity
+// ----------------------------------------------------------------------------
+
+/// ngspice version line and a hash of the OSDI file, part of every deck hash.
+pub fn tool_identity(osdi: &Path) -> Result<String> {
+    let output = Command::new("ngspice")
+        .arg("-v")
+        .output()
+        .map_err(|e| Error(format!("ngspice could not be started: {}", e)))?;
+    let text = String::from_utf8_lossy(&output.stdout).to_string();
+    let version = match text.lines().find(|l| l.contains("ngspice-")) {
+        Some(line) => line.trim().to_string(),
+        None => fail!("ngspice -v printed no version line"),
+    };
+    let bytes = fs::read(osdi).map_err(|e| Error(format!("{}: {}", osdi.display(), e)))?;
+    Ok(format!("{} osdi {}", version, deck::hex(&Sha256::digest(&bytes))))
+}
+
+// ----------------------------------------------------------------------------
+// Running passes
+// ----------------------------------------------------------------------------
+
+impl Runner {
+    fn cached(&self, hash: &str) -> Result<Option<Raw>> {
+        let path = self.cache.join(format!("{}.txt", hash));
+        if !path.exists() {
+            return Ok(None);
+        }
+        let text = fs::read_to_string(&path)?;
+        let mut passes = measure::parse_results(&text).map_err(|e| Error(format!("{}: {}", path.display(), e)))?;
+        match passes.remove(hash) {
+            Some(raw) => Ok(Some(raw)),
+            None => fail!("{}: cache file holds no pass {}", path.display(), hash),
+        }
+    }
+
+    /// Runs every pass not in the cache and returns the figures of all.
+    /// Any pass that fails its check fails the call, naming the pass.
+    pub fn run(&self, decks: &[Deck], passes: &[Pass]) -> Result<Outcome> {
+        fs::create_dir_all(&self.cache)?;
+        fs::create_dir_all(&self.runs)?;
+        let hashes: Vec<String> = passes.iter().map(|p| p.hash(&decks[p.deck])).collect();
+
+        let mut raws: BTreeMap<String, Raw> = BTreeMap::new();
+        let mut missing: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+        for (index, pass) in passes.iter().enumerate() {
+            if raws.contains_key(&hashes[index]) {
+                continue;
+            }
+            match self.cached(&hashes[index])? {
+                Some(raw) => {
+                    raws.insert(hashes[index].clone(), raw);
+                }
+                None => {
+                    let list = missing.entry(pass.deck).or_default();
+                    if !list.iter().any(|&i| hashes[i] == hashes[index]) {
+                        list.push(index);
+                    }
+                }
+            }
+        }
+        let cached = raws.len();
+
+        // Scripts
+        let mut scripts: Vec<(usize, Vec<usize>)> = Vec::new();
+        let waiting: usize = missing.values().map(|l| l.len()).sum();
+        let size = waiting.div_ceil(self.jobs.max(1)).clamp(1, PASSES_PER_SCRIPT);
+        for (deck_index, list) in &missing {
+            for chunk in list.chunks(size) {
+                scripts.push((*deck_index, chunk.to_vec()));
+            }
+        }
+        let simulated: usize = scripts.iter().map(|(_, c)| c.len()).sum();
+
+        let pool = rayon::ThreadPoolBuilder::new()
+            .num_threads(self.jobs.max(1))
+            .build()
+            .map_err(|e| Error(format!("worker pool: {}", e)))?;
+        let results: Vec<Result<(BTreeMap<String, Raw>, f64, usize)>> = pool.install(|| {
+            scripts
+                .par_iter()
+                .map(|(deck_index, chunk)| {
+                    let deck = &decks[*deck_index];
+                    let list: Vec<(&Pass, String)> = chunk.iter().map(|&i| (&passes[i], hashes[i].clone())).collect();
+                    let start = Instant::now();
+                    let raw = self.run_script(deck, &list)?;
+                    Ok((raw, start.elapsed().as_secs_f64(), chunk.len()))
+                })
+                .collect()
+        });
+
+        let mut errors = Vec::new();
+        let mut timings = Vec::new();
+        for result in results {
+            match result {
+                Ok((found, seconds, count)) => {
+                    raws.extend(found);
+                    timings.push((seconds, count));
+                }
+                Err(e) => errors.push(e.0),
+            }
+        }
+        if !errors.is_empty() {
+            fail!("{}", errors.join("\n"));
+        }
+
+        let mut figures = Vec::new();
+        for (index, pass) in passes.iter().enumerate() {
+            let raw = match raws.get(&hashes[index]) {
+                Some(raw) => raw,
+                None => fail!("{}: no result", pass.label),
+            };
+            figures.push(measure::figures(&decks[pass.deck], pass, raw)?);
+        }
+        Ok(Outcome { figures, simulated, cached, scripts: timings })
+    }
+
+    /// One ngspice process with one thread in its own run folder. Each pass
+    /// that meets its check is stored in the cache; the rest fail the script.
+    fn run_script(&self, deck: &Deck, list: &[(&Pass, String)]) -> Result<BTreeMap<String, Raw>> {
+        let script = deck::control_script(deck, list)?;
+        let name = deck::hex(&Sha256::digest(script.as_bytes()))[..16].to_string();
+        let folder = self.runs.join(format!("{}-{}", deck.name, name));
+        if folder.exists() {
+            fs::remove_dir_all(&folder)?;
+        }
+        fs::create_dir_all(&folder)?;
+        fs::write(folder.join("netlist.sp"), &deck.netlist)?;
+        fs::write(folder.join("control.cir"), &script)?;
+        fs::write(
+            folder.join(".spiceinit"),
+            format!("set num_threads=1\nosdi {}\n", self.osdi.display()),
+        )?;
+
+        let log = fs::File::create(folder.join("ngspice.log"))?;
+        let status = Command::new("ngspice")
+            .args(["-b", "control.cir"])
+            .current_dir(&folder)
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::null())
+            .stdout(log.try_clone()?)
+            .stderr(log)
+            .status()
+            .map_err(|e| Error(format!("ngspice could not be started: {}", e)))?;
+        if !status.success() {
+            fail!("{}: ngspice exited with {} (log in {})", deck.name, status, folder.display());
+        }
+
+        let results_path = folder.join("results.txt");
+        let text = fs::read_to_string(&results_path)
+            .map_err(|e| Error(format!("{}: {} (log in {})", results_path.display(), e, folder.display())))?;
+        let mut found = measure::parse_results(&text)?;
+        let mut kept = BTreeMap::new();
+        let mut errors = Vec::new();
+        for (pass, hash) in list {
+            let Some(raw) = found.remove(hash) else {
+                errors.push(format!("{}: ngspice did not finish the pass (log in {})", pass.label, folder.display()));
+                continue;
+            };
+            match measure::figures(deck, pass, &raw) {
+                Ok(_) => {
+                    fs::write(self.cache.join(format!("{}.txt", hash)), measure::cache_text(hash, &raw))?;
+                    kept.insert(hash.clone(), raw);
+                }
+                Err(e) => errors.push(format!("{} (log in {})", e, folder.display())),
+            }
+        }
+        if !errors.is_empty() {
+            fail!("{}", errors.join("\n"));
+        }
+        Ok(kept)
+    }
+}

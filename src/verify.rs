@@ -1,0 +1,274 @@
+// ----------------------------------------------------------------------------
+// verify.rs : the project's own checks on built models
+// ----------------------------------------------------------------------------
+
+use crate::fail;
+use crate::model::{ArcTables, Edge, Error, Result};
+
+// ----------------------------------------------------------------------------
+// Bounds
+// ----------------------------------------------------------------------------
+
+pub const GATE_OFFSET_BOUND: f64 = 0.005;
+pub const CAPACITANCE_SHARE: f64 = 0.20;
+
+// ----------------------------------------------------------------------------
+// Gate offsets against DELVTRAND
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct DerateComparison {
+    pub label: String,
+    pub deck: f64,
+    pub reference: f64,
+}
+
+impl DerateComparison {
+    pub fn error(&self) -> f64 {
+        (self.deck - self.reference).abs()
+    }
+}
+
+/// Worst comparison, and an error naming every one over the bound.
+pub fn gate_offset(rows: &[DerateComparison]) -> Result<DerateComparison> {
+    if rows.is_empty() {
+        fail!("gate-offset check has no points");
+    }
+    let mut worst = rows[0].clone();
+    let mut over = Vec::new();
+    for row in rows {
+        if !(row.deck.is_finite() && row.reference.is_finite()) {
+            fail!("gate-offset check: {} has no derate", row.label);
+        }
+        if row.error() > worst.error() {
+            worst = row.clone();
+        }
+        if row.error() > GATE_OFFSET_BOUND {
+            over.push(format!(
+                "{}: derate {:.5} from the gate offsets against {:.5} from DELVTRAND ({:.5} over {})",
+                row.label, row.deck, row.reference, row.error(), GATE_OFFSET_BOUND
+            ));
+        }
+    }
+    if !over.is_empty() {
+        fail!("gate-offset check failed\n{}", over.join("\n"));
+    }
+    Ok(worst)
+}
+
+// ----------------------------------------------------------------------------
+// Derate invariant and zero shift
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct DelayRow {
+    pub cell: String,
+    pub arc: String,
+    pub edge: String,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub fresh_ps: f64,
+    pub aged_ps: f64,
+    pub source: String,
+}
+
+impl DelayRow {
+    pub fn derate(&self) -> f64 {
+        self.aged_ps / self.fresh_ps
+    }
+
+    pub fn label(&self) -> String {
+        format!("{} {} {} at {} ps, {} fF", self.cell, self.arc, self.edge, self.slew_ps, self.load_ff)
+    }
+}
+
+/// Delay rows of a table dump written by the flow.
+pub fn read_delay_rows(text: &str) -> Result<Vec<DelayRow>> {
+    let mut lines = text.lines();
+    let header = lines.next().unwrap_or("");
+    if !header.starts_with("cell\tarc\tedge\tquantity\tslew_ps\tload_ff\tfresh_ps\taged_ps\taged_source") {
+        fail!("table dump has no header line");
+    }
+    let mut rows = Vec::new();
+    for (number, line) in lines.enumerate() {
+        let fields: Vec<&str> = line.split('\t').collect();
+        if fields.len() != 9 {
+            fail!("table dump line {}: {} fields", number + 2, fields.len());
+        }
+        if fields[3] != "delay" {
+            continue;
+        }
+        let parse = |k: usize| -> Result<f64> {
+            fields[k].parse::<f64>().map_err(|_| Error(format!("table dump line {}: unparsed '{}'", number + 2, fields[k])))
+        };
+        rows.push(DelayRow {
+            cell: fields[0].to_string(),
+            arc: fields[1].to_string(),
+            edge: fields[2].to_string(),
+            slew_ps: parse(4)?,
+            load_ff: parse(5)?,
+            fresh_ps: parse(6)?,
+            aged_ps: parse(7)?,
+            source: fields[8].to_string(),
+        });
+    }
+    if rows.is_empty() {
+        fail!("table dump has no delay rows");
+    }
+    Ok(rows)
+}
+
+/// Every point whose derate is below 1, with its value.
+pub fn derate_below_one(rows: &[DelayRow]) -> Vec<(String, f64)> {
+    rows.iter().filter(|r| !(r.derate() >= 1.0)).map(|r| (r.label(), r.derate())).collect()
+}
+
+/// Least derate over the rows.
+pub fn least_derate(rows: &[DelayRow]) -> Result<(String, f64)> {
+    let mut least: Option<(String, f64)> = None;
+    for row in rows {
+        let d = row.derate();
+        if !d.is_finite() {
+            fail!("{}: derate is not finite", row.label());
+        }
+        if least.as_ref().map_or(true, |(_, v)| d < *v) {
+            least = Some((row.label(), d));
+        }
+    }
+    match least {
+        Some(l) => Ok(l),
+        None => fail!("no derate to check"),
+    }
+}
+
+/// Aged tables equal to the fresh ones to the last bit.
+pub fn zero_shift(label: &str, fresh: &ArcTables, aged: &ArcTables) -> Result<()> {
+    for edge in Edge::BOTH {
+        for (what, f, a) in [("delay", fresh.delay(edge), aged.delay(edge)), ("transition", fresh.transition(edge), aged.transition(edge))] {
+            for (i, row) in f.values.iter().enumerate() {
+                for (j, value) in row.iter().enumerate() {
+                    let derate = a.values[i][j] / value;
+                    if derate != 1.0 {
+                        fail!(
+                            "zero-shift check failed: {} {} {} at {} ps, {} fF has derate {:.12}",
+                            label, edge.name(), what, f.index_1[i], f.index_2[j], derate
+                        );
+                    }
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Input capacitance by two methods
+// ----------------------------------------------------------------------------
+
+/// Capacitance from the ramp pass against the one from the resistor-driven step.
+pub fn capacitance_agrees(charge_ff: f64, rc_ff: f64) -> Result<f64> {
+    if !(charge_ff > 0.0 && rc_ff > 0.0) {
+        fail!("capacitance check: {} fF and {} fF are not both positive", charge_ff, rc_ff);
+    }
+    let share = (charge_ff - rc_ff).abs() / rc_ff;
+    if share > CAPACITANCE_SHARE {
+        fail!(
+            "capacitance check failed: {:.4} fF by charge against {:.4} fF through the resistor ({:.1} % over 20 %)",
+            charge_ff, rc_ff, share * 100.0
+        );
+    }
+    Ok(share)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::model::Table;
+
+    fn row(label: &str, deck: f64, reference: f64) -> DerateComparison {
+        DerateComparison { label: label.into(), deck, reference }
+    }
+
+    #[test]
+    fn gate_offset_limit() {
+        assert!(gate_offset(&[row("a", 1.1049, 1.1)]).is_ok());
+        let err = gate_offset(&[row("a", 1.1051, 1.1)]).unwrap_err();
+        assert!(err.0.contains("gate-offset check failed") && err.0.contains("a:"));
+        assert!(gate_offset(&[row("a", 1.0951, 1.1)]).is_ok());
+        assert!(gate_offset(&[row("a", 1.0949, 1.1)]).is_err());
+    }
+
+    #[test]
+    fn gate_offset_worst_either_order() {
+        let a = row("a", 1.101, 1.1);
+        let b = row("b", 1.103, 1.1);
+        assert_eq!(gate_offset(&[a.clone(), b.clone()]).unwrap().label, "b");
+        assert_eq!(gate_offset(&[b, a]).unwrap().label, "b");
+    }
+
+    #[test]
+    fn gate_offset_missing_input_fails() {
+        assert!(gate_offset(&[]).is_err());
+        assert!(gate_offset(&[row("a", f64::NAN, 1.1)]).is_err());
+    }
+
+    const DUMP: &str = "cell\tarc\tedge\tquantity\tslew_ps\tload_ff\tfresh_ps\taged_ps\taged_source\n\
+X\tCLK->QN\trise\tdelay\t5\t0.72\t50.0\t55.0\tsimulated\n\
+X\tCLK->QN\tfall\tdelay\t5\t0.72\t50.0\t49.99\tpredicted\n\
+X\tCLK->QN\trise\ttransition\t5\t0.72\t20.0\t21.0\tsimulated\n";
+
+    #[test]
+    fn invariant_finds_derate_below_one() {
+        let rows = read_delay_rows(DUMP).unwrap();
+        assert_eq!(rows.len(), 2);
+        let below = derate_below_one(&rows);
+        assert_eq!(below.len(), 1);
+        assert!(below[0].0.contains("fall"));
+        assert!((below[0].1 - 0.9998).abs() < 1e-12);
+    }
+
+    #[test]
+    fn least_derate_either_order() {
+        let mut rows = read_delay_rows(DUMP).unwrap();
+        assert!(least_derate(&rows).unwrap().0.contains("fall"));
+        rows.reverse();
+        assert!(least_derate(&rows).unwrap().0.contains("fall"));
+    }
+
+    #[test]
+    fn derate_exactly_one_passes() {
+        let text = DUMP.replace("49.99", "50.0");
+        assert!(derate_below_one(&read_delay_rows(&text).unwrap()).is_empty());
+    }
+
+    #[test]
+    fn garbled_dump_fails() {
+        assert!(read_delay_rows("").is_err());
+        assert!(read_delay_rows(&DUMP.replace("55.0", "x")).is_err());
+        assert!(read_delay_rows(&DUMP.replace("\tsimulated\n", "\n")).is_err());
+    }
+
+    fn tables(v: f64) -> ArcTables {
+        let t = Table { index_1: vec![5.0, 10.0], index_2: vec![1.0, 2.0], values: vec![vec![v, v + 1.0], vec![v + 2.0, v + 3.0]] };
+        ArcTables { cell_rise: t.clone(), cell_fall: t.clone(), rise_transition: t.clone(), fall_transition: t }
+    }
+
+    #[test]
+    fn zero_shift_exact() {
+        assert!(zero_shift("x", &tables(10.0), &tables(10.0)).is_ok());
+        let mut aged = tables(10.0);
+        aged.fall_transition.values[1][1] += 1e-12;
+        let err = zero_shift("x", &tables(10.0), &aged).unwrap_err();
+        assert!(err.0.contains("fall transition"));
+    }
+
+    #[test]
+    fn capacitance_limit_both_sides() {
+        assert!(capacitance_agrees(1.199, 1.0).is_ok());
+        assert!(capacitance_agrees(1.201, 1.0).is_err());
+        assert!(capacitance_agrees(0.801, 1.0).is_ok());
+        assert!(capacitance_agrees(0.799, 1.0).is_err());
+        assert!(capacitance_agrees(2.0, 1.0).is_err());
+        assert!(capacitance_agrees(0.0, 1.0).is_err());
+    }
+}

@@ -1,0 +1,7 @@
+name = "garbled"
+[pmos]
+form = "shift"
+dvth = 0.050
+[nmos
+form = "shift"
+dvth = 0.025

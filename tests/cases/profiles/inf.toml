@@ -1,0 +1,9 @@
+name = "inf"
+
+[pmos]
+form = "shift"
+dvth = 0.050
+
+[nmos]
+form = "shift"
+dvth = +inf
