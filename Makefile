@@ -20,7 +20,7 @@ FRESH_CELLS := $(CELLS:%=$(BUILD)/lib/$(FRESH)/%.lib)
 AGED_CELLS  := $(CELLS:%=$(BUILD)/lib/$(AGED)/%.lib)
 REFERENCES  := $(CELLS:%=$(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp)
 
-.PHONY: all libs test unit checks signoff pending bench samples clean
+.PHONY: all libs test unit checks check-gate-offset check-zero-shift check-capacitance check-invariant signoff pending bench samples clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -54,26 +54,39 @@ $(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp: cells/%.toml profiles/$(PROFILE).t
 # Tests
 # ----------------------------------------------------------------------------
 
-test: unit checks signoff pending
+test: unit libs checks signoff pending
 
 unit:
-	cargo test --release
+	cargo test --release --lib
 
-checks: libs
+checks: check-gate-offset check-zero-shift check-capacitance check-invariant
+
+check-gate-offset: libs
 	for cell in $(CELLS); do \
 	  $(RUN) check gate-offset --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml || exit 1; \
+	done
+
+check-zero-shift: libs
+	for cell in $(CELLS); do \
 	  $(RUN) check zero-shift --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/zero.toml || exit 1; \
+	done
+
+check-capacitance: libs
+	for cell in $(CELLS); do \
 	  $(RUN) check capacitance --cell cells/$$cell.toml --corner $(CORNER) || exit 1; \
 	done
+
+check-invariant: libs
 	$(RUN) check invariant --profile profiles/$(PROFILE).toml --pending signoff/pending $(CELLS:%=$(BUILD)/tables/$(AGED)/%.tsv)
 
 signoff: libs
 	signoff run signoff/cravel.toml
 	signoff run signoff/cravel-aged.toml
 
-pending:
+pending: $(CRAVEL)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+	$(CRAVEL) check pending --pending signoff/pending
 
 # ----------------------------------------------------------------------------
 # Benchmark and samples

@@ -104,7 +104,12 @@ enum Check {
         pending: PathBuf,
         dumps: Vec<PathBuf>,
     },
-    /// Input capacitance by charge against an RC-delay estimate
+    /// Rows of the pending list are well formed and name no accuracy check
+    Pending {
+        #[arg(long)]
+        pending: PathBuf,
+    },
+    /// Input capacitance by charge against a resistor-driven step
     Capacitance {
         #[arg(long)]
         cell: PathBuf,
@@ -144,15 +149,34 @@ fn cell_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: Option<
     let setup = Setup::new(corner, &cli.build, cli.jobs)?;
     let result = flow::characterise(&setup, &cell, profile.as_ref())?;
     let library = library_name(corner, profile.as_ref());
-    let model = match &result.aged {
-        Some(aged) => aged,
-        None => &result.fresh,
+    let mut misses = String::new();
+    let group = match (&result.aged, &profile) {
+        (Some(aged), Some(p)) => {
+            let mut model = aged.clone();
+            if p.pmos > 0.0 && p.nmos > 0.0 {
+                for arc in &result.arcs {
+                    let Some(tables) = &arc.aged else { continue };
+                    for line in verify::derate_misses(&cell.name, &arc.label, &arc.fresh, tables) {
+                        misses.push_str(&line);
+                        misses.push('\n');
+                    }
+                }
+                model.arcs.retain(|a| !misses.contains(&format!("{} {}->{} ", cell.name, a.related_pin, a.pin)));
+            }
+            if model.arcs.is_empty() {
+                format!("  /* {} is left out: every arc misses (build/misses/{}/{}.txt) */\n", cell.name, library, cell.name)
+            } else {
+                liberty::write_cell(&model)
+            }
+        }
+        _ => liberty::write_cell(&result.fresh),
     };
-    write(&cli.build.join("lib").join(&library).join(format!("{}.lib", cell.name)), &liberty::write_cell(model))?;
+    write(&cli.build.join("lib").join(&library).join(format!("{}.lib", cell.name)), &group)?;
+    write(&cli.build.join("misses").join(&library).join(format!("{}.txt", cell.name)), &misses)?;
     write(&cli.build.join("tables").join(&library).join(format!("{}.tsv", cell.name)), &flow::table_rows(&result, &cell.name))?;
     let report = flow::report(&result, &cell.name, &library);
     write(&cli.build.join("report").join(&library).join(format!("{}.txt", cell.name)), &report)?;
-    print!("{}", report);
+    print!("{}{}", report, misses);
     Ok(())
 }
 
@@ -251,14 +275,6 @@ fn zero_shift_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: &
     Ok(())
 }
 
-/// Rows of the pending list that name a derate miss, as their keys.
-fn pending_keys(text: &str) -> Vec<String> {
-    text.lines()
-        .filter(|l| !l.trim().is_empty() && !l.trim_start().starts_with('#'))
-        .filter_map(|l| l.split_whitespace().next().map(|k| k.to_string()))
-        .collect()
-}
-
 fn invariant_command(profile_path: &Path, pending: &Path, dumps: &[PathBuf]) -> Result<()> {
     let profile = Profile::load(profile_path)?;
     if !(profile.pmos > 0.0 && profile.nmos > 0.0) {
@@ -268,7 +284,7 @@ fn invariant_command(profile_path: &Path, pending: &Path, dumps: &[PathBuf]) -> 
     if dumps.is_empty() {
         fail!("derate invariant: no table dump given");
     }
-    let keys = pending_keys(&read(pending)?);
+    let keys: Vec<String> = verify::pending_rows(&read(pending)?)?.into_iter().map(|(k, _)| k).collect();
     let mut unlisted = Vec::new();
     let mut count = 0;
     for dump in dumps {
@@ -371,6 +387,7 @@ fn main() -> ExitCode {
             Check::ZeroShift { cell, corner, profile } => zero_shift_command(&cli, cell, corner, profile),
             Check::Invariant { profile, pending, dumps } => invariant_command(profile, pending, dumps),
             Check::Capacitance { cell, corner } => capacitance_command(&cli, cell, corner),
+            Check::Pending { pending } => read(pending).and_then(|t| verify::pending_rows(&t)).map(|rows| println!("{} open rows", rows.len())),
         },
     };
     match result {

@@ -161,6 +161,68 @@ pub fn zero_shift(label: &str, fresh: &ArcTables, aged: &ArcTables) -> Result<()
     Ok(())
 }
 
+/// Miss lines of one arc whose aged delay falls below its fresh delay at
+/// any point, with the least derate. Such an arc is left out, never clipped.
+pub fn derate_misses(cell: &str, arc: &str, fresh: &ArcTables, aged: &ArcTables) -> Vec<String> {
+    let mut lines = Vec::new();
+    for edge in Edge::BOTH {
+        let (f, a) = (fresh.delay(edge), aged.delay(edge));
+        let mut least: Option<(f64, usize, usize)> = None;
+        for (i, row) in f.values.iter().enumerate() {
+            for (j, value) in row.iter().enumerate() {
+                let derate = a.values[i][j] / value;
+                if least.map_or(true, |(d, _, _)| derate < d) {
+                    least = Some((derate, i, j));
+                }
+            }
+        }
+        if let Some((derate, i, j)) = least {
+            if !(derate >= 1.0) {
+                lines.push(format!(
+                    "{} {} {} derate {:.5} at {} ps, {} fF (below 1 with both shifts positive)",
+                    cell, arc, edge.name(), derate, f.index_1[i], f.index_2[j]
+                ));
+            }
+        }
+    }
+    lines
+}
+
+// ----------------------------------------------------------------------------
+// Pending list
+// ----------------------------------------------------------------------------
+
+/// Checks of accuracy, which may never stand on the pending list.
+const ACCURACY_CHECKS: [&str; 2] = ["reference", "arcs"];
+
+/// Rows of the pending list, each a key and a written reason. A row that
+/// names an accuracy check, or that has no reason, fails.
+pub fn pending_rows(text: &str) -> Result<Vec<(String, String)>> {
+    let mut rows: Vec<(String, String)> = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let (key, reason) = match line.split_once(char::is_whitespace) {
+            Some((k, r)) if !r.trim().is_empty() => (k.to_string(), r.trim().to_string()),
+            _ => fail!("pending line {}: '{}' has no reason", number + 1, line),
+        };
+        let parts: Vec<&str> = key.split(':').collect();
+        if parts.len() < 2 || parts.iter().any(|p| p.is_empty()) {
+            fail!("pending line {}: key '{}' is not of the form GROUP:ITEM", number + 1, key);
+        }
+        if ACCURACY_CHECKS.contains(&parts[1]) || parts[0] == "accuracy" {
+            fail!("pending line {}: {} is an accuracy check, which may not stand on the list", number + 1, key);
+        }
+        if rows.iter().any(|(k, _)| *k == key) {
+            fail!("pending line {}: {} is listed twice", number + 1, key);
+        }
+        rows.push((key, reason));
+    }
+    Ok(rows)
+}
+
 // ----------------------------------------------------------------------------
 // Input capacitance by two methods
 // ----------------------------------------------------------------------------
@@ -260,6 +322,46 @@ X\tCLK->QN\trise\ttransition\t5\t0.72\t20.0\t21.0\tsimulated\n";
         aged.fall_transition.values[1][1] += 1e-12;
         let err = zero_shift("x", &tables(10.0), &aged).unwrap_err();
         assert!(err.0.contains("fall transition"));
+    }
+
+    #[test]
+    fn derate_miss_just_below_one() {
+        let fresh = tables(10.0);
+        assert!(derate_misses("X", "CLK->QN", &fresh, &fresh).is_empty());
+        let mut aged = tables(10.0);
+        aged.cell_fall.values[0][1] = 11.0 * 0.9999;
+        let lines = derate_misses("X", "CLK->QN", &fresh, &aged);
+        assert_eq!(lines.len(), 1);
+        assert!(lines[0].starts_with("X CLK->QN fall derate 0.99990 at 5 ps, 2 fF"), "{}", lines[0]);
+    }
+
+    #[test]
+    fn derate_miss_names_least_either_order() {
+        let fresh = tables(10.0);
+        let mut aged = tables(10.0);
+        aged.cell_rise.values[0][0] = 10.0 * 0.98;
+        aged.cell_rise.values[1][1] = 13.0 * 0.99;
+        assert!(derate_misses("X", "A", &fresh, &aged)[0].contains("0.98000 at 5 ps, 1 fF"));
+        aged.cell_rise.values[0][0] = 10.0 * 0.99;
+        aged.cell_rise.values[1][1] = 13.0 * 0.98;
+        assert!(derate_misses("X", "A", &fresh, &aged)[0].contains("0.98000 at 10 ps, 2 fF"));
+    }
+
+    #[test]
+    fn pending_rows_read() {
+        let rows = pending_rows("# open\ncell:X  not built yet\n\nmisses:X/A/p  derate 0.99\n").unwrap();
+        assert_eq!(rows.len(), 2);
+        assert_eq!(rows[1].0, "misses:X/A/p");
+    }
+
+    #[test]
+    fn pending_refuses_accuracy_and_garbled_rows() {
+        assert!(pending_rows("cravel:reference  median over\n").unwrap_err().0.contains("accuracy"));
+        assert!(pending_rows("cravel-aged:arcs:DFF/tt/delay  over\n").unwrap_err().0.contains("accuracy"));
+        assert!(pending_rows("accuracy:unseen  not met\n").is_err());
+        assert!(pending_rows("cell:X\n").unwrap_err().0.contains("no reason"));
+        assert!(pending_rows("cellX  reason\n").is_err());
+        assert!(pending_rows("cell:X  a\ncell:X  b\n").unwrap_err().0.contains("twice"));
     }
 
     #[test]
