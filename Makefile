@@ -81,6 +81,7 @@ check-invariant: libs
 
 signoff: libs
 	signoff run signoff/cravel.toml
+	$(RUN) check histogram --csv $(BUILD)/signoff/cravel/models/reference.$(CORNER).csv --output $(BUILD)/report/histogram_$(CORNER).txt
 	signoff run signoff/cravel-aged.toml
 
 pending: $(CRAVEL)

@@ -444,6 +444,44 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
     }
 }
 
+/// A small deck for tests: an inverter-like cell with one flop arc.
+#[cfg(test)]
+pub fn test_deck(netlist: &str) -> Deck {
+    let cell = CellDef::read(
+        r#"
+name = "testcell"
+netlist = "n.sp"
+liberty = "l.lib"
+lef = "c.lef"
+ports = ["VSS", "VDD", "CLK", "D", "QN"]
+drive_kohm = 5.0
+intrinsic_ps = 150.0
+[[pin]]
+name = "CLK"
+direction = "input"
+clock = true
+[[pin]]
+name = "D"
+direction = "input"
+[[pin]]
+name = "QN"
+direction = "output"
+[[arc]]
+related_pin = "CLK"
+pin = "QN"
+timing_type = "rising_edge"
+timing_sense = "non_unate"
+stimulus = "flop"
+data_pin = "D"
+rise_data = 0
+fall_data = 1
+"#,
+    )
+    .unwrap();
+    let corner = crate::corner::by_name("tt").unwrap();
+    Deck::new("test", &cell, &corner, netlist.to_string(), "none.pm", Vec::new(), "test")
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -457,6 +495,44 @@ mod tests {
         let p = profile(0.050, 0.025);
         assert_eq!(offset_value(Polarity::N, &p), 0.025);
         assert_eq!(offset_value(Polarity::P, &p), -0.050);
+    }
+
+    #[test]
+    fn flop_timeline_orders_edges() {
+        let deck = test_deck("");
+        let t = flop_timeline(&deck.cell, &deck.cell.arc[0], 20.0, 5.76, 0.7).unwrap();
+        assert!(t.fall_start < t.fall_end && t.fall_end < t.rise_start && t.rise_start < t.rise_end);
+        // the data pin settles well before each measured clock edge
+        let last_data_change = t.data.iter().map(|p| p.0).filter(|&x| x < t.rise_start).fold(0.0, f64::max);
+        assert!(t.rise_start - last_data_change >= SETUP_GAP_PS);
+        // D = 1 is captured before the falling output, D = 0 before the rising one
+        assert_eq!(t.data[0].1, 0.0);
+    }
+
+    #[test]
+    fn window_limit_fails_with_its_own_message() {
+        let deck = test_deck("");
+        let err = flop_timeline(&deck.cell, &deck.cell.arc[0], 320.0, 2000.0, 0.7).unwrap_err();
+        assert!(err.0.contains("50 ns"));
+    }
+
+    #[test]
+    fn fresh_hash_ignores_offsets_and_aged_hash_follows_them() {
+        let deck = test_deck("x");
+        let pass = |offsets| Pass {
+            deck: 0,
+            label: "p".into(),
+            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0 },
+            max_step_ps: 1.0,
+            offsets,
+        };
+        let fresh = pass(None).hash(&deck);
+        let aged = pass(Some(vec![("v.xdut.vgm0".to_string(), 0.025)])).hash(&deck);
+        let wrong = pass(Some(vec![("v.xdut.vgm0".to_string(), -0.025)])).hash(&deck);
+        assert_ne!(fresh, aged);
+        assert_ne!(aged, wrong);
+        assert_eq!(fresh, pass(None).hash(&deck));
+        assert_ne!(fresh, pass(None).hash(&test_deck("y")));
     }
 
     #[test]

@@ -104,6 +104,13 @@ enum Check {
         pending: PathBuf,
         dumps: Vec<PathBuf>,
     },
+    /// Error histograms against the kit per arc class, from the signoff CSV
+    Histogram {
+        #[arg(long)]
+        csv: PathBuf,
+        #[arg(long)]
+        output: PathBuf,
+    },
     /// Rows of the pending list are well formed and name no accuracy check
     Pending {
         #[arg(long)]
@@ -306,6 +313,16 @@ fn invariant_command(profile_path: &Path, pending: &Path, dumps: &[PathBuf]) -> 
     Ok(())
 }
 
+fn histogram_command(csv: &Path, output: &Path) -> Result<()> {
+    let mut text = format!("Errors of {} against the kit's tables, own over kit less 1\n\n", csv.display());
+    for (class, errors) in verify::kit_errors(&read(csv)?)? {
+        text.push_str(&verify::histogram(&class, &errors));
+        text.push('\n');
+    }
+    print!("{}", text);
+    write(output, &text)
+}
+
 fn capacitance_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> {
     let cell = CellDef::load(cell_path)?;
     let setup = Setup::new(corner, &cli.build, cli.jobs)?;
@@ -387,6 +404,7 @@ fn main() -> ExitCode {
             Check::ZeroShift { cell, corner, profile } => zero_shift_command(&cli, cell, corner, profile),
             Check::Invariant { profile, pending, dumps } => invariant_command(profile, pending, dumps),
             Check::Capacitance { cell, corner } => capacitance_command(&cli, cell, corner),
+            Check::Histogram { csv, output } => histogram_command(csv, output),
             Check::Pending { pending } => read(pending).and_then(|t| verify::pending_rows(&t)).map(|rows| println!("{} open rows", rows.len())),
         },
     };

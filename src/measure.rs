@@ -207,6 +207,88 @@ pub fn half_step_agrees(normal: f64, half: f64) -> bool {
 mod tests {
     use super::*;
 
+    use crate::deck::test_deck;
+
+    fn flop_raw(deck: &Deck, pass: &Pass) -> Raw {
+        let Stimulus::Flop { arc, slew_ps, load_ff } = pass.stimulus.clone() else { unreachable!() };
+        let t = deck::flop_timeline(&deck.cell, &deck.cell.arc[arc], slew_ps, load_ff, 0.7).unwrap();
+        let mut raw = Raw::new();
+        let s = 1e-12;
+        let clock = |start: f64| (start + t.ramp / 2.0) * s;
+        raw.insert("tend".into(), t.stop * s);
+        raw.insert("clk_fall".into(), clock(t.fall_start));
+        raw.insert("out90_fall".into(), clock(t.fall_start) + 40.0 * s);
+        raw.insert("out50_fall".into(), clock(t.fall_start) + 50.0 * s);
+        raw.insert("out10_fall".into(), clock(t.fall_start) + 60.0 * s);
+        raw.insert("pre_fall".into(), 0.7);
+        raw.insert("end_fall".into(), 0.0);
+        raw.insert("clk_rise".into(), clock(t.rise_start));
+        raw.insert("out10_rise".into(), clock(t.rise_start) + 45.0 * s);
+        raw.insert("out50_rise".into(), clock(t.rise_start) + 55.0 * s);
+        raw.insert("out90_rise".into(), clock(t.rise_start) + 70.0 * s);
+        raw.insert("pre_rise".into(), 0.0);
+        raw.insert("end_rise".into(), 0.7);
+        raw
+    }
+
+    fn flop_pass() -> Pass {
+        Pass {
+            deck: 0,
+            label: "testcell fresh 20 ps".into(),
+            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0 },
+            max_step_ps: 1.0,
+            offsets: None,
+        }
+    }
+
+    #[test]
+    fn flop_figures_by_hand() {
+        let deck = test_deck("");
+        let pass = flop_pass();
+        let figures = figures(&deck, &pass, &flop_raw(&deck, &pass)).unwrap();
+        let rise = figures.edge(Edge::Rise).unwrap();
+        let fall = figures.edge(Edge::Fall).unwrap();
+        assert!((rise.delay_ps - 55.0).abs() < 1e-9 && (rise.transition_ps - 25.0).abs() < 1e-9);
+        assert!((fall.delay_ps - 50.0).abs() < 1e-9 && (fall.transition_ps - 20.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn measure_with_no_crossing_fails() {
+        let deck = test_deck("");
+        let pass = flop_pass();
+        let mut raw = flop_raw(&deck, &pass);
+        raw.remove("out50_rise");
+        let err = figures(&deck, &pass, &raw).unwrap_err();
+        assert!(err.0.contains("testcell fresh 20 ps") && err.0.contains("out50_rise found no crossing"), "{}", err);
+    }
+
+    #[test]
+    fn unsettled_output_fails() {
+        let deck = test_deck("");
+        let pass = flop_pass();
+        let mut raw = flop_raw(&deck, &pass);
+        raw.insert("end_fall".into(), 0.02);
+        let err = figures(&deck, &pass, &raw).unwrap_err();
+        assert!(err.0.contains("not settled at the end of the fall window"), "{}", err);
+        let mut raw = flop_raw(&deck, &pass);
+        raw.insert("pre_rise".into(), 0.3);
+        assert!(figures(&deck, &pass, &raw).unwrap_err().0.contains("not settled before the rise edge"));
+    }
+
+    #[test]
+    fn early_end_and_negative_delay_fail() {
+        let deck = test_deck("");
+        let pass = flop_pass();
+        let mut raw = flop_raw(&deck, &pass);
+        let end = raw["tend"];
+        raw.insert("tend".into(), end - 1e-12);
+        assert!(figures(&deck, &pass, &raw).unwrap_err().0.contains("transient ended"));
+        let mut raw = flop_raw(&deck, &pass);
+        let clock = raw["clk_rise"];
+        raw.insert("out50_rise".into(), clock - 1e-12);
+        assert!(figures(&deck, &pass, &raw).unwrap_err().0.contains("rise delay"));
+    }
+
     #[test]
     fn parses_passes() {
         let text = "CRAVEL BEGIN ab\nclk_fall = 1.0e-10\ntend = 2e-9\nCRAVEL END ab\n";

@@ -183,7 +183,8 @@ impl Runner {
             .status()
             .map_err(|e| Error(format!("ngspice could not be started: {}", e)))?;
         if !status.success() {
-            fail!("{}: ngspice exited with {} (log in {})", deck.name, status, folder.display());
+            let labels: Vec<&str> = list.iter().map(|(p, _)| p.label.as_str()).collect();
+            fail!("ngspice exited with {} on {} (log in {})", status, labels.join(", "), folder.display());
         }
 
         let results_path = folder.join("results.txt");
@@ -209,5 +210,31 @@ impl Runner {
             fail!("{}", errors.join("\n"));
         }
         Ok(kept)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::deck::{test_deck, Stimulus};
+
+    #[test]
+    fn ngspice_error_fails_the_pass_and_stores_nothing() {
+        let folder = std::env::temp_dir().join(format!("cravel-run-test-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        let runner = Runner { cache: folder.join("cache"), runs: folder.join("run"), jobs: 1, osdi: PathBuf::from("/nonexistent.osdi") };
+        // the cell calls a subcircuit that is never defined
+        let deck = test_deck(".subckt testcell VSS VDD CLK D QN\nxbad VSS VDD nokit\n.ends\n");
+        let pass = Pass {
+            deck: 0,
+            label: "broken testcell pass".into(),
+            stimulus: Stimulus::Flop { arc: 0, slew_ps: 5.0, load_ff: 0.72 },
+            max_step_ps: 1.0,
+            offsets: None,
+        };
+        let err = runner.run(&[deck], &[pass]).unwrap_err();
+        assert!(err.0.contains("ngspice exited") && err.0.contains("broken testcell pass"), "{}", err);
+        assert_eq!(fs::read_dir(folder.join("cache")).unwrap().count(), 0);
+        let _ = fs::remove_dir_all(&folder);
     }
 }

@@ -224,6 +224,63 @@ pub fn pending_rows(text: &str) -> Result<Vec<(String, String)>> {
 }
 
 // ----------------------------------------------------------------------------
+// Error histograms against the kit
+// ----------------------------------------------------------------------------
+
+pub const HISTOGRAM_BIN_PCT: f64 = 2.0;
+
+/// Signed errors in percent of the kit value, by arc class (timing type
+/// and table kind), from the reference CSV that `signoff` writes.
+pub fn kit_errors(text: &str) -> Result<Vec<(String, Vec<f64>)>> {
+    let mut lines = text.lines();
+    if lines.next().map(str::trim) != Some("cell,arc,timing_type,table,index,own_ps,kit_ps") {
+        fail!("reference CSV has no header line");
+    }
+    let mut classes: Vec<(String, Vec<f64>)> = Vec::new();
+    for (number, line) in lines.enumerate() {
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 7 {
+            fail!("reference CSV line {}: {} fields", number + 2, fields.len());
+        }
+        let parse = |k: usize| -> Result<f64> {
+            fields[k].trim().parse::<f64>().map_err(|_| Error(format!("reference CSV line {}: unparsed '{}'", number + 2, fields[k])))
+        };
+        let (own, kit) = (parse(5)?, parse(6)?);
+        if !(kit > 0.0) {
+            fail!("reference CSV line {}: kit value {} is not positive", number + 2, kit);
+        }
+        let kind = if fields[3].starts_with("cell_") { "delay" } else { "transition" };
+        let class = format!("{} {}", fields[2], kind);
+        let error = (own / kit - 1.0) * 100.0;
+        match classes.iter_mut().find(|(c, _)| *c == class) {
+            Some((_, list)) => list.push(error),
+            None => classes.push((class, vec![error])),
+        }
+    }
+    if classes.is_empty() {
+        fail!("reference CSV has no rows");
+    }
+    Ok(classes)
+}
+
+/// Text histogram of one class, in bins of a fixed width, with its median.
+pub fn histogram(class: &str, errors: &[f64]) -> String {
+    let mut sorted = errors.to_vec();
+    sorted.sort_by(|a, b| a.total_cmp(b));
+    let n = sorted.len();
+    let median = if n % 2 == 1 { sorted[n / 2] } else { (sorted[n / 2 - 1] + sorted[n / 2]) / 2.0 };
+    let bin = |e: f64| (e / HISTOGRAM_BIN_PCT).floor() as i64;
+    let (low, high) = (bin(sorted[0]), bin(sorted[n - 1]));
+    let mut text = format!("{}: {} points, median error {:+.2} %\n", class, n, median);
+    for b in low..=high {
+        let count = sorted.iter().filter(|&&e| bin(e) == b).count();
+        let from = b as f64 * HISTOGRAM_BIN_PCT;
+        text.push_str(&format!("  {:>+6.1} to {:>+6.1} %  {:>4}  {}\n", from, from + HISTOGRAM_BIN_PCT, count, "#".repeat(count)));
+    }
+    text
+}
+
+// ----------------------------------------------------------------------------
 // Input capacitance by two methods
 // ----------------------------------------------------------------------------
 
@@ -362,6 +419,32 @@ X\tCLK->QN\trise\ttransition\t5\t0.72\t20.0\t21.0\tsimulated\n";
         assert!(pending_rows("cell:X\n").unwrap_err().0.contains("no reason"));
         assert!(pending_rows("cellX  reason\n").is_err());
         assert!(pending_rows("cell:X  a\ncell:X  b\n").unwrap_err().0.contains("twice"));
+    }
+
+    const CSV: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps\n\
+X,CLK-QN,rising_edge,cell_fall,0 0,103,100\n\
+X,CLK-QN,rising_edge,cell_rise,0 0,99,100\n\
+X,CLK-QN,rising_edge,fall_transition,0 0,50,40\n";
+
+    #[test]
+    fn kit_errors_by_class() {
+        let classes = kit_errors(CSV).unwrap();
+        assert_eq!(classes.len(), 2);
+        assert_eq!(classes[0].0, "rising_edge delay");
+        assert!((classes[0].1[0] - 3.0).abs() < 1e-9 && (classes[0].1[1] + 1.0).abs() < 1e-9);
+        assert!((classes[1].1[0] - 25.0).abs() < 1e-9);
+        let text = histogram(&classes[0].0, &classes[0].1);
+        assert!(text.contains("2 points, median error +1.00 %"), "{}", text);
+        assert!(text.contains("-2.0 to   +0.0 %     1"), "{}", text);
+    }
+
+    #[test]
+    fn garbled_reference_csv_fails() {
+        assert!(kit_errors("").is_err());
+        assert!(kit_errors(&CSV.replace(",103,", ",x,")).is_err());
+        assert!(kit_errors(&CSV.replace(",0 0,50,40", ",0 0,50")).is_err());
+        assert!(kit_errors(&CSV.replace(",100\n", ",0\n")).is_err());
+        assert!(kit_errors("cell,arc,timing_type,table,index,own_ps,kit_ps\n").is_err());
     }
 
     #[test]

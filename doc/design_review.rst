@@ -1,0 +1,151 @@
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it
+and were given only the requirements and the plan. Each finding below is a
+failing case they showed, with the fix taken and the test, run or pending row
+that covers it. Rows R1 to R14 come from that review. Rows C1 to C3 are cases
+found later by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - One fitted Req with an interpolated intrinsic delay missed DFFHQNx1
+       CLK->QN rise by 14 ps at (40 ps, 5.76 fF).
+     - high
+     - The aged table is the fresh table times an aged-to-fresh ratio,
+       bilinear in log slew and log load.
+     - ``surrogate`` unit tests; ``signoff`` arcs on the aged library, on and
+       between grid points. The unseen-point check comes with ``wire:alpha``.
+   * - R2
+     - Fresh and aged fits on different points gave derates from 0.88 to 1.12
+       at zero shift.
+     - high
+     - Aged values are used only as ratios to their fresh twins.
+     - ``make check-zero-shift`` (derate exactly 1 at every point).
+   * - R3
+     - Six aged points could not meet the 0.01 derate bound.
+     - high
+     - Aged points escalate in a fixed order, and their count is reported.
+     - Count in ``build/report/<library>/<cell>.txt``. Escalation comes with
+       the unseen-point check (``wire:alpha``).
+   * - R4
+     - A polarity swap stayed inside the 5 % arc bound of ``signoff``.
+     - high
+     - The gate-offset derate is compared with a DELVTRAND run per arc and
+       edge, to 0.005.
+     - ``make check-gate-offset``; faults ``pmos_to_nmos_gate_offset`` and
+       ``wrong_sign_gate_offset``.
+   * - R5
+     - A resistance fault was invisible to the surrogate check, and a factor
+       of 1000 upward aborted the build.
+     - high
+     - The fault divides R by 1000, caught by the wire-path and bare-ladder
+       checks.
+     - Pending: ``wire:ladder``, ``fault:wire_resistance``.
+   * - R6
+     - Whole-script caching repeated about 1,400 transients per fault build.
+     - high
+     - One hash per pass. Fresh passes carry no offsets, so a gate-offset
+       fault re-runs only aged passes.
+     - Fault builds re-run the four aged corners and two gate-offset points.
+   * - R7
+     - A 20 ps step moved a delay by 0.9 %, and fixed windows could not hold
+       the slowest corner.
+     - high
+     - Windows are sized per pass from the cell's drive and load and capped at
+       50 ns. The 5 ps step failed the half-step check (C4), so the step
+       follows the output edge.
+     - Half-step check on the four corners of every fresh table;
+       ``measure`` unit tests.
+   * - R8
+     - Alpha cancelled out of the first wire prediction.
+     - medium
+     - Prediction from the simulated fresh wire delay.
+     - Pending: ``wire:alpha``, ``fault:cw_in_alpha``.
+   * - R9
+     - DHLx2, SDFHx2 and DFFHQNx3 use a load grid to 92.16 fF that a
+       header-only grid would miss.
+     - medium
+     - Each cell's grid is read from its own index lines, and
+       ``max_capacitance`` is the last load index.
+     - ``liberty`` unit tests on the DFFHQNx1 and DHLx2 grids. The 92 fF cells
+       are pending (``cell:DHLx2_ASAP7_75t_R`` and others).
+   * - R10
+     - The SDC check compared a path ratio with a product of cell derates.
+     - medium
+     - Hand sum k1 d1 + k2 d2 + d_net over the fresh path.
+     - Pending: ``output:sdc``, ``part:timed_path_bench``.
+   * - R11
+     - A second profile overwrote the reference netlists of the first.
+     - medium
+     - Library name, reference path and ``signoff`` corner carry the profile.
+     - ``build/reference/tt_eol_bti/``, corner ``tt_eol_bti``. A build of two
+       profiles is not tested yet.
+   * - R12
+     - A fitted factor on the aged resistance broke the L = 0 limit.
+     - high
+     - No factor. Wire misses are met with aged wire points and a residual
+       that is zero at L = 0.
+     - Pending: ``wire:alpha``.
+   * - R13
+     - Driver values were read past the last load index.
+     - high
+     - The lumped tables carry one more load column at twice the last index.
+     - Pending: ``wire:alpha``.
+   * - R14
+     - The factor's fit was ill-posed at zero shift and wrong sign.
+     - medium
+     - Dropped with the factor.
+     -
+   * - C1
+     - OpenSTA picks a ``-rise`` or ``-fall`` cell derate by the arc's input
+       edge, so a per-output-edge derate on CLK->QN applies the rise value to
+       both edges.
+     - high
+     - One late cell derate per library cell without ``-rise`` or ``-fall``,
+       the largest over both edges, and a path check that launches both
+       edges.
+     - Held. OpenSTA 3.1 scaled both CLK->QN edges of DFFHQNx1 by the
+       ``-rise`` value (1.10), and an inverter's A fall -> Y rise by the
+       ``-fall`` value. Pending: ``output:sdc`` (the rule is in its row).
+   * - C2
+     - ICGx1 and DHLx2 at 320 ps might age faster than fresh, so derate >= 1
+       would fail on a clean build.
+     - high
+     - An arc whose aged delay falls below its fresh delay anywhere is left
+       out of the aged library and written to the misses file with its least
+       derate, never clipped. The invariant check fails unless each such arc
+       stands on the pending list.
+     - Did not hold where simulated (DELVTRAND, 1 ps step): ICGx1 CLK->GCLK
+       1.216 rise and 1.397 fall at 320 ps and 0.72 fF, DHLx2 D->Q 1.210 and
+       1.341 at 320 ps and 1.44 fF, DFFHQNx1 least 1.102. The outcome is
+       built all the same: ``verify`` unit tests, ``make check-invariant``,
+       fault ``wrong_sign_invariant``.
+   * - C3
+     - Input capacitance was written but nothing checked it, so a doubled
+       value would ship.
+     - medium
+     - Capacitance is the charge drawn over one ramp of each edge, the largest
+       over the listed states. A resistor-driven step is simulated as a
+       second method.
+     - ``make check-capacitance`` (20 %, worst 0.7 % on DFFHQNx1);
+       ``verify`` unit tests.
+   * - C4
+     - At a 5 ps maximum step, DFFHQNx1 CLK->QN at (5 ps, 0.72 fF) moved by
+       0.21 ps against a half step, over the 0.1 ps bound.
+     - high
+     - The step is a twentieth of the output transition estimated from the
+       drive, between 0.5 and 5 ps.
+     - Half-step check on every fresh table corner.

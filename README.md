@@ -1,0 +1,47 @@
+# Cravel
+
+Cravel writes aged Liberty models for the ASAP7 flip-flops, latches and clock gates. The fresh timing tables of each cell are simulated in full with ngspice. The aged state, a threshold shift per device polarity, is simulated at a few points of each table, and the other aged points are predicted from the fresh table through the aged-to-fresh ratio. Every number in a written library comes from the project's own ngspice runs. The platform Liberty supplies only units, thresholds, templates and index grids.
+
+## 1 Set-up
+
+The two commands below do all the work on a fresh machine of the project's kind.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the crate and writes the fresh and aged libraries of the default profile (`build/lib/cravel_tt.lib`, `build/lib/cravel_tt_eol_bti.lib`) |
+| `make test` | unit tests, the project's checks, both `signoff` runs whole, and the pending list |
+
+`.ci/run` calls the stages of `make test` one by one. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
+
+## 2 Tools
+
+The tools below must be on the PATH. None of them is installed from a registry, because each ships with the machine image.
+
+| Tool | Used for |
+|---|---|
+| Rust (cargo) | the `cravel` crate (clap, nom, nalgebra, rayon, serde, toml, sha2) |
+| ngspice 45 with OSDI | every simulation, with `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi` |
+| `signoff` | sign-off of the written libraries |
+| OpenSTA (`sta`), Yosys | reading and mapping, through `signoff` |
+
+`signoff` is the project's sign-off. A library is signed off only when the last line of `signoff run` reads SIGNOFF PASS. The configurations are `signoff/cravel.toml` (fresh library against the kit netlists and tables) and `signoff/cravel-aged.toml` (aged library against the DELVTRAND reference netlists of its profile). Each includes a locked limits file that must not be edited.
+
+The kit is read from `$PDK_ROOT/asap7` and the platform from `$FLOW_HOME/platforms/asap7`. Nothing under either is copied into the repository.
+
+## 3 Layout
+
+The repository holds the sources and inputs listed below.
+
+| Path | Contents |
+|---|---|
+| `src/` | the crate |
+| `decks/` | ngspice control-script and pass templates |
+| `cells/`, `profiles/` | cell definitions and ageing profiles |
+| `signoff/` | `signoff` configurations, the locked limits and the pending list |
+| `lib/` | small Liberty samples, rebuilt and compared by `signoff` |
+| `tests/cases/`, `tests/faults/` | inputs written for the tests, and planted faults |
+| `doc/` | datasheet, measured figures and the design review |
+
+## 4 Open items
+
+`signoff/pending` is the one list of figures and parts not met yet. CI prints it. No release is cut while it holds a row.
