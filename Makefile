@@ -54,7 +54,16 @@ $(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp: cells/%.toml profiles/$(PROFILE).t
 # Tests
 # ----------------------------------------------------------------------------
 
-test: unit libs checks signoff pending
+STAGES   := unit libs checks signoff pending
+
+test:
+	@for stage in $(STAGES); do \
+	  start=$$(date +%s); \
+	  echo "==== make $$stage"; \
+	  $(MAKE) --no-print-directory $$stage || { echo "test: $$stage failed"; exit 1; }; \
+	  echo "==== make $$stage took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	done; \
+	echo "test: $(words $(STAGES)) passed, 0 failed"
 
 unit:
 	cargo test --release --lib

@@ -148,11 +148,9 @@ impl ArcDef {
     }
 }
 
+/// Cell file of a small flop, for tests across the crate.
 #[cfg(test)]
-mod tests {
-    use super::*;
-
-    const GOOD: &str = r#"
+pub const TEST_CELL: &str = r#"
 name = "X"
 netlist = "n.sp"
 liberty = "l.lib"
@@ -181,6 +179,12 @@ data_pin = "D"
 rise_data = 0
 fall_data = 1
 "#;
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const GOOD: &str = TEST_CELL;
 
     #[test]
     fn reads_good_file() {

@@ -447,37 +447,7 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
 /// A small deck for tests: an inverter-like cell with one flop arc.
 #[cfg(test)]
 pub fn test_deck(netlist: &str) -> Deck {
-    let cell = CellDef::read(
-        r#"
-name = "testcell"
-netlist = "n.sp"
-liberty = "l.lib"
-lef = "c.lef"
-ports = ["VSS", "VDD", "CLK", "D", "QN"]
-drive_kohm = 5.0
-intrinsic_ps = 150.0
-[[pin]]
-name = "CLK"
-direction = "input"
-clock = true
-[[pin]]
-name = "D"
-direction = "input"
-[[pin]]
-name = "QN"
-direction = "output"
-[[arc]]
-related_pin = "CLK"
-pin = "QN"
-timing_type = "rising_edge"
-timing_sense = "non_unate"
-stimulus = "flop"
-data_pin = "D"
-rise_data = 0
-fall_data = 1
-"#,
-    )
-    .unwrap();
+    let cell = CellDef::read(crate::cell::TEST_CELL).unwrap();
     let corner = crate::corner::by_name("tt").unwrap();
     Deck::new("test", &cell, &corner, netlist.to_string(), "none.pm", Vec::new(), "test")
 }

@@ -6,6 +6,8 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
+use sha2::Digest;
+
 use crate::cell::CellDef;
 use crate::corner::{self, Corner};
 use crate::deck::{self, Deck, OffsetSource, Pass, Stimulus};
@@ -70,8 +72,14 @@ impl Setup {
         netlist::extract(&read(&path)?, &cell.name)
     }
 
+    /// Simulator, OSDI file and model card, as they enter every deck hash.
     fn tool_identity(&self) -> Result<String> {
-        crate::run::tool_identity(&self.runner.osdi)
+        let card = std::fs::read(self.model_card()).map_err(|e| Error(format!("{}: {}", self.model_card().display(), e)))?;
+        Ok(format!(
+            "{} card {}",
+            crate::run::tool_identity(&self.runner.osdi)?,
+            deck::hex(&sha2::Sha256::digest(&card))
+        ))
     }
 
     /// Characterisation deck: the prepared netlist with its gate-offset sources.

@@ -143,11 +143,14 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
             }
             Ok(Figures::Flop { fall: edges[0], rise: edges[1] })
         }
-        Stimulus::Capacitance { slew_ps, .. } => {
-            let timeline = deck::capacitance_timeline(slew_ps / 0.8, deck::CAPACITANCE_SETTLE_PS, vdd);
+        Stimulus::Capacitance { .. } | Stimulus::CapacitanceRc { .. } => {
+            let timeline = match &pass.stimulus {
+                Stimulus::Capacitance { slew_ps, .. } => deck::capacitance_timeline(slew_ps / 0.8, deck::CAPACITANCE_SETTLE_PS, vdd),
+                _ => deck::capacitance_timeline(RC_STEP_PS, deck::RC_WINDOW_PS, vdd),
+            };
             check_end(ps("tend")?, timeline.stop, label)?;
-            check_level(volts("end_rise")?, vdd, vdd, label, "after the rising ramp")?;
-            check_level(volts("end_fall")?, 0.0, vdd, label, "after the falling ramp")?;
+            check_level(volts("end_rise")?, vdd, vdd, label, "after the rising edge")?;
+            check_level(volts("end_fall")?, 0.0, vdd, label, "after the falling edge")?;
             let rise = value(raw, "charge_rise", label)?.abs() / vdd * 1e15;
             let fall = value(raw, "charge_fall", label)?.abs() / vdd * 1e15;
             for c in [rise, fall] {
@@ -155,15 +158,6 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
                     fail!("{}: capacitance {} fF is not positive", label, c);
                 }
             }
-            Ok(Figures::Capacitance { rise_ff: rise, fall_ff: fall })
-        }
-        Stimulus::CapacitanceRc { .. } => {
-            let timeline = deck::capacitance_timeline(RC_STEP_PS, deck::RC_WINDOW_PS, vdd);
-            check_end(ps("tend")?, timeline.stop, label)?;
-            check_level(volts("end_rise")?, vdd, vdd, label, "after the rising step")?;
-            check_level(volts("end_fall")?, 0.0, vdd, label, "after the falling step")?;
-            let rise = value(raw, "charge_rise", label)?.abs() / vdd * 1e15;
-            let fall = value(raw, "charge_fall", label)?.abs() / vdd * 1e15;
             Ok(Figures::Capacitance { rise_ff: rise, fall_ff: fall })
         }
     }
