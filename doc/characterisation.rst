@@ -50,14 +50,15 @@ Quantity                      Value
 ============================  =============================================
 Edge window                   ramp + 150 ps + 6 x 5 kohm x C_L
 Pass length limit             50 ns
-Maximum time step             (2.2 x 5 kohm x C_L + 10 ps) / 20, 0.5 to 5 ps
+Maximum time step             (2.2 x 5 kohm x C_L + 10 ps) / 40, 0.5 to 2.5 ps
 Delay                         50 % of VDD on input and output
 Transition                    10 to 90 % of VDD
 ============================  =============================================
 
 The maximum step follows the output edge because a fixed 5 ps step failed the
-half-step check at (5 ps, 0.72 fF) by 0.21 ps, and a 2.5 ps step failed it on
-the rise transition by 0.22 ps.
+half-step check at (5 ps, 0.72 fF) by 0.21 ps, a 2.5 ps step failed it on
+the rise transition by 0.22 ps, and a twentieth of the edge failed it at
+inner points such as (20 ps, 5.76 fF).
 
 2.2 Convergence check
 ---------------------
@@ -73,7 +74,8 @@ Every measure found its crossing after its trigger          exact
 Output within 2 % of its rail before the edge and at the    14 mV
 end of the window
 Delay and transition positive and shorter than the window   exact
-Four corners of each fresh table against a half step        0.1 ps or 0.2 %
+Corners, middle row and middle column of each fresh table   0.1 ps or 0.2 %
+against a half step
 ==========================================================  ===================
 
 2.3 Input capacitance
@@ -87,7 +89,9 @@ the states listed in the cell file (CLK with D = 0 and 1, D with CLK = 0 and
 
 A second simulation drives the pin with a 1 ps step through 50 kohm and
 integrates the source current until the pin has settled. The two must agree
-within 20 % for every pin, state and edge. An estimate from the 50 % delay of
+within 2 % for every pin, state and edge. The bound is tight enough that a
+swap of the rise and fall charges fails, because the two edges of D differ
+by 7 % with CLK high. An estimate from the 50 % delay of
 the same RC step was also tried, and it read 0.336 fF for CLK against 0.470 fF
 by charge, because the gate capacitance is not constant over the swing. That
 estimate was therefore not used as the second method.
@@ -107,7 +111,7 @@ Gate offsets           derate of the gate-offset deck against a DELVTRAND run of
 Zero shift             a profile of zero shifts gives derate 1 at every point      exact
 Derate invariant       every delay derate >= 1 when both shifts are positive,      exact
                        unless the arc is left out and stands on the pending list
-Capacitance            ramp charge against the resistor-driven step                20 %
+Capacitance            ramp charge against the resistor-driven step                2 %
 Header                 written Liberty header against the platform header          equal
 Pending list           every row has a reason, and none names an accuracy check    exact
 =====================  ==========================================================  ===========
@@ -136,7 +140,7 @@ Fresh median error against the kit's tables      4.06 %      25 %
 Fresh worst arc error in ``signoff``             -1.64 %     5 % or 2 ps
 Aged worst arc error in ``signoff``              +1.82 %     5 % or 2 ps
 Gate-offset derate against DELVTRAND             0.00001     0.005
-Capacitance, ramp against step (worst)           0.7 %       20 %
+Capacitance, ramp against step (worst)           0.7 %       2 %
 Least delay derate over the aged table           1.102       >= 1
 ===============================================  ==========  =============
 
@@ -154,7 +158,7 @@ The passes of one arc and the time they took are listed below.
 ==============================================  ==================
 Item                                            Value
 ==============================================  ==================
-Fresh passes per arc                            49 + 4 half step
+Fresh passes per arc                            49 + 17 half step
 Aged passes per arc (corners)                   4
 Capacitance passes per cell                     4
 Seconds per pass, fresh table, 2 workers        2.28 mean, 5.70 worst script

@@ -9,7 +9,11 @@ The plan was reviewed before design work by reviewers who had no part in it
 and were given only the requirements and the plan. Each finding below is a
 failing case they showed, with the fix taken and the test, run or pending row
 that covers it. Rows R1 to R14 come from that review. Rows C1 to C3 are cases
-found later by reading the plan and the specification.
+found later by reading the plan and the specification, and C4 came from the
+first characterisation run. The changes of the first slice (step rule,
+windows, solver, capacitance method, derates below 1, check point and script
+size) were reviewed once more by one fresh reviewer with only the
+requirements and the plan, and rows V1 to V6 are that reviewer's findings.
 
 .. list-table::
    :header-rows: 1
@@ -140,12 +144,57 @@ found later by reading the plan and the specification.
      - Capacitance is the charge drawn over one ramp of each edge, the largest
        over the listed states. A resistor-driven step is simulated as a
        second method.
-     - ``make check-capacitance`` (20 %, worst 0.7 % on DFFHQNx1);
+     - ``make check-capacitance`` (2 %, see V5; worst 0.7 % on DFFHQNx1);
        ``verify`` unit tests.
    * - C4
      - At a 5 ps maximum step, DFFHQNx1 CLK->QN at (5 ps, 0.72 fF) moved by
        0.21 ps against a half step, over the 0.1 ps bound.
      - high
-     - The step is a twentieth of the output transition estimated from the
-       drive, between 0.5 and 5 ps.
-     - Half-step check on every fresh table corner.
+     - The step follows the output transition estimated from the drive
+       (see V2).
+     - Half-step check on the corners and the middle row and column.
+   * - V1
+     - The lumped-load window has no wire terms. At 5 ps, 0.72 fF and 100 um
+       the output is still at 0.111 V 1 ps before the window ends.
+     - high
+     - The wire window adds R_drive C_W + R_W (C_W / 2 + C_L) and the wire
+       step uses C_L + C_W. No wire is built yet.
+     - Pending: ``wire:ladder`` (the rule is in its row).
+   * - V2
+     - A step of a twentieth of the edge passed the half-step check at the
+       corners and failed it at 10 of 45 inner points, worst 0.168 ps against
+       0.111 ps on the fall transition at (20 ps, 5.76 fF).
+     - medium
+     - The step is a fortieth of the estimated output transition, between
+       0.5 and 2.5 ps, and the half step also runs on the middle row and
+       column of every fresh table.
+     - Half-step check (17 points per table); ``flow`` unit test of the
+       points.
+   * - V3
+     - The budget of 1 s per pass does not hold (1.43 s mean over the fresh
+       table).
+     - medium
+     - Measured and written in the characterisation document. CI ends in
+       about 8 minutes on 2 cores, inside its 60.
+     - ``make bench``; ``make test`` stage times.
+   * - V4
+     - The data change after a clock fall has no anchor, so at 320 ps a
+       stimulus could overlap a fall ramp with the next rise.
+     - low
+     - Held only for the reading of the plan. The data change is placed
+       50 ps after the end of the fall ramp, and a stimulus whose time points
+       are out of order now fails.
+     - ``deck`` unit test of the timeline.
+   * - V5
+     - A capacitance bound of 20 % cannot catch a swap of the rise and fall
+       charges (D with CLK high differs by 7.2 % between edges).
+     - low
+     - Bound tightened to 2 %. The two methods agree to 0.7 % at worst.
+     - ``verify`` unit test with the swapped D values.
+   * - V6
+     - At most six passes per script means many model loads, against one
+       script per cell and corner.
+     - low
+     - No change. The plan splits a cell's passes by a set count, and a
+       model load costs 0.03 s.
+     -

@@ -23,9 +23,9 @@ const CAPACITANCE_RC: &str = include_str!("../decks/capacitance_rc.cir");
 // Simulation settings
 // ----------------------------------------------------------------------------
 
-pub const MAX_STEP_PS: f64 = 5.0;
+pub const MAX_STEP_PS: f64 = 2.5;
 pub const MIN_STEP_PS: f64 = 0.5;
-pub const STEPS_PER_EDGE: f64 = 20.0;
+pub const STEPS_PER_EDGE: f64 = 40.0;
 pub const WINDOW_LIMIT_PS: f64 = 50_000.0;
 pub const SETTLE_TAU: f64 = 6.0;
 pub const START_PS: f64 = 50.0;
@@ -147,9 +147,10 @@ pub struct Pass {
 pub type Wave = Vec<(f64, f64)>;
 
 /// Maximum time step of a timing pass. The 10 to 90 % crossings of a fast
-/// output moved by 0.2 ps between a 2.5 ps and a 1.25 ps step, so the step is
-/// held to a twentieth of the output transition estimated from the cell's
-/// conservative drive.
+/// output moved by 0.2 ps between a 2.5 ps and a 1.25 ps step, and a step of
+/// a twentieth of the edge still missed by 0.2 ps at (20 ps, 5.76 fF), so the
+/// step is a fortieth of the output transition estimated from the cell's
+/// conservative drive, and never above 2.5 ps.
 pub fn max_step_ps(cell: &CellDef, load_ff: f64) -> f64 {
     let transition = 2.2 * cell.drive_kohm * load_ff + 10.0;
     (transition / STEPS_PER_EDGE).clamp(MIN_STEP_PS, MAX_STEP_PS)
@@ -203,6 +204,11 @@ pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, v
         t = fall + low;
     }
     let stop = rises[2] + segment;
+    for wave in [&clock, &data] {
+        if wave.windows(2).any(|pair| !(pair[1].0 > pair[0].0)) {
+            fail!("stimulus at {} ps and {} fF has time points out of order", slew_ps, load_ff);
+        }
+    }
     if stop > WINDOW_LIMIT_PS {
         fail!(
             "window of {:.0} ps at {} ps and {} fF exceeds the 50 ns limit",
@@ -477,6 +483,20 @@ mod tests {
         assert!(t.rise_start - last_data_change >= SETUP_GAP_PS);
         // D = 1 is captured before the falling output, D = 0 before the rising one
         assert_eq!(t.data[0].1, 0.0);
+    }
+
+    #[test]
+    fn data_changes_after_the_clock_fall_ends() {
+        let deck = test_deck("");
+        for slew in [5.0, 320.0] {
+            let t = flop_timeline(&deck.cell, &deck.cell.arc[0], slew, 46.08, 0.7).unwrap();
+            // clock falls end at points 4 and 8, data ramps start at points 1 and 3
+            assert!(t.data[1].0 >= t.clock[4].0 + DATA_DELAY_PS - 1e-9);
+            assert!(t.data[3].0 >= t.clock[8].0 + DATA_DELAY_PS - 1e-9);
+            for wave in [&t.clock, &t.data] {
+                assert!(wave.windows(2).all(|p| p[1].0 > p[0].0));
+            }
+        }
     }
 
     #[test]

@@ -174,6 +174,25 @@ fn flop_pass(deck: usize, cell: &CellDef, arc: usize, slew: f64, load: f64, step
     }
 }
 
+/// Points run again at half the step: the four corners of the table and the
+/// middle row and column, where the step first reaches its cap.
+pub fn half_step_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
+    let mut points = surrogate::corner_points(slews, loads);
+    for i in 0..slews {
+        points.push((i, loads / 2));
+    }
+    for j in 0..loads {
+        points.push((slews / 2, j));
+    }
+    let mut unique = Vec::new();
+    for point in points {
+        if !unique.contains(&point) {
+            unique.push(point);
+        }
+    }
+    unique
+}
+
 fn tables_from(figures: &[&Figures], slews: &[f64], loads: &[f64]) -> Result<ArcTables> {
     let mut tables = ArcTables {
         cell_rise: Table::filled(slews, loads, 0.0),
@@ -230,7 +249,7 @@ pub fn characterise(setup: &Setup, cell: &CellDef, profile: Option<&Profile>) ->
     for (index, arc) in cell.arc.iter().enumerate() {
         let (slews, loads) = setup.grid(cell, index)?;
 
-        // Fresh table and half-step corners
+        // Fresh table and half-step points
         let mut passes = Vec::new();
         for &slew in &slews {
             for &load in &loads {
@@ -238,12 +257,14 @@ pub fn characterise(setup: &Setup, cell: &CellDef, profile: Option<&Profile>) ->
             }
         }
         let corners = surrogate::corner_points(slews.len(), loads.len());
-        for &(i, j) in &corners {
+        let checked = half_step_points(slews.len(), loads.len());
+        for &(i, j) in &checked {
             passes.push(flop_pass(0, cell, index, slews[i], loads[j], deck::max_step_ps(cell, loads[j]) / 2.0, None));
         }
 
         // Aged points
         let aged_points = corners.clone();
+        let half_count = checked.len();
         if let Some(offsets) = &offsets {
             for &(i, j) in &aged_points {
                 passes.push(flop_pass(0, cell, index, slews[i], loads[j], deck::max_step_ps(cell, loads[j]), Some(offsets.clone())));
@@ -257,7 +278,7 @@ pub fn characterise(setup: &Setup, cell: &CellDef, profile: Option<&Profile>) ->
         let fresh = tables_from(&table_figures, &slews, &loads)?;
 
         // Half-step check
-        for (k, &(i, j)) in corners.iter().enumerate() {
+        for (k, &(i, j)) in checked.iter().enumerate() {
             let half = &outcome.figures[count + k];
             for edge in Edge::BOTH {
                 let normal = outcome.figures[i * loads.len() + j].edge(edge)?;
@@ -276,7 +297,7 @@ pub fn characterise(setup: &Setup, cell: &CellDef, profile: Option<&Profile>) ->
         // Aged tables through the ratio surrogate
         let mut aged_direct = BTreeMap::new();
         let aged = if offsets.is_some() {
-            let base = count + corners.len();
+            let base = count + half_count;
             let mut by_table: BTreeMap<&str, Vec<((usize, usize), f64)>> = BTreeMap::new();
             for (k, &(i, j)) in aged_points.iter().enumerate() {
                 let f = &outcome.figures[base + k];
@@ -428,4 +449,19 @@ pub fn report(result: &CellResult, cell: &str, library: &str) -> String {
         }
     }
     text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn half_step_points_cross_the_table() {
+        let points = half_step_points(7, 7);
+        assert_eq!(points.len(), 4 + 7 + 7 - 1);
+        for point in [(0, 0), (0, 6), (6, 0), (6, 6), (2, 3), (3, 4), (3, 3)] {
+            assert!(points.contains(&point), "{:?}", point);
+        }
+        assert!(!points.contains(&(1, 1)));
+    }
 }

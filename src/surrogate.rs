@@ -78,8 +78,9 @@ pub fn aged_table(fresh: &Table, aged: &[((usize, usize), f64)]) -> Result<Table
 
     let mut ratios = vec![vec![f64::NAN; columns.len()]; rows.len()];
     for ((i, j), value) in aged {
-        let r = rows.iter().position(|x| x == i).unwrap_or(0);
-        let c = columns.iter().position(|x| x == j).unwrap_or(0);
+        let (Some(r), Some(c)) = (rows.iter().position(|x| x == i), columns.iter().position(|x| x == j)) else {
+            fail!("aged point ({}, {}) is off its own grid", i, j);
+        };
         let twin = fresh.values[*i][*j];
         if !(twin > 0.0) || !value.is_finite() {
             fail!("aged point ({}, {}) has no usable fresh twin", i, j);

@@ -10,7 +10,9 @@ use crate::model::{ArcTables, Edge, Error, Result};
 // ----------------------------------------------------------------------------
 
 pub const GATE_OFFSET_BOUND: f64 = 0.005;
-pub const CAPACITANCE_SHARE: f64 = 0.20;
+/// Tight enough that a swap of the rise and fall charges fails, because the
+/// two edges of D differ by 7 % with CLK high.
+pub const CAPACITANCE_SHARE: f64 = 0.02;
 
 // ----------------------------------------------------------------------------
 // Gate offsets against DELVTRAND
@@ -292,8 +294,8 @@ pub fn capacitance_agrees(charge_ff: f64, rc_ff: f64) -> Result<f64> {
     let share = (charge_ff - rc_ff).abs() / rc_ff;
     if share > CAPACITANCE_SHARE {
         fail!(
-            "capacitance check failed: {:.4} fF by charge against {:.4} fF through the resistor ({:.1} % over 20 %)",
-            charge_ff, rc_ff, share * 100.0
+            "capacitance check failed: {:.4} fF by charge against {:.4} fF through the resistor ({:.2} % over {} %)",
+            charge_ff, rc_ff, share * 100.0, CAPACITANCE_SHARE * 100.0
         );
     }
     Ok(share)
@@ -449,10 +451,12 @@ X,CLK-QN,rising_edge,fall_transition,0 0,50,40\n";
 
     #[test]
     fn capacitance_limit_both_sides() {
-        assert!(capacitance_agrees(1.199, 1.0).is_ok());
-        assert!(capacitance_agrees(1.201, 1.0).is_err());
-        assert!(capacitance_agrees(0.801, 1.0).is_ok());
-        assert!(capacitance_agrees(0.799, 1.0).is_err());
+        assert!(capacitance_agrees(1.0199, 1.0).is_ok());
+        assert!(capacitance_agrees(1.0201, 1.0).is_err());
+        assert!(capacitance_agrees(0.9801, 1.0).is_ok());
+        assert!(capacitance_agrees(0.9799, 1.0).is_err());
+        // rise and fall of D with CLK high, swapped
+        assert!(capacitance_agrees(0.4381, 0.4718).is_err());
         assert!(capacitance_agrees(2.0, 1.0).is_err());
         assert!(capacitance_agrees(0.0, 1.0).is_err());
     }
