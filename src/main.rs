@@ -198,6 +198,9 @@ fn merge_command(library: &str, header_cell: &Path, corner: &str, output: &Path,
     let text = liberty::write_library(library, &platform, &groups);
     let written = liberty::read_header(&text)?;
     liberty::header_matches(&platform, &written).map_err(|e| Error(format!("{}: header differs from the platform: {}", output.display(), e)))?;
+    for model in liberty::read_cells(&text)? {
+        verify::max_capacitance(&model).map_err(|e| Error(format!("{}: {}", output.display(), e)))?;
+    }
     write(output, &text)
 }
 

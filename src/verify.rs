@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 use crate::fail;
-use crate::model::{ArcTables, Edge, Error, Result};
+use crate::model::{ArcTables, CellModel, Direction, Edge, Error, Result};
 
 // ----------------------------------------------------------------------------
 // Bounds
@@ -191,6 +191,30 @@ pub fn derate_misses(cell: &str, arc: &str, fresh: &ArcTables, aged: &ArcTables)
 }
 
 // ----------------------------------------------------------------------------
+// Written library
+// ----------------------------------------------------------------------------
+
+/// Every output's max_capacitance equals the last load index of its arcs.
+pub fn max_capacitance(cell: &CellModel) -> Result<()> {
+    for pin in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
+        let last = cell
+            .arcs
+            .iter()
+            .filter(|a| a.pin == pin.name)
+            .flat_map(|a| [&a.tables.cell_rise, &a.tables.cell_fall, &a.tables.rise_transition, &a.tables.fall_transition])
+            .filter_map(|t| t.index_2.last().copied())
+            .fold(f64::NAN, f64::max);
+        match pin.max_capacitance {
+            _ if last.is_nan() => fail!("{} {}: output has no timing table", cell.name, pin.name),
+            Some(value) if value == last => {}
+            Some(value) => fail!("{} {}: max_capacitance {} against the last load index {}", cell.name, pin.name, value, last),
+            None => fail!("{} {}: output has no max_capacitance", cell.name, pin.name),
+        }
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
 // Pending list
 // ----------------------------------------------------------------------------
 
@@ -304,7 +328,7 @@ pub fn capacitance_agrees(charge_ff: f64, rc_ff: f64) -> Result<f64> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::Table;
+    use crate::model::{Pin, Table, TimingArc};
 
     fn row(label: &str, deck: f64, reference: f64) -> DerateComparison {
         DerateComparison { label: label.into(), deck, reference }
@@ -447,6 +471,30 @@ X,CLK-QN,rising_edge,fall_transition,0 0,50,40\n";
         assert!(kit_errors(&CSV.replace(",0 0,50,40", ",0 0,50")).is_err());
         assert!(kit_errors(&CSV.replace(",100\n", ",0\n")).is_err());
         assert!(kit_errors("cell,arc,timing_type,table,index,own_ps,kit_ps\n").is_err());
+    }
+
+    fn cell_with(max: Option<f64>) -> CellModel {
+        let mut t = tables(10.0);
+        t.cell_rise.index_2 = vec![1.0, 46.08];
+        CellModel {
+            name: "X".into(),
+            area: 1.0,
+            pins: vec![Pin { name: "QN".into(), direction: Direction::Output, clock: false, function: None, capacitance: None, max_capacitance: max }],
+            storage: None,
+            arcs: vec![TimingArc { related_pin: "CLK".into(), pin: "QN".into(), timing_type: "rising_edge".into(), timing_sense: "non_unate".into(), tables: t }],
+            attributes: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn max_capacitance_is_the_last_load_index() {
+        assert!(max_capacitance(&cell_with(Some(46.08))).is_ok());
+        assert!(max_capacitance(&cell_with(Some(46.09))).unwrap_err().0.contains("last load index 46.08"));
+        assert!(max_capacitance(&cell_with(Some(2.0))).is_err());
+        assert!(max_capacitance(&cell_with(None)).is_err());
+        let mut bare = cell_with(Some(46.08));
+        bare.arcs.clear();
+        assert!(max_capacitance(&bare).unwrap_err().0.contains("no timing table"));
     }
 
     #[test]
