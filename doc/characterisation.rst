@@ -124,7 +124,7 @@ never clipped. A cell with no arc left is left out whole.
 4 Measured figures
 ==================
 
-The figures below come from ``.ci/run`` on a clean clone of commit adc1c20,
+The figures below come from ``.ci/run`` on a clean clone of commit 92c1560,
 restricted to 2 cores, and from ``signoff`` 1.6c in that run.
 
 4.1 Accuracy
@@ -136,39 +136,46 @@ The table gives the accuracy of DFFHQNx1_ASAP7_75t_R CLK->QN under the
 ===============================================  ==========  =============
 Figure                                           Value       Bound
 ===============================================  ==========  =============
-Fresh median error against the kit's tables      4.06 %      25 %
-Fresh worst arc error in ``signoff``             -1.64 %     5 % or 2 ps
-Aged worst arc error in ``signoff``              +1.82 %     5 % or 2 ps
-Gate-offset derate against DELVTRAND             0.00001     0.005
+Fresh median error against the kit's tables      3.98 %      25 %
+Fresh worst arc error in ``signoff``             -1.76 %     5 % or 2 ps
+Aged worst arc error in ``signoff``              +1.83 %     5 % or 2 ps
+Gate-offset derate against DELVTRAND             0.00002     0.005
 Capacitance, ramp against step (worst)           0.7 %       2 %
-Least delay derate over the aged table           1.102       >= 1
+Least delay derate over the aged table           1.1025      >= 1
 ===============================================  ==========  =============
 
-The aged worst is the rise delay at (80 ps, 0.72 fF), 80.56 ps in the table
-against 79.12 ps in ``signoff``'s own DELVTRAND run. The largest absolute aged
-error is -1.95 ps on the fall delay between grid points at (240 ps,
-17.28 fF). The histograms of the fresh errors against the kit per arc class
-are written by ``make signoff`` to ``build/report/histogram_tt.txt``.
+The fresh worst is the fall transition between grid points, 22.93 ps in the
+table against 23.34 ps in ``signoff``'s run. The aged worst is the rise delay
+at (80 ps, 0.72 fF), 80.55 ps in the table against 79.10 ps in ``signoff``'s
+own DELVTRAND run. The largest absolute aged error is -2.02 ps (-1.11 %) on
+the fall delay between grid points at (240 ps, 17.28 fF). ``signoff`` checks
+one grid point and one point between grid points per table, so the aged
+tables away from those points are not compared with a direct run in this
+release. The histograms of the fresh errors against the kit per arc class are
+written by ``make signoff`` to ``build/report/histogram_tt.txt``. In this run
+both classes of CLK->QN are slower than the kit, by a median of 4.85 % on
+delay and 3.54 % on transition, and every point lies between 0 and 12 %.
 
 4.2 Cost
 --------
 
 The passes of one arc and the time they took are listed below.
 
-==============================================  ==================
+==============================================  ===============================
 Item                                            Value
-==============================================  ==================
+==============================================  ===============================
 Fresh passes per arc                            49 + 17 half step
 Aged passes per arc (corners)                   4
 Capacitance passes per cell                     4
-Seconds per pass, fresh table, 2 workers        2.28 mean, 5.70 worst script
-Seconds per pass, ``make bench``, 1 worker      1.45 mean, 2.23 worst
-``signoff run signoff/cravel.toml``             about 20 s
-``signoff run signoff/cravel-aged.toml``        182 s of planted faults
-Whole ``.ci/run``, 2 cores                      7 min 13 s
-==============================================  ==================
+Seconds per pass, fresh table, 2 workers        1.98 mean, 4.00 worst script
+Seconds per pass, ``make bench``, 1 worker      1.44 mean, 2.28 worst
+``make unit`` (cargo build and tests)           93 s
+``make libs``                                   105 s
+``make checks``                                 12 s
+``make signoff``, both runs                     183 s, of which faults 171 s
+Whole ``.ci/run``, 2 cores                      6 min 34 s
+==============================================  ===============================
 
 The target of 1 s per pass is not met. The small loads cost most, because
-their maximum step is near 1 ps, and the passes with a 5 ps step cost 0.7 s.
-A gate-offset fault build simulates only the four aged corners and three
-passes of the gate-offset check again.
+their maximum step is near 0.5 ps. A gate-offset fault build simulates only
+the four aged corners and three passes of the gate-offset check again.

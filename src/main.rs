@@ -161,14 +161,19 @@ fn cell_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: Option<
         (Some(aged), Some(p)) => {
             let mut model = aged.clone();
             if p.pmos > 0.0 && p.nmos > 0.0 {
+                let mut left_out = Vec::new();
                 for arc in &result.arcs {
                     let Some(tables) = &arc.aged else { continue };
-                    for line in verify::derate_misses(&cell.name, &arc.label, &arc.fresh, tables) {
+                    let lines = verify::derate_misses(&cell.name, &arc.label, &arc.fresh, tables);
+                    if !lines.is_empty() {
+                        left_out.push(arc.label.clone());
+                    }
+                    for line in lines {
                         misses.push_str(&line);
                         misses.push('\n');
                     }
                 }
-                model.arcs.retain(|a| !misses.contains(&format!("{} {}->{} ", cell.name, a.related_pin, a.pin)));
+                model.arcs.retain(|a| !left_out.contains(&format!("{}->{}", a.related_pin, a.pin)));
             }
             if model.arcs.is_empty() {
                 format!("  /* {} is left out: every arc misses (build/misses/{}/{}.txt) */\n", cell.name, library, cell.name)
