@@ -153,8 +153,8 @@ one grid point and one point between grid points per table, so the aged
 tables away from those points are not compared with a direct run in this
 release. The histograms of the fresh errors against the kit per arc class are
 written by ``make signoff`` to ``build/report/histogram_tt.txt``. In this run
-both classes of CLK->QN are slower than the kit, by a median of 4.85 % on
-delay and 3.54 % on transition, and every point lies between 0 and 12 %.
+both classes of CLK->QN are slower than the kit, by a median of 4.81 % on
+delay and 3.33 % on transition, and every point lies between 0 and 12 %.
 
 4.2 Cost
 --------
@@ -168,13 +168,16 @@ Fresh passes per arc                            49 + 17 half step
 Aged passes per arc (corners)                   4
 Capacitance passes per cell                     4
 Seconds per pass, fresh table, 2 workers        1.98 mean, 4.00 worst script
-Seconds per pass, ``make bench``, 1 worker      1.44 mean, 2.28 worst
+Seconds per pass, ``make bench``, 1 worker      1.44 mean, 2.28 worst (*)
 ``make unit`` (cargo build and tests)           93 s
 ``make libs``                                   105 s
 ``make checks``                                 12 s
 ``make signoff``, both runs                     183 s, of which faults 171 s
 Whole ``.ci/run``, 2 cores                      6 min 34 s
 ==============================================  ===============================
+
+(*) ``make bench`` was run at the same commit on one core of the
+development machine, not in CI.
 
 The target of 1 s per pass is not met. The small loads cost most, because
 their maximum step is near 0.5 ps. A gate-offset fault build simulates only
