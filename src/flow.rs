@@ -163,7 +163,8 @@ fn outcome_fold(total: &mut (usize, usize, Vec<(f64, usize)>), outcome: &Outcome
 // Characterisation
 // ----------------------------------------------------------------------------
 
-fn flop_pass(deck: usize, cell: &CellDef, arc: usize, slew: f64, load: f64, step: f64, offsets: Option<Vec<(String, f64)>>) -> Pass {
+/// Timing pass of one flop arc at one slew, load and step.
+pub fn flop_pass(deck: usize, cell: &CellDef, arc: usize, slew: f64, load: f64, step: f64, offsets: Option<Vec<(String, f64)>>) -> Pass {
     let state = if offsets.is_some() { "aged" } else { "fresh" };
     Pass {
         deck,

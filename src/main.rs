@@ -238,12 +238,10 @@ fn gate_offset_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: 
         let (slews, loads) = setup.grid(&cell, index)?;
         let (slew, load) = check_point(&slews, &loads);
         points.push((arc.label(), slew, load));
-        let pass = |deck: usize, offsets: Option<Vec<(String, f64)>>, what: &str| Pass {
-            deck,
-            label: format!("{} {} {} {} ps {} fF", cell.name, arc.label(), what, slew, load),
-            stimulus: Stimulus::Flop { arc: index, slew_ps: slew, load_ff: load },
-            max_step_ps: deck::max_step_ps(&cell, load),
-            offsets,
+        let pass = |deck: usize, offsets: Option<Vec<(String, f64)>>, what: &str| {
+            let mut pass = flow::flop_pass(deck, &cell, index, slew, load, deck::max_step_ps(&cell, load), offsets);
+            pass.label = format!("{} {} {} {} ps {} fF", cell.name, arc.label(), what, slew, load);
+            pass
         };
         passes.push(pass(0, None, "fresh"));
         passes.push(pass(0, Some(offsets.clone()), "aged by gate offsets"));
@@ -381,13 +379,7 @@ fn bench_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> {
     let mut times = Vec::new();
     for k in 0..slews.len().min(loads.len()) {
         setup.runner.cache = scratch.join(format!("cache{}", k));
-        let pass = Pass {
-            deck: 0,
-            label: format!("bench {} ps {} fF", slews[k], loads[k]),
-            stimulus: Stimulus::Flop { arc: 0, slew_ps: slews[k], load_ff: loads[k] },
-            max_step_ps: deck::max_step_ps(&cell, loads[k]),
-            offsets: None,
-        };
+        let pass = flow::flop_pass(0, &cell, 0, slews[k], loads[k], deck::max_step_ps(&cell, loads[k]), None);
         let outcome = setup.runner.run(&decks, &[pass])?;
         let seconds: f64 = outcome.scripts.iter().map(|(s, _)| s).sum();
         times.push(seconds);
