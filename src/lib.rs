@@ -8,6 +8,7 @@ pub mod cell;
 pub mod corner;
 pub mod flow;
 pub mod deck;
+pub mod derate;
 pub mod lef;
 pub mod liberty;
 pub mod measure;

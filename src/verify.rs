@@ -509,3 +509,270 @@ X,CLK-QN,rising_edge,fall_transition,0 0,50,40\n";
         assert!(capacitance_agrees(0.0, 1.0).is_err());
     }
 }
+
+// ----------------------------------------------------------------------------
+// Unseen points against direct runs
+// ----------------------------------------------------------------------------
+
+pub const UNSEEN_SHARE: f64 = 0.05;
+pub const UNSEEN_FLOOR_PS: f64 = 2.0;
+pub const DERATE_BOUND: f64 = 0.01;
+
+/// One point that the fit never saw, with direct fresh and aged delays
+/// and the aged delay that the surrogate predicts.
+#[derive(Debug, Clone, PartialEq)]
+pub struct UnseenPoint {
+    pub cell: String,
+    pub arc: String,
+    pub edge: Edge,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub wire_um: f64,
+    pub fresh_ps: f64,
+    pub aged_ps: f64,
+    pub predicted_ps: f64,
+}
+
+impl UnseenPoint {
+    pub fn delay_error_ps(&self) -> f64 {
+        self.predicted_ps - self.aged_ps
+    }
+
+    pub fn delay_bound_ps(&self) -> f64 {
+        (UNSEEN_SHARE * self.aged_ps).max(UNSEEN_FLOOR_PS)
+    }
+
+    pub fn derate_error(&self) -> f64 {
+        self.predicted_ps / self.fresh_ps - self.aged_ps / self.fresh_ps
+    }
+
+    fn usable(&self) -> bool {
+        self.fresh_ps.is_finite() && self.aged_ps.is_finite() && self.predicted_ps.is_finite() && self.fresh_ps > 0.0
+    }
+
+    pub fn misses(&self) -> bool {
+        !self.usable() || self.delay_error_ps().abs() > self.delay_bound_ps() || self.derate_error().abs() > DERATE_BOUND
+    }
+
+    pub fn label(&self) -> String {
+        format!("{} {} {} at {} ps, {} fF, {} um", self.cell, self.arc, self.edge.name(), self.slew_ps, self.load_ff, self.wire_um)
+    }
+}
+
+/// Points of one edge with the largest delay error for its bound and
+/// the largest derate error.
+pub fn unseen_worst(points: &[UnseenPoint], edge: Edge) -> Result<(UnseenPoint, UnseenPoint)> {
+    let mut worst: Option<(&UnseenPoint, f64, &UnseenPoint, f64)> = None;
+    for point in points.iter().filter(|p| p.edge == edge) {
+        let share = point.delay_error_ps().abs() / point.delay_bound_ps();
+        let derate = point.derate_error().abs();
+        if !(point.usable() && share.is_finite() && derate.is_finite()) {
+            fail!("unseen-point check: {} has no usable delays", point.label());
+        }
+        worst = match worst {
+            None => Some((point, share, point, derate)),
+            Some((delay_point, delay_share, derate_point, derate_error)) => {
+                let delay = if share > delay_share { (point, share) } else { (delay_point, delay_share) };
+                let derate = if derate > derate_error { (point, derate) } else { (derate_point, derate_error) };
+                Some((delay.0, delay.1, derate.0, derate.1))
+            }
+        };
+    }
+    match worst {
+        Some((delay, _, derate, _)) => Ok((delay.clone(), derate.clone())),
+        None => fail!("unseen-point check has no {} points", edge.name()),
+    }
+}
+
+/// Text table of the points, then the worst errors of each edge.
+pub fn unseen_table(points: &[UnseenPoint]) -> String {
+    let cell_width = points.iter().map(|p| p.cell.len()).fold(4, usize::max);
+    let arc_width = points.iter().map(|p| p.arc.len()).fold(3, usize::max);
+    let mut text = format!(
+        "{:<cw$}  {:<aw$}  edge  {:>8}  {:>8}  {:>8}  {:>10}  {:>10}  {:>12}  {:>9}  {:>8}  {:>13}  {:>16}  {:>12}  result\n",
+        "cell", "arc", "slew_ps", "load_ff", "wire_um", "fresh_ps", "aged_ps", "predicted_ps", "error_ps", "bound_ps",
+        "derate_direct", "derate_predicted", "derate_error",
+        cw = cell_width,
+        aw = arc_width
+    );
+
+    // points
+    for p in points {
+        text.push_str(&format!(
+            "{:<cw$}  {:<aw$}  {:<4}  {:>8.3}  {:>8.3}  {:>8.1}  {:>10.3}  {:>10.3}  {:>12.3}  {:>+9.3}  {:>8.3}  {:>13.5}  {:>16.5}  {:>+12.5}  {}\n",
+            p.cell,
+            p.arc,
+            p.edge.name(),
+            p.slew_ps,
+            p.load_ff,
+            p.wire_um,
+            p.fresh_ps,
+            p.aged_ps,
+            p.predicted_ps,
+            p.delay_error_ps(),
+            p.delay_bound_ps(),
+            p.aged_ps / p.fresh_ps,
+            p.predicted_ps / p.fresh_ps,
+            p.derate_error(),
+            if p.misses() { "miss" } else { "ok" },
+            cw = cell_width,
+            aw = arc_width
+        ));
+    }
+
+    // worst per edge
+    for edge in Edge::BOTH {
+        if !points.iter().any(|p| p.edge == edge) {
+            continue;
+        }
+        text.push('\n');
+        match unseen_worst(points, edge) {
+            Ok((delay, derate)) => {
+                text.push_str(&format!(
+                    "{} worst delay error   {:+.3} ps against {:.3} ps ({:.1} % of the bound) at {}\n",
+                    edge.name(),
+                    delay.delay_error_ps(),
+                    delay.delay_bound_ps(),
+                    delay.delay_error_ps().abs() / delay.delay_bound_ps() * 100.0,
+                    delay.label()
+                ));
+                text.push_str(&format!(
+                    "{} worst derate error  {:+.5} against {} at {}\n",
+                    edge.name(),
+                    derate.derate_error(),
+                    DERATE_BOUND,
+                    derate.label()
+                ));
+            }
+            Err(err) => text.push_str(&format!("{}: {}\n", edge.name(), err)),
+        }
+    }
+    text
+}
+
+/// One line per point over either bound or without usable delays.
+pub fn unseen_misses(points: &[UnseenPoint]) -> Vec<String> {
+    points
+        .iter()
+        .filter(|p| p.misses())
+        .map(|p| {
+            if p.usable() {
+                format!(
+                    "{}: delay error {:+.4} ps against {:.4} ps, derate error {:+.6} against {}",
+                    p.label(),
+                    p.delay_error_ps(),
+                    p.delay_bound_ps(),
+                    p.derate_error(),
+                    DERATE_BOUND
+                )
+            } else {
+                format!("{}: no usable delays (fresh {} ps, aged {} ps, predicted {} ps)", p.label(), p.fresh_ps, p.aged_ps, p.predicted_ps)
+            }
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod unseen_tests {
+    use super::*;
+
+    const TINY: f64 = 1e-9;
+
+    fn point(edge: Edge, fresh: f64, aged: f64, predicted: f64) -> UnseenPoint {
+        UnseenPoint {
+            cell: "DFFHQNx1_ASAP7_75t_R".into(),
+            arc: "CLK->QN".into(),
+            edge,
+            slew_ps: 7.5,
+            load_ff: 3.1,
+            wire_um: 0.0,
+            fresh_ps: fresh,
+            aged_ps: aged,
+            predicted_ps: predicted,
+        }
+    }
+
+    // A fresh delay of 1 ns keeps the derate error small, so only the
+    // delay bound is tested.
+    #[test]
+    fn delay_share_limit() {
+        assert!(point(Edge::Rise, 1000.0, 100.0, 105.0 + TINY).misses());
+        assert!(!point(Edge::Rise, 1000.0, 100.0, 105.0 - TINY).misses());
+        assert!(point(Edge::Rise, 1000.0, 100.0, 95.0 - TINY).misses());
+        assert!(!point(Edge::Rise, 1000.0, 100.0, 95.0 + TINY).misses());
+        let lines = unseen_misses(&[point(Edge::Rise, 1000.0, 100.0, 105.0 + TINY)]);
+        assert_eq!(lines.len(), 1);
+        assert!(lines[0].contains("delay error +5.0000 ps against 5.0000 ps"), "{}", lines[0]);
+    }
+
+    #[test]
+    fn delay_floor_limit() {
+        assert_eq!(point(Edge::Fall, 1000.0, 20.0, 20.0).delay_bound_ps(), 2.0);
+        assert!(point(Edge::Fall, 1000.0, 20.0, 22.0 + TINY).misses());
+        assert!(!point(Edge::Fall, 1000.0, 20.0, 22.0 - TINY).misses());
+        assert!(point(Edge::Fall, 1000.0, 20.0, 18.0 - TINY).misses());
+    }
+
+    #[test]
+    fn derate_limit() {
+        let over = point(Edge::Rise, 100.0, 110.0, 111.0 + 1e-7);
+        assert!(over.delay_error_ps().abs() < over.delay_bound_ps());
+        assert!(over.misses());
+        assert!(!point(Edge::Rise, 100.0, 110.0, 111.0 - 1e-7).misses());
+        assert!(point(Edge::Rise, 100.0, 110.0, 109.0 - 1e-7).misses());
+        assert!(unseen_misses(&[over])[0].contains("derate error +0.010000 against 0.01"));
+    }
+
+    #[test]
+    fn unusable_points_miss() {
+        assert!(point(Edge::Rise, f64::NAN, 110.0, 110.0).misses());
+        assert!(point(Edge::Rise, 0.0, 110.0, 110.0).misses());
+        assert!(point(Edge::Rise, -100.0, 110.0, 110.0).misses());
+        assert!(point(Edge::Rise, 100.0, 110.0, f64::INFINITY).misses());
+        assert!(unseen_misses(&[point(Edge::Rise, 0.0, 110.0, 110.0)])[0].contains("no usable delays"));
+    }
+
+    #[test]
+    fn worst_either_order() {
+        // a: larger delay share, b: larger derate error
+        let a = point(Edge::Rise, 1000.0, 20.0, 21.5);
+        let b = point(Edge::Rise, 100.0, 110.0, 112.0);
+        let c = point(Edge::Fall, 100.0, 110.0, 130.0);
+        let mut points = vec![a.clone(), b.clone(), c];
+        for _ in 0..2 {
+            let (delay, derate) = unseen_worst(&points, Edge::Rise).unwrap();
+            assert_eq!(delay, a);
+            assert_eq!(derate, b);
+            points.reverse();
+        }
+    }
+
+    #[test]
+    fn worst_of_nothing_or_nan_fails() {
+        assert!(unseen_worst(&[], Edge::Rise).unwrap_err().0.contains("no rise points"));
+        assert!(unseen_worst(&[point(Edge::Fall, 100.0, 110.0, 110.0)], Edge::Rise).is_err());
+        let points = [point(Edge::Rise, 100.0, 110.0, 110.5), point(Edge::Rise, 100.0, f64::NAN, 110.0)];
+        assert!(unseen_worst(&points, Edge::Rise).unwrap_err().0.contains("no usable delays"));
+    }
+
+    #[test]
+    fn table_lists_points_and_worst() {
+        let points = [
+            point(Edge::Rise, 100.0, 110.0, 110.5),
+            UnseenPoint { slew_ps: 20.0, ..point(Edge::Rise, 100.0, 110.0, 112.0) },
+            point(Edge::Fall, 1000.0, 20.0, 21.5),
+        ];
+        let text = unseen_table(&points);
+        let lines: Vec<&str> = text.lines().collect();
+        assert!(lines[0].starts_with("cell") && lines[0].ends_with("result"));
+        assert!(lines[1].ends_with(" ok") && lines[2].ends_with(" miss") && lines[3].ends_with(" ok"), "{}", text);
+
+        // result column in one place on every line
+        let column = |l: &str| l.len() - l.rsplit(' ').next().unwrap().len();
+        assert!(lines[1..4].iter().all(|l| column(l) == column(lines[0])), "{}", text);
+
+        assert!(text.contains("rise worst delay error   +2.000 ps against 5.500 ps (36.4 % of the bound) at DFFHQNx1_ASAP7_75t_R CLK->QN rise at 20 ps"), "{}", text);
+        assert!(text.contains("rise worst derate error  +0.02000 against 0.01 at DFFHQNx1_ASAP7_75t_R CLK->QN rise at 20 ps"), "{}", text);
+        assert!(text.contains("fall worst delay error   +1.500 ps against 2.000 ps (75.0 % of the bound)"), "{}", text);
+    }
+}
