@@ -15,5 +15,7 @@ pub mod netlist;
 pub mod profile;
 pub mod reference;
 pub mod run;
+pub mod setrc;
 pub mod surrogate;
 pub mod verify;
+pub mod wire;

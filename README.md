@@ -36,10 +36,10 @@ The repository holds the sources and inputs listed below.
 |---|---|
 | `src/` | the crate |
 | `decks/` | ngspice control-script and pass templates |
-| `cells/`, `profiles/` | cell definitions and ageing profiles |
+| `cells/`, `profiles/`, `wires/` | cell definitions, ageing profiles and wire models |
 | `signoff/` | `signoff` configurations, the locked limits and the pending list |
 | `lib/` | small Liberty samples, rebuilt and compared by `signoff` |
-| `tests/cases/`, `tests/faults/` | inputs written for the tests, and planted faults |
+| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | inputs written for the tests, platform lines copied for them, and planted faults |
 | `doc/` | datasheet, measured figures and the design review |
 
 ## 4 Open items
