@@ -1,6 +1,8 @@
 // ----------------------------------------------------------------------------
-// surrogate.rs : aged tables from fresh tables and aged ratios
+// surrogate.rs : aged tables and wire delays from fresh tables
 // ----------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
 
 use crate::fail;
 use crate::model::{Result, Table};
@@ -27,6 +29,10 @@ pub fn locate(axis: &[f64], x: f64) -> Result<(usize, f64)> {
     Ok((k, (x - axis[k]) / (axis[k + 1] - axis[k])))
 }
 
+fn blend(low: f64, high: f64, t: f64) -> f64 {
+    low + t * (high - low)
+}
+
 /// Bilinear lookup. Written as a start value plus steps, so a table whose
 /// corners are equal returns that value exactly.
 pub fn bilinear(xs: &[f64], ys: &[f64], values: &[Vec<f64>], x: f64, y: f64) -> Result<f64> {
@@ -35,13 +41,29 @@ pub fn bilinear(xs: &[f64], ys: &[f64], values: &[Vec<f64>], x: f64, y: f64) -> 
     }
     let (i, u) = locate(xs, x)?;
     let (j, v) = locate(ys, y)?;
-    let v00 = values[i][j];
-    let v01 = values[i][j + 1];
-    let v10 = values[i + 1][j];
-    let v11 = values[i + 1][j + 1];
-    let low = v00 + v * (v01 - v00);
-    let high = v10 + v * (v11 - v10);
-    Ok(low + u * (high - low))
+    let low = blend(values[i][j], values[i][j + 1], v);
+    let high = blend(values[i + 1][j], values[i + 1][j + 1], v);
+    Ok(blend(low, high, u))
+}
+
+/// Trilinear lookup, `values[i][j][k]` at `xs[i]`, `ys[j]`, `zs[k]`, with the
+/// end intervals extrapolating as in `bilinear`.
+#[allow(clippy::too_many_arguments)]
+pub fn trilinear(xs: &[f64], ys: &[f64], zs: &[f64], values: &[Vec<Vec<f64>>], x: f64, y: f64, z: f64) -> Result<f64> {
+    let fits = values.len() == xs.len()
+        && values.iter().all(|plane| plane.len() == ys.len() && plane.iter().all(|row| row.len() == zs.len()));
+    if !fits {
+        fail!("table shape does not match its axes");
+    }
+    let (i, u) = locate(xs, x)?;
+    let (j, v) = locate(ys, y)?;
+    let (k, w) = locate(zs, z)?;
+    let plane = |p: &[Vec<f64>]| {
+        let low = blend(p[j][k], p[j][k + 1], w);
+        let high = blend(p[j + 1][k], p[j + 1][k + 1], w);
+        blend(low, high, v)
+    };
+    Ok(blend(plane(&values[i]), plane(&values[i + 1]), u))
 }
 
 /// Lookup of a Liberty table at a slew and load, linear in both indices.
@@ -49,9 +71,31 @@ pub fn lookup(table: &Table, slew: f64, load: f64) -> Result<f64> {
     bilinear(&table.index_1, &table.index_2, &table.values, slew, load)
 }
 
+/// Piecewise-linear value on a sorted axis, held at the end values outside
+/// it. An axis of one point gives a constant.
+fn held(axis: &[f64], values: &[f64], x: f64) -> f64 {
+    let last = axis.len() - 1;
+    if x <= axis[0] {
+        return values[0];
+    }
+    if x >= axis[last] {
+        return values[last];
+    }
+    let k = axis.partition_point(|&a| a <= x) - 1;
+    blend(values[k], values[k + 1], (x - axis[k]) / (axis[k + 1] - axis[k]))
+}
+
+fn linear(axis: &[f64], values: &[f64], x: f64) -> Result<f64> {
+    let (k, t) = locate(axis, x)?;
+    Ok(blend(values[k], values[k + 1], t))
+}
+
 // ----------------------------------------------------------------------------
 // Aged points
 // ----------------------------------------------------------------------------
+
+pub const LUMPED_STAGES: usize = 4;
+pub const WIRE_STAGES: usize = 3;
 
 /// Aged points of a table, as grid positions (slew index, load index).
 /// The first set is the four corners of the slew and load grid.
@@ -59,48 +103,334 @@ pub fn corner_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
     vec![(0, 0), (0, loads - 1), (slews - 1, 0), (slews - 1, loads - 1)]
 }
 
-/// Aged table: the fresh table times the aged-to-fresh ratio, with the
-/// ratio interpolated bilinearly in log slew and log load between the aged
-/// points. The points must cover a full product of slew and load indices,
-/// including the grid's corners.
-pub fn aged_table(fresh: &Table, aged: &[((usize, usize), f64)]) -> Result<Table> {
-    let mut rows: Vec<usize> = aged.iter().map(|((i, _), _)| *i).collect();
-    let mut columns: Vec<usize> = aged.iter().map(|((_, j), _)| *j).collect();
-    rows.sort();
-    rows.dedup();
-    columns.sort();
-    columns.dedup();
-    let last_row = fresh.index_1.len() - 1;
-    let last_column = fresh.index_2.len() - 1;
-    if rows.first() != Some(&0) || rows.last() != Some(&last_row) || columns.first() != Some(&0) || columns.last() != Some(&last_column) {
-        fail!("aged points do not reach the corners of the grid");
+fn add(points: &mut Vec<(usize, usize)>, point: (usize, usize)) {
+    if !points.contains(&point) {
+        points.push(point);
+    }
+}
+
+fn staged_grid(slews: usize, loads: usize) -> Result<()> {
+    if slews < 2 || loads < 2 {
+        fail!("a grid of {} slews and {} loads is too small for aged points", slews, loads);
+    }
+    Ok(())
+}
+
+/// Lumped aged points of an escalation stage, each stage holding the points
+/// of the one before. The middle index is half the axis length.
+pub fn lumped_stage(slews: usize, loads: usize, stage: usize) -> Result<Vec<(usize, usize)>> {
+    if stage >= LUMPED_STAGES {
+        fail!("lumped stage {} is past the last stage {}", stage, LUMPED_STAGES - 1);
+    }
+    staged_grid(slews, loads)?;
+    let (middle_slew, last_slew) = (slews / 2, slews - 1);
+    let (middle_load, last_load) = (loads / 2, loads - 1);
+
+    // Corners
+    let mut points = corner_points(slews, loads);
+
+    // Three by three
+    if stage >= 1 {
+        for i in [0, middle_slew, last_slew] {
+            for j in [0, middle_load, last_load] {
+                add(&mut points, (i, j));
+            }
+        }
     }
 
-    let mut ratios = vec![vec![f64::NAN; columns.len()]; rows.len()];
-    for ((i, j), value) in aged {
-        let (Some(r), Some(c)) = (rows.iter().position(|x| x == i), columns.iter().position(|x| x == j)) else {
-            fail!("aged point ({}, {}) is off its own grid", i, j);
-        };
-        let twin = fresh.values[*i][*j];
+    // Middle load column
+    if stage >= 2 {
+        for i in 0..slews {
+            add(&mut points, (i, middle_load));
+        }
+    }
+
+    // End load columns
+    if stage >= 3 {
+        for i in 0..slews {
+            add(&mut points, (i, 0));
+            add(&mut points, (i, last_load));
+        }
+    }
+    Ok(points)
+}
+
+/// Slew and load positions of the aged wire points of a stage. The caller
+/// runs each position at every wire length.
+pub fn wire_stage(slews: usize, loads: usize, stage: usize) -> Result<Vec<(usize, usize)>> {
+    if stage >= WIRE_STAGES {
+        fail!("wire stage {} is past the last stage {}", stage, WIRE_STAGES - 1);
+    }
+    staged_grid(slews, loads)?;
+    let last_slew = slews - 1;
+    let (middle_load, last_load) = (loads / 2, loads - 1);
+
+    let mut points = vec![(0, 0)];
+    if stage >= 1 {
+        add(&mut points, (0, middle_load));
+        add(&mut points, (0, last_load));
+    }
+    if stage >= 2 {
+        for j in [0, middle_load, last_load] {
+            add(&mut points, (last_slew, j));
+        }
+    }
+    Ok(points)
+}
+
+// ----------------------------------------------------------------------------
+// Aged tables
+// ----------------------------------------------------------------------------
+
+/// Aged table: the fresh table times the aged-to-fresh ratio. The ratio is
+/// taken linearly in log slew over the aged rows of each aged load column,
+/// then linearly in log load between those columns. The first and last load
+/// columns must be present, and every present column must hold the first and
+/// last slew.
+pub fn aged_table(fresh: &Table, aged: &[((usize, usize), f64)]) -> Result<Table> {
+    let slews = fresh.index_1.len();
+    let loads = fresh.index_2.len();
+    if slews == 0 || loads == 0 || fresh.values.len() != slews || fresh.values.iter().any(|row| row.len() != loads) {
+        fail!("table shape does not match its axes");
+    }
+    if fresh.index_1.iter().chain(&fresh.index_2).any(|&index| !(index > 0.0)) {
+        fail!("table indices must be positive to be taken in logs");
+    }
+
+    // Ratios by load column
+    let mut columns: BTreeMap<usize, Vec<(usize, f64)>> = BTreeMap::new();
+    for &((i, j), value) in aged {
+        if i >= slews || j >= loads {
+            fail!("aged point ({}, {}) is off the {} x {} grid", i, j, slews, loads);
+        }
+        let twin = fresh.values[i][j];
         if !(twin > 0.0) || !value.is_finite() {
             fail!("aged point ({}, {}) has no usable fresh twin", i, j);
         }
-        ratios[r][c] = value / twin;
+        let column = columns.entry(j).or_default();
+        if column.iter().any(|&(row, _)| row == i) {
+            fail!("aged point ({}, {}) is given twice", i, j);
+        }
+        column.push((i, value / twin));
     }
-    if ratios.iter().flatten().any(|r| r.is_nan()) {
-        fail!("aged points do not form a full product of slews and loads");
+    if !columns.contains_key(&0) || !columns.contains_key(&(loads - 1)) {
+        fail!("aged points do not reach the first and last load columns");
+    }
+    for (j, column) in columns.iter_mut() {
+        column.sort_by_key(|&(row, _)| row);
+        if column[0].0 != 0 || column[column.len() - 1].0 != slews - 1 {
+            fail!("aged points of load column {} do not reach the first and last slew", j);
+        }
     }
 
-    let xs: Vec<f64> = rows.iter().map(|&i| fresh.index_1[i].ln()).collect();
-    let ys: Vec<f64> = columns.iter().map(|&j| fresh.index_2[j].ln()).collect();
+    // Along log slew in each column
+    let log_slews: Vec<f64> = fresh.index_1.iter().map(|s| s.ln()).collect();
+    let log_loads: Vec<f64> = fresh.index_2.iter().map(|c| c.ln()).collect();
+    let mut by_column = Vec::with_capacity(columns.len());
+    for column in columns.values() {
+        let axis: Vec<f64> = column.iter().map(|&(row, _)| log_slews[row]).collect();
+        let ratios: Vec<f64> = column.iter().map(|&(_, ratio)| ratio).collect();
+        let mut at_slew = Vec::with_capacity(slews);
+        for &x in &log_slews {
+            at_slew.push(linear(&axis, &ratios, x)?);
+        }
+        by_column.push(at_slew);
+    }
+
+    // Across log load
+    let column_axis: Vec<f64> = columns.keys().map(|&j| log_loads[j]).collect();
     let mut out = fresh.clone();
-    for i in 0..fresh.index_1.len() {
-        for j in 0..fresh.index_2.len() {
-            let ratio = bilinear(&xs, &ys, &ratios, fresh.index_1[i].ln(), fresh.index_2[j].ln())?;
-            out.values[i][j] = fresh.values[i][j] * ratio;
+    for (i, row) in out.values.iter_mut().enumerate() {
+        let across: Vec<f64> = by_column.iter().map(|at_slew| at_slew[i]).collect();
+        for (value, &x) in row.iter_mut().zip(&log_loads) {
+            *value *= linear(&column_axis, &across, x)?;
         }
     }
     Ok(out)
+}
+
+// ----------------------------------------------------------------------------
+// Driver
+// ----------------------------------------------------------------------------
+
+/// Driver at one slew, a straight line of delay against load.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Driver {
+    pub req_kohm: f64,
+    pub intrinsic_ps: f64,
+}
+
+/// Driver line through the delays at the two table loads around `load`,
+/// each taken linearly in slew. A load past the last index uses the last
+/// interval, as does the table lookup.
+pub fn driver(table: &Table, slew: f64, load: f64) -> Result<Driver> {
+    if table.values.len() != table.index_1.len() || table.values.iter().any(|row| row.len() != table.index_2.len()) {
+        fail!("table shape does not match its axes");
+    }
+    if !slew.is_finite() || !load.is_finite() {
+        fail!("driver asked at {} ps and {} fF", slew, load);
+    }
+    let (i, u) = locate(&table.index_1, slew)?;
+    let (j, _) = locate(&table.index_2, load)?;
+    let delay = |column: usize| blend(table.values[i][column], table.values[i + 1][column], u);
+
+    let low_load = table.index_2[j];
+    let req = (delay(j + 1) - delay(j)) / (table.index_2[j + 1] - low_load);
+    if !(req > 0.0 && req.is_finite()) {
+        fail!("driver resistance at {} ps and {} fF is {} kohm, not positive", slew, load, req);
+    }
+    Ok(Driver { req_kohm: req, intrinsic_ps: delay(j) - req * low_load })
+}
+
+// ----------------------------------------------------------------------------
+// Wire prediction
+// ----------------------------------------------------------------------------
+
+/// Total resistance and capacitance of a wire.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct WireRc {
+    pub resistance_kohm: f64,
+    pub capacitance_ff: f64,
+}
+
+/// Share of the driver slowdown seen on a wire path, eq. 4 of "Impact of
+/// Interconnect Length on BTI and HCI Induced Frequency Degradation",
+/// section IV-A.
+pub fn alpha(req_aged_kohm: f64, wire: &WireRc, load_ff: f64) -> f64 {
+    let local = req_aged_kohm * (wire.capacitance_ff + load_ff);
+    let far = wire.resistance_kohm * (wire.capacitance_ff / 2.0 + load_ff);
+    local / (local + far)
+}
+
+/// Fractional slowdowns of the interconnect path (eq. 2) and the logic path
+/// (eq. 3). The logic path is reduced to dReq / Req' so it holds at zero
+/// load.
+pub fn path_slowdowns(req_kohm: f64, req_aged_kohm: f64, wire: &WireRc, load_ff: f64) -> (f64, f64) {
+    let shift = req_aged_kohm - req_kohm;
+    let total = wire.capacitance_ff + load_ff;
+    let spread = req_aged_kohm * total + wire.resistance_kohm * (wire.capacitance_ff / 2.0 + load_ff);
+    let interconnect = shift * total / spread;
+    let logic = shift / req_aged_kohm;
+    (interconnect, logic)
+}
+
+/// Alpha as the ratio of the two path slowdowns (eq. 2 over eq. 3).
+pub fn alpha_from_paths(req_kohm: f64, req_aged_kohm: f64, wire: &WireRc, load_ff: f64) -> Result<f64> {
+    let (interconnect, logic) = path_slowdowns(req_kohm, req_aged_kohm, wire, load_ff);
+    if !interconnect.is_finite() || !logic.is_finite() {
+        fail!("path slowdowns {} and {} are not finite", interconnect, logic);
+    }
+    if logic == 0.0 {
+        fail!("alpha is undefined without a driver shift ({} kohm both fresh and aged)", req_kohm);
+    }
+    Ok(interconnect / logic)
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct WirePrediction {
+    pub alpha: f64,
+    pub x: f64,
+    pub aged_ps: f64,
+}
+
+/// Aged delay through a wire from the simulated fresh delay with that wire.
+/// The drivers are read from the lumped tables at the driver's total load
+/// (load plus wire capacitance).
+pub fn predict_wire(fresh_ps: f64, fresh: &Driver, aged: &Driver, wire: &WireRc, load_ff: f64) -> Result<WirePrediction> {
+    if !(fresh.req_kohm > 0.0) || !(aged.req_kohm > 0.0) {
+        fail!("driver resistances {} and {} kohm must both be positive", fresh.req_kohm, aged.req_kohm);
+    }
+    let alpha = alpha(aged.req_kohm, wire, load_ff);
+    let x = alpha * (aged.req_kohm - fresh.req_kohm) / aged.req_kohm;
+    if !(x < 1.0) {
+        fail!("wire slowdown {} at {} fF is not below 1", x, load_ff);
+    }
+    let intrinsic_shift = aged.intrinsic_ps - fresh.intrinsic_ps;
+    let aged_ps = fresh_ps + intrinsic_shift + (fresh_ps - fresh.intrinsic_ps) * x / (1.0 - x);
+    Ok(WirePrediction { alpha, x, aged_ps })
+}
+
+// ----------------------------------------------------------------------------
+// Wire residual
+// ----------------------------------------------------------------------------
+
+/// Simulated less predicted aged delay at one wire point.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ResidualPoint {
+    pub slew: f64,
+    pub load: f64,
+    pub length: f64,
+    pub value: f64,
+}
+
+fn distinct(values: impl Iterator<Item = f64>) -> Result<Vec<f64>> {
+    let mut axis: Vec<f64> = values.collect();
+    if axis.iter().any(|v| !v.is_finite()) {
+        fail!("residual point has a coordinate that is not finite");
+    }
+    axis.sort_by(|a, b| a.total_cmp(b));
+    axis.dedup();
+    Ok(axis)
+}
+
+/// Residual at a slew, load and wire length. It is zero at zero length,
+/// linear in length between the given lengths and held past the longest. In
+/// log slew and log load it is linear between the given values and held at
+/// the end values outside them.
+pub fn residual(points: &[ResidualPoint], slew: f64, load: f64, length: f64) -> Result<f64> {
+    if points.is_empty() {
+        return Ok(0.0);
+    }
+    if !(slew > 0.0 && slew.is_finite() && load > 0.0 && load.is_finite() && length >= 0.0 && length.is_finite()) {
+        fail!("residual asked at {} ps, {} fF and {} um", slew, load, length);
+    }
+
+    // Product grid
+    let slews = distinct(points.iter().map(|p| p.slew))?;
+    let loads = distinct(points.iter().map(|p| p.load))?;
+    let lengths = distinct(points.iter().map(|p| p.length))?;
+    if !(slews[0] > 0.0 && loads[0] > 0.0) {
+        fail!("residual points need positive slews and loads");
+    }
+    if !(lengths[0] > 0.0) {
+        fail!("residual points need positive wire lengths, not {} um", lengths[0]);
+    }
+    let mut grid = vec![vec![vec![f64::NAN; lengths.len()]; loads.len()]; slews.len()];
+    for p in points {
+        if !p.value.is_finite() {
+            fail!("residual at {} ps, {} fF and {} um is not finite", p.slew, p.load, p.length);
+        }
+        let a = slews.partition_point(|&s| s < p.slew);
+        let b = loads.partition_point(|&c| c < p.load);
+        let c = lengths.partition_point(|&l| l < p.length);
+        if !grid[a][b][c].is_nan() {
+            fail!("residual at {} ps, {} fF and {} um is given twice", p.slew, p.load, p.length);
+        }
+        grid[a][b][c] = p.value;
+    }
+    if points.len() != slews.len() * loads.len() * lengths.len() {
+        fail!(
+            "{} residual points do not form a full product of {} slews, {} loads and {} lengths",
+            points.len(), slews.len(), loads.len(), lengths.len()
+        );
+    }
+
+    // Length, then log load, then log slew
+    let length_axis: Vec<f64> = std::iter::once(0.0).chain(lengths.iter().copied()).collect();
+    let log_loads: Vec<f64> = loads.iter().map(|c| c.ln()).collect();
+    let log_slews: Vec<f64> = slews.iter().map(|s| s.ln()).collect();
+    let mut by_slew = Vec::with_capacity(slews.len());
+    for plane in &grid {
+        let by_load: Vec<f64> = plane
+            .iter()
+            .map(|row| {
+                let values: Vec<f64> = std::iter::once(0.0).chain(row.iter().copied()).collect();
+                held(&length_axis, &values, length)
+            })
+            .collect();
+        by_slew.push(held(&log_loads, &by_load, load.ln()));
+    }
+    Ok(held(&log_slews, &by_slew, slew.ln()))
 }
 
 #[cfg(test)]
@@ -189,5 +519,482 @@ mod tests {
         let mut gap: Vec<_> = corner_points(3, 3).into_iter().map(|(i, j)| ((i, j), t.values[i][j])).collect();
         gap.push(((1, 1), 23.0));
         assert!(aged_table(&t, &gap).is_err());
+    }
+
+    // ------------------------------------------------------------------------
+    // Trilinear lookup
+    // ------------------------------------------------------------------------
+
+    fn cube() -> (Vec<f64>, Vec<f64>, Vec<f64>, Vec<Vec<Vec<f64>>>) {
+        let values = vec![
+            vec![vec![3.0, 4.5, 7.0], vec![5.5, 6.25, 9.0], vec![8.0, 10.5, 12.75]],
+            vec![vec![13.0, 15.5, 16.25], vec![17.5, 19.0, 22.5], vec![21.0, 24.75, 27.5]],
+            vec![vec![29.0, 31.5, 36.0], vec![33.25, 38.0, 41.5], vec![40.0, 44.5, 50.0]],
+        ];
+        (vec![1.0, 2.0, 4.0], vec![10.0, 20.0, 30.0], vec![0.5, 1.0, 3.0], values)
+    }
+
+    /// Sum over the eight corners of a cell, each weighted by its share.
+    fn corner_sum(values: &[Vec<Vec<f64>>], cell: (usize, usize, usize), at: (f64, f64, f64)) -> f64 {
+        let mut sum = 0.0;
+        for a in 0..2 {
+            for b in 0..2 {
+                for c in 0..2 {
+                    let wx = if a == 1 { at.0 } else { 1.0 - at.0 };
+                    let wy = if b == 1 { at.1 } else { 1.0 - at.1 };
+                    let wz = if c == 1 { at.2 } else { 1.0 - at.2 };
+                    sum += wx * wy * wz * values[cell.0 + a][cell.1 + b][cell.2 + c];
+                }
+            }
+        }
+        sum
+    }
+
+    #[test]
+    fn trilinear_off_grid_in_every_axis() {
+        let (xs, ys, zs, values) = cube();
+        let mut all: Vec<f64> = values.iter().flatten().flatten().copied().collect();
+        all.sort_by(|a, b| a.total_cmp(b));
+        all.dedup();
+        assert_eq!(all.len(), 27);
+
+        // 1.25, 17 and 0.6 sit a quarter, 0.7 and a fifth into the first cells
+        let hand = corner_sum(&values, (0, 0, 0), (0.25, 0.7, 0.2));
+        assert!((hand - 7.83625).abs() < 1e-12);
+        let got = trilinear(&xs, &ys, &zs, &values, 1.25, 17.0, 0.6).unwrap();
+        assert!((got - hand).abs() < 1e-12);
+    }
+
+    #[test]
+    fn trilinear_in_last_interval() {
+        let (xs, ys, zs, values) = cube();
+        let hand = corner_sum(&values, (1, 1, 1), (0.5, 0.5, 0.5));
+        assert!((hand - 33.46875).abs() < 1e-12);
+        assert!((trilinear(&xs, &ys, &zs, &values, 3.0, 25.0, 2.0).unwrap() - hand).abs() < 1e-12);
+
+        // past the last x index
+        let hand = corner_sum(&values, (1, 1, 1), (1.5, 0.5, 0.5));
+        assert!((hand - 53.53125).abs() < 1e-12);
+        assert!((trilinear(&xs, &ys, &zs, &values, 5.0, 25.0, 2.0).unwrap() - hand).abs() < 1e-12);
+    }
+
+    #[test]
+    fn trilinear_on_grid_and_garbled_axes() {
+        let (xs, ys, zs, values) = cube();
+        assert!((trilinear(&xs, &ys, &zs, &values, 2.0, 30.0, 1.0).unwrap() - 24.75).abs() < 1e-12);
+        assert!((trilinear(&xs, &ys, &zs, &values, 1.0, 10.0, 0.5).unwrap() - 3.0).abs() < 1e-12);
+
+        assert!(trilinear(&xs, &[10.0, 10.0, 30.0], &zs, &values, 1.5, 15.0, 0.75).is_err());
+        assert!(trilinear(&xs, &ys, &[0.5], &values, 1.5, 15.0, 0.75).is_err());
+        let mut short = values.clone();
+        short[1][2].pop();
+        assert!(trilinear(&xs, &ys, &zs, &short, 1.5, 15.0, 0.75).is_err());
+        short = values.clone();
+        short.pop();
+        assert!(trilinear(&xs, &ys, &zs, &short, 1.5, 15.0, 0.75).is_err());
+    }
+
+    // ------------------------------------------------------------------------
+    // Grid tables
+    // ------------------------------------------------------------------------
+
+    const SLEWS: [f64; 7] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0];
+    const LOADS: [f64; 8] = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16];
+
+    /// Fresh delay table on the slew grid and the first `loads` load indices.
+    fn grid_table(loads: usize) -> Table {
+        let mut table = Table::filled(&SLEWS, &LOADS[..loads], 0.0);
+        table = table.map(|i, j, _| 6.0 + 0.12 * SLEWS[i] + 1.9 * LOADS[j] + 0.4 * (SLEWS[i] * LOADS[j]).sqrt());
+        table
+    }
+
+    fn ratio(i: usize, j: usize) -> f64 {
+        1.05 + 0.011 * i as f64 + 0.0017 * j as f64 + 0.0003 * (i * j) as f64
+    }
+
+    fn aged_at(fresh: &Table, points: &[(usize, usize)]) -> Vec<((usize, usize), f64)> {
+        points.iter().map(|&(i, j)| ((i, j), fresh.values[i][j] * ratio(i, j))).collect()
+    }
+
+    fn relative(got: f64, want: f64) -> f64 {
+        ((got - want) / want).abs()
+    }
+
+    #[test]
+    fn product_matches_bilinear() {
+        let fresh = grid_table(7);
+        let points = lumped_stage(7, 7, 1).unwrap();
+        let out = aged_table(&fresh, &aged_at(&fresh, &points)).unwrap();
+
+        // earlier form, bilinear in logs over the 3 x 3 ratio grid
+        let index = [0, 3, 6];
+        let xs: Vec<f64> = index.iter().map(|&i| SLEWS[i].ln()).collect();
+        let ys: Vec<f64> = index.iter().map(|&j| LOADS[j].ln()).collect();
+        let ratios: Vec<Vec<f64>> = index.iter().map(|&i| index.iter().map(|&j| ratio(i, j)).collect()).collect();
+        for i in 0..7 {
+            for j in 0..7 {
+                let want = fresh.values[i][j] * bilinear(&xs, &ys, &ratios, SLEWS[i].ln(), LOADS[j].ln()).unwrap();
+                assert!(relative(out.values[i][j], want) < 1e-12, "({}, {})", i, j);
+            }
+        }
+    }
+
+    #[test]
+    fn partial_columns_by_hand() {
+        let fresh = grid_table(7);
+        let mut all: Vec<f64> = (0..49).map(|k| ratio(k / 7, k % 7)).collect();
+        all.sort_by(|a, b| a.total_cmp(b));
+        all.dedup();
+        assert_eq!(all.len(), 49);
+
+        let mut points = Vec::new();
+        for i in [0, 3, 6] {
+            points.push((i, 0));
+            points.push((i, 6));
+        }
+        for i in 0..7 {
+            points.push((i, 3));
+        }
+        let out = aged_table(&fresh, &aged_at(&fresh, &points)).unwrap();
+        let got = |i: usize, j: usize| out.values[i][j] / fresh.values[i][j];
+
+        // aged column
+        assert!(relative(got(1, 3), ratio(1, 3)) < 1e-12);
+
+        // 10 ps and 1.44 fF sit a third of the way up their intervals in logs
+        let first = ratio(0, 0) + (ratio(3, 0) - ratio(0, 0)) / 3.0;
+        let hand = first + (ratio(1, 3) - first) / 3.0;
+        assert!(relative(got(1, 1), hand) < 1e-12);
+
+        // 160 ps and 23.04 fF are two thirds of the way up their intervals
+        let last = ratio(3, 6) + 2.0 * (ratio(6, 6) - ratio(3, 6)) / 3.0;
+        let hand = ratio(5, 3) + 2.0 * (last - ratio(5, 3)) / 3.0;
+        assert!(relative(got(5, 5), hand) < 1e-12);
+    }
+
+    #[test]
+    fn every_lumped_stage_builds_a_table() {
+        let fresh = grid_table(7);
+        for stage in 0..LUMPED_STAGES {
+            let points = lumped_stage(7, 7, stage).unwrap();
+            let aged = aged_at(&fresh, &points);
+            let out = aged_table(&fresh, &aged).unwrap();
+            for ((i, j), value) in aged {
+                assert!(relative(out.values[i][j], value) < 1e-12);
+            }
+        }
+    }
+
+    #[test]
+    fn column_without_end_rows_fails() {
+        let fresh = grid_table(7);
+        let mut points = corner_points(7, 7);
+        points.push((0, 3));
+        assert!(aged_table(&fresh, &aged_at(&fresh, &points)).is_err());
+        let mut twice = aged_at(&fresh, &corner_points(7, 7));
+        twice.push(twice[0]);
+        assert!(aged_table(&fresh, &twice).is_err());
+        let off = vec![((0, 0), 12.0), ((0, 7), 14.0), ((6, 0), 60.0), ((6, 7), 90.0)];
+        assert!(aged_table(&fresh, &off).is_err());
+    }
+
+    // ------------------------------------------------------------------------
+    // Aged point stages
+    // ------------------------------------------------------------------------
+
+    #[test]
+    fn lumped_stage_counts() {
+        let counts: Vec<usize> = (0..LUMPED_STAGES).map(|stage| lumped_stage(7, 7, stage).unwrap().len()).collect();
+        assert_eq!(counts, vec![4, 9, 13, 21]);
+        assert!(lumped_stage(7, 7, LUMPED_STAGES).is_err());
+    }
+
+    #[test]
+    fn lumped_stage_order() {
+        let mut previous = Vec::new();
+        for stage in 0..LUMPED_STAGES {
+            let points = lumped_stage(7, 7, stage).unwrap();
+            assert_eq!(points[..previous.len()], previous[..]);
+            for (k, point) in points.iter().enumerate() {
+                assert!(!points[..k].contains(point));
+            }
+            previous = points;
+        }
+        assert_eq!(lumped_stage(7, 7, 0).unwrap(), corner_points(7, 7));
+        assert_eq!(lumped_stage(7, 7, 1).unwrap()[4..], [(0, 3), (3, 0), (3, 3), (3, 6), (6, 3)]);
+        let full = lumped_stage(7, 7, 3).unwrap();
+        for i in 0..7 {
+            for j in [0, 3, 6] {
+                assert!(full.contains(&(i, j)));
+            }
+        }
+    }
+
+    #[test]
+    fn wire_stage_points() {
+        assert_eq!(wire_stage(7, 7, 0).unwrap(), vec![(0, 0)]);
+        assert_eq!(wire_stage(7, 7, 1).unwrap(), vec![(0, 0), (0, 3), (0, 6)]);
+        assert_eq!(wire_stage(7, 7, 2).unwrap(), vec![(0, 0), (0, 3), (0, 6), (6, 0), (6, 3), (6, 6)]);
+        assert!(wire_stage(7, 7, WIRE_STAGES).is_err());
+        assert!(wire_stage(1, 7, 0).is_err());
+    }
+
+    // ------------------------------------------------------------------------
+    // Driver
+    // ------------------------------------------------------------------------
+
+    #[test]
+    fn driver_line_matches_lookup_in_interval() {
+        let t = table();
+        // 7 ps is 0.4 of the way from 5 to 10 ps, giving 12.8 ps at 1 fF and 17.2 ps at 2 fF
+        let d = driver(&t, 7.0, 1.5).unwrap();
+        assert!((d.req_kohm - 4.4).abs() < 1e-12);
+        assert!((d.intrinsic_ps - 8.4).abs() < 1e-12);
+        for load in [1.0, 1.3, 1.5, 2.0] {
+            assert!((d.intrinsic_ps + d.req_kohm * load - lookup(&t, 7.0, load).unwrap()).abs() < 1e-12);
+        }
+    }
+
+    #[test]
+    fn driver_past_last_load_uses_last_interval() {
+        let t = table();
+        // 29.5 ps at 2 fF and 40.5 ps at 4 fF at 15 ps
+        let d = driver(&t, 15.0, 6.0).unwrap();
+        assert!((d.req_kohm - 5.5).abs() < 1e-12);
+        assert!((d.intrinsic_ps - 18.5).abs() < 1e-12);
+        assert!((d.intrinsic_ps + d.req_kohm * 6.0 - lookup(&t, 15.0, 6.0).unwrap()).abs() < 1e-12);
+    }
+
+    #[test]
+    fn driver_fails_on_flat_slope() {
+        let mut t = table();
+        t.values[0] = vec![10.0, 10.0, 20.0];
+        t.values[1] = vec![17.0, 17.0, 31.0];
+        let message = driver(&t, 7.0, 1.5).unwrap_err().0;
+        assert!(message.contains("7 ps") && message.contains("1.5 fF"), "{}", message);
+        assert!(driver(&t, 7.0, 3.0).is_ok());
+    }
+
+    // ------------------------------------------------------------------------
+    // Wire prediction
+    // ------------------------------------------------------------------------
+
+    const KOHM_PER_UM: f64 = 0.0323151;
+    const FF_PER_UM: f64 = 0.173323;
+
+    fn wire(length_um: f64) -> WireRc {
+        WireRc { resistance_kohm: KOHM_PER_UM * length_um, capacitance_ff: FF_PER_UM * length_um }
+    }
+
+    fn elmore(driver: &Driver, wire: &WireRc, load: f64) -> f64 {
+        driver.intrinsic_ps
+            + driver.req_kohm * (wire.capacitance_ff + load)
+            + wire.resistance_kohm * (wire.capacitance_ff / 2.0 + load)
+    }
+
+    #[test]
+    fn alpha_matches_path_ratio() {
+        for (req, req_aged) in [(0.8, 0.9), (2.1, 2.4), (5.0, 5.05), (1.5, 1.4)] {
+            for length in [0.0, 1.0, 25.0, 50.0, 100.0, 200.0] {
+                for load in [0.72, 5.76, 46.08, 92.16] {
+                    let w = wire(length);
+                    let paths = alpha_from_paths(req, req_aged, &w, load).unwrap();
+                    assert!(relative(alpha(req_aged, &w, load), paths) < 1e-12, "{} um, {} fF", length, load);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn prediction_matches_elmore() {
+        let pairs = [
+            (Driver { req_kohm: 1.6, intrinsic_ps: 9.5 }, Driver { req_kohm: 1.85, intrinsic_ps: 10.7 }),
+            (Driver { req_kohm: 0.9, intrinsic_ps: 14.0 }, Driver { req_kohm: 1.3, intrinsic_ps: 13.2 }),
+        ];
+        for (fresh, aged) in pairs {
+            for length in [0.0, 10.0, 25.0, 100.0, 200.0] {
+                for load in [0.72, 5.76, 46.08] {
+                    let w = wire(length);
+                    let p = predict_wire(elmore(&fresh, &w, load), &fresh, &aged, &w, load).unwrap();
+                    assert!(relative(p.aged_ps, elmore(&aged, &w, load)) < 1e-12, "{} um, {} fF", length, load);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn prediction_at_zero_length_matches_aged_table() {
+        // extra column at 92.16 fF, as the lumped tables carry
+        let fresh = grid_table(8);
+        let aged = aged_table(&fresh, &aged_at(&fresh, &lumped_stage(7, 8, 1).unwrap())).unwrap();
+        let bare = WireRc { resistance_kohm: 0.0, capacitance_ff: 0.0 };
+        let predict = |slew: f64, load: f64| {
+            let d = lookup(&fresh, slew, load).unwrap();
+            let f = driver(&fresh, slew, load).unwrap();
+            let a = driver(&aged, slew, load).unwrap();
+            predict_wire(d, &f, &a, &bare, load).unwrap()
+        };
+
+        for (i, j) in [(0, 0), (3, 3), (6, 6), (2, 7), (5, 1)] {
+            let p = predict(SLEWS[i], LOADS[j]);
+            assert_eq!(p.alpha, 1.0);
+            assert!(relative(p.aged_ps, aged.values[i][j]) < 1e-12, "({}, {})", i, j);
+        }
+        for (slew, load) in [(7.0, 1.0), (27.0, 20.0), (250.0, 60.0)] {
+            assert!(relative(predict(slew, load).aged_ps, lookup(&aged, slew, load).unwrap()) < 1e-12);
+        }
+    }
+
+    #[test]
+    fn zero_shift_gives_fresh_delay() {
+        let d = Driver { req_kohm: 1.7, intrinsic_ps: 11.3 };
+        for length in [0.0, 25.0, 100.0, 200.0] {
+            for fresh_ps in [12.1, 37.123, 250.9] {
+                let p = predict_wire(fresh_ps, &d, &d, &wire(length), 5.76).unwrap();
+                assert_eq!(p.x, 0.0);
+                assert_eq!(p.aged_ps, fresh_ps);
+            }
+        }
+        assert!(alpha_from_paths(1.7, 1.7, &wire(100.0), 5.76).is_err());
+    }
+
+    #[test]
+    fn alpha_falls_with_length() {
+        for req_aged in [0.5, 2.0] {
+            for load in [0.72, 46.08] {
+                let mut previous = alpha(req_aged, &wire(0.0), load);
+                assert_eq!(previous, 1.0);
+                for step in 1..=40 {
+                    let a = alpha(req_aged, &wire(5.0 * step as f64), load);
+                    assert!(a > 0.0 && a < previous, "{} um, {} fF", 5 * step, load);
+                    previous = a;
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn alpha_keeps_half_wire_capacitance() {
+        let w = wire(200.0);
+        let paths = alpha_from_paths(1.0, 1.2, &w, 0.72).unwrap();
+        assert!((paths - 0.26682888486817896).abs() < 1e-12);
+        assert!((alpha(1.2, &w, 0.72) - paths).abs() < 1e-12);
+
+        // the whole wire capacitance on the far term gives 0.157
+        let local = 1.2 * (w.capacitance_ff + 0.72);
+        let whole = local / (local + w.resistance_kohm * (w.capacitance_ff + 0.72));
+        assert!((whole - paths).abs() > 0.1);
+    }
+
+    #[test]
+    fn prediction_needs_positive_drivers() {
+        let fresh = Driver { req_kohm: 1.6, intrinsic_ps: 9.5 };
+        let flat = Driver { req_kohm: 0.0, intrinsic_ps: 9.5 };
+        assert!(predict_wire(20.0, &fresh, &flat, &wire(25.0), 5.76).is_err());
+        assert!(predict_wire(20.0, &flat, &fresh, &wire(25.0), 5.76).is_err());
+    }
+
+    // ------------------------------------------------------------------------
+    // Wire residual
+    // ------------------------------------------------------------------------
+
+    /// Two slews by three loads at 25 and 100 um.
+    fn residual_points() -> Vec<ResidualPoint> {
+        let values = [
+            (10.0, 0.72, 0.4, 1.3),
+            (10.0, 5.76, 0.7, 2.2),
+            (10.0, 46.08, 1.1, 3.9),
+            (80.0, 0.72, -0.2, 0.5),
+            (80.0, 5.76, 0.3, 1.6),
+            (80.0, 46.08, 0.9, 2.8),
+        ];
+        let mut points = Vec::new();
+        for (slew, load, short, long) in values {
+            points.push(ResidualPoint { slew, load, length: 25.0, value: short });
+            points.push(ResidualPoint { slew, load, length: 100.0, value: long });
+        }
+        points
+    }
+
+    #[test]
+    fn residual_zero_at_zero_length() {
+        assert_eq!(residual(&[], 20.0, 2.88, 50.0).unwrap(), 0.0);
+        let points = residual_points();
+        for (slew, load) in [(10.0, 0.72), (20.0, 2.88), (320.0, 92.16)] {
+            assert_eq!(residual(&points, slew, load, 0.0).unwrap(), 0.0);
+        }
+    }
+
+    #[test]
+    fn residual_exact_at_points() {
+        let points = residual_points();
+        for p in &points {
+            assert_eq!(residual(&points, p.slew, p.load, p.length).unwrap(), p.value);
+        }
+    }
+
+    #[test]
+    fn residual_in_length() {
+        let points = residual_points();
+        assert!((residual(&points, 10.0, 5.76, 12.5).unwrap() - 0.35).abs() < 1e-12);
+        assert!((residual(&points, 10.0, 5.76, 62.5).unwrap() - 1.45).abs() < 1e-12);
+        assert_eq!(residual(&points, 10.0, 5.76, 150.0).unwrap(), 2.2);
+        assert_eq!(residual(&points, 80.0, 46.08, 400.0).unwrap(), 2.8);
+    }
+
+    #[test]
+    fn residual_constant_with_one_slew_and_load() {
+        let points = vec![
+            ResidualPoint { slew: 40.0, load: 5.76, length: 25.0, value: 0.6 },
+            ResidualPoint { slew: 40.0, load: 5.76, length: 100.0, value: 1.8 },
+        ];
+        for (slew, load) in [(5.0, 0.72), (40.0, 5.76), (320.0, 92.16)] {
+            assert_eq!(residual(&points, slew, load, 25.0).unwrap(), 0.6);
+            assert!((residual(&points, slew, load, 50.0).unwrap() - 1.0).abs() < 1e-12);
+            assert_eq!(residual(&points, slew, load, 200.0).unwrap(), 1.8);
+        }
+    }
+
+    #[test]
+    fn residual_in_log_slew_and_load() {
+        let points = residual_points();
+
+        // 20 ps is a third of the way from 10 to 80 ps in log slew, 2.88 fF two
+        // thirds from 0.72 to 5.76 fF, and 50 um a third from 25 to 100 um
+        let at = |short: f64, long: f64| short + (long - short) / 3.0;
+        let fast = at(0.4, 1.3) + 2.0 * (at(0.7, 2.2) - at(0.4, 1.3)) / 3.0;
+        let slow = at(-0.2, 0.5) + 2.0 * (at(0.3, 1.6) - at(-0.2, 0.5)) / 3.0;
+        let hand = fast + (slow - fast) / 3.0;
+        assert!((hand - 0.8555555555555555).abs() < 1e-12);
+        assert!((residual(&points, 20.0, 2.88, 50.0).unwrap() - hand).abs() < 1e-12);
+
+        // 40 ps, 11.52 fF and 10 um, with the length share taken from zero
+        let fast: f64 = 0.4 * (0.7 + (1.1 - 0.7) / 3.0);
+        let slow = 0.4 * (0.3 + (0.9 - 0.3) / 3.0);
+        let hand = fast + 2.0 * (slow - fast) / 3.0;
+        assert!((hand - 0.24444444444444446).abs() < 1e-12);
+        assert!((residual(&points, 40.0, 11.52, 10.0).unwrap() - hand).abs() < 1e-12);
+
+        // held outside the given slews and loads
+        assert_eq!(residual(&points, 5.0, 92.16, 100.0).unwrap(), 3.9);
+        assert!((residual(&points, 640.0, 0.5, 62.5).unwrap() - 0.15).abs() < 1e-12);
+    }
+
+    #[test]
+    fn residual_needs_full_product() {
+        let mut points = residual_points();
+        points.pop();
+        assert!(residual(&points, 20.0, 2.88, 50.0).is_err());
+
+        let mut twice = residual_points();
+        let last = twice.len() - 1;
+        twice[last] = twice[0];
+        assert!(residual(&twice, 20.0, 2.88, 50.0).is_err());
+
+        let mut zero = residual_points();
+        for p in zero.iter_mut().filter(|p| p.length == 25.0) {
+            p.length = 0.0;
+        }
+        assert!(residual(&zero, 20.0, 2.88, 50.0).is_err());
     }
 }
