@@ -6,11 +6,14 @@ SHELL    := /bin/bash
 CORNER   ?= tt
 PROFILE  ?= eol_bti
 CELLS    ?= DFFHQNx1_ASAP7_75t_R
+WIRE     ?= asap7_signal
 JOBS     ?= $(shell nproc)
 BUILD    := build
+SETRC    := $(FLOW_HOME)/platforms/asap7/setRC.tcl
 
 CRAVEL   := target/release/cravel
-RUN      := $(CRAVEL) --build $(BUILD) -j $(JOBS)
+WIRES    := wires/$(WIRE).toml
+RUN      := $(CRAVEL) --build $(BUILD) -j $(JOBS) --wire $(WIRES)
 SOURCES  := Cargo.toml $(wildcard src/*.rs) $(wildcard decks/*.cir)
 HEADER   := cells/$(firstword $(CELLS)).toml
 
@@ -19,8 +22,10 @@ AGED     := cravel_$(CORNER)_$(PROFILE)
 FRESH_CELLS := $(CELLS:%=$(BUILD)/lib/$(FRESH)/%.lib)
 AGED_CELLS  := $(CELLS:%=$(BUILD)/lib/$(AGED)/%.lib)
 REFERENCES  := $(CELLS:%=$(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp)
+CHECKS      := check-gate-offset check-zero-shift check-capacitance check-invariant \
+               check-unseen check-alpha check-wire-model check-wire-path check-rebuild
 
-.PHONY: all libs test unit checks check-gate-offset check-zero-shift check-capacitance check-invariant signoff pending bench samples clean
+.PHONY: all libs test unit checks $(CHECKS) signoff pending bench samples clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -29,17 +34,24 @@ REFERENCES  := $(CELLS:%=$(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp)
 
 all: libs
 
-libs: $(BUILD)/lib/$(FRESH).lib $(BUILD)/lib/$(AGED).lib $(REFERENCES)
+libs: $(BUILD)/lib/$(FRESH).lib $(BUILD)/lib/$(AGED).lib $(REFERENCES) \
+      $(BUILD)/derate/$(AGED).csv $(BUILD)/misses/$(AGED).txt
 
 $(CRAVEL): $(SOURCES)
 	cargo build --release --quiet
 	@touch $@
 
-$(BUILD)/lib/$(FRESH)/%.lib: cells/%.toml $(CRAVEL)
+$(BUILD)/lib/$(FRESH)/%.lib: cells/%.toml $(WIRES) $(CRAVEL)
 	$(RUN) cell --cell $< --corner $(CORNER)
 
-$(BUILD)/lib/$(AGED)/%.lib: cells/%.toml profiles/$(PROFILE).toml $(CRAVEL)
+$(BUILD)/lib/$(AGED)/%.lib $(BUILD)/derate/$(AGED)/%.csv $(BUILD)/misses/$(AGED)/%.txt: cells/%.toml profiles/$(PROFILE).toml $(WIRES) $(CRAVEL)
 	$(RUN) cell --cell $< --corner $(CORNER) --profile profiles/$(PROFILE).toml
+
+$(BUILD)/derate/$(AGED).csv: $(CELLS:%=$(BUILD)/derate/$(AGED)/%.csv)
+	$(RUN) merge-derate --output $@ $^
+
+$(BUILD)/misses/$(AGED).txt: $(CELLS:%=$(BUILD)/misses/$(AGED)/%.txt)
+	cat $^ > $@
 
 $(BUILD)/lib/$(FRESH).lib: $(FRESH_CELLS)
 	$(RUN) merge --library $(FRESH) --header-cell $(HEADER) --corner $(CORNER) --output $@ $^
@@ -68,25 +80,52 @@ test:
 unit:
 	cargo test --release --lib
 
-checks: check-gate-offset check-zero-shift check-capacitance check-invariant
+checks: $(CHECKS)
 
-check-gate-offset: libs
+# Each check runs its own passes through the cache, so none rebuilds a library.
+check-gate-offset: $(CRAVEL)
 	for cell in $(CELLS); do \
 	  $(RUN) check gate-offset --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml || exit 1; \
 	done
 
-check-zero-shift: libs
+check-zero-shift: $(CRAVEL)
 	for cell in $(CELLS); do \
 	  $(RUN) check zero-shift --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/zero.toml || exit 1; \
 	done
 
-check-capacitance: libs
+check-capacitance: $(CRAVEL)
 	for cell in $(CELLS); do \
 	  $(RUN) check capacitance --cell cells/$$cell.toml --corner $(CORNER) || exit 1; \
 	done
 
-check-invariant: libs
-	$(RUN) check invariant --profile profiles/$(PROFILE).toml --pending signoff/pending $(CELLS:%=$(BUILD)/tables/$(AGED)/%.tsv)
+check-invariant: $(CELLS:%=$(BUILD)/lib/$(AGED)/%.lib)
+	$(RUN) check invariant --profile profiles/$(PROFILE).toml --pending signoff/pending $(CELLS:%=$(BUILD)/tables/$(AGED)/%.csv)
+
+check-unseen: $(CRAVEL)
+	for cell in $(CELLS); do \
+	  $(RUN) check unseen --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml --pending signoff/pending || exit 1; \
+	done
+
+check-alpha: $(CRAVEL)
+	for cell in $(CELLS); do \
+	  $(RUN) check alpha --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml || exit 1; \
+	done
+
+check-wire-model: $(CRAVEL)
+	$(RUN) check wire-model --setrc $(SETRC) --corner $(CORNER) --cell cells/$(firstword $(CELLS)).toml
+
+check-wire-path: $(CRAVEL)
+	for cell in $(CELLS); do \
+	  $(RUN) check wire-path --cell cells/$$cell.toml --corner $(CORNER) --setrc $(SETRC) || exit 1; \
+	done
+
+# A second build of the same tree must find every pass in the cache.
+check-rebuild: libs
+	$(MAKE) --no-print-directory -B libs
+	for report in $(CELLS:%=$(BUILD)/report/$(FRESH)/%.txt) $(CELLS:%=$(BUILD)/report/$(AGED)/%.txt); do \
+	  grep -q '^simulated  *0$$' $$report || { echo "rebuild check failed: $$report simulated passes again"; exit 1; }; \
+	done
+	@echo "rebuild check passed: the second build simulated no pass"
 
 signoff: libs
 	signoff run signoff/cravel.toml

@@ -15,7 +15,8 @@ vvdd VDD 0 {{vdd}}
 vvss VSS 0 0
 {{drivers}}
 xdut {{ports}} {{cell}}
-cload {{output}} 0 1f
+{{ladder}}
+cload {{far}} 0 1f
 
 .control
 set noaskquit

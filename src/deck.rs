@@ -18,6 +18,8 @@ const CONTROL: &str = include_str!("../decks/control.cir");
 const FLOP: &str = include_str!("../decks/flop.cir");
 const CAPACITANCE: &str = include_str!("../decks/capacitance.cir");
 const CAPACITANCE_RC: &str = include_str!("../decks/capacitance_rc.cir");
+const LADDER_CONTROL: &str = include_str!("../decks/ladder.cir");
+const LADDER: &str = include_str!("../decks/ladder_pass.cir");
 
 // ----------------------------------------------------------------------------
 // Simulation settings
@@ -39,6 +41,7 @@ pub const RC_DRIVE_KOHM: f64 = 50.0;
 pub const RC_STEP_PS: f64 = 1.0;
 pub const RC_WINDOW_PS: f64 = 400.0;
 pub const RC_MAX_STEP_PS: f64 = 1.0;
+pub const LADDER_SECTIONS: usize = 40;
 
 // ----------------------------------------------------------------------------
 // Gate offsets
@@ -71,9 +74,18 @@ pub fn ageing_state(sources: &[OffsetSource], profile: &Profile) -> Vec<(String,
 // Deck: one netlist of one cell at one corner
 // ----------------------------------------------------------------------------
 
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum DeckKind {
+    /// The cell with its drivers, wire ladder and load
+    Cell,
+    /// A bare wire ladder with no cell and no models
+    Ladder,
+}
+
 #[derive(Debug, Clone)]
 pub struct Deck {
     pub name: String,
+    pub kind: DeckKind,
     pub cell: CellDef,
     pub corner: Corner,
     pub netlist: String,
@@ -94,13 +106,14 @@ impl Deck {
         tool_identity: &str,
     ) -> Deck {
         let mut hasher = Sha256::new();
-        for part in [netlist.as_str(), tool_identity, CONTROL, FLOP, CAPACITANCE, CAPACITANCE_RC] {
+        for part in [netlist.as_str(), tool_identity, CONTROL, FLOP, CAPACITANCE, CAPACITANCE_RC, LADDER_CONTROL, LADDER] {
             hasher.update(part.as_bytes());
             hasher.update([0u8]);
         }
         hasher.update(format!("{} {} {}", corner.vdd, corner.temperature, model_card).as_bytes());
         Deck {
             name: name.to_string(),
+            kind: if name == "ladder" { DeckKind::Ladder } else { DeckKind::Cell },
             cell: cell.clone(),
             corner: corner.clone(),
             netlist,
@@ -123,10 +136,39 @@ pub fn hex(bytes: &[u8]) -> String {
 // Passes
 // ----------------------------------------------------------------------------
 
+/// Wire between the output pin and the load, as the ladder's section values
+/// and its totals. With no wire every section is 1 mohm and 0 F.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct WireLoad {
+    pub length_um: f64,
+    pub resistance_kohm: f64,
+    pub capacitance_ff: f64,
+    pub section_ohms: f64,
+    pub section_farads: f64,
+}
+
+impl WireLoad {
+    pub const NONE: WireLoad = WireLoad {
+        length_um: 0.0,
+        resistance_kohm: 0.0,
+        capacitance_ff: 0.0,
+        section_ohms: 1e-3,
+        section_farads: 0.0,
+    };
+
+    /// Time constant of a driver of `drive_kohm` into the wire and load, in ps.
+    pub fn time_constant_ps(&self, drive_kohm: f64, load_ff: f64) -> f64 {
+        drive_kohm * (self.capacitance_ff + load_ff) + self.resistance_kohm * (self.capacitance_ff / 2.0 + load_ff)
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub enum Stimulus {
-    /// Clock-to-output of a flip-flop: one falling and one rising output.
-    Flop { arc: usize, slew_ps: f64, load_ff: f64 },
+    /// Clock-to-output of a flip-flop: one falling and one rising output,
+    /// measured at the far end of the wire.
+    Flop { arc: usize, slew_ps: f64, load_ff: f64, wire: WireLoad },
+    /// Bare ladder driven by a fast ramp, for its first moment.
+    Ladder { wire: WireLoad },
     /// Charge drawn by one input over a rising and a falling ramp.
     Capacitance { pin: String, state: BTreeMap<String, u8>, slew_ps: f64 },
     /// Input driven by a step through a resistor, for a second capacitance.
@@ -150,9 +192,9 @@ pub type Wave = Vec<(f64, f64)>;
 /// output moved by 0.2 ps between a 2.5 ps and a 1.25 ps step, and a step of
 /// a twentieth of the edge still missed by 0.2 ps at (20 ps, 5.76 fF), so the
 /// step is a fortieth of the output transition estimated from the cell's
-/// conservative drive, and never above 2.5 ps.
-pub fn max_step_ps(cell: &CellDef, load_ff: f64) -> f64 {
-    let transition = 2.2 * cell.drive_kohm * load_ff + 10.0;
+/// conservative drive into the wire and load, and never above 2.5 ps.
+pub fn max_step_ps(cell: &CellDef, load_ff: f64, wire: &WireLoad) -> f64 {
+    let transition = 2.2 * cell.drive_kohm * (load_ff + wire.capacitance_ff) + 10.0;
     (transition / STEPS_PER_EDGE).clamp(MIN_STEP_PS, MAX_STEP_PS)
 }
 
@@ -172,9 +214,11 @@ pub struct FlopTimeline {
     pub data: Wave,
 }
 
-pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, vdd: f64) -> Result<FlopTimeline> {
+/// Every time comes from the cell file's drive value and the wire, never from
+/// an earlier result, so a pass hashes the same on a clean and a built tree.
+pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64) -> Result<FlopTimeline> {
     let ramp = slew_ps / 0.8;
-    let tau = cell.drive_kohm * load_ff;
+    let tau = wire.time_constant_ps(cell.drive_kohm, load_ff);
     let segment = ramp + cell.intrinsic_ps + SETTLE_TAU * tau;
     let low = ramp + DATA_DELAY_PS + DATA_RAMP_PS + SETUP_GAP_PS;
 
@@ -211,8 +255,8 @@ pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, v
     }
     if stop > WINDOW_LIMIT_PS {
         fail!(
-            "window of {:.0} ps at {} ps and {} fF exceeds the 50 ns limit",
-            stop, slew_ps, load_ff
+            "window of {:.0} ps at {} ps, {} fF and {} um exceeds the 50 ns limit",
+            stop, slew_ps, load_ff, wire.length_um
         );
     }
     Ok(FlopTimeline {
@@ -226,6 +270,19 @@ pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, v
         clock,
         data,
     })
+}
+
+/// Maximum step of a bare-ladder pass. The moment of a 25 um ladder came out
+/// 0.5 % short at a 0.5 ps step, because its Elmore delay is only 1.8 ps.
+pub fn ladder_step_ps(wire: &WireLoad) -> f64 {
+    (wire.resistance_kohm * wire.capacitance_ff / 200.0).clamp(0.002, 0.5)
+}
+
+/// Times of a bare-ladder pass: one ramp, then six Elmore delays of the
+/// ladder to settle, so the first moment is complete to well under 1e-3.
+pub fn ladder_timeline(wire: &WireLoad) -> (f64, f64) {
+    let elmore = wire.resistance_kohm * wire.capacitance_ff;
+    (START_PS, START_PS + RC_STEP_PS + 20.0 * elmore + 100.0)
 }
 
 /// Times of a capacitance pass: the pin rises, settles, falls and settles.
@@ -264,8 +321,8 @@ impl Pass {
         let mut hasher = Sha256::new();
         hasher.update(deck.identity.as_bytes());
         hasher.update(format!("{:?}|{}", self.stimulus, self.max_step_ps).as_bytes());
-        if let Stimulus::Flop { arc, slew_ps, load_ff } = &self.stimulus {
-            if let Ok(timeline) = flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, deck.corner.vdd) {
+        if let Stimulus::Flop { arc, slew_ps, load_ff, wire } = &self.stimulus {
+            if let Ok(timeline) = flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, wire, deck.corner.vdd) {
                 hasher.update(format!("{:?}", timeline).as_bytes());
             }
         }
@@ -326,10 +383,20 @@ fn output_pin(deck: &Deck) -> Result<String> {
 }
 
 pub fn control_script(deck: &Deck, passes: &[(&Pass, String)]) -> Result<String> {
+    if deck.kind == DeckKind::Ladder {
+        return ladder_script(deck, passes);
+    }
     let mut drivers = String::new();
     for pin in deck.cell.inputs() {
         let _ = writeln!(drivers, "{} {}_drive 0 pwl(0 0 1n 0)", driver_name(&pin.name), pin.name);
         let _ = writeln!(drivers, "r{} {}_drive {} {}", pin.name.to_lowercase(), pin.name, pin.name, DRIVE_OHMS);
+    }
+    let mut ladder = String::new();
+    let mut node = output_pin(deck)?;
+    for k in 1..=LADDER_SECTIONS {
+        let _ = writeln!(ladder, "rw{} {} w{} 1e-3", k, node, k);
+        let _ = writeln!(ladder, "cw{} w{} 0 0", k, k);
+        node = format!("w{}", k);
     }
     let mut bodies = String::new();
     for (pass, hash) in passes {
@@ -347,14 +414,44 @@ pub fn control_script(deck: &Deck, passes: &[(&Pass, String)]) -> Result<String>
             ("vdd", num(deck.corner.vdd)),
             ("drivers", drivers.trim_end().to_string()),
             ("ports", deck.cell.ports.join(" ")),
-            ("output", output_pin(deck)?),
+            ("ladder", ladder.trim_end().to_string()),
+            ("far", format!("w{}", LADDER_SECTIONS)),
             ("passes", bodies.trim_end().to_string()),
         ],
     ))
 }
 
-fn common_alters(deck: &Deck, pass: &Pass, waves: &BTreeMap<String, Wave>, load_ff: f64, rc_pin: Option<&str>) -> Result<String> {
+/// Bare ladder: a source, 40 sections and nothing else.
+fn ladder_script(deck: &Deck, passes: &[(&Pass, String)]) -> Result<String> {
+    let mut ladder = String::new();
+    let mut node = "l0".to_string();
+    for k in 1..=LADDER_SECTIONS {
+        let _ = writeln!(ladder, "rl{} {} l{} 1e-3", k, node, k);
+        let _ = writeln!(ladder, "cl{} l{} 0 0", k, k);
+        node = format!("l{}", k);
+    }
+    let mut bodies = String::new();
+    for (pass, hash) in passes {
+        if !matches!(pass.stimulus, Stimulus::Ladder { .. }) {
+            fail!("{}: only bare-ladder passes run in the ladder deck", pass.label);
+        }
+        bodies.push_str(&pass_body(deck, pass, hash)?);
+    }
+    Ok(fill(
+        LADDER_CONTROL,
+        &[
+            ("ladder", ladder.trim_end().to_string()),
+            ("passes", bodies.trim_end().to_string()),
+        ],
+    ))
+}
+
+fn common_alters(deck: &Deck, pass: &Pass, waves: &BTreeMap<String, Wave>, load_ff: f64, wire: &WireLoad, rc_pin: Option<&str>) -> Result<String> {
     let mut text = String::new();
+    for k in 1..=LADDER_SECTIONS {
+        let _ = writeln!(text, "alter rw{} {:.9e}", k, wire.section_ohms);
+        let _ = writeln!(text, "alter cw{} {:.9e}", k, wire.section_farads);
+    }
     for pin in deck.cell.inputs() {
         let wave = match waves.get(&pin.name) {
             Some(w) => w,
@@ -399,17 +496,18 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
         ]
     };
     match &pass.stimulus {
-        Stimulus::Flop { arc, slew_ps, load_ff } => {
+        Stimulus::Flop { arc, slew_ps, load_ff, wire } => {
             let arc_def = &deck.cell.arc[*arc];
-            let timeline = flop_timeline(&deck.cell, arc_def, *slew_ps, *load_ff, vdd)?;
+            let timeline = flop_timeline(&deck.cell, arc_def, *slew_ps, *load_ff, wire, vdd)?;
             let mut waves = held(deck, &BTreeMap::new(), timeline.stop);
             waves.insert(arc_def.related_pin.clone(), timeline.clock.clone());
             waves.insert(arc_def.data_pin.clone(), timeline.data.clone());
             let mut values = common(timeline.stop);
             values.extend([
-                ("alters", common_alters(deck, pass, &waves, *load_ff, None)?),
+                ("alters", common_alters(deck, pass, &waves, *load_ff, wire, None)?),
                 ("clock", arc_def.related_pin.clone()),
-                ("output", arc_def.pin.clone()),
+                ("pin", arc_def.pin.clone()),
+                ("output", format!("w{}", LADDER_SECTIONS)),
                 ("fall_start", num(timeline.fall_start)),
                 ("fall_end", num(timeline.fall_end)),
                 ("rise_start", num(timeline.rise_start)),
@@ -423,7 +521,7 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             waves.insert(pin.clone(), timeline.pin.clone());
             let mut values = common(timeline.stop);
             values.extend([
-                ("alters", common_alters(deck, pass, &waves, 1.0, None)?),
+                ("alters", common_alters(deck, pass, &waves, 1.0, &WireLoad::NONE, None)?),
                 ("pin", pin.to_lowercase()),
                 ("rise_start", num(timeline.rise_start)),
                 ("rise_end", num(timeline.rise_end)),
@@ -438,7 +536,7 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             waves.insert(pin.clone(), timeline.pin.clone());
             let mut values = common(timeline.stop);
             values.extend([
-                ("alters", common_alters(deck, pass, &waves, 1.0, Some(pin))?),
+                ("alters", common_alters(deck, pass, &waves, 1.0, &WireLoad::NONE, Some(pin))?),
                 ("pin", pin.clone()),
                 ("rise_start", num(timeline.rise_start)),
                 ("rise_end", num(timeline.rise_end)),
@@ -446,6 +544,21 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
                 ("fall_end", num(timeline.fall_end)),
             ]);
             Ok(fill(CAPACITANCE_RC, &values))
+        }
+        Stimulus::Ladder { wire } => {
+            let (start, stop) = ladder_timeline(wire);
+            let mut lines = String::new();
+            for k in 1..=LADDER_SECTIONS {
+                let _ = writeln!(lines, "alter rl{} {:.9e}", k, wire.section_ohms);
+                let _ = writeln!(lines, "alter cl{} {:.9e}", k, wire.section_farads);
+            }
+            let mut values = common(stop);
+            values.extend([
+                ("alters", lines.trim_end().to_string()),
+                ("step", pwl(&vec![(0.0, 0.0), (start, 0.0), (start + RC_STEP_PS, vdd)])),
+                ("far", format!("l{}", LADDER_SECTIONS)),
+            ]);
+            Ok(fill(LADDER, &values))
         }
     }
 }
@@ -476,7 +589,7 @@ mod tests {
     #[test]
     fn flop_timeline_orders_edges() {
         let deck = test_deck("");
-        let t = flop_timeline(&deck.cell, &deck.cell.arc[0], 20.0, 5.76, 0.7).unwrap();
+        let t = flop_timeline(&deck.cell, &deck.cell.arc[0], 20.0, 5.76, &WireLoad::NONE, 0.7).unwrap();
         assert!(t.fall_start < t.fall_end && t.fall_end < t.rise_start && t.rise_start < t.rise_end);
         // the data pin settles well before each measured clock edge
         let last_data_change = t.data.iter().map(|p| p.0).filter(|&x| x < t.rise_start).fold(0.0, f64::max);
@@ -489,7 +602,7 @@ mod tests {
     fn data_changes_after_the_clock_fall_ends() {
         let deck = test_deck("");
         for slew in [5.0, 320.0] {
-            let t = flop_timeline(&deck.cell, &deck.cell.arc[0], slew, 46.08, 0.7).unwrap();
+            let t = flop_timeline(&deck.cell, &deck.cell.arc[0], slew, 46.08, &WireLoad::NONE, 0.7).unwrap();
             // clock falls end at points 4 and 8, data ramps start at points 1 and 3
             assert!(t.data[1].0 >= t.clock[4].0 + DATA_DELAY_PS - 1e-9);
             assert!(t.data[3].0 >= t.clock[8].0 + DATA_DELAY_PS - 1e-9);
@@ -499,10 +612,52 @@ mod tests {
         }
     }
 
+    fn wire_of(length_um: f64) -> WireLoad {
+        let resistance_kohm = 0.0323151 * length_um;
+        let capacitance_ff = 0.173323 * length_um;
+        WireLoad { length_um, resistance_kohm, capacitance_ff, section_ohms: resistance_kohm * 1e3 / 40.0, section_farads: capacitance_ff * 1e-15 / 40.0 }
+    }
+
+    #[test]
+    fn window_and_step_grow_with_the_wire() {
+        let deck = test_deck("");
+        let wire = wire_of(200.0);
+        // 5 kohm into 34.66 + 0.72 fF, plus 6.46 kohm into 17.33 + 0.72 fF
+        let tau = wire.time_constant_ps(5.0, 0.72);
+        let hand = 5.0 * (0.173323 * 200.0 + 0.72) + 0.0323151 * 200.0 * (0.173323 * 100.0 + 0.72);
+        assert!((tau - hand).abs() < 1e-9 && (tau - 293.5).abs() < 1.0, "{}", tau);
+        let bare = flop_timeline(&deck.cell, &deck.cell.arc[0], 20.0, 0.72, &WireLoad::NONE, 0.7).unwrap();
+        let wired = flop_timeline(&deck.cell, &deck.cell.arc[0], 20.0, 0.72, &wire, 0.7).unwrap();
+        assert!((wired.segment - bare.segment - SETTLE_TAU * (tau - 5.0 * 0.72)).abs() < 1e-9);
+        assert_eq!(max_step_ps(&deck.cell, 0.72, &WireLoad::NONE), MIN_STEP_PS);
+        assert_eq!(max_step_ps(&deck.cell, 0.72, &wire), MAX_STEP_PS);
+        assert!((max_step_ps(&deck.cell, 0.72, &wire_of(25.0)) - (2.2 * 5.0 * (0.72 + 0.173323 * 25.0) + 10.0) / 40.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn ladder_alters_follow_the_wire() {
+        let deck = test_deck("");
+        let pass = Pass {
+            deck: 0,
+            label: "p".into(),
+            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: wire_of(100.0) },
+            max_step_ps: 1.0,
+            offsets: None,
+        };
+        let script = control_script(&deck, &[(&pass, "h".to_string())]).unwrap();
+        assert!(script.contains("rw40 w39 w40 1e-3") && script.contains("cload w40 0 1f"));
+        assert!(script.contains("alter rw40 8.078775000e1") && script.contains("alter cw1 4.333075000e-16"), "{}", script);
+        assert!(script.contains("v(w40)") && script.contains("v(QN)"));
+        let bare = Pass { stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE }, ..pass.clone() };
+        let script = control_script(&deck, &[(&bare, "h".to_string())]).unwrap();
+        assert!(script.contains("alter rw17 1.000000000e-3") && script.contains("alter cw17 0.000000000e0"), "{}", script);
+        assert_ne!(pass.hash(&deck), bare.hash(&deck));
+    }
+
     #[test]
     fn window_limit_fails_with_its_own_message() {
         let deck = test_deck("");
-        let err = flop_timeline(&deck.cell, &deck.cell.arc[0], 320.0, 2000.0, 0.7).unwrap_err();
+        let err = flop_timeline(&deck.cell, &deck.cell.arc[0], 320.0, 2000.0, &WireLoad::NONE, 0.7).unwrap_err();
         assert!(err.0.contains("50 ns"));
     }
 
@@ -512,7 +667,7 @@ mod tests {
         let pass = |offsets| Pass {
             deck: 0,
             label: "p".into(),
-            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0 },
+            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE },
             max_step_ps: 1.0,
             offsets,
         };

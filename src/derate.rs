@@ -3,10 +3,10 @@
 // ----------------------------------------------------------------------------
 
 use std::collections::HashMap;
-use std::path::{Path, PathBuf};
 
 use crate::fail;
 use crate::model::{Edge, Error, Result};
+use crate::surrogate;
 
 // ----------------------------------------------------------------------------
 // Rows
@@ -48,11 +48,6 @@ impl DerateRow {
     fn point(&self) -> String {
         format!("{} ps, {} fF, {} um", self.slew_ps, self.load_ff, self.wire_um)
     }
-}
-
-/// Table file of one library under the build directory.
-pub fn path(build: &Path, library: &str) -> PathBuf {
-    build.join("derate").join(format!("{}.csv", library))
 }
 
 fn edge_named(name: &str) -> Option<Edge> {
@@ -255,6 +250,31 @@ pub fn invariant_misses(rows: &[DerateRow], shifts_positive: bool) -> Vec<String
     }
     lines
 }
+
+/// Derate of one arc and edge looked up in its table at any slew, load and
+/// wire length, linear in each, as a user of the table reads it.
+pub fn lookup(rows: &[DerateRow], cell: &str, arc: &str, edge: Edge, slew: f64, load: f64, wire: f64) -> Result<f64> {
+    let mine: Vec<&DerateRow> = rows.iter().filter(|r| r.cell == cell && r.arc == arc && r.edge == edge).collect();
+    let axis = |value: fn(&DerateRow) -> f64| {
+        let mut out: Vec<f64> = mine.iter().map(|r| value(r)).collect();
+        out.sort_by(|a, b| a.total_cmp(b));
+        out.dedup();
+        out
+    };
+    let (slews, loads, wires) = (axis(|r| r.slew_ps), axis(|r| r.load_ff), axis(|r| r.wire_um));
+    let mut values = vec![vec![vec![f64::NAN; wires.len()]; loads.len()]; slews.len()];
+    for row in &mine {
+        let i = slews.iter().position(|&x| x == row.slew_ps).unwrap_or(0);
+        let j = loads.iter().position(|&x| x == row.load_ff).unwrap_or(0);
+        let k = wires.iter().position(|&x| x == row.wire_um).unwrap_or(0);
+        values[i][j][k] = row.derate();
+    }
+    if mine.len() != slews.len() * loads.len() * wires.len() || values.iter().flatten().flatten().any(|v| !v.is_finite()) {
+        fail!("derate table of {} {} {} is not a full grid", cell, arc, edge.name());
+    }
+    surrogate::trilinear(&slews, &loads, &wires, &values, slew, load, wire)
+}
+
 
 /// Rows of one cell with the least and the greatest derate.
 pub fn spread(rows: &[DerateRow], cell: &str) -> Result<(DerateRow, DerateRow)> {
@@ -465,8 +485,43 @@ mod tests {
         assert!(spread(&rows, "DFFHQNx1_ASAP7_75t_R").unwrap_err().0.contains("not finite"));
     }
 
+    fn grid_rows() -> Vec<DerateRow> {
+        // derate 1 + s/1000 + c/100 + w/10000 + s c w / 1e6, so no two corners agree
+        let mut rows = Vec::new();
+        for s in [10.0, 20.0, 40.0] {
+            for c in [1.0, 2.0, 4.0] {
+                for w in [0.0, 50.0, 100.0] {
+                    let derate = 1.0 + s / 1000.0 + c / 100.0 + w / 10000.0 + s * c * w / 1e6;
+                    rows.push(DerateRow {
+                        cell: "X".into(),
+                        arc: "CLK->QN".into(),
+                        edge: Edge::Fall,
+                        slew_ps: s,
+                        load_ff: c,
+                        wire_um: w,
+                        fresh_ps: 100.0,
+                        aged_ps: 100.0 * derate,
+                        alpha: 1.0,
+                        source: "predicted".into(),
+                    });
+                }
+            }
+        }
+        rows
+    }
+
     #[test]
-    fn table_path() {
-        assert_eq!(path(Path::new("build"), "tt_eol_bti"), PathBuf::from("build/derate/tt_eol_bti.csv"));
+    fn lookup_off_grid_and_in_last_interval() {
+        let rows = grid_rows();
+        // each formula term is linear in every axis inside one cell of the grid
+        let hand = |s: f64, c: f64, w: f64| 1.0 + s / 1000.0 + c / 100.0 + w / 10000.0 + s * c * w / 1e6;
+        for (s, c, w) in [(15.0, 1.5, 25.0), (30.0, 3.0, 75.0), (20.0, 2.0, 50.0)] {
+            let value = lookup(&rows, "X", "CLK->QN", Edge::Fall, s, c, w).unwrap();
+            assert!((value - hand(s, c, w)).abs() < 1e-12, "{} {} {}: {}", s, c, w, value);
+        }
+        assert!(lookup(&rows, "X", "CLK->QN", Edge::Rise, 15.0, 1.5, 25.0).is_err());
+        let mut gap = rows.clone();
+        gap.remove(5);
+        assert!(lookup(&gap, "X", "CLK->QN", Edge::Fall, 15.0, 1.5, 25.0).is_err());
     }
 }

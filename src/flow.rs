@@ -10,12 +10,16 @@ use sha2::Digest;
 
 use crate::cell::CellDef;
 use crate::corner::{self, Corner};
-use crate::deck::{self, Deck, OffsetSource, Pass, Stimulus};
+use crate::deck::{self, Deck, OffsetSource, Pass, Stimulus, WireLoad};
+use crate::derate::{self, DerateRow};
 use crate::fail;
 use crate::measure::{self, Figures};
 use crate::model::{ArcTables, CellModel, Direction, Edge, Error, Pin, Result, Storage, Table, TimingArc};
 use crate::profile::Profile;
 use crate::run::{Outcome, Runner};
+use crate::surrogate::{ResidualPoint, WireRc};
+use crate::verify::{self, UnseenPoint};
+use crate::wire::WireModel;
 use crate::{lef, liberty, netlist, reference, surrogate};
 
 // ----------------------------------------------------------------------------
@@ -120,6 +124,19 @@ impl Setup {
         ))
     }
 
+    /// Bare-ladder deck: no netlist and no gate offsets.
+    pub fn ladder_deck(&self, cell: &CellDef) -> Result<Deck> {
+        Ok(Deck::new(
+            "ladder",
+            cell,
+            &self.corner,
+            String::new(),
+            &self.model_card().display().to_string(),
+            Vec::new(),
+            &self.tool_identity()?,
+        ))
+    }
+
     /// Slew and load grid of an arc, from the platform Liberty index lines.
     pub fn grid(&self, cell: &CellDef, arc: usize) -> Result<(Vec<f64>, Vec<f64>)> {
         let arc = &cell.arc[arc];
@@ -129,47 +146,75 @@ impl Setup {
 }
 
 // ----------------------------------------------------------------------------
-// Result of one cell
+// Points and passes
 // ----------------------------------------------------------------------------
 
-#[derive(Debug, Clone)]
-pub struct ArcResult {
-    pub label: String,
-    pub fresh: ArcTables,
-    pub aged: Option<ArcTables>,
-    pub aged_points: Vec<(usize, usize)>,
-    /// Directly simulated aged figures at the aged points, by (edge, point).
-    pub aged_direct: BTreeMap<(Edge, (usize, usize)), measure::EdgeFigures>,
+/// Aged wire points are taken at these lengths; the longest wire never is.
+pub const AGED_WIRE_UM: [f64; 2] = [25.0, 100.0];
+
+/// One simulated point of an arc: slew, load, wire length, state and step.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Point {
+    slew: u64,
+    load: u64,
+    length: u64,
+    aged: bool,
+    half: bool,
 }
 
-#[derive(Debug, Clone)]
-pub struct CellResult {
-    pub fresh: CellModel,
-    pub aged: Option<CellModel>,
-    pub arcs: Vec<ArcResult>,
-    pub passes: usize,
-    pub simulated: usize,
-    pub cached: usize,
-    pub scripts: Vec<(f64, usize)>,
+impl Point {
+    pub fn new(slew: f64, load: f64, length: f64, aged: bool) -> Point {
+        Point { slew: slew.to_bits(), load: load.to_bits(), length: length.to_bits(), aged, half: false }
+    }
+
+    pub fn half_step(self) -> Point {
+        Point { half: true, ..self }
+    }
+
+    pub fn slew(&self) -> f64 {
+        f64::from_bits(self.slew)
+    }
+
+    pub fn load(&self) -> f64 {
+        f64::from_bits(self.load)
+    }
+
+    pub fn length(&self) -> f64 {
+        f64::from_bits(self.length)
+    }
 }
 
-fn outcome_fold(total: &mut (usize, usize, Vec<(f64, usize)>), outcome: &Outcome) {
-    total.0 += outcome.simulated;
-    total.1 += outcome.cached;
-    total.2.extend(outcome.scripts.iter().cloned());
+/// Wire load of one length, with its ladder sections.
+pub fn wire_load(model: &WireModel, length_um: f64) -> WireLoad {
+    if length_um == 0.0 {
+        return WireLoad::NONE;
+    }
+    let (ohms, farads) = model.section(length_um);
+    WireLoad {
+        length_um,
+        resistance_kohm: model.resistance_kohm(length_um),
+        capacitance_ff: model.capacitance_ff(length_um),
+        section_ohms: ohms,
+        section_farads: farads,
+    }
 }
 
-// ----------------------------------------------------------------------------
-// Characterisation
-// ----------------------------------------------------------------------------
-
-/// Timing pass of one flop arc at one slew, load and step.
-pub fn flop_pass(deck: usize, cell: &CellDef, arc: usize, slew: f64, load: f64, step: f64, offsets: Option<Vec<(String, f64)>>) -> Pass {
+/// Timing pass of one flop arc at one slew, load, wire and step.
+pub fn flop_pass(deck: usize, cell: &CellDef, arc: usize, slew: f64, load: f64, wire: WireLoad, step: f64, offsets: Option<Vec<(String, f64)>>) -> Pass {
     let state = if offsets.is_some() { "aged" } else { "fresh" };
     Pass {
         deck,
-        label: format!("{} {} {} {} ps {} fF step {} ps", cell.name, cell.arc[arc].label(), state, slew, load, step),
-        stimulus: Stimulus::Flop { arc, slew_ps: slew, load_ff: load },
+        label: format!(
+            "{} {} {} {} ps {} fF {} um step {} ps",
+            cell.name,
+            cell.arc[arc].label(),
+            state,
+            slew,
+            load,
+            wire.length_um,
+            step
+        ),
+        stimulus: Stimulus::Flop { arc, slew_ps: slew, load_ff: load, wire },
         max_step_ps: step,
         offsets,
     }
@@ -194,18 +239,179 @@ pub fn half_step_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
     unique
 }
 
-fn tables_from(figures: &[&Figures], slews: &[f64], loads: &[f64]) -> Result<ArcTables> {
+/// Points the fit never sees, per load grid: off the grid in both axes, in
+/// the last interval, and inner grid points that no escalation stage takes.
+/// Wire points sit at 75, 150 and 200 um.
+pub fn unseen_points(slews: &[f64], loads: &[f64]) -> Result<(Vec<(f64, f64)>, Vec<(f64, f64, f64)>)> {
+    if slews.len() != 7 || loads.len() != 7 || slews[0] != 5.0 || slews[6] != 320.0 {
+        fail!("no unseen points are listed for a grid of {} slews and {} loads", slews.len(), loads.len());
+    }
+    let (off, last) = match loads[6] {
+        x if x == 46.08 => (4.1, 34.6),
+        x if x == 92.16 => (8.1, 69.0),
+        x => fail!("no unseen points are listed for the load grid ending at {} fF", x),
+    };
+    let lumped = vec![(14.0, off), (240.0, last), (slews[1], loads[1]), (slews[2], loads[2]), (slews[4], loads[4]), (slews[5], loads[2])];
+    let mut wired = Vec::new();
+    for length in [75.0, 150.0, 200.0] {
+        for (slew, load) in [(14.0, off), (240.0, last), (slews[2], loads[2]), (slews[1], loads[6])] {
+            wired.push((slew, load, length));
+        }
+    }
+    Ok((lumped, wired))
+}
+
+// ----------------------------------------------------------------------------
+// Simulation memo
+// ----------------------------------------------------------------------------
+
+/// Figures of every point run so far for one arc. Points asked for together
+/// run as one batch, so the workers stay busy.
+struct Memo<'a> {
+    setup: &'a Setup,
+    decks: &'a [Deck],
+    cell: &'a CellDef,
+    arc: usize,
+    model: &'a WireModel,
+    offsets: Option<Vec<(String, f64)>>,
+    figures: BTreeMap<Point, Figures>,
+    total: (usize, usize, Vec<(f64, usize)>),
+}
+
+impl Memo<'_> {
+    fn pass(&self, point: &Point) -> Result<Pass> {
+        let wire = wire_load(self.model, point.length());
+        let mut step = deck::max_step_ps(self.cell, point.load(), &wire);
+        if point.half {
+            step /= 2.0;
+        }
+        let offsets = if point.aged {
+            match &self.offsets {
+                Some(o) => Some(o.clone()),
+                None => fail!("{}: aged point asked for with no profile", self.cell.name),
+            }
+        } else {
+            None
+        };
+        Ok(flop_pass(0, self.cell, self.arc, point.slew(), point.load(), wire, step, offsets))
+    }
+
+    fn need(&mut self, points: &[Point]) -> Result<()> {
+        let mut wanted: Vec<Point> = Vec::new();
+        for point in points {
+            if !self.figures.contains_key(point) && !wanted.contains(point) {
+                wanted.push(*point);
+            }
+        }
+        if wanted.is_empty() {
+            return Ok(());
+        }
+        let passes = wanted.iter().map(|p| self.pass(p)).collect::<Result<Vec<Pass>>>()?;
+        let outcome = self.setup.runner.run(self.decks, &passes)?;
+        outcome_fold(&mut self.total, &outcome);
+        for (point, figures) in wanted.into_iter().zip(outcome.figures) {
+            self.figures.insert(point, figures);
+        }
+        Ok(())
+    }
+
+    fn edge(&self, point: &Point, edge: Edge) -> Result<measure::EdgeFigures> {
+        match self.figures.get(point) {
+            Some(f) => f.edge(edge),
+            None => fail!("{}: point {} ps, {} fF, {} um was never run", self.cell.name, point.slew(), point.load(), point.length()),
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Result of one cell
+// ----------------------------------------------------------------------------
+
+/// Alpha of one edge and point, by its closed form and from the two paths.
+#[derive(Debug, Clone, PartialEq)]
+pub struct AlphaCheck {
+    pub edge: Edge,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub wire_um: f64,
+    pub closed: f64,
+    pub from_paths: f64,
+}
+
+impl AlphaCheck {
+    pub fn error(&self) -> f64 {
+        ((self.closed - self.from_paths) / self.from_paths).abs()
+    }
+}
+
+/// Ratio of the wire-path to the logic-path slowdown as simulated at an
+/// aged wire point, beside alpha from its closed form.
+#[derive(Debug, Clone, PartialEq)]
+pub struct MeasuredAlpha {
+    pub edge: Edge,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub wire_um: f64,
+    pub measured: f64,
+    pub formula: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct ArcResult {
+    pub label: String,
+    pub fresh: ArcTables,
+    pub aged: Option<ArcTables>,
+    /// Aged lumped points on the grid with its extra load column.
+    pub aged_points: Vec<(usize, usize)>,
+    /// Aged wire points as (slew index, load index, length).
+    pub wire_points: Vec<(usize, usize, f64)>,
+    pub derate: Vec<DerateRow>,
+    pub unseen: Vec<UnseenPoint>,
+    /// Derate read from the derate table at each unseen point, in order.
+    pub unseen_lookup: Vec<f64>,
+    pub alpha: Vec<AlphaCheck>,
+    pub measured_alpha: Vec<MeasuredAlpha>,
+    /// Wire term alone at the wire-path point, by edge (ps).
+    pub wire_terms: Vec<(Edge, f64)>,
+    /// Unseen points over a bound, by the surrogate or by the derate table.
+    pub unseen_misses: Vec<String>,
+    /// Every miss line; an arc with any is left out of the aged library.
+    pub misses: Vec<String>,
+}
+
+#[derive(Debug, Clone)]
+pub struct CellResult {
+    pub fresh: CellModel,
+    pub aged: Option<CellModel>,
+    pub arcs: Vec<ArcResult>,
+    pub passes: usize,
+    pub simulated: usize,
+    pub cached: usize,
+    pub scripts: Vec<(f64, usize)>,
+}
+
+fn outcome_fold(total: &mut (usize, usize, Vec<(f64, usize)>), outcome: &Outcome) {
+    total.0 += outcome.simulated;
+    total.1 += outcome.cached;
+    total.2.extend(outcome.scripts.iter().cloned());
+}
+
+// ----------------------------------------------------------------------------
+// Characterisation
+// ----------------------------------------------------------------------------
+
+fn table_of(memo: &Memo, slews: &[f64], loads: &[f64], length: f64, aged: bool) -> Result<ArcTables> {
     let mut tables = ArcTables {
         cell_rise: Table::filled(slews, loads, 0.0),
         cell_fall: Table::filled(slews, loads, 0.0),
         rise_transition: Table::filled(slews, loads, 0.0),
         fall_transition: Table::filled(slews, loads, 0.0),
     };
-    for (i, _) in slews.iter().enumerate() {
-        for (j, _) in loads.iter().enumerate() {
-            let f = figures[i * loads.len() + j];
-            let rise = f.edge(Edge::Rise)?;
-            let fall = f.edge(Edge::Fall)?;
+    for (i, &slew) in slews.iter().enumerate() {
+        for (j, &load) in loads.iter().enumerate() {
+            let point = Point::new(slew, load, length, aged);
+            let rise = memo.edge(&point, Edge::Rise)?;
+            let fall = memo.edge(&point, Edge::Fall)?;
             tables.cell_rise.values[i][j] = rise.delay_ps;
             tables.cell_fall.values[i][j] = fall.delay_ps;
             tables.rise_transition.values[i][j] = rise.transition_ps;
@@ -215,29 +421,87 @@ fn tables_from(figures: &[&Figures], slews: &[f64], loads: &[f64]) -> Result<Arc
     Ok(tables)
 }
 
-/// Input capacitance of every input pin (rise, fall), the largest over
-/// the pin's listed states.
-pub fn capacitance_passes(cell: &CellDef, deck: usize) -> Vec<(String, Pass)> {
-    let mut passes = Vec::new();
-    for pin in cell.inputs() {
-        let states = if pin.capacitance_states.is_empty() { vec![BTreeMap::new()] } else { pin.capacitance_states.clone() };
-        for state in states {
-            passes.push((
-                pin.name.clone(),
-                Pass {
-                    deck,
-                    label: format!("{} capacitance {} {:?}", cell.name, pin.name, state),
-                    stimulus: Stimulus::Capacitance { pin: pin.name.clone(), state, slew_ps: deck::CAPACITANCE_SLEW_PS },
-                    max_step_ps: 1.0,
-                    offsets: None,
-                },
-            ));
+fn half_step_check(memo: &Memo, cell: &CellDef, label: &str, points: &[Point]) -> Result<()> {
+    for point in points {
+        for edge in Edge::BOTH {
+            let normal = memo.edge(point, edge)?;
+            let finer = memo.edge(&point.half_step(), edge)?;
+            for (what, a, b) in [("delay", normal.delay_ps, finer.delay_ps), ("transition", normal.transition_ps, finer.transition_ps)] {
+                if !measure::half_step_agrees(a, b) {
+                    fail!(
+                        "{} {} {} {} at {} ps, {} fF, {} um: {:.3} ps at the normal step against {:.3} ps at half step",
+                        cell.name, label, edge.name(), what, point.slew(), point.load(), point.length(), a, b
+                    );
+                }
+            }
         }
     }
-    passes
+    Ok(())
 }
 
-pub fn characterise(setup: &Setup, cell: &CellDef, profile: Option<&Profile>) -> Result<CellResult> {
+fn delay(memo: &Memo, point: &Point, edge: Edge) -> Result<f64> {
+    memo.edge(point, edge).map(|e| e.delay_ps)
+}
+
+/// Aged lumped tables on a grid, from the aged points' ratios.
+fn aged_tables(memo: &Memo, fresh: &ArcTables, points: &[(usize, usize)]) -> Result<ArcTables> {
+    let mut by_table: BTreeMap<&str, Vec<((usize, usize), f64)>> = BTreeMap::new();
+    for &(i, j) in points {
+        let point = Point::new(fresh.cell_rise.index_1[i], fresh.cell_rise.index_2[j], 0.0, true);
+        for edge in Edge::BOTH {
+            let e = memo.edge(&point, edge)?;
+            let (delay_key, transition_key) = match edge {
+                Edge::Rise => ("cell_rise", "rise_transition"),
+                Edge::Fall => ("cell_fall", "fall_transition"),
+            };
+            by_table.entry(delay_key).or_default().push(((i, j), e.delay_ps));
+            by_table.entry(transition_key).or_default().push(((i, j), e.transition_ps));
+        }
+    }
+    Ok(ArcTables {
+        cell_rise: surrogate::aged_table(&fresh.cell_rise, &by_table["cell_rise"])?,
+        cell_fall: surrogate::aged_table(&fresh.cell_fall, &by_table["cell_fall"])?,
+        rise_transition: surrogate::aged_table(&fresh.rise_transition, &by_table["rise_transition"])?,
+        fall_transition: surrogate::aged_table(&fresh.fall_transition, &by_table["fall_transition"])?,
+    })
+}
+
+/// Aged delay ratios of one edge at the aged points, for lookups off the grid.
+fn aged_ratios(memo: &Memo, fresh: &Table, points: &[(usize, usize)], edge: Edge) -> Result<Vec<((usize, usize), f64)>> {
+    let mut out = Vec::new();
+    for &(i, j) in points {
+        let point = Point::new(fresh.index_1[i], fresh.index_2[j], 0.0, true);
+        out.push(((i, j), memo.edge(&point, edge)?.delay_ps));
+    }
+    Ok(out)
+}
+
+/// Wire prediction of one edge at a slew, load and wire, before the residual.
+fn wire_prediction(
+    fresh_lumped: &Table,
+    aged_lumped: &Table,
+    fresh_ps: f64,
+    slew: f64,
+    load: f64,
+    wire: &WireLoad,
+) -> Result<surrogate::WirePrediction> {
+    let total = load + wire.capacitance_ff;
+    let fresh_driver = surrogate::driver(fresh_lumped, slew, total)?;
+    let aged_driver = surrogate::driver(aged_lumped, slew, total)?;
+    let rc = WireRc { resistance_kohm: wire.resistance_kohm, capacitance_ff: wire.capacitance_ff };
+    surrogate::predict_wire(fresh_ps, &fresh_driver, &aged_driver, &rc, load)
+}
+
+struct ArcPlan<'a> {
+    cell: &'a CellDef,
+    label: String,
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    extended: Vec<f64>,
+    lengths: Vec<f64>,
+}
+
+pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: Option<&Profile>) -> Result<CellResult> {
     let deck = setup.characterisation_deck(cell)?;
     let offsets = profile.map(|p| deck::ageing_state(&deck.sources, p));
     let decks = vec![deck];
@@ -247,83 +511,22 @@ pub fn characterise(setup: &Setup, cell: &CellDef, profile: Option<&Profile>) ->
     let mut aged_timing_arcs = Vec::new();
     let mut max_load: BTreeMap<String, f64> = BTreeMap::new();
 
+    for length in AGED_WIRE_UM {
+        if !model.lengths_um.contains(&length) {
+            fail!("wire file {}: aged wire length {} um is not on its grid", model.name, length);
+        }
+    }
+
     for (index, arc) in cell.arc.iter().enumerate() {
         let (slews, loads) = setup.grid(cell, index)?;
-
-        // Fresh table and half-step points
-        let mut passes = Vec::new();
-        for &slew in &slews {
-            for &load in &loads {
-                passes.push(flop_pass(0, cell, index, slew, load, deck::max_step_ps(cell, load), None));
-            }
-        }
-        let corners = surrogate::corner_points(slews.len(), loads.len());
-        let checked = half_step_points(slews.len(), loads.len());
-        for &(i, j) in &checked {
-            passes.push(flop_pass(0, cell, index, slews[i], loads[j], deck::max_step_ps(cell, loads[j]) / 2.0, None));
-        }
-
-        // Aged points
-        let aged_points = corners.clone();
-        let half_count = checked.len();
-        if let Some(offsets) = &offsets {
-            for &(i, j) in &aged_points {
-                passes.push(flop_pass(0, cell, index, slews[i], loads[j], deck::max_step_ps(cell, loads[j]), Some(offsets.clone())));
-            }
-        }
-
-        let outcome = setup.runner.run(&decks, &passes)?;
-        outcome_fold(&mut total, &outcome);
-        let count = slews.len() * loads.len();
-        let table_figures: Vec<&Figures> = outcome.figures[..count].iter().collect();
-        let fresh = tables_from(&table_figures, &slews, &loads)?;
-
-        // Half-step check
-        for (k, &(i, j)) in checked.iter().enumerate() {
-            let half = &outcome.figures[count + k];
-            for edge in Edge::BOTH {
-                let normal = outcome.figures[i * loads.len() + j].edge(edge)?;
-                let finer = half.edge(edge)?;
-                for (what, a, b) in [("delay", normal.delay_ps, finer.delay_ps), ("transition", normal.transition_ps, finer.transition_ps)] {
-                    if !measure::half_step_agrees(a, b) {
-                        fail!(
-                            "{} {} {} {} at {} ps, {} fF: {:.3} ps at the normal step against {:.3} ps at half step",
-                            cell.name, arc.label(), edge.name(), what, slews[i], loads[j], a, b
-                        );
-                    }
-                }
-            }
-        }
-
-        // Aged tables through the ratio surrogate
-        let mut aged_direct = BTreeMap::new();
-        let aged = if offsets.is_some() {
-            let base = count + half_count;
-            let mut by_table: BTreeMap<&str, Vec<((usize, usize), f64)>> = BTreeMap::new();
-            for (k, &(i, j)) in aged_points.iter().enumerate() {
-                let f = &outcome.figures[base + k];
-                for edge in Edge::BOTH {
-                    let e = f.edge(edge)?;
-                    aged_direct.insert((edge, (i, j)), e);
-                    let (delay_key, transition_key) = match edge {
-                        Edge::Rise => ("cell_rise", "rise_transition"),
-                        Edge::Fall => ("cell_fall", "fall_transition"),
-                    };
-                    by_table.entry(delay_key).or_default().push(((i, j), e.delay_ps));
-                    by_table.entry(transition_key).or_default().push(((i, j), e.transition_ps));
-                }
-            }
-            Some(ArcTables {
-                cell_rise: surrogate::aged_table(&fresh.cell_rise, &by_table["cell_rise"])?,
-                cell_fall: surrogate::aged_table(&fresh.cell_fall, &by_table["cell_fall"])?,
-                rise_transition: surrogate::aged_table(&fresh.rise_transition, &by_table["rise_transition"])?,
-                fall_transition: surrogate::aged_table(&fresh.fall_transition, &by_table["fall_transition"])?,
-            })
-        } else {
-            None
-        };
-
         let last = *loads.last().unwrap_or(&0.0);
+        let mut extended = loads.clone();
+        extended.push(2.0 * last);
+        let plan = ArcPlan { cell, label: arc.label(), slews, loads, extended, lengths: model.lengths_um.clone() };
+        let mut memo = Memo { setup, decks: &decks, cell, arc: index, model, offsets: offsets.clone(), figures: BTreeMap::new(), total: (0, 0, Vec::new()) };
+        let result = characterise_arc(&plan, &mut memo, profile)?;
+        outcome_fold(&mut total, &Outcome { figures: Vec::new(), simulated: memo.total.0, cached: memo.total.1, scripts: memo.total.2.clone() });
+
         let entry = max_load.entry(arc.pin.clone()).or_insert(last);
         *entry = entry.max(last);
         let timing = |tables: &ArcTables| TimingArc {
@@ -333,11 +536,13 @@ pub fn characterise(setup: &Setup, cell: &CellDef, profile: Option<&Profile>) ->
             timing_sense: arc.timing_sense.clone(),
             tables: tables.clone(),
         };
-        timing_arcs.push(timing(&fresh));
-        if let Some(tables) = &aged {
-            aged_timing_arcs.push(timing(tables));
+        timing_arcs.push(timing(&result.fresh));
+        if let Some(tables) = &result.aged {
+            if result.misses.is_empty() {
+                aged_timing_arcs.push(timing(tables));
+            }
         }
-        arcs.push(ArcResult { label: arc.label(), fresh, aged, aged_points, aged_direct });
+        arcs.push(result);
     }
 
     // Input capacitance
@@ -373,7 +578,7 @@ pub fn characterise(setup: &Setup, cell: &CellDef, profile: Option<&Profile>) ->
         variables: (s.variables[0].clone(), s.variables[1].clone()),
         attributes: s.attributes.iter().map(|a| (a[0].clone(), a[1].clone())).collect(),
     });
-    let model = |arcs: Vec<TimingArc>| CellModel {
+    let build = |arcs: Vec<TimingArc>| CellModel {
         name: cell.name.clone(),
         area,
         pins: pins.clone(),
@@ -383,8 +588,8 @@ pub fn characterise(setup: &Setup, cell: &CellDef, profile: Option<&Profile>) ->
     };
     let passes = total.0 + total.1;
     Ok(CellResult {
-        fresh: model(timing_arcs),
-        aged: if profile.is_some() { Some(model(aged_timing_arcs)) } else { None },
+        fresh: build(timing_arcs),
+        aged: if profile.is_some() { Some(build(aged_timing_arcs)) } else { None },
         arcs,
         passes,
         simulated: total.0,
@@ -393,12 +598,346 @@ pub fn characterise(setup: &Setup, cell: &CellDef, profile: Option<&Profile>) ->
     })
 }
 
+fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) -> Result<ArcResult> {
+    let (slews, loads, extended) = (&plan.slews, &plan.loads, &plan.extended);
+    let (first_slew, last_slew) = (0, slews.len() - 1);
+    let extra = loads.len();
+    let aged = profile.is_some();
+    let (lumped_unseen, wired_unseen) = unseen_points(slews, loads)?;
+
+    // Fresh tables, half-step points and the first aged set
+    let mut points = Vec::new();
+    for &length in &plan.lengths {
+        let columns = if length == 0.0 { extended.as_slice() } else { loads.as_slice() };
+        for &slew in slews {
+            for &load in columns {
+                points.push(Point::new(slew, load, length, false));
+            }
+        }
+    }
+    let mut checked = Vec::new();
+    for (i, j) in half_step_points(slews.len(), loads.len()) {
+        checked.push(Point::new(slews[i], loads[j], 0.0, false));
+    }
+    for &length in plan.lengths.iter().filter(|&&l| l > 0.0) {
+        for (i, j) in surrogate::corner_points(slews.len(), loads.len()) {
+            checked.push(Point::new(slews[i], loads[j], length, false));
+        }
+    }
+    points.extend(checked.iter().map(|p| p.half_step()));
+    let lumped_set = |stage: usize| -> Result<Vec<(usize, usize)>> {
+        let mut set = surrogate::lumped_stage(slews.len(), loads.len(), stage)?;
+        set.push((first_slew, extra));
+        set.push((last_slew, extra));
+        Ok(set)
+    };
+    let wire_set = |stage: usize| -> Result<Vec<(usize, usize, f64)>> {
+        let mut set = Vec::new();
+        for (i, j) in surrogate::wire_stage(slews.len(), loads.len(), stage)? {
+            for length in AGED_WIRE_UM {
+                set.push((i, j, length));
+            }
+        }
+        Ok(set)
+    };
+    if aged {
+        for (i, j) in lumped_set(0)? {
+            points.push(Point::new(slews[i], extended[j], 0.0, true));
+        }
+        for (i, j, length) in wire_set(0)? {
+            points.push(Point::new(slews[i], loads[j], length, true));
+        }
+        for &(slew, load) in &lumped_unseen {
+            points.push(Point::new(slew, load, 0.0, false));
+            points.push(Point::new(slew, load, 0.0, true));
+        }
+        for &(slew, load, length) in &wired_unseen {
+            points.push(Point::new(slew, load, length, false));
+            points.push(Point::new(slew, load, length, true));
+        }
+    }
+    let wire_path = Point::new(wire_path_slew(slews)?, loads[0], WIRE_PATH_UM, false);
+    points.push(wire_path);
+    memo.need(&points)?;
+    half_step_check(memo, plan.cell, &plan.label, &checked)?;
+
+    let fresh_extended = table_of(memo, slews, extended, 0.0, false)?;
+    let fresh = table_of(memo, slews, loads, 0.0, false)?;
+    let mut fresh_wired = Vec::new();
+    for &length in plan.lengths.iter().filter(|&&l| l > 0.0) {
+        fresh_wired.push((length, table_of(memo, slews, loads, length, false)?));
+    }
+    let mut wire_terms = Vec::new();
+    for edge in Edge::BOTH {
+        let e = memo.edge(&wire_path, edge)?;
+        wire_terms.push((edge, e.delay_ps - e.near_delay_ps));
+    }
+
+    let Some(profile) = profile else {
+        return Ok(ArcResult {
+            label: plan.label.clone(),
+            fresh,
+            aged: None,
+            aged_points: Vec::new(),
+            wire_points: Vec::new(),
+            derate: Vec::new(),
+            unseen: Vec::new(),
+            unseen_lookup: Vec::new(),
+            alpha: Vec::new(),
+            measured_alpha: Vec::new(),
+            wire_terms,
+            unseen_misses: Vec::new(),
+            misses: Vec::new(),
+        });
+    };
+    let unseen_point = |slew: f64, load: f64, length: f64, edge: Edge, fresh: f64, aged: f64, predicted: f64| UnseenPoint {
+        cell: plan.cell.name.clone(),
+        arc: plan.label.clone(),
+        edge,
+        slew_ps: slew,
+        load_ff: load,
+        wire_um: length,
+        fresh_ps: fresh,
+        aged_ps: aged,
+        predicted_ps: predicted,
+    };
+
+    // Lumped escalation
+    let mut stage = 0;
+    let (aged_points, aged_extended, mut unseen) = loop {
+        let set = lumped_set(stage)?;
+        let wanted: Vec<Point> = set.iter().map(|&(i, j)| Point::new(slews[i], extended[j], 0.0, true)).collect();
+        memo.need(&wanted)?;
+        let tables = aged_tables(memo, &fresh_extended, &set)?;
+        let mut found = Vec::new();
+        for &(slew, load) in &lumped_unseen {
+            for edge in Edge::BOTH {
+                let direct_fresh = delay(memo, &Point::new(slew, load, 0.0, false), edge)?;
+                let direct_aged = delay(memo, &Point::new(slew, load, 0.0, true), edge)?;
+                let ratios = aged_ratios(memo, fresh_extended.delay(edge), &set, edge)?;
+                let ratio = surrogate::ratio_at(fresh_extended.delay(edge), &ratios, slew, load)?;
+                found.push(unseen_point(slew, load, 0.0, edge, direct_fresh, direct_aged, direct_fresh * ratio));
+            }
+        }
+        let missed = found.iter().any(|p| p.misses());
+        if !missed || stage + 1 == surrogate::LUMPED_STAGES {
+            break (set, tables, found);
+        }
+        stage += 1;
+    };
+
+    // Wire escalation
+    let mut stage = 0;
+    let (wire_points, residual_points, wired) = loop {
+        let set = wire_set(stage)?;
+        let wanted: Vec<Point> = set.iter().map(|&(i, j, length)| Point::new(slews[i], loads[j], length, true)).collect();
+        memo.need(&wanted)?;
+        let mut residuals: BTreeMap<Edge, Vec<ResidualPoint>> = BTreeMap::new();
+        for &(i, j, length) in &set {
+            let wire = wire_load(memo.model, length);
+            for edge in Edge::BOTH {
+                let fresh_point = Point::new(slews[i], loads[j], length, false);
+                let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), delay(memo, &fresh_point, edge)?, slews[i], loads[j], &wire)?;
+                let direct = delay(memo, &Point::new(slews[i], loads[j], length, true), edge)?;
+                residuals.entry(edge).or_default().push(ResidualPoint { slew: slews[i], load: loads[j], length, value: direct - predicted.aged_ps });
+            }
+        }
+        let mut found = Vec::new();
+        for &(slew, load, length) in &wired_unseen {
+            let wire = wire_load(memo.model, length);
+            for edge in Edge::BOTH {
+                let direct_fresh = delay(memo, &Point::new(slew, load, length, false), edge)?;
+                let direct_aged = delay(memo, &Point::new(slew, load, length, true), edge)?;
+                let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), direct_fresh, slew, load, &wire)?;
+                let residual = surrogate::residual(&residuals[&edge], slew, load, length)?;
+                found.push(unseen_point(slew, load, length, edge, direct_fresh, direct_aged, predicted.aged_ps + residual));
+            }
+        }
+        let missed = found.iter().any(|p| p.misses());
+        if !missed || stage + 1 == surrogate::WIRE_STAGES {
+            break (set, residuals, found);
+        }
+        stage += 1;
+    };
+    unseen.extend(wired);
+
+    // Aged Liberty tables on the Liberty grid
+    let aged_liberty = ArcTables {
+        cell_rise: narrow(&aged_extended.cell_rise, loads.len()),
+        cell_fall: narrow(&aged_extended.cell_fall, loads.len()),
+        rise_transition: narrow(&aged_extended.rise_transition, loads.len()),
+        fall_transition: narrow(&aged_extended.fall_transition, loads.len()),
+    };
+
+    // Derate rows, alpha and its second derivation
+    let mut derate = Vec::new();
+    let mut alpha = Vec::new();
+    let simulated_lumped = |i: usize, j: usize| aged_points.contains(&(i, j));
+    for edge in Edge::BOTH {
+        for (i, &slew) in slews.iter().enumerate() {
+            for (j, &load) in loads.iter().enumerate() {
+                let d = fresh.delay(edge).values[i][j];
+                derate.push(DerateRow {
+                    cell: plan.cell.name.clone(),
+                    arc: plan.label.clone(),
+                    edge,
+                    slew_ps: slew,
+                    load_ff: load,
+                    wire_um: 0.0,
+                    fresh_ps: d,
+                    aged_ps: aged_liberty.delay(edge).values[i][j],
+                    alpha: 1.0,
+                    source: if simulated_lumped(i, j) { "simulated" } else { "predicted" }.to_string(),
+                });
+                for (length, tables) in &fresh_wired {
+                    let wire = wire_load(memo.model, *length);
+                    let d = tables.delay(edge).values[i][j];
+                    let prediction = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), d, slew, load, &wire)?;
+                    let residual = surrogate::residual(&residual_points[&edge], slew, load, *length)?;
+                    let simulated = wire_points.contains(&(i, j, *length));
+                    derate.push(DerateRow {
+                        cell: plan.cell.name.clone(),
+                        arc: plan.label.clone(),
+                        edge,
+                        slew_ps: slew,
+                        load_ff: load,
+                        wire_um: *length,
+                        fresh_ps: d,
+                        aged_ps: prediction.aged_ps + residual,
+                        alpha: prediction.alpha,
+                        source: if simulated { "simulated" } else { "predicted" }.to_string(),
+                    });
+                    if profile.pmos > 0.0 || profile.nmos > 0.0 {
+                        let total = load + wire.capacitance_ff;
+                        let fresh_driver = surrogate::driver(fresh_extended.delay(edge), slew, total)?;
+                        let aged_driver = surrogate::driver(aged_extended.delay(edge), slew, total)?;
+                        let rc = WireRc { resistance_kohm: wire.resistance_kohm, capacitance_ff: wire.capacitance_ff };
+                        alpha.push(AlphaCheck {
+                            edge,
+                            slew_ps: slew,
+                            load_ff: load,
+                            wire_um: *length,
+                            closed: prediction.alpha,
+                            from_paths: surrogate::alpha_from_paths(fresh_driver.req_kohm, aged_driver.req_kohm, &rc, load)?,
+                        });
+                    }
+                }
+            }
+        }
+    }
+
+    // Measured alpha at the aged wire points
+    let mut measured_alpha = Vec::new();
+    for &(i, j, length) in &wire_points {
+        for edge in Edge::BOTH {
+            let slowdown = |length: f64| -> Result<f64> {
+                let fresh = delay(memo, &Point::new(slews[i], loads[j], length, false), edge)?;
+                let aged = delay(memo, &Point::new(slews[i], loads[j], length, true), edge)?;
+                Ok((aged - fresh) / aged)
+            };
+            let lumped_point = Point::new(slews[i], loads[j], 0.0, true);
+            let logic = if memo.figures.contains_key(&lumped_point) {
+                slowdown(0.0)?
+            } else {
+                let f = fresh.delay(edge).values[i][j];
+                let a = aged_liberty.delay(edge).values[i][j];
+                (a - f) / a
+            };
+            let row = derate.iter().find(|r| r.edge == edge && r.slew_ps == slews[i] && r.load_ff == loads[j] && r.wire_um == length);
+            measured_alpha.push(MeasuredAlpha {
+                edge,
+                slew_ps: slews[i],
+                load_ff: loads[j],
+                wire_um: length,
+                measured: slowdown(length)? / logic,
+                formula: row.map_or(f64::NAN, |r| r.alpha),
+            });
+        }
+    }
+
+    // Derate table read at the unseen points
+    let mut unseen_lookup = Vec::new();
+    for point in &unseen {
+        unseen_lookup.push(derate::lookup(&derate, &point.cell, &point.arc, point.edge, point.slew_ps, point.load_ff, point.wire_um)?);
+    }
+
+    // Misses
+    let positive = profile.pmos > 0.0 && profile.nmos > 0.0;
+    let mut unseen_misses = verify::unseen_misses(&unseen);
+    for (point, lookup) in unseen.iter().zip(&unseen_lookup) {
+        let error = lookup - point.aged_ps / point.fresh_ps;
+        if !(error.abs() <= verify::DERATE_BOUND) {
+            unseen_misses.push(format!("{}: derate table reads {:.5}, direct derate {:.5} ({:+.5} against {})", point.label(), lookup, point.aged_ps / point.fresh_ps, error, verify::DERATE_BOUND));
+        }
+    }
+    let mut misses = derate::invariant_misses(&derate, positive);
+    misses.extend(unseen_misses.iter().cloned());
+
+    Ok(ArcResult {
+        label: plan.label.clone(),
+        fresh,
+        aged: Some(aged_liberty),
+        aged_points,
+        wire_points,
+        derate,
+        unseen,
+        unseen_lookup,
+        alpha,
+        measured_alpha,
+        wire_terms,
+        unseen_misses,
+        misses,
+    })
+}
+
+/// A table cut to its first `columns` load columns.
+fn narrow(table: &Table, columns: usize) -> Table {
+    Table {
+        index_1: table.index_1.clone(),
+        index_2: table.index_2[..columns].to_vec(),
+        values: table.values.iter().map(|row| row[..columns].to_vec()).collect(),
+    }
+}
+
+/// The wire-path check runs at 100 um, 20 ps and the smallest load.
+pub const WIRE_PATH_UM: f64 = 100.0;
+
+pub fn wire_path_slew(slews: &[f64]) -> Result<f64> {
+    match slews.iter().find(|&&s| s == 20.0) {
+        Some(&s) => Ok(s),
+        None => fail!("slew grid has no 20 ps point for the wire-path check"),
+    }
+}
+
+/// Input capacitance of every input pin (rise, fall), the largest over
+/// the pin's listed states.
+pub fn capacitance_passes(cell: &CellDef, deck: usize) -> Vec<(String, Pass)> {
+    let mut passes = Vec::new();
+    for pin in cell.inputs() {
+        let states = if pin.capacitance_states.is_empty() { vec![BTreeMap::new()] } else { pin.capacitance_states.clone() };
+        for state in states {
+            passes.push((
+                pin.name.clone(),
+                Pass {
+                    deck,
+                    label: format!("{} capacitance {} {:?}", cell.name, pin.name, state),
+                    stimulus: Stimulus::Capacitance { pin: pin.name.clone(), state, slew_ps: deck::CAPACITANCE_SLEW_PS },
+                    max_step_ps: 1.0,
+                    offsets: None,
+                },
+            ));
+        }
+    }
+    passes
+}
+
 // ----------------------------------------------------------------------------
 // Table dump and report
 // ----------------------------------------------------------------------------
 
-/// One row per arc, edge, quantity, slew and load, with the fresh and aged
-/// values and whether the aged value was simulated or predicted.
+/// One row per arc, edge, quantity, slew and load of the Liberty tables,
+/// with the fresh and aged values and whether the aged value was simulated
+/// or predicted.
 pub fn table_rows(result: &CellResult, cell: &str) -> String {
     let mut text = String::from("cell\tarc\tedge\tquantity\tslew_ps\tload_ff\tfresh_ps\taged_ps\taged_source\n");
     for arc in &result.arcs {
@@ -445,8 +984,31 @@ pub fn report(result: &CellResult, cell: &str, library: &str) -> String {
         let _ = writeln!(text, "seconds_worst   {:.3}  (worst script, per pass)", worst);
     }
     for arc in &result.arcs {
-        if arc.aged.is_some() {
-            let _ = writeln!(text, "aged_points     {} {}", arc.label, arc.aged_points.len());
+        for (edge, term) in &arc.wire_terms {
+            let _ = writeln!(text, "wire_term       {} {} {:.3} ps at {} um", arc.label, edge.name(), term, WIRE_PATH_UM);
+        }
+        if arc.aged.is_none() {
+            continue;
+        }
+        let _ = writeln!(text, "aged_points     {} {} lumped (with {} on the extra load column), {} wire", arc.label, arc.aged_points.len(), arc.aged_points.iter().filter(|(_, j)| *j == arc.fresh.cell_rise.index_2.len()).count(), arc.wire_points.len());
+        if let Some(worst) = arc.alpha.iter().max_by(|a, b| a.error().total_cmp(&b.error())) {
+            let _ = writeln!(text, "alpha_check     {} worst {:.3e} at {} {} ps, {} fF, {} um", arc.label, worst.error(), worst.edge.name(), worst.slew_ps, worst.load_ff, worst.wire_um);
+        }
+        for m in &arc.measured_alpha {
+            let _ = writeln!(
+                text,
+                "alpha_measured  {} {} {} ps {} fF {} um: {:.4} measured, {:.4} formula",
+                arc.label, m.edge.name(), m.slew_ps, m.load_ff, m.wire_um, m.measured, m.formula
+            );
+        }
+        text.push_str(&verify::unseen_table(&arc.unseen));
+        let _ = writeln!(text, "derate table read at the unseen points, against the direct derate");
+        for (point, lookup) in arc.unseen.iter().zip(&arc.unseen_lookup) {
+            let direct = point.aged_ps / point.fresh_ps;
+            let _ = writeln!(text, "lookup          {} {:>6} ps {:>6} fF {:>5} um: {:.5} against {:.5} ({:+.5})", point.edge.name(), point.slew_ps, point.load_ff, point.wire_um, lookup, direct, lookup - direct);
+        }
+        for line in &arc.misses {
+            let _ = writeln!(text, "miss            {}", line);
         }
     }
     text
@@ -464,5 +1026,41 @@ mod tests {
             assert!(points.contains(&point), "{:?}", point);
         }
         assert!(!points.contains(&(1, 1)));
+    }
+
+    const SLEWS: [f64; 7] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0];
+    const LOADS: [f64; 7] = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08];
+
+    #[test]
+    fn unseen_points_are_never_aged() {
+        let (lumped, wired) = unseen_points(&SLEWS, &LOADS).unwrap();
+        assert_eq!((lumped.len(), wired.len()), (6, 12));
+        let aged = surrogate::lumped_stage(7, 7, surrogate::LUMPED_STAGES - 1).unwrap();
+        for (slew, load) in &lumped {
+            assert!(!aged.iter().any(|&(i, j)| SLEWS[i] == *slew && LOADS[j] == *load), "{} {}", slew, load);
+        }
+        for (_, _, length) in &wired {
+            assert!(!AGED_WIRE_UM.contains(length));
+        }
+        assert!(lumped.contains(&(14.0, 4.1)) && lumped.contains(&(240.0, 34.6)));
+    }
+
+    #[test]
+    fn unseen_points_follow_the_load_grid() {
+        let doubled: Vec<f64> = LOADS.iter().map(|c| 2.0 * c).collect();
+        let (lumped, _) = unseen_points(&SLEWS, &doubled).unwrap();
+        assert!(lumped.contains(&(14.0, 8.1)) && lumped.contains(&(240.0, 69.0)));
+        let other: Vec<f64> = LOADS.iter().map(|c| 3.0 * c).collect();
+        assert!(unseen_points(&SLEWS, &other).is_err());
+        assert!(unseen_points(&SLEWS[..6], &LOADS[..6]).is_err());
+    }
+
+    #[test]
+    fn wire_loads_from_the_wire_file() {
+        let model = WireModel::read(include_str!("../wires/asap7_signal.toml")).unwrap();
+        assert_eq!(wire_load(&model, 0.0), WireLoad::NONE);
+        let wire = wire_load(&model, 100.0);
+        assert!((wire.resistance_kohm - 3.23151).abs() < 1e-12 && (wire.capacitance_ff - 17.3323).abs() < 1e-12);
+        assert!((wire.section_ohms * 40.0 - 3231.51).abs() < 1e-9 && (wire.section_farads * 40.0 - 17.3323e-15).abs() < 1e-27);
     }
 }

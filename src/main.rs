@@ -10,11 +10,13 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use cravel::cell::CellDef;
-use cravel::deck::{self, Pass, Stimulus};
+use cravel::deck::{self, Pass, Stimulus, WireLoad};
+use cravel::derate;
+use cravel::wire::WireModel;
 use cravel::flow::{self, Setup};
 use cravel::model::{Edge, Error, Result};
 use cravel::profile::Profile;
-use cravel::{fail, liberty, reference, verify};
+use cravel::{fail, liberty, reference, setrc, verify};
 
 #[derive(Parser)]
 #[command(name = "cravel", about = "Aged timing models for ASAP7 sequential cells")]
@@ -25,6 +27,9 @@ struct Cli {
     /// ngspice processes at once
     #[arg(short, long, default_value_t = 2, global = true)]
     jobs: usize,
+    /// Wire file (per-micron R and C, lengths)
+    #[arg(long, default_value = "wires/asap7_signal.toml", global = true)]
+    wire: PathBuf,
     #[command(subcommand)]
     command: Command,
 }
@@ -52,6 +57,12 @@ enum Command {
         #[arg(long)]
         output: PathBuf,
         cells: Vec<PathBuf>,
+    },
+    /// Merge per-cell derate tables into one, read back row by row
+    MergeDerate {
+        #[arg(long)]
+        output: PathBuf,
+        files: Vec<PathBuf>,
     },
     /// Write the DELVTRAND reference netlist of a cell
     Reference {
@@ -96,7 +107,7 @@ enum Check {
         #[arg(long)]
         profile: PathBuf,
     },
-    /// Every delay derate of a table dump is at least 1, or a listed miss
+    /// Derate at least 1 and alpha in (0, 1] falling with length, or a listed miss
     Invariant {
         #[arg(long)]
         profile: PathBuf,
@@ -115,6 +126,46 @@ enum Check {
     Pending {
         #[arg(long)]
         pending: PathBuf,
+    },
+    /// Surrogate against direct runs at points the fit never saw
+    Unseen {
+        #[arg(long)]
+        cell: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long)]
+        profile: PathBuf,
+        #[arg(long)]
+        pending: PathBuf,
+    },
+    /// Alpha's closed form against the ratio of the two path slowdowns
+    Alpha {
+        #[arg(long)]
+        cell: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long)]
+        profile: PathBuf,
+    },
+    /// Wire file against the platform, hand product and bare-ladder moment
+    WireModel {
+        /// Platform RC settings holding set_wire_rc -signal
+        #[arg(long)]
+        setrc: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// Cell whose deck identity the ladder passes carry
+        #[arg(long)]
+        cell: PathBuf,
+    },
+    /// Wire term alone, driver pin to far end, against the hand Elmore value
+    WirePath {
+        #[arg(long)]
+        cell: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long)]
+        setrc: PathBuf,
     },
     /// Input capacitance by charge against a resistor-driven step
     Capacitance {
@@ -153,43 +204,56 @@ fn cell_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: Option<
         Some(p) => Some(Profile::load(p)?),
         None => None,
     };
+    let wire = WireModel::load(&cli.wire)?;
     let setup = Setup::new(corner, &cli.build, cli.jobs)?;
-    let result = flow::characterise(&setup, &cell, profile.as_ref())?;
+    let result = flow::characterise(&setup, &cell, &wire, profile.as_ref())?;
     let library = library_name(corner, profile.as_ref());
+
+    // Arcs with a miss are left out of the library and the derate table
     let mut misses = String::new();
-    let group = match (&result.aged, &profile) {
-        (Some(aged), Some(p)) => {
-            let mut model = aged.clone();
-            if p.pmos > 0.0 && p.nmos > 0.0 {
-                let mut left_out = Vec::new();
-                for arc in &result.arcs {
-                    let Some(tables) = &arc.aged else { continue };
-                    let lines = verify::derate_misses(&cell.name, &arc.label, &arc.fresh, tables);
-                    if !lines.is_empty() {
-                        left_out.push(arc.label.clone());
-                    }
-                    for line in lines {
-                        misses.push_str(&line);
-                        misses.push('\n');
-                    }
-                }
-                model.arcs.retain(|a| !left_out.contains(&format!("{}->{}", a.related_pin, a.pin)));
-            }
-            if model.arcs.is_empty() {
-                format!("  /* {} is left out: every arc misses (build/misses/{}/{}.txt) */\n", cell.name, library, cell.name)
-            } else {
-                liberty::write_cell(&model)
-            }
+    let mut kept = Vec::new();
+    let mut every = Vec::new();
+    for arc in &result.arcs {
+        every.extend(arc.derate.iter().cloned());
+        if arc.misses.is_empty() {
+            kept.extend(arc.derate.iter().cloned());
         }
-        _ => liberty::write_cell(&result.fresh),
+        for line in &arc.misses {
+            misses.push_str(line);
+            misses.push('\n');
+        }
+    }
+    let group = match &result.aged {
+        Some(model) if model.arcs.is_empty() => {
+            format!("  /* {} is left out: every arc misses (build/misses/{}/{}.txt) */\n", cell.name, library, cell.name)
+        }
+        Some(model) => liberty::write_cell(model),
+        None => liberty::write_cell(&result.fresh),
     };
     write(&cli.build.join("lib").join(&library).join(format!("{}.lib", cell.name)), &group)?;
     write(&cli.build.join("misses").join(&library).join(format!("{}.txt", cell.name)), &misses)?;
     write(&cli.build.join("tables").join(&library).join(format!("{}.tsv", cell.name)), &flow::table_rows(&result, &cell.name))?;
+    if profile.is_some() {
+        write(&cli.build.join("derate").join(&library).join(format!("{}.csv", cell.name)), &derate::write(&kept))?;
+        write(&cli.build.join("tables").join(&library).join(format!("{}.csv", cell.name)), &derate::write(&every))?;
+    }
     let report = flow::report(&result, &cell.name, &library);
     write(&cli.build.join("report").join(&library).join(format!("{}.txt", cell.name)), &report)?;
-    print!("{}{}", report, misses);
+    print!("{}", report);
     Ok(())
+}
+
+fn merge_derate_command(output: &Path, files: &[PathBuf]) -> Result<()> {
+    let mut rows = Vec::new();
+    for file in files {
+        let text = read(file)?;
+        // a cell whose every arc is left out has a header and no rows
+        if text.lines().filter(|l| !l.starts_with('#')).count() == 1 && text.contains(derate::HEADER) {
+            continue;
+        }
+        rows.extend(derate::read(&text).map_err(|e| Error(format!("{}: {}", file.display(), e)))?);
+    }
+    write(output, &derate::write(&rows))
 }
 
 fn merge_command(library: &str, header_cell: &Path, corner: &str, output: &Path, cells: &[PathBuf], build: &Path) -> Result<()> {
@@ -239,7 +303,8 @@ fn gate_offset_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: 
         let (slew, load) = check_point(&slews, &loads);
         points.push((arc.label(), slew, load));
         let pass = |deck: usize, offsets: Option<Vec<(String, f64)>>, what: &str| {
-            let mut pass = flow::flop_pass(deck, &cell, index, slew, load, deck::max_step_ps(&cell, load), offsets);
+            let wire = WireLoad::NONE;
+            let mut pass = flow::flop_pass(deck, &cell, index, slew, load, wire, deck::max_step_ps(&cell, load, &wire), offsets);
             pass.label = format!("{} {} {} {} ps {} fF", cell.name, arc.label(), what, slew, load);
             pass
         };
@@ -276,46 +341,241 @@ fn zero_shift_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: &
         fail!("{}: zero-shift check needs a profile of zero shifts", profile_path.display());
     }
     let setup = Setup::new(corner, &cli.build, cli.jobs)?;
-    let result = flow::characterise(&setup, &cell, Some(&profile))?;
+    let wire = WireModel::load(&cli.wire)?;
+    let result = flow::characterise(&setup, &cell, &wire, Some(&profile))?;
+    let mut count = 0;
     for arc in &result.arcs {
         let aged = match &arc.aged {
             Some(a) => a,
             None => fail!("{} {}: no aged tables", cell.name, arc.label),
         };
         verify::zero_shift(&format!("{} {}", cell.name, arc.label), &arc.fresh, aged)?;
+        if arc.derate.is_empty() {
+            fail!("{} {}: no derate rows", cell.name, arc.label);
+        }
+        for row in &arc.derate {
+            if row.derate() != 1.0 {
+                fail!("zero-shift check failed: {} has derate {:.12}", row.label(), row.derate());
+            }
+        }
+        count += arc.derate.len();
     }
-    println!("zero-shift check passed: {} derate exactly 1 at every point of {} arcs", cell.name, result.arcs.len());
+    println!("zero-shift check passed: {} derate exactly 1 at every point of {} arcs, {} derate rows with wires", cell.name, result.arcs.len(), count);
     Ok(())
+}
+
+fn pending_keys(pending: &Path) -> Result<Vec<String>> {
+    Ok(verify::pending_rows(&read(pending)?)?.into_iter().map(|(k, _)| k).collect())
+}
+
+/// Pending key of a miss line, which starts with the cell and arc names.
+fn miss_key(line: &str, profile: &Profile) -> String {
+    let mut words = line.split_whitespace();
+    let cell = words.next().unwrap_or("");
+    let arc = words.next().unwrap_or("");
+    format!("misses:{}/{}/{}", cell, arc, profile.name)
 }
 
 fn invariant_command(profile_path: &Path, pending: &Path, dumps: &[PathBuf]) -> Result<()> {
     let profile = Profile::load(profile_path)?;
-    if !(profile.pmos > 0.0 && profile.nmos > 0.0) {
-        println!("derate invariant not applied: profile {} has a shift that is not positive", profile.name);
-        return Ok(());
-    }
     if dumps.is_empty() {
-        fail!("derate invariant: no table dump given");
+        fail!("derate invariant: no derate dump given");
     }
-    let keys: Vec<String> = verify::pending_rows(&read(pending)?)?.into_iter().map(|(k, _)| k).collect();
+    let positive = profile.pmos > 0.0 && profile.nmos > 0.0;
+    if !positive {
+        println!("derate >= 1 not applied: profile {} has a shift that is not positive; alpha is still checked", profile.name);
+    }
+    let keys = pending_keys(pending)?;
     let mut unlisted = Vec::new();
     let mut count = 0;
     for dump in dumps {
-        let rows = verify::read_delay_rows(&read(dump)?)?;
+        let rows = derate::read(&read(dump)?).map_err(|e| Error(format!("{}: {}", dump.display(), e)))?;
         count += rows.len();
-        let (label, least) = verify::least_derate(&rows)?;
-        println!("{}: least derate {:.5} at {}", dump.display(), least, label);
-        for row in rows.iter().filter(|r| !(r.derate() >= 1.0)) {
-            let key = format!("misses:{}/{}/{}", row.cell, row.arc, profile.name);
+        let cell = rows[0].cell.clone();
+        let (least, greatest) = derate::spread(&rows, &cell)?;
+        println!("{}: derate {:.5} at {} to {:.5} at {}", dump.display(), least.derate(), least.label(), greatest.derate(), greatest.label());
+        for line in derate::invariant_misses(&rows, positive) {
+            let key = miss_key(&line, &profile);
             if !keys.contains(&key) {
-                unlisted.push(format!("{}: derate {:.5} (no pending row {})", row.label(), row.derate(), key));
+                unlisted.push(format!("{} (no pending row {})", line, key));
             }
         }
     }
     if !unlisted.is_empty() {
         fail!("derate invariant failed\n{}", unlisted.join("\n"));
     }
-    println!("derate invariant passed over {} delay points", count);
+    println!("derate invariant passed over {} derate points", count);
+    Ok(())
+}
+
+fn unseen_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: &Path, pending: &Path) -> Result<()> {
+    let cell = CellDef::load(cell_path)?;
+    let profile = Profile::load(profile_path)?;
+    let wire = WireModel::load(&cli.wire)?;
+    let setup = Setup::new(corner, &cli.build, cli.jobs)?;
+    let result = flow::characterise(&setup, &cell, &wire, Some(&profile))?;
+    let keys = pending_keys(pending)?;
+    let mut text = String::new();
+    let mut unlisted = Vec::new();
+    for arc in &result.arcs {
+        if arc.unseen.is_empty() {
+            fail!("unseen-point check: {} {} has no unseen points", cell.name, arc.label);
+        }
+        text.push_str(&verify::unseen_table(&arc.unseen));
+        for line in &arc.unseen_misses {
+            let key = miss_key(line, &profile);
+            if !keys.contains(&key) {
+                unlisted.push(format!("{} (no pending row {})", line, key));
+            }
+        }
+    }
+    print!("{}", text);
+    write(&cli.build.join("checks").join(format!("unseen_{}_{}.txt", cell.name, profile.name)), &text)?;
+    if !unlisted.is_empty() {
+        fail!("unseen-point check failed\n{}", unlisted.join("\n"));
+    }
+    println!("unseen-point check passed: {}", cell.name);
+    Ok(())
+}
+
+fn alpha_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: &Path) -> Result<()> {
+    let cell = CellDef::load(cell_path)?;
+    let profile = Profile::load(profile_path)?;
+    if profile.is_fresh() {
+        fail!("alpha check needs a profile with a shift, because alpha from the two paths divides by the aged resistance change");
+    }
+    let wire = WireModel::load(&cli.wire)?;
+    let setup = Setup::new(corner, &cli.build, cli.jobs)?;
+    let result = flow::characterise(&setup, &cell, &wire, Some(&profile))?;
+    let mut text = String::from("arc        edge  wire_um  worst_error  slew_ps  load_ff  alpha_closed  alpha_paths\n");
+    let mut over = Vec::new();
+    for arc in &result.arcs {
+        if arc.alpha.is_empty() {
+            fail!("alpha check: {} {} has no alpha points", cell.name, arc.label);
+        }
+        for edge in Edge::BOTH {
+            for &length in wire.lengths_um.iter().filter(|&&l| l > 0.0) {
+                let points: Vec<&flow::AlphaCheck> = arc.alpha.iter().filter(|a| a.edge == edge && a.wire_um == length).collect();
+                let Some(worst) = points.iter().copied().max_by(|a, b| a.error().total_cmp(&b.error())) else {
+                    fail!("alpha check: {} {} {} has no point at {} um", cell.name, arc.label, edge.name(), length);
+                };
+                let _ = writeln!(
+                    text,
+                    "{:<10} {:<5} {:>7} {:>12.3e} {:>8} {:>8} {:>13.10} {:>12.10}",
+                    arc.label, edge.name(), length, worst.error(), worst.slew_ps, worst.load_ff, worst.closed, worst.from_paths
+                );
+                for point in points.iter().filter(|a| !(a.error() <= verify::ALPHA_SHARE)) {
+                    over.push(format!(
+                        "{} {} {} at {} ps, {} fF, {} um: alpha {:.12} by its closed form against {:.12} from the path slowdowns",
+                        cell.name, arc.label, edge.name(), point.slew_ps, point.load_ff, point.wire_um, point.closed, point.from_paths
+                    ));
+                }
+            }
+        }
+    }
+    print!("{}", text);
+    write(&cli.build.join("checks").join(format!("alpha_{}_{}.txt", cell.name, profile.name)), &text)?;
+    if !over.is_empty() {
+        fail!("alpha check failed ({} points over {:e})\n{}", over.len(), verify::ALPHA_SHARE, over.join("\n"));
+    }
+    println!("alpha check passed: {}", cell.name);
+    Ok(())
+}
+
+/// Per-micron resistance as written in a wire file, read on its own so the
+/// hand product never goes through the reader's unit code.
+fn written_resistance(text: &str) -> Result<(f64, f64)> {
+    let table: toml::Table = text.parse().map_err(|e: toml::de::Error| Error(format!("wire file: {}", e.message())))?;
+    let number = |key: &str| table.get(key).and_then(|v| v.as_float()).ok_or_else(|| Error(format!("wire file: {} is missing", key)));
+    match (table.get("resistance_unit").and_then(|v| v.as_str()), table.get("capacitance_unit").and_then(|v| v.as_str())) {
+        (Some("kohm/um"), Some("fF/um")) => Ok((number("resistance")?, number("capacitance")?)),
+        _ => fail!("wire file: the hand product is written for kohm/um and fF/um"),
+    }
+}
+
+fn wire_model_command(cli: &Cli, setrc: &Path, corner: &str, cell_path: &Path) -> Result<()> {
+    let wire = WireModel::load(&cli.wire)?;
+    let platform = setrc::signal_rc(&read(setrc)?).map_err(|e| Error(format!("{}: {}", setrc.display(), e)))?;
+    println!("{}", setrc::compare(&wire, platform)?);
+
+    // Hand product at 100 um
+    let (kohm_per_um, ff_per_um) = written_resistance(&read(&cli.wire)?)?;
+    let length = flow::WIRE_PATH_UM;
+    setrc::hand_product(&wire, length, length * kohm_per_um, length * ff_per_um)?;
+    println!("R_W {:.6} kohm and C_W {:.6} fF at {} um equal the hand product", wire.resistance_kohm(length), wire.capacitance_ff(length), length);
+
+    // Bare-ladder first moment
+    let cell = CellDef::load(cell_path)?;
+    let setup = Setup::new(corner, &cli.build, cli.jobs)?;
+    let decks = vec![setup.ladder_deck(&cell)?];
+    let lengths: Vec<f64> = wire.lengths_um.iter().cloned().filter(|&l| l > 0.0).collect();
+    let passes: Vec<Pass> = lengths
+        .iter()
+        .map(|&l| Pass {
+            deck: 0,
+            label: format!("bare ladder {} um", l),
+            stimulus: Stimulus::Ladder { wire: flow::wire_load(&wire, l) },
+            max_step_ps: deck::ladder_step_ps(&flow::wire_load(&wire, l)),
+            offsets: None,
+        })
+        .collect();
+    let outcome = setup.runner.run(&decks, &passes)?;
+    let mut errors = Vec::new();
+    for (length, figures) in lengths.iter().zip(&outcome.figures) {
+        let moment = figures.moment()?;
+        let elmore = wire.bare_elmore_ps(*length);
+        let share = (moment - elmore) / elmore;
+        println!("bare ladder {:>5} um: first moment {:.4} ps against R C (N + 1) / 2N = {:.4} ps ({:+.2e})", length, moment, elmore, share);
+        if !(share.abs() <= verify::LADDER_SHARE) {
+            errors.push(format!("bare ladder at {} um: {:.4} ps against {:.4} ps", length, moment, elmore));
+        }
+    }
+    if !errors.is_empty() {
+        fail!("wire model check failed\n{}", errors.join("\n"));
+    }
+    println!("wire model check passed");
+    Ok(())
+}
+
+fn wire_path_command(cli: &Cli, cell_path: &Path, corner: &str, setrc: &Path) -> Result<()> {
+    let cell = CellDef::load(cell_path)?;
+    let wire = WireModel::load(&cli.wire)?;
+    let (kohm_per_um, ff_per_um) = setrc::signal_rc(&read(setrc)?).map_err(|e| Error(format!("{}: {}", setrc.display(), e)))?;
+    let setup = Setup::new(corner, &cli.build, cli.jobs)?;
+    let decks = vec![setup.characterisation_deck(&cell)?];
+    let length = flow::WIRE_PATH_UM;
+    let load = flow::wire_load(&wire, length);
+    let mut passes = Vec::new();
+    let mut points = Vec::new();
+    for (index, arc) in cell.arc.iter().enumerate() {
+        let (slews, loads) = setup.grid(&cell, index)?;
+        let slew = flow::wire_path_slew(&slews)?;
+        points.push((arc.label(), slew, loads[0]));
+        passes.push(flow::flop_pass(0, &cell, index, slew, loads[0], load, deck::max_step_ps(&cell, loads[0], &load), None));
+    }
+    let outcome = setup.runner.run(&decks, &passes)?;
+    let resistance = length * kohm_per_um;
+    let capacitance = length * ff_per_um;
+    let mut errors = Vec::new();
+    for ((label, slew, load_ff), figures) in points.iter().zip(&outcome.figures) {
+        let hand = resistance * (capacitance / 2.0 + load_ff);
+        for edge in Edge::BOTH {
+            let e = figures.edge(edge)?;
+            let term = e.delay_ps - e.near_delay_ps;
+            let factor = term / hand;
+            println!(
+                "{} {} {}: wire term {:.3} ps (pin to far end at {} um, {} ps, {} fF) against R_W (C_W / 2 + C_L) = {:.3} ps, factor {:.3}",
+                cell.name, label, edge.name(), term, length, slew, load_ff, hand, factor
+            );
+            if !verify::within_factor(term, hand, verify::WIRE_PATH_FACTOR) {
+                errors.push(format!("{} {} {}: wire term {:.4} ps against {:.3} ps", cell.name, label, edge.name(), term, hand));
+            }
+        }
+    }
+    if !errors.is_empty() {
+        fail!("wire path check failed\n{}", errors.join("\n"));
+    }
+    println!("wire path check passed");
     Ok(())
 }
 
@@ -379,7 +639,8 @@ fn bench_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> {
     let mut times = Vec::new();
     for k in 0..slews.len().min(loads.len()) {
         setup.runner.cache = scratch.join(format!("cache{}", k));
-        let pass = flow::flop_pass(0, &cell, 0, slews[k], loads[k], deck::max_step_ps(&cell, loads[k]), None);
+        let wire = WireLoad::NONE;
+        let pass = flow::flop_pass(0, &cell, 0, slews[k], loads[k], wire, deck::max_step_ps(&cell, loads[k], &wire), None);
         let outcome = setup.runner.run(&decks, &[pass])?;
         let seconds: f64 = outcome.scripts.iter().map(|(s, _)| s).sum();
         times.push(seconds);
@@ -398,12 +659,17 @@ fn main() -> ExitCode {
         Command::Cell { cell, corner, profile } => cell_command(&cli, cell, corner, profile.as_ref()),
         Command::Merge { library, header_cell, corner, output, cells } => merge_command(library, header_cell, corner, output, cells, &cli.build),
         Command::Reference { cell, profile, output } => reference_command(cell, profile, output),
+        Command::MergeDerate { output, files } => merge_derate_command(output, files),
         Command::Bench { cell, corner } => bench_command(&cli, cell, corner),
         Command::Check { check } => match check {
             Check::GateOffset { cell, corner, profile } => gate_offset_command(&cli, cell, corner, profile),
             Check::ZeroShift { cell, corner, profile } => zero_shift_command(&cli, cell, corner, profile),
             Check::Invariant { profile, pending, dumps } => invariant_command(profile, pending, dumps),
             Check::Capacitance { cell, corner } => capacitance_command(&cli, cell, corner),
+            Check::Unseen { cell, corner, profile, pending } => unseen_command(&cli, cell, corner, profile, pending),
+            Check::Alpha { cell, corner, profile } => alpha_command(&cli, cell, corner, profile),
+            Check::WireModel { setrc, corner, cell } => wire_model_command(&cli, setrc, corner, cell),
+            Check::WirePath { cell, corner, setrc } => wire_path_command(&cli, cell, corner, setrc),
             Check::Histogram { csv, output } => histogram_command(csv, output),
             Check::Pending { pending } => read(pending).and_then(|t| verify::pending_rows(&t)).map(|rows| println!("{} open rows", rows.len())),
         },

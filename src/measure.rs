@@ -73,8 +73,11 @@ pub fn cache_text(hash: &str, raw: &Raw) -> String {
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct EdgeFigures {
+    /// Clock to the far end of the wire, the table's delay
     pub delay_ps: f64,
     pub transition_ps: f64,
+    /// Clock to the cell's own output pin
+    pub near_delay_ps: f64,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -82,6 +85,8 @@ pub enum Figures {
     Flop { rise: EdgeFigures, fall: EdgeFigures },
     /// Input capacitance in fF, rising and falling.
     Capacitance { rise_ff: f64, fall_ff: f64 },
+    /// First moment of a bare ladder's far end, in ps.
+    Ladder { moment_ps: f64 },
 }
 
 impl Figures {
@@ -90,6 +95,13 @@ impl Figures {
             (Figures::Flop { rise, .. }, Edge::Rise) => Ok(*rise),
             (Figures::Flop { fall, .. }, Edge::Fall) => Ok(*fall),
             _ => fail!("pass has no output edges"),
+        }
+    }
+
+    pub fn moment(&self) -> Result<f64> {
+        match self {
+            Figures::Ladder { moment_ps } => Ok(*moment_ps),
+            _ => fail!("pass has no ladder moment"),
         }
     }
 
@@ -116,8 +128,8 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
     let ps = |name: &str| value(raw, name, label).map(|v| v * 1e12);
     let volts = |name: &str| value(raw, name, label);
     match &pass.stimulus {
-        Stimulus::Flop { arc, slew_ps, load_ff } => {
-            let timeline = deck::flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, vdd)?;
+        Stimulus::Flop { arc, slew_ps, load_ff, wire } => {
+            let timeline = deck::flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, wire, vdd)?;
             check_end(ps("tend")?, timeline.stop, label)?;
             let mut edges = Vec::new();
             for edge in [Edge::Fall, Edge::Rise] {
@@ -130,6 +142,7 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
                 check_level(volts(&format!("end_{}", name))?, after, vdd, label, &format!("at the end of the {} window", name))?;
                 let clock = ps(&format!("clk_{}", name))?;
                 let out50 = ps(&format!("out50_{}", name))?;
+                let near50 = ps(&format!("near50_{}", name))?;
                 let out10 = ps(&format!("out10_{}", name))?;
                 let out90 = ps(&format!("out90_{}", name))?;
                 let delay = out50 - clock;
@@ -139,9 +152,21 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
                 };
                 check_span(delay, timeline.segment, label, &format!("{} delay", name))?;
                 check_span(transition, timeline.segment, label, &format!("{} transition", name))?;
-                edges.push(EdgeFigures { delay_ps: delay, transition_ps: transition });
+                let near_delay = near50 - clock;
+                check_span(near_delay, delay + END_TOLERANCE_PS, label, &format!("{} delay at the output pin", name))?;
+                edges.push(EdgeFigures { delay_ps: delay, transition_ps: transition, near_delay_ps: near_delay });
             }
             Ok(Figures::Flop { fall: edges[0], rise: edges[1] })
+        }
+        Stimulus::Ladder { wire } => {
+            let (_, stop) = deck::ladder_timeline(wire);
+            check_end(ps("tend")?, stop, label)?;
+            check_level(volts("end_far")?, vdd, vdd, label, "at the far end of the ladder")?;
+            let moment = value(raw, "moment", label)? / vdd * 1e12;
+            if !(moment > 0.0) {
+                fail!("{}: ladder moment {} ps is not positive", label, moment);
+            }
+            Ok(Figures::Ladder { moment_ps: moment })
         }
         Stimulus::Capacitance { .. } | Stimulus::CapacitanceRc { .. } => {
             let timeline = match &pass.stimulus {
@@ -204,8 +229,8 @@ mod tests {
     use crate::deck::test_deck;
 
     fn flop_raw(deck: &Deck, pass: &Pass) -> Raw {
-        let Stimulus::Flop { arc, slew_ps, load_ff } = pass.stimulus.clone() else { unreachable!() };
-        let t = deck::flop_timeline(&deck.cell, &deck.cell.arc[arc], slew_ps, load_ff, 0.7).unwrap();
+        let Stimulus::Flop { arc, slew_ps, load_ff, wire } = pass.stimulus.clone() else { unreachable!() };
+        let t = deck::flop_timeline(&deck.cell, &deck.cell.arc[arc], slew_ps, load_ff, &wire, 0.7).unwrap();
         let mut raw = Raw::new();
         let s = 1e-12;
         let clock = |start: f64| (start + t.ramp / 2.0) * s;
@@ -213,12 +238,14 @@ mod tests {
         raw.insert("clk_fall".into(), clock(t.fall_start));
         raw.insert("out90_fall".into(), clock(t.fall_start) + 40.0 * s);
         raw.insert("out50_fall".into(), clock(t.fall_start) + 50.0 * s);
+        raw.insert("near50_fall".into(), clock(t.fall_start) + 30.0 * s);
         raw.insert("out10_fall".into(), clock(t.fall_start) + 60.0 * s);
         raw.insert("pre_fall".into(), 0.7);
         raw.insert("end_fall".into(), 0.0);
         raw.insert("clk_rise".into(), clock(t.rise_start));
         raw.insert("out10_rise".into(), clock(t.rise_start) + 45.0 * s);
         raw.insert("out50_rise".into(), clock(t.rise_start) + 55.0 * s);
+        raw.insert("near50_rise".into(), clock(t.rise_start) + 35.0 * s);
         raw.insert("out90_rise".into(), clock(t.rise_start) + 70.0 * s);
         raw.insert("pre_rise".into(), 0.0);
         raw.insert("end_rise".into(), 0.7);
@@ -229,7 +256,7 @@ mod tests {
         Pass {
             deck: 0,
             label: "testcell fresh 20 ps".into(),
-            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0 },
+            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: deck::WireLoad::NONE },
             max_step_ps: 1.0,
             offsets: None,
         }

@@ -182,12 +182,7 @@ pub fn wire_stage(slews: usize, loads: usize, stage: usize) -> Result<Vec<(usize
 // Aged tables
 // ----------------------------------------------------------------------------
 
-/// Aged table: the fresh table times the aged-to-fresh ratio. The ratio is
-/// taken linearly in log slew over the aged rows of each aged load column,
-/// then linearly in log load between those columns. The first and last load
-/// columns must be present, and every present column must hold the first and
-/// last slew.
-pub fn aged_table(fresh: &Table, aged: &[((usize, usize), f64)]) -> Result<Table> {
+fn ratios(fresh: &Table, aged: &[((usize, usize), f64)]) -> Result<Ratios> {
     let slews = fresh.index_1.len();
     let loads = fresh.index_2.len();
     if slews == 0 || loads == 0 || fresh.values.len() != slews || fresh.values.iter().any(|row| row.len() != loads) {
@@ -223,30 +218,55 @@ pub fn aged_table(fresh: &Table, aged: &[((usize, usize), f64)]) -> Result<Table
         }
     }
 
-    // Along log slew in each column
-    let log_slews: Vec<f64> = fresh.index_1.iter().map(|s| s.ln()).collect();
     let log_loads: Vec<f64> = fresh.index_2.iter().map(|c| c.ln()).collect();
-    let mut by_column = Vec::with_capacity(columns.len());
-    for column in columns.values() {
-        let axis: Vec<f64> = column.iter().map(|&(row, _)| log_slews[row]).collect();
-        let ratios: Vec<f64> = column.iter().map(|&(_, ratio)| ratio).collect();
-        let mut at_slew = Vec::with_capacity(slews);
-        for &x in &log_slews {
-            at_slew.push(linear(&axis, &ratios, x)?);
-        }
-        by_column.push(at_slew);
+    let mut out = Ratios { loads: Vec::new(), columns: Vec::new() };
+    for (j, column) in columns {
+        out.loads.push(log_loads[j]);
+        out.columns.push((column.iter().map(|&(row, _)| fresh.index_1[row].ln()).collect(), column.iter().map(|&(_, ratio)| ratio).collect()));
     }
+    Ok(out)
+}
 
-    // Across log load
-    let column_axis: Vec<f64> = columns.keys().map(|&j| log_loads[j]).collect();
+/// Aged-to-fresh ratios of the aged points, column by column.
+struct Ratios {
+    loads: Vec<f64>,
+    columns: Vec<(Vec<f64>, Vec<f64>)>,
+}
+
+impl Ratios {
+    /// Along log slew in each column, then across log load.
+    fn at(&self, log_slew: f64, log_load: f64) -> Result<f64> {
+        let mut across = Vec::with_capacity(self.columns.len());
+        for (axis, ratios) in &self.columns {
+            across.push(linear(axis, ratios, log_slew)?);
+        }
+        linear(&self.loads, &across, log_load)
+    }
+}
+
+/// Aged table: the fresh table times the aged-to-fresh ratio. The ratio is
+/// taken linearly in log slew over the aged rows of each aged load column,
+/// then linearly in log load between those columns. The first and last load
+/// columns must be present, and every present column must hold the first and
+/// last slew.
+pub fn aged_table(fresh: &Table, aged: &[((usize, usize), f64)]) -> Result<Table> {
+    let ratios = ratios(fresh, aged)?;
     let mut out = fresh.clone();
     for (i, row) in out.values.iter_mut().enumerate() {
-        let across: Vec<f64> = by_column.iter().map(|at_slew| at_slew[i]).collect();
-        for (value, &x) in row.iter_mut().zip(&log_loads) {
-            *value *= linear(&column_axis, &across, x)?;
+        for (j, value) in row.iter_mut().enumerate() {
+            *value *= ratios.at(fresh.index_1[i].ln(), fresh.index_2[j].ln())?;
         }
     }
     Ok(out)
+}
+
+/// Ratio of the same interpolation at any slew and load, for points off
+/// the grid.
+pub fn ratio_at(fresh: &Table, aged: &[((usize, usize), f64)], slew: f64, load: f64) -> Result<f64> {
+    if !(slew > 0.0 && load > 0.0) {
+        fail!("ratio asked for at {} ps and {} fF", slew, load);
+    }
+    ratios(fresh, aged)?.at(slew.ln(), load.ln())
 }
 
 // ----------------------------------------------------------------------------

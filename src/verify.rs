@@ -10,9 +10,17 @@ use crate::model::{ArcTables, CellModel, Direction, Edge, Error, Result};
 // ----------------------------------------------------------------------------
 
 pub const GATE_OFFSET_BOUND: f64 = 0.005;
+pub const ALPHA_SHARE: f64 = 1e-12;
+pub const LADDER_SHARE: f64 = 1e-3;
+pub const WIRE_PATH_FACTOR: f64 = 1.5;
 /// Tight enough that a swap of the rise and fall charges fails, because the
 /// two edges of D differ by 7 % with CLK high.
 pub const CAPACITANCE_SHARE: f64 = 0.02;
+
+/// A measured figure within a factor of its hand value, either way.
+pub fn within_factor(measured: f64, hand: f64, factor: f64) -> bool {
+    measured > 0.0 && hand > 0.0 && measured <= hand * factor && hand <= measured * factor
+}
 
 // ----------------------------------------------------------------------------
 // Gate offsets against DELVTRAND
@@ -59,89 +67,8 @@ pub fn gate_offset(rows: &[DerateComparison]) -> Result<DerateComparison> {
 }
 
 // ----------------------------------------------------------------------------
-// Derate invariant and zero shift
+// Zero shift
 // ----------------------------------------------------------------------------
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct DelayRow {
-    pub cell: String,
-    pub arc: String,
-    pub edge: String,
-    pub slew_ps: f64,
-    pub load_ff: f64,
-    pub fresh_ps: f64,
-    pub aged_ps: f64,
-    pub source: String,
-}
-
-impl DelayRow {
-    pub fn derate(&self) -> f64 {
-        self.aged_ps / self.fresh_ps
-    }
-
-    pub fn label(&self) -> String {
-        format!("{} {} {} at {} ps, {} fF", self.cell, self.arc, self.edge, self.slew_ps, self.load_ff)
-    }
-}
-
-/// Delay rows of a table dump written by the flow.
-pub fn read_delay_rows(text: &str) -> Result<Vec<DelayRow>> {
-    let mut lines = text.lines();
-    let header = lines.next().unwrap_or("");
-    if !header.starts_with("cell\tarc\tedge\tquantity\tslew_ps\tload_ff\tfresh_ps\taged_ps\taged_source") {
-        fail!("table dump has no header line");
-    }
-    let mut rows = Vec::new();
-    for (number, line) in lines.enumerate() {
-        let fields: Vec<&str> = line.split('\t').collect();
-        if fields.len() != 9 {
-            fail!("table dump line {}: {} fields", number + 2, fields.len());
-        }
-        if fields[3] != "delay" {
-            continue;
-        }
-        let parse = |k: usize| -> Result<f64> {
-            fields[k].parse::<f64>().map_err(|_| Error(format!("table dump line {}: unparsed '{}'", number + 2, fields[k])))
-        };
-        rows.push(DelayRow {
-            cell: fields[0].to_string(),
-            arc: fields[1].to_string(),
-            edge: fields[2].to_string(),
-            slew_ps: parse(4)?,
-            load_ff: parse(5)?,
-            fresh_ps: parse(6)?,
-            aged_ps: parse(7)?,
-            source: fields[8].to_string(),
-        });
-    }
-    if rows.is_empty() {
-        fail!("table dump has no delay rows");
-    }
-    Ok(rows)
-}
-
-/// Every point whose derate is below 1, with its value.
-pub fn derate_below_one(rows: &[DelayRow]) -> Vec<(String, f64)> {
-    rows.iter().filter(|r| !(r.derate() >= 1.0)).map(|r| (r.label(), r.derate())).collect()
-}
-
-/// Least derate over the rows.
-pub fn least_derate(rows: &[DelayRow]) -> Result<(String, f64)> {
-    let mut least: Option<(String, f64)> = None;
-    for row in rows {
-        let d = row.derate();
-        if !d.is_finite() {
-            fail!("{}: derate is not finite", row.label());
-        }
-        if least.as_ref().map_or(true, |(_, v)| d < *v) {
-            least = Some((row.label(), d));
-        }
-    }
-    match least {
-        Some(l) => Ok(l),
-        None => fail!("no derate to check"),
-    }
-}
 
 /// Aged tables equal to the fresh ones to the last bit.
 pub fn zero_shift(label: &str, fresh: &ArcTables, aged: &ArcTables) -> Result<()> {
@@ -161,33 +88,6 @@ pub fn zero_shift(label: &str, fresh: &ArcTables, aged: &ArcTables) -> Result<()
         }
     }
     Ok(())
-}
-
-/// Miss lines of one arc whose aged delay falls below its fresh delay at
-/// any point, with the least derate. Such an arc is left out, never clipped.
-pub fn derate_misses(cell: &str, arc: &str, fresh: &ArcTables, aged: &ArcTables) -> Vec<String> {
-    let mut lines = Vec::new();
-    for edge in Edge::BOTH {
-        let (f, a) = (fresh.delay(edge), aged.delay(edge));
-        let mut least: Option<(f64, usize, usize)> = None;
-        for (i, row) in f.values.iter().enumerate() {
-            for (j, value) in row.iter().enumerate() {
-                let derate = a.values[i][j] / value;
-                if least.map_or(true, |(d, _, _)| derate < d) {
-                    least = Some((derate, i, j));
-                }
-            }
-        }
-        if let Some((derate, i, j)) = least {
-            if !(derate >= 1.0) {
-                lines.push(format!(
-                    "{} {} {} derate {:.5} at {} ps, {} fF (below 1 with both shifts positive)",
-                    cell, arc, edge.name(), derate, f.index_1[i], f.index_2[j]
-                ));
-            }
-        }
-    }
-    lines
 }
 
 // ----------------------------------------------------------------------------
@@ -328,6 +228,17 @@ pub fn capacitance_agrees(charge_ff: f64, rc_ff: f64) -> Result<f64> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn factor_bound_both_ways() {
+        assert!(within_factor(45.0, 30.0, 1.5));
+        assert!(!within_factor(45.01, 30.0, 1.5));
+        assert!(within_factor(20.0, 30.0, 1.5));
+        assert!(!within_factor(19.99, 30.0, 1.5));
+        assert!(!within_factor(0.03, 30.0, 1.5));
+        assert!(!within_factor(-1.0, 30.0, 1.5));
+        assert!(!within_factor(f64::NAN, 30.0, 1.5));
+    }
     use crate::model::{Pin, Table, TimingArc};
 
     fn row(label: &str, deck: f64, reference: f64) -> DerateComparison {
@@ -357,42 +268,6 @@ mod tests {
         assert!(gate_offset(&[row("a", f64::NAN, 1.1)]).is_err());
     }
 
-    const DUMP: &str = "cell\tarc\tedge\tquantity\tslew_ps\tload_ff\tfresh_ps\taged_ps\taged_source\n\
-X\tCLK->QN\trise\tdelay\t5\t0.72\t50.0\t55.0\tsimulated\n\
-X\tCLK->QN\tfall\tdelay\t5\t0.72\t50.0\t49.99\tpredicted\n\
-X\tCLK->QN\trise\ttransition\t5\t0.72\t20.0\t21.0\tsimulated\n";
-
-    #[test]
-    fn invariant_finds_derate_below_one() {
-        let rows = read_delay_rows(DUMP).unwrap();
-        assert_eq!(rows.len(), 2);
-        let below = derate_below_one(&rows);
-        assert_eq!(below.len(), 1);
-        assert!(below[0].0.contains("fall"));
-        assert!((below[0].1 - 0.9998).abs() < 1e-12);
-    }
-
-    #[test]
-    fn least_derate_either_order() {
-        let mut rows = read_delay_rows(DUMP).unwrap();
-        assert!(least_derate(&rows).unwrap().0.contains("fall"));
-        rows.reverse();
-        assert!(least_derate(&rows).unwrap().0.contains("fall"));
-    }
-
-    #[test]
-    fn derate_exactly_one_passes() {
-        let text = DUMP.replace("49.99", "50.0");
-        assert!(derate_below_one(&read_delay_rows(&text).unwrap()).is_empty());
-    }
-
-    #[test]
-    fn garbled_dump_fails() {
-        assert!(read_delay_rows("").is_err());
-        assert!(read_delay_rows(&DUMP.replace("55.0", "x")).is_err());
-        assert!(read_delay_rows(&DUMP.replace("\tsimulated\n", "\n")).is_err());
-    }
-
     fn tables(v: f64) -> ArcTables {
         let t = Table { index_1: vec![5.0, 10.0], index_2: vec![1.0, 2.0], values: vec![vec![v, v + 1.0], vec![v + 2.0, v + 3.0]] };
         ArcTables { cell_rise: t.clone(), cell_fall: t.clone(), rise_transition: t.clone(), fall_transition: t }
@@ -405,29 +280,6 @@ X\tCLK->QN\trise\ttransition\t5\t0.72\t20.0\t21.0\tsimulated\n";
         aged.fall_transition.values[1][1] += 1e-12;
         let err = zero_shift("x", &tables(10.0), &aged).unwrap_err();
         assert!(err.0.contains("fall transition"));
-    }
-
-    #[test]
-    fn derate_miss_just_below_one() {
-        let fresh = tables(10.0);
-        assert!(derate_misses("X", "CLK->QN", &fresh, &fresh).is_empty());
-        let mut aged = tables(10.0);
-        aged.cell_fall.values[0][1] = 11.0 * 0.9999;
-        let lines = derate_misses("X", "CLK->QN", &fresh, &aged);
-        assert_eq!(lines.len(), 1);
-        assert!(lines[0].starts_with("X CLK->QN fall derate 0.99990 at 5 ps, 2 fF"), "{}", lines[0]);
-    }
-
-    #[test]
-    fn derate_miss_names_least_either_order() {
-        let fresh = tables(10.0);
-        let mut aged = tables(10.0);
-        aged.cell_rise.values[0][0] = 10.0 * 0.98;
-        aged.cell_rise.values[1][1] = 13.0 * 0.99;
-        assert!(derate_misses("X", "A", &fresh, &aged)[0].contains("0.98000 at 5 ps, 1 fF"));
-        aged.cell_rise.values[0][0] = 10.0 * 0.99;
-        aged.cell_rise.values[1][1] = 13.0 * 0.98;
-        assert!(derate_misses("X", "A", &fresh, &aged)[0].contains("0.98000 at 10 ps, 2 fF"));
     }
 
     #[test]
