@@ -17,20 +17,21 @@ NMOS source is +dVth_n, which lowers its inner gate, and the value of a PMOS
 source is -dVth_p, which raises it. A positive shift therefore slows both
 polarities.
 
-A pass is one transient of one cell, arc, ageing state, slew and load. Its
-hash covers the prepared netlist, the model card, the OSDI file, the ngspice
-version, the templates, the stimulus and window, and, for an aged pass, the
-list of per-device offsets. A fresh pass carries no offsets in its hash.
+A pass is one transient of one cell, arc, ageing state, slew, load and wire
+length. Its hash covers the prepared netlist, the model card, the OSDI file,
+the ngspice version, the templates, the stimulus, window and wire sections,
+and, for an aged pass, the list of per-device offsets. A fresh pass carries no offsets in its hash.
 Passes found in ``build/cache`` are not simulated again. The missing passes of
 a deck are written into control scripts of at most six passes each, and every
 script is one ngspice process with one thread in its own run folder.
 
 The fresh table is simulated at every slew and load of the platform's index
-lines for the arc. The aged state is simulated at the four corners of the
-table, and each aged table is the fresh table times the aged-to-fresh ratio,
-interpolated bilinearly in log slew and log load between the corners. Delays
-and transitions have their own ratios. A profile of zero shifts therefore
-gives a derate of exactly 1.
+lines for the arc, and at every wire length. The aged state is simulated at a
+few points, and each aged table is the fresh table times the aged-to-fresh
+ratio, interpolated in log slew and log load between them. Delays and
+transitions have their own ratios. A profile of zero shifts therefore gives a
+derate of exactly 1. The wire dimension, the aged-point escalation and the
+unseen-point check are described in the wire document.
 
 2 Stimulus and measurement
 ==========================
@@ -48,9 +49,11 @@ rise. The time values used by every pass are listed below.
 ============================  =============================================
 Quantity                      Value
 ============================  =============================================
-Edge window                   ramp + 150 ps + 6 x 5 kohm x C_L
+Edge window                   ramp + 150 ps + 6 t
+Time constant t               5 kohm x (C_W + C_L) + R_W (C_W / 2 + C_L)
 Pass length limit             50 ns
-Maximum time step             (2.2 x 5 kohm x C_L + 10 ps) / 40, 0.5 to 2.5 ps
+Maximum time step             (2.2 x 5 kohm x (C_L + C_W) + 10 ps) / 40,
+                              0.5 to 2.5 ps
 Delay                         50 % of VDD on input and output
 Transition                    10 to 90 % of VDD
 ============================  =============================================
@@ -74,8 +77,8 @@ Every measure found its crossing after its trigger          exact
 Output within 2 % of its rail before the edge and at the    14 mV
 end of the window
 Delay and transition positive and shorter than the window   exact
-Corners, middle row and middle column of each fresh table   0.1 ps or 0.2 %
-against a half step
+Corners, middle row and middle column of the lumped table,  0.1 ps or 0.2 %
+and the corners of every wired table, against a half step
 ==========================================================  ===================
 
 2.3 Input capacitance
@@ -110,15 +113,19 @@ Gate offsets           derate of the gate-offset deck against a DELVTRAND run of
                        edge
 Zero shift             a profile of zero shifts gives derate 1 at every point      exact
 Derate invariant       every delay derate >= 1 when both shifts are positive,      exact
-                       unless the arc is left out and stands on the pending list
+                       and alpha in (0, 1] and falling with length, unless the
+                       arc is left out and stands on the pending list
 Capacitance            ramp charge against the resistor-driven step                2 %
 Header                 written Liberty header against the platform header          equal
 Pending list           every row has a reason, and none names an accuracy check    exact
+Wire checks            unseen points, alpha, wire model, wire path and rebuild     see the wire
+                                                                                   document
 =====================  ==========================================================  ===========
 
 An arc whose aged delay falls below its fresh delay at any point of its table,
-with both shifts positive, is left out of the aged library and written to
-``build/misses/<library>/<cell>.txt`` with its least derate. The derate is
+with both shifts positive, or that misses at an unseen point, is left out of
+the aged library and the derate table and written to
+``build/misses/<library>/<cell>.txt`` with its measured error. The derate is
 never clipped. A cell with no arc left is left out whole.
 
 4 Measured figures

@@ -14,6 +14,8 @@ first characterisation run. The changes of the first slice (step rule,
 windows, solver, capacitance method, derates below 1, check point and script
 size) were reviewed once more by one fresh reviewer with only the
 requirements and the plan, and rows V1 to V6 are that reviewer's findings.
+Rows R15 to R17 come from the review of the next pieces of work in the plan's
+own review, and cover the wire work.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +33,8 @@ requirements and the plan, and rows V1 to V6 are that reviewer's findings.
      - The aged table is the fresh table times an aged-to-fresh ratio,
        bilinear in log slew and log load.
      - ``surrogate`` unit tests; ``signoff`` arcs on the aged library, on and
-       between grid points. The unseen-point check comes with ``wire:alpha``.
+       between grid points; ``make check-unseen`` (worst derate error 0.0057
+       at L = 0, see the wire document).
    * - R2
      - Fresh and aged fits on different points gave derates from 0.88 to 1.12
        at zero shift.
@@ -42,8 +45,9 @@ requirements and the plan, and rows V1 to V6 are that reviewer's findings.
      - Six aged points could not meet the 0.01 derate bound.
      - high
      - Aged points escalate in a fixed order, and their count is reported.
-     - Count in ``build/report/<library>/<cell>.txt``. Escalation comes with
-       the unseen-point check (``wire:alpha``).
+     - Count in ``build/report/<library>/<cell>.txt``. DFFHQNx1 CLK->QN
+       needed the 3 x 3 stage: 11 lumped and 6 wired aged points against 245
+       for a brute-force table.
    * - R4
      - A polarity swap stayed inside the 5 % arc bound of ``signoff``.
      - high
@@ -55,9 +59,11 @@ requirements and the plan, and rows V1 to V6 are that reviewer's findings.
      - A resistance fault was invisible to the surrogate check, and a factor
        of 1000 upward aborted the build.
      - high
-     - The fault divides R by 1000, caught by the wire-path and bare-ladder
-       checks.
-     - Pending: ``wire:ladder``, ``fault:wire_resistance``.
+     - The fault divides R by 1000. The wire file is checked against the
+       platform figures and the wire term alone against R_W (C_W / 2 + C_L)
+       (R16). The bare ladder is checked against R C (N + 1) / 2N.
+     - ``make check-wire-model``, ``make check-wire-path``; faults
+       ``wire_resistance_model`` and ``wire_resistance_path``.
    * - R6
      - Whole-script caching repeated about 1,400 transients per fault build.
      - high
@@ -77,7 +83,9 @@ requirements and the plan, and rows V1 to V6 are that reviewer's findings.
      - Alpha cancelled out of the first wire prediction.
      - medium
      - Prediction from the simulated fresh wire delay.
-     - Pending: ``wire:alpha``, ``fault:cw_in_alpha``.
+     - ``surrogate`` unit test ``prediction_matches_elmore``;
+       ``make check-alpha``; faults ``cw_in_alpha_alpha`` and
+       ``cw_in_alpha_surrogate``.
    * - R9
      - DHLx2, SDFHx2 and DFFHQNx3 use a load grid to 92.16 fF that a
        header-only grid would miss.
@@ -102,12 +110,15 @@ requirements and the plan, and rows V1 to V6 are that reviewer's findings.
      - high
      - No factor. Wire misses are met with aged wire points and a residual
        that is zero at L = 0.
-     - Pending: ``wire:alpha``.
+     - ``surrogate`` unit tests ``prediction_at_zero_length_matches_aged_table``
+       and ``residual_zero_at_zero_length``; unseen wire points.
    * - R13
      - Driver values were read past the last load index.
      - high
      - The lumped tables carry one more load column at twice the last index.
-     - Pending: ``wire:alpha``.
+     - Driver values at 46.08 fF and 200 um are read at 80.7 fF inside the
+       92.16 fF column; unseen wire points at 46.08 fF; ``surrogate`` unit
+       test ``driver_past_last_load_uses_last_interval``.
    * - R14
      - The factor's fit was ill-posed at zero shift and wrong sign.
      - medium
@@ -158,8 +169,9 @@ requirements and the plan, and rows V1 to V6 are that reviewer's findings.
        the output is still at 0.111 V 1 ps before the window ends.
      - high
      - The wire window adds R_drive C_W + R_W (C_W / 2 + C_L) and the wire
-       step uses C_L + C_W. No wire is built yet.
-     - Pending: ``wire:ladder`` (the rule is in its row).
+       step uses C_L + C_W.
+     - ``deck`` unit test ``window_and_step_grow_with_the_wire``; half-step
+       check on the corners of every wired table.
    * - V2
      - A step of a twentieth of the edge passed the half-step check at the
        corners and failed it at 10 of 45 inner points, worst 0.168 ps against
@@ -198,3 +210,29 @@ requirements and the plan, and rows V1 to V6 are that reviewer's findings.
      - No change. The plan splits a cell's passes by a set count, and a
        model load costs 0.03 s.
      -
+   * - R15
+     - Every fault copy rebuilt every library, so the faults alone would pass
+       the 60 minute budget of CI.
+     - high
+     - A fault's build names one cell and one profile, check targets run
+       their own passes through the cache and rebuild no library, and the
+       wire fault builds only the wire checks.
+     - R15_RUN
+   * - R16
+     - With the wire resistance read in ohm, the increment d(L) - d(0) stays
+       within a factor of 1.5 and the bare ladder agrees with itself, so the
+       fault passes.
+     - high
+     - The wire file is checked against ``set_wire_rc -signal`` of the
+       platform by a separate reader, and the wire term alone is measured
+       from the output pin to the far end.
+     - Faults ``wire_resistance_model`` (R 0.0323 ohm/um against 32.3) and
+       ``wire_resistance_path`` (wire term 0.031 ps against 30.33 ps).
+   * - R17
+     - A window sized from a cached result hashes a pass differently on a
+       clean and on a built tree.
+     - high
+     - Windows and steps come from the cell file's drive value and the wire
+       only.
+     - ``make check-rebuild``: ``make -B libs`` after the clean build of CI
+       simulates no pass.

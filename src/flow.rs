@@ -344,6 +344,12 @@ impl AlphaCheck {
     }
 }
 
+/// Point whose two alphas differ most; a point with no figure counts as worst.
+pub fn worst_alpha(points: &[AlphaCheck]) -> Option<&AlphaCheck> {
+    let key = |a: &AlphaCheck| if a.error().is_nan() { f64::INFINITY } else { a.error() };
+    points.iter().max_by(|a, b| key(a).total_cmp(&key(b)))
+}
+
 /// Ratio of the wire-path to the logic-path slowdown as simulated at an
 /// aged wire point, beside alpha from its closed form.
 #[derive(Debug, Clone, PartialEq)]
@@ -373,6 +379,8 @@ pub struct ArcResult {
     pub measured_alpha: Vec<MeasuredAlpha>,
     /// Wire term alone at the wire-path point, by edge (ps).
     pub wire_terms: Vec<(Edge, f64)>,
+    /// One line per escalation stage tried, with its worst unseen errors.
+    pub stages: Vec<String>,
     /// Unseen points over a bound, by the surrogate or by the derate table.
     pub unseen_misses: Vec<String>,
     /// Every miss line; an arc with any is left out of the aged library.
@@ -686,6 +694,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
             alpha: Vec::new(),
             measured_alpha: Vec::new(),
             wire_terms,
+            stages: Vec::new(),
             unseen_misses: Vec::new(),
             misses: Vec::new(),
         });
@@ -703,6 +712,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
     };
 
     // Lumped escalation
+    let mut stages = Vec::new();
     let mut stage = 0;
     let (aged_points, aged_extended, mut unseen) = loop {
         let set = lumped_set(stage)?;
@@ -720,6 +730,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
             }
         }
         let missed = found.iter().any(|p| p.misses());
+        stages.push(stage_line("lumped", stage, set.len(), &found));
         if !missed || stage + 1 == surrogate::LUMPED_STAGES {
             break (set, tables, found);
         }
@@ -754,6 +765,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
             }
         }
         let missed = found.iter().any(|p| p.misses());
+        stages.push(stage_line("wire", stage, set.len(), &found));
         if !missed || stage + 1 == surrogate::WIRE_STAGES {
             break (set, residuals, found);
         }
@@ -866,7 +878,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
     let mut unseen_misses = verify::unseen_misses(&unseen);
     for (point, lookup) in unseen.iter().zip(&unseen_lookup) {
         let error = lookup - point.aged_ps / point.fresh_ps;
-        if !(error.abs() <= verify::DERATE_BOUND) {
+        if !verify::derate_agrees(*lookup, point.aged_ps / point.fresh_ps) {
             unseen_misses.push(format!("{}: derate table reads {:.5}, direct derate {:.5} ({:+.5} against {})", point.label(), lookup, point.aged_ps / point.fresh_ps, error, verify::DERATE_BOUND));
         }
     }
@@ -885,9 +897,22 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         alpha,
         measured_alpha,
         wire_terms,
+        stages,
         unseen_misses,
         misses,
     })
+}
+
+fn stage_line(kind: &str, stage: usize, count: usize, found: &[UnseenPoint]) -> String {
+    let worst = found.iter().max_by(|a, b| a.derate_error().abs().total_cmp(&b.derate_error().abs()));
+    let missed = found.iter().filter(|p| p.misses()).count();
+    match worst {
+        Some(p) => format!(
+            "{} stage {}: {} aged points, {} of {} unseen points miss, worst derate error {:+.5} at {} {} ps, {} fF, {} um",
+            kind, stage, count, missed, found.len(), p.derate_error(), p.edge.name(), p.slew_ps, p.load_ff, p.wire_um
+        ),
+        None => format!("{} stage {}: {} aged points, no unseen points", kind, stage, count),
+    }
 }
 
 /// A table cut to its first `columns` load columns.
@@ -991,7 +1016,10 @@ pub fn report(result: &CellResult, cell: &str, library: &str) -> String {
             continue;
         }
         let _ = writeln!(text, "aged_points     {} {} lumped (with {} on the extra load column), {} wire", arc.label, arc.aged_points.len(), arc.aged_points.iter().filter(|(_, j)| *j == arc.fresh.cell_rise.index_2.len()).count(), arc.wire_points.len());
-        if let Some(worst) = arc.alpha.iter().max_by(|a, b| a.error().total_cmp(&b.error())) {
+        for line in &arc.stages {
+            let _ = writeln!(text, "escalation      {} {}", arc.label, line);
+        }
+        if let Some(worst) = worst_alpha(&arc.alpha) {
             let _ = writeln!(text, "alpha_check     {} worst {:.3e} at {} {} ps, {} fF, {} um", arc.label, worst.error(), worst.edge.name(), worst.slew_ps, worst.load_ff, worst.wire_um);
         }
         for m in &arc.measured_alpha {
@@ -1030,6 +1058,22 @@ mod tests {
 
     const SLEWS: [f64; 7] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0];
     const LOADS: [f64; 7] = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08];
+
+    fn alpha_point(closed: f64) -> AlphaCheck {
+        AlphaCheck { edge: Edge::Rise, slew_ps: 5.0, load_ff: 0.72, wire_um: 200.0, closed, from_paths: 0.5 }
+    }
+
+    #[test]
+    fn worst_alpha_either_order() {
+        let small = alpha_point(0.5 + 1e-14);
+        let large = alpha_point(0.5 - 1e-13);
+        assert_eq!(worst_alpha(&[small.clone(), large.clone()]), Some(&large));
+        assert_eq!(worst_alpha(&[large.clone(), small.clone()]), Some(&large));
+        let missing = alpha_point(f64::NAN);
+        assert!(worst_alpha(&[large.clone(), missing.clone()]).unwrap().closed.is_nan());
+        assert!(worst_alpha(&[missing, large]).unwrap().closed.is_nan());
+        assert_eq!(worst_alpha(&[]), None);
+    }
 
     #[test]
     fn unseen_points_are_never_aged() {

@@ -455,8 +455,8 @@ fn alpha_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: &Path)
         }
         for edge in Edge::BOTH {
             for &length in wire.lengths_um.iter().filter(|&&l| l > 0.0) {
-                let points: Vec<&flow::AlphaCheck> = arc.alpha.iter().filter(|a| a.edge == edge && a.wire_um == length).collect();
-                let Some(worst) = points.iter().copied().max_by(|a, b| a.error().total_cmp(&b.error())) else {
+                let points: Vec<flow::AlphaCheck> = arc.alpha.iter().filter(|a| a.edge == edge && a.wire_um == length).cloned().collect();
+                let Some(worst) = flow::worst_alpha(&points) else {
                     fail!("alpha check: {} {} {} has no point at {} um", cell.name, arc.label, edge.name(), length);
                 };
                 let _ = writeln!(
@@ -464,7 +464,7 @@ fn alpha_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: &Path)
                     "{:<10} {:<5} {:>7} {:>12.3e} {:>8} {:>8} {:>13.10} {:>12.10}",
                     arc.label, edge.name(), length, worst.error(), worst.slew_ps, worst.load_ff, worst.closed, worst.from_paths
                 );
-                for point in points.iter().filter(|a| !(a.error() <= verify::ALPHA_SHARE)) {
+                for point in points.iter().filter(|a| !verify::alpha_agrees(a.closed, a.from_paths)) {
                     over.push(format!(
                         "{} {} {} at {} ps, {} fF, {} um: alpha {:.12} by its closed form against {:.12} from the path slowdowns",
                         cell.name, arc.label, edge.name(), point.slew_ps, point.load_ff, point.wire_um, point.closed, point.from_paths
@@ -526,7 +526,7 @@ fn wire_model_command(cli: &Cli, setrc: &Path, corner: &str, cell_path: &Path) -
         let elmore = wire.bare_elmore_ps(*length);
         let share = (moment - elmore) / elmore;
         println!("bare ladder {:>5} um: first moment {:.4} ps against R C (N + 1) / 2N = {:.4} ps ({:+.2e})", length, moment, elmore, share);
-        if !(share.abs() <= verify::LADDER_SHARE) {
+        if !verify::ladder_agrees(moment, elmore) {
             errors.push(format!("bare ladder at {} um: {:.4} ps against {:.4} ps", length, moment, elmore));
         }
     }

@@ -17,6 +17,21 @@ pub const WIRE_PATH_FACTOR: f64 = 1.5;
 /// two edges of D differ by 7 % with CLK high.
 pub const CAPACITANCE_SHARE: f64 = 0.02;
 
+/// Alpha by its closed form against alpha from the two path slowdowns.
+pub fn alpha_agrees(closed: f64, from_paths: f64) -> bool {
+    ((closed - from_paths) / from_paths).abs() <= ALPHA_SHARE
+}
+
+/// First moment of a bare ladder against its Elmore sum.
+pub fn ladder_agrees(moment_ps: f64, elmore_ps: f64) -> bool {
+    ((moment_ps - elmore_ps) / elmore_ps).abs() <= LADDER_SHARE
+}
+
+/// A derate read from a table against the direct one.
+pub fn derate_agrees(read: f64, direct: f64) -> bool {
+    (read - direct).abs() <= DERATE_BOUND
+}
+
 /// A measured figure within a factor of its hand value, either way.
 pub fn within_factor(measured: f64, hand: f64, factor: f64) -> bool {
     measured > 0.0 && hand > 0.0 && measured <= hand * factor && hand <= measured * factor
@@ -228,6 +243,33 @@ pub fn capacitance_agrees(charge_ff: f64, rc_ff: f64) -> Result<f64> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn alpha_bound_either_side() {
+        assert!(alpha_agrees(0.5 * (1.0 + 0.9e-12), 0.5));
+        assert!(!alpha_agrees(0.5 * (1.0 + 1.1e-12), 0.5));
+        assert!(!alpha_agrees(0.5 * (1.0 - 1.1e-12), 0.5));
+        assert!(!alpha_agrees(f64::NAN, 0.5));
+        assert!(!alpha_agrees(0.5, 0.0));
+    }
+
+    #[test]
+    fn ladder_bound_either_side() {
+        assert!(ladder_agrees(28.7049 * 1.0009, 28.7049));
+        assert!(!ladder_agrees(28.7049 * 1.0011, 28.7049));
+        assert!(!ladder_agrees(28.7049 * 0.9989, 28.7049));
+        // R C / 2 in place of the 40-section sum is 2.4 % low
+        assert!(!ladder_agrees(3.23151 * 17.3323 / 2.0, 28.7049));
+        assert!(!ladder_agrees(f64::NAN, 28.7049));
+    }
+
+    #[test]
+    fn derate_read_bound_either_side() {
+        assert!(derate_agrees(1.1599, 1.15));
+        assert!(!derate_agrees(1.1601, 1.15));
+        assert!(!derate_agrees(1.1399, 1.15));
+        assert!(!derate_agrees(f64::NAN, 1.15));
+    }
 
     #[test]
     fn factor_bound_both_ways() {

@@ -1,0 +1,218 @@
+=================================
+Wire loads and the surrogate proof
+=================================
+
+1 Design
+========
+
+A wire of length L is a ladder of 40 equal sections, each a series resistor
+followed by a shunt capacitor, between the cell's output pin and the lumped
+load C_L at the far end. The ladder sits in every control script, and each
+pass sets its section values with ``alter``, so a change of length re-parses
+nothing. With no wire every section is 1 mohm and 0 F. Delays and transitions
+of a wired pass are taken at the far end, and the 50 % crossing at the output
+pin is kept for the wire-path check.
+
+The wire file ``wires/asap7_signal.toml`` holds the platform's signal-wire
+figures in the platform's own units. They are listed below with the values
+that one 100 um wire takes from them.
+
+======================  ===================  =====================
+Quantity                Per micron           At 100 um
+======================  ===================  =====================
+Resistance R_W          0.0323151 kohm/um    3.23151 kohm
+Capacitance C_W         0.173323 fF/um       17.3323 fF
+One section             R_W / 40, C_W / 40   80.78775 ohm, 0.4333 fF
+Wire grid               0, 25, 50, 100 and 200 um
+======================  ===================  =====================
+
+The window of a pass is sized from the time constant
+R_drive (C_W + C_L) + R_W (C_W / 2 + C_L), with R_drive the drive value of the
+cell file, and its maximum step from an output edge estimated on C_L + C_W.
+Both are known before any simulation, so a pass hashes the same on a clean
+tree and on a built one.
+
+1.1 Aged tables and wire prediction
+-----------------------------------
+
+The fresh table is simulated at every slew, load and wire length, with one
+more lumped load column at twice the last load index (92.16 fF on the
+46.08 fF grid). The aged lumped table is the fresh table times the
+aged-to-fresh ratio, interpolated in log slew along each aged load column and
+then in log load between the columns. The extra column is aged at its
+smallest and largest slew and is never written to the Liberty file.
+
+The aged delay with a wire is predicted from the simulated fresh delay d with
+the same wire:
+
+    alpha = Req' (C_W + C_L) / [ Req' (C_W + C_L) + R_W (C_W / 2 + C_L) ]
+
+    x = alpha (Req' - Req) / Req'
+
+    d' = d + (D0' - D0) + (d - D0) x / (1 - x)
+
+Req and D0 are the slope and intercept of the fresh lumped delay against load
+over the load interval that holds C_L + C_W, at the same slew, and Req' and
+D0' are the same from the aged lumped table (Impact of Interconnect Length on
+BTI and HCI Induced Frequency Degradation, section IV-A). At the aged wire
+points the difference between the direct and the predicted aged delay is kept
+as a residual. The residual is zero at L = 0, linear in L up to 100 um and
+held beyond, and linear in log slew and log load between the aged wire points.
+
+1.2 Escalation
+--------------
+
+The aged points are added in the fixed order below until no unseen point
+misses. The lumped stages are tried first with the points at L = 0, and the
+wire stages then with the wired points.
+
+=====  ====================================================  ============
+Stage  Aged points added                                     Total
+=====  ====================================================  ============
+L0     the four corners, and the extra column at the         6
+       smallest and largest slew
+L1     the rest of the 3 x 3 grid of the smallest, middle    11
+       (40 ps, 5.76 fF) and largest slew and load
+L2     every slew at the middle load                         15
+L3     every slew at the smallest and largest load           23
+W0     25 and 100 um at the smallest slew and load           2
+W1     the same at the middle and largest load               6
+W2     the same at the largest slew and the three loads      12
+=====  ====================================================  ============
+
+An arc that still misses after the last stage is left out of the aged
+library and of the derate table, and its errors go to
+``build/misses/<library>/<cell>.txt``. The 200 um wire is never an aged
+point.
+
+2 Checks
+========
+
+The checks of the wire dimension are listed below. Each runs in
+``make checks`` and fails with the words given in the last column.
+
+==================  ===================================================  ===========  ==============================
+Target              Method                                               Bound        Fails with
+==================  ===================================================  ===========  ==============================
+check-unseen        direct fresh and aged runs at the unseen points,     5 % or 2 ps  unseen-point check failed
+                    against the surrogate at the same point, and the     0.01
+                    derate table read there against the direct derate
+check-alpha         closed form of alpha against eq. 2 over eq. 3,       1e-12        alpha check failed
+                    every edge, slew, load and length
+check-invariant     derate >= 1, alpha in (0, 1] and falling with L      exact        derate invariant failed
+check-wire-model    wire file against ``set_wire_rc -signal`` of the     0.1 %        wire model check failed
+                    platform, read by a separate reader; R_W and C_W     1e-9
+                    at 100 um against the hand product; bare-ladder      1e-3
+                    first moment against R C (N + 1) / 2N
+check-wire-path     50 % delay from the output pin to the far end of     factor 1.5   wire path check failed
+                    100 um at 20 ps and 0.72 fF, against
+                    R_W (C_W / 2 + C_L) from the platform figures
+check-zero-shift    derate exactly 1 at every row, wires included        exact        zero-shift check failed
+check-rebuild       ``make -B libs`` after a build simulates no pass     0 passes     rebuild check failed
+==================  ===================================================  ===========  ==============================
+
+The unseen points of the 46.08 fF grid are listed below. None is an aged
+point at any stage.
+
+==============================  =================================================
+Kind                            Points (slew, load)
+==============================  =================================================
+Off the grid in both axes       (14 ps, 4.1 fF)
+Last interval                   (240 ps, 34.6 fF)
+Inner grid points               (10 ps, 1.44 fF), (20 ps, 2.88 fF),
+                                (80 ps, 11.52 fF), (160 ps, 2.88 fF)
+Wired, at 75, 150 and 200 um    (14 ps, 4.1 fF), (240 ps, 34.6 fF),
+                                (20 ps, 2.88 fF), (10 ps, 46.08 fF)
+==============================  =================================================
+
+On the 92.16 fF grid the off-grid and last-interval loads are 8.1 fF and
+69 fF.
+
+3 Measured figures
+==================
+
+RUN_LINE
+
+3.1 Surrogate at the unseen points
+----------------------------------
+
+The worst errors of DFFHQNx1_ASAP7_75t_R CLK->QN under the ``eol_bti``
+profile (PMOS 50 mV, NMOS 25 mV) over its 36 unseen points are listed
+below. The delay error is given as a share of its bound, the larger of 5 %
+and 2 ps.
+
+=====  =========================================  ==========================================
+Edge   Worst aged delay error                     Worst derate error
+=====  =========================================  ==========================================
+rise   +0.68 ps, 9.8 % of the bound,              +0.0057 at (80 ps, 11.52 fF, 0 um)
+       at (80 ps, 11.52 fF, 0 um)
+fall   +3.47 ps, 12.7 % of the bound,             +0.0066 at (10 ps, 46.08 fF, 200 um)
+       at (10 ps, 46.08 fF, 200 um)
+=====  =========================================  ==========================================
+
+The largest absolute rise error is +3.06 ps at (10 ps, 46.08 fF, 200 um),
+9.6 % of its bound. The derate table read at the same points by trilinear
+interpolation differs from the direct derate by 0.0066 at most. Over the whole
+table the derate runs from 1.0497 (fall, 200 um) to 1.1934, and alpha from
+0.420 at 200 um to 0.923 at 25 um.
+
+3.2 Aged points
+---------------
+
+The escalation of the arc is listed below. Each stage line gives the worst
+derate error over the unseen points of its kind.
+
+=====  ============  ======================  ======================================
+Stage  Aged points   Unseen points missing   Worst derate error
+=====  ============  ======================  ======================================
+L0     6             4 of 12                 +0.0159 (rise, 80 ps, 11.52 fF)
+L1     11            0 of 12                 +0.0057 (rise, 80 ps, 11.52 fF)
+W0     2             2 of 24                 -0.0156 (rise, 10 ps, 46.08 fF, 75 um)
+W1     6             0 of 24                 +0.0066 (fall, 10 ps, 46.08 fF, 200 um)
+=====  ============  ======================  ======================================
+
+The arc therefore costs 17 aged passes per profile (11 lumped and 6 wired,
+each giving both output edges), against 245 for a brute-force aged table of
+7 slews, 7 loads and 5 lengths. The unseen-point check adds 18 aged passes
+and 12 fresh passes off the table, and the fresh ones are shared by every
+profile.
+
+3.3 Alpha
+---------
+
+Alpha from its closed form agrees with the ratio of the two path slowdowns to
+4e-16 at worst. The table gives the ratio of the simulated wire-path and
+logic-path slowdowns, (d' - d) / d' with the wire over the same without it,
+at the aged wire points of 5 ps and 0.72 fF, beside alpha.
+
+=====  =======  ==========  =======
+Edge   Length   Simulated   Alpha
+=====  =======  ==========  =======
+rise   25 um    0.956       0.923
+rise   100 um   0.865       0.741
+fall   25 um    0.881       0.915
+fall   100 um   0.668       0.691
+=====  =======  ==========  =======
+
+The simulated ratio includes the intrinsic delay of the clock-to-output path,
+which alpha leaves out, so the two are not expected to agree. The prediction
+uses alpha only with the delay less D0.
+
+3.4 Wire checks
+---------------
+
+The wire term alone at 100 um, 20 ps and 0.72 fF is 32.54 ps on the rise and
+31.91 ps on the fall, against 30.33 ps by hand (factors 1.073 and 1.052). The
+first moment of the bare ladder agrees with R C (N + 1) / 2N within 1.4e-5
+at 25 to 200 um, where R C / 2 would be 2.4 % low.
+
+With the planted wire fault (resistance read in ohm/um) the wire file is
+1000 times below the platform, and the wire term falls to 0.031 ps. With
+C_W / 2 replaced by C_W in alpha, the alpha check fails at every wired point,
+and the unseen-point check fails at 150 and 200 um (derate error -0.0175 at
+20 ps, 2.88 fF, 200 um) after all three wire stages.
+
+3.5 Time
+--------
+
+CI_TIMES

@@ -1,6 +1,6 @@
 # Cravel
 
-Cravel writes aged Liberty models for the ASAP7 flip-flops, latches and clock gates. The fresh timing tables of each cell are simulated in full with ngspice. The aged state, a threshold shift per device polarity, is simulated at a few points of each table, and the other aged points are predicted from the fresh table through the aged-to-fresh ratio. Every number in a written library comes from the project's own ngspice runs. The platform Liberty supplies only units, thresholds, templates and index grids.
+Cravel writes aged Liberty models and derate tables for the ASAP7 flip-flops, latches and clock gates. The fresh timing tables of each cell are simulated in full with ngspice, over slew, load and wire length. The aged state, a threshold shift per device polarity, is simulated at a few points of each table, and the other aged points are predicted from the fresh table through the aged-to-fresh ratio and, with a wire, through the driver resistance and the wire sensitivity alpha. Every number in a written library comes from the project's own ngspice runs. The platform Liberty supplies only units, thresholds, templates and index grids.
 
 ## 1 Set-up
 
@@ -8,10 +8,10 @@ The two commands below do all the work on a fresh machine of the project's kind.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the crate and writes the fresh and aged libraries of the default profile (`build/lib/cravel_tt.lib`, `build/lib/cravel_tt_eol_bti.lib`) |
+| `make` | builds the crate and writes the fresh and aged libraries of the default profile (`build/lib/cravel_tt.lib`, `build/lib/cravel_tt_eol_bti.lib`), the derate table `build/derate/cravel_tt_eol_bti.csv` and the misses `build/misses/cravel_tt_eol_bti.txt` |
 | `make test` | unit tests, the project's checks, both `signoff` runs whole, and the pending list |
 
-`.ci/run` calls the stages of `make test` one by one. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
+`.ci/run` runs `make test`, which calls its stages (unit, libs, checks, signoff, pending) one by one and prints the time of each. `make checks` runs the project's own checks, which are listed in `doc/characterisation.rst` and `doc/wires.rst`. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
 
 ## 2 Tools
 
