@@ -23,7 +23,9 @@ FRESH_CELLS := $(CELLS:%=$(BUILD)/lib/$(FRESH)/%.lib)
 AGED_CELLS  := $(CELLS:%=$(BUILD)/lib/$(AGED)/%.lib)
 REFERENCES  := $(CELLS:%=$(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp)
 CHECKS      := check-gate-offset check-zero-shift check-capacitance check-invariant \
-               check-unseen check-alpha check-wire-model check-wire-path check-rebuild
+               check-unseen check-alpha check-wire-model check-wire-path check-rebuild \
+               check-profile-cases
+CASES       := tests/cases/profiles/both_50mv.toml
 
 .PHONY: all libs test unit checks $(CHECKS) signoff pending bench samples clean
 .DELETE_ON_ERROR:
@@ -117,6 +119,18 @@ check-wire-model: $(CRAVEL)
 check-wire-path: $(CRAVEL)
 	for cell in $(CELLS); do \
 	  $(RUN) check wire-path --cell cells/$$cell.toml --corner $(CORNER) --setrc $(SETRC) || exit 1; \
+	done
+
+# Profiles written as test cases: each cell is built with each, and a miss
+# must stand on the pending list.
+check-profile-cases: $(CRAVEL)
+	for profile in $(CASES); do \
+	  for cell in $(CELLS); do \
+	    $(RUN) cell --cell cells/$$cell.toml --corner $(CORNER) --profile $$profile > /dev/null || exit 1; \
+	    $(RUN) check unseen --cell cells/$$cell.toml --corner $(CORNER) --profile $$profile --pending signoff/pending || exit 1; \
+	    $(RUN) check invariant --profile $$profile --pending signoff/pending \
+	      $(BUILD)/tables/cravel_$(CORNER)_$$(basename $$profile .toml)/$$cell.csv || exit 1; \
+	  done; \
 	done
 
 # A second build of the same tree must find every pass in the cache.

@@ -15,7 +15,9 @@ windows, solver, capacitance method, derates below 1, check point and script
 size) were reviewed once more by one fresh reviewer with only the
 requirements and the plan, and rows V1 to V6 are that reviewer's findings.
 Rows R15 to R17 come from the review of the next pieces of work in the plan's
-own review, and cover the wire work.
+own review, and cover the wire work. The wire work as built was reviewed once
+more by one fresh reviewer with only the requirements, the plan and the wire
+document, and rows W1 to W8 are that reviewer's findings.
 
 .. list-table::
    :header-rows: 1
@@ -236,3 +238,66 @@ own review, and cover the wire work.
        only.
      - ``make check-rebuild``: ``make -B libs`` after the clean build of CI
        simulates no pass.
+   * - W1
+     - With the PMOS shift given to the NMOS devices the arc missed its unseen
+       points, but a clean build with both shifts at 50 mV writes the same
+       offsets and misses the same way, so the fault entry on the unseen-point
+       check rested on a surrogate miss.
+     - high
+     - That entry is dropped. The swap is caught by the gate-offset check.
+       The profile ``both_50mv`` is a test case built in CI, and its miss
+       stands on the pending list.
+     - ``make check-profile-cases``; fault ``pmos_to_nmos_gate_offset``.
+   * - W2
+     - A residual held at its 100 um value misses at 200 um where the
+       residual keeps growing: ``both_50mv`` fall at (10 ps, 46.08 fF,
+       200 um) is off by +0.0133 after every wire stage.
+     - medium
+     - None in this release, because the aged wire lengths are 25 and 100 um
+       and the longest wire stays unseen. The arc is left out of
+       ``cravel_tt_both_50mv`` and listed with its error.
+     - Pending row ``misses:DFFHQNx1_ASAP7_75t_R/CLK->QN/both_50mv``.
+   * - W3
+     - Unseen points given by value on the 46.08 fF grid would fall on aged
+       points of the 92.16 fF grid.
+     - medium
+     - The inner unseen points and the wired point at the largest load are
+       taken by grid index, and only the off-grid loads are listed per grid.
+     - ``flow`` unit test ``unseen_points_are_never_aged`` on both grids.
+   * - W4
+     - Alpha by its closed form lies in (0, 1] whenever Req' > 0, so its
+       invariant can never fail, while the simulated ratio of the two
+       slowdowns was only reported.
+     - medium
+     - The simulated ratio at every aged wire point must lie in (0, 1] and
+       fall with length, or the arc is listed as a miss, never clipped.
+     - ``verify`` unit test ``measured_alpha_in_range_and_falling``; 0.668 to
+       0.971 on DFFHQNx1, falling at every point.
+   * - W5
+     - The extra load column was aged only at 5 and 320 ps, and no unseen
+       point at a middle slew read it.
+     - medium
+     - The extra column is aged at every slew that the last Liberty column
+       holds, and (56 ps, 34.6 fF, 200 um) is an unseen point.
+     - Unseen point at +0.0059 derate error on DFFHQNx1 (fall).
+   * - W6
+     - The wrong-sign fault cannot fail ``signoff`` arcs, because every arc
+       is left out of the aged library.
+     - low
+     - Held. Its entries use the gate-offset check, the invariant check on
+       the dump of every arc (left-out arcs included) and the Liberty check
+       of the empty library.
+     - Faults ``wrong_sign_gate_offset``, ``wrong_sign_invariant`` and
+       ``wrong_sign_library``.
+   * - W7
+     - The misses path differed between the plan and the wire document.
+     - low
+     - Both are written: one file per cell under
+       ``build/misses/<library>/`` and the merged ``build/misses/<library>.txt``.
+     - ``make libs``.
+   * - W8
+     - The budget counted at most 23 aged passes per arc, without the wire
+       stages.
+     - low
+     - Recounted in the wire document with every stage.
+     - Wire document, section 3.

@@ -39,8 +39,9 @@ The fresh table is simulated at every slew, load and wire length, with one
 more lumped load column at twice the last load index (92.16 fF on the
 46.08 fF grid). The aged lumped table is the fresh table times the
 aged-to-fresh ratio, interpolated in log slew along each aged load column and
-then in log load between the columns. The extra column is aged at its
-smallest and largest slew and is never written to the Liberty file.
+then in log load between the columns. The extra column is aged at every slew
+at which the last Liberty column is aged, and is never written to the Liberty
+file.
 
 The aged delay with a wire is predicted from the simulated fresh delay d with
 the same wire:
@@ -71,10 +72,12 @@ Stage  Aged points added                                     Total
 =====  ====================================================  ============
 L0     the four corners, and the extra column at the         6
        smallest and largest slew
-L1     the rest of the 3 x 3 grid of the smallest, middle    11
-       (40 ps, 5.76 fF) and largest slew and load
-L2     every slew at the middle load                         15
-L3     every slew at the smallest and largest load           23
+L1     the rest of the 3 x 3 grid of the smallest, middle    12
+       (40 ps, 5.76 fF) and largest slew and load, and the
+       extra column at the middle slew
+L2     every slew at the middle load                         16
+L3     every slew at the smallest and largest load, and      28
+       the extra column at every slew
 W0     25 and 100 um at the smallest slew and load           2
 W1     the same at the middle and largest load               6
 W2     the same at the largest slew and the three loads      12
@@ -82,8 +85,11 @@ W2     the same at the largest slew and the three loads      12
 
 An arc that still misses after the last stage is left out of the aged
 library and of the derate table, and its errors go to
-``build/misses/<library>/<cell>.txt``. The 200 um wire is never an aged
-point.
+``build/misses/<library>/<cell>.txt`` and the merged
+``build/misses/<library>.txt``. The 200 um wire is never an aged point. The
+simulated ratio of the wire-path to the logic-path slowdown at every aged
+wire point must lie in (0, 1] and fall with length, or the arc is listed in
+the same way. At most 40 aged passes are simulated per arc and profile.
 
 2 Checks
 ========
@@ -100,6 +106,9 @@ check-unseen        direct fresh and aged runs at the unseen points,     5 % or 
 check-alpha         closed form of alpha against eq. 2 over eq. 3,       1e-12        alpha check failed
                     every edge, slew, load and length
 check-invariant     derate >= 1, alpha in (0, 1] and falling with L      exact        derate invariant failed
+check-profile-      each cell built with the profiles of                 as above     unseen-point check failed,
+cases               ``tests/cases/profiles``, then the unseen-point                   derate invariant failed
+                    and invariant checks
 check-wire-model    wire file against ``set_wire_rc -signal`` of the     0.1 %        wire model check failed
                     platform, read by a separate reader; R_W and C_W     1e-9
                     at 100 um against the hand product; bare-ladder      1e-3
@@ -111,8 +120,9 @@ check-zero-shift    derate exactly 1 at every row, wires included        exact  
 check-rebuild       ``make -B libs`` after a build simulates no pass     0 passes     rebuild check failed
 ==================  ===================================================  ===========  ==============================
 
-The unseen points of the 46.08 fF grid are listed below. None is an aged
-point at any stage.
+The unseen points of the 46.08 fF grid are listed below. Inner points and
+the largest load are taken by grid index, so none is an aged point at any
+stage on either grid.
 
 ==============================  =================================================
 Kind                            Points (slew, load)
@@ -123,6 +133,7 @@ Inner grid points               (10 ps, 1.44 fF), (20 ps, 2.88 fF),
                                 (80 ps, 11.52 fF), (160 ps, 2.88 fF)
 Wired, at 75, 150 and 200 um    (14 ps, 4.1 fF), (240 ps, 34.6 fF),
                                 (20 ps, 2.88 fF), (10 ps, 46.08 fF)
+Wired, past the last load       (56 ps, 34.6 fF, 200 um)
 ==============================  =================================================
 
 On the 92.16 fF grid the off-grid and last-interval loads are 8.1 fF and
@@ -137,7 +148,7 @@ RUN_LINE
 ----------------------------------
 
 The worst errors of DFFHQNx1_ASAP7_75t_R CLK->QN under the ``eol_bti``
-profile (PMOS 50 mV, NMOS 25 mV) over its 36 unseen points are listed
+profile (PMOS 50 mV, NMOS 25 mV) over its 38 unseen points are listed
 below. The delay error is given as a share of its bound, the larger of 5 %
 and 2 ps.
 
@@ -146,13 +157,12 @@ Edge   Worst aged delay error                     Worst derate error
 =====  =========================================  ==========================================
 rise   +0.68 ps, 9.8 % of the bound,              +0.0057 at (80 ps, 11.52 fF, 0 um)
        at (80 ps, 11.52 fF, 0 um)
-fall   +3.47 ps, 12.7 % of the bound,             +0.0066 at (10 ps, 46.08 fF, 200 um)
+fall   +3.32 ps, 12.1 % of the bound,             +0.0063 at (10 ps, 46.08 fF, 200 um)
        at (10 ps, 46.08 fF, 200 um)
 =====  =========================================  ==========================================
 
-The largest absolute rise error is +3.06 ps at (10 ps, 46.08 fF, 200 um),
-9.6 % of its bound. The derate table read at the same points by trilinear
-interpolation differs from the direct derate by 0.0066 at most. Over the whole
+The derate table read at the same points by trilinear interpolation differs
+from the direct derate by 0.0066 at most. Over the whole
 table the derate runs from 1.0497 (fall, 200 um) to 1.1934, and alpha from
 0.420 at 200 um to 0.923 at 25 um.
 
@@ -166,15 +176,15 @@ derate error over the unseen points of its kind.
 Stage  Aged points   Unseen points missing   Worst derate error
 =====  ============  ======================  ======================================
 L0     6             4 of 12                 +0.0159 (rise, 80 ps, 11.52 fF)
-L1     11            0 of 12                 +0.0057 (rise, 80 ps, 11.52 fF)
-W0     2             2 of 24                 -0.0156 (rise, 10 ps, 46.08 fF, 75 um)
-W1     6             0 of 24                 +0.0066 (fall, 10 ps, 46.08 fF, 200 um)
+L1     12            0 of 12                 +0.0057 (rise, 80 ps, 11.52 fF)
+W0     2             2 of 26                 -0.0156 (rise, 10 ps, 46.08 fF, 75 um)
+W1     6             0 of 26                 +0.0063 (fall, 10 ps, 46.08 fF, 200 um)
 =====  ============  ======================  ======================================
 
-The arc therefore costs 17 aged passes per profile (11 lumped and 6 wired,
+The arc therefore costs 18 aged passes per profile (12 lumped and 6 wired,
 each giving both output edges), against 245 for a brute-force aged table of
-7 slews, 7 loads and 5 lengths. The unseen-point check adds 18 aged passes
-and 12 fresh passes off the table, and the fresh ones are shared by every
+7 slews, 7 loads and 5 lengths. The unseen-point check adds 19 aged passes
+and 13 fresh passes off the table, and the fresh ones are shared by every
 profile.
 
 3.3 Alpha
@@ -212,7 +222,19 @@ C_W / 2 replaced by C_W in alpha, the alpha check fails at every wired point,
 and the unseen-point check fails at 150 and 200 um (derate error -0.0175 at
 20 ps, 2.88 fF, 200 um) after all three wire stages.
 
-3.5 Time
+3.5 Profile cases
+-----------------
+
+The profile ``both_50mv`` (both shifts 50 mV) is built in CI as a test case.
+Its lumped points meet their bounds after stage L2, but the fall edge misses
+at 200 um after every wire stage, by +0.0133 at (10 ps, 46.08 fF) and
++0.0131 at (240 ps, 34.6 fF). The residual grows beyond 100 um, where it is
+held, and 200 um is never an aged length. DFFHQNx1_ASAP7_75t_R CLK->QN is
+therefore left out of ``cravel_tt_both_50mv`` and stands on the pending list
+with its error. The same shifts are what the PMOS-to-NMOS fault writes, so
+that fault is caught by the gate-offset check alone.
+
+3.6 Time
 --------
 
 CI_TIMES

@@ -240,8 +240,8 @@ pub fn half_step_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
 }
 
 /// Points the fit never sees, per load grid: off the grid in both axes, in
-/// the last interval, and inner grid points that no escalation stage takes.
-/// Wire points sit at 75, 150 and 200 um.
+/// the last interval, and inner grid points, by index, that no escalation
+/// stage takes. Wire points sit at 75, 150 and 200 um.
 pub fn unseen_points(slews: &[f64], loads: &[f64]) -> Result<(Vec<(f64, f64)>, Vec<(f64, f64, f64)>)> {
     if slews.len() != 7 || loads.len() != 7 || slews[0] != 5.0 || slews[6] != 320.0 {
         fail!("no unseen points are listed for a grid of {} slews and {} loads", slews.len(), loads.len());
@@ -258,6 +258,9 @@ pub fn unseen_points(slews: &[f64], loads: &[f64]) -> Result<(Vec<(f64, f64)>, V
             wired.push((slew, load, length));
         }
     }
+
+    // A middle slew whose wire and load reach past the last load index
+    wired.push((56.0, last, 200.0));
     Ok((lumped, wired))
 }
 
@@ -608,7 +611,6 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
 
 fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) -> Result<ArcResult> {
     let (slews, loads, extended) = (&plan.slews, &plan.loads, &plan.extended);
-    let (first_slew, last_slew) = (0, slews.len() - 1);
     let extra = loads.len();
     let aged = profile.is_some();
     let (lumped_unseen, wired_unseen) = unseen_points(slews, loads)?;
@@ -633,10 +635,13 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         }
     }
     points.extend(checked.iter().map(|p| p.half_step()));
+    // The extra load column is aged at every slew that the last Liberty
+    // column holds, so wire predictions past the last load never read a
+    // ratio from the corners alone.
     let lumped_set = |stage: usize| -> Result<Vec<(usize, usize)>> {
         let mut set = surrogate::lumped_stage(slews.len(), loads.len(), stage)?;
-        set.push((first_slew, extra));
-        set.push((last_slew, extra));
+        let rows: Vec<usize> = set.iter().filter(|&&(_, j)| j == extra - 1).map(|&(i, _)| i).collect();
+        set.extend(rows.into_iter().map(|i| (i, extra)));
         Ok(set)
     };
     let wire_set = |stage: usize| -> Result<Vec<(usize, usize, f64)>> {
@@ -883,6 +888,9 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         }
     }
     let mut misses = derate::invariant_misses(&derate, positive);
+    if positive {
+        misses.extend(verify::measured_alpha_misses(&plan.cell.name, &plan.label, &measured_alpha));
+    }
     misses.extend(unseen_misses.iter().cloned());
 
     Ok(ArcResult {
@@ -1077,15 +1085,20 @@ mod tests {
 
     #[test]
     fn unseen_points_are_never_aged() {
-        let (lumped, wired) = unseen_points(&SLEWS, &LOADS).unwrap();
-        assert_eq!((lumped.len(), wired.len()), (6, 12));
+        let doubled: Vec<f64> = LOADS.iter().map(|c| 2.0 * c).collect();
         let aged = surrogate::lumped_stage(7, 7, surrogate::LUMPED_STAGES - 1).unwrap();
-        for (slew, load) in &lumped {
-            assert!(!aged.iter().any(|&(i, j)| SLEWS[i] == *slew && LOADS[j] == *load), "{} {}", slew, load);
+        for loads in [LOADS.to_vec(), doubled] {
+            let (lumped, wired) = unseen_points(&SLEWS, &loads).unwrap();
+            assert_eq!((lumped.len(), wired.len()), (6, 13));
+            for (slew, load) in &lumped {
+                assert!(!aged.iter().any(|&(i, j)| SLEWS[i] == *slew && loads[j] == *load), "{} {}", slew, load);
+            }
+            for (_, _, length) in &wired {
+                assert!(!AGED_WIRE_UM.contains(length));
+            }
+            assert!(wired.contains(&(SLEWS[1], loads[6], 200.0)));
         }
-        for (_, _, length) in &wired {
-            assert!(!AGED_WIRE_UM.contains(length));
-        }
+        let (lumped, _) = unseen_points(&SLEWS, &LOADS).unwrap();
         assert!(lumped.contains(&(14.0, 4.1)) && lumped.contains(&(240.0, 34.6)));
     }
 

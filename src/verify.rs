@@ -32,6 +32,33 @@ pub fn derate_agrees(read: f64, direct: f64) -> bool {
     (read - direct).abs() <= DERATE_BOUND
 }
 
+/// Miss lines where the simulated ratio of wire-path to logic-path
+/// slowdown leaves (0, 1] or fails to fall as the wire grows, per edge,
+/// slew and load. Nothing is clipped.
+pub fn measured_alpha_misses(cell: &str, arc: &str, points: &[crate::flow::MeasuredAlpha]) -> Vec<String> {
+    let mut lines = Vec::new();
+    for point in points {
+        if !(point.measured > 0.0 && point.measured <= 1.0) {
+            lines.push(format!(
+                "{} {} {} at {} ps, {} fF, {} um: simulated alpha {:.5} is outside (0, 1]",
+                cell, arc, point.edge.name(), point.slew_ps, point.load_ff, point.wire_um, point.measured
+            ));
+        }
+    }
+    for first in points {
+        for second in points {
+            let same = first.edge == second.edge && first.slew_ps == second.slew_ps && first.load_ff == second.load_ff;
+            if same && second.wire_um > first.wire_um && !(second.measured < first.measured) {
+                lines.push(format!(
+                    "{} {} {} at {} ps, {} fF: simulated alpha {:.5} at {} um does not fall below {:.5} at {} um",
+                    cell, arc, first.edge.name(), first.slew_ps, first.load_ff, second.measured, second.wire_um, first.measured, first.wire_um
+                ));
+            }
+        }
+    }
+    lines
+}
+
 /// A measured figure within a factor of its hand value, either way.
 pub fn within_factor(measured: f64, hand: f64, factor: f64) -> bool {
     measured > 0.0 && hand > 0.0 && measured <= hand * factor && hand <= measured * factor
@@ -243,6 +270,25 @@ pub fn capacitance_agrees(charge_ff: f64, rc_ff: f64) -> Result<f64> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn measured(wire_um: f64, measured: f64) -> crate::flow::MeasuredAlpha {
+        crate::flow::MeasuredAlpha { edge: Edge::Fall, slew_ps: 5.0, load_ff: 0.72, wire_um, measured, formula: 0.9 }
+    }
+
+    #[test]
+    fn measured_alpha_in_range_and_falling() {
+        assert!(measured_alpha_misses("X", "A", &[measured(25.0, 0.95), measured(100.0, 0.80)]).is_empty());
+        assert!(measured_alpha_misses("X", "A", &[measured(100.0, 0.80), measured(25.0, 0.95)]).is_empty());
+        assert!(measured_alpha_misses("X", "A", &[measured(25.0, 1.0)]).is_empty());
+        let over = measured_alpha_misses("X", "A", &[measured(25.0, 1.0000001)]);
+        assert!(over.len() == 1 && over[0].starts_with("X A fall") && over[0].contains("outside"));
+        assert_eq!(measured_alpha_misses("X", "A", &[measured(25.0, 0.0)]).len(), 1);
+        assert_eq!(measured_alpha_misses("X", "A", &[measured(25.0, f64::NAN)]).len(), 1);
+        for pair in [[measured(25.0, 0.80), measured(100.0, 0.80)], [measured(100.0, 0.85), measured(25.0, 0.80)]] {
+            let lines = measured_alpha_misses("X", "A", &pair);
+            assert!(lines.len() == 1 && lines[0].contains("does not fall"), "{:?}", lines);
+        }
+    }
 
     #[test]
     fn alpha_bound_either_side() {
