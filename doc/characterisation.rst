@@ -131,8 +131,11 @@ never clipped. A cell with no arc left is left out whole.
 4 Measured figures
 ==================
 
-The figures below come from ``.ci/run`` on a clean clone of commit 92c1560,
-restricted to 2 cores, and from ``signoff`` 1.6c in that run.
+The figures below come from ``.ci/run`` on a clean clone of commit 5bb745e,
+restricted to 2 cores with an empty HOME, and from ``signoff`` 1.6c in that
+run. Other work ran on the remaining cores of the machine at the same time,
+so the times are on the high side. The simulated figures do not depend on
+the number of cores.
 
 4.1 Accuracy
 ------------
@@ -144,24 +147,26 @@ The table gives the accuracy of DFFHQNx1_ASAP7_75t_R CLK->QN under the
 Figure                                           Value       Bound
 ===============================================  ==========  =============
 Fresh median error against the kit's tables      3.98 %      25 %
-Fresh worst arc error in ``signoff``             -1.76 %     5 % or 2 ps
-Aged worst arc error in ``signoff``              +1.83 %     5 % or 2 ps
-Gate-offset derate against DELVTRAND             0.00002     0.005
+Fresh worst arc error in ``signoff``             -1.85 %     5 % or 2 ps
+Aged worst arc error in ``signoff``              -0.77 %     5 % or 2 ps
+Gate-offset derate against DELVTRAND             0.00001     0.005
 Capacitance, ramp against step (worst)           0.7 %       2 %
-Least delay derate over the aged table           1.1025      >= 1
+Least delay derate, no wire                      1.1024      >= 1
+Least delay derate, wires to 200 um              1.0497      >= 1
 ===============================================  ==========  =============
 
 The fresh worst is the fall transition between grid points, 22.93 ps in the
-table against 23.34 ps in ``signoff``'s run. The aged worst is the rise delay
-at (80 ps, 0.72 fF), 80.55 ps in the table against 79.10 ps in ``signoff``'s
-own DELVTRAND run. The largest absolute aged error is -2.02 ps (-1.11 %) on
-the fall delay between grid points at (240 ps, 17.28 fF). ``signoff`` checks
-one grid point and one point between grid points per table, so the aged
-tables away from those points are not compared with a direct run in this
-release. The histograms of the fresh errors against the kit per arc class are
-written by ``make signoff`` to ``build/report/histogram_tt.txt``. In this run
-both classes of CLK->QN are slower than the kit, by a median of 4.81 % on
-delay and 3.33 % on transition, and every point lies between 0 and 12 %.
+table against 23.36 ps in ``signoff``'s run. The aged worst is the rise
+transition between grid points at (240 ps, 1.08 fF), 24.81 ps against
+25.00 ps, and the largest absolute aged error is -1.19 ps (-0.65 %) on the
+fall delay at (240 ps, 17.28 fF). ``signoff`` checks one grid point and one
+point between grid points per table. The project's unseen-point check
+compares the aged tables at 19 more points with direct runs, and its figures
+are in the wire document. The histograms of the fresh errors against the kit
+per arc class are written by ``make signoff`` to
+``build/report/histogram_tt.txt``. In this run both classes of CLK->QN are
+slower than the kit, by a median of 4.81 % on delay and 3.33 % on
+transition, and every point lies between 0 and 12 %.
 
 4.2 Cost
 --------
@@ -171,21 +176,28 @@ The passes of one arc and the time they took are listed below.
 ==============================================  ===============================
 Item                                            Value
 ==============================================  ===============================
-Fresh passes per arc                            49 + 17 half step
-Aged passes per arc (corners)                   4
+Fresh passes per arc                            245 + 7 extra column
+                                                + 33 half step
+Aged passes per arc and profile                 18 (12 lumped, 6 wired)
+Unseen passes per arc and profile               19 aged, and 13 fresh shared
+                                                by every profile
 Capacitance passes per cell                     4
-Seconds per pass, fresh table, 2 workers        1.98 mean, 4.00 worst script
-Seconds per pass, ``make bench``, 1 worker      1.44 mean, 2.28 worst (*)
-``make unit`` (cargo build and tests)           93 s
-``make libs``                                   105 s
-``make checks``                                 12 s
-``make signoff``, both runs                     183 s, of which faults 171 s
-Whole ``.ci/run``, 2 cores                      6 min 34 s
+Seconds per pass, fresh table, 2 workers        2.74 mean, 12.9 worst script
+Seconds per pass, ``make bench``, 1 worker      1.98 mean, 3.30 worst (*)
+``make unit`` (cargo build and tests)           118 s
+``make libs``                                   518 s
+``make checks``                                 130 s
+``make signoff``, both runs                     395 s, of which faults 383 s
+Whole ``.ci/run``, 2 cores                      19 min 22 s
 ==============================================  ===============================
 
-(*) ``make bench`` was run at the same commit on one core of the
-development machine, not in CI.
+(*) ``make bench`` was run on one core of the development machine after
+that commit, not in CI. It times passes with no wire.
 
 The target of 1 s per pass is not met. The small loads cost most, because
-their maximum step is near 0.5 ps. A gate-offset fault build simulates only
-the four aged corners and three passes of the gate-offset check again.
+their maximum step is near 0.5 ps. The wire ladder made every pass dearer,
+wired or not: ``make bench`` read 1.44 s before the ladder was added, and
+1.65 s with the unwired sections at 1 ohm in place of 1 mohm, so about half
+of the increase comes from the stiff 1 mohm sections and half from the 40
+extra nodes. A gate-offset fault build simulates only the aged and unseen
+passes again.

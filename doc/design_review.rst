@@ -219,7 +219,8 @@ document, and rows W1 to W8 are that reviewer's findings.
      - A fault's build names one cell and one profile, check targets run
        their own passes through the cache and rebuild no library, and the
        wire fault builds only the wire checks.
-     - R15_RUN
+     - ``.ci/run`` of 5bb745e on 2 cores: 19 min 22 s in all, of which the
+       eight fault copies took 383 s (wire document, section 3.6).
    * - R16
      - With the wire resistance read in ohm, the increment d(L) - d(0) stays
        within a factor of 1.5 and the bare ladder agrees with itself, so the

@@ -1,6 +1,6 @@
-=================================
+==================================
 Wire loads and the surrogate proof
-=================================
+==================================
 
 1 Design
 ========
@@ -23,8 +23,9 @@ Quantity                Per micron           At 100 um
 Resistance R_W          0.0323151 kohm/um    3.23151 kohm
 Capacitance C_W         0.173323 fF/um       17.3323 fF
 One section             R_W / 40, C_W / 40   80.78775 ohm, 0.4333 fF
-Wire grid               0, 25, 50, 100 and 200 um
 ======================  ===================  =====================
+
+The wire grid is 0, 25, 50, 100 and 200 um.
 
 The window of a pass is sized from the time constant
 R_drive (C_W + C_L) + R_W (C_W / 2 + C_L), with R_drive the drive value of the
@@ -44,13 +45,11 @@ at which the last Liberty column is aged, and is never written to the Liberty
 file.
 
 The aged delay with a wire is predicted from the simulated fresh delay d with
-the same wire:
+the same wire::
 
     alpha = Req' (C_W + C_L) / [ Req' (C_W + C_L) + R_W (C_W / 2 + C_L) ]
-
-    x = alpha (Req' - Req) / Req'
-
-    d' = d + (D0' - D0) + (d - D0) x / (1 - x)
+    x     = alpha (Req' - Req) / Req'
+    d'    = d + (D0' - D0) + (d - D0) x / (1 - x)
 
 Req and D0 are the slope and intercept of the fresh lumped delay against load
 over the load interval that holds C_L + C_W, at the same slew, and Req' and
@@ -97,28 +96,28 @@ the same way. At most 40 aged passes are simulated per arc and profile.
 The checks of the wire dimension are listed below. Each runs in
 ``make checks`` and fails with the words given in the last column.
 
-==================  ===================================================  ===========  ==============================
-Target              Method                                               Bound        Fails with
-==================  ===================================================  ===========  ==============================
-check-unseen        direct fresh and aged runs at the unseen points,     5 % or 2 ps  unseen-point check failed
-                    against the surrogate at the same point, and the     0.01
-                    derate table read there against the direct derate
-check-alpha         closed form of alpha against eq. 2 over eq. 3,       1e-12        alpha check failed
-                    every edge, slew, load and length
-check-invariant     derate >= 1, alpha in (0, 1] and falling with L      exact        derate invariant failed
-check-profile-      each cell built with the profiles of                 as above     unseen-point check failed,
-cases               ``tests/cases/profiles``, then the unseen-point                   derate invariant failed
-                    and invariant checks
-check-wire-model    wire file against ``set_wire_rc -signal`` of the     0.1 %        wire model check failed
-                    platform, read by a separate reader; R_W and C_W     1e-9
-                    at 100 um against the hand product; bare-ladder      1e-3
-                    first moment against R C (N + 1) / 2N
-check-wire-path     50 % delay from the output pin to the far end of     factor 1.5   wire path check failed
-                    100 um at 20 ps and 0.72 fF, against
-                    R_W (C_W / 2 + C_L) from the platform figures
-check-zero-shift    derate exactly 1 at every row, wires included        exact        zero-shift check failed
-check-rebuild       ``make -B libs`` after a build simulates no pass     0 passes     rebuild check failed
-==================  ===================================================  ===========  ==============================
+====================  ===================================================  ===========  ==============================
+Target                Method                                               Bound        Fails with
+====================  ===================================================  ===========  ==============================
+check-unseen          direct fresh and aged runs at the unseen points,     5 % or 2 ps  unseen-point check failed
+                      against the surrogate at the same point, and the     0.01
+                      derate table read there against the direct derate
+check-alpha           closed form of alpha against eq. 2 over eq. 3,       1e-12        alpha check failed
+                      every edge, slew, load and length
+check-invariant       derate >= 1, alpha in (0, 1] and falling with L      exact        derate invariant failed
+check-profile-cases   each cell built with each profile case               as above     unseen-point check failed,
+                      (``both_50mv``), then the unseen-point and                        derate invariant failed
+                      invariant checks
+check-wire-model      wire file against ``set_wire_rc -signal`` of the     0.1 %        wire model check failed
+                      platform, read by a separate reader; R_W and C_W     1e-9
+                      at 100 um against the hand product; bare-ladder      1e-3
+                      first moment against R C (N + 1) / 2N
+check-wire-path       50 % delay from the output pin to the far end of     factor 1.5   wire path check failed
+                      100 um at 20 ps and 0.72 fF, against
+                      R_W (C_W / 2 + C_L) from the platform figures
+check-zero-shift      derate exactly 1 at every row, wires included        exact        zero-shift check failed
+check-rebuild         ``make -B libs`` after a build simulates no pass     0 passes     rebuild check failed
+====================  ===================================================  ===========  ==============================
 
 The unseen points of the 46.08 fF grid are listed below. Inner points and
 the largest load are taken by grid index, so none is an aged point at any
@@ -142,7 +141,9 @@ On the 92.16 fF grid the off-grid and last-interval loads are 8.1 fF and
 3 Measured figures
 ==================
 
-RUN_LINE
+The figures below come from ``.ci/run`` on a clean clone of commit 5bb745e,
+restricted to 2 cores with an empty HOME. The simulated figures do not depend
+on the number of cores.
 
 3.1 Surrogate at the unseen points
 ----------------------------------
@@ -162,8 +163,7 @@ fall   +3.32 ps, 12.1 % of the bound,             +0.0063 at (10 ps, 46.08 fF, 2
 =====  =========================================  ==========================================
 
 The derate table read at the same points by trilinear interpolation differs
-from the direct derate by 0.0066 at most. Over the whole
-table the derate runs from 1.0497 (fall, 200 um) to 1.1934, and alpha from
+from the direct derate by 0.0066 at most. Over the whole table the derate runs from 1.0497 (fall, 200 um) to 1.1934, and alpha from
 0.420 at 200 um to 0.923 at 25 um.
 
 3.2 Aged points
@@ -212,8 +212,8 @@ uses alpha only with the delay less D0.
 ---------------
 
 The wire term alone at 100 um, 20 ps and 0.72 fF is 32.54 ps on the rise and
-31.91 ps on the fall, against 30.33 ps by hand (factors 1.073 and 1.052). The
-first moment of the bare ladder agrees with R C (N + 1) / 2N within 1.4e-5
+31.91 ps on the fall, against 30.33 ps for R_W (C_W / 2 + C_L) (factors
+1.073 and 1.052). The first moment of the bare ladder agrees with R C (N + 1) / 2N within 1.4e-5
 at 25 to 200 um, where R C / 2 would be 2.4 % low.
 
 With the planted wire fault (resistance read in ohm/um) the wire file is
@@ -227,8 +227,9 @@ and the unseen-point check fails at 150 and 200 um (derate error -0.0175 at
 
 The profile ``both_50mv`` (both shifts 50 mV) is built in CI as a test case.
 Its lumped points meet their bounds after stage L2, but the fall edge misses
-at 200 um after every wire stage, by +0.0133 at (10 ps, 46.08 fF) and
-+0.0131 at (240 ps, 34.6 fF). The residual grows beyond 100 um, where it is
+at 150 and 200 um after every wire stage. The surrogate misses the direct
+derate by up to +0.0133 at (10 ps, 46.08 fF, 200 um), and the derate table
+read at the unseen points by up to +0.0145 at (240 ps, 34.6 fF, 200 um). The residual grows beyond 100 um, where it is
 held, and 200 um is never an aged length. DFFHQNx1_ASAP7_75t_R CLK->QN is
 therefore left out of ``cravel_tt_both_50mv`` and stands on the pending list
 with its error. The same shifts are what the PMOS-to-NMOS fault writes, so
@@ -237,4 +238,26 @@ that fault is caught by the gate-offset check alone.
 3.6 Time
 --------
 
-CI_TIMES
+The stages of the same run are listed below. Other work ran on the
+remaining cores of the machine at the same time, so the times are on the
+high side.
+
+=================  ==========  ==================================================
+Stage              Time        Work
+=================  ==========  ==================================================
+``make unit``      118 s       cargo build and 178 unit tests
+``make libs``      518 s       289 fresh passes, then 50 aged and unseen passes
+``make checks``    130 s       every check, with 47 passes of the ``both_50mv``
+                               case and the aged passes of the zero-shift check
+``make signoff``   395 s       both runs, of which 383 s for 8 fault copies
+``make pending``   0 s         the pending list printed and read
+Whole run          1162 s      19 min 22 s
+=================  ==========  ==================================================
+
+The fault copies are the three wrong-sign entries, the PMOS-to-NMOS entry on
+the gate-offset check, two C_W / 2 entries and two wire-resistance entries.
+Each gate-offset or alpha fault rebuilds the crate and one cell under one
+profile, and simulates the aged and unseen passes again. The wire-resistance
+fault rebuilds only the crate and runs the wire checks, which simulate the
+four bare ladders and one wired pass again. The CI sample holds one cell, so
+about 40 minutes of the budget remain for the cells that join it.

@@ -264,9 +264,14 @@ pub fn lookup(rows: &[DerateRow], cell: &str, arc: &str, edge: Edge, slew: f64, 
     let (slews, loads, wires) = (axis(|r| r.slew_ps), axis(|r| r.load_ff), axis(|r| r.wire_um));
     let mut values = vec![vec![vec![f64::NAN; wires.len()]; loads.len()]; slews.len()];
     for row in &mine {
-        let i = slews.iter().position(|&x| x == row.slew_ps).unwrap_or(0);
-        let j = loads.iter().position(|&x| x == row.load_ff).unwrap_or(0);
-        let k = wires.iter().position(|&x| x == row.wire_um).unwrap_or(0);
+        let place = (
+            slews.iter().position(|&x| x == row.slew_ps),
+            loads.iter().position(|&x| x == row.load_ff),
+            wires.iter().position(|&x| x == row.wire_um),
+        );
+        let (Some(i), Some(j), Some(k)) = place else {
+            fail!("{}: off the axes of its own table", row.label());
+        };
         values[i][j][k] = row.derate();
     }
     if mine.len() != slews.len() * loads.len() * wires.len() || values.iter().flatten().flatten().any(|v| !v.is_finite()) {

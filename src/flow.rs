@@ -789,41 +789,30 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
     // Derate rows, alpha and its second derivation
     let mut derate = Vec::new();
     let mut alpha = Vec::new();
-    let simulated_lumped = |i: usize, j: usize| aged_points.contains(&(i, j));
+    let row = |edge: Edge, slew: f64, load: f64, wire_um: f64, fresh_ps: f64, aged_ps: f64, alpha: f64, simulated: bool| DerateRow {
+        cell: plan.cell.name.clone(),
+        arc: plan.label.clone(),
+        edge,
+        slew_ps: slew,
+        load_ff: load,
+        wire_um,
+        fresh_ps,
+        aged_ps,
+        alpha,
+        source: if simulated { "simulated" } else { "predicted" }.to_string(),
+    };
     for edge in Edge::BOTH {
         for (i, &slew) in slews.iter().enumerate() {
             for (j, &load) in loads.iter().enumerate() {
                 let d = fresh.delay(edge).values[i][j];
-                derate.push(DerateRow {
-                    cell: plan.cell.name.clone(),
-                    arc: plan.label.clone(),
-                    edge,
-                    slew_ps: slew,
-                    load_ff: load,
-                    wire_um: 0.0,
-                    fresh_ps: d,
-                    aged_ps: aged_liberty.delay(edge).values[i][j],
-                    alpha: 1.0,
-                    source: if simulated_lumped(i, j) { "simulated" } else { "predicted" }.to_string(),
-                });
+                derate.push(row(edge, slew, load, 0.0, d, aged_liberty.delay(edge).values[i][j], 1.0, aged_points.contains(&(i, j))));
                 for (length, tables) in &fresh_wired {
                     let wire = wire_load(memo.model, *length);
                     let d = tables.delay(edge).values[i][j];
                     let prediction = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), d, slew, load, &wire)?;
                     let residual = surrogate::residual(&residual_points[&edge], slew, load, *length)?;
                     let simulated = wire_points.contains(&(i, j, *length));
-                    derate.push(DerateRow {
-                        cell: plan.cell.name.clone(),
-                        arc: plan.label.clone(),
-                        edge,
-                        slew_ps: slew,
-                        load_ff: load,
-                        wire_um: *length,
-                        fresh_ps: d,
-                        aged_ps: prediction.aged_ps + residual,
-                        alpha: prediction.alpha,
-                        source: if simulated { "simulated" } else { "predicted" }.to_string(),
-                    });
+                    derate.push(row(edge, slew, load, *length, d, prediction.aged_ps + residual, prediction.alpha, simulated));
                     if profile.pmos > 0.0 || profile.nmos > 0.0 {
                         let total = load + wire.capacitance_ff;
                         let fresh_driver = surrogate::driver(fresh_extended.delay(edge), slew, total)?;

@@ -89,7 +89,8 @@ pub fn compare(model: &WireModel, platform: (f64, f64)) -> Result<String> {
     Ok(format!("wire {}: {}", model.name, report))
 }
 
-/// Compares R_W and C_W at one length with a product worked by hand.
+/// Compares R_W and C_W at one length with the product of length and the
+/// per-micron figures as written.
 pub fn hand_product(model: &WireModel, length_um: f64, hand_kohm: f64, hand_ff: f64) -> Result<()> {
     let resistance = model.resistance_kohm(length_um);
     let capacitance = model.capacitance_ff(length_um);
