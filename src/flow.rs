@@ -487,20 +487,22 @@ fn aged_ratios(memo: &Memo, fresh: &Table, points: &[(usize, usize)], edge: Edge
     Ok(out)
 }
 
-/// Wire prediction of one edge at a slew, load and wire, before the residual.
-fn wire_prediction(
-    fresh_lumped: &Table,
-    aged_lumped: &Table,
-    fresh_ps: f64,
-    slew: f64,
-    load: f64,
-    wire: &WireLoad,
-) -> Result<surrogate::WirePrediction> {
+/// Wire prediction of one edge at a slew, load and wire, before the
+/// residual, with the driver values it read.
+struct WireEstimate {
+    prediction: surrogate::WirePrediction,
+    fresh: surrogate::Driver,
+    aged: surrogate::Driver,
+    rc: WireRc,
+}
+
+fn wire_prediction(fresh_lumped: &Table, aged_lumped: &Table, fresh_ps: f64, slew: f64, load: f64, wire: &WireLoad) -> Result<WireEstimate> {
     let total = load + wire.capacitance_ff;
-    let fresh_driver = surrogate::driver(fresh_lumped, slew, total)?;
-    let aged_driver = surrogate::driver(aged_lumped, slew, total)?;
+    let fresh = surrogate::driver(fresh_lumped, slew, total)?;
+    let aged = surrogate::driver(aged_lumped, slew, total)?;
     let rc = WireRc { resistance_kohm: wire.resistance_kohm, capacitance_ff: wire.capacitance_ff };
-    surrogate::predict_wire(fresh_ps, &fresh_driver, &aged_driver, &rc, load)
+    let prediction = surrogate::predict_wire(fresh_ps, &fresh, &aged, &rc, load)?;
+    Ok(WireEstimate { prediction, fresh, aged, rc })
 }
 
 struct ArcPlan<'a> {
@@ -724,13 +726,16 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         let wanted: Vec<Point> = set.iter().map(|&(i, j)| Point::new(slews[i], extended[j], 0.0, true)).collect();
         memo.need(&wanted)?;
         let tables = aged_tables(memo, &fresh_extended, &set)?;
+        let mut ratios = BTreeMap::new();
+        for edge in Edge::BOTH {
+            ratios.insert(edge, aged_ratios(memo, fresh_extended.delay(edge), &set, edge)?);
+        }
         let mut found = Vec::new();
         for &(slew, load) in &lumped_unseen {
             for edge in Edge::BOTH {
                 let direct_fresh = delay(memo, &Point::new(slew, load, 0.0, false), edge)?;
                 let direct_aged = delay(memo, &Point::new(slew, load, 0.0, true), edge)?;
-                let ratios = aged_ratios(memo, fresh_extended.delay(edge), &set, edge)?;
-                let ratio = surrogate::ratio_at(fresh_extended.delay(edge), &ratios, slew, load)?;
+                let ratio = surrogate::ratio_at(fresh_extended.delay(edge), &ratios[&edge], slew, load)?;
                 found.push(unseen_point(slew, load, 0.0, edge, direct_fresh, direct_aged, direct_fresh * ratio));
             }
         }
@@ -755,7 +760,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
                 let fresh_point = Point::new(slews[i], loads[j], length, false);
                 let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), delay(memo, &fresh_point, edge)?, slews[i], loads[j], &wire)?;
                 let direct = delay(memo, &Point::new(slews[i], loads[j], length, true), edge)?;
-                residuals.entry(edge).or_default().push(ResidualPoint { slew: slews[i], load: loads[j], length, value: direct - predicted.aged_ps });
+                residuals.entry(edge).or_default().push(ResidualPoint { slew: slews[i], load: loads[j], length, value: direct - predicted.prediction.aged_ps });
             }
         }
         let mut found = Vec::new();
@@ -766,7 +771,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
                 let direct_aged = delay(memo, &Point::new(slew, load, length, true), edge)?;
                 let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), direct_fresh, slew, load, &wire)?;
                 let residual = surrogate::residual(&residuals[&edge], slew, load, length)?;
-                found.push(unseen_point(slew, load, length, edge, direct_fresh, direct_aged, predicted.aged_ps + residual));
+                found.push(unseen_point(slew, load, length, edge, direct_fresh, direct_aged, predicted.prediction.aged_ps + residual));
             }
         }
         let missed = found.iter().any(|p| p.misses());
@@ -809,22 +814,19 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
                 for (length, tables) in &fresh_wired {
                     let wire = wire_load(memo.model, *length);
                     let d = tables.delay(edge).values[i][j];
-                    let prediction = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), d, slew, load, &wire)?;
+                    let estimate = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), d, slew, load, &wire)?;
+                    let prediction = estimate.prediction;
                     let residual = surrogate::residual(&residual_points[&edge], slew, load, *length)?;
                     let simulated = wire_points.contains(&(i, j, *length));
                     derate.push(row(edge, slew, load, *length, d, prediction.aged_ps + residual, prediction.alpha, simulated));
                     if profile.pmos > 0.0 || profile.nmos > 0.0 {
-                        let total = load + wire.capacitance_ff;
-                        let fresh_driver = surrogate::driver(fresh_extended.delay(edge), slew, total)?;
-                        let aged_driver = surrogate::driver(aged_extended.delay(edge), slew, total)?;
-                        let rc = WireRc { resistance_kohm: wire.resistance_kohm, capacitance_ff: wire.capacitance_ff };
                         alpha.push(AlphaCheck {
                             edge,
                             slew_ps: slew,
                             load_ff: load,
                             wire_um: *length,
                             closed: prediction.alpha,
-                            from_paths: surrogate::alpha_from_paths(fresh_driver.req_kohm, aged_driver.req_kohm, &rc, load)?,
+                            from_paths: surrogate::alpha_from_paths(estimate.fresh.req_kohm, estimate.aged.req_kohm, &estimate.rc, load)?,
                         });
                     }
                 }
