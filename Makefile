@@ -5,10 +5,10 @@
 SHELL    := /bin/bash
 CORNER   ?= tt
 PROFILE  ?= eol_bti
-CELLS    ?= DFFHQNx1_ASAP7_75t_R
+CELLS    ?= DFFHQNx1_ASAP7_75t_R DHLx2_ASAP7_75t_R
 WIRE     ?= asap7_signal
 JOBS     ?= $(shell nproc)
-BUILD    := build
+BUILD    ?= build
 SETRC    := $(FLOW_HOME)/platforms/asap7/setRC.tcl
 
 CRAVEL   := target/release/cravel
@@ -27,14 +27,24 @@ CHECKS      := check-gate-offset check-zero-shift check-capacitance check-invari
                check-profile-cases
 CASES       := tests/cases/profiles/both_50mv.toml
 
-.PHONY: all libs test unit checks $(CHECKS) signoff pending bench samples clean
+# The full library, built by `make all` before a release
+FULL_CELLS  := DFFHQNx1_ASAP7_75t_R DHLx2_ASAP7_75t_R DLLx1_ASAP7_75t_SL
+FULL        := build/full
+
+.PHONY: all libs test unit checks $(CHECKS) signoff signoff-full pending bench samples clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
 # Libraries
 # ----------------------------------------------------------------------------
 
-all: libs
+# The full library has a build folder of its own, so the CI sample is never
+# overwritten, and shares the pass cache through a link.
+all:
+	mkdir -p $(FULL) build/cache
+	ln -sfn ../cache $(FULL)/cache
+	$(MAKE) --no-print-directory libs BUILD=$(FULL) CELLS="$(FULL_CELLS)"
+	$(MAKE) --no-print-directory signoff-full
 
 libs: $(BUILD)/lib/$(FRESH).lib $(BUILD)/lib/$(AGED).lib $(REFERENCES) \
       $(BUILD)/derate/$(AGED).csv $(BUILD)/misses/$(AGED).txt
@@ -145,6 +155,12 @@ signoff: libs
 	signoff run signoff/cravel.toml
 	$(RUN) check histogram --csv $(BUILD)/signoff/cravel/models/reference.$(CORNER).csv --output $(BUILD)/report/histogram_$(CORNER).txt
 	signoff run signoff/cravel-aged.toml
+
+signoff-full:
+	signoff run signoff/cravel-full.toml
+	$(CRAVEL) check histogram --csv build/signoff/cravel-full/models/reference.$(CORNER).csv \
+	  --output $(FULL)/report/histogram_$(CORNER).txt
+	signoff run signoff/cravel-aged-full.toml
 
 pending: $(CRAVEL)
 	@echo "---- signoff/pending ----"

@@ -16,6 +16,7 @@ use crate::profile::Profile;
 
 const CONTROL: &str = include_str!("../decks/control.cir");
 const FLOP: &str = include_str!("../decks/flop.cir");
+const LATCH: &str = include_str!("../decks/latch.cir");
 const CAPACITANCE: &str = include_str!("../decks/capacitance.cir");
 const CAPACITANCE_RC: &str = include_str!("../decks/capacitance_rc.cir");
 const LADDER_CONTROL: &str = include_str!("../decks/ladder.cir");
@@ -106,7 +107,7 @@ impl Deck {
         tool_identity: &str,
     ) -> Deck {
         let mut hasher = Sha256::new();
-        for part in [netlist.as_str(), tool_identity, CONTROL, FLOP, CAPACITANCE, CAPACITANCE_RC, LADDER_CONTROL, LADDER] {
+        for part in [netlist.as_str(), tool_identity, CONTROL, FLOP, LATCH, CAPACITANCE, CAPACITANCE_RC, LADDER_CONTROL, LADDER] {
             hasher.update(part.as_bytes());
             hasher.update([0u8]);
         }
@@ -165,8 +166,11 @@ impl WireLoad {
 #[derive(Debug, Clone, PartialEq)]
 pub enum Stimulus {
     /// Clock-to-output of a flip-flop: one falling and one rising output,
-    /// measured at the far end of the wire.
-    Flop { arc: usize, slew_ps: f64, load_ff: f64, wire: WireLoad },
+    /// measured at the far end of the wire, with the other inputs held.
+    Flop { arc: usize, slew_ps: f64, load_ff: f64, wire: WireLoad, state: BTreeMap<String, u8> },
+    /// Both arcs of a latch: data to output while transparent, then clock
+    /// to output as it opens, each edge measured at the far end of the wire.
+    Latch { slew_ps: f64, load_ff: f64, wire: WireLoad },
     /// Bare ladder driven by a fast ramp, for its first moment.
     Ladder { wire: WireLoad },
     /// Charge drawn by one input over a rising and a falling ramp.
@@ -225,8 +229,8 @@ pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, w
     let mut clock: Wave = vec![(0.0, 0.0)];
     let mut data: Wave = Vec::new();
     let level = |bit: u8| if bit == 1 { vdd } else { 0.0 };
-    let first = level(arc.data_for(Edge::Rise));
-    let second = level(arc.data_for(Edge::Fall));
+    let first = level(arc.data_for(Edge::Rise)?);
+    let second = level(arc.data_for(Edge::Fall)?);
     data.push((0.0, first));
 
     let mut rises = Vec::new();
@@ -270,6 +274,142 @@ pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, w
         clock,
         data,
     })
+}
+
+/// Times of a latch pass. The clock first makes the latch transparent and
+/// the data rises and falls through it. The latch then closes on a low
+/// data, the data rises while it is opaque and the opening edge launches a
+/// rising output. It closes again on the high data, the data falls and the
+/// last opening edge launches the falling output.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LatchTimeline {
+    pub ramp: f64,
+    pub segment: f64,
+    pub data_rise: (f64, f64),
+    pub data_fall: (f64, f64),
+    pub clock_rise: (f64, f64),
+    pub clock_fall: (f64, f64),
+    pub stop: f64,
+    pub clock: Wave,
+    pub data: Wave,
+}
+
+pub fn latch_timeline(cell: &CellDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64) -> Result<LatchTimeline> {
+    let Some(phases) = &cell.phases else {
+        fail!("{}: a latch pass needs the cell's phases", cell.name);
+    };
+    let ramp = slew_ps / 0.8;
+    let tau = wire.time_constant_ps(cell.drive_kohm, load_ff);
+    let segment = ramp + cell.intrinsic_ps + SETTLE_TAU * tau;
+    let open = if phases.transparent == 1 { vdd } else { 0.0 };
+    let shut = vdd - open;
+
+    // Transparent phase: the data rises and falls through the latch
+    let mut clock: Wave = vec![(0.0, 0.0)];
+    if open > 0.0 {
+        clock.push((START_PS, 0.0));
+        clock.push((START_PS + ramp, open));
+    }
+    let data_rise = START_PS + ramp + segment;
+    let data_fall = data_rise + segment;
+    let mut data: Wave = vec![(0.0, 0.0), (data_rise, 0.0), (data_rise + ramp, vdd), (data_fall, vdd), (data_fall + ramp, 0.0)];
+
+    // Opaque phases, each ended by a measured opening edge
+    let mut opening = Vec::new();
+    let mut t = data_fall + segment;
+    for (from, to) in [(0.0, vdd), (vdd, 0.0)] {
+        clock.push((t, open));
+        clock.push((t + ramp, shut));
+        let change = t + ramp + DATA_DELAY_PS;
+        data.push((change, from));
+        data.push((change + DATA_RAMP_PS, to));
+        let edge = change + DATA_RAMP_PS + SETUP_GAP_PS;
+        clock.push((edge, shut));
+        clock.push((edge + ramp, open));
+        opening.push(edge);
+        t = edge + segment;
+    }
+    let stop = t;
+    for wave in [&clock, &data] {
+        if wave.windows(2).any(|pair| !(pair[1].0 > pair[0].0)) {
+            fail!("latch stimulus at {} ps and {} fF has time points out of order", slew_ps, load_ff);
+        }
+    }
+    if stop > WINDOW_LIMIT_PS {
+        fail!(
+            "window of {:.0} ps at {} ps, {} fF and {} um exceeds the 50 ns limit",
+            stop, slew_ps, load_ff, wire.length_um
+        );
+    }
+    let timeline = LatchTimeline {
+        ramp,
+        segment,
+        data_rise: (data_rise, data_rise + segment - 1.0),
+        data_fall: (data_fall, data_fall + segment - 1.0),
+        clock_rise: (opening[0], opening[0] + segment - 1.0),
+        clock_fall: (opening[1], opening[1] + segment - 1.0),
+        stop,
+        clock,
+        data,
+    };
+    check_phases(&timeline, phases.transparent, vdd)?;
+    Ok(timeline)
+}
+
+/// Level of a piecewise-linear wave at a time, held after its last point.
+pub fn level_at(wave: &Wave, t: f64) -> f64 {
+    match wave.iter().position(|p| p.0 > t) {
+        Some(0) => wave[0].1,
+        Some(k) => {
+            let (a, b) = (wave[k - 1], wave[k]);
+            a.1 + (b.1 - a.1) * (t - a.0) / (b.0 - a.0)
+        }
+        None => wave.last().map_or(0.0, |p| p.1),
+    }
+}
+
+/// Levels closer than this are equal, since a time sum can round by 1e-13 ps.
+const LEVEL_TOLERANCE: f64 = 1e-9;
+
+fn same_level(a: f64, b: f64) -> bool {
+    (a - b).abs() <= LEVEL_TOLERANCE
+}
+
+/// Whether a wave holds one level from `start` to `end`, its points included.
+fn holds(wave: &Wave, start: f64, end: f64, level: f64) -> bool {
+    let inside = wave.iter().filter(|p| p.0 > start && p.0 < end).map(|p| p.1);
+    [level_at(wave, start), level_at(wave, end)].into_iter().chain(inside).all(|v| same_level(v, level))
+}
+
+/// A data edge must be measured with the latch transparent for its whole
+/// window, and a clock edge must open the latch on a stored state opposite
+/// to the data, which then holds until the window ends.
+pub fn check_phases(t: &LatchTimeline, transparent: u8, vdd: f64) -> Result<()> {
+    let open = if transparent == 1 { vdd } else { 0.0 };
+    let shut = vdd - open;
+    for (edge, (start, end)) in [(Edge::Rise, t.data_rise), (Edge::Fall, t.data_fall)] {
+        if !holds(&t.clock, start - t.ramp, end, open) {
+            fail!("latch stimulus measures the data {} edge while the latch is opaque", edge.name());
+        }
+        let (before, after) = if edge == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) };
+        if !same_level(level_at(&t.data, start), before) || !same_level(level_at(&t.data, start + t.ramp), after) {
+            fail!("latch stimulus has no data {} edge at the start of its window", edge.name());
+        }
+    }
+    for (edge, (start, end)) in [(Edge::Rise, t.clock_rise), (Edge::Fall, t.clock_fall)] {
+        if !same_level(level_at(&t.clock, start), shut) || !holds(&t.clock, start + t.ramp, end, open) {
+            fail!("latch stimulus measures the clock {} edge on an edge that does not open the latch", edge.name());
+        }
+        let level = if edge == Edge::Rise { vdd } else { 0.0 };
+        if !holds(&t.data, start - SETUP_GAP_PS, end, level) {
+            fail!("latch stimulus moves the data during the clock {} window", edge.name());
+        }
+        let closed = t.clock.iter().filter(|p| p.0 < start && same_level(p.1, open)).map(|p| p.0).fold(f64::NAN, f64::max);
+        if !same_level(level_at(&t.data, closed), vdd - level) {
+            fail!("latch stimulus stores no opposite state before the clock {} edge", edge.name());
+        }
+    }
+    Ok(())
 }
 
 /// Maximum step of a bare-ladder pass. The moment of a 25 um ladder came out
@@ -321,10 +461,18 @@ impl Pass {
         let mut hasher = Sha256::new();
         hasher.update(deck.identity.as_bytes());
         hasher.update(format!("{:?}|{}", self.stimulus, self.max_step_ps).as_bytes());
-        if let Stimulus::Flop { arc, slew_ps, load_ff, wire } = &self.stimulus {
-            if let Ok(timeline) = flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, wire, deck.corner.vdd) {
-                hasher.update(format!("{:?}", timeline).as_bytes());
+        match &self.stimulus {
+            Stimulus::Flop { arc, slew_ps, load_ff, wire, .. } => {
+                if let Ok(timeline) = flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, wire, deck.corner.vdd) {
+                    hasher.update(format!("{:?}", timeline).as_bytes());
+                }
             }
+            Stimulus::Latch { slew_ps, load_ff, wire } => {
+                if let Ok(timeline) = latch_timeline(&deck.cell, *slew_ps, *load_ff, wire, deck.corner.vdd) {
+                    hasher.update(format!("{:?}", timeline).as_bytes());
+                }
+            }
+            _ => {}
         }
         if let Some(offsets) = &self.offsets {
             for (path, value) in offsets {
@@ -496,12 +644,15 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
         ]
     };
     match &pass.stimulus {
-        Stimulus::Flop { arc, slew_ps, load_ff, wire } => {
+        Stimulus::Flop { arc, slew_ps, load_ff, wire, state } => {
             let arc_def = &deck.cell.arc[*arc];
+            let Some(data_pin) = &arc_def.data_pin else {
+                fail!("{}: flop arc {} has no data pin", pass.label, arc_def.label());
+            };
             let timeline = flop_timeline(&deck.cell, arc_def, *slew_ps, *load_ff, wire, vdd)?;
-            let mut waves = held(deck, &BTreeMap::new(), timeline.stop);
+            let mut waves = held(deck, state, timeline.stop);
             waves.insert(arc_def.related_pin.clone(), timeline.clock.clone());
-            waves.insert(arc_def.data_pin.clone(), timeline.data.clone());
+            waves.insert(data_pin.clone(), timeline.data.clone());
             let mut values = common(timeline.stop);
             values.extend([
                 ("alters", common_alters(deck, pass, &waves, *load_ff, wire, None)?),
@@ -514,6 +665,33 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
                 ("rise_end", num(timeline.rise_end)),
             ]);
             Ok(fill(FLOP, &values))
+        }
+        Stimulus::Latch { slew_ps, load_ff, wire } => {
+            let Some(phases) = &deck.cell.phases else {
+                fail!("{}: a latch pass needs the cell's phases", pass.label);
+            };
+            let timeline = latch_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd)?;
+            let mut waves = held(deck, &BTreeMap::new(), timeline.stop);
+            waves.insert(phases.clock.clone(), timeline.clock.clone());
+            waves.insert(phases.data.clone(), timeline.data.clone());
+            let mut values = common(timeline.stop);
+            values.extend([
+                ("alters", common_alters(deck, pass, &waves, *load_ff, wire, None)?),
+                ("clock", phases.clock.clone()),
+                ("data", phases.data.clone()),
+                ("open", if phases.transparent == 1 { "rise" } else { "fall" }.to_string()),
+                ("pin", output_pin(deck)?),
+                ("output", format!("w{}", LADDER_SECTIONS)),
+                ("data_rise_start", num(timeline.data_rise.0)),
+                ("data_rise_end", num(timeline.data_rise.1)),
+                ("data_fall_start", num(timeline.data_fall.0)),
+                ("data_fall_end", num(timeline.data_fall.1)),
+                ("clock_rise_start", num(timeline.clock_rise.0)),
+                ("clock_rise_end", num(timeline.clock_rise.1)),
+                ("clock_fall_start", num(timeline.clock_fall.0)),
+                ("clock_fall_end", num(timeline.clock_fall.1)),
+            ]);
+            Ok(fill(LATCH, &values))
         }
         Stimulus::Capacitance { pin, state, slew_ps } => {
             let timeline = capacitance_timeline(slew_ps / 0.8, CAPACITANCE_SETTLE_PS, vdd);
@@ -640,7 +818,7 @@ mod tests {
         let pass = Pass {
             deck: 0,
             label: "p".into(),
-            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: wire_of(100.0) },
+            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: wire_of(100.0), state: BTreeMap::new() },
             max_step_ps: 1.0,
             offsets: None,
         };
@@ -648,7 +826,7 @@ mod tests {
         assert!(script.contains("rw40 w39 w40 1e-3") && script.contains("cload w40 0 1f"));
         assert!(script.contains("alter rw40 8.078775000e1") && script.contains("alter cw1 4.333075000e-16"), "{}", script);
         assert!(script.contains("v(w40)") && script.contains("v(QN)"));
-        let bare = Pass { stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE }, ..pass.clone() };
+        let bare = Pass { stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE, state: BTreeMap::new() }, ..pass.clone() };
         let script = control_script(&deck, &[(&bare, "h".to_string())]).unwrap();
         assert!(script.contains("alter rw17 1.000000000e-3") && script.contains("alter cw17 0.000000000e0"), "{}", script);
         assert_ne!(pass.hash(&deck), bare.hash(&deck));
@@ -667,7 +845,7 @@ mod tests {
         let pass = |offsets| Pass {
             deck: 0,
             label: "p".into(),
-            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE },
+            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE, state: BTreeMap::new() },
             max_step_ps: 1.0,
             offsets,
         };
@@ -686,5 +864,78 @@ mod tests {
         assert_eq!(num(320.0), "320");
         assert_eq!(num(-0.0), "0");
         assert_eq!(num(-0.05), "-0.05");
+    }
+
+    fn latch_cell(text: &str) -> CellDef {
+        CellDef::read(text).unwrap()
+    }
+
+    #[test]
+    fn latch_timeline_in_both_senses() {
+        for (text, open) in [(crate::cell::TEST_LATCH.to_string(), 0.7), (crate::cell::test_low_latch(), 0.0)] {
+            let cell = latch_cell(&text);
+            for (slew, load, wire) in [(5.0, 46.08, wire_of(200.0)), (320.0, 0.72, WireLoad::NONE), (20.0, 1.44, wire_of(100.0)), (40.0, 92.16, wire_of(25.0))] {
+                let t = latch_timeline(&cell, slew, load, &wire, 0.7).unwrap();
+                assert!(t.data_rise.1 < t.data_fall.0 && t.data_fall.1 < t.clock_rise.0 && t.clock_rise.1 < t.clock_fall.0);
+                assert!(t.clock_fall.1 < t.stop);
+                assert_eq!(level_at(&t.clock, t.data_rise.0), open);
+                assert_eq!(level_at(&t.clock, t.clock_rise.0 + t.ramp), open);
+                assert_eq!(level_at(&t.clock, t.clock_rise.0), 0.7 - open);
+                assert_eq!(level_at(&t.data, t.clock_rise.0), 0.7);
+                assert_eq!(level_at(&t.data, t.clock_fall.0), 0.0);
+            }
+        }
+    }
+
+    #[test]
+    fn latch_stimulus_in_the_wrong_phase_fails() {
+        let high = latch_cell(crate::cell::TEST_LATCH);
+        let t = latch_timeline(&high, 20.0, 5.76, &WireLoad::NONE, 0.7).unwrap();
+        check_phases(&t, 1, 0.7).unwrap();
+
+        // the same waves read as a low-transparent latch
+        let err = check_phases(&t, 0, 0.7).unwrap_err();
+        assert!(err.0.contains("while the latch is opaque"), "{}", err);
+
+        // a data edge measured after the latch has closed
+        let mut late = t.clone();
+        late.data_rise = (t.clock_rise.0 - 100.0, t.clock_rise.0 - 10.0);
+        let err = check_phases(&late, 1, 0.7).unwrap_err();
+        assert!(err.0.contains("data rise edge while the latch is opaque"), "{}", err);
+
+        // a clock edge measured where the latch closes
+        let mut closing = t.clone();
+        let close = t.clock.iter().rev().find(|p| p.0 < t.clock_fall.0 && p.1 == 0.7).unwrap().0;
+        closing.clock_fall = (close, close + 50.0);
+        let err = check_phases(&closing, 1, 0.7).unwrap_err();
+        assert!(err.0.contains("does not open the latch"), "{}", err);
+
+        // the data rises before the latch closes, so it stores a high state
+        let mut stored = t.clone();
+        let close = t.data_fall.1 + 1.0;
+        let shift = t.clock_rise.0 - SETUP_GAP_PS - close + 100.0;
+        for point in stored.data.iter_mut().filter(|p| p.0 > close && p.0 < t.clock_rise.0) {
+            point.0 -= shift;
+        }
+        let err = check_phases(&stored, 1, 0.7).unwrap_err();
+        assert!(err.0.contains("stores no opposite state before the clock rise edge"), "{}", err);
+    }
+
+    #[test]
+    fn latch_script_names_both_arcs() {
+        let cell = latch_cell(&crate::cell::test_low_latch());
+        let corner = crate::corner::by_name("tt").unwrap();
+        let deck = Deck::new("test", &cell, &corner, String::new(), "none.pm", Vec::new(), "test");
+        let pass = Pass {
+            deck: 0,
+            label: "p".into(),
+            stimulus: Stimulus::Latch { slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE },
+            max_step_ps: 1.0,
+            offsets: None,
+        };
+        let script = control_script(&deck, &[(&pass, "h".to_string())]).unwrap();
+        assert!(script.contains("meas tran clock_in_rise when v(CLK)=0.35 fall=1"), "{}", script);
+        assert!(script.contains("meas tran data_in_fall when v(D)=0.35 fall=1"), "{}", script);
+        assert!(script.contains("v(Q)") && !script.contains("{{"), "{}", script);
     }
 }

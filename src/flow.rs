@@ -149,8 +149,10 @@ impl Setup {
 // Points and passes
 // ----------------------------------------------------------------------------
 
-/// Aged wire points are taken at these lengths; the longest wire never is.
-pub const AGED_WIRE_UM: [f64; 2] = [25.0, 100.0];
+/// Aged wire points are taken at these lengths. The residual past 100 um
+/// was held at first and missed on the 92.16 fF grid, so the longest wire
+/// is one of the two.
+pub const AGED_WIRE_UM: [f64; 2] = [100.0, 200.0];
 
 /// One simulated point of an arc: slew, load, wire length, state and step.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
@@ -199,25 +201,52 @@ pub fn wire_load(model: &WireModel, length_um: f64) -> WireLoad {
     }
 }
 
-/// Timing pass of one flop arc at one slew, load, wire and step.
-pub fn flop_pass(deck: usize, cell: &CellDef, arc: usize, slew: f64, load: f64, wire: WireLoad, step: f64, offsets: Option<Vec<(String, f64)>>) -> Pass {
-    let state = if offsets.is_some() { "aged" } else { "fresh" };
-    Pass {
-        deck,
-        label: format!(
-            "{} {} {} {} ps {} fF {} um step {} ps",
+/// Timing passes of one arc at one slew, load, wire and step: one per side
+/// state of a flop arc, one for both arcs of a latch.
+pub fn timing_passes(deck: usize, cell: &CellDef, arc: usize, slew: f64, load: f64, wire: WireLoad, step: f64, offsets: Option<Vec<(String, f64)>>) -> Vec<Pass> {
+    let state_name = if offsets.is_some() { "aged" } else { "fresh" };
+    let definition = &cell.arc[arc];
+    let label = |side: String| {
+        format!(
+            "{} {}{} {} {} ps {} fF {} um step {} ps",
             cell.name,
-            cell.arc[arc].label(),
-            state,
+            definition.label(),
+            side,
+            state_name,
             slew,
             load,
             wire.length_um,
             step
-        ),
-        stimulus: Stimulus::Flop { arc, slew_ps: slew, load_ff: load, wire },
-        max_step_ps: step,
-        offsets,
+        )
+    };
+    if definition.stimulus == "latch" {
+        return vec![Pass {
+            deck,
+            label: label(String::new()),
+            stimulus: Stimulus::Latch { slew_ps: slew, load_ff: load, wire },
+            max_step_ps: step,
+            offsets,
+        }];
     }
+    let states = definition.states();
+    let several = states.len() > 1;
+    states
+        .into_iter()
+        .map(|state| Pass {
+            deck,
+            label: label(if several { format!(" {:?}", state) } else { String::new() }),
+            stimulus: Stimulus::Flop { arc, slew_ps: slew, load_ff: load, wire, state },
+            max_step_ps: step,
+            offsets: offsets.clone(),
+        })
+        .collect()
+}
+
+/// Figures of one arc's edge over its passes: the slowest side state.
+pub fn arc_edge(cell: &CellDef, arc: usize, figures: &[Figures], edge: Edge) -> Result<measure::EdgeFigures> {
+    let role = cell.role(arc);
+    let states = figures.iter().map(|f| f.edge(role, edge)).collect::<Result<Vec<_>>>()?;
+    measure::slowest(&states)
 }
 
 /// Points run again at half the step: the four corners of the table and the
@@ -277,12 +306,13 @@ struct Memo<'a> {
     arc: usize,
     model: &'a WireModel,
     offsets: Option<Vec<(String, f64)>>,
-    figures: BTreeMap<Point, Figures>,
+    /// Rise and fall figures of each point, the slowest side state
+    figures: BTreeMap<Point, [measure::EdgeFigures; 2]>,
     total: (usize, usize, Vec<(f64, usize)>),
 }
 
 impl Memo<'_> {
-    fn pass(&self, point: &Point) -> Result<Pass> {
+    fn passes(&self, point: &Point) -> Result<Vec<Pass>> {
         let wire = wire_load(self.model, point.length());
         let mut step = deck::max_step_ps(self.cell, point.load(), &wire);
         if point.half {
@@ -296,7 +326,7 @@ impl Memo<'_> {
         } else {
             None
         };
-        Ok(flop_pass(0, self.cell, self.arc, point.slew(), point.load(), wire, step, offsets))
+        Ok(timing_passes(0, self.cell, self.arc, point.slew(), point.load(), wire, step, offsets))
     }
 
     fn need(&mut self, points: &[Point]) -> Result<()> {
@@ -309,18 +339,29 @@ impl Memo<'_> {
         if wanted.is_empty() {
             return Ok(());
         }
-        let passes = wanted.iter().map(|p| self.pass(p)).collect::<Result<Vec<Pass>>>()?;
+        let mut passes = Vec::new();
+        let mut counts = Vec::new();
+        for point in &wanted {
+            let list = self.passes(point)?;
+            counts.push(list.len());
+            passes.extend(list);
+        }
         let outcome = self.setup.runner.run(self.decks, &passes)?;
         outcome_fold(&mut self.total, &outcome);
-        for (point, figures) in wanted.into_iter().zip(outcome.figures) {
-            self.figures.insert(point, figures);
+        let mut start = 0;
+        for (point, count) in wanted.into_iter().zip(counts) {
+            let figures = &outcome.figures[start..start + count];
+            let rise = arc_edge(self.cell, self.arc, figures, Edge::Rise)?;
+            let fall = arc_edge(self.cell, self.arc, figures, Edge::Fall)?;
+            self.figures.insert(point, [rise, fall]);
+            start += count;
         }
         Ok(())
     }
 
     fn edge(&self, point: &Point, edge: Edge) -> Result<measure::EdgeFigures> {
         match self.figures.get(point) {
-            Some(f) => f.edge(edge),
+            Some([rise, fall]) => Ok(if edge == Edge::Rise { *rise } else { *fall }),
             None => fail!("{}: point {} ps, {} fF, {} um was never run", self.cell.name, point.slew(), point.load(), point.length()),
         }
     }
@@ -1084,8 +1125,11 @@ mod tests {
             for (slew, load) in &lumped {
                 assert!(!aged.iter().any(|&(i, j)| SLEWS[i] == *slew && loads[j] == *load), "{} {}", slew, load);
             }
-            for (_, _, length) in &wired {
-                assert!(!AGED_WIRE_UM.contains(length));
+            let wire_aged = surrogate::wire_stage(7, 7, surrogate::WIRE_STAGES - 1).unwrap();
+            for (slew, load, length) in &wired {
+                let on_aged = wire_aged.iter().any(|&(i, j)| SLEWS[i] == *slew && loads[j] == *load);
+                assert!(!(on_aged && AGED_WIRE_UM.contains(length)), "{} {} {}", slew, load, length);
+                assert!(!on_aged, "{} {}", slew, load);
             }
             assert!(wired.contains(&(SLEWS[1], loads[6], 200.0)));
         }
@@ -1110,5 +1154,56 @@ mod tests {
         let wire = wire_load(&model, 100.0);
         assert!((wire.resistance_kohm - 3.23151).abs() < 1e-12 && (wire.capacitance_ff - 17.3323).abs() < 1e-12);
         assert!((wire.section_ohms * 40.0 - 3231.51).abs() < 1e-9 && (wire.section_farads * 40.0 - 17.3323e-15).abs() < 1e-27);
+    }
+
+    fn test_pass_deck(text: &str) -> (CellDef, Deck) {
+        let cell = CellDef::read(text).unwrap();
+        let corner = crate::corner::by_name("tt").unwrap();
+        let deck = Deck::new("test", &cell, &corner, String::new(), "none.pm", Vec::new(), "test");
+        (cell, deck)
+    }
+
+    #[test]
+    fn one_pass_per_side_state() {
+        let text = crate::cell::TEST_CELL
+            .replace("ports = [\"VSS\", \"VDD\", \"CLK\", \"D\", \"QN\"]", "ports = [\"VSS\", \"VDD\", \"CLK\", \"D\", \"SE\", \"QN\"]")
+            .replace("[[pin]]\nname = \"QN\"", "[[pin]]\nname = \"SE\"\ndirection = \"input\"\n[[pin]]\nname = \"QN\"")
+            .replace("fall_data = 1", "fall_data = 1\nside_states = [{ SE = 0 }, { SE = 1 }]");
+        let (cell, deck) = test_pass_deck(&text);
+        let passes = timing_passes(0, &cell, 0, 20.0, 1.44, WireLoad::NONE, 1.0, None);
+        assert_eq!(passes.len(), 2);
+        assert_ne!(passes[0].hash(&deck), passes[1].hash(&deck));
+        let script = deck::control_script(&deck, &[(&passes[1], "h".to_string())]).unwrap();
+        assert!(script.contains("alter @vse[pwl] = [ 0p 0.7"), "{}", script);
+        let (cell, _) = test_pass_deck(crate::cell::TEST_CELL);
+        assert_eq!(timing_passes(0, &cell, 0, 20.0, 1.44, WireLoad::NONE, 1.0, None).len(), 1);
+    }
+
+    #[test]
+    fn both_latch_arcs_share_their_pass() {
+        let (cell, deck) = test_pass_deck(crate::cell::TEST_LATCH);
+        let clock = timing_passes(0, &cell, 0, 20.0, 1.44, WireLoad::NONE, 1.0, None);
+        let data = timing_passes(0, &cell, 1, 20.0, 1.44, WireLoad::NONE, 1.0, None);
+        assert_eq!((clock.len(), data.len()), (1, 1));
+        assert_eq!(clock[0].hash(&deck), data[0].hash(&deck));
+        let aged = timing_passes(0, &cell, 1, 20.0, 1.44, WireLoad::NONE, 1.0, Some(vec![("v.xdut.vgm0".into(), 0.025)]));
+        assert_ne!(aged[0].hash(&deck), data[0].hash(&deck));
+    }
+
+    fn flop_figures(rise: f64, fall: f64) -> Figures {
+        let edge = |delay_ps: f64| measure::EdgeFigures { delay_ps, transition_ps: delay_ps / 2.0, near_delay_ps: delay_ps - 1.0 };
+        Figures::Flop { rise: edge(rise), fall: edge(fall) }
+    }
+
+    #[test]
+    fn arc_edge_takes_the_slowest_state_per_edge() {
+        let (cell, _) = test_pass_deck(crate::cell::TEST_CELL);
+        let states = [flop_figures(40.0, 52.0), flop_figures(41.0, 50.0)];
+        assert_eq!(arc_edge(&cell, 0, &states, Edge::Rise).unwrap().delay_ps, 41.0);
+        assert_eq!(arc_edge(&cell, 0, &states, Edge::Fall).unwrap().delay_ps, 52.0);
+        let reversed = [states[1].clone(), states[0].clone()];
+        assert_eq!(arc_edge(&cell, 0, &reversed, Edge::Rise).unwrap().delay_ps, 41.0);
+        assert_eq!(arc_edge(&cell, 0, &reversed, Edge::Fall).unwrap().transition_ps, 26.0);
+        assert!(arc_edge(&cell, 0, &[], Edge::Rise).is_err());
     }
 }

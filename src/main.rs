@@ -297,31 +297,36 @@ fn gate_offset_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: 
     let decks = vec![char_deck, setup.reference_deck(&cell, &zero)?, setup.reference_deck(&cell, &profile)?];
 
     let mut passes = Vec::new();
-    let mut points = Vec::new();
+    let mut groups = Vec::new();
     for (index, arc) in cell.arc.iter().enumerate() {
         let (slews, loads) = setup.grid(&cell, index)?;
         let (slew, load) = check_point(&slews, &loads);
-        points.push((arc.label(), slew, load));
-        let pass = |deck: usize, offsets: Option<Vec<(String, f64)>>, what: &str| {
+        let mut ranges = Vec::new();
+        for (deck, offsets, what) in [
+            (0, None, "fresh"),
+            (0, Some(offsets.clone()), "aged by gate offsets"),
+            (1, None, "fresh reference"),
+            (2, None, "aged by DELVTRAND"),
+        ] {
             let wire = WireLoad::NONE;
-            let mut pass = flow::flop_pass(deck, &cell, index, slew, load, wire, deck::max_step_ps(&cell, load, &wire), offsets);
-            pass.label = format!("{} {} {} {} ps {} fF", cell.name, arc.label(), what, slew, load);
-            pass
-        };
-        passes.push(pass(0, None, "fresh"));
-        passes.push(pass(0, Some(offsets.clone()), "aged by gate offsets"));
-        passes.push(pass(1, None, "fresh reference"));
-        passes.push(pass(2, None, "aged by DELVTRAND"));
+            let start = passes.len();
+            for mut pass in flow::timing_passes(deck, &cell, index, slew, load, wire, deck::max_step_ps(&cell, load, &wire), offsets) {
+                pass.label = format!("{} {} {} {} ps {} fF", cell.name, arc.label(), what, slew, load);
+                passes.push(pass);
+            }
+            ranges.push(start..passes.len());
+        }
+        groups.push((index, arc.label(), slew, load, ranges));
     }
     let outcome = setup.runner.run(&decks, &passes)?;
 
     let mut rows = Vec::new();
     let mut text = String::from("arc        edge  slew_ps  load_ff  derate_deck  derate_delvtrand  error\n");
-    for (k, (label, slew, load)) in points.iter().enumerate() {
-        let f = &outcome.figures[4 * k..4 * k + 4];
+    for (index, label, slew, load, ranges) in &groups {
         for edge in Edge::BOTH {
-            let deck_derate = f[1].edge(edge)?.delay_ps / f[0].edge(edge)?.delay_ps;
-            let reference_derate = f[3].edge(edge)?.delay_ps / f[2].edge(edge)?.delay_ps;
+            let delay = |k: usize| flow::arc_edge(&cell, *index, &outcome.figures[ranges[k].clone()], edge).map(|e| e.delay_ps);
+            let deck_derate = delay(1)? / delay(0)?;
+            let reference_derate = delay(3)? / delay(2)?;
             let row = verify::DerateComparison { label: format!("{} {} {}", cell.name, label, edge.name()), deck: deck_derate, reference: reference_derate };
             let _ = writeln!(text, "{:<10} {:<5} {:>7} {:>8} {:>12.5} {:>17.5} {:>6.5}", label, edge.name(), slew, load, row.deck, row.reference, row.error());
             rows.push(row);
@@ -550,17 +555,18 @@ fn wire_path_command(cli: &Cli, cell_path: &Path, corner: &str, setrc: &Path) ->
     for (index, arc) in cell.arc.iter().enumerate() {
         let (slews, loads) = setup.grid(&cell, index)?;
         let slew = flow::wire_path_slew(&slews)?;
-        points.push((arc.label(), slew, loads[0]));
-        passes.push(flow::flop_pass(0, &cell, index, slew, loads[0], load, deck::max_step_ps(&cell, loads[0], &load), None));
+        let start = passes.len();
+        passes.extend(flow::timing_passes(0, &cell, index, slew, loads[0], load, deck::max_step_ps(&cell, loads[0], &load), None));
+        points.push((index, arc.label(), slew, loads[0], start..passes.len()));
     }
     let outcome = setup.runner.run(&decks, &passes)?;
     let resistance = length * kohm_per_um;
     let capacitance = length * ff_per_um;
     let mut errors = Vec::new();
-    for ((label, slew, load_ff), figures) in points.iter().zip(&outcome.figures) {
+    for (index, label, slew, load_ff, range) in &points {
         let hand = resistance * (capacitance / 2.0 + load_ff);
         for edge in Edge::BOTH {
-            let e = figures.edge(edge)?;
+            let e = flow::arc_edge(&cell, *index, &outcome.figures[range.clone()], edge)?;
             let term = e.delay_ps - e.near_delay_ps;
             let factor = term / hand;
             println!(
@@ -640,8 +646,8 @@ fn bench_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> {
     for k in 0..slews.len().min(loads.len()) {
         setup.runner.cache = scratch.join(format!("cache{}", k));
         let wire = WireLoad::NONE;
-        let pass = flow::flop_pass(0, &cell, 0, slews[k], loads[k], wire, deck::max_step_ps(&cell, loads[k], &wire), None);
-        let outcome = setup.runner.run(&decks, &[pass])?;
+        let passes = flow::timing_passes(0, &cell, 0, slews[k], loads[k], wire, deck::max_step_ps(&cell, loads[k], &wire), None);
+        let outcome = setup.runner.run(&decks, &passes)?;
         let seconds: f64 = outcome.scripts.iter().map(|(s, _)| s).sum();
         times.push(seconds);
         let _ = writeln!(text, "{:>7} {:>8} {:>8.3}", slews[k], loads[k], seconds);

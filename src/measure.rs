@@ -4,6 +4,7 @@
 
 use std::collections::BTreeMap;
 
+use crate::cell::Role;
 use crate::deck::{self, Deck, Pass, Stimulus, RC_STEP_PS};
 use crate::fail;
 use crate::model::{Edge, Error, Result};
@@ -83,6 +84,8 @@ pub struct EdgeFigures {
 #[derive(Debug, Clone, PartialEq)]
 pub enum Figures {
     Flop { rise: EdgeFigures, fall: EdgeFigures },
+    /// Clock to output as the latch opens, and data to output through it.
+    Latch { clock_rise: EdgeFigures, clock_fall: EdgeFigures, data_rise: EdgeFigures, data_fall: EdgeFigures },
     /// Input capacitance in fF, rising and falling.
     Capacitance { rise_ff: f64, fall_ff: f64 },
     /// First moment of a bare ladder's far end, in ps.
@@ -90,11 +93,16 @@ pub enum Figures {
 }
 
 impl Figures {
-    pub fn edge(&self, edge: Edge) -> Result<EdgeFigures> {
-        match (self, edge) {
-            (Figures::Flop { rise, .. }, Edge::Rise) => Ok(*rise),
-            (Figures::Flop { fall, .. }, Edge::Fall) => Ok(*fall),
-            _ => fail!("pass has no output edges"),
+    /// Figures of one output edge of the arc that `role` names.
+    pub fn edge(&self, role: Role, edge: Edge) -> Result<EdgeFigures> {
+        match (self, role, edge) {
+            (Figures::Flop { rise, .. }, Role::Flop, Edge::Rise) => Ok(*rise),
+            (Figures::Flop { fall, .. }, Role::Flop, Edge::Fall) => Ok(*fall),
+            (Figures::Latch { clock_rise, .. }, Role::LatchClock, Edge::Rise) => Ok(*clock_rise),
+            (Figures::Latch { clock_fall, .. }, Role::LatchClock, Edge::Fall) => Ok(*clock_fall),
+            (Figures::Latch { data_rise, .. }, Role::LatchData, Edge::Rise) => Ok(*data_rise),
+            (Figures::Latch { data_fall, .. }, Role::LatchData, Edge::Fall) => Ok(*data_fall),
+            _ => fail!("pass has no {:?} output edges", role),
         }
     }
 
@@ -128,35 +136,22 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
     let ps = |name: &str| value(raw, name, label).map(|v| v * 1e12);
     let volts = |name: &str| value(raw, name, label);
     match &pass.stimulus {
-        Stimulus::Flop { arc, slew_ps, load_ff, wire } => {
+        Stimulus::Flop { arc, slew_ps, load_ff, wire, .. } => {
             let timeline = deck::flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, wire, vdd)?;
             check_end(ps("tend")?, timeline.stop, label)?;
-            let mut edges = Vec::new();
-            for edge in [Edge::Fall, Edge::Rise] {
-                let name = edge.name();
-                let (before, after) = match edge {
-                    Edge::Rise => (0.0, vdd),
-                    Edge::Fall => (vdd, 0.0),
-                };
-                check_level(volts(&format!("pre_{}", name))?, before, vdd, label, &format!("before the {} edge", name))?;
-                check_level(volts(&format!("end_{}", name))?, after, vdd, label, &format!("at the end of the {} window", name))?;
-                let clock = ps(&format!("clk_{}", name))?;
-                let out50 = ps(&format!("out50_{}", name))?;
-                let near50 = ps(&format!("near50_{}", name))?;
-                let out10 = ps(&format!("out10_{}", name))?;
-                let out90 = ps(&format!("out90_{}", name))?;
-                let delay = out50 - clock;
-                let transition = match edge {
-                    Edge::Rise => out90 - out10,
-                    Edge::Fall => out10 - out90,
-                };
-                check_span(delay, timeline.segment, label, &format!("{} delay", name))?;
-                check_span(transition, timeline.segment, label, &format!("{} transition", name))?;
-                let near_delay = near50 - clock;
-                check_span(near_delay, delay + END_TOLERANCE_PS, label, &format!("{} delay at the output pin", name))?;
-                edges.push(EdgeFigures { delay_ps: delay, transition_ps: transition, near_delay_ps: near_delay });
-            }
-            Ok(Figures::Flop { fall: edges[0], rise: edges[1] })
+            let fall = edge_figures(raw, vdd, label, "", "clk", Edge::Fall, timeline.segment)?;
+            let rise = edge_figures(raw, vdd, label, "", "clk", Edge::Rise, timeline.segment)?;
+            Ok(Figures::Flop { rise, fall })
+        }
+        Stimulus::Latch { slew_ps, load_ff, wire } => {
+            let timeline = deck::latch_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd)?;
+            check_end(ps("tend")?, timeline.stop, label)?;
+            Ok(Figures::Latch {
+                data_rise: edge_figures(raw, vdd, label, "data_", "in", Edge::Rise, timeline.segment)?,
+                data_fall: edge_figures(raw, vdd, label, "data_", "in", Edge::Fall, timeline.segment)?,
+                clock_rise: edge_figures(raw, vdd, label, "clock_", "in", Edge::Rise, timeline.segment)?,
+                clock_fall: edge_figures(raw, vdd, label, "clock_", "in", Edge::Fall, timeline.segment)?,
+            })
         }
         Stimulus::Ladder { wire } => {
             let (_, stop) = deck::ladder_timeline(wire);
@@ -185,6 +180,55 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
             }
             Ok(Figures::Capacitance { rise_ff: rise, fall_ff: fall })
         }
+    }
+}
+
+/// Delay and transition of one output edge, after its settle checks. The
+/// measures are named `<prefix><quantity>_<edge>`, the input crossing
+/// `<prefix><input>_<edge>`.
+fn edge_figures(raw: &Raw, vdd: f64, label: &str, prefix: &str, input: &str, edge: Edge, segment: f64) -> Result<EdgeFigures> {
+    let name = edge.name();
+    let ps = |quantity: &str| value(raw, &format!("{}{}_{}", prefix, quantity, name), label).map(|v| v * 1e12);
+    let volts = |quantity: &str| value(raw, &format!("{}{}_{}", prefix, quantity, name), label);
+    let what = format!("{}{}", prefix.replace('_', " "), name);
+    let (before, after) = match edge {
+        Edge::Rise => (0.0, vdd),
+        Edge::Fall => (vdd, 0.0),
+    };
+    check_level(volts("pre")?, before, vdd, label, &format!("before the {} edge", what))?;
+    check_level(volts("end")?, after, vdd, label, &format!("at the end of the {} window", what))?;
+    let start = ps(input)?;
+    let out50 = ps("out50")?;
+    let near50 = ps("near50")?;
+    let out10 = ps("out10")?;
+    let out90 = ps("out90")?;
+    let delay = out50 - start;
+    let transition = match edge {
+        Edge::Rise => out90 - out10,
+        Edge::Fall => out10 - out90,
+    };
+    check_span(delay, segment, label, &format!("{} delay", what))?;
+    check_span(transition, segment, label, &format!("{} transition", what))?;
+    let near_delay = near50 - start;
+    check_span(near_delay, delay + END_TOLERANCE_PS, label, &format!("{} delay at the output pin", what))?;
+    Ok(EdgeFigures { delay_ps: delay, transition_ps: transition, near_delay_ps: near_delay })
+}
+
+/// Figures of the slowest side state: the largest delay, with that state's
+/// own transition. A delay that is not a number fails.
+pub fn slowest(states: &[EdgeFigures]) -> Result<EdgeFigures> {
+    let mut worst: Option<EdgeFigures> = None;
+    for state in states {
+        if !state.delay_ps.is_finite() {
+            fail!("side state delay {} ps is not a number", state.delay_ps);
+        }
+        if worst.is_none_or(|w| state.delay_ps > w.delay_ps) {
+            worst = Some(*state);
+        }
+    }
+    match worst {
+        Some(w) => Ok(w),
+        None => fail!("no side state was measured"),
     }
 }
 
@@ -229,7 +273,7 @@ mod tests {
     use crate::deck::test_deck;
 
     fn flop_raw(deck: &Deck, pass: &Pass) -> Raw {
-        let Stimulus::Flop { arc, slew_ps, load_ff, wire } = pass.stimulus.clone() else { unreachable!() };
+        let Stimulus::Flop { arc, slew_ps, load_ff, wire, .. } = pass.stimulus.clone() else { unreachable!() };
         let t = deck::flop_timeline(&deck.cell, &deck.cell.arc[arc], slew_ps, load_ff, &wire, 0.7).unwrap();
         let mut raw = Raw::new();
         let s = 1e-12;
@@ -256,7 +300,7 @@ mod tests {
         Pass {
             deck: 0,
             label: "testcell fresh 20 ps".into(),
-            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: deck::WireLoad::NONE },
+            stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: deck::WireLoad::NONE, state: BTreeMap::new() },
             max_step_ps: 1.0,
             offsets: None,
         }
@@ -267,8 +311,8 @@ mod tests {
         let deck = test_deck("");
         let pass = flop_pass();
         let figures = figures(&deck, &pass, &flop_raw(&deck, &pass)).unwrap();
-        let rise = figures.edge(Edge::Rise).unwrap();
-        let fall = figures.edge(Edge::Fall).unwrap();
+        let rise = figures.edge(Role::Flop, Edge::Rise).unwrap();
+        let fall = figures.edge(Role::Flop, Edge::Fall).unwrap();
         assert!((rise.delay_ps - 55.0).abs() < 1e-9 && (rise.transition_ps - 25.0).abs() < 1e-9);
         assert!((fall.delay_ps - 50.0).abs() < 1e-9 && (fall.transition_ps - 20.0).abs() < 1e-9);
     }
@@ -354,5 +398,99 @@ mod tests {
         assert!(check_span(f64::NAN, 10.0, "p", "d").is_err());
         assert!(check_end(99.6, 100.0, "p").is_ok());
         assert!(check_end(99.4, 100.0, "p").unwrap_err().0.contains("ended"));
+    }
+
+    fn latch_deck() -> Deck {
+        let cell = crate::cell::CellDef::read(crate::cell::TEST_LATCH).unwrap();
+        let corner = crate::corner::by_name("tt").unwrap();
+        Deck::new("test", &cell, &corner, String::new(), "none.pm", Vec::new(), "test")
+    }
+
+    fn latch_pass() -> Pass {
+        Pass {
+            deck: 0,
+            label: "latch fresh 20 ps".into(),
+            stimulus: Stimulus::Latch { slew_ps: 20.0, load_ff: 1.0, wire: deck::WireLoad::NONE },
+            max_step_ps: 1.0,
+            offsets: None,
+        }
+    }
+
+    /// Each edge's input crosses mid-ramp; the output follows after a
+    /// delay of its own (data rise 21, data fall 22, clock rise 31, clock fall 32).
+    fn latch_raw(deck: &Deck) -> Raw {
+        let t = deck::latch_timeline(&deck.cell, 20.0, 1.0, &deck::WireLoad::NONE, 0.7).unwrap();
+        let s = 1e-12;
+        let mut raw = Raw::new();
+        raw.insert("tend".into(), t.stop * s);
+        for (prefix, edge, start, delay) in [
+            ("data_", "rise", t.data_rise.0, 21.0),
+            ("data_", "fall", t.data_fall.0, 22.0),
+            ("clock_", "rise", t.clock_rise.0, 31.0),
+            ("clock_", "fall", t.clock_fall.0, 32.0),
+        ] {
+            let input = start + t.ramp / 2.0;
+            let (early, late) = if edge == "rise" { ("out10", "out90") } else { ("out90", "out10") };
+            raw.insert(format!("{prefix}in_{edge}"), input * s);
+            raw.insert(format!("{prefix}out50_{edge}"), (input + delay) * s);
+            raw.insert(format!("{prefix}near50_{edge}"), (input + delay - 5.0) * s);
+            raw.insert(format!("{prefix}{early}_{edge}"), (input + delay - 8.0) * s);
+            raw.insert(format!("{prefix}{late}_{edge}"), (input + delay + 8.0) * s);
+            raw.insert(format!("{prefix}pre_{edge}"), if edge == "rise" { 0.0 } else { 0.7 });
+            raw.insert(format!("{prefix}end_{edge}"), if edge == "rise" { 0.7 } else { 0.0 });
+        }
+        raw
+    }
+
+    #[test]
+    fn latch_figures_by_hand() {
+        let deck = latch_deck();
+        let figures = figures(&deck, &latch_pass(), &latch_raw(&deck)).unwrap();
+        for (role, edge, delay) in [
+            (Role::LatchData, Edge::Rise, 21.0),
+            (Role::LatchData, Edge::Fall, 22.0),
+            (Role::LatchClock, Edge::Rise, 31.0),
+            (Role::LatchClock, Edge::Fall, 32.0),
+        ] {
+            let e = figures.edge(role, edge).unwrap();
+            assert!((e.delay_ps - delay).abs() < 1e-9 && (e.transition_ps - 16.0).abs() < 1e-9, "{:?} {:?} {:?}", role, edge, e);
+        }
+        assert!(figures.edge(Role::Flop, Edge::Rise).is_err());
+    }
+
+    #[test]
+    fn latch_output_that_never_moves_fails() {
+        // A data edge driven while the latch holds leaves the output where it was.
+        let deck = latch_deck();
+        let mut raw = latch_raw(&deck);
+        raw.insert("data_end_rise".into(), 0.0);
+        raw.remove("data_out50_rise");
+        let err = figures(&deck, &latch_pass(), &raw).unwrap_err();
+        assert!(err.0.contains("at the end of the data rise window"), "{}", err);
+        // An output that followed the data before the opening edge
+        let mut raw = latch_raw(&deck);
+        raw.insert("clock_pre_rise".into(), 0.7);
+        let err = figures(&deck, &latch_pass(), &raw).unwrap_err();
+        assert!(err.0.contains("before the clock rise edge"), "{}", err);
+    }
+
+    fn edge_of(delay_ps: f64, transition_ps: f64) -> EdgeFigures {
+        EdgeFigures { delay_ps, transition_ps, near_delay_ps: delay_ps / 2.0 }
+    }
+
+    #[test]
+    fn slowest_side_state_in_either_order() {
+        let fast = edge_of(40.0, 30.0);
+        let slow = edge_of(41.0, 20.0);
+        assert_eq!(slowest(&[fast, slow]).unwrap(), slow);
+        assert_eq!(slowest(&[slow, fast]).unwrap(), slow);
+        assert_eq!(slowest(&[fast]).unwrap(), fast);
+    }
+
+    #[test]
+    fn slowest_of_nothing_or_nan_fails() {
+        assert!(slowest(&[]).is_err());
+        assert!(slowest(&[edge_of(40.0, 1.0), edge_of(f64::NAN, 1.0)]).is_err());
+        assert!(slowest(&[edge_of(f64::NAN, 1.0), edge_of(40.0, 1.0)]).is_err());
     }
 }

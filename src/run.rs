@@ -228,7 +228,7 @@ mod tests {
         let pass = Pass {
             deck: 0,
             label: "broken testcell pass".into(),
-            stimulus: Stimulus::Flop { arc: 0, slew_ps: 5.0, load_ff: 0.72, wire: crate::deck::WireLoad::NONE },
+            stimulus: Stimulus::Flop { arc: 0, slew_ps: 5.0, load_ff: 0.72, wire: crate::deck::WireLoad::NONE, state: Default::default() },
             max_step_ps: 1.0,
             offsets: None,
         };

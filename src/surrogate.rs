@@ -156,7 +156,7 @@ pub fn lumped_stage(slews: usize, loads: usize, stage: usize) -> Result<Vec<(usi
 }
 
 /// Slew and load positions of the aged wire points of a stage. The caller
-/// runs each position at every wire length.
+/// runs each position at every aged wire length.
 pub fn wire_stage(slews: usize, loads: usize, stage: usize) -> Result<Vec<(usize, usize)>> {
     if stage >= WIRE_STAGES {
         fail!("wire stage {} is past the last stage {}", stage, WIRE_STAGES - 1);

@@ -197,8 +197,9 @@ pub fn pending_rows(text: &str) -> Result<Vec<(String, String)>> {
 
 pub const HISTOGRAM_BIN_PCT: f64 = 2.0;
 
-/// Signed errors in percent of the kit value, by arc class (timing type
-/// and table kind), from the reference CSV that `signoff` writes.
+/// Signed errors in percent of the kit value, by arc class (arc name and
+/// table kind, so CLK->Q of both latch senses is one class), from the
+/// reference CSV that `signoff` writes.
 pub fn kit_errors(text: &str) -> Result<Vec<(String, Vec<f64>)>> {
     let mut lines = text.lines();
     if lines.next().map(str::trim) != Some("cell,arc,timing_type,table,index,own_ps,kit_ps") {
@@ -218,7 +219,7 @@ pub fn kit_errors(text: &str) -> Result<Vec<(String, Vec<f64>)>> {
             fail!("reference CSV line {}: kit value {} is not positive", number + 2, kit);
         }
         let kind = if fields[3].starts_with("cell_") { "delay" } else { "transition" };
-        let class = format!("{} {}", fields[2], kind);
+        let class = format!("{} {}", fields[1], kind);
         let error = (own / kit - 1.0) * 100.0;
         match classes.iter_mut().find(|(c, _)| *c == class) {
             Some((_, list)) => list.push(error),
@@ -239,7 +240,10 @@ pub fn histogram(class: &str, errors: &[f64]) -> String {
     let median = if n % 2 == 1 { sorted[n / 2] } else { (sorted[n / 2 - 1] + sorted[n / 2]) / 2.0 };
     let bin = |e: f64| (e / HISTOGRAM_BIN_PCT).floor() as i64;
     let (low, high) = (bin(sorted[0]), bin(sorted[n - 1]));
-    let mut text = format!("{}: {} points, median error {:+.2} %\n", class, n, median);
+    let mut magnitudes: Vec<f64> = sorted.iter().map(|e| e.abs()).collect();
+    magnitudes.sort_by(|a, b| a.total_cmp(b));
+    let median_abs = if n % 2 == 1 { magnitudes[n / 2] } else { (magnitudes[n / 2 - 1] + magnitudes[n / 2]) / 2.0 };
+    let mut text = format!("{}: {} points, median error {:+.2} %, median magnitude {:.2} %\n", class, n, median, median_abs);
     for b in low..=high {
         let count = sorted.iter().filter(|&&e| bin(e) == b).count();
         let from = b as f64 * HISTOGRAM_BIN_PCT;
@@ -396,11 +400,11 @@ X,CLK-QN,rising_edge,fall_transition,0 0,50,40\n";
     fn kit_errors_by_class() {
         let classes = kit_errors(CSV).unwrap();
         assert_eq!(classes.len(), 2);
-        assert_eq!(classes[0].0, "rising_edge delay");
+        assert_eq!(classes[0].0, "CLK-QN delay");
         assert!((classes[0].1[0] - 3.0).abs() < 1e-9 && (classes[0].1[1] + 1.0).abs() < 1e-9);
         assert!((classes[1].1[0] - 25.0).abs() < 1e-9);
         let text = histogram(&classes[0].0, &classes[0].1);
-        assert!(text.contains("2 points, median error +1.00 %"), "{}", text);
+        assert!(text.contains("2 points, median error +1.00 %, median magnitude 2.00 %"), "{}", text);
         assert!(text.contains("-2.0 to   +0.0 %     1"), "{}", text);
     }
 

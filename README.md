@@ -8,8 +8,10 @@ The two commands below do all the work on a fresh machine of the project's kind.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the crate and writes the fresh and aged libraries of the default profile (`build/lib/cravel_tt.lib`, `build/lib/cravel_tt_eol_bti.lib`), the derate table `build/derate/cravel_tt_eol_bti.csv` and the misses `build/misses/cravel_tt_eol_bti.txt` |
-| `make test` | unit tests, the project's checks, both `signoff` runs whole, and the pending list |
+| `make` | builds the crate and the full library of the default profile in `build/full` (fresh `lib/cravel_tt.lib`, aged `lib/cravel_tt_eol_bti.lib`, the derate table `derate/cravel_tt_eol_bti.csv` and the misses `misses/cravel_tt_eol_bti.txt`), then runs `signoff` on it (`make signoff-full`) |
+| `make test` | unit tests, the project's checks, both `signoff` runs whole on the CI sample, and the pending list |
+
+The full library holds DFFHQNx1_ASAP7_75t_R, DHLx2_ASAP7_75t_R and DLLx1_ASAP7_75t_SL, and is built before a release. CI builds the sample DFFHQNx1_ASAP7_75t_R and DHLx2_ASAP7_75t_R in `build/`. Both builds share the pass cache `build/cache`, so passes simulated for one are not simulated again for the other.
 
 `.ci/run` runs `make test`, which calls its stages (unit, libs, checks, signoff, pending) one by one and prints the time of each. `make checks` runs the project's own checks, which are listed in `doc/characterisation.rst` and `doc/wires.rst`. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
 
@@ -24,7 +26,7 @@ The tools below must be on the PATH. None of them is installed from a registry, 
 | `signoff` | sign-off of the written libraries |
 | OpenSTA (`sta`), Yosys | reading and mapping, through `signoff` |
 
-`signoff` is the project's sign-off. A library is signed off only when the last line of `signoff run` reads SIGNOFF PASS. The configurations are `signoff/cravel.toml` (fresh library against the kit netlists and tables) and `signoff/cravel-aged.toml` (aged library against the DELVTRAND reference netlists of its profile). Each includes a locked limits file that must not be edited.
+`signoff` is the project's sign-off. A library is signed off only when the last line of `signoff run` reads SIGNOFF PASS. The configurations are `signoff/cravel.toml` (fresh library against the kit netlists and tables) and `signoff/cravel-aged.toml` (aged library against the DELVTRAND reference netlists of its profile) for the CI sample, and `signoff/cravel-full.toml` and `signoff/cravel-aged-full.toml` for the full library. Each includes a locked limits file that must not be edited.
 
 The kit is read from `$PDK_ROOT/asap7` and the platform from `$FLOW_HOME/platforms/asap7`. Nothing under either is copied into the repository.
 
