@@ -17,8 +17,8 @@ NMOS source is +dVth_n, which lowers its inner gate, and the value of a PMOS
 source is -dVth_p, which raises it. A positive shift therefore slows both
 polarities.
 
-A pass is one transient of one cell, arc, ageing state, slew, load and wire
-length. Its hash covers the prepared netlist, the model card, the OSDI file,
+A pass is one transient of one cell, arc, side state, ageing state, slew,
+load and wire length. A latch pass serves both arcs of the latch. Its hash covers the prepared netlist, the model card, the OSDI file,
 the ngspice version, the templates, the stimulus, window and wire sections,
 and, for an aged pass, the list of per-device offsets. A fresh pass carries no offsets in its hash.
 Passes found in ``build/cache`` are not simulated again. The missing passes of
@@ -50,18 +50,60 @@ rise. The time values used by every pass are listed below.
 Quantity                      Value
 ============================  =============================================
 Edge window                   ramp + 150 ps + 6 t
-Time constant t               5 kohm x (C_W + C_L) + R_W (C_W / 2 + C_L)
+Time constant t               R_drive (C_W + C_L) + R_W (C_W / 2 + C_L)
 Pass length limit             50 ns
-Maximum time step             (2.2 x 5 kohm x (C_L + C_W) + 10 ps) / 40,
+Maximum time step             (2.2 x R_drive x (C_L + C_W) + 10 ps) / 40,
                               0.5 to 2.5 ps
 Delay                         50 % of VDD on input and output
 Transition                    10 to 90 % of VDD
 ============================  =============================================
 
+R_drive is the conservative drive value of the cell file: 5 kohm for
+DFFHQNx1, 4 kohm for DHLx2 and 3 kohm for DLLx1. The slope of the 50 %
+delay against load at 20 ps is 4.05, 2.04 and 2.94 kohm on the three cells.
+DLLx1 first had 5 kohm, which set a 2.5 ps step at (5 ps, 0.72 fF, 50 um),
+and D->Q rise then missed the half-step check by 0.116 ps.
+
 The maximum step follows the output edge because a fixed 5 ps step failed the
 half-step check at (5 ps, 0.72 fF) by 0.21 ps, a 2.5 ps step failed it on
 the rise transition by 0.22 ps, and a twentieth of the edge failed it at
 inner points such as (20 ps, 5.76 fF).
+
+A latch pass measures both arcs of the latch in one transient, and the two
+arcs read the same pass, so a point of their tables costs one pass. The
+cell file gives the clock and data pins and the clock levels of the
+transparent and opaque phases. The sequence below holds for both clock
+senses with the clock levels swapped (DHLx2_ASAP7_75t_R is transparent at
+CLK = 1, DLLx1_ASAP7_75t_SL at CLK = 0).
+
+====  ===========================================  =========================
+Step  Stimulus                                     Measured
+====  ===========================================  =========================
+1     clock opens with D low, output settles low   nothing
+2     D rises at the slew index                    D->Q rise
+3     D falls at the slew index                    D->Q fall
+4     clock closes on D low, then D rises 50 ps    nothing, output held low
+      after the closing ramp with a 20 ps ramp
+5     clock opens at least 150 ps after D          CLK->Q rise
+6     clock closes on D high, then D falls         nothing, output held high
+7     clock opens                                  CLK->Q fall
+====  ===========================================  =========================
+
+Each step lasts one edge window. Before a pass is written, its timeline is
+checked: each D->Q window must lie wholly in the transparent phase, each
+CLK->Q window must start on an edge that opens the latch with a stored state
+opposite to D, and D must hold from 150 ps before that edge to the end of the
+window. A cell file whose clock arc is not timed on the opening edge
+(``rising_edge`` for DHLx2, ``falling_edge`` for DLLx1), or whose D->Q side
+state does not hold the clock at the transparent level, is refused. The
+output level before each measured edge is part of the convergence check, so
+an output that followed D through a latch meant to be opaque fails the pass.
+
+Where a flip-flop arc lists more than one side state (levels held on other
+inputs), one pass is run per state, and each table point takes the state
+with the largest delay together with that state's own transition. The aged
+ratio of a point is taken between the slowest fresh and the slowest aged
+state.
 
 2.2 Convergence check
 ---------------------
@@ -131,42 +173,90 @@ never clipped. A cell with no arc left is left out whole.
 4 Measured figures
 ==================
 
-The figures below come from ``.ci/run`` on a clean clone of commit 5bb745e,
-restricted to 2 cores with an empty HOME, and from ``signoff`` 1.6c in that
-run. Other work ran on the remaining cores of the machine at the same time,
-so the times are on the high side. The simulated figures do not depend on
-the number of cores.
+The figures below come from commit 7eb1ee7, built on 8 cores of the
+development machine: ``make libs`` and both ``signoff`` runs for the CI
+sample (DFFHQNx1_ASAP7_75t_R and DHLx2_ASAP7_75t_R), and ``make all`` for
+the full library, which adds DLLx1_ASAP7_75t_SL. ``signoff`` is version
+1.6c. The simulated figures do not depend on the number of cores.
 
 4.1 Accuracy
 ------------
 
-The table gives the accuracy of DFFHQNx1_ASAP7_75t_R CLK->QN under the
-``eol_bti`` profile (PMOS 50 mV, NMOS 25 mV).
+The table gives the accuracy of each cell against ``signoff``, fresh and
+under the ``eol_bti`` profile (PMOS 50 mV, NMOS 25 mV). The worst arc error
+is the largest of ``signoff``'s comparisons on and between grid points, with
+its bound of 5 % or 2 ps.
 
-===============================================  ==========  =============
-Figure                                           Value       Bound
-===============================================  ==========  =============
-Fresh median error against the kit's tables      3.98 %      25 %
-Fresh worst arc error in ``signoff``             -1.85 %     5 % or 2 ps
-Aged worst arc error in ``signoff``              -0.77 %     5 % or 2 ps
-Gate-offset derate against DELVTRAND             0.00001     0.005
-Capacitance, ramp against step (worst)           0.7 %       2 %
-Least delay derate, no wire                      1.1024      >= 1
-Least delay derate, wires to 200 um              1.0497      >= 1
-===============================================  ==========  =============
+====================  ====================================  ====================================
+Cell                  Fresh worst arc error                 Aged worst arc error
+====================  ====================================  ====================================
+DFFHQNx1_ASAP7_75t_R  -1.84 % (-0.43 ps), CLK->QN fall      -0.76 % (-0.19 ps), CLK->QN rise
+                      transition between points             transition between points
+DHLx2_ASAP7_75t_R     -1.91 % (-0.87 ps), D->Q rise delay   +1.59 % (+0.24 ps), D->Q fall
+                      between points                        transition at (80 ps, 1.44 fF)
+DLLx1_ASAP7_75t_SL    -2.26 % (-0.44 ps), D->Q fall         -2.27 % (-0.40 ps), D->Q fall
+                      transition between points             transition between points
+====================  ====================================  ====================================
 
-The fresh worst is the fall transition between grid points, 22.93 ps in the
-table against 23.36 ps in ``signoff``'s run. The aged worst is the rise
-transition between grid points at (240 ps, 1.08 fF), 24.81 ps against
-25.00 ps, and the largest absolute aged error is -1.19 ps (-0.65 %) on the
-fall delay at (240 ps, 17.28 fF). ``signoff`` checks one grid point and one
-point between grid points per table. The project's unseen-point check
-compares the aged tables at 19 more points with direct runs, and its figures
-are in the wire document. The histograms of the fresh errors against the kit
-per arc class are written by ``make signoff`` to
-``build/report/histogram_tt.txt``. In this run both classes of CLK->QN are
-slower than the kit, by a median of 4.81 % on delay and 3.33 % on
-transition, and every point lies between 0 and 12 %.
+The median error of the fresh tables against the kit's tables is 3.61 %
+over the CI sample and 2.62 % over the full library, against a bound of
+25 %. The medians per arc class over the full library are listed below,
+from the histograms that ``make signoff-full`` writes to
+``build/full/report/histogram_tt.txt``. Every class is slower than the kit.
+
+===========  ==========  ===============  ====================
+Arc class    Points      Median delay     Median transition
+===========  ==========  ===============  ====================
+CLK->QN      98 each     +4.81 %          +3.33 %
+CLK->Q       196 each    +3.06 %          +2.15 %
+D->Q         196 each    +2.77 %          +1.40 %
+===========  ==========  ===============  ====================
+
+The gate-offset derate agrees with DELVTRAND within 0.00001 on DFFHQNx1 and
+0.00002 on DHLx2 (bound 0.005), and the ramp and step capacitances agree
+within 0.7 % on both (bound 2 %).
+
+4.2 Latches under ageing
+------------------------
+
+The worst errors of the latch arcs over their 38 unseen points under
+``eol_bti`` are listed below. The delay error is given as a share of its
+bound, the larger of 5 % and 2 ps, and the derate bound is 0.01.
+
+=================  =====  =====================================  ========================================
+Arc                Edge   Worst aged delay error                 Worst derate error
+=================  =====  =====================================  ========================================
+DHLx2 CLK->Q       rise   -2.74 ps, 14.0 %, (10 ps, 92.16 fF,    -0.0077 (10 ps, 92.16 fF, 75 um)
+                          75 um)
+DHLx2 CLK->Q       fall   +0.44 ps, 7.9 %, (80 ps, 23.04 fF)     +0.0044 (80 ps, 23.04 fF, 0 um)
+DHLx2 D->Q         rise   -2.66 ps, 14.3 %, (10 ps, 92.16 fF,    -0.0078 (10 ps, 92.16 fF, 75 um)
+                          75 um)
+DHLx2 D->Q         fall   +1.31 ps, 11.7 %, (240 ps, 69 fF)      +0.0068 (240 ps, 69 fF, 0 um)
+DLLx1 CLK->Q       rise   +0.55 ps, 15.1 %, (80 ps, 11.52 fF)    +0.0086 (80 ps, 11.52 fF, 0 um)
+DLLx1 CLK->Q       fall   +0.41 ps, 10.8 %, (80 ps, 11.52 fF)    +0.0060 (80 ps, 11.52 fF, 0 um)
+DLLx1 D->Q         rise   -1.78 ps, 16.2 %, (240 ps, 34.6 fF,    -0.0086 (240 ps, 34.6 fF, 75 um)
+                          75 um)
+DLLx1 D->Q         fall   +1.45 ps, 6.5 %, (10 ps, 46.08 fF,     -0.0050 (10 ps, 1.44 fF, 0 um)
+                          200 um)
+=================  =====  =====================================  ========================================
+
+The derate table read at the same points differs from the direct derate by
+0.0072 at most on DHLx2 and 0.0086 on DLLx1. The aged points per arc after
+escalation are listed below. The two arcs of a latch share their passes, so
+a point aged for one arc is free for the other.
+
+=================  ==================  ==============  ========================
+Arc                Lumped stage        Lumped points   Wire stage, wire points
+=================  ==================  ==============  ========================
+DHLx2 CLK->Q       L1                  12              W1, 6
+DHLx2 D->Q         L2                  16              W1, 6
+DLLx1 CLK->Q       L1                  12              W0, 2
+DLLx1 D->Q         L2                  16              W0, 2
+=================  ==================  ==============  ========================
+
+The lumped points include 3 on the extra load column. DLLx1 took no part in
+the choice of the aged wire lengths, and meets its wire bounds at the first
+wire stage.
 
 4.2 Cost
 --------
