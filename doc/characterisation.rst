@@ -258,36 +258,42 @@ The lumped points include 3 on the extra load column. DLLx1 took no part in
 the choice of the aged wire lengths, and meets its wire bounds at the first
 wire stage.
 
-4.2 Cost
+4.3 Cost
 --------
 
-The passes of one arc and the time they took are listed below.
+The passes and times below come from ``.ci/run`` on a clean clone of commit
+f3f62e3, restricted to 2 cores with an empty HOME, which passed in
+34 min 5 s with both ``signoff`` runs at SIGNOFF PASS. Other work ran on
+the remaining cores of the machine at the same time, so the times are on
+the high side.
 
 ==============================================  ===============================
 Item                                            Value
 ==============================================  ===============================
 Fresh passes per arc                            245 + 7 extra column
                                                 + 33 half step
-Aged passes per arc and profile                 18 (12 lumped, 6 wired)
-Unseen passes per arc and profile               19 aged, and 13 fresh shared
-                                                by every profile
+Fresh passes per latch, both arcs               289, shared by the two arcs
+Aged and unseen passes per cell and profile     50 on DFFHQNx1, 54 on DHLx2
 Capacitance passes per cell                     4
-Seconds per pass, fresh table, 2 workers        2.74 mean, 12.9 worst script
-Seconds per pass, ``make bench``, 1 worker      1.98 mean, 3.30 worst (*)
-``make unit`` (cargo build and tests)           118 s
-``make libs``                                   518 s
-``make checks``                                 130 s
-``make signoff``, both runs                     395 s, of which faults 383 s
-Whole ``.ci/run``, 2 cores                      19 min 22 s
+Seconds per pass, fresh table, 2 workers        2.68 DFFHQNx1, 3.53 DHLx2
+Seconds per pass, ``make bench``, 1 worker      2.15 DFFHQNx1, 2.27 DHLx2,
+                                                1.71 DLLx1 (*)
+``make unit`` (cargo build and 194 tests)       126 s
+``make libs``                                   1165 s
+``make checks``                                 284 s, with 41 aged passes of
+                                                ``both_50mv`` per cell
+``make signoff``, both runs                     469 s, of which 7 fault
+                                                copies 451 s
+Whole ``.ci/run``, 2 cores                      34 min 5 s
 ==============================================  ===============================
 
-(*) ``make bench`` was run on one core of the development machine after
-that commit, not in CI. It times passes with no wire.
+(*) ``make bench`` was run on one core of the development machine on that
+commit, not in CI. It times 7 passes with no wire on the grid diagonal.
 
-The target of 1 s per pass is not met. The small loads cost most, because
-their maximum step is near 0.5 ps. The wire ladder made every pass dearer,
-wired or not: ``make bench`` read 1.44 s before the ladder was added, and
-1.65 s with the unwired sections at 1 ohm in place of 1 mohm, so about half
-of the increase comes from the stiff 1 mohm sections and half from the 40
-extra nodes. A gate-offset fault build simulates only the aged and unseen
-passes again.
+The target of 1 s per pass is not met. A latch pass holds four measured
+edges and a settling step where a flip-flop pass holds three clock edges,
+so a latch pass costs more, but it serves both arcs. The fault copies build
+DFFHQNx1 alone, so the latch added nothing to them. About 26 minutes of
+the 60-minute budget remain for ICGx1_ASAP7_75t_R, the last cell of the CI
+sample. A gate-offset fault build simulates only the aged and unseen passes
+again.

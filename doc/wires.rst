@@ -260,26 +260,28 @@ caught by the gate-offset check alone.
 3.6 Time
 --------
 
-The stages of the same run are listed below. Other work ran on the
-remaining cores of the machine at the same time, so the times are on the
-high side.
+The stages of ``.ci/run`` on a clean clone of commit f3f62e3, on 2 cores
+with an empty HOME, are listed below. Other work ran on the remaining cores
+of the machine at the same time, so the times are on the high side.
 
 =================  ==========  ==================================================
 Stage              Time        Work
 =================  ==========  ==================================================
-``make unit``      118 s       cargo build and 178 unit tests
-``make libs``      518 s       289 fresh passes, then 50 aged and unseen passes
-``make checks``    130 s       every check, with 47 passes of the ``both_50mv``
-                               case and the aged passes of the zero-shift check
-``make signoff``   395 s       both runs, of which 383 s for 8 fault copies
+``make unit``      126 s       cargo build and 194 unit tests
+``make libs``      1165 s      289 fresh passes per cell, then 50 aged and
+                               unseen passes on DFFHQNx1 and 54 on DHLx2
+``make checks``    284 s       every check, with 41 passes of the ``both_50mv``
+                               case per cell and the aged passes of the
+                               zero-shift check
+``make signoff``   469 s       both runs, of which 451 s for 7 fault copies
 ``make pending``   0 s         the pending list printed and read
-Whole run          1162 s      19 min 22 s
+Whole run          2045 s      34 min 5 s
 =================  ==========  ==================================================
 
 The fault copies are the three wrong-sign entries, the PMOS-to-NMOS entry on
-the gate-offset check, two C_W / 2 entries and two wire-resistance entries.
-Each gate-offset or alpha fault rebuilds the crate and one cell under one
-profile, and simulates the aged and unseen passes again. The wire-resistance
-fault rebuilds only the crate and runs the wire checks, which simulate the
-four bare ladders and one wired pass again. The CI sample holds one cell, so
-about 40 minutes of the budget remain for the cells that join it.
+the gate-offset check, the C_W / 2 entry on the alpha check and two
+wire-resistance entries. Each gate-offset or alpha fault rebuilds the crate
+and DFFHQNx1 under one profile, and simulates the aged and unseen passes
+again. The wire-resistance fault rebuilds only the crate and runs the wire
+checks, which simulate the four bare ladders and one wired pass of each cell
+again.

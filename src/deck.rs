@@ -218,6 +218,22 @@ pub struct FlopTimeline {
     pub data: Wave,
 }
 
+/// Time points of every wave in order, and the pass within its length limit.
+fn check_waves(waves: &[&Wave], stop: f64, slew_ps: f64, load_ff: f64, wire: &WireLoad) -> Result<()> {
+    for wave in waves {
+        if wave.windows(2).any(|pair| !(pair[1].0 > pair[0].0)) {
+            fail!("stimulus at {} ps and {} fF has time points out of order", slew_ps, load_ff);
+        }
+    }
+    if stop > WINDOW_LIMIT_PS {
+        fail!(
+            "window of {:.0} ps at {} ps, {} fF and {} um exceeds the 50 ns limit",
+            stop, slew_ps, load_ff, wire.length_um
+        );
+    }
+    Ok(())
+}
+
 /// Every time comes from the cell file's drive value and the wire, never from
 /// an earlier result, so a pass hashes the same on a clean and a built tree.
 pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64) -> Result<FlopTimeline> {
@@ -252,17 +268,7 @@ pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, w
         t = fall + low;
     }
     let stop = rises[2] + segment;
-    for wave in [&clock, &data] {
-        if wave.windows(2).any(|pair| !(pair[1].0 > pair[0].0)) {
-            fail!("stimulus at {} ps and {} fF has time points out of order", slew_ps, load_ff);
-        }
-    }
-    if stop > WINDOW_LIMIT_PS {
-        fail!(
-            "window of {:.0} ps at {} ps, {} fF and {} um exceeds the 50 ns limit",
-            stop, slew_ps, load_ff, wire.length_um
-        );
-    }
+    check_waves(&[&clock, &data], stop, slew_ps, load_ff, wire)?;
     Ok(FlopTimeline {
         ramp,
         segment,
@@ -330,17 +336,7 @@ pub fn latch_timeline(cell: &CellDef, slew_ps: f64, load_ff: f64, wire: &WireLoa
         t = edge + segment;
     }
     let stop = t;
-    for wave in [&clock, &data] {
-        if wave.windows(2).any(|pair| !(pair[1].0 > pair[0].0)) {
-            fail!("latch stimulus at {} ps and {} fF has time points out of order", slew_ps, load_ff);
-        }
-    }
-    if stop > WINDOW_LIMIT_PS {
-        fail!(
-            "window of {:.0} ps at {} ps, {} fF and {} um exceeds the 50 ns limit",
-            stop, slew_ps, load_ff, wire.length_um
-        );
-    }
+    check_waves(&[&clock, &data], stop, slew_ps, load_ff, wire)?;
     let timeline = LatchTimeline {
         ramp,
         segment,
@@ -868,6 +864,16 @@ mod tests {
 
     fn latch_cell(text: &str) -> CellDef {
         CellDef::read(text).unwrap()
+    }
+
+    #[test]
+    fn wave_level_between_and_past_its_points() {
+        let wave: Wave = vec![(0.0, 0.1), (10.0, 0.3), (30.0, 0.7)];
+        assert_eq!(level_at(&wave, -5.0), 0.1);
+        assert!((level_at(&wave, 5.0) - 0.2).abs() < 1e-12);
+        assert!((level_at(&wave, 25.0) - 0.6).abs() < 1e-12);
+        assert_eq!(level_at(&wave, 10.0), 0.3);
+        assert_eq!(level_at(&wave, 40.0), 0.7);
     }
 
     #[test]

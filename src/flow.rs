@@ -149,9 +149,8 @@ impl Setup {
 // Points and passes
 // ----------------------------------------------------------------------------
 
-/// Aged wire points are taken at these lengths. The residual past 100 um
-/// was held at first and missed on the 92.16 fF grid, so the longest wire
-/// is one of the two.
+/// Aged wire lengths. The longest wire is one of them, because a residual
+/// held past 100 um missed the derate bound on the 92.16 fF grid.
 pub const AGED_WIRE_UM: [f64; 2] = [100.0, 200.0];
 
 /// One simulated point of an arc: slew, load, wire length, state and step.
@@ -1128,8 +1127,7 @@ mod tests {
             let wire_aged = surrogate::wire_stage(7, 7, surrogate::WIRE_STAGES - 1).unwrap();
             for (slew, load, length) in &wired {
                 let on_aged = wire_aged.iter().any(|&(i, j)| SLEWS[i] == *slew && loads[j] == *load);
-                assert!(!(on_aged && AGED_WIRE_UM.contains(length)), "{} {} {}", slew, load, length);
-                assert!(!on_aged, "{} {}", slew, load);
+                assert!(!on_aged, "{} ps, {} fF, {} um", slew, load, length);
             }
             assert!(wired.contains(&(SLEWS[1], loads[6], 200.0)));
         }
