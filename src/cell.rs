@@ -128,6 +128,12 @@ impl CellDef {
                 fail!("cell file: port {} is missing", port);
             }
         }
+        if let Some(phases) = &self.phases {
+            if !self.arc.iter().any(|a| a.stimulus == "latch") {
+                fail!("cell file: [phases] is given but no arc has the latch stimulus");
+            }
+            self.validate_phases(phases)?;
+        }
         for arc in &self.arc {
             for name in [&arc.related_pin, &arc.pin] {
                 if self.pin_def(name).is_none() {
@@ -149,9 +155,6 @@ impl CellDef {
                 "latch" => self.validate_latch(arc)?,
                 other => fail!("cell file: stimulus '{}' is not built in this release", other),
             }
-        }
-        if self.phases.is_some() && !self.arc.iter().any(|a| a.stimulus == "latch") {
-            fail!("cell file: [phases] is given but no arc has the latch stimulus");
         }
         Ok(())
     }
@@ -188,26 +191,8 @@ impl CellDef {
         let Some(phases) = &self.phases else {
             fail!("cell file: latch arc {} needs a [phases] table", label);
         };
-        if phases.transparent > 1 || phases.opaque > 1 || phases.transparent == phases.opaque {
-            fail!("cell file: phases transparent and opaque must be 0 and 1 in some order");
-        }
-        for name in [&phases.clock, &phases.data] {
-            if self.direction(name) != Some(Direction::Input) {
-                fail!("cell file: phases name '{}', which is not an input pin", name);
-            }
-        }
-        if !self.pin_def(&phases.clock).is_some_and(|p| p.clock) {
-            fail!("cell file: phases clock '{}' is not a clock pin", phases.clock);
-        }
         if arc.data_pin.is_some() || arc.rise_data.is_some() || arc.fall_data.is_some() {
             fail!("cell file: latch arc {} takes its pins from [phases], not data_pin, rise_data or fall_data", label);
-        }
-        if let Some(storage) = &self.storage {
-            let enable = storage.attributes.iter().find(|a| a[0] == "enable").map(|a| a[1].clone());
-            let expected = if phases.transparent == 1 { phases.clock.clone() } else { format!("!{}", phases.clock) };
-            if storage.kind != "latch" || enable.as_deref() != Some(expected.as_str()) {
-                fail!("cell file: latch storage must have enable \"{}\" for transparent = {}", expected, phases.transparent);
-            }
         }
         let opening = if phases.transparent == 1 { "rising_edge" } else { "falling_edge" };
         if arc.related_pin == phases.clock {
@@ -234,8 +219,34 @@ impl CellDef {
         } else {
             fail!("cell file: latch arc {} starts at neither the clock nor the data pin", label);
         }
-        if self.arc.iter().filter(|a| a.stimulus == "latch").any(|a| a.pin != arc.pin) {
-            fail!("cell file: the latch arcs end at different pins");
+        Ok(())
+    }
+
+    /// Checks of the latch phases that hold for the whole cell.
+    fn validate_phases(&self, phases: &PhasesDef) -> Result<()> {
+        if phases.transparent > 1 || phases.opaque > 1 || phases.transparent == phases.opaque {
+            fail!("cell file: phases transparent and opaque must be 0 and 1 in some order");
+        }
+        for name in [&phases.clock, &phases.data] {
+            if self.direction(name) != Some(Direction::Input) {
+                fail!("cell file: phases name '{}', which is not an input pin", name);
+            }
+        }
+        if !self.pin_def(&phases.clock).is_some_and(|p| p.clock) {
+            fail!("cell file: phases clock '{}' is not a clock pin", phases.clock);
+        }
+        if let Some(storage) = &self.storage {
+            let enable = storage.attributes.iter().find(|a| a[0] == "enable").map(|a| a[1].clone());
+            let expected = if phases.transparent == 1 { phases.clock.clone() } else { format!("!{}", phases.clock) };
+            if storage.kind != "latch" || enable.as_deref() != Some(expected.as_str()) {
+                fail!("cell file: latch storage must have enable \"{}\" for transparent = {}", expected, phases.transparent);
+            }
+        }
+        let mut outputs = self.arc.iter().filter(|a| a.stimulus == "latch").map(|a| &a.pin);
+        if let Some(first) = outputs.next() {
+            if outputs.any(|pin| pin != first) {
+                fail!("cell file: the latch arcs end at different pins");
+            }
         }
         Ok(())
     }

@@ -218,6 +218,13 @@ pub struct FlopTimeline {
     pub data: Wave,
 }
 
+/// Input ramp and edge window of a timing pass, in ps.
+fn edge_window(cell: &CellDef, slew_ps: f64, load_ff: f64, wire: &WireLoad) -> (f64, f64) {
+    let ramp = slew_ps / 0.8;
+    let tau = wire.time_constant_ps(cell.drive_kohm, load_ff);
+    (ramp, ramp + cell.intrinsic_ps + SETTLE_TAU * tau)
+}
+
 /// Time points of every wave in order, and the pass within its length limit.
 fn check_waves(waves: &[&Wave], stop: f64, slew_ps: f64, load_ff: f64, wire: &WireLoad) -> Result<()> {
     for wave in waves {
@@ -237,9 +244,7 @@ fn check_waves(waves: &[&Wave], stop: f64, slew_ps: f64, load_ff: f64, wire: &Wi
 /// Every time comes from the cell file's drive value and the wire, never from
 /// an earlier result, so a pass hashes the same on a clean and a built tree.
 pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64) -> Result<FlopTimeline> {
-    let ramp = slew_ps / 0.8;
-    let tau = wire.time_constant_ps(cell.drive_kohm, load_ff);
-    let segment = ramp + cell.intrinsic_ps + SETTLE_TAU * tau;
+    let (ramp, segment) = edge_window(cell, slew_ps, load_ff, wire);
     let low = ramp + DATA_DELAY_PS + DATA_RAMP_PS + SETUP_GAP_PS;
 
     let mut clock: Wave = vec![(0.0, 0.0)];
@@ -304,9 +309,7 @@ pub fn latch_timeline(cell: &CellDef, slew_ps: f64, load_ff: f64, wire: &WireLoa
     let Some(phases) = &cell.phases else {
         fail!("{}: a latch pass needs the cell's phases", cell.name);
     };
-    let ramp = slew_ps / 0.8;
-    let tau = wire.time_constant_ps(cell.drive_kohm, load_ff);
-    let segment = ramp + cell.intrinsic_ps + SETTLE_TAU * tau;
+    let (ramp, segment) = edge_window(cell, slew_ps, load_ff, wire);
     let open = if phases.transparent == 1 { vdd } else { 0.0 };
     let shut = vdd - open;
 
