@@ -5,7 +5,7 @@
 SHELL    := /bin/bash
 CORNER   ?= tt
 PROFILE  ?= eol_bti
-CELLS    ?= DFFHQNx1_ASAP7_75t_R DHLx2_ASAP7_75t_R
+CELLS    ?= DFFHQNx1_ASAP7_75t_R DHLx2_ASAP7_75t_R ICGx1_ASAP7_75t_R
 WIRE     ?= asap7_signal
 JOBS     ?= $(shell nproc)
 BUILD    ?= build
@@ -28,7 +28,8 @@ CHECKS      := check-gate-offset check-zero-shift check-capacitance check-invari
 CASES       := tests/cases/profiles/both_50mv.toml
 
 # The full library, built by `make all` before a release
-FULL_CELLS  := DFFHQNx1_ASAP7_75t_R DHLx2_ASAP7_75t_R DLLx1_ASAP7_75t_SL
+FULL_CELLS  := DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_L SDFHx2_ASAP7_75t_R DHLx2_ASAP7_75t_R \
+               DLLx1_ASAP7_75t_SL ICGx1_ASAP7_75t_R
 FULL        := build/full
 
 .PHONY: all libs test unit checks $(CHECKS) signoff signoff-full pending bench samples clean
@@ -90,7 +91,7 @@ test:
 	echo "test: $(words $(STAGES)) passed, 0 failed"
 
 unit:
-	cargo test --release --lib
+	cargo test --release
 
 checks: $(CHECKS)
 

@@ -29,6 +29,8 @@ pub struct CellDef {
     pub intrinsic_ps: f64,
     pub pin: Vec<PinDef>,
     pub storage: Option<StorageDef>,
+    /// Liberty clock_gating_integrated_cell of a clock gate.
+    pub clock_gating_integrated_cell: Option<String>,
     /// Clock levels of a latch, for its stimulus.
     pub phases: Option<PhasesDef>,
     pub arc: Vec<ArcDef>,
@@ -42,11 +44,16 @@ pub struct PinDef {
     #[serde(default)]
     pub clock: bool,
     pub function: Option<String>,
+    /// Clock-gate role: "clock", "enable", "test" or "out".
+    pub clock_gate: Option<String>,
+    pub state_function: Option<String>,
     /// Levels of the other inputs while this pin's capacitance is measured.
     #[serde(default)]
     pub capacitance_states: Vec<BTreeMap<String, u8>>,
 }
 
+/// An `ff` or `latch` group, or a `statetable` whose variables are its
+/// input list and its internal node.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct StorageDef {
@@ -73,15 +80,16 @@ pub struct ArcDef {
     pub pin: String,
     pub timing_type: String,
     pub timing_sense: String,
-    /// Stimulus kind: "flop" or "latch".
+    pub when: Option<String>,
+    pub sdf_cond: Option<String>,
+    /// Stimulus kind: "flop", "latch" or "gate".
     pub stimulus: String,
-    /// Flop: data pin whose level decides the output edge.
-    pub data_pin: Option<String>,
     /// Flop: data level captured for a rising and for a falling output.
     pub rise_data: Option<u8>,
     pub fall_data: Option<u8>,
     /// Levels of the other inputs during the measured edges. The table
-    /// holds the slowest of them at every point.
+    /// holds the slowest of them at every point. A flop's data pin is the
+    /// one input that a state leaves free besides the clock.
     #[serde(default)]
     pub side_states: Vec<BTreeMap<String, u8>>,
 }
@@ -94,6 +102,8 @@ pub enum Role {
     LatchClock,
     /// Data to output while the latch is transparent
     LatchData,
+    /// Clock to gated clock of a clock gate held open
+    Gate,
 }
 
 impl CellDef {
@@ -116,11 +126,27 @@ impl CellDef {
             fail!("cell file: intrinsic_ps must be a positive number");
         }
         for pin in &self.pin {
-            if !self.ports.contains(&pin.name) {
-                fail!("cell file: pin '{}' is not a port", pin.name);
+            let internal = pin.direction == "internal";
+            if self.ports.contains(&pin.name) == internal {
+                let what = if internal { "an internal pin must not be a port" } else { "it is not a port" };
+                fail!("cell file: pin '{}': {}", pin.name, what);
             }
-            if pin.direction != "input" && pin.direction != "output" {
+            if !["input", "output", "internal"].contains(&pin.direction.as_str()) {
                 fail!("cell file: pin '{}' has direction '{}'", pin.name, pin.direction);
+            }
+        }
+        self.validate_clock_gate()?;
+        if let Some(storage) = self.storage.as_ref().filter(|s| s.kind == "statetable") {
+            for name in storage.variables[0].split_whitespace() {
+                if self.direction(name) != Some(Direction::Input) {
+                    fail!("cell file: statetable input '{}' is not an input pin", name);
+                }
+            }
+            if self.direction(&storage.variables[1]) != Some(Direction::Internal) {
+                fail!("cell file: statetable node '{}' is not an internal pin", storage.variables[1]);
+            }
+            if storage.attributes.len() != 1 || storage.attributes[0][0] != "table" {
+                fail!("cell file: a statetable takes one attribute, its table");
             }
         }
         for port in ["VDD", "VSS"] {
@@ -135,50 +161,115 @@ impl CellDef {
             self.validate_phases(phases)?;
         }
         for arc in &self.arc {
-            for name in [&arc.related_pin, &arc.pin] {
-                if self.pin_def(name).is_none() {
-                    fail!("cell file: arc names pin '{}', which is not defined", name);
+            for (key, name, direction, what) in [("related_pin", &arc.related_pin, Direction::Input, "input"), ("pin", &arc.pin, Direction::Output, "output")] {
+                if self.direction(name) != Some(direction) {
+                    fail!("cell file: {} '{}' of an arc is not an {} pin of the cell", key, name, what);
                 }
             }
             for state in &arc.side_states {
                 for (name, level) in state {
                     if self.direction(name) != Some(Direction::Input) {
-                        fail!("cell file: side state of arc {} names '{}', which is not an input pin", arc.label(), name);
+                        fail!("cell file: side_states of arc {} name '{}', which is not an input pin", arc.label(), name);
                     }
                     if *level > 1 {
-                        fail!("cell file: side state of arc {} sets {} to {}", arc.label(), name, level);
+                        fail!("cell file: side_states of arc {} set {} to {}", arc.label(), name, level);
                     }
                 }
             }
             match arc.stimulus.as_str() {
                 "flop" => self.validate_flop(arc)?,
                 "latch" => self.validate_latch(arc)?,
+                "gate" => self.validate_gate(arc)?,
                 other => fail!("cell file: stimulus '{}' is not built in this release", other),
             }
         }
         Ok(())
     }
 
+    /// Inputs that a side state leaves free, the arc's own related pin aside.
+    fn free_inputs(&self, arc: &ArcDef, state: &BTreeMap<String, u8>) -> Vec<String> {
+        self.inputs().into_iter().map(|p| p.name.clone()).filter(|name| *name != arc.related_pin && !state.contains_key(name)).collect()
+    }
+
+    /// Data pin of a flop pass in one side state.
+    pub fn data_pin(&self, arc: &ArcDef, state: &BTreeMap<String, u8>) -> Result<String> {
+        let free = self.free_inputs(arc, state);
+        match free.as_slice() {
+            [data] => Ok(data.clone()),
+            _ => fail!(
+                "cell file: side_states of arc {}: the state {:?} leaves [{}] free, but a flop state must hold every input except the clock and one data pin",
+                arc.label(), state, free.join(", ")
+            ),
+        }
+    }
+
     fn validate_flop(&self, arc: &ArcDef) -> Result<()> {
         let label = arc.label();
-        let Some(data) = &arc.data_pin else {
-            fail!("cell file: flop arc {} has no data_pin", label);
-        };
-        if self.direction(data) != Some(Direction::Input) {
-            fail!("cell file: data_pin '{}' of arc {} is not an input pin", data, label);
-        }
         let (Some(rise), Some(fall)) = (arc.rise_data, arc.fall_data) else {
             fail!("cell file: flop arc {} needs rise_data and fall_data", label);
         };
         if rise > 1 || fall > 1 || rise == fall {
             fail!("cell file: rise_data and fall_data must be 0 and 1 in some order");
         }
-        for state in &arc.side_states {
-            for name in [&arc.related_pin, data] {
-                if state.contains_key(name) {
-                    fail!("cell file: side state of arc {} holds {}, which the stimulus drives", label, name);
-                }
+        for state in arc.states() {
+            if state.contains_key(&arc.related_pin) {
+                fail!("cell file: side_states of arc {} hold {}, which the stimulus drives", label, arc.related_pin);
             }
+            self.data_pin(arc, &state)?;
+        }
+        Ok(())
+    }
+
+    /// A clock-gate arc is measured with the gate held open, so every state
+    /// must hold each input other than the clock.
+    fn validate_gate(&self, arc: &ArcDef) -> Result<()> {
+        let label = arc.label();
+        if self.clock_gating_integrated_cell.is_none() {
+            fail!("cell file: gate arc {} needs clock_gating_integrated_cell", label);
+        }
+        if arc.rise_data.is_some() || arc.fall_data.is_some() {
+            fail!("cell file: gate arc {} takes no rise_data or fall_data", label);
+        }
+        if !self.pin_def(&arc.related_pin).is_some_and(|p| p.clock_gate.as_deref() == Some("clock")) {
+            fail!("cell file: gate arc {} must start at the clock_gate = \"clock\" pin", label);
+        }
+        if !self.pin_def(&arc.pin).is_some_and(|p| p.clock_gate.as_deref() == Some("out")) {
+            fail!("cell file: gate arc {} must end at the clock_gate = \"out\" pin", label);
+        }
+        if arc.side_states.is_empty() {
+            fail!("cell file: gate arc {} has no side_states; each must hold the enable and test pins open", label);
+        }
+        for state in &arc.side_states {
+            if state.contains_key(&arc.related_pin) {
+                fail!("cell file: side_states of arc {} hold {}, which the stimulus drives", label, arc.related_pin);
+            }
+            let free = self.free_inputs(arc, state);
+            if !free.is_empty() {
+                fail!("cell file: side_states of arc {}: the state {:?} leaves [{}] free", label, state, free.join(", "));
+            }
+        }
+        Ok(())
+    }
+
+    /// One pin for each clock-gate role, and the roles only on a clock gate.
+    fn validate_clock_gate(&self) -> Result<()> {
+        let roles: Vec<(&str, &PinDef)> = self.pin.iter().filter_map(|p| p.clock_gate.as_deref().map(|r| (r, p))).collect();
+        if roles.is_empty() {
+            return Ok(());
+        }
+        if self.clock_gating_integrated_cell.is_none() {
+            fail!("cell file: pins have a clock_gate role, but clock_gating_integrated_cell is not given");
+        }
+        for (role, direction) in [("clock", "input"), ("enable", "input"), ("test", "input"), ("out", "output")] {
+            let pins: Vec<&&PinDef> = roles.iter().filter(|(r, _)| *r == role).map(|(_, p)| p).collect();
+            match pins.as_slice() {
+                [pin] if pin.direction == direction => {}
+                [pin] => fail!("cell file: clock_gate \"{}\" pin '{}' must be an {}", role, pin.name, direction),
+                _ => fail!("cell file: clock_gate \"{}\" must be given on exactly one pin", role),
+            }
+        }
+        if let Some((role, pin)) = roles.iter().find(|(r, _)| !["clock", "enable", "test", "out"].contains(r)) {
+            fail!("cell file: pin '{}' has clock_gate \"{}\"", pin.name, role);
         }
         Ok(())
     }
@@ -191,8 +282,8 @@ impl CellDef {
         let Some(phases) = &self.phases else {
             fail!("cell file: latch arc {} needs a [phases] table", label);
         };
-        if arc.data_pin.is_some() || arc.rise_data.is_some() || arc.fall_data.is_some() {
-            fail!("cell file: latch arc {} takes its pins from [phases], not data_pin, rise_data or fall_data", label);
+        if arc.rise_data.is_some() || arc.fall_data.is_some() {
+            fail!("cell file: latch arc {} takes its levels from [phases], not rise_data or fall_data", label);
         }
         let opening = if phases.transparent == 1 { "rising_edge" } else { "falling_edge" };
         if arc.related_pin == phases.clock {
@@ -257,6 +348,7 @@ impl CellDef {
         match (&self.phases, arc.stimulus.as_str()) {
             (Some(phases), "latch") if arc.related_pin == phases.clock => Role::LatchClock,
             (Some(_), "latch") => Role::LatchData,
+            (_, "gate") => Role::Gate,
             _ => Role::Flop,
         }
     }
@@ -266,7 +358,11 @@ impl CellDef {
     }
 
     pub fn direction(&self, name: &str) -> Option<Direction> {
-        self.pin_def(name).map(|p| if p.direction == "input" { Direction::Input } else { Direction::Output })
+        self.pin_def(name).map(|p| match p.direction.as_str() {
+            "input" => Direction::Input,
+            "output" => Direction::Output,
+            _ => Direction::Internal,
+        })
     }
 
     pub fn inputs(&self) -> Vec<&PinDef> {
@@ -332,7 +428,6 @@ pin = "QN"
 timing_type = "rising_edge"
 timing_sense = "non_unate"
 stimulus = "flop"
-data_pin = "D"
 rise_data = 0
 fall_data = 1
 "#;
@@ -382,6 +477,61 @@ stimulus = "latch"
 side_states = [{ CLK = 1 }]
 "#;
 
+/// Cell file of a clock gate, for tests across the crate.
+#[cfg(test)]
+pub const TEST_GATE: &str = r#"
+name = "G"
+netlist = "n.sp"
+liberty = "l.lib"
+lef = "c.lef"
+ports = ["VSS", "VDD", "ENA", "SE", "CLK", "GCLK"]
+drive_kohm = 3.0
+intrinsic_ps = 100.0
+clock_gating_integrated_cell = "latch_posedge_precontrol"
+[[pin]]
+name = "CLK"
+direction = "input"
+clock = true
+clock_gate = "clock"
+[[pin]]
+name = "ENA"
+direction = "input"
+clock_gate = "enable"
+[[pin]]
+name = "SE"
+direction = "input"
+clock_gate = "test"
+[[pin]]
+name = "IQ"
+direction = "internal"
+[[pin]]
+name = "GCLK"
+direction = "output"
+clock_gate = "out"
+state_function = "CLK & IQ"
+[storage]
+kind = "statetable"
+variables = ["CLK ENA SE", "IQ"]
+attributes = [["table", "L L L : - : L , L L H : - : H , L H L : - : H , L H H : - : H , H - - : - : N"]]
+[[arc]]
+related_pin = "CLK"
+pin = "GCLK"
+timing_type = "combinational"
+timing_sense = "positive_unate"
+when = "(ENA) + (!ENA * SE)"
+stimulus = "gate"
+side_states = [{ ENA = 1, SE = 0 }, { ENA = 0, SE = 1 }]
+"#;
+
+/// The test flop given a scan input, with one side state per data pin.
+#[cfg(test)]
+pub fn test_scan_flop() -> String {
+    TEST_CELL.replace("\"D\", \"QN\"]", "\"D\", \"SE\", \"SI\", \"QN\"]").replace(
+        "[[pin]]\nname = \"QN\"",
+        "[[pin]]\nname = \"SE\"\ndirection = \"input\"\n[[pin]]\nname = \"SI\"\ndirection = \"input\"\n[[pin]]\nname = \"QN\"",
+    ) + "side_states = [{ SE = 0, SI = 0 }, { SE = 1, D = 0 }]\n"
+}
+
 /// The same latch made low-transparent.
 #[cfg(test)]
 pub fn test_low_latch() -> String {
@@ -416,8 +566,8 @@ mod tests {
 
     #[test]
     fn unknown_pin_and_equal_data_fail() {
-        let err = CellDef::read(&GOOD.replace("data_pin = \"D\"", "data_pin = \"nokit\"")).unwrap_err();
-        assert!(err.0.contains("nokit"));
+        let err = CellDef::read(&GOOD.replace("related_pin = \"CLK\"", "related_pin = \"nokit\"")).unwrap_err();
+        assert!(err.0.contains("related_pin 'nokit'"), "{}", err);
         let err = CellDef::read(&GOOD.replace("fall_data = 1", "fall_data = 0")).unwrap_err();
         assert!(err.0.contains("rise_data"));
     }
@@ -471,16 +621,51 @@ mod tests {
         let text = GOOD.replace("fall_data = 1", "fall_data = 1\nside_states = [{ nokit = 1 }]");
         let err = CellDef::read(&text).unwrap_err();
         assert!(err.0.contains("nokit"), "{}", err);
-        let text = GOOD.replace("fall_data = 1", "fall_data = 1\nside_states = [{ D = 1 }]");
+        let text = GOOD.replace("fall_data = 1", "fall_data = 1\nside_states = [{ CLK = 1 }]");
         let err = CellDef::read(&text).unwrap_err();
         assert!(err.0.contains("the stimulus drives"), "{}", err);
+        let text = GOOD.replace("fall_data = 1", "fall_data = 1\nside_states = [{ D = 1 }]");
+        let err = CellDef::read(&text).unwrap_err();
+        assert!(err.0.contains("leaves [] free"), "{}", err);
     }
 
     #[test]
-    fn flop_without_its_data_keys_fails() {
-        let err = CellDef::read(&GOOD.replace("data_pin = \"D\"\n", "")).unwrap_err();
-        assert!(err.0.contains("data_pin"), "{}", err);
+    fn flop_without_its_data_levels_fails() {
         let err = CellDef::read(&GOOD.replace("rise_data = 0\n", "")).unwrap_err();
         assert!(err.0.contains("rise_data"), "{}", err);
+    }
+
+    #[test]
+    fn scan_flop_data_pin_follows_the_side_state() {
+        let cell = CellDef::read(&test_scan_flop()).unwrap();
+        let arc = &cell.arc[0];
+        let pins: Vec<String> = arc.states().iter().map(|s| cell.data_pin(arc, s).unwrap()).collect();
+        assert_eq!(pins, ["D", "SI"]);
+    }
+
+    #[test]
+    fn missing_side_state_is_named() {
+        let err = CellDef::read(&test_scan_flop().replace("{ SE = 0, SI = 0 }", "{ SE = 0 }")).unwrap_err();
+        assert!(err.0.contains("side_states") && err.0.contains("[D, SI] free"), "{}", err);
+        let err = CellDef::read(&TEST_GATE.replace("{ ENA = 0, SE = 1 }", "{ ENA = 0 }")).unwrap_err();
+        assert!(err.0.contains("side_states") && err.0.contains("[SE] free"), "{}", err);
+        let err = CellDef::read(&TEST_GATE.replace("side_states = [{ ENA = 1, SE = 0 }, { ENA = 0, SE = 1 }]\n", "")).unwrap_err();
+        assert!(err.0.contains("no side_states"), "{}", err);
+    }
+
+    #[test]
+    fn clock_gate_reads_and_checks_its_roles() {
+        let cell = CellDef::read(TEST_GATE).unwrap();
+        assert_eq!(cell.role(0), Role::Gate);
+        assert_eq!(cell.direction("IQ"), Some(Direction::Internal));
+        assert_eq!(cell.inputs().len(), 3);
+        let err = CellDef::read(&TEST_GATE.replace("clock_gate = \"test\"", "clock_gate = \"enable\"")).unwrap_err();
+        assert!(err.0.contains("clock_gate \"enable\""), "{}", err);
+        let err = CellDef::read(&TEST_GATE.replace("{ ENA = 0, SE = 1 }", "{ ENA = 0, nokit = 1 }")).unwrap_err();
+        assert!(err.0.contains("side_states") && err.0.contains("nokit"), "{}", err);
+        let err = CellDef::read(&TEST_GATE.replace("\"CLK ENA SE\"", "\"CLK ENA nokit\"")).unwrap_err();
+        assert!(err.0.contains("statetable input 'nokit'"), "{}", err);
+        let err = CellDef::read(&TEST_GATE.replace("clock_gating_integrated_cell = \"latch_posedge_precontrol\"\n", "")).unwrap_err();
+        assert!(err.0.contains("clock_gating_integrated_cell"), "{}", err);
     }
 }

@@ -17,6 +17,7 @@ use crate::profile::Profile;
 const CONTROL: &str = include_str!("../decks/control.cir");
 const FLOP: &str = include_str!("../decks/flop.cir");
 const LATCH: &str = include_str!("../decks/latch.cir");
+const GATE: &str = include_str!("../decks/gate.cir");
 const CAPACITANCE: &str = include_str!("../decks/capacitance.cir");
 const CAPACITANCE_RC: &str = include_str!("../decks/capacitance_rc.cir");
 const LADDER_CONTROL: &str = include_str!("../decks/ladder.cir");
@@ -107,7 +108,7 @@ impl Deck {
         tool_identity: &str,
     ) -> Deck {
         let mut hasher = Sha256::new();
-        for part in [netlist.as_str(), tool_identity, CONTROL, FLOP, LATCH, CAPACITANCE, CAPACITANCE_RC, LADDER_CONTROL, LADDER] {
+        for part in [netlist.as_str(), tool_identity, CONTROL, FLOP, LATCH, GATE, CAPACITANCE, CAPACITANCE_RC, LADDER_CONTROL, LADDER] {
             hasher.update(part.as_bytes());
             hasher.update([0u8]);
         }
@@ -171,6 +172,9 @@ pub enum Stimulus {
     /// Both arcs of a latch: data to output while transparent, then clock
     /// to output as it opens, each edge measured at the far end of the wire.
     Latch { slew_ps: f64, load_ff: f64, wire: WireLoad },
+    /// Clock to gated clock with the enable and test pins held at a state
+    /// that opens the gate: one rising and one falling output.
+    Gate { slew_ps: f64, load_ff: f64, wire: WireLoad, state: BTreeMap<String, u8> },
     /// Bare ladder driven by a fast ramp, for its first moment.
     Ladder { wire: WireLoad },
     /// Charge drawn by one input over a rising and a falling ramp.
@@ -285,6 +289,30 @@ pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, w
         clock,
         data,
     })
+}
+
+/// Times of a clock-gate pass. The clock is held low long enough for the
+/// enable latch to load the held state, then rises and falls once.
+#[derive(Debug, Clone, PartialEq)]
+pub struct GateTimeline {
+    pub ramp: f64,
+    pub segment: f64,
+    pub rise_start: f64,
+    pub rise_end: f64,
+    pub fall_start: f64,
+    pub fall_end: f64,
+    pub stop: f64,
+    pub clock: Wave,
+}
+
+pub fn gate_timeline(cell: &CellDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64) -> Result<GateTimeline> {
+    let (ramp, segment) = edge_window(cell, slew_ps, load_ff, wire);
+    let rise = START_PS + SETUP_GAP_PS;
+    let fall = rise + segment;
+    let stop = fall + segment;
+    let clock: Wave = vec![(0.0, 0.0), (rise, 0.0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0.0)];
+    check_waves(&[&clock], stop, slew_ps, load_ff, wire)?;
+    Ok(GateTimeline { ramp, segment, rise_start: rise, rise_end: fall - 1.0, fall_start: fall, fall_end: stop - 1.0, stop, clock })
 }
 
 /// Times of a latch pass. The clock first makes the latch transparent and
@@ -471,6 +499,11 @@ impl Pass {
                     hasher.update(format!("{:?}", timeline).as_bytes());
                 }
             }
+            Stimulus::Gate { slew_ps, load_ff, wire, .. } => {
+                if let Ok(timeline) = gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, deck.corner.vdd) {
+                    hasher.update(format!("{:?}", timeline).as_bytes());
+                }
+            }
             _ => {}
         }
         if let Some(offsets) = &self.offsets {
@@ -645,13 +678,11 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
     match &pass.stimulus {
         Stimulus::Flop { arc, slew_ps, load_ff, wire, state } => {
             let arc_def = &deck.cell.arc[*arc];
-            let Some(data_pin) = &arc_def.data_pin else {
-                fail!("{}: flop arc {} has no data pin", pass.label, arc_def.label());
-            };
+            let data_pin = deck.cell.data_pin(arc_def, state)?;
             let timeline = flop_timeline(&deck.cell, arc_def, *slew_ps, *load_ff, wire, vdd)?;
             let mut waves = held(deck, state, timeline.stop);
             waves.insert(arc_def.related_pin.clone(), timeline.clock.clone());
-            waves.insert(data_pin.clone(), timeline.data.clone());
+            waves.insert(data_pin, timeline.data.clone());
             let mut values = common(timeline.stop);
             values.extend([
                 ("alters", common_alters(deck, pass, &waves, *load_ff, wire, None)?),
@@ -691,6 +722,26 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
                 ("clock_fall_end", num(timeline.clock_fall.1)),
             ]);
             Ok(fill(LATCH, &values))
+        }
+        Stimulus::Gate { slew_ps, load_ff, wire, state } => {
+            let Some(clock) = deck.cell.pin.iter().find(|p| p.clock_gate.as_deref() == Some("clock")) else {
+                fail!("{}: a gate pass needs the cell's clock_gate clock pin", pass.label);
+            };
+            let timeline = gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd)?;
+            let mut waves = held(deck, state, timeline.stop);
+            waves.insert(clock.name.clone(), timeline.clock.clone());
+            let mut values = common(timeline.stop);
+            values.extend([
+                ("alters", common_alters(deck, pass, &waves, *load_ff, wire, None)?),
+                ("clock", clock.name.clone()),
+                ("pin", output_pin(deck)?),
+                ("output", format!("w{}", LADDER_SECTIONS)),
+                ("rise_start", num(timeline.rise_start)),
+                ("rise_end", num(timeline.rise_end)),
+                ("fall_start", num(timeline.fall_start)),
+                ("fall_end", num(timeline.fall_end)),
+            ]);
+            Ok(fill(GATE, &values))
         }
         Stimulus::Capacitance { pin, state, slew_ps } => {
             let timeline = capacitance_timeline(slew_ps / 0.8, CAPACITANCE_SETTLE_PS, vdd);
@@ -746,6 +797,14 @@ pub fn test_deck(netlist: &str) -> Deck {
     let cell = CellDef::read(crate::cell::TEST_CELL).unwrap();
     let corner = crate::corner::by_name("tt").unwrap();
     Deck::new("test", &cell, &corner, netlist.to_string(), "none.pm", Vec::new(), "test")
+}
+
+/// A deck for tests of another cell file, with no netlist.
+#[cfg(test)]
+pub fn test_deck_of(text: &str) -> Deck {
+    let cell = CellDef::read(text).unwrap();
+    let corner = crate::corner::by_name("tt").unwrap();
+    Deck::new("test", &cell, &corner, String::new(), "none.pm", Vec::new(), "test")
 }
 
 #[cfg(test)]
@@ -946,5 +1005,32 @@ mod tests {
         assert!(script.contains("meas tran clock_in_rise when v(CLK)=0.35 fall=1"), "{}", script);
         assert!(script.contains("meas tran data_in_fall when v(D)=0.35 fall=1"), "{}", script);
         assert!(script.contains("v(Q)") && !script.contains("{{"), "{}", script);
+    }
+
+    #[test]
+    fn gate_script_holds_the_state_and_times_both_clock_edges() {
+        let cell = latch_cell(crate::cell::TEST_GATE);
+        let corner = crate::corner::by_name("tt").unwrap();
+        let deck = Deck::new("test", &cell, &corner, String::new(), "none.pm", Vec::new(), "test");
+        let state = BTreeMap::from([("ENA".to_string(), 0u8), ("SE".to_string(), 1u8)]);
+        let pass = Pass {
+            deck: 0,
+            label: "p".into(),
+            stimulus: Stimulus::Gate { slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE, state },
+            max_step_ps: 1.0,
+            offsets: None,
+        };
+        let script = control_script(&deck, &[(&pass, "h".to_string())]).unwrap();
+        assert!(script.contains("meas tran clk_rise when v(CLK)=0.35 rise=1"), "{}", script);
+        assert!(script.contains("meas tran clk_fall when v(CLK)=0.35 fall=1"), "{}", script);
+        assert!(script.contains("alter @vse[pwl] = [ 0p 0.7 "), "{}", script);
+        assert!(script.contains("alter @vena[pwl] = [ 0p 0 "), "{}", script);
+        assert!(script.contains("v(GCLK)") && !script.contains("{{"), "{}", script);
+
+        let t = gate_timeline(&cell, 20.0, 1.0, &WireLoad::NONE, 0.7).unwrap();
+        assert_eq!(level_at(&t.clock, t.rise_start), 0.0);
+        assert_eq!(level_at(&t.clock, t.fall_start), 0.7);
+        assert_eq!(level_at(&t.clock, t.stop), 0.0);
+        assert!(t.rise_start >= SETUP_GAP_PS && t.rise_end < t.fall_start && t.fall_end < t.stop);
     }
 }

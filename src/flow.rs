@@ -201,7 +201,7 @@ pub fn wire_load(model: &WireModel, length_um: f64) -> WireLoad {
 }
 
 /// Timing passes of one arc at one slew, load, wire and step: one per side
-/// state of a flop arc, one for both arcs of a latch.
+/// state of a flop or clock-gate arc, one for both arcs of a latch.
 pub fn timing_passes(deck: usize, cell: &CellDef, arc: usize, slew: f64, load: f64, wire: WireLoad, step: f64, offsets: Option<Vec<(String, f64)>>) -> Vec<Pass> {
     let state_name = if offsets.is_some() { "aged" } else { "fresh" };
     let definition = &cell.arc[arc];
@@ -229,12 +229,17 @@ pub fn timing_passes(deck: usize, cell: &CellDef, arc: usize, slew: f64, load: f
     }
     let states = definition.states();
     let several = states.len() > 1;
+    let gate = definition.stimulus == "gate";
     states
         .into_iter()
         .map(|state| Pass {
             deck,
             label: label(if several { format!(" {:?}", state) } else { String::new() }),
-            stimulus: Stimulus::Flop { arc, slew_ps: slew, load_ff: load, wire, state },
+            stimulus: if gate {
+                Stimulus::Gate { slew_ps: slew, load_ff: load, wire, state }
+            } else {
+                Stimulus::Flop { arc, slew_ps: slew, load_ff: load, wire, state }
+            },
             max_step_ps: step,
             offsets: offsets.clone(),
         })
@@ -305,6 +310,8 @@ struct Memo<'a> {
     arc: usize,
     model: &'a WireModel,
     offsets: Option<Vec<(String, f64)>>,
+    /// The one side state this memo runs, or every state at once
+    state: Option<usize>,
     /// Rise and fall figures of each point, the slowest side state
     figures: BTreeMap<Point, [measure::EdgeFigures; 2]>,
     total: (usize, usize, Vec<(f64, usize)>),
@@ -325,7 +332,14 @@ impl Memo<'_> {
         } else {
             None
         };
-        Ok(timing_passes(0, self.cell, self.arc, point.slew(), point.load(), wire, step, offsets))
+        let mut passes = timing_passes(0, self.cell, self.arc, point.slew(), point.load(), wire, step, offsets);
+        if let Some(state) = self.state {
+            if state >= passes.len() {
+                fail!("{}: side state {} of arc {} does not exist", self.cell.name, state, self.cell.arc[self.arc].label());
+            }
+            passes = vec![passes.swap_remove(state)];
+        }
+        Ok(passes)
     }
 
     fn need(&mut self, points: &[Point]) -> Result<()> {
@@ -428,6 +442,8 @@ pub struct ArcResult {
     pub unseen_misses: Vec<String>,
     /// Every miss line; an arc with any is left out of the aged library.
     pub misses: Vec<String>,
+    /// Largest fresh delay difference between the side states of the arc.
+    pub state_spread: Option<String>,
 }
 
 #[derive(Debug, Clone)]
@@ -576,9 +592,31 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
         let mut extended = loads.clone();
         extended.push(2.0 * last);
         let plan = ArcPlan { cell, label: arc.label(), slews, loads, extended, lengths: model.lengths_um.clone() };
-        let mut memo = Memo { setup, decks: &decks, cell, arc: index, model, offsets: offsets.clone(), figures: BTreeMap::new(), total: (0, 0, Vec::new()) };
-        let result = characterise_arc(&plan, &mut memo, profile)?;
-        outcome_fold(&mut total, &Outcome { figures: Vec::new(), simulated: memo.total.0, cached: memo.total.1, scripts: memo.total.2.clone() });
+        // Each side state gets its own fresh table, aged points and
+        // prediction, and the slowest state is taken only at the end, because
+        // the slowest fresh state need not be the slowest aged one.
+        let states = if arc.stimulus == "latch" { 1 } else { arc.states().len() };
+        let mut per_state = Vec::new();
+        for state in 0..states {
+            let mut memo = Memo {
+                setup,
+                decks: &decks,
+                cell,
+                arc: index,
+                model,
+                offsets: offsets.clone(),
+                state: (states > 1).then_some(state),
+                figures: BTreeMap::new(),
+                total: (0, 0, Vec::new()),
+            };
+            per_state.push(characterise_arc(&plan, &mut memo, profile)?);
+            outcome_fold(&mut total, &Outcome { figures: Vec::new(), simulated: memo.total.0, cached: memo.total.1, scripts: memo.total.2.clone() });
+        }
+        let result = if states == 1 {
+            per_state.remove(0)
+        } else {
+            merge_states(&plan, &arc.states(), per_state, profile)?
+        };
 
         let entry = max_load.entry(arc.pin.clone()).or_insert(last);
         *entry = entry.max(last);
@@ -587,6 +625,8 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
             pin: arc.pin.clone(),
             timing_type: arc.timing_type.clone(),
             timing_sense: arc.timing_sense.clone(),
+            when: arc.when.clone(),
+            sdf_cond: arc.sdf_cond.clone(),
             tables: tables.clone(),
         };
         timing_arcs.push(timing(&result.fresh));
@@ -621,7 +661,10 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
             name: p.name.clone(),
             direction: cell.direction(&p.name).unwrap_or(Direction::Input),
             clock: p.clock,
+            clock_gate: p.clock_gate.clone(),
             function: p.function.clone(),
+            state_function: p.state_function.clone(),
+            internal_node: (p.direction == "internal").then(|| p.name.clone()),
             capacitance: capacitance.get(&p.name).cloned(),
             max_capacitance: max_load.get(&p.name).cloned(),
         })
@@ -637,7 +680,7 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
         pins: pins.clone(),
         storage: storage.clone(),
         arcs,
-        attributes: Vec::new(),
+        attributes: cell.clock_gating_integrated_cell.iter().map(|kind| ("clock_gating_integrated_cell".to_string(), kind.clone())).collect(),
     };
     let passes = total.0 + total.1;
     Ok(CellResult {
@@ -744,6 +787,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
             stages: Vec::new(),
             unseen_misses: Vec::new(),
             misses: Vec::new(),
+            state_spread: None,
         });
     };
     let unseen_point = |slew: f64, load: f64, length: f64, edge: Edge, fresh: f64, aged: f64, predicted: f64| UnseenPoint {
@@ -939,6 +983,151 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         stages,
         unseen_misses,
         misses,
+        state_spread: None,
+    })
+}
+
+/// Per point and edge, the tables of the state with the largest delay, each
+/// delay with its own transition.
+fn slowest_tables(states: &[&ArcTables]) -> Result<ArcTables> {
+    let Some(first) = states.first() else {
+        fail!("no side state was characterised");
+    };
+    let mut out = (*first).clone();
+    for edge in Edge::BOTH {
+        let rows = first.delay(edge).index_1.len();
+        let columns = first.delay(edge).index_2.len();
+        for i in 0..rows {
+            for j in 0..columns {
+                let figures: Vec<measure::EdgeFigures> = states
+                    .iter()
+                    .map(|t| measure::EdgeFigures { delay_ps: t.delay(edge).values[i][j], transition_ps: t.transition(edge).values[i][j], near_delay_ps: 0.0 })
+                    .collect();
+                let worst = measure::slowest(&figures)?;
+                let (delay, transition) = match edge {
+                    Edge::Rise => (&mut out.cell_rise, &mut out.rise_transition),
+                    Edge::Fall => (&mut out.cell_fall, &mut out.fall_transition),
+                };
+                delay.values[i][j] = worst.delay_ps;
+                transition.values[i][j] = worst.transition_ps;
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// Largest fresh delay difference between side states, as a report line.
+fn state_spread(states: &[BTreeMap<String, u8>], results: &[ArcResult]) -> String {
+    let mut worst = (0.0, String::new());
+    for edge in Edge::BOTH {
+        let table = results[0].fresh.delay(edge);
+        for (i, &slew) in table.index_1.iter().enumerate() {
+            for (j, &load) in table.index_2.iter().enumerate() {
+                let delays: Vec<(f64, usize)> = results.iter().enumerate().map(|(k, r)| (r.fresh.delay(edge).values[i][j], k)).collect();
+                let slow = delays.iter().cloned().fold((f64::MIN, 0), |a, b| if b.0 > a.0 { b } else { a });
+                let fast = delays.iter().cloned().fold((f64::MAX, 0), |a, b| if b.0 < a.0 { b } else { a });
+                let difference = slow.0 - fast.0;
+                if difference > worst.0 || worst.1.is_empty() {
+                    worst = (
+                        difference,
+                        format!(
+                            "{:.3} ps ({:.2} %) on the {} edge at {} ps, {} fF: {:?} slower than {:?}",
+                            difference, 100.0 * difference / fast.0, edge.name(), slew, load, states[slow.1], states[fast.1]
+                        ),
+                    );
+                }
+            }
+        }
+    }
+    worst.1
+}
+
+/// One arc result from its side states: the slowest state's fresh and aged
+/// tables, derate rows and unseen points, with every state's own misses.
+fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<ArcResult>, profile: Option<&Profile>) -> Result<ArcResult> {
+    let fresh = slowest_tables(&results.iter().map(|r| &r.fresh).collect::<Vec<_>>())?;
+    let aged = match results.iter().map(|r| r.aged.as_ref()).collect::<Option<Vec<_>>>() {
+        Some(tables) if profile.is_some() => Some(slowest_tables(&tables)?),
+        _ => None,
+    };
+    let spread = state_spread(states, &results);
+    let name = |k: usize| format!("{:?}", states[k]);
+
+    // Derate rows: slowest fresh against slowest aged
+    let mut derate = Vec::new();
+    for (k, row) in results[0].derate.iter().enumerate() {
+        let rows: Vec<&DerateRow> = results.iter().map(|r| &r.derate[k]).collect();
+        if rows.iter().any(|r| r.edge != row.edge || r.slew_ps != row.slew_ps || r.load_ff != row.load_ff || r.wire_um != row.wire_um) {
+            fail!("{} {}: derate rows of the side states are not in one order", plan.cell.name, plan.label);
+        }
+        let slow = rows.iter().max_by(|a, b| a.aged_ps.total_cmp(&b.aged_ps)).expect("at least one state");
+        let mut merged = (*slow).clone();
+        merged.fresh_ps = rows.iter().map(|r| r.fresh_ps).fold(f64::MIN, f64::max);
+        if rows.iter().any(|r| r.source != "simulated") {
+            merged.source = "predicted".to_string();
+        }
+        derate.push(merged);
+    }
+
+    // Unseen points: slowest direct fresh, aged and predicted delays
+    let mut unseen = Vec::new();
+    for (k, point) in results[0].unseen.iter().enumerate() {
+        let points: Vec<&UnseenPoint> = results.iter().map(|r| &r.unseen[k]).collect();
+        let mut merged = point.clone();
+        merged.fresh_ps = points.iter().map(|p| p.fresh_ps).fold(f64::MIN, f64::max);
+        merged.aged_ps = points.iter().map(|p| p.aged_ps).fold(f64::MIN, f64::max);
+        merged.predicted_ps = points.iter().map(|p| p.predicted_ps).fold(f64::MIN, f64::max);
+        unseen.push(merged);
+    }
+    let mut unseen_lookup = Vec::new();
+    for point in &unseen {
+        unseen_lookup.push(derate::lookup(&derate, &point.cell, &point.arc, point.edge, point.slew_ps, point.load_ff, point.wire_um)?);
+    }
+
+    // Misses of every state, then of the slowest state's tables
+    let mut unseen_misses = Vec::new();
+    let mut misses = Vec::new();
+    for (k, result) in results.iter().enumerate() {
+        unseen_misses.extend(result.unseen_misses.iter().map(|m| format!("{} in {}", m, name(k))));
+        misses.extend(result.misses.iter().map(|m| format!("{} in {}", m, name(k))));
+    }
+    if let Some(profile) = profile {
+        let slowest_misses = verify::unseen_misses(&unseen);
+        for (point, lookup) in unseen.iter().zip(&unseen_lookup) {
+            if !verify::derate_agrees(*lookup, point.aged_ps / point.fresh_ps) {
+                misses.push(format!("{}: derate table reads {:.5}, direct derate of the slowest state {:.5}", point.label(), lookup, point.aged_ps / point.fresh_ps));
+            }
+        }
+        misses.extend(slowest_misses.iter().cloned());
+        unseen_misses.extend(slowest_misses);
+        misses.extend(derate::invariant_misses(&derate, profile.pmos > 0.0 && profile.nmos > 0.0));
+    }
+
+    let mut wire_terms = Vec::new();
+    for edge in Edge::BOTH {
+        let largest = results.iter().flat_map(|r| r.wire_terms.iter()).filter(|(e, _)| *e == edge).map(|(_, v)| *v).fold(f64::MIN, f64::max);
+        wire_terms.push((edge, largest));
+    }
+    let mut stages = Vec::new();
+    for (k, result) in results.iter().enumerate() {
+        stages.extend(result.stages.iter().map(|line| format!("{}: {}", name(k), line)));
+    }
+    Ok(ArcResult {
+        label: plan.label.clone(),
+        fresh,
+        aged,
+        aged_points: results.iter().flat_map(|r| r.aged_points.iter().cloned()).collect(),
+        wire_points: results.iter().flat_map(|r| r.wire_points.iter().cloned()).collect(),
+        derate,
+        unseen,
+        unseen_lookup,
+        alpha: results.iter().flat_map(|r| r.alpha.iter().cloned()).collect(),
+        measured_alpha: results.iter().flat_map(|r| r.measured_alpha.iter().cloned()).collect(),
+        wire_terms,
+        stages,
+        unseen_misses,
+        misses,
+        state_spread: Some(spread),
     })
 }
 
@@ -1051,10 +1240,14 @@ pub fn report(result: &CellResult, cell: &str, library: &str) -> String {
         for (edge, term) in &arc.wire_terms {
             let _ = writeln!(text, "wire_term       {} {} {:.3} ps at {} um", arc.label, edge.name(), term, WIRE_PATH_UM);
         }
+        if let Some(spread) = &arc.state_spread {
+            let _ = writeln!(text, "side_states     {} largest fresh difference {}", arc.label, spread);
+        }
         if arc.aged.is_none() {
             continue;
         }
-        let _ = writeln!(text, "aged_points     {} {} lumped (with {} on the extra load column), {} wire", arc.label, arc.aged_points.len(), arc.aged_points.iter().filter(|(_, j)| *j == arc.fresh.cell_rise.index_2.len()).count(), arc.wire_points.len());
+        let summed = if arc.state_spread.is_some() { ", summed over the side states" } else { "" };
+        let _ = writeln!(text, "aged_points     {} {} lumped (with {} on the extra load column), {} wire{}", arc.label, arc.aged_points.len(), arc.aged_points.iter().filter(|(_, j)| *j == arc.fresh.cell_rise.index_2.len()).count(), arc.wire_points.len(), summed);
         for line in &arc.stages {
             let _ = writeln!(text, "escalation      {} {}", arc.label, line);
         }
@@ -1203,5 +1396,69 @@ mod tests {
         assert_eq!(arc_edge(&cell, 0, &reversed, Edge::Rise).unwrap().delay_ps, 41.0);
         assert_eq!(arc_edge(&cell, 0, &reversed, Edge::Fall).unwrap().transition_ps, 26.0);
         assert!(arc_edge(&cell, 0, &[], Edge::Rise).is_err());
+    }
+
+    fn tables_with(corner: f64, transition: f64) -> ArcTables {
+        let table = |value: f64| {
+            let mut t = Table::filled(&SLEWS[..2], &LOADS[..2], 10.0);
+            t.values[1][1] = value;
+            t
+        };
+        ArcTables { cell_rise: table(corner), cell_fall: table(20.0), rise_transition: table(transition), fall_transition: table(5.0) }
+    }
+
+    #[test]
+    fn slowest_tables_in_both_orders() {
+        let first = tables_with(31.0, 7.0);
+        let second = tables_with(30.5, 9.0);
+        for pair in [[&first, &second], [&second, &first]] {
+            let merged = slowest_tables(&pair).unwrap();
+            assert_eq!(merged.cell_rise.values[1][1], 31.0);
+            assert_eq!(merged.rise_transition.values[1][1], 7.0);
+            assert_eq!(merged.cell_rise.values[0][0], 10.0);
+        }
+        assert!(slowest_tables(&[]).is_err());
+        let broken = tables_with(f64::NAN, 7.0);
+        assert!(slowest_tables(&[&first, &broken]).is_err());
+    }
+
+    fn result_with(tables: ArcTables) -> ArcResult {
+        ArcResult {
+            label: "CLK->QN".into(),
+            fresh: tables,
+            aged: None,
+            aged_points: Vec::new(),
+            wire_points: Vec::new(),
+            derate: Vec::new(),
+            unseen: Vec::new(),
+            unseen_lookup: Vec::new(),
+            alpha: Vec::new(),
+            measured_alpha: Vec::new(),
+            wire_terms: Vec::new(),
+            stages: Vec::new(),
+            unseen_misses: Vec::new(),
+            misses: Vec::new(),
+            state_spread: None,
+        }
+    }
+
+    #[test]
+    fn state_spread_names_the_slower_state_in_both_orders() {
+        let states = vec![BTreeMap::from([("SE".to_string(), 0u8)]), BTreeMap::from([("SE".to_string(), 1u8)])];
+        let results = [result_with(tables_with(31.0, 7.0)), result_with(tables_with(30.0, 9.0))];
+        let line = state_spread(&states, &results);
+        assert!(line.starts_with("1.000 ps") && line.contains("rise edge at 10 ps, 1.44 fF: {\"SE\": 0} slower than {\"SE\": 1}"), "{}", line);
+        let results = [result_with(tables_with(30.0, 7.0)), result_with(tables_with(31.0, 9.0))];
+        let line = state_spread(&states, &results);
+        assert!(line.contains("{\"SE\": 1} slower than {\"SE\": 0}"), "{}", line);
+    }
+
+    #[test]
+    fn gate_passes_one_per_enabling_state() {
+        let (cell, deck) = test_pass_deck(crate::cell::TEST_GATE);
+        let passes = timing_passes(0, &cell, 0, 20.0, 1.44, WireLoad::NONE, 1.0, None);
+        assert_eq!(passes.len(), 2);
+        assert!(matches!(&passes[1].stimulus, Stimulus::Gate { state, .. } if state.get("SE") == Some(&1)));
+        assert_ne!(passes[0].hash(&deck), passes[1].hash(&deck));
     }
 }

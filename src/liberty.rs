@@ -150,6 +150,11 @@ const DROPPED_ATTRIBUTES: [&str; 3] = ["comment", "date", "revision"];
 const INPUT_LEVELS: [&str; 4] = ["vil", "vih", "vimin", "vimax"];
 const OUTPUT_LEVELS: [&str; 4] = ["vol", "voh", "vomin", "vomax"];
 
+const STATETABLE: &str = "statetable";
+
+// Roles of clock_gate_<role>_pin
+const CLOCK_GATE_ROLES: [&str; 4] = ["clock", "enable", "test", "out"];
+
 const TABLE_NAMES: [&str; 4] = [
     "cell_rise",
     "rise_transition",
@@ -1143,6 +1148,20 @@ fn write_table(out: &mut String, name: &str, table: &Table) {
     out.push_str(&format!("{pad}}}\n"));
 }
 
+fn write_storage(out: &mut String, storage: &Storage) {
+    let (first, second) = &storage.variables;
+    let opening = if storage.kind == STATETABLE {
+        format!("    {STATETABLE} (\"{first}\", \"{second}\") {{\n")
+    } else {
+        format!("    {} ({first},{second}) {{\n", storage.kind)
+    };
+    out.push_str(&opening);
+    for (name, value) in &storage.attributes {
+        out.push_str(&format!("      {name} : \"{value}\";\n"));
+    }
+    out.push_str("    }\n");
+}
+
 /// One `cell (...) { ... }` group. Every number must be finite, because the
 /// result cannot report an error and `read_cells` refuses NaN.
 pub fn write_cell(cell: &CellModel) -> String {
@@ -1154,6 +1173,9 @@ pub fn write_cell(cell: &CellModel) -> String {
 
     line(&mut out, format!("  cell ({}) {{", cell.name));
     line(&mut out, format!("    area : {};", rounded(cell.area)));
+    for (name, value) in &cell.attributes {
+        line(&mut out, format!("    {name} : {};", written_value(value)));
+    }
     for (supply, kind) in [("VDD", "primary_power"), ("VSS", "primary_ground")] {
         line(&mut out, format!("    pg_pin ({supply}) {{"));
         line(&mut out, format!("      pg_type : {kind};"));
@@ -1161,19 +1183,34 @@ pub fn write_cell(cell: &CellModel) -> String {
         line(&mut out, "    }".to_string());
     }
 
+    // A statetable goes ahead of the pins, as in the platform library,
+    // while ff and latch groups stay after them.
+    let statetable = cell.storage.as_ref().filter(|s| s.kind == STATETABLE);
+    if let Some(storage) = statetable {
+        write_storage(&mut out, storage);
+    }
+
     // pins
     for pin in &cell.pins {
         line(&mut out, format!("    pin ({}) {{", pin.name));
-        let direction = match pin.direction {
-            Direction::Input => "input",
-            Direction::Output => "output",
-        };
-        line(&mut out, format!("      direction : {direction};"));
+        line(
+            &mut out,
+            format!("      direction : {};", pin.direction.name()),
+        );
+        if let Some(node) = &pin.internal_node {
+            line(&mut out, format!("      internal_node : \"{node}\";"));
+        }
         if pin.clock {
             line(&mut out, "      clock : true;".to_string());
         }
+        if let Some(role) = &pin.clock_gate {
+            line(&mut out, format!("      clock_gate_{role}_pin : true;"));
+        }
         if let Some(function) = &pin.function {
             line(&mut out, format!("      function : \"{function}\";"));
+        }
+        if let Some(function) = &pin.state_function {
+            line(&mut out, format!("      state_function : \"{function}\";"));
         }
         if let Some((rise, fall)) = pin.capacitance {
             line(
@@ -1195,8 +1232,10 @@ pub fn write_cell(cell: &CellModel) -> String {
                 format!("      max_capacitance : {};", rounded(limit)),
             );
         }
-        line(&mut out, "      related_power_pin : VDD;".to_string());
-        line(&mut out, "      related_ground_pin : VSS;".to_string());
+        if pin.direction != Direction::Internal {
+            line(&mut out, "      related_power_pin : VDD;".to_string());
+            line(&mut out, "      related_ground_pin : VSS;".to_string());
+        }
 
         for arc in cell.arcs.iter().filter(|arc| arc.pin == pin.name) {
             line(&mut out, "      timing () {".to_string());
@@ -1212,6 +1251,12 @@ pub fn write_cell(cell: &CellModel) -> String {
                 &mut out,
                 format!("        timing_type : {};", arc.timing_type),
             );
+            if let Some(when) = &arc.when {
+                line(&mut out, format!("        when : \"{when}\";"));
+            }
+            if let Some(condition) = &arc.sdf_cond {
+                line(&mut out, format!("        sdf_cond : \"{condition}\";"));
+            }
             write_table(&mut out, "cell_rise", &arc.tables.cell_rise);
             write_table(&mut out, "rise_transition", &arc.tables.rise_transition);
             write_table(&mut out, "cell_fall", &arc.tables.cell_fall);
@@ -1221,20 +1266,9 @@ pub fn write_cell(cell: &CellModel) -> String {
         line(&mut out, "    }".to_string());
     }
 
-    // storage and extra attributes
-    if let Some(storage) = &cell.storage {
-        let (first, second) = &storage.variables;
-        line(
-            &mut out,
-            format!("    {} ({first},{second}) {{", storage.kind),
-        );
-        for (name, value) in &storage.attributes {
-            line(&mut out, format!("      {name} : \"{value}\";"));
-        }
-        line(&mut out, "    }".to_string());
-    }
-    for (name, value) in &cell.attributes {
-        line(&mut out, format!("    {name} : {};", written_value(value)));
+    // ff or latch
+    if let Some(storage) = cell.storage.as_ref().filter(|s| s.kind != STATETABLE) {
+        write_storage(&mut out, storage);
     }
 
     line(&mut out, "  }".to_string());
@@ -1337,6 +1371,15 @@ fn cell_from(statement: &Statement, templates: Option<&[Template]>) -> Result<Ce
                 if pins.iter().any(|p: &Pin| p.name == pin.name) {
                     fail!("line {line}: pin `{}` of {owner} is given twice", pin.name);
                 }
+                if let Some(role) = &pin.clock_gate {
+                    if let Some(first) = pins.iter().find(|p| p.clock_gate.as_ref() == Some(role)) {
+                        fail!(
+                            "line {line}: `clock_gate_{role}_pin` of {owner} is given on pin `{}` and pin `{}`",
+                            first.name,
+                            pin.name
+                        );
+                    }
+                }
                 pins.push(pin);
                 arcs.extend(pin_arcs);
             }
@@ -1370,6 +1413,13 @@ fn cell_from(statement: &Statement, templates: Option<&[Template]>) -> Result<Ce
                 });
             }
 
+            (Kind::Group(..), STATETABLE) => {
+                if storage.is_some() {
+                    fail!("line {line}: {owner} has a second storage group");
+                }
+                storage = Some(statetable_from(item, &owner)?);
+            }
+
             _ => fail!("line {line}: `{}` is not expected in {owner}", item.name),
         }
     }
@@ -1397,6 +1447,61 @@ fn cell_from(statement: &Statement, templates: Option<&[Template]>) -> Result<Ce
     })
 }
 
+fn statetable_from(statement: &Statement, cell: &str) -> Result<Storage> {
+    let line = statement.line;
+    let owner = format!("statetable at line {line} of {cell}");
+    let (args, body) = statement.group().unwrap_or_default();
+    if args.len() != 2 {
+        fail!("line {line}: `{STATETABLE}` of {cell} must name its inputs and its internal nodes");
+    }
+
+    let fields = Attributes::strict(owner.clone(), body, &["table"])?;
+    let Some(table) = filled(&fields, "table")? else {
+        fail!("line {line}: {owner} has no `table`");
+    };
+
+    Ok(Storage {
+        kind: STATETABLE.to_string(),
+        variables: (args[0].clone(), args[1].clone()),
+        attributes: vec![("table".to_string(), table)],
+    })
+}
+
+// optional text attribute that must not be blank
+fn filled(fields: &Attributes, name: &str) -> Result<Option<String>> {
+    match fields.get(name) {
+        Some((value, line)) if value.trim().is_empty() => {
+            fail!("line {line}: `{name}` of {} has no value", fields.owner)
+        }
+        other => Ok(other.map(|(value, _)| value.to_string())),
+    }
+}
+
+fn clock_gate_role(attribute: &str) -> Option<&'static str> {
+    let role = attribute
+        .strip_prefix("clock_gate_")?
+        .strip_suffix("_pin")?;
+    CLOCK_GATE_ROLES.into_iter().find(|known| *known == role)
+}
+
+// attributes a pin of this direction must not carry
+fn misplaced(direction: Direction, attribute: &str) -> bool {
+    match direction {
+        Direction::Input => matches!(
+            attribute,
+            "internal_node" | "state_function" | "clock_gate_out_pin"
+        ),
+        Direction::Output => matches!(
+            attribute,
+            "internal_node"
+                | "clock_gate_clock_pin"
+                | "clock_gate_enable_pin"
+                | "clock_gate_test_pin"
+        ),
+        Direction::Internal => !matches!(attribute, "direction" | "internal_node"),
+    }
+}
+
 fn pin_from(
     statement: &Statement,
     cell: &str,
@@ -1405,11 +1510,13 @@ fn pin_from(
     let name = statement.group_name()?;
     let owner = format!("pin `{name}` of {cell}");
     let mut fields = Attributes::new(owner.clone());
-    let mut arcs = Vec::new();
+    let mut timing = Vec::new();
     let allowed = [
         "direction",
         "clock",
         "function",
+        "state_function",
+        "internal_node",
         "capacitance",
         "rise_capacitance",
         "fall_capacitance",
@@ -1420,12 +1527,13 @@ fn pin_from(
 
     for item in statement.body() {
         match &item.kind {
-            Kind::Simple(value) if allowed.contains(&item.name.as_str()) => {
+            Kind::Simple(value)
+                if allowed.contains(&item.name.as_str())
+                    || clock_gate_role(&item.name).is_some() =>
+            {
                 fields.add(item, value)?
             }
-            Kind::Group(..) if item.name == "timing" => {
-                arcs.push(arc_from(item, name, &owner, templates)?)
-            }
+            Kind::Group(..) if item.name == "timing" => timing.push(item),
             _ => fail!(
                 "line {}: `{}` is not expected in {owner}",
                 item.line,
@@ -1437,8 +1545,32 @@ fn pin_from(
     let direction = match fields.text("direction")? {
         "input" => Direction::Input,
         "output" => Direction::Output,
-        other => fail!("{owner} has direction `{other}`, not input or output"),
+        "internal" => Direction::Internal,
+        other => fail!("{owner} has direction `{other}`, not input, output or internal"),
     };
+    for (attribute, _, line) in &fields.entries {
+        if misplaced(direction, attribute) {
+            fail!(
+                "line {line}: `{attribute}` is not expected in {} {owner}",
+                direction.name()
+            );
+        }
+    }
+    if direction == Direction::Internal {
+        if let Some(group) = timing.first() {
+            fail!(
+                "line {}: `timing` is not expected in internal {owner}",
+                group.line
+            );
+        }
+        if fields.get("internal_node").is_none() {
+            fail!(
+                "line {}: internal {owner} has no `internal_node`",
+                statement.line
+            );
+        }
+    }
+
     let clock = match fields.get("clock") {
         None | Some(("false", _)) => false,
         Some(("true", _)) => true,
@@ -1446,6 +1578,19 @@ fn pin_from(
             fail!("line {line}: `clock` of {owner} is `{other}`, not true or false")
         }
     };
+    let mut clock_gate: Option<String> = None;
+    for (attribute, value, line) in &fields.entries {
+        let Some(role) = clock_gate_role(attribute) else {
+            continue;
+        };
+        if *value != "true" {
+            fail!("line {line}: `{attribute}` of {owner} is `{value}`, not true");
+        }
+        if let Some(first) = &clock_gate {
+            fail!("line {line}: {owner} has both `clock_gate_{first}_pin` and `{attribute}`");
+        }
+        clock_gate = Some(role.to_string());
+    }
     for (attribute, supply) in [("related_power_pin", "VDD"), ("related_ground_pin", "VSS")] {
         if let Some((value, line)) = fields.get(attribute) {
             if value != supply {
@@ -1469,11 +1614,18 @@ fn pin_from(
         _ => fail!("{owner} must give capacitance, rise_capacitance and fall_capacitance together"),
     };
 
+    let arcs = timing
+        .into_iter()
+        .map(|group| arc_from(group, name, &owner, templates))
+        .collect::<Result<Vec<_>>>()?;
     let pin = Pin {
         name: name.to_string(),
         direction,
         clock,
+        clock_gate,
         function: fields.get("function").map(|(value, _)| value.to_string()),
+        state_function: filled(&fields, "state_function")?,
+        internal_node: filled(&fields, "internal_node")?,
         capacitance,
         max_capacitance: fields.optional_number("max_capacitance")?,
     };
@@ -1498,7 +1650,14 @@ fn arc_from(
     for item in statement.body() {
         match &item.kind {
             Kind::Simple(value)
-                if ["related_pin", "timing_sense", "timing_type"].contains(&item.name.as_str()) =>
+                if [
+                    "related_pin",
+                    "timing_sense",
+                    "timing_type",
+                    "when",
+                    "sdf_cond",
+                ]
+                .contains(&item.name.as_str()) =>
             {
                 fields.add(item, value)?
             }
@@ -1540,6 +1699,8 @@ fn arc_from(
         pin: pin.to_string(),
         timing_type: fields.text("timing_type")?.to_string(),
         timing_sense: fields.text("timing_sense")?.to_string(),
+        when: filled(&fields, "when")?,
+        sdf_cond: filled(&fields, "sdf_cond")?,
         tables: arc_tables,
     })
 }
@@ -2121,6 +2282,8 @@ mod tests {
             pin: pin.to_string(),
             timing_type: timing_type.to_string(),
             timing_sense: timing_sense.to_string(),
+            when: None,
+            sdf_cond: None,
             tables: ArcTables {
                 cell_rise: table(seed),
                 cell_fall: table(seed + 1.1),
@@ -2135,7 +2298,10 @@ mod tests {
             name: name.to_string(),
             direction,
             clock,
+            clock_gate: None,
             function: None,
+            state_function: None,
+            internal_node: None,
             capacitance: None,
             max_capacitance: None,
         }
@@ -2237,6 +2403,10 @@ mod tests {
                     (&q.name, q.direction, q.clock, &q.function)
                 );
                 assert_eq!(
+                    (&p.clock_gate, &p.state_function, &p.internal_node),
+                    (&q.clock_gate, &q.state_function, &q.internal_node)
+                );
+                assert_eq!(
                     p.capacitance.is_some(),
                     q.capacitance.is_some(),
                     "{}",
@@ -2259,6 +2429,7 @@ mod tests {
                     (&x.related_pin, &x.pin, &x.timing_type, &x.timing_sense),
                     (&y.related_pin, &y.pin, &y.timing_type, &y.timing_sense)
                 );
+                assert_eq!((&x.when, &x.sdf_cond), (&y.when, &y.sdf_cond), "{what}");
                 for edge in Edge::BOTH {
                     assert_table(x.tables.delay(edge), y.tables.delay(edge), &what);
                     assert_table(x.tables.transition(edge), y.tables.transition(edge), &what);
@@ -2309,6 +2480,266 @@ mod tests {
 
         let err = read_cells(&text[..text.find("    pin (D)").unwrap()]).unwrap_err();
         assert!(err.0.contains("not closed"), "{err}");
+    }
+
+    // ------------------------------------------------------------------------
+    // Clock gate
+    // ------------------------------------------------------------------------
+
+    // Values exact in nine digits, so the read model compares equal.
+    fn short_table(seed: f64) -> Table {
+        Table::filled(&[4.0, 16.0, 64.0], &[1.5, 6.0, 24.0], 0.0)
+            .map(|i, j, _| seed + 2.5 * i as f64 + 0.75 * j as f64)
+    }
+
+    fn gate_arc(when: &str, sdf_cond: &str, seed: f64) -> TimingArc {
+        TimingArc {
+            when: Some(when.to_string()),
+            sdf_cond: Some(sdf_cond.to_string()),
+            tables: ArcTables {
+                cell_rise: short_table(seed),
+                cell_fall: short_table(seed + 1.0),
+                rise_transition: short_table(seed + 2.0),
+                fall_transition: short_table(seed + 3.0),
+            },
+            ..arc("CLK", "GCLK", "combinational", "positive_unate", 0.0)
+        }
+    }
+
+    fn gate() -> CellModel {
+        let input = |name: &str, role: &str, rise: f64, fall: f64| Pin {
+            clock_gate: Some(role.to_string()),
+            capacitance: Some((rise, fall)),
+            ..pin(name, Direction::Input, role == "clock")
+        };
+
+        CellModel {
+            name: "ICGx1_ASAP7_75t_R".to_string(),
+            area: 0.405,
+            pins: vec![
+                Pin {
+                    internal_node: Some("IQ".to_string()),
+                    ..pin("IQ", Direction::Internal, false)
+                },
+                Pin {
+                    clock_gate: Some("out".to_string()),
+                    state_function: Some("CLK & IQ".to_string()),
+                    max_capacitance: Some(24.0),
+                    ..pin("GCLK", Direction::Output, false)
+                },
+                input("CLK", "clock", 1.25, 1.5),
+                input("ENA", "enable", 0.375, 0.5),
+                input("SE", "test", 0.5, 0.4375),
+            ],
+            storage: Some(Storage {
+                kind: STATETABLE.to_string(),
+                variables: ("CLK ENA SE".to_string(), "IQ".to_string()),
+                attributes: vec![(
+                    "table".to_string(),
+                    "L L L : - : L , L L H : - : H , L H L : - : H , L H H : - : H , H - - : - : N "
+                        .to_string(),
+                )],
+            }),
+            arcs: vec![
+                gate_arc("(ENA) + (!ENA * SE)", "(ENA) | (~ENA & SE)", 10.0),
+                gate_arc("(!ENA * !SE)", "(~ENA & ~SE)", 20.0),
+            ],
+            attributes: vec![(
+                "clock_gating_integrated_cell".to_string(),
+                "latch_posedge_precontrol".to_string(),
+            )],
+        }
+    }
+
+    fn gate_text() -> String {
+        write_cell(&gate())
+    }
+
+    /// Reading `from` replaced by `to` must fail at the last line of `to`
+    /// and name `attribute`.
+    fn garbled_fails(from: &str, to: &str, attribute: &str) {
+        let text = gate_text();
+        assert!(text.contains(from), "`{from}` is not in the written gate");
+        let line = line_number(&text, from) + to.matches('\n').count();
+        let text = text.replacen(from, to, 1);
+        let err = read_cells(&text).unwrap_err();
+        assert!(
+            err.0.contains(&format!("line {line}:")) && err.0.contains(attribute),
+            "`{err}` does not name line {line} and `{attribute}`"
+        );
+    }
+
+    #[test]
+    fn gate_round_trip() {
+        let cell = gate();
+        let group = write_cell(&cell);
+        let text = write_library("aged_small", &small(), std::slice::from_ref(&group));
+        assert_eq!(read_cells(&text).unwrap(), vec![cell.clone()]);
+        assert_eq!(read_cells(&group).unwrap(), vec![cell.clone()]);
+
+        let mut cells = models();
+        cells.insert(1, cell);
+        let groups: Vec<String> = cells.iter().map(write_cell).collect();
+        let text = write_library("aged_small", &small(), &groups);
+        let back = read_cells(&text).unwrap();
+        assert_cells(&back, &cells);
+        assert_eq!(back[1], cells[1]);
+    }
+
+    #[test]
+    fn gate_form() {
+        let text = gate_text();
+        let expected = [
+            "    area : 0.405;\n    clock_gating_integrated_cell : latch_posedge_precontrol;\n",
+            "    statetable (\"CLK ENA SE\", \"IQ\") {\n      table : \"L L L : - : L , L L H",
+            "    pin (IQ) {\n      direction : internal;\n      internal_node : \"IQ\";\n    }\n",
+            "      clock_gate_out_pin : true;\n      state_function : \"CLK & IQ\";\n",
+            "      clock : true;\n      clock_gate_clock_pin : true;\n",
+            "        timing_type : combinational;\n        when : \"(ENA) + (!ENA * SE)\";\n        \
+             sdf_cond : \"(ENA) | (~ENA & SE)\";\n",
+        ];
+        for part in expected {
+            assert!(text.contains(part), "`{part}` is not in\n{text}");
+        }
+        assert!(text.find("statetable").unwrap() < text.find("pin (IQ)").unwrap());
+    }
+
+    #[test]
+    fn storage_groups_keep_their_form() {
+        let cells = models();
+        let flop = write_cell(&cells[0]);
+        assert!(flop.ends_with(
+            "    }\n    ff (IQN,IQNN) {\n      clocked_on : \"CLK\";\n      next_state : \"!D\";\n    }\n  }\n"
+        ));
+        let latch = write_cell(&cells[1]);
+        assert!(latch.ends_with(
+            "    }\n    latch (IQ,IQN) {\n      enable : \"CLK\";\n      data_in : \"D\";\n    }\n  }\n"
+        ));
+    }
+
+    #[test]
+    fn garbled_clock_gate_fails() {
+        let enable = "      clock_gate_enable_pin : true;";
+        garbled_fails(
+            enable,
+            "      clock_gate_enable_pin : yes;",
+            "clock_gate_enable_pin",
+        );
+        garbled_fails(
+            enable,
+            "      clock_gate_enable_pin : false;",
+            "clock_gate_enable_pin",
+        );
+        garbled_fails(
+            enable,
+            "      clock_gate_out_pin : true;",
+            "clock_gate_out_pin",
+        );
+        garbled_fails(
+            enable,
+            "      clock_gate_scan_pin : true;",
+            "clock_gate_scan_pin",
+        );
+        garbled_fails(
+            enable,
+            "      clock_gate_enable_pin : true;\n      clock_gate_test_pin : true;",
+            "clock_gate_test_pin",
+        );
+
+        let mut twice = gate();
+        twice.pins[4].clock_gate = Some("enable".to_string());
+        let text = write_cell(&twice);
+        let line = line_number(&text, "pin (SE)");
+        let err = read_cells(&text).unwrap_err();
+        assert!(
+            err.0.contains(&format!("line {line}:")) && err.0.contains("clock_gate_enable_pin"),
+            "{err}"
+        );
+    }
+
+    #[test]
+    fn garbled_statetable_fails() {
+        let table = "      table : \"L L L : - : L , L L H : - : H , L H L : - : H , L H H : - : H , H - - : - : N \";";
+        let text = gate_text().replacen(&format!("{table}\n"), "", 1);
+        let line = line_number(&text, "statetable (");
+        let err = read_cells(&text).unwrap_err();
+        assert!(
+            err.0.contains(&format!("line {line}:")) && err.0.contains("`table`"),
+            "{err}"
+        );
+
+        garbled_fails(table, "      table : \"\";", "table");
+        garbled_fails(table, "      tables : \"L - : - : N\";", "tables");
+        garbled_fails(
+            "statetable (\"CLK ENA SE\", \"IQ\")",
+            "statetable (\"CLK ENA SE\")",
+            "statetable",
+        );
+
+        let flop = "    ff (IQN,IQNN) {\n      clocked_on : \"CLK\";\n    }\n";
+        let text = gate_text().replacen("    pin (IQ) {", &format!("{flop}    pin (IQ) {{"), 1);
+        let line = line_number(&text, "ff (IQN,IQNN)");
+        let err = read_cells(&text).unwrap_err();
+        assert!(
+            err.0.contains(&format!("line {line}:")) && err.0.contains("second storage group"),
+            "{err}"
+        );
+    }
+
+    #[test]
+    fn garbled_internal_pin_fails() {
+        let node = "      internal_node : \"IQ\";";
+        garbled_fails(
+            node,
+            "      internal_node : \"IQ\";\n      capacitance : 0.5;",
+            "capacitance",
+        );
+        garbled_fails(
+            node,
+            "      internal_node : \"IQ\";\n      max_transition : 320;",
+            "max_transition",
+        );
+        garbled_fails(
+            node,
+            "      internal_node : \"IQ\";\n      related_power_pin : VDD;",
+            "related_power_pin",
+        );
+        garbled_fails(node, "      internal_node : \"\";", "internal_node");
+        garbled_fails(
+            "      state_function : \"CLK & IQ\";",
+            "      internal_node : \"IQ\";",
+            "internal_node",
+        );
+
+        let text = gate_text().replacen(&format!("{node}\n"), "", 1);
+        let line = line_number(&text, "pin (IQ)");
+        let err = read_cells(&text).unwrap_err();
+        assert!(
+            err.0.contains(&format!("line {line}:")) && err.0.contains("internal_node"),
+            "{err}"
+        );
+    }
+
+    #[test]
+    fn garbled_condition_fails() {
+        let when = "        when : \"(!ENA * !SE)\";";
+        garbled_fails(when, "        when : \"\";", "when");
+        garbled_fails(when, "        when : ;", "when");
+        garbled_fails(
+            when,
+            "        when : \"(!ENA * !SE)\";\n        when : \"(ENA)\";",
+            "when",
+        );
+        garbled_fails(
+            "        sdf_cond : \"(~ENA & ~SE)\";",
+            "        sdf_cond : \"\";",
+            "sdf_cond",
+        );
+        garbled_fails(
+            when,
+            "        when : \"(!ENA * !SE)\";\n        sdf_edges : both_edges;",
+            "sdf_edges",
+        );
     }
 
     #[test]

@@ -83,6 +83,7 @@ pub struct EdgeFigures {
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Figures {
+    /// A flop's clock to output, or a clock gate's clock to gated clock.
     Flop { rise: EdgeFigures, fall: EdgeFigures },
     /// Clock to output as the latch opens, and data to output through it.
     Latch { clock_rise: EdgeFigures, clock_fall: EdgeFigures, data_rise: EdgeFigures, data_fall: EdgeFigures },
@@ -96,8 +97,8 @@ impl Figures {
     /// Figures of one output edge of the arc that `role` names.
     pub fn edge(&self, role: Role, edge: Edge) -> Result<EdgeFigures> {
         match (self, role, edge) {
-            (Figures::Flop { rise, .. }, Role::Flop, Edge::Rise) => Ok(*rise),
-            (Figures::Flop { fall, .. }, Role::Flop, Edge::Fall) => Ok(*fall),
+            (Figures::Flop { rise, .. }, Role::Flop | Role::Gate, Edge::Rise) => Ok(*rise),
+            (Figures::Flop { fall, .. }, Role::Flop | Role::Gate, Edge::Fall) => Ok(*fall),
             (Figures::Latch { clock_rise, .. }, Role::LatchClock, Edge::Rise) => Ok(*clock_rise),
             (Figures::Latch { clock_fall, .. }, Role::LatchClock, Edge::Fall) => Ok(*clock_fall),
             (Figures::Latch { data_rise, .. }, Role::LatchData, Edge::Rise) => Ok(*data_rise),
@@ -141,6 +142,14 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
             check_end(ps("tend")?, timeline.stop, label)?;
             let fall = edge_figures(raw, vdd, label, "", "clk", Edge::Fall, timeline.segment)?;
             let rise = edge_figures(raw, vdd, label, "", "clk", Edge::Rise, timeline.segment)?;
+            Ok(Figures::Flop { rise, fall })
+        }
+        Stimulus::Gate { slew_ps, load_ff, wire, state } => {
+            let timeline = deck::gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd)?;
+            check_end(ps("tend")?, timeline.stop, label)?;
+            check_gate_open(raw, vdd, label, state)?;
+            let rise = edge_figures(raw, vdd, label, "", "clk", Edge::Rise, timeline.segment)?;
+            let fall = edge_figures(raw, vdd, label, "", "clk", Edge::Fall, timeline.segment)?;
             Ok(Figures::Flop { rise, fall })
         }
         Stimulus::Latch { slew_ps, load_ff, wire } => {
@@ -232,6 +241,18 @@ pub fn slowest(states: &[EdgeFigures]) -> Result<EdgeFigures> {
     }
 }
 
+/// A gated clock that stays low through the clock's high phase means the
+/// held state closed the gate, which is a fault of the cell file rather than
+/// of the simulation, so it gets its own message.
+fn check_gate_open(raw: &Raw, vdd: f64, label: &str, state: &BTreeMap<String, u8>) -> Result<()> {
+    let rose = raw.get("out50_rise").is_some_and(|v| v.is_finite());
+    let high = raw.get("end_rise").is_some_and(|v| *v > vdd / 2.0);
+    if !rose && !high {
+        fail!("{}: the gated clock shows no edge while the clock is high, so the state {:?} closes the gate", label, state);
+    }
+    Ok(())
+}
+
 fn check_end(tend_ps: f64, stop_ps: f64, label: &str) -> Result<()> {
     if tend_ps < stop_ps - END_TOLERANCE_PS {
         fail!("{}: transient ended at {:.1} ps before its stop at {:.1} ps", label, tend_ps, stop_ps);
@@ -315,6 +336,32 @@ mod tests {
         let fall = figures.edge(Role::Flop, Edge::Fall).unwrap();
         assert!((rise.delay_ps - 55.0).abs() < 1e-9 && (rise.transition_ps - 25.0).abs() < 1e-9);
         assert!((fall.delay_ps - 50.0).abs() < 1e-9 && (fall.transition_ps - 20.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn closed_gate_fails_with_its_own_message() {
+        let deck = crate::deck::test_deck_of(crate::cell::TEST_GATE);
+        let state = BTreeMap::from([("ENA".to_string(), 0u8), ("SE".to_string(), 0u8)]);
+        let pass = Pass {
+            deck: 0,
+            label: "gate fresh 20 ps".into(),
+            stimulus: Stimulus::Gate { slew_ps: 20.0, load_ff: 1.0, wire: deck::WireLoad::NONE, state },
+            max_step_ps: 1.0,
+            offsets: None,
+        };
+        let t = deck::gate_timeline(&deck.cell, 20.0, 1.0, &deck::WireLoad::NONE, 0.7).unwrap();
+        let mut raw = Raw::new();
+        raw.insert("tend".into(), t.stop * 1e-12);
+        raw.insert("clk_rise".into(), (t.rise_start + 12.5) * 1e-12);
+        raw.insert("pre_rise".into(), 0.0);
+        raw.insert("end_rise".into(), 0.001);
+        let err = figures(&deck, &pass, &raw).unwrap_err();
+        assert!(err.0.contains("gate fresh 20 ps") && err.0.contains("closes the gate"), "{}", err);
+
+        // an open gate that merely misses one crossing gets the usual message
+        raw.insert("end_rise".into(), 0.7);
+        let err = figures(&deck, &pass, &raw).unwrap_err();
+        assert!(err.0.contains("found no crossing"), "{}", err);
     }
 
     #[test]

@@ -123,6 +123,17 @@ impl ArcTables {
 pub enum Direction {
     Input,
     Output,
+    Internal,
+}
+
+impl Direction {
+    pub fn name(self) -> &'static str {
+        match self {
+            Direction::Input => "input",
+            Direction::Output => "output",
+            Direction::Internal => "internal",
+        }
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -130,8 +141,15 @@ pub struct Pin {
     pub name: String,
     pub direction: Direction,
     pub clock: bool,
+    /// Clock-gate role ("clock", "enable", "test" or "out"), written as
+    /// clock_gate_<role>_pin.
+    pub clock_gate: Option<String>,
     /// Output function, for example "IQN".
     pub function: Option<String>,
+    /// Output state function of a statetable cell, for example "CLK & IQ".
+    pub state_function: Option<String>,
+    /// Statetable node of an internal pin, for example "IQ".
+    pub internal_node: Option<String>,
     /// Measured input capacitance in fF (rise, fall); none for outputs.
     pub capacitance: Option<(f64, f64)>,
     /// Last load index, written as max_capacitance on outputs.
@@ -146,13 +164,20 @@ pub struct TimingArc {
     pub timing_type: String,
     /// Liberty timing_sense, for example "non_unate".
     pub timing_sense: String,
+    /// State condition of the arc, for example "(ENA) + (!ENA * SE)".
+    pub when: Option<String>,
+    /// The same condition in SDF syntax, for example "(ENA) | (~ENA & SE)".
+    pub sdf_cond: Option<String>,
     pub tables: ArcTables,
 }
 
-/// Storage group of a sequential cell (`ff` or `latch`).
+/// Storage group of a sequential cell (`ff`, `latch` or `statetable`).
+/// A statetable holds its input and internal node names as the two
+/// variables, ("CLK ENA SE", "IQ"), and its rows as the one attribute
+/// `table`.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Storage {
-    /// "ff" or "latch"
+    /// "ff", "latch" or "statetable"
     pub kind: String,
     pub variables: (String, String),
     /// Attribute name and value pairs in order, for example
