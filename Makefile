@@ -45,6 +45,7 @@ all:
 	mkdir -p $(FULL) build/cache
 	ln -sfn ../cache $(FULL)/cache
 	$(MAKE) --no-print-directory libs BUILD=$(FULL) CELLS="$(FULL_CELLS)"
+	$(MAKE) --no-print-directory check-capacitance check-gate-offset BUILD=$(FULL) CELLS="$(FULL_CELLS)"
 	$(MAKE) --no-print-directory signoff-full
 
 libs: $(BUILD)/lib/$(FRESH).lib $(BUILD)/lib/$(AGED).lib $(REFERENCES) \

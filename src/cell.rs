@@ -182,6 +182,13 @@ impl CellDef {
                 "gate" => self.validate_gate(arc)?,
                 other => fail!("cell file: stimulus '{}' is not built in this release", other),
             }
+            if let Some(when) = &arc.when {
+                for state in &arc.side_states {
+                    if !condition_holds(when, state).map_err(|e| Error(format!("cell file: when of arc {}: {}", arc.label(), e.0)))? {
+                        fail!("cell file: side_states of arc {}: the state {:?} is outside its when \"{}\"", arc.label(), state, when);
+                    }
+                }
+            }
         }
         Ok(())
     }
@@ -371,6 +378,86 @@ impl CellDef {
 
     pub fn outputs(&self) -> Vec<&PinDef> {
         self.pin.iter().filter(|p| p.direction == "output").collect()
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Liberty conditions
+// ----------------------------------------------------------------------------
+
+/// Value of a Liberty boolean expression (`!`, `*` or `&`, `+` or `|`, `^`,
+/// parentheses) with every pin it names taken from `levels`.
+pub fn condition_holds(text: &str, levels: &BTreeMap<String, u8>) -> Result<bool> {
+    let tokens: Vec<String> = {
+        let mut out = Vec::new();
+        let mut name = String::new();
+        for c in text.chars() {
+            if c.is_alphanumeric() || c == '_' {
+                name.push(c);
+                continue;
+            }
+            if !name.is_empty() {
+                out.push(std::mem::take(&mut name));
+            }
+            match c {
+                '!' | '*' | '&' | '+' | '|' | '^' | '(' | ')' => out.push(c.to_string()),
+                c if c.is_whitespace() => {}
+                c => fail!("'{}' is not read in \"{}\"", c, text),
+            }
+        }
+        if !name.is_empty() {
+            out.push(name);
+        }
+        out
+    };
+    let mut at = 0;
+    let value = condition_or(&tokens, &mut at, levels, text)?;
+    if at != tokens.len() {
+        fail!("\"{}\" has text after its end", text);
+    }
+    Ok(value)
+}
+
+fn condition_or(tokens: &[String], at: &mut usize, levels: &BTreeMap<String, u8>, text: &str) -> Result<bool> {
+    let mut value = condition_and(tokens, at, levels, text)?;
+    while *at < tokens.len() && ["+", "|", "^"].contains(&tokens[*at].as_str()) {
+        let operator = tokens[*at].clone();
+        *at += 1;
+        let right = condition_and(tokens, at, levels, text)?;
+        value = if operator == "^" { value != right } else { value || right };
+    }
+    Ok(value)
+}
+
+fn condition_and(tokens: &[String], at: &mut usize, levels: &BTreeMap<String, u8>, text: &str) -> Result<bool> {
+    let mut value = condition_not(tokens, at, levels, text)?;
+    while *at < tokens.len() && ["*", "&"].contains(&tokens[*at].as_str()) {
+        *at += 1;
+        value &= condition_not(tokens, at, levels, text)?;
+    }
+    Ok(value)
+}
+
+fn condition_not(tokens: &[String], at: &mut usize, levels: &BTreeMap<String, u8>, text: &str) -> Result<bool> {
+    let Some(token) = tokens.get(*at) else {
+        fail!("\"{}\" ends early", text);
+    };
+    *at += 1;
+    match token.as_str() {
+        "!" => Ok(!condition_not(tokens, at, levels, text)?),
+        "(" => {
+            let value = condition_or(tokens, at, levels, text)?;
+            if tokens.get(*at).map(String::as_str) != Some(")") {
+                fail!("\"{}\" has an open parenthesis", text);
+            }
+            *at += 1;
+            Ok(value)
+        }
+        name if name.chars().all(|c| c.is_alphanumeric() || c == '_') => match levels.get(name) {
+            Some(level) => Ok(*level == 1),
+            None => fail!("\"{}\" names {}, which the state does not hold", text, name),
+        },
+        other => fail!("\"{}\" has '{}' where a pin belongs", text, other),
     }
 }
 
@@ -667,5 +754,28 @@ mod tests {
         assert!(err.0.contains("statetable input 'nokit'"), "{}", err);
         let err = CellDef::read(&TEST_GATE.replace("clock_gating_integrated_cell = \"latch_posedge_precontrol\"\n", "")).unwrap_err();
         assert!(err.0.contains("clock_gating_integrated_cell"), "{}", err);
+    }
+
+    #[test]
+    fn conditions_read_as_liberty() {
+        let levels = |ena: u8, se: u8| BTreeMap::from([("ENA".to_string(), ena), ("SE".to_string(), se)]);
+        let enabled = "(ENA) + (!ENA * SE)";
+        let table: Vec<bool> = [(0, 0), (0, 1), (1, 0), (1, 1)].iter().map(|&(e, s)| condition_holds(enabled, &levels(e, s)).unwrap()).collect();
+        assert_eq!(table, [false, true, true, true]);
+        assert!(condition_holds("ENA ^ SE", &levels(1, 0)).unwrap());
+        assert!(!condition_holds("ENA & !SE | !ENA & SE", &levels(1, 1)).unwrap());
+        for garbled in ["(ENA + SE", "ENA +", "ENA SE", "ENA # SE"] {
+            assert!(condition_holds(garbled, &levels(1, 1)).is_err(), "{}", garbled);
+        }
+        let err = condition_holds("ENA * nokit", &levels(1, 1)).unwrap_err();
+        assert!(err.0.contains("nokit"), "{}", err);
+    }
+
+    #[test]
+    fn side_state_outside_its_when_fails() {
+        let err = CellDef::read(&TEST_GATE.replace("when = \"(ENA) + (!ENA * SE)\"", "when = \"ENA\"")).unwrap_err();
+        assert!(err.0.contains("outside its when"), "{}", err);
+        let err = CellDef::read(&TEST_GATE.replace("when = \"(ENA) + (!ENA * SE)\"", "when = \"(ENA + \"")).unwrap_err();
+        assert!(err.0.contains("when of arc CLK->GCLK"), "{}", err);
     }
 }

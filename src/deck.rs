@@ -39,10 +39,11 @@ pub const SETUP_GAP_PS: f64 = 150.0;
 pub const DRIVE_OHMS: f64 = 1e-3;
 pub const CAPACITANCE_SLEW_PS: f64 = 20.0;
 pub const CAPACITANCE_SETTLE_PS: f64 = 150.0;
-pub const RC_DRIVE_KOHM: f64 = 50.0;
+pub const RC_DRIVE_KOHM: f64 = 10.0;
 pub const RC_STEP_PS: f64 = 1.0;
 pub const RC_WINDOW_PS: f64 = 400.0;
-pub const RC_MAX_STEP_PS: f64 = 1.0;
+pub const CAPACITANCE_LEAD_PS: f64 = 400.0;
+pub const RC_MAX_STEP_PS: f64 = 0.25;
 pub const LADDER_SECTIONS: usize = 40;
 
 // ----------------------------------------------------------------------------
@@ -463,8 +464,14 @@ pub struct CapacitanceTimeline {
     pub pin: Wave,
 }
 
+/// The pin first rises and falls once unmeasured, and both methods then wait
+/// the same lead time before their measured edges. Without that, D of
+/// DLLx1_ASAP7_75t_SL with CLK high drew 4.9 % more charge on the ramp than
+/// through the resistor, because the two rises came at different times after
+/// the uic start and found the latch's inner nodes at different levels.
 pub fn capacitance_timeline(ramp: f64, settle: f64, vdd: f64) -> CapacitanceTimeline {
-    let rise_start = START_PS + settle;
+    let first_fall = START_PS + ramp + CAPACITANCE_LEAD_PS / 2.0;
+    let rise_start = first_fall + ramp + CAPACITANCE_LEAD_PS;
     let rise_end = rise_start + ramp + settle;
     let fall_start = rise_end + 1.0;
     let fall_end = fall_start + ramp + settle;
@@ -474,7 +481,17 @@ pub fn capacitance_timeline(ramp: f64, settle: f64, vdd: f64) -> CapacitanceTime
         fall_start,
         fall_end,
         stop: fall_end + 1.0,
-        pin: vec![(0.0, 0.0), (rise_start, 0.0), (rise_start + ramp, vdd), (fall_start, vdd), (fall_start + ramp, 0.0)],
+        pin: vec![
+            (0.0, 0.0),
+            (START_PS, 0.0),
+            (START_PS + ramp, vdd),
+            (first_fall, vdd),
+            (first_fall + ramp, 0.0),
+            (rise_start, 0.0),
+            (rise_start + ramp, vdd),
+            (fall_start, vdd),
+            (fall_start + ramp, 0.0),
+        ],
     }
 }
 
@@ -503,6 +520,12 @@ impl Pass {
                 if let Ok(timeline) = gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, deck.corner.vdd) {
                     hasher.update(format!("{:?}", timeline).as_bytes());
                 }
+            }
+            Stimulus::Capacitance { slew_ps, .. } => {
+                hasher.update(format!("{:?}", capacitance_timeline(slew_ps / 0.8, CAPACITANCE_SETTLE_PS, deck.corner.vdd)).as_bytes());
+            }
+            Stimulus::CapacitanceRc { .. } => {
+                hasher.update(format!("{:?}|{}", capacitance_timeline(RC_STEP_PS, RC_WINDOW_PS, deck.corner.vdd), RC_DRIVE_KOHM).as_bytes());
             }
             _ => {}
         }

@@ -802,121 +802,155 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         predicted_ps: predicted,
     };
 
-    // Lumped escalation
+    // Escalation: the lumped set first, then the wire set, until no unseen
+    // point misses or the sets are exhausted
     let mut stages = Vec::new();
-    let mut stage = 0;
-    let (aged_points, aged_extended, mut unseen) = loop {
-        let set = lumped_set(stage)?;
-        let wanted: Vec<Point> = set.iter().map(|&(i, j)| Point::new(slews[i], extended[j], 0.0, true)).collect();
-        memo.need(&wanted)?;
-        let tables = aged_tables(memo, &fresh_extended, &set)?;
-        let mut ratios = BTreeMap::new();
+    let (mut lumped_start, mut wire_start) = (0, 0);
+    let (aged_points, aged_liberty, wire_points, derate, alpha, unseen, unseen_lookup) = loop {
+        // Lumped escalation
+        let mut stage = lumped_start;
+        let (aged_points, aged_extended, mut unseen) = loop {
+            let set = lumped_set(stage)?;
+            let wanted: Vec<Point> = set.iter().map(|&(i, j)| Point::new(slews[i], extended[j], 0.0, true)).collect();
+            memo.need(&wanted)?;
+            let tables = aged_tables(memo, &fresh_extended, &set)?;
+            let mut ratios = BTreeMap::new();
+            for edge in Edge::BOTH {
+                ratios.insert(edge, aged_ratios(memo, fresh_extended.delay(edge), &set, edge)?);
+            }
+            let mut found = Vec::new();
+            for &(slew, load) in &lumped_unseen {
+                for edge in Edge::BOTH {
+                    let direct_fresh = delay(memo, &Point::new(slew, load, 0.0, false), edge)?;
+                    let direct_aged = delay(memo, &Point::new(slew, load, 0.0, true), edge)?;
+                    let ratio = surrogate::ratio_at(fresh_extended.delay(edge), &ratios[&edge], slew, load)?;
+                    found.push(unseen_point(slew, load, 0.0, edge, direct_fresh, direct_aged, direct_fresh * ratio));
+                }
+            }
+            let missed = found.iter().any(|p| p.misses());
+            let line = stage_line("lumped", stage, set.len(), &found);
+            if !stages.contains(&line) {
+                stages.push(line);
+            }
+            if !missed || stage + 1 == surrogate::LUMPED_STAGES {
+                break (set, tables, found);
+            }
+            stage += 1;
+        };
+
+        let lumped_stage = stage;
+
+        // Wire escalation
+        let mut stage = wire_start;
+        let (wire_points, residual_points, wired) = loop {
+            let set = wire_set(stage)?;
+            let wanted: Vec<Point> = set.iter().map(|&(i, j, length)| Point::new(slews[i], loads[j], length, true)).collect();
+            memo.need(&wanted)?;
+            let mut residuals: BTreeMap<Edge, Vec<ResidualPoint>> = BTreeMap::new();
+            for &(i, j, length) in &set {
+                let wire = wire_load(memo.model, length);
+                for edge in Edge::BOTH {
+                    let fresh_point = Point::new(slews[i], loads[j], length, false);
+                    let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), delay(memo, &fresh_point, edge)?, slews[i], loads[j], &wire)?;
+                    let direct = delay(memo, &Point::new(slews[i], loads[j], length, true), edge)?;
+                    residuals.entry(edge).or_default().push(ResidualPoint { slew: slews[i], load: loads[j], length, value: direct - predicted.prediction.aged_ps });
+                }
+            }
+            let mut found = Vec::new();
+            for &(slew, load, length) in &wired_unseen {
+                let wire = wire_load(memo.model, length);
+                for edge in Edge::BOTH {
+                    let direct_fresh = delay(memo, &Point::new(slew, load, length, false), edge)?;
+                    let direct_aged = delay(memo, &Point::new(slew, load, length, true), edge)?;
+                    let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), direct_fresh, slew, load, &wire)?;
+                    let residual = surrogate::residual(&residuals[&edge], slew, load, length)?;
+                    found.push(unseen_point(slew, load, length, edge, direct_fresh, direct_aged, predicted.prediction.aged_ps + residual));
+                }
+            }
+            let missed = found.iter().any(|p| p.misses());
+            let line = stage_line("wire", stage, set.len(), &found);
+            if !stages.contains(&line) {
+                stages.push(line);
+            }
+            if !missed || stage + 1 == surrogate::WIRE_STAGES {
+                break (set, residuals, found);
+            }
+            stage += 1;
+        };
+        unseen.extend(wired);
+
+        // Aged Liberty tables on the Liberty grid
+        let aged_liberty = ArcTables {
+            cell_rise: narrow(&aged_extended.cell_rise, loads.len()),
+            cell_fall: narrow(&aged_extended.cell_fall, loads.len()),
+            rise_transition: narrow(&aged_extended.rise_transition, loads.len()),
+            fall_transition: narrow(&aged_extended.fall_transition, loads.len()),
+        };
+
+        // Derate rows, alpha and its second derivation
+        let mut derate = Vec::new();
+        let mut alpha = Vec::new();
+        let row = |edge: Edge, slew: f64, load: f64, wire_um: f64, fresh_ps: f64, aged_ps: f64, alpha: f64, simulated: bool| DerateRow {
+            cell: plan.cell.name.clone(),
+            arc: plan.label.clone(),
+            edge,
+            slew_ps: slew,
+            load_ff: load,
+            wire_um,
+            fresh_ps,
+            aged_ps,
+            alpha,
+            source: if simulated { "simulated" } else { "predicted" }.to_string(),
+        };
         for edge in Edge::BOTH {
-            ratios.insert(edge, aged_ratios(memo, fresh_extended.delay(edge), &set, edge)?);
-        }
-        let mut found = Vec::new();
-        for &(slew, load) in &lumped_unseen {
-            for edge in Edge::BOTH {
-                let direct_fresh = delay(memo, &Point::new(slew, load, 0.0, false), edge)?;
-                let direct_aged = delay(memo, &Point::new(slew, load, 0.0, true), edge)?;
-                let ratio = surrogate::ratio_at(fresh_extended.delay(edge), &ratios[&edge], slew, load)?;
-                found.push(unseen_point(slew, load, 0.0, edge, direct_fresh, direct_aged, direct_fresh * ratio));
-            }
-        }
-        let missed = found.iter().any(|p| p.misses());
-        stages.push(stage_line("lumped", stage, set.len(), &found));
-        if !missed || stage + 1 == surrogate::LUMPED_STAGES {
-            break (set, tables, found);
-        }
-        stage += 1;
-    };
-
-    // Wire escalation
-    let mut stage = 0;
-    let (wire_points, residual_points, wired) = loop {
-        let set = wire_set(stage)?;
-        let wanted: Vec<Point> = set.iter().map(|&(i, j, length)| Point::new(slews[i], loads[j], length, true)).collect();
-        memo.need(&wanted)?;
-        let mut residuals: BTreeMap<Edge, Vec<ResidualPoint>> = BTreeMap::new();
-        for &(i, j, length) in &set {
-            let wire = wire_load(memo.model, length);
-            for edge in Edge::BOTH {
-                let fresh_point = Point::new(slews[i], loads[j], length, false);
-                let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), delay(memo, &fresh_point, edge)?, slews[i], loads[j], &wire)?;
-                let direct = delay(memo, &Point::new(slews[i], loads[j], length, true), edge)?;
-                residuals.entry(edge).or_default().push(ResidualPoint { slew: slews[i], load: loads[j], length, value: direct - predicted.prediction.aged_ps });
-            }
-        }
-        let mut found = Vec::new();
-        for &(slew, load, length) in &wired_unseen {
-            let wire = wire_load(memo.model, length);
-            for edge in Edge::BOTH {
-                let direct_fresh = delay(memo, &Point::new(slew, load, length, false), edge)?;
-                let direct_aged = delay(memo, &Point::new(slew, load, length, true), edge)?;
-                let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), direct_fresh, slew, load, &wire)?;
-                let residual = surrogate::residual(&residuals[&edge], slew, load, length)?;
-                found.push(unseen_point(slew, load, length, edge, direct_fresh, direct_aged, predicted.prediction.aged_ps + residual));
-            }
-        }
-        let missed = found.iter().any(|p| p.misses());
-        stages.push(stage_line("wire", stage, set.len(), &found));
-        if !missed || stage + 1 == surrogate::WIRE_STAGES {
-            break (set, residuals, found);
-        }
-        stage += 1;
-    };
-    unseen.extend(wired);
-
-    // Aged Liberty tables on the Liberty grid
-    let aged_liberty = ArcTables {
-        cell_rise: narrow(&aged_extended.cell_rise, loads.len()),
-        cell_fall: narrow(&aged_extended.cell_fall, loads.len()),
-        rise_transition: narrow(&aged_extended.rise_transition, loads.len()),
-        fall_transition: narrow(&aged_extended.fall_transition, loads.len()),
-    };
-
-    // Derate rows, alpha and its second derivation
-    let mut derate = Vec::new();
-    let mut alpha = Vec::new();
-    let row = |edge: Edge, slew: f64, load: f64, wire_um: f64, fresh_ps: f64, aged_ps: f64, alpha: f64, simulated: bool| DerateRow {
-        cell: plan.cell.name.clone(),
-        arc: plan.label.clone(),
-        edge,
-        slew_ps: slew,
-        load_ff: load,
-        wire_um,
-        fresh_ps,
-        aged_ps,
-        alpha,
-        source: if simulated { "simulated" } else { "predicted" }.to_string(),
-    };
-    for edge in Edge::BOTH {
-        for (i, &slew) in slews.iter().enumerate() {
-            for (j, &load) in loads.iter().enumerate() {
-                let d = fresh.delay(edge).values[i][j];
-                derate.push(row(edge, slew, load, 0.0, d, aged_liberty.delay(edge).values[i][j], 1.0, aged_points.contains(&(i, j))));
-                for (length, tables) in &fresh_wired {
-                    let wire = wire_load(memo.model, *length);
-                    let d = tables.delay(edge).values[i][j];
-                    let estimate = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), d, slew, load, &wire)?;
-                    let prediction = estimate.prediction;
-                    let residual = surrogate::residual(&residual_points[&edge], slew, load, *length)?;
-                    let simulated = wire_points.contains(&(i, j, *length));
-                    derate.push(row(edge, slew, load, *length, d, prediction.aged_ps + residual, prediction.alpha, simulated));
-                    if profile.pmos > 0.0 || profile.nmos > 0.0 {
-                        alpha.push(AlphaCheck {
-                            edge,
-                            slew_ps: slew,
-                            load_ff: load,
-                            wire_um: *length,
-                            closed: prediction.alpha,
-                            from_paths: surrogate::alpha_from_paths(estimate.fresh.req_kohm, estimate.aged.req_kohm, &estimate.rc, load)?,
-                        });
+            for (i, &slew) in slews.iter().enumerate() {
+                for (j, &load) in loads.iter().enumerate() {
+                    let d = fresh.delay(edge).values[i][j];
+                    derate.push(row(edge, slew, load, 0.0, d, aged_liberty.delay(edge).values[i][j], 1.0, aged_points.contains(&(i, j))));
+                    for (length, tables) in &fresh_wired {
+                        let wire = wire_load(memo.model, *length);
+                        let d = tables.delay(edge).values[i][j];
+                        let estimate = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), d, slew, load, &wire)?;
+                        let prediction = estimate.prediction;
+                        let residual = surrogate::residual(&residual_points[&edge], slew, load, *length)?;
+                        let simulated = wire_points.contains(&(i, j, *length));
+                        derate.push(row(edge, slew, load, *length, d, prediction.aged_ps + residual, prediction.alpha, simulated));
+                        if profile.pmos > 0.0 || profile.nmos > 0.0 {
+                            alpha.push(AlphaCheck {
+                                edge,
+                                slew_ps: slew,
+                                load_ff: load,
+                                wire_um: *length,
+                                closed: prediction.alpha,
+                                from_paths: surrogate::alpha_from_paths(estimate.fresh.req_kohm, estimate.aged.req_kohm, &estimate.rc, load)?,
+                            });
+                        }
                     }
                 }
             }
         }
-    }
+
+        // Derate table read at the unseen points
+        let mut unseen_lookup = Vec::new();
+        for point in &unseen {
+            unseen_lookup.push(derate::lookup(&derate, &point.cell, &point.arc, point.edge, point.slew_ps, point.load_ff, point.wire_um)?);
+        }
+
+        // A derate table that misses at an unseen point escalates like a miss
+        // of the surrogate, at no load or with a wire as the point lies.
+        let table_missed = |at_zero: bool| unseen.iter().zip(&unseen_lookup).any(|(p, l)| (p.wire_um == 0.0) == at_zero && !verify::derate_agrees(*l, p.aged_ps / p.fresh_ps));
+        if table_missed(true) && lumped_stage + 1 < surrogate::LUMPED_STAGES {
+            stages.push(format!("lumped stage {}: the derate table misses at an unseen point", lumped_stage));
+            lumped_start = lumped_stage + 1;
+            continue;
+        }
+        if table_missed(false) && stage + 1 < surrogate::WIRE_STAGES {
+            stages.push(format!("wire stage {}: the derate table misses at an unseen point", stage));
+            wire_start = stage + 1;
+            continue;
+        }
+        break (aged_points, aged_liberty, wire_points, derate, alpha, unseen, unseen_lookup);
+    };
 
     // Measured alpha at the aged wire points
     let mut measured_alpha = Vec::new();
@@ -945,12 +979,6 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
                 formula: row.map_or(f64::NAN, |r| r.alpha),
             });
         }
-    }
-
-    // Derate table read at the unseen points
-    let mut unseen_lookup = Vec::new();
-    for point in &unseen {
-        unseen_lookup.push(derate::lookup(&derate, &point.cell, &point.arc, point.edge, point.slew_ps, point.load_ff, point.wire_um)?);
     }
 
     // Misses
@@ -1073,6 +1101,9 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
     let mut unseen = Vec::new();
     for (k, point) in results[0].unseen.iter().enumerate() {
         let points: Vec<&UnseenPoint> = results.iter().map(|r| &r.unseen[k]).collect();
+        if points.iter().any(|p| p.edge != point.edge || p.slew_ps != point.slew_ps || p.load_ff != point.load_ff || p.wire_um != point.wire_um) {
+            fail!("{} {}: unseen points of the side states are not in one order", plan.cell.name, plan.label);
+        }
         let mut merged = point.clone();
         merged.fresh_ps = points.iter().map(|p| p.fresh_ps).fold(f64::MIN, f64::max);
         merged.aged_ps = points.iter().map(|p| p.aged_ps).fold(f64::MIN, f64::max);
@@ -1092,10 +1123,14 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
         misses.extend(result.misses.iter().map(|m| format!("{} in {}", m, name(k))));
     }
     if let Some(profile) = profile {
-        let slowest_misses = verify::unseen_misses(&unseen);
+        let mut slowest_misses = verify::unseen_misses(&unseen);
         for (point, lookup) in unseen.iter().zip(&unseen_lookup) {
-            if !verify::derate_agrees(*lookup, point.aged_ps / point.fresh_ps) {
-                misses.push(format!("{}: derate table reads {:.5}, direct derate of the slowest state {:.5}", point.label(), lookup, point.aged_ps / point.fresh_ps));
+            let direct = point.aged_ps / point.fresh_ps;
+            if !verify::derate_agrees(*lookup, direct) {
+                slowest_misses.push(format!(
+                    "{}: derate table reads {:.5}, direct derate of the slowest state {:.5} ({:+.5} against {})",
+                    point.label(), lookup, direct, lookup - direct, verify::DERATE_BOUND
+                ));
             }
         }
         misses.extend(slowest_misses.iter().cloned());
@@ -1460,5 +1495,77 @@ mod tests {
         assert_eq!(passes.len(), 2);
         assert!(matches!(&passes[1].stimulus, Stimulus::Gate { state, .. } if state.get("SE") == Some(&1)));
         assert_ne!(passes[0].hash(&deck), passes[1].hash(&deck));
+    }
+
+    fn state_result(fresh_at: [f64; 2], derate: f64, unseen_fresh: f64, miss: &str) -> ArcResult {
+        let cell = "X".to_string();
+        let mut rows = Vec::new();
+        for (i, slew) in [10.0, 30.0].into_iter().enumerate() {
+            for load in [1.0, 2.0] {
+                for wire_um in [0.0, 100.0] {
+                    rows.push(DerateRow {
+                        cell: cell.clone(),
+                        arc: "CLK->QN".into(),
+                        edge: Edge::Rise,
+                        slew_ps: slew,
+                        load_ff: load,
+                        wire_um,
+                        fresh_ps: fresh_at[i],
+                        aged_ps: fresh_at[i] * derate,
+                        alpha: 1.0,
+                        source: "predicted".into(),
+                    });
+                }
+            }
+        }
+        let unseen = UnseenPoint {
+            cell,
+            arc: "CLK->QN".into(),
+            edge: Edge::Rise,
+            slew_ps: 20.0,
+            load_ff: 1.5,
+            wire_um: 0.0,
+            fresh_ps: unseen_fresh,
+            aged_ps: unseen_fresh * derate,
+            predicted_ps: unseen_fresh * derate,
+        };
+        let mut result = result_with(tables_with(fresh_at[0], 7.0));
+        result.aged = Some(tables_with(fresh_at[0] * derate, 8.0));
+        result.derate = rows;
+        result.unseen = vec![unseen];
+        result.wire_terms = vec![(Edge::Rise, fresh_at[1]), (Edge::Fall, 1.0)];
+        result.misses = if miss.is_empty() { Vec::new() } else { vec![miss.to_string()] };
+        result
+    }
+
+    /// Two states that each meet the derate bound, whose slower state flips
+    /// between two slews: the merged table misses at the unseen point between.
+    #[test]
+    fn merge_states_in_both_orders() {
+        let cell = CellDef::read(crate::cell::TEST_CELL).unwrap();
+        let plan = ArcPlan { cell: &cell, label: "CLK->QN".into(), slews: Vec::new(), loads: Vec::new(), extended: Vec::new(), lengths: Vec::new() };
+        let profile = Profile { name: "t".into(), pmos: 0.05, nmos: 0.025 };
+        let states = vec![BTreeMap::from([("SE".to_string(), 0u8)]), BTreeMap::from([("SE".to_string(), 1u8)])];
+        let data = || state_result([30.0, 30.0], 1.1, 30.0, "");
+        let scan = || state_result([29.0, 31.0], 1.16, 30.0, "scan miss");
+        for (results, names) in [(vec![data(), scan()], states.clone()), (vec![scan(), data()], vec![states[1].clone(), states[0].clone()])] {
+            let merged = merge_states(&plan, &names, results, Some(&profile)).unwrap();
+            let first = &merged.derate[0];
+            assert_eq!((first.slew_ps, first.fresh_ps), (10.0, 30.0));
+            assert!((first.aged_ps - 29.0 * 1.16).abs() < 1e-12);
+            let last = merged.derate.last().unwrap();
+            assert!((last.fresh_ps - 31.0).abs() < 1e-12 && (last.aged_ps - 31.0 * 1.16).abs() < 1e-12);
+            let point = &merged.unseen[0];
+            assert!((point.aged_ps - 34.8).abs() < 1e-9 && (point.fresh_ps - 30.0).abs() < 1e-12);
+            assert!(merged.unseen_misses.iter().any(|m| m.contains("derate table reads 1.14067")), "{:?}", merged.unseen_misses);
+            assert!(merged.misses.iter().any(|m| m == "scan miss in {\"SE\": 1}"), "{:?}", merged.misses);
+            assert_eq!(merged.wire_terms[0], (Edge::Rise, 31.0));
+            assert_eq!(merged.aged.as_ref().unwrap().cell_rise.values[1][1], 29.0 * 1.16);
+        }
+
+        // unseen points of the states at different places
+        let mut moved = scan();
+        moved.unseen[0].slew_ps = 25.0;
+        assert!(merge_states(&plan, &states, vec![data(), moved], Some(&profile)).is_err());
     }
 }

@@ -1,4 +1,5 @@
-# ICGx1_ASAP7_75t_R held in its gated state (ENA = 0, SE = 0), for the closed-gate test
+# ICGx1_ASAP7_75t_R held in its gated state (ENA = 0, SE = 0) with no when, so the
+# file is read and the closed-gate pass runs
 
 name         = "ICGx1_ASAP7_75t_R"
 netlist      = "asap7sc7p5t_28_R.sp"
@@ -52,7 +53,5 @@ related_pin  = "CLK"
 pin          = "GCLK"
 timing_type  = "combinational"
 timing_sense = "positive_unate"
-when         = "(ENA) + (!ENA * SE)"
-sdf_cond     = "(ENA) | (~ENA & SE)"
 stimulus     = "gate"
 side_states  = [{ ENA = 0, SE = 0 }]

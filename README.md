@@ -8,12 +8,12 @@ The two commands below do all the work on a fresh machine of the project's kind.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the crate and the full library of the default profile in `build/full` (fresh `lib/cravel_tt.lib`, aged `lib/cravel_tt_eol_bti.lib`, the derate table `derate/cravel_tt_eol_bti.csv` and the misses `misses/cravel_tt_eol_bti.txt`), then runs `signoff` on it (`make signoff-full`) |
+| `make` | builds the crate and the full library of the default profile in `build/full` (fresh `lib/cravel_tt.lib`, aged `lib/cravel_tt_eol_bti.lib`, the derate table `derate/cravel_tt_eol_bti.csv` and the misses `misses/cravel_tt_eol_bti.txt`), runs the capacitance and gate-offset checks on its six cells, then runs `signoff` on it (`make signoff-full`) |
 | `make test` | unit tests, the project's checks, both `signoff` runs whole on the CI sample, and the pending list |
 
-The full library holds DFFHQNx1_ASAP7_75t_R, DHLx2_ASAP7_75t_R and DLLx1_ASAP7_75t_SL, and is built before a release. CI builds the sample DFFHQNx1_ASAP7_75t_R and DHLx2_ASAP7_75t_R in `build/`. Both builds share the pass cache `build/cache`, so passes simulated for one are not simulated again for the other.
+The full library holds the six cells DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_L, SDFHx2_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_SL and ICGx1_ASAP7_75t_R, and is built before a release. CI builds the sample DFFHQNx1_ASAP7_75t_R, DHLx2_ASAP7_75t_R and ICGx1_ASAP7_75t_R in `build/`, which covers the flip-flop, latch and clock-gate stimuli and both load grids. Both builds share the pass cache `build/cache`, so passes simulated for one are not simulated again for the other.
 
-`.ci/run` runs `make test`, which calls its stages (unit, libs, checks, signoff, pending) one by one and prints the time of each. `make checks` runs the project's own checks, which are listed in `doc/characterisation.rst` and `doc/wires.rst`. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
+`.ci/run` runs `make test`, which calls its stages (unit, libs, checks, signoff, pending) one by one and prints the time of each. The unit stage is `cargo test --release`, which also runs the tests in `tests/*.rs` against the built binary. `make checks` runs the project's own checks, which are listed in `doc/characterisation.rst` and `doc/wires.rst`. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
 
 ## 2 Tools
 
