@@ -828,10 +828,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
                 }
             }
             let missed = found.iter().any(|p| p.misses());
-            let line = stage_line("lumped", stage, set.len(), &found);
-            if !stages.contains(&line) {
-                stages.push(line);
-            }
+            note_stage(&mut stages, stage_line("lumped", stage, set.len(), &found));
             if !missed || stage + 1 == surrogate::LUMPED_STAGES {
                 break (set, tables, found);
             }
@@ -868,10 +865,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
                 }
             }
             let missed = found.iter().any(|p| p.misses());
-            let line = stage_line("wire", stage, set.len(), &found);
-            if !stages.contains(&line) {
-                stages.push(line);
-            }
+            note_stage(&mut stages, stage_line("wire", stage, set.len(), &found));
             if !missed || stage + 1 == surrogate::WIRE_STAGES {
                 break (set, residuals, found);
             }
@@ -1164,6 +1158,13 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
         misses,
         state_spread: Some(spread),
     })
+}
+
+/// A stage line, once: a stage run again after a later miss adds nothing.
+fn note_stage(stages: &mut Vec<String>, line: String) {
+    if !stages.contains(&line) {
+        stages.push(line);
+    }
 }
 
 fn stage_line(kind: &str, stage: usize, count: usize, found: &[UnseenPoint]) -> String {

@@ -641,20 +641,25 @@ fn bench_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> {
     let mut setup = Setup::new(corner, &scratch, 1)?;
     let decks = vec![setup.characterisation_deck(&cell)?];
     let (slews, loads) = setup.grid(&cell, 0)?;
-    let mut text = String::from("slew_ps  load_ff  seconds\n");
+    let mut text = String::from("slew_ps  load_ff  seconds per pass\n");
     let mut times = Vec::new();
     for k in 0..slews.len().min(loads.len()) {
         setup.runner.cache = scratch.join(format!("cache{}", k));
         let wire = WireLoad::NONE;
         let passes = flow::timing_passes(0, &cell, 0, slews[k], loads[k], wire, deck::max_step_ps(&cell, loads[k], &wire), None);
         let outcome = setup.runner.run(&decks, &passes)?;
-        let seconds: f64 = outcome.scripts.iter().map(|(s, _)| s).sum();
+        let seconds = outcome.scripts.iter().map(|(s, _)| s).sum::<f64>() / passes.len() as f64;
         times.push(seconds);
         let _ = writeln!(text, "{:>7} {:>8} {:>8.3}", slews[k], loads[k], seconds);
     }
     let mean = times.iter().sum::<f64>() / times.len() as f64;
     let worst = times.iter().cloned().fold(0.0, f64::max);
-    let _ = writeln!(text, "mean {:.3} s, worst {:.3} s over {} passes on the grid diagonal, one ngspice process each", mean, worst, times.len());
+    let states = flow::timing_passes(0, &cell, 0, slews[0], loads[0], WireLoad::NONE, 1.0, None).len();
+    let _ = writeln!(
+        text,
+        "mean {:.3} s, worst {:.3} s per pass over {} points on the grid diagonal, {} pass(es) per point, one ngspice process each",
+        mean, worst, times.len(), states
+    );
     print!("{}", text);
     write(&cli.build.join("report").join(format!("bench_{}.txt", cell.name)), &text)
 }
