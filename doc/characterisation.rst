@@ -58,11 +58,27 @@ Delay                         50 % of VDD on input and output
 Transition                    10 to 90 % of VDD
 ============================  =============================================
 
-R_drive is the conservative drive value of the cell file: 5 kohm for
-DFFHQNx1, 4 kohm for DHLx2 and 3 kohm for DLLx1. The slope of the 50 %
-delay against load at 20 ps is 4.05, 2.04 and 2.94 kohm on the three cells.
-DLLx1 first had 5 kohm, which set a 2.5 ps step at (5 ps, 0.72 fF, 50 um),
-and D->Q rise then missed the half-step check by 0.116 ps.
+R_drive is the drive value of the cell file, listed below beside the slope
+of the 50 % rise delay against load between the last two load indices at
+20 ps.
+
+====================  ==========  ==========
+Cell                  R_drive     Slope
+====================  ==========  ==========
+DFFHQNx1_ASAP7_75t_R  5 kohm      4.05 kohm
+DFFHQNx3_ASAP7_75t_L  2 kohm      1.14 kohm
+SDFHx2_ASAP7_75t_R    3 kohm      2.03 kohm
+DHLx2_ASAP7_75t_R     4 kohm      2.04 kohm
+DLLx1_ASAP7_75t_SL    3 kohm      2.94 kohm
+ICGx1_ASAP7_75t_R     3 kohm      4.04 kohm
+====================  ==========  ==========
+
+A larger value lengthens the window and coarsens the step. DLLx1 first had
+5 kohm, which set a 2.5 ps step at (5 ps, 0.72 fF, 50 um), and D->Q rise then
+missed the half-step check by 0.116 ps. ICGx1 first had 4 kohm, and its
+CLK->GCLK fall at the same point missed by 0.117 ps (46.115 ps against
+46.232 ps at half step). Its 3 kohm lies below its slope, and
+every one of its windows still met the settle checks of section 2.2.
 
 The maximum step follows the output edge because a fixed 5 ps step failed the
 half-step check at (5 ps, 0.72 fF) by 0.21 ps, a 2.5 ps step failed it on
@@ -99,11 +115,40 @@ state does not hold the clock at the transparent level, is refused. The
 output level before each measured edge is part of the convergence check, so
 an output that followed D through a latch meant to be opaque fails the pass.
 
-Where a flip-flop arc lists more than one side state (levels held on other
-inputs), one pass is run per state, and each table point takes the state
-with the largest delay together with that state's own transition. The aged
-ratio of a point is taken between the slowest fresh and the slowest aged
-state.
+Side states are levels held on the inputs that the stimulus does not drive.
+Each state of a flip-flop arc must hold every input except the clock and one
+data pin, and that pin carries the data of the state's pass.
+SDFHx2_ASAP7_75t_R is measured with SE = 0 and SI = 0 (data from D) and with
+SE = 1 and D = 0 (data from SI). One pass is run per state, and each state
+goes through the whole method on its own: fresh table, half-step check, aged
+points with their escalation, wire points and unseen points. The written
+fresh and aged tables then take, at each point and edge, the state with the
+larger delay together with that state's own transition, and the derate is
+the slower aged delay over the slower fresh delay. The slowest state is taken
+this late because the slowest fresh state need not be the slowest aged one.
+The cell report gives the largest fresh delay difference between the states.
+The unselected data pin is held low, and the states with it high are not
+measured (section 4.3).
+A state that leaves an input free, or that names a pin the cell lacks, is
+refused with a message naming ``side_states`` before anything is written.
+
+A clock-gate pass holds the enable and test pins at one enabling state from
+the start. The clock stays low for 200 ps, so that the enable latch loads the
+state, and then rises and falls once. The rising and the falling gated clock
+are measured on those two clock edges. ICGx1_ASAP7_75t_R is measured with
+ENA = 1 and SE = 0 and with ENA = 0 and SE = 1, one pass per state, and its
+two states are merged as above. Its timing group carries the condition of
+the platform's enabled arcs, ``(ENA) + (!ENA * SE)``, which also allows
+ENA = 1 with SE = 1, which is not measured (section 4.3). A state that closes the gate
+(ENA = 0 and SE = 0) leaves the gated clock low through the high phase of the
+clock, and its pass fails with its own message.
+
+The platform Liberty splits CLK->GCLK into a conditional fall group for the
+enabling states, a conditional fall group for ENA = 0 and SE = 0 and an
+unconditional group with both edges. Cravel writes one combinational group
+with both edges under the enabling condition. The fall of the gated clock
+after the enable has dropped while the clock is high, which the platform's
+second group times, is not measured.
 
 2.2 Convergence check
 ---------------------
@@ -129,14 +174,25 @@ and the corners of every wired table, against a half step
 The capacitance of an input pin is the charge drawn from its source over one
 20 ps ramp, divided by VDD. The rising and falling edges are integrated
 separately over the ramp and 150 ps after it, and each is the largest over
-the states listed in the cell file (CLK with D = 0 and 1, D with CLK = 0 and
-1). ``capacitance`` is the larger of the two edges.
+the states listed in the cell file (on DFFHQNx1, CLK with D = 0 and 1 and D
+with CLK = 0 and 1). The clock of SDFHx2 and ICGx1 is measured with the scan
+or enable path both selected and not, and SE, SI, ENA with the clock at both
+levels. ``capacitance`` is the larger of the two edges.
 
-A second simulation drives the pin with a 1 ps step through 50 kohm and
-integrates the source current until the pin has settled. The two must agree
-within 2 % for every pin, state and edge. The bound is tight enough that a
-swap of the rise and fall charges fails, because the two edges of D differ
-by 7 % with CLK high. An estimate from the 50 % delay of
+A second simulation drives the pin with a 1 ps step through 10 kohm, at a
+0.25 ps maximum step, and integrates the source current until the pin has
+settled. The two must agree
+within 2 % for every pin, state and edge. In both passes the pin first rises
+and falls once unmeasured, and the measured rise starts 400 ps after that
+fall. D of DLLx1_ASAP7_75t_SL with CLK high first read 0.5192 fF on the
+ramp against 0.4951 fF through the resistor (4.9 %), because the two rises
+came at different times after the ``uic`` start and found the latch's inner
+nodes at different levels, and it reads 0.4923 fF against 0.4946 fF with
+the first edge pair. The resistor was 50 kohm at first, which gave CLK of
+ICGx1_ASAP7_75t_R (2.1 fF) a 100 ps time constant. With the gate open the
+gated clock switches with CLK, and the charge then depends on the input
+edge, so the slow step read 2.5 % less than the 20 ps ramp. Through 10 kohm
+the largest difference over the six cells is 0.8 %. An estimate from the 50 % delay of
 the same RC step was also tried, and it read 0.336 fF for CLK against 0.470 fF
 by charge, because the gate capacitance is not constant over the swing. That
 estimate was therefore not used as the second method.
@@ -173,11 +229,10 @@ never clipped. A cell with no arc left is left out whole.
 4 Measured figures
 ==================
 
-The figures below come from commit 7eb1ee7, built on 8 cores of the
-development machine: ``make libs`` and both ``signoff`` runs for the CI
-sample (DFFHQNx1_ASAP7_75t_R and DHLx2_ASAP7_75t_R), and ``make all`` for
-the full library, which adds DLLx1_ASAP7_75t_SL. ``signoff`` is version
-1.6c. The simulated figures do not depend on the number of cores.
+The figures below come from ``make all`` on a clean clone of commit
+8cddaff, run on 8 cores of the development machine from an empty cache,
+with ``signoff`` version 1.6c. The simulated figures do not depend on the
+number of cores. Times are given in section 4.4 with the run that made each.
 
 4.1 Accuracy
 ------------
@@ -185,115 +240,177 @@ the full library, which adds DLLx1_ASAP7_75t_SL. ``signoff`` is version
 The table gives the accuracy of each cell against ``signoff``, fresh and
 under the ``eol_bti`` profile (PMOS 50 mV, NMOS 25 mV). The worst arc error
 is the largest of ``signoff``'s comparisons on and between grid points, with
-its bound of 5 % or 2 ps.
+its bound of 5 % or 2 ps. Both full runs, ``cravel-full`` and
+``cravel-aged-full``, end in SIGNOFF PASS with all six cells in the
+library.
 
 ====================  ====================================  ====================================
 Cell                  Fresh worst arc error                 Aged worst arc error
 ====================  ====================================  ====================================
-DFFHQNx1_ASAP7_75t_R  -1.84 % (-0.43 ps), CLK->QN fall      -0.76 % (-0.19 ps), CLK->QN rise
+DFFHQNx1_ASAP7_75t_R  -1.85 % (-0.43 ps), CLK->QN fall      -0.77 % (-0.19 ps), CLK->QN rise
                       transition between points             transition between points
-DHLx2_ASAP7_75t_R     -1.91 % (-0.87 ps), D->Q rise delay   +1.59 % (+0.24 ps), D->Q fall
+DFFHQNx3_ASAP7_75t_L  -0.97 % (-0.25 ps), CLK->QN fall      -1.50 % (-0.45 ps), CLK->QN fall
+                      transition between points             transition at (40 ps, 2.88 fF)
+SDFHx2_ASAP7_75t_R    -1.17 % (-0.29 ps), CLK->QN fall      -0.77 % (-2.84 ps), CLK->QN rise
+                      transition at (10 ps, 1.44 fF)        transition between points
+DHLx2_ASAP7_75t_R     -1.91 % (-0.87 ps), D->Q rise delay   +1.61 % (+0.24 ps), D->Q fall
                       between points                        transition at (80 ps, 1.44 fF)
-DLLx1_ASAP7_75t_SL    -2.26 % (-0.44 ps), D->Q fall         -2.27 % (-0.40 ps), D->Q fall
+DLLx1_ASAP7_75t_SL    -2.26 % (-0.44 ps), D->Q fall         -2.26 % (-0.40 ps), D->Q fall
                       transition between points             transition between points
+ICGx1_ASAP7_75t_R     -0.52 % (-0.43 ps), CLK->GCLK fall    -1.93 % (-0.31 ps), CLK->GCLK fall
+                      delay between points                  transition between points
 ====================  ====================================  ====================================
 
-The median error of the fresh tables against the kit's tables is 3.61 %
-over the CI sample and 2.62 % over the full library, against a bound of
-25 %. The medians per arc class over the full library are listed below,
+The median error of the fresh tables against the kit's tables is 3.00 %
+over the 1470 entries of the full library, against a bound of 25 %, and
+3.63 % over the 686 entries of the CI sample (``.ci/run`` on the same
+commit). The medians per arc class are listed below,
 from the histograms that ``make signoff-full`` writes to
 ``build/full/report/histogram_tt.txt``. Every class is slower than the kit.
+The flip-flop class holds DFFHQNx1, DFFHQNx3 and SDFHx2, and the latch
+classes hold DHLx2 and DLLx1.
 
-===========  ==========  ===============  ====================
-Arc class    Points      Median delay     Median transition
-===========  ==========  ===============  ====================
-CLK->QN      98 each     +4.81 %          +3.33 %
-CLK->Q       196 each    +3.06 %          +2.15 %
-D->Q         196 each    +2.77 %          +1.40 %
-===========  ==========  ===============  ====================
+================  ==========  ===============  ====================
+Arc class         Points      Median delay     Median transition
+================  ==========  ===============  ====================
+CLK->QN           294 each    +5.05 %          +2.94 %
+CLK->Q            196 each    +3.06 %          +2.15 %
+D->Q              196 each    +2.77 %          +1.40 %
+CLK->GCLK         49 each     +3.66 %          +3.89 %
+================  ==========  ===============  ====================
 
-The gate-offset derate agrees with DELVTRAND within 0.00001 on DFFHQNx1 and
-0.00002 on DHLx2 (bound 0.005), and the ramp and step capacitances agree
-within 0.7 % on both (bound 2 %).
+The gate-offset derate agrees with DELVTRAND within 0.00003 on every cell
+(bound 0.005), and the ramp and step capacitances agree within 0.8 % on
+every pin, state and edge of the six cells (bound 2 %).
 
-4.2 Latches under ageing
-------------------------
+4.2 Ageing at the unseen points
+-------------------------------
 
-The worst errors of the latch arcs over their 38 unseen points under
-``eol_bti`` are listed below. The delay error is given as a share of its
-bound, the larger of 5 % and 2 ps, and the derate bound is 0.01.
+The worst errors of each arc class over its unseen points under
+``eol_bti`` are listed below, each at its place (edge, slew, load, wire).
+The delay error is given as a share of its bound, the larger of 5 % and
+2 ps, and the derate bound is 0.01. The last column is the derate table
+read at the same points against the direct derate.
 
-=================  =====  =====================================  ========================================
-Arc                Edge   Worst aged delay error                 Worst derate error
-=================  =====  =====================================  ========================================
-DHLx2 CLK->Q       rise   -2.74 ps, 14.0 %, (10 ps, 92.16 fF,    -0.0077 (10 ps, 92.16 fF, 75 um)
-                          75 um)
-DHLx2 CLK->Q       fall   +0.44 ps, 7.9 %, (80 ps, 23.04 fF)     +0.0044 (80 ps, 23.04 fF, 0 um)
-DHLx2 D->Q         rise   -2.66 ps, 14.3 %, (10 ps, 92.16 fF,    -0.0078 (10 ps, 92.16 fF, 75 um)
-                          75 um)
-DHLx2 D->Q         fall   +1.31 ps, 11.7 %, (240 ps, 69 fF)      +0.0068 (240 ps, 69 fF, 0 um)
-DLLx1 CLK->Q       rise   +0.55 ps, 15.1 %, (80 ps, 11.52 fF)    +0.0086 (80 ps, 11.52 fF, 0 um)
-DLLx1 CLK->Q       fall   +0.41 ps, 10.8 %, (80 ps, 11.52 fF)    +0.0060 (80 ps, 11.52 fF, 0 um)
-DLLx1 D->Q         rise   -1.78 ps, 16.2 %, (240 ps, 34.6 fF,    -0.0086 (240 ps, 34.6 fF, 75 um)
-                          75 um)
-DLLx1 D->Q         fall   +1.45 ps, 6.5 %, (10 ps, 46.08 fF,     -0.0050 (10 ps, 1.44 fF, 0 um)
-                          200 um)
-=================  =====  =====================================  ========================================
+===========  ================================  ====================  ==========
+Arc class    Worst aged delay error            Worst derate error    Table read
+===========  ================================  ====================  ==========
+CLK->QN      -2.87 ps, 13.7 %, SDFHx2          -0.0076, same point   0.0064
+             (rise, 10 ps, 92.16 fF, 75 um)
+CLK->Q       +0.55 ps, 15.1 %, DLLx1           +0.0086, same point   0.0086
+             (rise, 80 ps, 11.52 fF, 0 um)
+D->Q         -1.78 ps, 16.2 %, DLLx1           -0.0086, same point   0.0072
+             (rise, 240 ps, 34.6 fF, 75 um)
+CLK->GCLK    -0.37 ps, 12.9 %, ICGx1           -0.0082, same point   0.0082
+             (fall, 160 ps, 2.88 fF, 0 um)
+===========  ================================  ====================  ==========
 
-The derate table read at the same points differs from the direct derate by
-0.0072 at most on DHLx2 and 0.0086 on DLLx1. The aged points per arc after
-escalation are listed below. The two arcs of a latch share their passes, so
-a point aged for one arc is free for the other.
+The aged points of each arc after escalation are listed below. An arc with
+two side states escalates each state on its own, and the figures are per
+state. The two arcs of a latch share their passes, so a point aged for one
+arc is free for the other.
 
-=================  ==================  ==============  ========================
-Arc                Lumped stage        Lumped points   Wire stage, wire points
-=================  ==================  ==============  ========================
-DHLx2 CLK->Q       L1                  12              W1, 6
-DHLx2 D->Q         L2                  16              W1, 6
-DLLx1 CLK->Q       L1                  12              W0, 2
-DLLx1 D->Q         L2                  16              W0, 2
-=================  ==================  ==============  ========================
+=====================  ==========  ==============  ========================
+Arc                    States      Lumped stage,   Wire stage,
+                                   points          points
+=====================  ==========  ==============  ========================
+DFFHQNx1 CLK->QN       1           L1, 12          W1, 6
+DFFHQNx3 CLK->QN       1           L2, 16          W1, 6
+SDFHx2 CLK->QN         2           L1, 12          W1, 6
+DHLx2 CLK->Q           1           L1, 12          W1, 6
+DHLx2 D->Q             1           L2, 16          W1, 6
+DLLx1 CLK->Q           1           L1, 12          W0, 2
+DLLx1 D->Q             1           L2, 16          W0, 2
+ICGx1 CLK->GCLK        2           L3, 28          W1, 6
+=====================  ==========  ==============  ========================
 
-The lumped points include 3 on the extra load column. DLLx1 took no part in
-the choice of the aged wire lengths, and meets its wire bounds at the first
-wire stage.
+The lumped points include those on the extra load column. The aged and
+unseen passes simulated per cell and profile are 50 on DFFHQNx1, 54 on
+DFFHQNx3, 100 on SDFHx2, 54 on DHLx2, 50 on DLLx1 and 132 on ICGx1, against
+245 per arc and state for a brute-force aged table. ICGx1 is the costliest,
+because its fall derate at the unseen points runs from 1.11 to 1.28 and
+needs every lumped stage.
 
-4.3 Cost
+4.3 Side states
+---------------
+
+The largest fresh delay difference between the measured side states is
+0.058 ps (0.10 %) on SDFHx2, at the fall edge at (5 ps, 1.44 fF), where data
+from D is the slower, and 0.001 ps on ICGx1. The states that are allowed but
+not measured were run by ``cravel bench`` at the seven points of the grid
+diagonal: all four states of SDFHx2 (either data pin with the other held low
+or high) lie within 0.119 ps (0.04 %) of each other on delay, and the three
+enabling states of ICGx1 within 0.002 ps.
+
+4.4 Cost
 --------
 
-The passes and times below come from ``.ci/run`` on a clean clone of commit
-f3f62e3, restricted to 2 cores with an empty HOME, which passed in
-34 min 5 s with both ``signoff`` runs at SIGNOFF PASS. Other work ran on
-the remaining cores of the machine at the same time, so the times are on
-the high side.
+Seconds per pass from ``cravel bench`` (the command of ``make bench``), one
+worker, seven points of the grid diagonal with no wire, are listed below,
+with the mean of the fresh table in the ``make all`` run, where 8 ngspice
+processes share the machine.
+Each bench ran on a core of its own, beside other benches and ``.ci/run``
+on the other cores. The four cells with one pass per point ran on commit
+0b6abb3, and SDFHx2 and ICGx1 on commit 8cddaff, whose bench divides the
+time of a point by its two passes.
+
+====================  ==========  ==========  ====================
+Cell                  Mean        Worst       Fresh table, 8 workers
+====================  ==========  ==========  ====================
+DFFHQNx1_ASAP7_75t_R  2.23 s      3.91 s      3.29 s
+DFFHQNx3_ASAP7_75t_L  2.15 s      3.32 s      3.76 s
+SDFHx2_ASAP7_75t_R    3.33 s      5.82 s      5.69 s
+DHLx2_ASAP7_75t_R     1.92 s      4.28 s      3.98 s
+DLLx1_ASAP7_75t_SL    1.72 s      2.63 s      2.15 s
+ICGx1_ASAP7_75t_R     1.04 s      1.81 s      1.29 s
+====================  ==========  ==========  ====================
+
+The target of 1 s per pass is not met. ICGx1 comes closest, because its
+pass holds one clock cycle. A cheaper step control was tried on the decks
+of commit a11422e for DFFHQNx1, DHLx2 and DLLx1, and is not kept in the
+repository: the
+step left to ngspice's truncation-error control (20 ps cap, chgtol cut to
+1e-18 C so that the control acts on the fin charges at all), with forced
+breakpoints every three edge steps over each measured edge. Every figure
+stayed within 0.79 of the half-step bound against a run at a quarter of
+today's step, and the bench fell to 1.56, 1.57 and 1.59 s per pass against
+2.17, 2.26 and 2.86 s for today's step on the same machine. The fresh
+library of DLLx1 then failed, because five of its passes at 160 ps stopped
+with "timestep too small" on the clock node, and a 10 ps cap still failed
+two. The fixed step of section 2.1 was kept. A truncation-error step with no
+breakpoints needed reltol 1e-5 to stay within the bound and was no faster
+than today's step.
+
+The wall times below come from two runs on the development machine:
+``make all`` on 8 cores from a clean clone of commit 8cddaff with an empty
+cache, and ``.ci/run`` on a clean clone of commit 0b6abb3 restricted to
+2 cores with an empty HOME. The two commits simulate the same passes. The
+``make all`` time includes the cargo build, the capacitance and gate-offset
+checks of the six cells and both ``signoff`` runs. The target of 10 minutes
+for the six-cell library with one profile on 8 cores is not met, and SDFHx2
+alone, whose netlist is the largest, takes two fifths of the worker time of
+the fresh passes. The stages of the CI run are listed in the wire document.
 
 ==============================================  ===============================
 Item                                            Value
 ==============================================  ===============================
-Fresh passes per arc                            245 + 7 extra column
-                                                + 33 half step
-Fresh passes per latch, both arcs               289, shared by the two arcs
-Aged and unseen passes per cell and profile     50 on DFFHQNx1, 54 on DHLx2
-Capacitance passes per cell                     4
-Seconds per pass, fresh table, 2 workers        2.68 DFFHQNx1, 3.53 DHLx2
-Seconds per pass, ``make bench``, 1 worker      2.15 DFFHQNx1, 2.27 DHLx2,
-                                                1.71 DLLx1 (*)
-``make unit`` (cargo build and 194 tests)       126 s
-``make libs``                                   1165 s
-``make checks``                                 284 s, with 41 aged passes of
-                                                ``both_50mv`` per cell
-``make signoff``, both runs                     469 s, of which 7 fault
-                                                copies 451 s
-Whole ``.ci/run``, 2 cores                      34 min 5 s
+``make all``, 8 cores, six cells                25 min 16 s
+Fresh passes simulated by ``make all``          2313
+Aged and unseen passes simulated by it          440
+``.ci/run``, 2 cores, with 7 fault copies       42 min 50 s
+CI passes in ``make libs``                      1391 in 1476 s
 ==============================================  ===============================
 
-(*) ``make bench`` was run on one core of the development machine on that
-commit, not in CI. It times 7 passes with no wire on the grid diagonal.
-
-The target of 1 s per pass is not met. A latch pass holds four measured
-edges and a settling step where a flip-flop pass holds three clock edges,
-so a latch pass costs more, but it serves both arcs. The fault copies build
-DFFHQNx1 alone, so the latch added nothing to them. About 26 minutes of
-the 60-minute budget remain for ICGx1_ASAP7_75t_R, the last cell of the CI
-sample. A gate-offset fault build simulates only the aged and unseen passes
-again.
+The plan counted about 1,750 passes and 25 minutes for the CI sample at
+1.7 s a pass (finding R15). Recounted from the run above, the sample
+simulates 1391 passes in ``make libs``, fewer than counted because the two
+latch arcs share their passes, at 2.1 s a pass and worker, so the stage
+still takes 25 minutes. ICGx1 alone simulates 709 of them, because it runs
+every point once per side state and its aged set grows to the last lumped
+stage. The checks and both ``signoff`` runs add 15 minutes, of which the 7
+fault copies take 8.6 minutes, since each builds DFFHQNx1 alone. That leaves about
+17 minutes of the 60-minute budget. One more profile in CI would add the
+aged and unseen passes of the three cells (236 under ``eol_bti``, about
+4 minutes on 2 cores) and its ``signoff`` corner, so CI can carry one profile
+beyond ``eol_bti`` and not two. The six-cell library is built only by
+``make all``.

@@ -20,7 +20,11 @@ more by one fresh reviewer with only the requirements, the plan and the wire
 document, and rows W1 to W8 are that reviewer's findings. The latch work
 moved the aged wire lengths and added the latch stimulus and side states,
 and one more fresh reviewer, given the requirements, the plan and those
-changes, found the cases in rows L1 to L7.
+changes, found the cases in rows L1 to L7. The work that added the clock
+gate, the scan flip-flop and the LVT flip-flop carried each side state
+through the surrogate and kept the plan's fixed step after a trial of a
+cheaper one, and one more fresh reviewer, given the requirements, the plan
+and that change, found the cases in rows N1 to N8.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +364,72 @@ changes, found the cases in rows L1 to L7.
        pick that flips between points bends the Req slope and the aged
        ratio.
      - medium
-     - Open. No built arc has two side states. The cells that do (SDFHx2 and
-       ICGx1) must carry each state through the surrogate and take the
-       slowest on the final tables.
-     - Pending rows ``cell:SDFHx2_ASAP7_75t_R`` and ``arc:clock_gate``.
+     - Fixed. Each side state runs the whole method on its own, and the
+       written fresh and aged tables take the slower state per point and
+       edge only at the end. SDFHx2 and ICGx1 are built this way.
+     - ``flow`` unit tests ``slowest_tables_in_both_orders`` and
+       ``state_spread_names_the_slower_state_in_both_orders``; ``signoff``
+       arcs on SDFHx2 and ICGx1, fresh and aged.
+   * - N1
+     - A derate-table miss that appears only after the side states are
+       merged went to the arc's misses but not to its unseen misses, so the
+       unseen check would pass while the arc was left out.
+     - medium
+     - Fixed. The merged miss is added to both lists, as for one state.
+     - ``flow`` unit test ``merge_states_in_both_orders``, whose two states
+       each meet the bound and whose merged table misses by 0.019.
+   * - N2
+     - The choices of the merge (derate rows, unseen points, wire terms) had
+       no test, and the unseen points of the states were paired by order
+       alone.
+     - medium
+     - Fixed. The merge is tested with unequal states in both orders, and
+       unseen points at different places fail the merge.
+     - ``flow`` unit test ``merge_states_in_both_orders``.
+   * - N3
+     - ICGx1 runs the whole method once per state, which could overrun the
+       60-minute CI budget.
+     - medium
+     - Measured. ``.ci/run`` with ICGx1 in the sample took 42 min 50 s on
+       2 cores, 7 fault copies included, about 17 minutes inside the
+       budget. The states still run one after the other.
+     - Characterisation document, section 4.4; wire document, section 3.6.
+   * - N4
+     - The fall of the gated clock after the enable drops while CLK is high
+       is neither written nor listed.
+     - medium
+     - Listed. The platform times it in a second conditional fall group,
+       which is not built.
+     - Pending row ``arc:clock_gate_disable_fall``.
+   * - N5
+     - SDFHx2 has no ``when``, so ``signoff`` takes the slowest of all
+       states, including SI = 1 with SE = 0 and D = 1 with SE = 1, which
+       are not measured.
+     - low
+     - Measured. A bench run of all four states at the seven points of the
+       grid diagonal put them within 0.119 ps (0.04 %) of each other on
+       delay and 0.009 ps on transition, against the 5 % or 2 ps bound.
+       The states with the unselected data pin high are the slower by that
+       much on the rising output.
+     - Characterisation document, section 2.1.
+   * - N6
+     - A side state outside the arc's ``when`` was not refused, so its
+       delays could be written under a condition that excludes it.
+     - low
+     - Fixed. Every side state is evaluated against the arc's ``when`` when
+       the cell file is read.
+     - ``cell`` unit tests ``conditions_read_as_liberty`` and
+       ``side_state_outside_its_when_fails``.
+   * - N7
+     - The committed samples held two cells while the CI configurations
+       name three.
+     - low
+     - Fixed. The samples were rebuilt from the CI sample build.
+     - ``signoff`` rebuilt check.
+   * - N8
+     - Every template is part of every pass hash, so an edit of one
+       template simulates every pass again.
+     - low
+     - Held. A clean clone, as in CI, simulates every pass anyway, and a
+       pass is never read from a stale template.
+     - None.

@@ -74,7 +74,12 @@ the check uses.
 
 The aged points are added in the fixed order below until no unseen point
 misses. The lumped stages are tried first with the points at L = 0, and the
-wire stages then with the wired points.
+wire stages then with the wired points. A miss of the derate table read at
+an unseen point counts as a miss of that point, so it takes the next lumped
+stage at L = 0 and the next wire stage with a wire. DFFHQNx3_ASAP7_75t_L
+met every surrogate bound at W0, but its derate table read 1.0439 against
+a direct 1.0330 at (10 ps, 92.16 fF, 150 um), and it passes at W1. An arc
+with side states escalates each state on its own.
 
 =====  ====================================================  ============
 Stage  Aged points added                                     Total
@@ -244,7 +249,8 @@ caught by the alpha check alone.
 
 The profile ``both_50mv`` (both shifts 50 mV) is built in CI as a test case
 for every cell of the sample. The worst errors over the unseen points are
-listed below, and every arc meets its bounds.
+listed below, and every arc meets its bounds. The ICGx1 row comes from
+``.ci/run`` on commit 0b6abb3, and the same run gave the other rows again.
 
 =====================  ======================================  ======================================
 Arc                    Worst surrogate derate error            Derate table at the unseen points
@@ -252,6 +258,7 @@ Arc                    Worst surrogate derate error            Derate table at t
 DFFHQNx1 CLK->QN       -0.0064 (fall, 10 ps, 46.08 fF, 75 um)  +0.0067 (fall, 240 ps, 34.6 fF, 150 um)
 DHLx2 CLK->Q           -0.0073 (rise, 10 ps, 92.16 fF, 75 um)  +0.0091 (rise, 240 ps, 69 fF, 150 um)
 DHLx2 D->Q             +0.0086 (rise, 240 ps, 69 fF, 0 um)     +0.0095 (rise, 240 ps, 69 fF, 150 um)
+ICGx1 CLK->GCLK        +0.0079 (rise, 80 ps, 11.52 fF, 0 um)   +0.0089 (rise, 240 ps, 34.6 fF, 0 um)
 =====================  ======================================  ======================================
 
 The same shifts are what the PMOS-to-NMOS fault writes, so that fault is
@@ -260,22 +267,24 @@ caught by the gate-offset check alone.
 3.6 Time
 --------
 
-The stages of ``.ci/run`` on a clean clone of commit f3f62e3, on 2 cores
+The stages of ``.ci/run`` on a clean clone of commit 0b6abb3, on 2 cores
 with an empty HOME, are listed below. Other work ran on the remaining cores
-of the machine at the same time, so the times are on the high side.
+of the machine for part of the run, so the times are on the high side.
 
 =================  ==========  ==================================================
 Stage              Time        Work
 =================  ==========  ==================================================
-``make unit``      126 s       cargo build and 194 unit tests
-``make libs``      1165 s      289 fresh passes per cell, then 50 aged and
-                               unseen passes on DFFHQNx1 and 54 on DHLx2
-``make checks``    284 s       every check, with 41 passes of the ``both_50mv``
-                               case per cell and the aged passes of the
-                               zero-shift check
-``make signoff``   469 s       both runs, of which 451 s for 7 fault copies
+``make unit``      158 s       cargo build, 213 unit tests and 3 tests of the
+                               binary
+``make libs``      1476 s      289 fresh passes on DFFHQNx1 and on DHLx2 and 577
+                               on ICGx1 (two side states), then 50, 54 and 132
+                               aged and unseen passes, 1391 in all
+``make checks``    389 s       every check, with the passes of the
+                               ``both_50mv`` case per cell and the aged passes
+                               of the zero-shift check
+``make signoff``   546 s       both runs, of which 518 s for 7 fault copies
 ``make pending``   0 s         the pending list printed and read
-Whole run          2045 s      34 min 5 s
+Whole run          2570 s      42 min 50 s
 =================  ==========  ==================================================
 
 The fault copies are the three wrong-sign entries, the PMOS-to-NMOS entry on
