@@ -1450,7 +1450,9 @@ fn cell_from(statement: &Statement, templates: Option<&[Template]>) -> Result<Ce
 fn statetable_from(statement: &Statement, cell: &str) -> Result<Storage> {
     let line = statement.line;
     let owner = format!("statetable at line {line} of {cell}");
-    let (args, body) = statement.group().unwrap_or_default();
+    let Some((args, body)) = statement.group() else {
+        fail!("line {line}: `{STATETABLE}` of {cell} is not a group");
+    };
     if args.len() != 2 {
         fail!("line {line}: `{STATETABLE}` of {cell} must name its inputs and its internal nodes");
     }
