@@ -13,7 +13,9 @@ SETRC    := $(FLOW_HOME)/platforms/asap7/setRC.tcl
 
 CRAVEL   := target/release/cravel
 WIRES    := wires/$(WIRE).toml
-RUN      := $(CRAVEL) --build $(BUILD) -j $(JOBS) --wire $(WIRES)
+# Named unseen points, added to the verification set of their cell and arc
+POINTS   := tests/cases/verification/draw_393f779.toml
+RUN      := $(CRAVEL) --build $(BUILD) -j $(JOBS) --wire $(WIRES) $(POINTS:%=--cases %)
 SOURCES  := Cargo.toml $(wildcard src/*.rs) $(wildcard decks/*.cir)
 HEADER   := cells/$(firstword $(CELLS)).toml
 
@@ -58,7 +60,7 @@ $(CRAVEL): $(SOURCES)
 $(BUILD)/lib/$(FRESH)/%.lib: cells/%.toml $(WIRES) $(CRAVEL)
 	$(RUN) cell --cell $< --corner $(CORNER)
 
-$(BUILD)/lib/$(AGED)/%.lib $(BUILD)/derate/$(AGED)/%.csv $(BUILD)/misses/$(AGED)/%.txt: cells/%.toml profiles/$(PROFILE).toml $(WIRES) $(CRAVEL)
+$(BUILD)/lib/$(AGED)/%.lib $(BUILD)/derate/$(AGED)/%.csv $(BUILD)/misses/$(AGED)/%.txt: cells/%.toml profiles/$(PROFILE).toml $(WIRES) $(POINTS) $(CRAVEL)
 	$(RUN) cell --cell $< --corner $(CORNER) --profile profiles/$(PROFILE).toml
 
 $(BUILD)/derate/$(AGED).csv: $(CELLS:%=$(BUILD)/derate/$(AGED)/%.csv)

@@ -72,14 +72,11 @@ the check uses.
 1.2 Escalation
 --------------
 
-The aged points are added in the fixed order below until no unseen point
-misses. The lumped stages are tried first with the points at L = 0, and the
-wire stages then with the wired points. A miss of the derate table read at
-an unseen point counts as a miss of that point, so it takes the next lumped
-stage at L = 0 and the next wire stage with a wire. DFFHQNx3_ASAP7_75t_L
-met every surrogate bound at W0, but its derate table read 1.0439 against
-a direct 1.0330 at (10 ps, 92.16 fF, 150 um), and it passes at W1. An arc
-with side states escalates each state on its own.
+The aged points are added in the fixed order below until the method's own
+aged delay meets both bounds at every unseen point that the stage does not
+age (section 2.1). The lumped stages are tried first with the points at
+L = 0, and the wire stages then with the wired points. An arc with side
+states escalates each state on its own.
 
 =====  ====================================================  ============
 Stage  Aged points added                                     Total
@@ -97,15 +94,23 @@ W1     the same at the middle and largest load               6
 W2     the same at the largest slew and the three loads      12
 =====  ====================================================  ============
 
-An arc that still misses after the last stage is left out of the aged
-library and of the derate table, and its errors go to
-``build/misses/<library>/<cell>.txt`` and the merged
-``build/misses/<library>.txt``. The unseen points at 200 um lie at slews
-and loads that no stage ages, so they test the slew and load interpolation
-of the residual, and those at 75 and 150 um test its length interpolation
-as well. The simulated ratio of the wire-path to the logic-path slowdown at every aged
+The written tables are then read at the same points, after the side states
+are merged (section 2.1). A read of the derate table that misses while the
+prediction at the point meets its bounds comes from the spacing of the
+table's wire lengths, because the derate bends between them, and no aged
+point can mend it. The derate table then gains the length in the middle of
+the interval that holds the point, at fresh passes only, and is read again.
+An arc gains at most two lengths, and its wire grid is written in the header
+of the derate table (``# wire grid <cell> <arc>: 0 25 50 100 200 um``).
+
+An arc that still misses after the last stage, or whose read still misses,
+is left out of the aged library and of the derate table, and its errors go
+to ``build/misses/<library>/<cell>.txt`` and the merged
+``build/misses/<library>.txt``. A cell with no arc left is left out whole.
+The simulated ratio of the wire-path to the logic-path slowdown at every aged
 wire point must lie in (0, 1] and fall with length, or the arc is listed in
-the same way. At most 40 aged passes are simulated per arc and profile.
+the same way. At most 40 aged passes are simulated per arc and profile for
+the fit, beside the passes of the verification set.
 
 2 Checks
 ========
@@ -116,9 +121,10 @@ The checks of the wire dimension are listed below. Each runs in
 ====================  ===================================================  ===========  ==============================
 Target                Method                                               Bound        Fails with
 ====================  ===================================================  ===========  ==============================
-check-unseen          direct fresh and aged runs at the unseen points,     5 % or 2 ps  unseen-point check failed
-                      against the surrogate at the same point, and the     0.01
-                      derate table read there against the direct derate
+check-unseen          direct fresh and aged runs at the verification set,     5 % or 2 ps  unseen-point check failed
+                      against the method's aged delay at each point, the      0.01
+                      derate table read there, and at no wire the aged
+                      Liberty read there
 check-alpha           closed form of alpha against eq. 2 over eq. 3,       1e-12        alpha check failed
                       every edge, slew, load and length
 check-invariant       derate >= 1, alpha in (0, 1] and falling with L      exact        derate invariant failed
@@ -136,9 +142,38 @@ check-zero-shift      derate exactly 1 at every row, wires included        exact
 check-rebuild         ``make -B libs`` after a build simulates no pass     0 passes     rebuild check failed
 ====================  ===================================================  ===========  ==============================
 
-The unseen points of the 46.08 fF grid are listed below. Inner points and
-the largest load are taken by grid index, so none is an aged point at any
-stage on either grid.
+2.1 Verification set
+--------------------
+
+The aged tables and the derate table are proven at a fixed set of unseen
+points per arc, each simulated fresh and aged. The set is derived from the
+index lines of the arc's own grid and from the wire grid, so it reaches
+every interval of every axis on both load grids. Its groups are listed
+below for a 7 x 7 grid and the wire grid 0, 25, 50, 100 and 200 um.
+
+=========  ==============================================================  ========
+Group      Points                                                          Count
+=========  ==============================================================  ========
+centre     log centre of slew interval i with load interval i and with     20
+           load interval 5 - i, and the centre of every slew interval
+           in the last load interval and of every load interval in the
+           last slew interval (intervals 0 to 5)
+grid       every grid point of the middle row (40 ps), the middle column   25
+           and the last two load columns
+wire       12.5, 25, 37.5, 50, 75, 100, 150 and 200 um, at the smallest    32
+           and middle slew, on the second and second-largest load index
+first      the first list of unseen points (below)                         19
+case       every point of a case file in ``tests/cases/verification/``,    as given
+           named by its case
+=========  ==============================================================  ========
+
+A point that two groups share is run once, under the first name given to
+it, and the named cases come first. The wire group lies on load rows that no
+wire stage ages, between the rows that it ages. A point that a lumped or
+wire stage ages is exact at that stage, so it is scored only while it is
+not aged. The first list is kept whole. Its points are listed below for
+the 46.08 fF grid, and on the 92.16 fF grid the off-grid and last-interval
+loads are 8.1 fF and 69 fF.
 
 ==============================  =================================================
 Kind                            Points (slew, load)
@@ -152,8 +187,28 @@ Wired, at 75, 150 and 200 um    (14 ps, 4.1 fF), (240 ps, 34.6 fF),
 Wired, past the last load       (56 ps, 34.6 fF, 200 um)
 ==============================  =================================================
 
-On the 92.16 fF grid the off-grid and last-interval loads are 8.1 fF and
-69 fF.
+Each point is scored three ways, and the errors are reported apart. The
+bounds are 5 % or 2 ps on an aged delay, the larger, and 0.01 on a derate.
+
+==========  ===========================================================  =================
+Score       Compared with the direct aged delay or derate                Drives
+==========  ===========================================================  =================
+Prediction  the method's aged delay at the point itself: the fresh       the escalation
+            direct delay times the interpolated ratio, or with a wire
+            the wire prediction plus the residual
+Table read  the derate table read trilinearly in slew, load and length   a gained length
+Liberty     at no wire, the aged over the fresh Liberty table, each      none
+            read bilinearly as OpenSTA reads them, and the aged read
+            alone against the delay bound
+==========  ===========================================================  =================
+
+A case file holds the points that a draw of random points off every fixed
+list found missing, each with its cell, arc, edge, slew, load, wire length
+and, where the draw gave one, its own direct derate. A file that is missing,
+that does not parse, that holds a value out of range or a name twice, or
+that names an arc its cell lacks, stops the build before anything is
+written. The report of each cell gives the project's direct derate beside
+the draw's.
 
 3 Measured figures
 ==================

@@ -18,7 +18,7 @@ use crate::model::{ArcTables, CellModel, Direction, Edge, Error, Pin, Result, St
 use crate::profile::Profile;
 use crate::run::{Outcome, Runner};
 use crate::surrogate::{ResidualPoint, WireRc};
-use crate::verify::{self, UnseenPoint};
+use crate::verify::{self, Case, TableRead, UnseenPoint};
 use crate::wire::WireModel;
 use crate::{lef, liberty, netlist, reference, surrogate};
 
@@ -272,10 +272,10 @@ pub fn half_step_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
     unique
 }
 
-/// Points the fit never sees, per load grid: off the grid in both axes, in
-/// the last interval, and inner grid points, by index, that no escalation
-/// stage takes. Wire points sit at 75, 150 and 200 um.
-pub fn unseen_points(slews: &[f64], loads: &[f64]) -> Result<(Vec<(f64, f64)>, Vec<(f64, f64, f64)>)> {
+/// The first list of unseen points, per load grid: off the grid in both
+/// axes, in the last interval, and inner grid points, by index, that no
+/// escalation stage takes. Wire points sit at 75, 150 and 200 um.
+pub fn first_list(slews: &[f64], loads: &[f64]) -> Result<(Vec<(f64, f64)>, Vec<(f64, f64, f64)>)> {
     if slews.len() != 7 || loads.len() != 7 || slews[0] != 5.0 || slews[6] != 320.0 {
         fail!("no unseen points are listed for a grid of {} slews and {} loads", slews.len(), loads.len());
     }
@@ -295,6 +295,108 @@ pub fn unseen_points(slews: &[f64], loads: &[f64]) -> Result<(Vec<(f64, f64)>, V
     // A middle slew whose wire and load reach past the last load index
     wired.push((56.0, last, 200.0));
     Ok((lumped, wired))
+}
+
+/// Points of the verification set, each with its group or case name. A
+/// point aged at some stage is scored only while it is not aged.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct VerificationSet {
+    pub lumped: Vec<(f64, f64, String)>,
+    pub wired: Vec<(f64, f64, f64, String)>,
+}
+
+impl VerificationSet {
+    fn add_lumped(&mut self, slew: f64, load: f64, group: &str) {
+        if !self.lumped.iter().any(|(s, c, _)| *s == slew && *c == load) {
+            self.lumped.push((slew, load, group.to_string()));
+        }
+    }
+
+    fn add_wired(&mut self, slew: f64, load: f64, length: f64, group: &str) {
+        if length == 0.0 {
+            self.add_lumped(slew, load, group);
+        } else if !self.wired.iter().any(|(s, c, l, _)| *s == slew && *c == load && *l == length) {
+            self.wired.push((slew, load, length, group.to_string()));
+        }
+    }
+}
+
+/// Centre of an interval in log, to a thousandth.
+fn log_centre(low: f64, high: f64) -> f64 {
+    ((low * high).sqrt() * 1000.0).round() / 1000.0
+}
+
+/// Verification set of one slew and load grid and one wire grid, derived
+/// from the index lines, with the named cases of the arc and the first
+/// list. Groups:
+///   centre  log centres of the slew and load intervals on both diagonals,
+///           and every centre in the last slew or load interval
+///   grid    every point of the middle row, the middle column and the last
+///           two load columns
+///   wire    every wire length and the centre of every length interval, at
+///           the smallest and middle slew, on the second and the
+///           second-largest load index
+pub fn verification_set(slews: &[f64], loads: &[f64], lengths: &[f64], cases: &[Case]) -> Result<VerificationSet> {
+    let (n, m) = (slews.len(), loads.len());
+    if n != m || n < 4 {
+        fail!("the verification set needs a square grid of at least 4 x 4, not {} slews and {} loads", n, m);
+    }
+    if lengths.first() != Some(&0.0) || lengths.len() < 2 {
+        fail!("the verification set needs a wire grid from 0 um, not {:?}", lengths);
+    }
+    let mut set = VerificationSet::default();
+
+    // Named cases first, so that each keeps its name
+    for case in cases {
+        set.add_wired(case.slew_ps, case.load_ff, case.wire_um, &case.name);
+    }
+
+    let slew_centres: Vec<f64> = slews.windows(2).map(|w| log_centre(w[0], w[1])).collect();
+    let load_centres: Vec<f64> = loads.windows(2).map(|w| log_centre(w[0], w[1])).collect();
+    let last = n - 2;
+
+    // Interval centres
+    for i in 0..=last {
+        set.add_lumped(slew_centres[i], load_centres[i], "centre");
+        set.add_lumped(slew_centres[i], load_centres[last - i], "centre");
+    }
+    for i in 0..=last {
+        set.add_lumped(slew_centres[i], load_centres[last], "centre");
+        set.add_lumped(slew_centres[last], load_centres[i], "centre");
+    }
+
+    // Predicted grid points
+    for (i, &slew) in slews.iter().enumerate() {
+        for (j, &load) in loads.iter().enumerate() {
+            if i == n / 2 || j == m / 2 || j + 2 >= m {
+                set.add_lumped(slew, load, "grid");
+            }
+        }
+    }
+
+    // Wire
+    let mut wire_lengths: Vec<f64> = Vec::new();
+    for pair in lengths.windows(2) {
+        wire_lengths.push((pair[0] + pair[1]) / 2.0);
+        wire_lengths.push(pair[1]);
+    }
+    for &length in &wire_lengths {
+        for slew in [slews[0], slews[n / 2]] {
+            for load in [loads[1], loads[m - 2]] {
+                set.add_wired(slew, load, length, "wire");
+            }
+        }
+    }
+
+    // Earlier points
+    let (lumped, wired) = first_list(slews, loads)?;
+    for (slew, load) in lumped {
+        set.add_lumped(slew, load, "first");
+    }
+    for (slew, load, length) in wired {
+        set.add_wired(slew, load, length, "first");
+    }
+    Ok(set)
 }
 
 // ----------------------------------------------------------------------------
@@ -428,17 +530,17 @@ pub struct ArcResult {
     pub aged_points: Vec<(usize, usize)>,
     /// Aged wire points as (slew index, load index, length).
     pub wire_points: Vec<(usize, usize, f64)>,
+    /// Wire lengths of the derate table, the wire file's and any gained.
+    pub table_lengths: Vec<f64>,
     pub derate: Vec<DerateRow>,
     pub unseen: Vec<UnseenPoint>,
-    /// Derate read from the derate table at each unseen point, in order.
-    pub unseen_lookup: Vec<f64>,
     pub alpha: Vec<AlphaCheck>,
     pub measured_alpha: Vec<MeasuredAlpha>,
     /// Wire term alone at the wire-path point, by edge (ps).
     pub wire_terms: Vec<(Edge, f64)>,
     /// One line per escalation stage tried, with its worst unseen errors.
     pub stages: Vec<String>,
-    /// Unseen points over a bound, by the surrogate or by the derate table.
+    /// Unseen points over a bound, by the prediction or by a table read.
     pub unseen_misses: Vec<String>,
     /// Every miss line; an arc with any is left out of the aged library.
     pub misses: Vec<String>,
@@ -567,10 +669,18 @@ struct ArcPlan<'a> {
     slews: Vec<f64>,
     loads: Vec<f64>,
     extended: Vec<f64>,
+    /// Wire lengths of the fresh tables and the derate table
     lengths: Vec<f64>,
+    set: VerificationSet,
 }
 
-pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: Option<&Profile>) -> Result<CellResult> {
+/// Wire lengths that a derate table may gain beyond the wire file's grid.
+pub const MAX_ADDED_LENGTHS: usize = 2;
+
+/// Characterises one cell. With `verification` the aged method is proven on
+/// the verification set, with the named cases given. Without it, as for the
+/// zero-shift check, the aged points stay at the first stage.
+pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: Option<&Profile>, verification: Option<&[Case]>) -> Result<CellResult> {
     let deck = setup.characterisation_deck(cell)?;
     let offsets = profile.map(|p| deck::ageing_state(&deck.sources, p));
     let decks = vec![deck];
@@ -585,20 +695,32 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
             fail!("wire file {}: aged wire length {} um is not on its grid", model.name, length);
         }
     }
+    for case in verification.unwrap_or(&[]).iter().filter(|c| c.cell == cell.name) {
+        if !cell.arc.iter().any(|a| a.label() == case.arc) {
+            fail!("case {}: {} has no arc {}", case.name, cell.name, case.arc);
+        }
+    }
 
     for (index, arc) in cell.arc.iter().enumerate() {
         let (slews, loads) = setup.grid(cell, index)?;
         let last = *loads.last().unwrap_or(&0.0);
         let mut extended = loads.clone();
         extended.push(2.0 * last);
-        let plan = ArcPlan { cell, label: arc.label(), slews, loads, extended, lengths: model.lengths_um.clone() };
+        let label = arc.label();
+        let set = match verification {
+            Some(cases) => {
+                let own: Vec<Case> = cases.iter().filter(|c| c.cell == cell.name && c.arc == label).cloned().collect();
+                verification_set(&slews, &loads, &model.lengths_um, &own)?
+            }
+            None => VerificationSet::default(),
+        };
+
         // Each side state gets its own fresh table, aged points and
         // prediction, and the slowest state is taken only at the end, because
         // the slowest fresh state need not be the slowest aged one.
         let states = if arc.stimulus == "latch" { 1 } else { arc.states().len() };
-        let mut per_state = Vec::new();
-        for state in 0..states {
-            let mut memo = Memo {
+        let mut memos: Vec<Memo> = (0..states)
+            .map(|state| Memo {
                 setup,
                 decks: &decks,
                 cell,
@@ -608,15 +730,43 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
                 state: (states > 1).then_some(state),
                 figures: BTreeMap::new(),
                 total: (0, 0, Vec::new()),
-            };
-            per_state.push(characterise_arc(&plan, &mut memo, profile)?);
+            })
+            .collect();
+
+        // A derate table whose read alone misses between two lengths gains
+        // the length between them, which costs fresh passes only.
+        let mut lengths = model.lengths_um.clone();
+        let mut notes = Vec::new();
+        let result = loop {
+            let plan = ArcPlan { cell, label: label.clone(), slews: slews.clone(), loads: loads.clone(), extended: extended.clone(), lengths: lengths.clone(), set: set.clone() };
+            let mut per_state = Vec::new();
+            for memo in memos.iter_mut() {
+                per_state.push(characterise_arc(&plan, memo, profile)?);
+            }
+            let mut result = if states == 1 { per_state.remove(0) } else { merge_states(&plan, &arc.states(), per_state, profile)? };
+            if profile.is_none() || verification.is_none() {
+                break result;
+            }
+            read_tables(&mut result)?;
+            let added = added_lengths(&result.unseen, &lengths);
+            if !added.is_empty() && lengths.len() + added.len() <= model.lengths_um.len() + MAX_ADDED_LENGTHS {
+                notes.push(format!(
+                    "derate table gains {} um, because its read alone misses between lengths",
+                    added.iter().map(|l| l.to_string()).collect::<Vec<_>>().join(" and ")
+                ));
+                lengths.extend(added);
+                lengths.sort_by(|a, b| a.total_cmp(b));
+                continue;
+            }
+            let read = verify::read_misses(&result.unseen);
+            result.unseen_misses.extend(read.iter().cloned());
+            result.misses.extend(read);
+            result.stages.extend(notes);
+            break result;
+        };
+        for memo in &memos {
             outcome_fold(&mut total, &Outcome { figures: Vec::new(), simulated: memo.total.0, cached: memo.total.1, scripts: memo.total.2.clone() });
         }
-        let result = if states == 1 {
-            per_state.remove(0)
-        } else {
-            merge_states(&plan, &arc.states(), per_state, profile)?
-        };
 
         let entry = max_load.entry(arc.pin.clone()).or_insert(last);
         *entry = entry.max(last);
@@ -698,7 +848,6 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
     let (slews, loads, extended) = (&plan.slews, &plan.loads, &plan.extended);
     let extra = loads.len();
     let aged = profile.is_some();
-    let (lumped_unseen, wired_unseen) = unseen_points(slews, loads)?;
 
     // Fresh tables, half-step points and the first aged set
     let mut points = Vec::new();
@@ -745,13 +894,13 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         for (i, j, length) in wire_set(0)? {
             points.push(Point::new(slews[i], loads[j], length, true));
         }
-        for &(slew, load) in &lumped_unseen {
-            points.push(Point::new(slew, load, 0.0, false));
-            points.push(Point::new(slew, load, 0.0, true));
+        for (slew, load, _) in &plan.set.lumped {
+            points.push(Point::new(*slew, *load, 0.0, false));
+            points.push(Point::new(*slew, *load, 0.0, true));
         }
-        for &(slew, load, length) in &wired_unseen {
-            points.push(Point::new(slew, load, length, false));
-            points.push(Point::new(slew, load, length, true));
+        for (slew, load, length, _) in &plan.set.wired {
+            points.push(Point::new(*slew, *load, *length, false));
+            points.push(Point::new(*slew, *load, *length, true));
         }
     }
     let wire_path = Point::new(wire_path_slew(slews)?, loads[0], WIRE_PATH_UM, false);
@@ -778,9 +927,9 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
             aged: None,
             aged_points: Vec::new(),
             wire_points: Vec::new(),
+            table_lengths: plan.lengths.clone(),
             derate: Vec::new(),
             unseen: Vec::new(),
-            unseen_lookup: Vec::new(),
             alpha: Vec::new(),
             measured_alpha: Vec::new(),
             wire_terms,
@@ -790,161 +939,142 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
             state_spread: None,
         });
     };
-    let unseen_point = |slew: f64, load: f64, length: f64, edge: Edge, fresh: f64, aged: f64, predicted: f64| UnseenPoint {
+    let unseen_point = |slew: f64, load: f64, length: f64, group: &str, edge: Edge, fresh: f64, aged: f64, predicted: f64| UnseenPoint {
         cell: plan.cell.name.clone(),
         arc: plan.label.clone(),
         edge,
         slew_ps: slew,
         load_ff: load,
         wire_um: length,
+        group: group.to_string(),
         fresh_ps: fresh,
         aged_ps: aged,
         predicted_ps: predicted,
+        read: None,
     };
 
-    // Escalation: the lumped set first, then the wire set, until no unseen
-    // point misses or the sets are exhausted
+    // Lumped escalation, on the prediction at the lumped points that are
+    // not aged at the stage
     let mut stages = Vec::new();
-    let (mut lumped_start, mut wire_start) = (0, 0);
-    let (aged_points, aged_liberty, wire_points, derate, alpha, unseen, unseen_lookup) = loop {
-        // Lumped escalation
-        let mut stage = lumped_start;
-        let (aged_points, aged_extended, mut unseen) = loop {
-            let set = lumped_set(stage)?;
-            let wanted: Vec<Point> = set.iter().map(|&(i, j)| Point::new(slews[i], extended[j], 0.0, true)).collect();
-            memo.need(&wanted)?;
-            let tables = aged_tables(memo, &fresh_extended, &set)?;
-            let mut ratios = BTreeMap::new();
-            for edge in Edge::BOTH {
-                ratios.insert(edge, aged_ratios(memo, fresh_extended.delay(edge), &set, edge)?);
-            }
-            let mut found = Vec::new();
-            for &(slew, load) in &lumped_unseen {
-                for edge in Edge::BOTH {
-                    let direct_fresh = delay(memo, &Point::new(slew, load, 0.0, false), edge)?;
-                    let direct_aged = delay(memo, &Point::new(slew, load, 0.0, true), edge)?;
-                    let ratio = surrogate::ratio_at(fresh_extended.delay(edge), &ratios[&edge], slew, load)?;
-                    found.push(unseen_point(slew, load, 0.0, edge, direct_fresh, direct_aged, direct_fresh * ratio));
-                }
-            }
-            let missed = found.iter().any(|p| p.misses());
-            note_stage(&mut stages, stage_line("lumped", stage, set.len(), &found));
-            if !missed || stage + 1 == surrogate::LUMPED_STAGES {
-                break (set, tables, found);
-            }
-            stage += 1;
-        };
-
-        let lumped_stage = stage;
-
-        // Wire escalation
-        let mut stage = wire_start;
-        let (wire_points, residual_points, wired) = loop {
-            let set = wire_set(stage)?;
-            let wanted: Vec<Point> = set.iter().map(|&(i, j, length)| Point::new(slews[i], loads[j], length, true)).collect();
-            memo.need(&wanted)?;
-            let mut residuals: BTreeMap<Edge, Vec<ResidualPoint>> = BTreeMap::new();
-            for &(i, j, length) in &set {
-                let wire = wire_load(memo.model, length);
-                for edge in Edge::BOTH {
-                    let fresh_point = Point::new(slews[i], loads[j], length, false);
-                    let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), delay(memo, &fresh_point, edge)?, slews[i], loads[j], &wire)?;
-                    let direct = delay(memo, &Point::new(slews[i], loads[j], length, true), edge)?;
-                    residuals.entry(edge).or_default().push(ResidualPoint { slew: slews[i], load: loads[j], length, value: direct - predicted.prediction.aged_ps });
-                }
-            }
-            let mut found = Vec::new();
-            for &(slew, load, length) in &wired_unseen {
-                let wire = wire_load(memo.model, length);
-                for edge in Edge::BOTH {
-                    let direct_fresh = delay(memo, &Point::new(slew, load, length, false), edge)?;
-                    let direct_aged = delay(memo, &Point::new(slew, load, length, true), edge)?;
-                    let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), direct_fresh, slew, load, &wire)?;
-                    let residual = surrogate::residual(&residuals[&edge], slew, load, length)?;
-                    found.push(unseen_point(slew, load, length, edge, direct_fresh, direct_aged, predicted.prediction.aged_ps + residual));
-                }
-            }
-            let missed = found.iter().any(|p| p.misses());
-            note_stage(&mut stages, stage_line("wire", stage, set.len(), &found));
-            if !missed || stage + 1 == surrogate::WIRE_STAGES {
-                break (set, residuals, found);
-            }
-            stage += 1;
-        };
-        unseen.extend(wired);
-
-        // Aged Liberty tables on the Liberty grid
-        let aged_liberty = ArcTables {
-            cell_rise: narrow(&aged_extended.cell_rise, loads.len()),
-            cell_fall: narrow(&aged_extended.cell_fall, loads.len()),
-            rise_transition: narrow(&aged_extended.rise_transition, loads.len()),
-            fall_transition: narrow(&aged_extended.fall_transition, loads.len()),
-        };
-
-        // Derate rows, alpha and its second derivation
-        let mut derate = Vec::new();
-        let mut alpha = Vec::new();
-        let row = |edge: Edge, slew: f64, load: f64, wire_um: f64, fresh_ps: f64, aged_ps: f64, alpha: f64, simulated: bool| DerateRow {
-            cell: plan.cell.name.clone(),
-            arc: plan.label.clone(),
-            edge,
-            slew_ps: slew,
-            load_ff: load,
-            wire_um,
-            fresh_ps,
-            aged_ps,
-            alpha,
-            source: if simulated { "simulated" } else { "predicted" }.to_string(),
-        };
+    let mut stage = 0;
+    let (aged_points, aged_extended, mut unseen) = loop {
+        let set = lumped_set(stage)?;
+        let wanted: Vec<Point> = set.iter().map(|&(i, j)| Point::new(slews[i], extended[j], 0.0, true)).collect();
+        memo.need(&wanted)?;
+        let tables = aged_tables(memo, &fresh_extended, &set)?;
+        let mut ratios = BTreeMap::new();
         for edge in Edge::BOTH {
-            for (i, &slew) in slews.iter().enumerate() {
-                for (j, &load) in loads.iter().enumerate() {
-                    let d = fresh.delay(edge).values[i][j];
-                    derate.push(row(edge, slew, load, 0.0, d, aged_liberty.delay(edge).values[i][j], 1.0, aged_points.contains(&(i, j))));
-                    for (length, tables) in &fresh_wired {
-                        let wire = wire_load(memo.model, *length);
-                        let d = tables.delay(edge).values[i][j];
-                        let estimate = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), d, slew, load, &wire)?;
-                        let prediction = estimate.prediction;
-                        let residual = surrogate::residual(&residual_points[&edge], slew, load, *length)?;
-                        let simulated = wire_points.contains(&(i, j, *length));
-                        derate.push(row(edge, slew, load, *length, d, prediction.aged_ps + residual, prediction.alpha, simulated));
-                        if profile.pmos > 0.0 || profile.nmos > 0.0 {
-                            alpha.push(AlphaCheck {
-                                edge,
-                                slew_ps: slew,
-                                load_ff: load,
-                                wire_um: *length,
-                                closed: prediction.alpha,
-                                from_paths: surrogate::alpha_from_paths(estimate.fresh.req_kohm, estimate.aged.req_kohm, &estimate.rc, load)?,
-                            });
-                        }
+            ratios.insert(edge, aged_ratios(memo, fresh_extended.delay(edge), &set, edge)?);
+        }
+        let mut found = Vec::new();
+        for (slew, load, group) in &plan.set.lumped {
+            if set.iter().any(|&(i, j)| slews[i] == *slew && extended[j] == *load) {
+                continue;
+            }
+            for edge in Edge::BOTH {
+                let direct_fresh = delay(memo, &Point::new(*slew, *load, 0.0, false), edge)?;
+                let direct_aged = delay(memo, &Point::new(*slew, *load, 0.0, true), edge)?;
+                let ratio = surrogate::ratio_at(fresh_extended.delay(edge), &ratios[&edge], *slew, *load)?;
+                found.push(unseen_point(*slew, *load, 0.0, group, edge, direct_fresh, direct_aged, direct_fresh * ratio));
+            }
+        }
+        let missed = found.iter().any(|p| p.prediction_misses());
+        stages.push(stage_line("lumped", stage, set.len(), &found));
+        if !missed || stage + 1 == surrogate::LUMPED_STAGES {
+            break (set, tables, found);
+        }
+        stage += 1;
+    };
+
+    // Wire escalation, likewise at the wired points
+    let mut stage = 0;
+    let (wire_points, residual_points, wired) = loop {
+        let set = wire_set(stage)?;
+        let wanted: Vec<Point> = set.iter().map(|&(i, j, length)| Point::new(slews[i], loads[j], length, true)).collect();
+        memo.need(&wanted)?;
+        let mut residuals: BTreeMap<Edge, Vec<ResidualPoint>> = BTreeMap::new();
+        for &(i, j, length) in &set {
+            let wire = wire_load(memo.model, length);
+            for edge in Edge::BOTH {
+                let fresh_point = Point::new(slews[i], loads[j], length, false);
+                let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), delay(memo, &fresh_point, edge)?, slews[i], loads[j], &wire)?;
+                let direct = delay(memo, &Point::new(slews[i], loads[j], length, true), edge)?;
+                residuals.entry(edge).or_default().push(ResidualPoint { slew: slews[i], load: loads[j], length, value: direct - predicted.prediction.aged_ps });
+            }
+        }
+        let mut found = Vec::new();
+        for (slew, load, length, group) in &plan.set.wired {
+            if set.iter().any(|&(i, j, l)| slews[i] == *slew && loads[j] == *load && l == *length) {
+                continue;
+            }
+            let wire = wire_load(memo.model, *length);
+            for edge in Edge::BOTH {
+                let direct_fresh = delay(memo, &Point::new(*slew, *load, *length, false), edge)?;
+                let direct_aged = delay(memo, &Point::new(*slew, *load, *length, true), edge)?;
+                let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), direct_fresh, *slew, *load, &wire)?;
+                let residual = surrogate::residual(&residuals[&edge], *slew, *load, *length)?;
+                found.push(unseen_point(*slew, *load, *length, group, edge, direct_fresh, direct_aged, predicted.prediction.aged_ps + residual));
+            }
+        }
+        let missed = found.iter().any(|p| p.prediction_misses());
+        stages.push(stage_line("wire", stage, set.len(), &found));
+        if !missed || stage + 1 == surrogate::WIRE_STAGES {
+            break (set, residuals, found);
+        }
+        stage += 1;
+    };
+    unseen.extend(wired);
+
+    // Aged Liberty tables on the Liberty grid
+    let aged_liberty = ArcTables {
+        cell_rise: narrow(&aged_extended.cell_rise, loads.len()),
+        cell_fall: narrow(&aged_extended.cell_fall, loads.len()),
+        rise_transition: narrow(&aged_extended.rise_transition, loads.len()),
+        fall_transition: narrow(&aged_extended.fall_transition, loads.len()),
+    };
+
+    // Derate rows, alpha and its second derivation
+    let mut derate = Vec::new();
+    let mut alpha = Vec::new();
+    let row = |edge: Edge, slew: f64, load: f64, wire_um: f64, fresh_ps: f64, aged_ps: f64, alpha: f64, simulated: bool| DerateRow {
+        cell: plan.cell.name.clone(),
+        arc: plan.label.clone(),
+        edge,
+        slew_ps: slew,
+        load_ff: load,
+        wire_um,
+        fresh_ps,
+        aged_ps,
+        alpha,
+        source: if simulated { "simulated" } else { "predicted" }.to_string(),
+    };
+    for edge in Edge::BOTH {
+        for (i, &slew) in slews.iter().enumerate() {
+            for (j, &load) in loads.iter().enumerate() {
+                let d = fresh.delay(edge).values[i][j];
+                derate.push(row(edge, slew, load, 0.0, d, aged_liberty.delay(edge).values[i][j], 1.0, aged_points.contains(&(i, j))));
+                for (length, tables) in &fresh_wired {
+                    let wire = wire_load(memo.model, *length);
+                    let d = tables.delay(edge).values[i][j];
+                    let estimate = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), d, slew, load, &wire)?;
+                    let prediction = estimate.prediction;
+                    let residual = surrogate::residual(&residual_points[&edge], slew, load, *length)?;
+                    let simulated = wire_points.contains(&(i, j, *length));
+                    derate.push(row(edge, slew, load, *length, d, prediction.aged_ps + residual, prediction.alpha, simulated));
+                    if profile.pmos > 0.0 || profile.nmos > 0.0 {
+                        alpha.push(AlphaCheck {
+                            edge,
+                            slew_ps: slew,
+                            load_ff: load,
+                            wire_um: *length,
+                            closed: prediction.alpha,
+                            from_paths: surrogate::alpha_from_paths(estimate.fresh.req_kohm, estimate.aged.req_kohm, &estimate.rc, load)?,
+                        });
                     }
                 }
             }
         }
-
-        // Derate table read at the unseen points
-        let mut unseen_lookup = Vec::new();
-        for point in &unseen {
-            unseen_lookup.push(derate::lookup(&derate, &point.cell, &point.arc, point.edge, point.slew_ps, point.load_ff, point.wire_um)?);
-        }
-
-        // A derate table that misses at an unseen point escalates like a miss
-        // of the surrogate, at no load or with a wire as the point lies.
-        let table_missed = |at_zero: bool| unseen.iter().zip(&unseen_lookup).any(|(p, l)| (p.wire_um == 0.0) == at_zero && !verify::derate_agrees(*l, p.aged_ps / p.fresh_ps));
-        if table_missed(true) && lumped_stage + 1 < surrogate::LUMPED_STAGES {
-            stages.push(format!("lumped stage {}: the derate table misses at an unseen point", lumped_stage));
-            lumped_start = lumped_stage + 1;
-            continue;
-        }
-        if table_missed(false) && stage + 1 < surrogate::WIRE_STAGES {
-            stages.push(format!("wire stage {}: the derate table misses at an unseen point", stage));
-            wire_start = stage + 1;
-            continue;
-        }
-        break (aged_points, aged_liberty, wire_points, derate, alpha, unseen, unseen_lookup);
-    };
+    }
 
     // Measured alpha at the aged wire points
     let mut measured_alpha = Vec::new();
@@ -975,15 +1105,10 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         }
     }
 
-    // Misses
+    // Misses of the prediction; the reads of the written tables are scored
+    // once the side states are merged
     let positive = profile.pmos > 0.0 && profile.nmos > 0.0;
-    let mut unseen_misses = verify::unseen_misses(&unseen);
-    for (point, lookup) in unseen.iter().zip(&unseen_lookup) {
-        let error = lookup - point.aged_ps / point.fresh_ps;
-        if !verify::derate_agrees(*lookup, point.aged_ps / point.fresh_ps) {
-            unseen_misses.push(format!("{}: derate table reads {:.5}, direct derate {:.5} ({:+.5} against {})", point.label(), lookup, point.aged_ps / point.fresh_ps, error, verify::DERATE_BOUND));
-        }
-    }
+    let unseen_misses = verify::prediction_misses(&unseen);
     let mut misses = derate::invariant_misses(&derate, positive);
     if positive {
         misses.extend(verify::measured_alpha_misses(&plan.cell.name, &plan.label, &measured_alpha));
@@ -996,9 +1121,9 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         aged: Some(aged_liberty),
         aged_points,
         wire_points,
+        table_lengths: plan.lengths.clone(),
         derate,
         unseen,
-        unseen_lookup,
         alpha,
         measured_alpha,
         wire_terms,
@@ -1007,6 +1132,43 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         misses,
         state_spread: None,
     })
+}
+
+/// Reads the written tables at every unseen point of an arc: the derate
+/// table trilinearly, and at no wire the fresh and aged Liberty tables.
+fn read_tables(result: &mut ArcResult) -> Result<()> {
+    let Some(aged) = &result.aged else {
+        fail!("{}: no aged tables to read", result.label);
+    };
+    for point in result.unseen.iter_mut() {
+        let derate = derate::lookup(&result.derate, &point.cell, &point.arc, point.edge, point.slew_ps, point.load_ff, point.wire_um)?;
+        let liberty = if point.wire_um == 0.0 {
+            let fresh = surrogate::lookup(result.fresh.delay(point.edge), point.slew_ps, point.load_ff)?;
+            let aged = surrogate::lookup(aged.delay(point.edge), point.slew_ps, point.load_ff)?;
+            Some((fresh, aged))
+        } else {
+            None
+        };
+        point.read = Some(TableRead { derate, liberty });
+    }
+    Ok(())
+}
+
+/// Lengths that the derate table gains: the middle of each length interval
+/// that holds a wired point whose read alone misses.
+pub fn added_lengths(points: &[UnseenPoint], lengths: &[f64]) -> Vec<f64> {
+    let mut added: Vec<f64> = Vec::new();
+    for point in points.iter().filter(|p| p.wire_um > 0.0 && p.read_misses() && !p.prediction_misses()) {
+        let Some(pair) = lengths.windows(2).find(|w| w[0] < point.wire_um && point.wire_um < w[1]) else {
+            continue;
+        };
+        let middle = (pair[0] + pair[1]) / 2.0;
+        if !added.contains(&middle) {
+            added.push(middle);
+        }
+    }
+    added.sort_by(|a, b| a.total_cmp(b));
+    added
 }
 
 /// Per point and edge, the tables of the state with the largest delay, each
@@ -1102,14 +1264,11 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
         merged.fresh_ps = points.iter().map(|p| p.fresh_ps).fold(f64::MIN, f64::max);
         merged.aged_ps = points.iter().map(|p| p.aged_ps).fold(f64::MIN, f64::max);
         merged.predicted_ps = points.iter().map(|p| p.predicted_ps).fold(f64::MIN, f64::max);
+        merged.read = None;
         unseen.push(merged);
     }
-    let mut unseen_lookup = Vec::new();
-    for point in &unseen {
-        unseen_lookup.push(derate::lookup(&derate, &point.cell, &point.arc, point.edge, point.slew_ps, point.load_ff, point.wire_um)?);
-    }
 
-    // Misses of every state, then of the slowest state's tables
+    // Misses of every state, then of the slowest state's prediction
     let mut unseen_misses = Vec::new();
     let mut misses = Vec::new();
     for (k, result) in results.iter().enumerate() {
@@ -1117,16 +1276,7 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
         misses.extend(result.misses.iter().map(|m| format!("{} in {}", m, name(k))));
     }
     if let Some(profile) = profile {
-        let mut slowest_misses = verify::unseen_misses(&unseen);
-        for (point, lookup) in unseen.iter().zip(&unseen_lookup) {
-            let direct = point.aged_ps / point.fresh_ps;
-            if !verify::derate_agrees(*lookup, direct) {
-                slowest_misses.push(format!(
-                    "{}: derate table reads {:.5}, direct derate of the slowest state {:.5} ({:+.5} against {})",
-                    point.label(), lookup, direct, lookup - direct, verify::DERATE_BOUND
-                ));
-            }
-        }
+        let slowest_misses = verify::prediction_misses(&unseen);
         misses.extend(slowest_misses.iter().cloned());
         unseen_misses.extend(slowest_misses);
         misses.extend(derate::invariant_misses(&derate, profile.pmos > 0.0 && profile.nmos > 0.0));
@@ -1147,9 +1297,9 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
         aged,
         aged_points: results.iter().flat_map(|r| r.aged_points.iter().cloned()).collect(),
         wire_points: results.iter().flat_map(|r| r.wire_points.iter().cloned()).collect(),
+        table_lengths: plan.lengths.clone(),
         derate,
         unseen,
-        unseen_lookup,
         alpha: results.iter().flat_map(|r| r.alpha.iter().cloned()).collect(),
         measured_alpha: results.iter().flat_map(|r| r.measured_alpha.iter().cloned()).collect(),
         wire_terms,
@@ -1160,16 +1310,9 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
     })
 }
 
-/// A stage line, once: a stage run again after a later miss adds nothing.
-fn note_stage(stages: &mut Vec<String>, line: String) {
-    if !stages.contains(&line) {
-        stages.push(line);
-    }
-}
-
 fn stage_line(kind: &str, stage: usize, count: usize, found: &[UnseenPoint]) -> String {
     let worst = found.iter().max_by(|a, b| a.derate_error().abs().total_cmp(&b.derate_error().abs()));
-    let missed = found.iter().filter(|p| p.misses()).count();
+    let missed = found.iter().filter(|p| p.prediction_misses()).count();
     match worst {
         Some(p) => format!(
             "{} stage {}: {} aged points, {} of {} unseen points miss, worst derate error {:+.5} at {} {} ps, {} fF, {} um",
@@ -1257,7 +1400,7 @@ pub fn table_rows(result: &CellResult, cell: &str) -> String {
     text
 }
 
-pub fn report(result: &CellResult, cell: &str, library: &str) -> String {
+pub fn report(result: &CellResult, cell: &str, library: &str, cases: &[Case]) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "cell            {}", cell);
     let _ = writeln!(text, "library         {}", library);
@@ -1297,11 +1440,32 @@ pub fn report(result: &CellResult, cell: &str, library: &str) -> String {
                 arc.label, m.edge.name(), m.slew_ps, m.load_ff, m.wire_um, m.measured, m.formula
             );
         }
+        let lengths: Vec<String> = arc.table_lengths.iter().map(|l| l.to_string()).collect();
+        let _ = writeln!(text, "table_lengths   {} {} um", arc.label, lengths.join(" "));
+        let wired = arc.unseen.iter().filter(|p| p.wire_um > 0.0).count();
+        let _ = writeln!(
+            text,
+            "unseen_points   {} {} with no wire and {} wired, each edge counted; {} miss the prediction and {} a read",
+            arc.label,
+            arc.unseen.len() - wired,
+            wired,
+            arc.unseen.iter().filter(|p| p.prediction_misses()).count(),
+            arc.unseen.iter().filter(|p| p.read_misses()).count()
+        );
         text.push_str(&verify::unseen_table(&arc.unseen));
-        let _ = writeln!(text, "derate table read at the unseen points, against the direct derate");
-        for (point, lookup) in arc.unseen.iter().zip(&arc.unseen_lookup) {
-            let direct = point.aged_ps / point.fresh_ps;
-            let _ = writeln!(text, "lookup          {} {:>6} ps {:>6} fF {:>5} um: {:.5} against {:.5} ({:+.5})", point.edge.name(), point.slew_ps, point.load_ff, point.wire_um, lookup, direct, lookup - direct);
+        for case in cases.iter().filter(|c| c.cell == cell && c.arc == arc.label) {
+            let point = arc.unseen.iter().find(|p| p.group == case.name && p.edge.name() == case.edge);
+            match (point, case.direct_derate) {
+                (Some(p), Some(draw)) => {
+                    let _ = writeln!(text, "case            {} {}: direct derate {:.5} against {:.5} from the draw ({:+.5})", arc.label, case.name, p.direct_derate(), draw, p.direct_derate() - draw);
+                }
+                (Some(p), None) => {
+                    let _ = writeln!(text, "case            {} {}: direct derate {:.5}", arc.label, case.name, p.direct_derate());
+                }
+                (None, _) => {
+                    let _ = writeln!(text, "case            {} {}: aged at the last stage, so not scored", arc.label, case.name);
+                }
+            }
         }
         for line in &arc.misses {
             let _ = writeln!(text, "miss            {}", line);
@@ -1344,11 +1508,11 @@ mod tests {
     }
 
     #[test]
-    fn unseen_points_are_never_aged() {
+    fn first_list_is_never_aged() {
         let doubled: Vec<f64> = LOADS.iter().map(|c| 2.0 * c).collect();
         let aged = surrogate::lumped_stage(7, 7, surrogate::LUMPED_STAGES - 1).unwrap();
         for loads in [LOADS.to_vec(), doubled] {
-            let (lumped, wired) = unseen_points(&SLEWS, &loads).unwrap();
+            let (lumped, wired) = first_list(&SLEWS, &loads).unwrap();
             assert_eq!((lumped.len(), wired.len()), (6, 13));
             for (slew, load) in &lumped {
                 assert!(!aged.iter().any(|&(i, j)| SLEWS[i] == *slew && loads[j] == *load), "{} {}", slew, load);
@@ -1360,18 +1524,119 @@ mod tests {
             }
             assert!(wired.contains(&(SLEWS[1], loads[6], 200.0)));
         }
-        let (lumped, _) = unseen_points(&SLEWS, &LOADS).unwrap();
+        let (lumped, _) = first_list(&SLEWS, &LOADS).unwrap();
         assert!(lumped.contains(&(14.0, 4.1)) && lumped.contains(&(240.0, 34.6)));
     }
 
     #[test]
-    fn unseen_points_follow_the_load_grid() {
+    fn first_list_follows_the_load_grid() {
         let doubled: Vec<f64> = LOADS.iter().map(|c| 2.0 * c).collect();
-        let (lumped, _) = unseen_points(&SLEWS, &doubled).unwrap();
+        let (lumped, _) = first_list(&SLEWS, &doubled).unwrap();
         assert!(lumped.contains(&(14.0, 8.1)) && lumped.contains(&(240.0, 69.0)));
         let other: Vec<f64> = LOADS.iter().map(|c| 3.0 * c).collect();
-        assert!(unseen_points(&SLEWS, &other).is_err());
-        assert!(unseen_points(&SLEWS[..6], &LOADS[..6]).is_err());
+        assert!(first_list(&SLEWS, &other).is_err());
+        assert!(first_list(&SLEWS[..6], &LOADS[..6]).is_err());
+    }
+
+    const LENGTHS: [f64; 5] = [0.0, 25.0, 50.0, 100.0, 200.0];
+
+    fn case(name: &str, slew: f64, load: f64, wire: f64) -> Case {
+        Case { name: name.into(), cell: "X".into(), arc: "D->Q".into(), edge: "rise".into(), slew_ps: slew, load_ff: load, wire_um: wire, direct_derate: None }
+    }
+
+    /// Every interval of every axis holds a point of the set, on both load
+    /// grids, and the predicted grid points cover the middle row, the middle
+    /// column and the last two load columns.
+    #[test]
+    fn verification_set_reaches_every_interval() {
+        let doubled: Vec<f64> = LOADS.iter().map(|c| 2.0 * c).collect();
+        for loads in [LOADS.to_vec(), doubled] {
+            let set = verification_set(&SLEWS, &loads, &LENGTHS, &[]).unwrap();
+            let inside = |axis: &[f64], k: usize, x: f64| axis[k] < x && x < axis[k + 1];
+            for k in 0..6 {
+                assert!(set.lumped.iter().any(|(s, _, g)| g == "centre" && inside(&SLEWS, k, *s)), "slew interval {}", k);
+                assert!(set.lumped.iter().any(|(_, c, g)| g == "centre" && inside(&loads, k, *c)), "load interval {}", k);
+                // the last interval of either axis with every interval of the other
+                assert!(set.lumped.iter().any(|(s, c, _)| inside(&SLEWS, k, *s) && inside(&loads, 5, *c)), "last load interval with slew interval {}", k);
+                assert!(set.lumped.iter().any(|(s, c, _)| inside(&SLEWS, 5, *s) && inside(&loads, k, *c)), "last slew interval with load interval {}", k);
+            }
+            for k in 0..4 {
+                assert!(set.wired.iter().any(|(_, _, l, _)| inside(&LENGTHS, k, *l)), "length interval {}", k);
+                assert!(set.wired.iter().any(|(_, _, l, _)| *l == LENGTHS[k + 1]), "length {}", LENGTHS[k + 1]);
+            }
+            for i in 0..7 {
+                for j in 0..7 {
+                    let listed = set.lumped.iter().any(|(s, c, g)| g == "grid" && *s == SLEWS[i] && *c == loads[j]);
+                    assert_eq!(listed, i == 3 || j == 3 || j >= 5, "grid point {} {}", i, j);
+                }
+            }
+
+            // wire group: two slews, two loads between the aged load rows, eight lengths
+            let wire: Vec<_> = set.wired.iter().filter(|(_, _, _, g)| g == "wire").collect();
+            assert_eq!(wire.len(), 32);
+            assert!(wire.iter().all(|(s, c, _, _)| (*s == 5.0 || *s == 40.0) && (*c == loads[1] || *c == loads[5])));
+            assert!(wire.iter().any(|(_, _, l, _)| *l == 12.5) && wire.iter().any(|(_, _, l, _)| *l == 150.0));
+            let aged_rows = surrogate::wire_stage(7, 7, surrogate::WIRE_STAGES - 1).unwrap();
+            assert!(!wire.iter().any(|(s, c, _, _)| aged_rows.iter().any(|&(i, j)| SLEWS[i] == *s && loads[j] == *c)));
+
+            // the first list is kept whole
+            let (lumped, wired) = first_list(&SLEWS, &loads).unwrap();
+            assert!(lumped.iter().all(|(s, c)| set.lumped.iter().any(|(a, b, _)| a == s && b == c)));
+            assert!(wired.iter().all(|(s, c, l)| set.wired.iter().any(|(a, b, d, _)| a == s && b == c && d == l)));
+        }
+        let set = verification_set(&SLEWS, &LOADS, &LENGTHS, &[]).unwrap();
+        assert!(set.lumped.iter().any(|(s, c, _)| *s == 7.071 && *c == 1.018));
+        assert!(set.lumped.iter().any(|(s, c, _)| *s == 226.274 && *c == 1.018));
+    }
+
+    #[test]
+    fn verification_set_keeps_cases_by_name() {
+        let cases = [case("on_wire_group", 5.0, 23.04, 25.0), case("lumped", 80.0, 46.08, 0.0), case("off", 9.03, 26.86, 53.5)];
+        let set = verification_set(&SLEWS, &LOADS, &LENGTHS, &cases).unwrap();
+        assert!(set.wired.contains(&(5.0, 23.04, 25.0, "on_wire_group".to_string())));
+        assert!(set.lumped.contains(&(80.0, 46.08, "lumped".to_string())));
+        assert!(set.wired.contains(&(9.03, 26.86, 53.5, "off".to_string())));
+        let once = set.wired.iter().filter(|(s, c, l, _)| *s == 5.0 && *c == 23.04 && *l == 25.0).count();
+        assert_eq!(once, 1);
+    }
+
+    #[test]
+    fn verification_set_refuses_other_grids() {
+        assert!(verification_set(&SLEWS, &LOADS[..6], &LENGTHS, &[]).is_err());
+        assert!(verification_set(&SLEWS[..3], &LOADS[..3], &LENGTHS, &[]).is_err());
+        assert!(verification_set(&SLEWS, &LOADS, &[25.0, 50.0], &[]).is_err());
+        assert!(verification_set(&SLEWS, &LOADS, &[0.0], &[]).is_err());
+    }
+
+    fn read_point(wire: f64, predicted: f64, table: f64) -> UnseenPoint {
+        UnseenPoint {
+            cell: "X".into(),
+            arc: "D->Q".into(),
+            edge: Edge::Rise,
+            slew_ps: 20.0,
+            load_ff: 46.08,
+            wire_um: wire,
+            group: "wire".into(),
+            fresh_ps: 100.0,
+            aged_ps: 110.0,
+            predicted_ps: predicted,
+            read: Some(TableRead { derate: table, liberty: None }),
+        }
+    }
+
+    /// A read miss alone between two lengths adds the middle length; a
+    /// prediction miss, a read miss on a length and a read that passes add none.
+    #[test]
+    fn lengths_added_only_for_read_misses_between_lengths() {
+        let lengths = LENGTHS.to_vec();
+        assert_eq!(added_lengths(&[read_point(12.5, 110.0, 1.115)], &lengths), vec![12.5]);
+        assert_eq!(added_lengths(&[read_point(53.5, 110.0, 1.085), read_point(60.0, 110.0, 1.115)], &lengths), vec![75.0]);
+        assert_eq!(added_lengths(&[read_point(150.0, 110.0, 1.115), read_point(12.5, 110.0, 1.115)], &lengths), vec![12.5, 150.0]);
+        assert!(added_lengths(&[read_point(12.5, 112.0, 1.115)], &lengths).is_empty());
+        assert!(added_lengths(&[read_point(25.0, 110.0, 1.115)], &lengths).is_empty());
+        assert!(added_lengths(&[read_point(12.5, 110.0, 1.105)], &lengths).is_empty());
+        let lumped = UnseenPoint { read: Some(TableRead { derate: 1.115, liberty: Some((100.0, 110.0)) }), ..read_point(0.0, 110.0, 1.115) };
+        assert!(added_lengths(&[lumped], &lengths).is_empty());
     }
 
     #[test]
@@ -1465,9 +1730,9 @@ mod tests {
             aged: None,
             aged_points: Vec::new(),
             wire_points: Vec::new(),
+            table_lengths: vec![0.0, 100.0],
             derate: Vec::new(),
             unseen: Vec::new(),
-            unseen_lookup: Vec::new(),
             alpha: Vec::new(),
             measured_alpha: Vec::new(),
             wire_terms: Vec::new(),
@@ -1526,9 +1791,11 @@ mod tests {
             slew_ps: 20.0,
             load_ff: 1.5,
             wire_um: 0.0,
+            group: "centre".into(),
             fresh_ps: unseen_fresh,
             aged_ps: unseen_fresh * derate,
             predicted_ps: unseen_fresh * derate,
+            read: None,
         };
         let mut result = result_with(tables_with(fresh_at[0], 7.0));
         result.aged = Some(tables_with(fresh_at[0] * derate, 8.0));
@@ -1544,13 +1811,14 @@ mod tests {
     #[test]
     fn merge_states_in_both_orders() {
         let cell = CellDef::read(crate::cell::TEST_CELL).unwrap();
-        let plan = ArcPlan { cell: &cell, label: "CLK->QN".into(), slews: Vec::new(), loads: Vec::new(), extended: Vec::new(), lengths: Vec::new() };
+        let plan = ArcPlan { cell: &cell, label: "CLK->QN".into(), slews: Vec::new(), loads: Vec::new(), extended: Vec::new(), lengths: vec![0.0, 100.0], set: VerificationSet::default() };
         let profile = Profile { name: "t".into(), pmos: 0.05, nmos: 0.025 };
         let states = vec![BTreeMap::from([("SE".to_string(), 0u8)]), BTreeMap::from([("SE".to_string(), 1u8)])];
         let data = || state_result([30.0, 30.0], 1.1, 30.0, "");
         let scan = || state_result([29.0, 31.0], 1.16, 30.0, "scan miss");
         for (results, names) in [(vec![data(), scan()], states.clone()), (vec![scan(), data()], vec![states[1].clone(), states[0].clone()])] {
-            let merged = merge_states(&plan, &names, results, Some(&profile)).unwrap();
+            let mut merged = merge_states(&plan, &names, results, Some(&profile)).unwrap();
+            read_tables(&mut merged).unwrap();
             let first = &merged.derate[0];
             assert_eq!((first.slew_ps, first.fresh_ps), (10.0, 30.0));
             assert!((first.aged_ps - 29.0 * 1.16).abs() < 1e-12);
@@ -1558,7 +1826,9 @@ mod tests {
             assert!((last.fresh_ps - 31.0).abs() < 1e-12 && (last.aged_ps - 31.0 * 1.16).abs() < 1e-12);
             let point = &merged.unseen[0];
             assert!((point.aged_ps - 34.8).abs() < 1e-9 && (point.fresh_ps - 30.0).abs() < 1e-12);
-            assert!(merged.unseen_misses.iter().any(|m| m.contains("derate table reads 1.14067")), "{:?}", merged.unseen_misses);
+            assert!(!point.prediction_misses() && point.read_misses());
+            let read = verify::read_misses(&merged.unseen);
+            assert!(read.iter().any(|m| m.contains("derate table reads 1.14067")), "{:?}", read);
             assert!(merged.misses.iter().any(|m| m == "scan miss in {\"SE\": 1}"), "{:?}", merged.misses);
             assert_eq!(merged.wire_terms[0], (Edge::Rise, 31.0));
             assert_eq!(merged.aged.as_ref().unwrap().cell_rise.values[1][1], 29.0 * 1.16);

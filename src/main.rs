@@ -30,6 +30,9 @@ struct Cli {
     /// Wire file (per-micron R and C, lengths)
     #[arg(long, default_value = "wires/asap7_signal.toml", global = true)]
     wire: PathBuf,
+    /// Case file of named unseen points, added to the verification set
+    #[arg(long = "cases", global = true)]
+    cases: Vec<PathBuf>,
     #[command(subcommand)]
     command: Command,
 }
@@ -187,6 +190,20 @@ fn write(path: &Path, text: &str) -> Result<()> {
     fs::write(path, text).map_err(|e| Error(format!("{}: {}", path.display(), e)))
 }
 
+/// Named cases of every case file given. A missing or garbled file fails.
+fn load_cases(cli: &Cli) -> Result<Vec<verify::Case>> {
+    let mut cases: Vec<verify::Case> = Vec::new();
+    for path in &cli.cases {
+        for case in verify::read_cases(&read(path)?).map_err(|e| Error(format!("{}: {}", path.display(), e)))? {
+            if cases.iter().any(|c| c.name == case.name) {
+                fail!("{}: case {} is given in another case file too", path.display(), case.name);
+            }
+            cases.push(case);
+        }
+    }
+    Ok(cases)
+}
+
 pub fn library_name(corner: &str, profile: Option<&Profile>) -> String {
     match profile {
         Some(p) => format!("cravel_{}_{}", corner, p.name),
@@ -205,8 +222,9 @@ fn cell_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: Option<
         None => None,
     };
     let wire = WireModel::load(&cli.wire)?;
+    let cases = load_cases(cli)?;
     let setup = Setup::new(corner, &cli.build, cli.jobs)?;
-    let result = flow::characterise(&setup, &cell, &wire, profile.as_ref())?;
+    let result = flow::characterise(&setup, &cell, &wire, profile.as_ref(), Some(&cases))?;
     let library = library_name(corner, profile.as_ref());
 
     // Arcs with a miss are left out of the library and the derate table
@@ -237,7 +255,7 @@ fn cell_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: Option<
         write(&cli.build.join("derate").join(&library).join(format!("{}.csv", cell.name)), &derate::write(&kept))?;
         write(&cli.build.join("tables").join(&library).join(format!("{}.csv", cell.name)), &derate::write(&every))?;
     }
-    let report = flow::report(&result, &cell.name, &library);
+    let report = flow::report(&result, &cell.name, &library, &cases);
     write(&cli.build.join("report").join(&library).join(format!("{}.txt", cell.name)), &report)?;
     print!("{}", report);
     Ok(())
@@ -347,7 +365,7 @@ fn zero_shift_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: &
     }
     let setup = Setup::new(corner, &cli.build, cli.jobs)?;
     let wire = WireModel::load(&cli.wire)?;
-    let result = flow::characterise(&setup, &cell, &wire, Some(&profile))?;
+    let result = flow::characterise(&setup, &cell, &wire, Some(&profile), None)?;
     let mut count = 0;
     for arc in &result.arcs {
         let aged = match &arc.aged {
@@ -417,8 +435,9 @@ fn unseen_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: &Path
     let cell = CellDef::load(cell_path)?;
     let profile = Profile::load(profile_path)?;
     let wire = WireModel::load(&cli.wire)?;
+    let cases = load_cases(cli)?;
     let setup = Setup::new(corner, &cli.build, cli.jobs)?;
-    let result = flow::characterise(&setup, &cell, &wire, Some(&profile))?;
+    let result = flow::characterise(&setup, &cell, &wire, Some(&profile), Some(&cases))?;
     let keys = pending_keys(pending)?;
     let mut text = String::new();
     let mut unlisted = Vec::new();
@@ -450,8 +469,9 @@ fn alpha_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: &Path)
         fail!("alpha check needs a profile with a shift, because alpha from the two paths divides by the aged resistance change");
     }
     let wire = WireModel::load(&cli.wire)?;
+    let cases = load_cases(cli)?;
     let setup = Setup::new(corner, &cli.build, cli.jobs)?;
-    let result = flow::characterise(&setup, &cell, &wire, Some(&profile))?;
+    let result = flow::characterise(&setup, &cell, &wire, Some(&profile), Some(&cases))?;
     let mut text = String::from("arc        edge  wire_um  worst_error  slew_ps  load_ff  alpha_closed  alpha_paths\n");
     let mut over = Vec::new();
     for arc in &result.arcs {

@@ -27,11 +27,6 @@ pub fn ladder_agrees(moment_ps: f64, elmore_ps: f64) -> bool {
     ((moment_ps - elmore_ps) / elmore_ps).abs() <= LADDER_SHARE
 }
 
-/// A derate read from a table against the direct one.
-pub fn derate_agrees(read: f64, direct: f64) -> bool {
-    (read - direct).abs() <= DERATE_BOUND
-}
-
 /// Miss lines where the simulated ratio of wire-path to logic-path
 /// slowdown leaves (0, 1] or fails to fall as the wire grows, per edge,
 /// slew and load. Nothing is clipped.
@@ -314,14 +309,6 @@ mod tests {
     }
 
     #[test]
-    fn derate_read_bound_either_side() {
-        assert!(derate_agrees(1.1599, 1.15));
-        assert!(!derate_agrees(1.1601, 1.15));
-        assert!(!derate_agrees(1.1399, 1.15));
-        assert!(!derate_agrees(f64::NAN, 1.15));
-    }
-
-    #[test]
     fn factor_bound_both_ways() {
         assert!(within_factor(45.0, 30.0, 1.5));
         assert!(!within_factor(45.01, 30.0, 1.5));
@@ -462,8 +449,23 @@ pub const UNSEEN_SHARE: f64 = 0.05;
 pub const UNSEEN_FLOOR_PS: f64 = 2.0;
 pub const DERATE_BOUND: f64 = 0.01;
 
-/// One point that the fit never saw, with direct fresh and aged delays
-/// and the aged delay that the surrogate predicts.
+/// Delay bound of an aged delay: 5 % of it or 2 ps, the larger.
+pub fn delay_bound_ps(aged_ps: f64) -> f64 {
+    (UNSEEN_SHARE * aged_ps).max(UNSEEN_FLOOR_PS)
+}
+
+/// Written tables read at an unseen point: the derate table trilinearly,
+/// and at no wire the fresh and aged Liberty tables bilinearly, as OpenSTA
+/// reads them.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct TableRead {
+    pub derate: f64,
+    pub liberty: Option<(f64, f64)>,
+}
+
+/// One point that the fit never saw, with direct fresh and aged delays,
+/// the aged delay that the method predicts at the point itself, and the
+/// reads of the written tables once they exist.
 #[derive(Debug, Clone, PartialEq)]
 pub struct UnseenPoint {
     pub cell: String,
@@ -472,9 +474,12 @@ pub struct UnseenPoint {
     pub slew_ps: f64,
     pub load_ff: f64,
     pub wire_um: f64,
+    /// Part of the verification set, or the name of a case
+    pub group: String,
     pub fresh_ps: f64,
     pub aged_ps: f64,
     pub predicted_ps: f64,
+    pub read: Option<TableRead>,
 }
 
 impl UnseenPoint {
@@ -483,69 +488,128 @@ impl UnseenPoint {
     }
 
     pub fn delay_bound_ps(&self) -> f64 {
-        (UNSEEN_SHARE * self.aged_ps).max(UNSEEN_FLOOR_PS)
+        delay_bound_ps(self.aged_ps)
+    }
+
+    pub fn direct_derate(&self) -> f64 {
+        self.aged_ps / self.fresh_ps
     }
 
     pub fn derate_error(&self) -> f64 {
-        self.predicted_ps / self.fresh_ps - self.aged_ps / self.fresh_ps
+        self.predicted_ps / self.fresh_ps - self.direct_derate()
+    }
+
+    /// Derate table read less the direct derate.
+    pub fn table_error(&self) -> Option<f64> {
+        self.read.map(|r| r.derate - self.direct_derate())
+    }
+
+    /// Aged Liberty read less the direct aged delay.
+    pub fn liberty_delay_error_ps(&self) -> Option<f64> {
+        self.read.and_then(|r| r.liberty).map(|(_, aged)| aged - self.aged_ps)
+    }
+
+    /// Aged over fresh Liberty read less the direct derate.
+    pub fn liberty_derate_error(&self) -> Option<f64> {
+        self.read.and_then(|r| r.liberty).map(|(fresh, aged)| aged / fresh - self.direct_derate())
     }
 
     fn usable(&self) -> bool {
         self.fresh_ps.is_finite() && self.aged_ps.is_finite() && self.predicted_ps.is_finite() && self.fresh_ps > 0.0
     }
 
-    pub fn misses(&self) -> bool {
+    /// The method's own aged delay at the point misses a bound.
+    pub fn prediction_misses(&self) -> bool {
         !self.usable() || self.delay_error_ps().abs() > self.delay_bound_ps() || self.derate_error().abs() > DERATE_BOUND
     }
 
+    /// A written table read at the point misses a bound. A point that was
+    /// never read counts as a miss, and so does a read with no wire that
+    /// lacks the Liberty.
+    pub fn read_misses(&self) -> bool {
+        let Some(read) = self.read else {
+            return true;
+        };
+        if !self.usable() || !(read.derate.is_finite()) || (self.wire_um == 0.0 && read.liberty.is_none()) {
+            return true;
+        }
+        let over = |error: Option<f64>, bound: f64| error.is_some_and(|e| !(e.abs() <= bound));
+        over(self.table_error(), DERATE_BOUND)
+            || over(self.liberty_delay_error_ps(), self.delay_bound_ps())
+            || over(self.liberty_derate_error(), DERATE_BOUND)
+    }
+
+    pub fn misses(&self) -> bool {
+        self.prediction_misses() || self.read_misses()
+    }
+
     pub fn label(&self) -> String {
-        format!("{} {} {} at {} ps, {} fF, {} um", self.cell, self.arc, self.edge.name(), self.slew_ps, self.load_ff, self.wire_um)
+        format!("{} {} {} at {} ps, {} fF, {} um ({})", self.cell, self.arc, self.edge.name(), self.slew_ps, self.load_ff, self.wire_um, self.group)
     }
 }
 
-/// Points of one edge with the largest delay error for its bound and
-/// the largest derate error.
-pub fn unseen_worst(points: &[UnseenPoint], edge: Edge) -> Result<(UnseenPoint, UnseenPoint)> {
-    let mut worst: Option<(&UnseenPoint, f64, &UnseenPoint, f64)> = None;
+/// Point of one edge with the largest magnitude of a figure. A point
+/// without the figure, or with one that is not finite, fails.
+pub fn unseen_worst_by(points: &[UnseenPoint], edge: Edge, what: &str, figure: impl Fn(&UnseenPoint) -> Option<f64>) -> Result<(UnseenPoint, f64)> {
+    let mut worst: Option<(&UnseenPoint, f64)> = None;
     for point in points.iter().filter(|p| p.edge == edge) {
-        let share = point.delay_error_ps().abs() / point.delay_bound_ps();
-        let derate = point.derate_error().abs();
-        if !(point.usable() && share.is_finite() && derate.is_finite()) {
-            fail!("unseen-point check: {} has no usable delays", point.label());
-        }
-        worst = match worst {
-            None => Some((point, share, point, derate)),
-            Some((delay_point, delay_share, derate_point, derate_error)) => {
-                let delay = if share > delay_share { (point, share) } else { (delay_point, delay_share) };
-                let derate = if derate > derate_error { (point, derate) } else { (derate_point, derate_error) };
-                Some((delay.0, delay.1, derate.0, derate.1))
-            }
+        let value = match figure(point) {
+            Some(v) if v.is_finite() && point.usable() => v,
+            _ => fail!("unseen-point check: {} has no usable {}", point.label(), what),
         };
+        if worst.map_or(true, |(_, w)| value.abs() > w.abs()) {
+            worst = Some((point, value));
+        }
     }
     match worst {
-        Some((delay, _, derate, _)) => Ok((delay.clone(), derate.clone())),
+        Some((point, value)) => Ok((point.clone(), value)),
         None => fail!("unseen-point check has no {} points", edge.name()),
     }
 }
 
-/// Text table of the points, then the worst errors of each edge.
+/// Points of one edge with the largest delay error for its bound and
+/// the largest derate error of the prediction.
+pub fn unseen_worst(points: &[UnseenPoint], edge: Edge) -> Result<(UnseenPoint, UnseenPoint)> {
+    let (delay, _) = unseen_worst_by(points, edge, "delays", |p| Some(p.delay_error_ps() / p.delay_bound_ps()))?;
+    let (derate, _) = unseen_worst_by(points, edge, "delays", |p| Some(p.derate_error()))?;
+    Ok((delay, derate))
+}
+
+fn optional(value: Option<f64>, width: usize, precision: usize) -> String {
+    match value {
+        Some(v) => format!("{:>+w$.p$}", v, w = width, p = precision),
+        None => format!("{:>w$}", "-", w = width),
+    }
+}
+
+/// Text table of the points, then the worst errors of each edge, the
+/// prediction and each read apart.
 pub fn unseen_table(points: &[UnseenPoint]) -> String {
     let cell_width = points.iter().map(|p| p.cell.len()).fold(4, usize::max);
     let arc_width = points.iter().map(|p| p.arc.len()).fold(3, usize::max);
+    let group_width = points.iter().map(|p| p.group.len()).fold(5, usize::max);
     let mut text = format!(
-        "{:<cw$}  {:<aw$}  edge  {:>8}  {:>8}  {:>8}  {:>10}  {:>10}  {:>12}  {:>9}  {:>8}  {:>13}  {:>16}  {:>12}  result\n",
-        "cell", "arc", "slew_ps", "load_ff", "wire_um", "fresh_ps", "aged_ps", "predicted_ps", "error_ps", "bound_ps",
-        "derate_direct", "derate_predicted", "derate_error",
+        "{:<cw$}  {:<aw$}  {:<gw$}  edge  {:>8}  {:>8}  {:>8}  {:>10}  {:>10}  {:>12}  {:>9}  {:>8}  {:>13}  {:>16}  {:>12}  {:>10}  {:>12}  {:>14}  result\n",
+        "cell", "arc", "group", "slew_ps", "load_ff", "wire_um", "fresh_ps", "aged_ps", "predicted_ps", "error_ps", "bound_ps",
+        "derate_direct", "derate_predicted", "derate_error", "table_read", "liberty_ps", "liberty_derate",
         cw = cell_width,
-        aw = arc_width
+        aw = arc_width,
+        gw = group_width
     );
 
     // points
     for p in points {
+        let result = match (p.prediction_misses(), p.read_misses()) {
+            (false, false) => "ok",
+            (true, false) => "miss prediction",
+            (false, true) => "miss read",
+            (true, true) => "miss prediction and read",
+        };
         text.push_str(&format!(
-            "{:<cw$}  {:<aw$}  {:<4}  {:>8.3}  {:>8.3}  {:>8.1}  {:>10.3}  {:>10.3}  {:>12.3}  {:>+9.3}  {:>8.3}  {:>13.5}  {:>16.5}  {:>+12.5}  {}\n",
+            "{:<cw$}  {:<aw$}  {:<gw$}  {:<4}  {:>8.3}  {:>8.3}  {:>8.1}  {:>10.3}  {:>10.3}  {:>12.3}  {:>+9.3}  {:>8.3}  {:>13.5}  {:>16.5}  {:>+12.5}  {}  {}  {}  {}\n",
             p.cell,
             p.arc,
+            p.group,
             p.edge.name(),
             p.slew_ps,
             p.load_ff,
@@ -555,12 +619,16 @@ pub fn unseen_table(points: &[UnseenPoint]) -> String {
             p.predicted_ps,
             p.delay_error_ps(),
             p.delay_bound_ps(),
-            p.aged_ps / p.fresh_ps,
+            p.direct_derate(),
             p.predicted_ps / p.fresh_ps,
             p.derate_error(),
-            if p.misses() { "miss" } else { "ok" },
+            optional(p.table_error(), 10, 5),
+            optional(p.liberty_delay_error_ps(), 12, 3),
+            optional(p.liberty_derate_error(), 14, 5),
+            result,
             cw = cell_width,
-            aw = arc_width
+            aw = arc_width,
+            gw = group_width
         ));
     }
 
@@ -580,29 +648,37 @@ pub fn unseen_table(points: &[UnseenPoint]) -> String {
                     delay.delay_error_ps().abs() / delay.delay_bound_ps() * 100.0,
                     delay.label()
                 ));
-                text.push_str(&format!(
-                    "{} worst derate error  {:+.5} against {} at {}\n",
-                    edge.name(),
-                    derate.derate_error(),
-                    DERATE_BOUND,
-                    derate.label()
-                ));
+                text.push_str(&format!("{} worst derate error  {:+.5} against {} at {}\n", edge.name(), derate.derate_error(), DERATE_BOUND, derate.label()));
             }
             Err(err) => text.push_str(&format!("{}: {}\n", edge.name(), err)),
+        }
+        if points.iter().any(|p| p.edge == edge && p.read.is_some()) {
+            match unseen_worst_by(points, edge, "derate table read", |p| p.table_error()) {
+                Ok((point, error)) => text.push_str(&format!("{} worst table read    {:+.5} against {} at {}\n", edge.name(), error, DERATE_BOUND, point.label())),
+                Err(err) => text.push_str(&format!("{}: {}\n", edge.name(), err)),
+            }
+            let lumped: Vec<UnseenPoint> = points.iter().filter(|p| p.wire_um == 0.0).cloned().collect();
+            if lumped.iter().any(|p| p.edge == edge) {
+                match unseen_worst_by(&lumped, edge, "Liberty read", |p| p.liberty_derate_error()) {
+                    Ok((point, error)) => text.push_str(&format!("{} worst Liberty read  {:+.5} against {} at {}\n", edge.name(), error, DERATE_BOUND, point.label())),
+                    Err(err) => text.push_str(&format!("{}: {}\n", edge.name(), err)),
+                }
+            }
         }
     }
     text
 }
 
-/// One line per point over either bound or without usable delays.
-pub fn unseen_misses(points: &[UnseenPoint]) -> Vec<String> {
+/// Miss lines of the method's own prediction, one per point over either
+/// bound or without usable delays. Each line starts with the cell and arc.
+pub fn prediction_misses(points: &[UnseenPoint]) -> Vec<String> {
     points
         .iter()
-        .filter(|p| p.misses())
+        .filter(|p| p.prediction_misses())
         .map(|p| {
             if p.usable() {
                 format!(
-                    "{}: delay error {:+.4} ps against {:.4} ps, derate error {:+.6} against {}",
+                    "{}: prediction delay error {:+.4} ps against {:.4} ps, derate error {:+.6} against {}",
                     p.label(),
                     p.delay_error_ps(),
                     p.delay_bound_ps(),
@@ -614,6 +690,101 @@ pub fn unseen_misses(points: &[UnseenPoint]) -> Vec<String> {
             }
         })
         .collect()
+}
+
+/// Miss lines of the written tables read at the points, one per point.
+pub fn read_misses(points: &[UnseenPoint]) -> Vec<String> {
+    let mut lines = Vec::new();
+    for p in points.iter().filter(|p| p.read_misses()) {
+        let Some(read) = p.read else {
+            lines.push(format!("{}: the written tables were never read here", p.label()));
+            continue;
+        };
+        let mut parts = Vec::new();
+        parts.push(format!("derate table reads {:.5} against the direct {:.5} ({:+.5} against {})", read.derate, p.direct_derate(), read.derate - p.direct_derate(), DERATE_BOUND));
+        match read.liberty {
+            Some((fresh, aged)) => parts.push(format!(
+                "aged Liberty reads {:.3} ps against the direct {:.3} ps ({:+.3} ps against {:.3} ps) and a derate of {:.5} ({:+.5} against {})",
+                aged,
+                p.aged_ps,
+                aged - p.aged_ps,
+                p.delay_bound_ps(),
+                aged / fresh,
+                aged / fresh - p.direct_derate(),
+                DERATE_BOUND
+            )),
+            None if p.wire_um == 0.0 => parts.push("the Liberty tables were not read".to_string()),
+            None => {}
+        }
+        lines.push(format!("{}: read {}", p.label(), parts.join(", ")));
+    }
+    lines
+}
+
+// ----------------------------------------------------------------------------
+// Named cases
+// ----------------------------------------------------------------------------
+
+/// A point handed over by a draw off every fixed list, kept by name.
+#[derive(Debug, Clone, PartialEq, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Case {
+    pub name: String,
+    pub cell: String,
+    pub arc: String,
+    pub edge: String,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub wire_um: f64,
+    /// Direct derate of the draw's own decks, where it gave one
+    pub direct_derate: Option<f64>,
+}
+
+#[derive(serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CaseFile {
+    source: String,
+    case: Vec<Case>,
+}
+
+/// Cases of one file. Every field is checked, and a name may be used once.
+pub fn read_cases(text: &str) -> Result<Vec<Case>> {
+    let file: CaseFile = toml::from_str(text).map_err(|e| Error(format!("case file: {}", e.message())))?;
+    if file.source.trim().is_empty() {
+        fail!("case file: source is empty");
+    }
+    if file.case.is_empty() {
+        fail!("case file holds no case");
+    }
+    let mut names: Vec<&str> = Vec::new();
+    for case in &file.case {
+        let name = &case.name;
+        if name.is_empty() || name.contains(char::is_whitespace) {
+            fail!("case file: case name '{}' is empty or holds a space", name);
+        }
+        if names.contains(&name.as_str()) {
+            fail!("case file: case {} is given twice", name);
+        }
+        names.push(name);
+        if case.cell.is_empty() || case.arc.is_empty() {
+            fail!("case {}: no cell or arc", name);
+        }
+        if !Edge::BOTH.iter().any(|e| e.name() == case.edge) {
+            fail!("case {}: edge '{}' is neither rise nor fall", name, case.edge);
+        }
+        if !(case.slew_ps > 0.0 && case.slew_ps.is_finite() && case.load_ff > 0.0 && case.load_ff.is_finite()) {
+            fail!("case {}: slew {} ps and load {} fF must be positive", name, case.slew_ps, case.load_ff);
+        }
+        if !(case.wire_um >= 0.0 && case.wire_um.is_finite()) {
+            fail!("case {}: wire length {} um must not be negative", name, case.wire_um);
+        }
+        if let Some(derate) = case.direct_derate {
+            if !(derate > 0.0 && derate.is_finite()) {
+                fail!("case {}: direct derate {} is not positive", name, derate);
+            }
+        }
+    }
+    Ok(file.case)
 }
 
 #[cfg(test)]
@@ -630,58 +801,115 @@ mod unseen_tests {
             slew_ps: 7.5,
             load_ff: 3.1,
             wire_um: 0.0,
+            group: "centre".into(),
             fresh_ps: fresh,
             aged_ps: aged,
             predicted_ps: predicted,
+            read: None,
         }
+    }
+
+    /// A point read exactly as its direct runs.
+    fn exact(edge: Edge, fresh: f64, aged: f64, predicted: f64) -> UnseenPoint {
+        let read = TableRead { derate: aged / fresh, liberty: Some((fresh, aged)) };
+        UnseenPoint { read: Some(read), ..point(edge, fresh, aged, predicted) }
     }
 
     // A fresh delay of 1 ns keeps the derate error small, so only the
     // delay bound is tested.
     #[test]
     fn delay_share_limit() {
-        assert!(point(Edge::Rise, 1000.0, 100.0, 105.0 + TINY).misses());
-        assert!(!point(Edge::Rise, 1000.0, 100.0, 105.0 - TINY).misses());
-        assert!(point(Edge::Rise, 1000.0, 100.0, 95.0 - TINY).misses());
-        assert!(!point(Edge::Rise, 1000.0, 100.0, 95.0 + TINY).misses());
-        let lines = unseen_misses(&[point(Edge::Rise, 1000.0, 100.0, 105.0 + TINY)]);
+        assert!(point(Edge::Rise, 1000.0, 100.0, 105.0 + TINY).prediction_misses());
+        assert!(!point(Edge::Rise, 1000.0, 100.0, 105.0 - TINY).prediction_misses());
+        assert!(point(Edge::Rise, 1000.0, 100.0, 95.0 - TINY).prediction_misses());
+        assert!(!point(Edge::Rise, 1000.0, 100.0, 95.0 + TINY).prediction_misses());
+        let lines = prediction_misses(&[point(Edge::Rise, 1000.0, 100.0, 105.0 + TINY)]);
         assert_eq!(lines.len(), 1);
-        assert!(lines[0].contains("delay error +5.0000 ps against 5.0000 ps"), "{}", lines[0]);
+        assert!(lines[0].contains("prediction delay error +5.0000 ps against 5.0000 ps"), "{}", lines[0]);
     }
 
     #[test]
     fn delay_floor_limit() {
         assert_eq!(point(Edge::Fall, 1000.0, 20.0, 20.0).delay_bound_ps(), 2.0);
-        assert!(point(Edge::Fall, 1000.0, 20.0, 22.0 + TINY).misses());
-        assert!(!point(Edge::Fall, 1000.0, 20.0, 22.0 - TINY).misses());
-        assert!(point(Edge::Fall, 1000.0, 20.0, 18.0 - TINY).misses());
+        assert!(point(Edge::Fall, 1000.0, 20.0, 22.0 + TINY).prediction_misses());
+        assert!(!point(Edge::Fall, 1000.0, 20.0, 22.0 - TINY).prediction_misses());
+        assert!(point(Edge::Fall, 1000.0, 20.0, 18.0 - TINY).prediction_misses());
     }
 
     #[test]
     fn derate_limit() {
         let over = point(Edge::Rise, 100.0, 110.0, 111.0 + 1e-7);
         assert!(over.delay_error_ps().abs() < over.delay_bound_ps());
-        assert!(over.misses());
-        assert!(!point(Edge::Rise, 100.0, 110.0, 111.0 - 1e-7).misses());
-        assert!(point(Edge::Rise, 100.0, 110.0, 109.0 - 1e-7).misses());
-        assert!(unseen_misses(&[over])[0].contains("derate error +0.010000 against 0.01"));
+        assert!(over.prediction_misses());
+        assert!(!point(Edge::Rise, 100.0, 110.0, 111.0 - 1e-7).prediction_misses());
+        assert!(point(Edge::Rise, 100.0, 110.0, 109.0 - 1e-7).prediction_misses());
+        assert!(prediction_misses(&[over])[0].contains("derate error +0.010000 against 0.01"));
     }
 
     #[test]
     fn unusable_points_miss() {
-        assert!(point(Edge::Rise, f64::NAN, 110.0, 110.0).misses());
-        assert!(point(Edge::Rise, 0.0, 110.0, 110.0).misses());
-        assert!(point(Edge::Rise, -100.0, 110.0, 110.0).misses());
-        assert!(point(Edge::Rise, 100.0, 110.0, f64::INFINITY).misses());
-        assert!(unseen_misses(&[point(Edge::Rise, 0.0, 110.0, 110.0)])[0].contains("no usable delays"));
+        assert!(point(Edge::Rise, f64::NAN, 110.0, 110.0).prediction_misses());
+        assert!(point(Edge::Rise, 0.0, 110.0, 110.0).prediction_misses());
+        assert!(point(Edge::Rise, -100.0, 110.0, 110.0).prediction_misses());
+        assert!(point(Edge::Rise, 100.0, 110.0, f64::INFINITY).prediction_misses());
+        assert!(prediction_misses(&[point(Edge::Rise, 0.0, 110.0, 110.0)])[0].contains("no usable delays"));
+    }
+
+    #[test]
+    fn table_read_limit_either_side() {
+        let read = |derate: f64| UnseenPoint { read: Some(TableRead { derate, liberty: Some((100.0, 110.0)) }), ..point(Edge::Rise, 100.0, 110.0, 110.0) };
+        assert!(!read(1.11 - 1e-7).read_misses() && !read(1.09 + 1e-7).read_misses());
+        assert!(read(1.11 + 1e-7).read_misses() && read(1.09 - 1e-7).read_misses());
+        assert!(read(f64::NAN).read_misses());
+        let line = &read_misses(&[read(1.12)])[0];
+        assert!(line.contains("(centre): read derate table reads 1.12000 against the direct 1.10000 (+0.02000 against 0.01)"), "{}", line);
+    }
+
+    #[test]
+    fn liberty_read_limits() {
+        // delay bound 5.5 ps at 110 ps; the fresh read holds the derate apart
+        let liberty = |fresh: f64, aged: f64| UnseenPoint {
+            read: Some(TableRead { derate: 1.1, liberty: Some((fresh, aged)) }),
+            ..point(Edge::Fall, 100.0, 110.0, 110.0)
+        };
+        assert!(!liberty(100.0, 110.0).read_misses());
+        assert!(liberty(105.0, 115.5 + 1e-7).read_misses());
+        assert!(!liberty(105.0, 115.5 - 1e-7).read_misses());
+        assert!(liberty(100.0, 111.0 + 1e-7).read_misses());
+        assert!(!liberty(100.0, 111.0 - 1e-7).read_misses());
+        assert!(liberty(100.0, 109.0 - 1e-7).read_misses());
+        assert!(read_misses(&[liberty(100.0, 111.5)])[0].contains("aged Liberty reads 111.500 ps against the direct 110.000 ps (+1.500 ps against 5.500 ps) and a derate of 1.11500 (+0.01500 against 0.01)"));
+    }
+
+    #[test]
+    fn unread_points_miss_the_read() {
+        assert!(point(Edge::Rise, 100.0, 110.0, 110.0).read_misses());
+        assert!(read_misses(&[point(Edge::Rise, 100.0, 110.0, 110.0)])[0].contains("never read"));
+        let no_liberty = UnseenPoint { read: Some(TableRead { derate: 1.1, liberty: None }), ..point(Edge::Rise, 100.0, 110.0, 110.0) };
+        assert!(no_liberty.read_misses());
+        let wired = UnseenPoint { wire_um: 50.0, ..no_liberty };
+        assert!(!wired.read_misses());
+    }
+
+    #[test]
+    fn prediction_and_read_misses_told_apart() {
+        let prediction = exact(Edge::Rise, 100.0, 110.0, 112.0);
+        assert!(prediction.prediction_misses() && !prediction.read_misses());
+        let mut read = exact(Edge::Rise, 100.0, 110.0, 110.5);
+        read.read = Some(TableRead { derate: 1.115, liberty: Some((100.0, 110.0)) });
+        assert!(!read.prediction_misses() && read.read_misses());
+        assert_eq!(prediction_misses(&[prediction.clone(), read.clone()]).len(), 1);
+        assert_eq!(read_misses(&[prediction.clone(), read.clone()]).len(), 1);
+        let text = unseen_table(&[prediction, read]);
+        assert!(text.contains(" miss prediction\n") && text.contains(" miss read\n"), "{}", text);
     }
 
     #[test]
     fn worst_either_order() {
         // a: larger delay share, b: larger derate error
-        let a = point(Edge::Rise, 1000.0, 20.0, 21.5);
-        let b = point(Edge::Rise, 100.0, 110.0, 112.0);
-        let c = point(Edge::Fall, 100.0, 110.0, 130.0);
+        let a = exact(Edge::Rise, 1000.0, 20.0, 21.5);
+        let b = exact(Edge::Rise, 100.0, 110.0, 112.0);
+        let c = exact(Edge::Fall, 100.0, 110.0, 130.0);
         let mut points = vec![a.clone(), b.clone(), c];
         for _ in 0..2 {
             let (delay, derate) = unseen_worst(&points, Edge::Rise).unwrap();
@@ -692,31 +920,74 @@ mod unseen_tests {
     }
 
     #[test]
+    fn worst_read_either_order() {
+        let mut low = exact(Edge::Fall, 100.0, 110.0, 110.0);
+        low.read = Some(TableRead { derate: 1.094, liberty: Some((100.0, 110.0)) });
+        let mut high = exact(Edge::Fall, 100.0, 110.0, 110.0);
+        high.read = Some(TableRead { derate: 1.105, liberty: Some((100.0, 110.0)) });
+        for points in [vec![low.clone(), high.clone()], vec![high.clone(), low.clone()]] {
+            let (point, error) = unseen_worst_by(&points, Edge::Fall, "table read", |p| p.table_error()).unwrap();
+            assert_eq!(point, low);
+            assert!((error + 0.006).abs() < 1e-12);
+        }
+        assert!(unseen_worst_by(&[point(Edge::Fall, 100.0, 110.0, 110.0)], Edge::Fall, "table read", |p| p.table_error()).is_err());
+    }
+
+    #[test]
     fn worst_of_nothing_or_nan_fails() {
         assert!(unseen_worst(&[], Edge::Rise).unwrap_err().0.contains("no rise points"));
         assert!(unseen_worst(&[point(Edge::Fall, 100.0, 110.0, 110.0)], Edge::Rise).is_err());
         let points = [point(Edge::Rise, 100.0, 110.0, 110.5), point(Edge::Rise, 100.0, f64::NAN, 110.0)];
-        assert!(unseen_worst(&points, Edge::Rise).unwrap_err().0.contains("no usable delays"));
+        assert!(unseen_worst(&points, Edge::Rise).unwrap_err().0.contains("no usable"));
     }
 
     #[test]
     fn table_lists_points_and_worst() {
         let points = [
-            point(Edge::Rise, 100.0, 110.0, 110.5),
-            UnseenPoint { slew_ps: 20.0, ..point(Edge::Rise, 100.0, 110.0, 112.0) },
-            point(Edge::Fall, 1000.0, 20.0, 21.5),
+            exact(Edge::Rise, 100.0, 110.0, 110.5),
+            UnseenPoint { slew_ps: 20.0, ..exact(Edge::Rise, 100.0, 110.0, 112.0) },
+            exact(Edge::Fall, 1000.0, 20.0, 21.5),
         ];
         let text = unseen_table(&points);
         let lines: Vec<&str> = text.lines().collect();
         assert!(lines[0].starts_with("cell") && lines[0].ends_with("result"));
-        assert!(lines[1].ends_with(" ok") && lines[2].ends_with(" miss") && lines[3].ends_with(" ok"), "{}", text);
+        assert!(lines[1].ends_with(" ok") && lines[2].ends_with(" miss prediction") && lines[3].ends_with(" ok"), "{}", text);
 
         // result column in one place on every line
-        let column = |l: &str| l.len() - l.rsplit(' ').next().unwrap().len();
+        let column = |l: &str| l.find(" ok").or_else(|| l.find(" miss")).or_else(|| l.find(" result")).unwrap();
         assert!(lines[1..4].iter().all(|l| column(l) == column(lines[0])), "{}", text);
 
         assert!(text.contains("rise worst delay error   +2.000 ps against 5.500 ps (36.4 % of the bound) at DFFHQNx1_ASAP7_75t_R CLK->QN rise at 20 ps"), "{}", text);
         assert!(text.contains("rise worst derate error  +0.02000 against 0.01 at DFFHQNx1_ASAP7_75t_R CLK->QN rise at 20 ps"), "{}", text);
         assert!(text.contains("fall worst delay error   +1.500 ps against 2.000 ps (75.0 % of the bound)"), "{}", text);
+        assert!(text.contains("rise worst table read    +0.00000"), "{}", text);
+        assert!(text.contains("rise worst Liberty read  +0.00000"), "{}", text);
+    }
+
+    const CASES: &str = "source = \"a draw off every fixed list\"\n\n\
+[[case]]\nname = \"one\"\ncell = \"DHLx2_ASAP7_75t_R\"\narc = \"D->Q\"\nedge = \"rise\"\nslew_ps = 20.0\nload_ff = 46.08\nwire_um = 25.0\ndirect_derate = 1.1454\n\n\
+[[case]]\nname = \"two\"\ncell = \"DHLx2_ASAP7_75t_R\"\narc = \"D->Q\"\nedge = \"fall\"\nslew_ps = 80.0\nload_ff = 92.16\nwire_um = 0.0\n";
+
+    #[test]
+    fn cases_read() {
+        let cases = read_cases(CASES).unwrap();
+        assert_eq!(cases.len(), 2);
+        assert_eq!(cases[0].direct_derate, Some(1.1454));
+        assert_eq!((cases[1].name.as_str(), cases[1].direct_derate), ("two", None));
+    }
+
+    #[test]
+    fn garbled_cases_fail() {
+        assert!(read_cases("").is_err());
+        assert!(read_cases(&CASES.replace("[[case]]\nname = \"two\"", "[[case]\nname = \"two\"")).is_err());
+        assert!(read_cases(&CASES.replace("\"two\"", "\"one\"")).unwrap_err().0.contains("twice"));
+        assert!(read_cases(&CASES.replace("\"fall\"", "\"falling\"")).unwrap_err().0.contains("edge"));
+        assert!(read_cases(&CASES.replace("slew_ps = 80.0", "slew_ps = -80.0")).is_err());
+        assert!(read_cases(&CASES.replace("slew_ps = 80.0", "slew_ps = nan")).is_err());
+        assert!(read_cases(&CASES.replace("wire_um = 0.0", "wire_um = -1.0")).is_err());
+        assert!(read_cases(&CASES.replace("slew_ps = 80.0\n", "")).is_err());
+        assert!(read_cases(&CASES.replace("wire_um = 0.0", "wire_um = 0.0\nload = 1.0")).is_err());
+        assert!(read_cases(&CASES.replace("direct_derate = 1.1454", "direct_derate = 0.0")).is_err());
+        assert!(read_cases("source = \"x\"\n").is_err());
     }
 }

@@ -77,3 +77,25 @@ fn gated_clock_gate_pass_fails_with_its_own_message() {
     assert!(stderr.contains("the gated clock shows no edge") && stderr.contains("\"ENA\": 0, \"SE\": 0"), "{}", stderr);
     let _ = fs::remove_dir_all(&build);
 }
+
+/// A case file of named points that is missing or garbled, or that names an
+/// arc the cell lacks, stops the build before anything is written.
+fn case_refused(file: &str, words: &str) {
+    let build = scratch(&format!("cases-{}", file.replace('/', "-")));
+    let (ok, stderr) = cravel(
+        &build.join("build"),
+        &["--cases", file, "cell", "--cell", "cells/DFFHQNx1_ASAP7_75t_R.toml", "--corner", "tt", "--profile", "profiles/eol_bti.toml"],
+    );
+    assert!(!ok, "{} was accepted", file);
+    assert!(stderr.contains(words), "{}: message does not say '{}': {}", file, words, stderr);
+    assert!(files_under(&build).is_empty(), "{} wrote {:?}", file, files_under(&build));
+    let _ = fs::remove_dir_all(&build);
+}
+
+#[test]
+fn missing_or_garbled_case_file_is_refused() {
+    case_refused("tests/cases/verification/bad/nothing_here.toml", "nothing_here.toml");
+    case_refused("tests/cases/verification/bad/garbled.toml", "garbled.toml: case file");
+    case_refused("tests/cases/verification/bad/negative_load.toml", "must be positive");
+    case_refused("tests/cases/verification/bad/unknown_arc.toml", "DFFHQNx1_ASAP7_75t_R has no arc D->QN");
+}
