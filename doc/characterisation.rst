@@ -283,53 +283,92 @@ The gate-offset derate agrees with DELVTRAND within 0.00003 on every cell
 (bound 0.005), and the ramp and step capacitances agree within 0.8 % on
 every pin, state and edge of the six cells (bound 2 %).
 
-4.2 Ageing at the unseen points
--------------------------------
+4.2 Ageing at the verification set
+----------------------------------
 
-The worst errors of each arc class over its unseen points under
-``eol_bti`` are listed below, each at its place (edge, slew, load, wire).
-The delay error is given as a share of its bound, the larger of 5 % and
-2 ps, and the derate bound is 0.01. The last column is the derate table
-read at the same points against the direct derate.
+The aged method of every arc is proven at the verification set of the wire
+document, section 2.1, under ``eol_bti``. The table gives the aged points
+that each arc needed, and the worst errors of the three scores over its
+points. An arc with two side states escalates each state on its own, and
+its figures are per state. The two arcs of a latch share their passes.
 
-===========  ================================  ====================  ==========
-Arc class    Worst aged delay error            Worst derate error    Table read
-===========  ================================  ====================  ==========
-CLK->QN      -2.87 ps, 13.7 %, SDFHx2          -0.0076, same point   0.0064
-             (rise, 10 ps, 92.16 fF, 75 um)
-CLK->Q       +0.55 ps, 15.1 %, DLLx1           +0.0086, same point   0.0086
-             (rise, 80 ps, 11.52 fF, 0 um)
-D->Q         -1.78 ps, 16.2 %, DLLx1           -0.0086, same point   0.0072
-             (rise, 240 ps, 34.6 fF, 75 um)
-CLK->GCLK    -0.37 ps, 12.9 %, ICGx1           -0.0082, same point   0.0082
-             (fall, 160 ps, 2.88 fF, 0 um)
-===========  ================================  ====================  ==========
+=================  ============  ==========  ==========  ==========  ==========  ===========
+Arc                Aged points   Delay,      Prediction  Table read  Liberty     Result
+                   (stage)       share of    derate                  read
+                                 bound
+=================  ============  ==========  ==========  ==========  ==========  ===========
+DFFHQNx1 CLK->QN   L1 12, W1 6   10.0 %      +0.0059     +0.0057     +0.0057     kept
+DFFHQNx3 CLK->QN   L2 16, W0 2   15.8 %      +0.0082     +0.0090     -0.0082     kept, gains
+                                                                                 150 um
+SDFHx2 CLK->QN     L1 12, W2 12  22.3 %      -0.0128     -0.0120     +0.0060     left out
+DHLx2 CLK->Q       L1 12, W2 12  29.4 %      -0.0167     -0.0163     +0.0078     left out
+DHLx2 D->Q         L3 28, W2 12  33.8 %      -0.0192     -0.0190     -0.0044     left out
+DLLx1 CLK->Q       L2 16, W0 2   11.5 %      +0.0064     +0.0063     +0.0060     kept
+DLLx1 D->Q         L3 28, W0 2   12.4 %      -0.0066     -0.0066     -0.0060     kept
+ICGx1 CLK->GCLK    L3 28, W1 6   15.7 %      -0.0104     -0.0137     -0.0101     left out
+=================  ============  ==========  ==========  ==========  ==========  ===========
 
-The aged points of each arc after escalation are listed below. An arc with
-two side states escalates each state on its own, and the figures are per
-state. The two arcs of a latch share their passes, so a point aged for one
-arc is free for the other.
+Every aged delay meets its bound of 5 % or 2 ps at every point, the largest
+error being a third of the bound. The derate misses, and the places where
+they lie, are listed below.
 
-=====================  ==========  ==============  ========================
-Arc                    States      Lumped stage,   Wire stage,
-                                   points          points
-=====================  ==========  ==============  ========================
-DFFHQNx1 CLK->QN       1           L1, 12          W1, 6
-DFFHQNx3 CLK->QN       1           L2, 16          W1, 6
-SDFHx2 CLK->QN         2           L1, 12          W1, 6
-DHLx2 CLK->Q           1           L1, 12          W1, 6
-DHLx2 D->Q             1           L2, 16          W1, 6
-DLLx1 CLK->Q           1           L1, 12          W0, 2
-DLLx1 D->Q             1           L2, 16          W0, 2
-ICGx1 CLK->GCLK        2           L3, 28          W1, 6
-=====================  ==========  ==============  ========================
+=================  ==========================================================
+Arc                Misses
+=================  ==========================================================
+SDFHx2 CLK->QN     rise, 5 and 40 ps, 46.08 fF, 25 to 50 um: the prediction
+                   to -0.0128 and the table read to -0.0120
+DHLx2 CLK->Q       rise, 5 and 40 ps, 46.08 fF, 12.5 to 50 um, and two named
+                   cases (9.03 ps, 26.86 fF, 53.5 um and 10 ps, 46.08 fF,
+                   50 um): the prediction to -0.0167 and the table read to
+                   -0.0163
+DHLx2 D->Q         rise, 5 to 184 ps, 46.08 to 77.66 fF, 12.5 to 52 um, four
+                   of them named cases: the prediction to -0.0192 and the
+                   table read to -0.0190
+ICGx1 CLK->GCLK    fall, 226.274 ps, 2.036 fF, no wire: the prediction
+                   -0.0104 after lumped stage 3, and the reads there (table
+                   -0.0137, Liberty -0.0101); and the table read -0.0104 at
+                   113.137 ps, 2.036 fF
+=================  ==========================================================
 
-The lumped points include those on the extra load column. The aged and
-unseen passes simulated per cell and profile are 50 on DFFHQNx1, 54 on
-DFFHQNx3, 100 on SDFHx2, 54 on DHLx2, 50 on DLLx1 and 132 on ICGx1, against
-245 per arc and state for a brute-force aged table. ICGx1 is the costliest,
-because its fall derate at the unseen points runs from 1.11 to 1.28 and
-needs every lumped stage.
+The wire misses all lie on the rise edge at the second-largest load and at
+lengths up to 53.5 um, below the first aged length of 100 um. There the
+residual between 0 and 100 um is a straight line from zero, and the direct
+residual bends away from it. The ICGx1 miss lies in the last slew interval
+at the smallest loads, where the fall derate changes fastest. Each left-out
+arc stands on the pending list with its measured error, and a cell with no
+arc left is listed as absent from the aged library, so both aged
+``signoff`` runs end in SIGNOFF OPEN until these arcs pass.
+
+Every wired read miss above came with a prediction miss at the same point,
+so no length was added on its account. DFFHQNx3 had a read miss alone at
+(10 ps, 92.16 fF, 150 um), 1.0439 read against a direct 1.0330 with the
+prediction within 0.0082, and its derate table gained 150 um, after which
+the read there is the prediction.
+
+The eleven named cases of the draw at 393f779 are all in the set of DHLx2.
+The table gives the project's own direct derate beside the draw's, for the
+six cases where the draw gave one, and the result of each case.
+
+==================================  ===========  ===========  ===========================
+Case                                Project      Draw         Result
+==================================  ===========  ===========  ===========================
+dhlx2_clkq_rise_9ps_27ff_54um       1.12720      1.1274       miss, prediction -0.0118
+dhlx2_dq_fall_184ps_78ff            1.13939      1.1394       ok
+dhlx2_dq_rise_184ps_78ff_44um       1.13501      1.1351       miss, prediction -0.0159
+dhlx2_dq_rise_16ps_46ff_52um        1.12019      1.1202       miss, prediction -0.0161
+dhlx2_dq_fall_73ps_60ff             1.11727      1.1173       ok
+dhlx2_dq_rise_20ps_46ff_25um        1.14545      1.1454       miss, prediction -0.0184
+dhlx2_dq_rise_5ps_46ff_25um         1.14561                   miss, prediction -0.0190
+dhlx2_clkq_rise_10ps_46ff_50um      1.12605                   miss, prediction -0.0151
+dhlx2_dq_fall_80ps_92ff                                       aged at L3, exact
+dhlx2_dq_fall_160ps_92ff                                      aged at L3, exact
+dhlx2_dq_fall_80ps_46ff             1.12700                   ok
+==================================  ===========  ===========  ===========================
+
+The two sets of direct runs agree within 0.0002. The five misses of the
+draw with no wire, all on the D->Q fall edge, are gone, because the set now
+reaches the last two load columns and drives D->Q from lumped stage 2 to
+stage 3, which ages every slew at the largest load.
 
 4.3 Side states
 ---------------

@@ -99,9 +99,12 @@ are merged (section 2.1). A read of the derate table that misses while the
 prediction at the point meets its bounds comes from the spacing of the
 table's wire lengths, because the derate bends between them, and no aged
 point can mend it. The derate table then gains the length in the middle of
-the interval that holds the point, at fresh passes only, and is read again.
-An arc gains at most two lengths, and its wire grid is written in the header
-of the derate table (``# wire grid <cell> <arc>: 0 25 50 100 200 um``).
+the interval that holds the point, at fresh passes only. The verification
+set gains the centres of the two new intervals, at the places of the wire
+group and of the point that missed, so every interval of the table still
+holds a point, and the arc is run and read again. An arc gains at most two
+lengths, and its wire grid is written in the header of the derate table
+(``# wire grid <cell> <arc>: 0 25 50 100 200 um``).
 
 An arc that still misses after the last stage, or whose read still misses,
 is left out of the aged library and of the derate table, and its errors go
@@ -121,8 +124,8 @@ The checks of the wire dimension are listed below. Each runs in
 ====================  ===================================================  ===========  ==============================
 Target                Method                                               Bound        Fails with
 ====================  ===================================================  ===========  ==============================
-check-unseen          direct fresh and aged runs at the verification set,     5 % or 2 ps  unseen-point check failed
-                      against the method's aged delay at each point, the      0.01
+check-unseen          direct fresh and aged runs at the verification set,  5 % or 2 ps  unseen-point check failed
+                      against the method's aged delay at each point, the   0.01
                       derate table read there, and at no wire the aged
                       Liberty read there
 check-alpha           closed form of alpha against eq. 2 over eq. 3,       1e-12        alpha check failed
@@ -163,15 +166,20 @@ grid       every grid point of the middle row (40 ps), the middle column   25
 wire       12.5, 25, 37.5, 50, 75, 100, 150 and 200 um, at the smallest    32
            and middle slew, on the second and second-largest load index
 first      the first list of unseen points (below)                         19
-case       every point of a case file in ``tests/cases/verification/``,    as given
-           named by its case
+case       every point of the case files that the Makefile names           as given
+           (``POINTS``), named by its case
+gained     the centres of the two intervals that a gained wire length      8, and 2
+           makes, at the wire group's places and at the places             for each
+           that missed                                                     missed
 =========  ==============================================================  ========
 
 A point that two groups share is run once, under the first name given to
 it, and the named cases come first. The wire group lies on load rows that no
 wire stage ages, between the rows that it ages. A point that a lumped or
-wire stage ages is exact at that stage, so it is scored only while it is
-not aged. The first list is kept whole. Its points are listed below for
+wire stage ages is exact at that stage. It stays in the list with its
+direct run as its prediction, marked as aged, and is not scored, so the
+side states of an arc, which may stop at different stages, list the same
+points. The first list is kept whole. Its points are listed below for
 the 46.08 fF grid, and on the 92.16 fF grid the off-grid and last-interval
 loads are 8.1 fF and 69 fF.
 
@@ -203,63 +211,67 @@ Liberty     at no wire, the aged over the fresh Liberty table, each      none
 ==========  ===========================================================  =================
 
 A case file holds the points that a draw of random points off every fixed
-list found missing, each with its cell, arc, edge, slew, load, wire length
-and, where the draw gave one, its own direct derate. A file that is missing,
-that does not parse, that holds a value out of range or a name twice, or
-that names an arc its cell lacks, stops the build before anything is
-written. The report of each cell gives the project's direct derate beside
-the draw's.
+list found missing, with the profile of the draw, and each point with its
+cell, arc, edge, slew, load, wire length and, where the draw gave one, its
+own direct derate. A point is verified under every profile. A file that is
+missing, that does not parse, that holds a value out of range or a name
+twice, or that names a cell with no cell file or an arc its cell lacks,
+stops the build before anything is written. Under the draw's profile the
+report of each cell gives the project's direct derate beside the draw's.
 
 3 Measured figures
 ==================
 
-The figures below come from ``make libs`` and ``make checks`` on commit
-7eb1ee7, run on 8 cores of the development machine. The simulated figures do
-not depend on the number of cores. The figures of DHLx2_ASAP7_75t_R and
-DLLx1_ASAP7_75t_SL are given in the characterisation document.
+The figures of sections 3.1 and 3.2 come from ``make all`` on a clean clone
+of commit 8fe2367, run on 6 cores of the development machine, and those of
+sections 3.3 and 3.4 from ``make libs`` and ``make checks`` on commit
+7eb1ee7, run on 8 cores. The simulated figures do not depend on the number
+of cores. The figures of the other cells are given in the characterisation
+document, section 4.2.
 
-3.1 Surrogate at the unseen points
-----------------------------------
+3.1 Surrogate at the verification set
+-------------------------------------
 
 The worst errors of DFFHQNx1_ASAP7_75t_R CLK->QN under the ``eol_bti``
-profile (PMOS 50 mV, NMOS 25 mV) over its 38 unseen points are listed
-below. The delay error is given as a share of its bound, the larger of 5 %
-and 2 ps.
+profile (PMOS 50 mV, NMOS 25 mV) over its verification set are listed
+below, 44 points with no wire and 45 wired at the last stage. The delay
+error is given as a share of its bound, the larger of 5 % and 2 ps.
 
 =====  =========================================  ==========================================
 Edge   Worst aged delay error                     Worst derate error
 =====  =========================================  ==========================================
-rise   +0.68 ps, 9.8 % of the bound,              +0.0057 at (80 ps, 11.52 fF, 0 um)
-       at (80 ps, 11.52 fF, 0 um)
-fall   -0.29 ps, 9.0 % of the bound,              -0.0053 at (10 ps, 1.44 fF, 0 um)
-       at (10 ps, 1.44 fF, 0 um)
+rise   +0.48 ps, 10.0 % of the bound,             +0.0059 at (113.137 ps, 2.036 fF, 0 um)
+       at (113.137 ps, 2.036 fF, 0 um)
+fall   +0.52 ps, 9.6 % of the bound,              -0.0055 at (14.142 ps, 2.036 fF, 0 um)
+       at (80 ps, 5.76 fF, 0 um)
 =====  =========================================  ==========================================
 
-The derate table read at the same points by trilinear interpolation differs
-from the direct derate by 0.0057 at most. Over the whole table the derate
-runs from 1.0434 (fall, 200 um) to 1.1934, and alpha from 0.420 at 200 um to
-0.923 at 25 um.
+The derate table read at the same points differs from the direct derate by
+0.0057 at most, and the aged over the fresh Liberty read by the same. Over
+the whole table the derate runs from 1.0434 (fall, 200 um) to 1.1934, and
+alpha from 0.420 at 200 um to 0.923 at 25 um.
 
 3.2 Aged points
 ---------------
 
 The escalation of the arc is listed below. Each stage line gives the worst
-derate error over the unseen points of its kind.
+prediction error over the points of its kind that the stage does not age,
+each edge counted.
 
 =====  ============  ======================  ======================================
-Stage  Aged points   Unseen points missing   Worst derate error
+Stage  Aged points   Points missing          Worst derate error
 =====  ============  ======================  ======================================
-L0     6             4 of 12                 +0.0159 (rise, 80 ps, 11.52 fF)
-L1     12            0 of 12                 +0.0057 (rise, 80 ps, 11.52 fF)
-W0     2             2 of 26                 -0.0155 (rise, 10 ps, 46.08 fF, 75 um)
-W1     6             0 of 26                 -0.0044 (rise, 10 ps, 46.08 fF, 75 um)
+L0     6             24 of 98                +0.0213 (rise, 40 ps, 0.72 fF)
+L1     12            0 of 88                 +0.0059 (rise, 113.137 ps, 2.036 fF)
+W0     2             7 of 90                 -0.0155 (rise, 10 ps, 46.08 fF, 75 um)
+W1     6             0 of 90                 -0.0044 (rise, 10 ps, 46.08 fF, 75 um)
 =====  ============  ======================  ======================================
 
 The arc therefore costs 18 aged passes per profile (12 lumped and 6 wired,
 each giving both output edges), against 245 for a brute-force aged table of
-7 slews, 7 loads and 5 lengths. The unseen-point check adds 19 aged passes
-and 13 fresh passes off the table, and the fresh ones are shared by every
-profile.
+7 slews, 7 loads and 5 lengths. The verification set runs 96 aged passes,
+of which the 7 that stage L1 ages serve the fit too, and 49 fresh passes
+off the fresh tables, which every profile shares.
 
 3.3 Alpha
 ---------

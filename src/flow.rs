@@ -695,11 +695,6 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
             fail!("wire file {}: aged wire length {} um is not on its grid", model.name, length);
         }
     }
-    for case in verification.unwrap_or(&[]).iter().filter(|c| c.cell == cell.name) {
-        if !cell.arc.iter().any(|a| a.label() == case.arc) {
-            fail!("case {}: {} has no arc {}", case.name, cell.name, case.arc);
-        }
-    }
 
     for (index, arc) in cell.arc.iter().enumerate() {
         let (slews, loads) = setup.grid(cell, index)?;
@@ -734,7 +729,9 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
             .collect();
 
         // A derate table whose read alone misses between two lengths gains
-        // the length between them, which costs fresh passes only.
+        // the length between them, at fresh passes, and the set gains the
+        // centres of the two new intervals.
+        let mut set = set;
         let mut lengths = model.lengths_um.clone();
         let mut notes = Vec::new();
         let result = loop {
@@ -748,13 +745,13 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
                 break result;
             }
             read_tables(&mut result)?;
-            let added = added_lengths(&result.unseen, &lengths);
-            if !added.is_empty() && lengths.len() + added.len() <= model.lengths_um.len() + MAX_ADDED_LENGTHS {
-                notes.push(format!(
-                    "derate table gains {} um, because its read alone misses between lengths",
-                    added.iter().map(|l| l.to_string()).collect::<Vec<_>>().join(" and ")
-                ));
-                lengths.extend(added);
+            let gained = gains(&result.unseen, &lengths);
+            if !gained.is_empty() && lengths.len() + gained.len() <= model.lengths_um.len() + MAX_ADDED_LENGTHS {
+                for gain in &gained {
+                    notes.push(format!("derate table gains {} um, because its read alone misses between {} and {} um", gain.length, gain.low, gain.high));
+                    set.add_gained(&slews, &loads, gain);
+                    lengths.push(gain.length);
+                }
                 lengths.sort_by(|a, b| a.total_cmp(b));
                 continue;
             }
@@ -939,7 +936,9 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
             state_spread: None,
         });
     };
-    let unseen_point = |slew: f64, load: f64, length: f64, group: &str, edge: Edge, fresh: f64, aged: f64, predicted: f64| UnseenPoint {
+    // A point that the stage ages keeps its direct run as its prediction,
+    // so the side states of an arc list the same points at any stage.
+    let unseen_point = |slew: f64, load: f64, length: f64, group: &str, edge: Edge, fresh: f64, aged: f64, predicted: Option<f64>| UnseenPoint {
         cell: plan.cell.name.clone(),
         arc: plan.label.clone(),
         edge,
@@ -947,14 +946,16 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         load_ff: load,
         wire_um: length,
         group: group.to_string(),
+        aged: predicted.is_none(),
         fresh_ps: fresh,
         aged_ps: aged,
-        predicted_ps: predicted,
+        predicted_ps: predicted.unwrap_or(aged),
         read: None,
     };
+    let scored = |found: &[UnseenPoint]| -> Vec<UnseenPoint> { found.iter().filter(|p| !p.aged).cloned().collect() };
 
-    // Lumped escalation, on the prediction at the lumped points that are
-    // not aged at the stage
+    // Lumped escalation, on the prediction at the lumped points that the
+    // stage does not age
     let mut stages = Vec::new();
     let mut stage = 0;
     let (aged_points, aged_extended, mut unseen) = loop {
@@ -968,18 +969,20 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         }
         let mut found = Vec::new();
         for (slew, load, group) in &plan.set.lumped {
-            if set.iter().any(|&(i, j)| slews[i] == *slew && extended[j] == *load) {
-                continue;
-            }
+            let aged_here = set.iter().any(|&(i, j)| slews[i] == *slew && extended[j] == *load);
             for edge in Edge::BOTH {
                 let direct_fresh = delay(memo, &Point::new(*slew, *load, 0.0, false), edge)?;
                 let direct_aged = delay(memo, &Point::new(*slew, *load, 0.0, true), edge)?;
-                let ratio = surrogate::ratio_at(fresh_extended.delay(edge), &ratios[&edge], *slew, *load)?;
-                found.push(unseen_point(*slew, *load, 0.0, group, edge, direct_fresh, direct_aged, direct_fresh * ratio));
+                let predicted = if aged_here {
+                    None
+                } else {
+                    Some(direct_fresh * surrogate::ratio_at(fresh_extended.delay(edge), &ratios[&edge], *slew, *load)?)
+                };
+                found.push(unseen_point(*slew, *load, 0.0, group, edge, direct_fresh, direct_aged, predicted));
             }
         }
         let missed = found.iter().any(|p| p.prediction_misses());
-        stages.push(stage_line("lumped", stage, set.len(), &found));
+        stages.push(stage_line("lumped", stage, set.len(), &scored(&found)));
         if !missed || stage + 1 == surrogate::LUMPED_STAGES {
             break (set, tables, found);
         }
@@ -1004,20 +1007,22 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         }
         let mut found = Vec::new();
         for (slew, load, length, group) in &plan.set.wired {
-            if set.iter().any(|&(i, j, l)| slews[i] == *slew && loads[j] == *load && l == *length) {
-                continue;
-            }
+            let aged_here = set.iter().any(|&(i, j, l)| slews[i] == *slew && loads[j] == *load && l == *length);
             let wire = wire_load(memo.model, *length);
             for edge in Edge::BOTH {
                 let direct_fresh = delay(memo, &Point::new(*slew, *load, *length, false), edge)?;
                 let direct_aged = delay(memo, &Point::new(*slew, *load, *length, true), edge)?;
-                let predicted = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), direct_fresh, *slew, *load, &wire)?;
-                let residual = surrogate::residual(&residuals[&edge], *slew, *load, *length)?;
-                found.push(unseen_point(*slew, *load, *length, group, edge, direct_fresh, direct_aged, predicted.prediction.aged_ps + residual));
+                let predicted = if aged_here {
+                    None
+                } else {
+                    let estimate = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), direct_fresh, *slew, *load, &wire)?;
+                    Some(estimate.prediction.aged_ps + surrogate::residual(&residuals[&edge], *slew, *load, *length)?)
+                };
+                found.push(unseen_point(*slew, *load, *length, group, edge, direct_fresh, direct_aged, predicted));
             }
         }
         let missed = found.iter().any(|p| p.prediction_misses());
-        stages.push(stage_line("wire", stage, set.len(), &found));
+        stages.push(stage_line("wire", stage, set.len(), &scored(&found)));
         if !missed || stage + 1 == surrogate::WIRE_STAGES {
             break (set, residuals, found);
         }
@@ -1154,21 +1159,56 @@ fn read_tables(result: &mut ArcResult) -> Result<()> {
     Ok(())
 }
 
+/// A wire length that the derate table gains, in the middle of the length
+/// interval from `low` to `high`, and the slews and loads of the points
+/// whose read alone missed there.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Gain {
+    pub length: f64,
+    pub low: f64,
+    pub high: f64,
+    pub at: Vec<(f64, f64)>,
+}
+
 /// Lengths that the derate table gains: the middle of each length interval
 /// that holds a wired point whose read alone misses.
-pub fn added_lengths(points: &[UnseenPoint], lengths: &[f64]) -> Vec<f64> {
-    let mut added: Vec<f64> = Vec::new();
+pub fn gains(points: &[UnseenPoint], lengths: &[f64]) -> Vec<Gain> {
+    let mut out: Vec<Gain> = Vec::new();
     for point in points.iter().filter(|p| p.wire_um > 0.0 && p.read_misses() && !p.prediction_misses()) {
         let Some(pair) = lengths.windows(2).find(|w| w[0] < point.wire_um && point.wire_um < w[1]) else {
             continue;
         };
-        let middle = (pair[0] + pair[1]) / 2.0;
-        if !added.contains(&middle) {
-            added.push(middle);
+        let length = (pair[0] + pair[1]) / 2.0;
+        let place = (point.slew_ps, point.load_ff);
+        match out.iter_mut().find(|g| g.length == length) {
+            Some(gain) if gain.at.contains(&place) => {}
+            Some(gain) => gain.at.push(place),
+            None => out.push(Gain { length, low: pair[0], high: pair[1], at: vec![place] }),
         }
     }
-    added.sort_by(|a, b| a.total_cmp(b));
-    added
+    out.sort_by(|a, b| a.length.total_cmp(&b.length));
+    out
+}
+
+impl VerificationSet {
+    /// Points that prove the two intervals a gained length makes: their
+    /// centres, at the slews and loads of the wire group and of the points
+    /// whose read missed.
+    pub fn add_gained(&mut self, slews: &[f64], loads: &[f64], gain: &Gain) {
+        let (n, m) = (slews.len(), loads.len());
+        let mut places = Vec::new();
+        for slew in [slews[0], slews[n / 2]] {
+            for load in [loads[1], loads[m - 2]] {
+                places.push((slew, load));
+            }
+        }
+        places.extend(gain.at.iter().cloned());
+        for length in [(gain.low + gain.length) / 2.0, (gain.length + gain.high) / 2.0] {
+            for &(slew, load) in &places {
+                self.add_wired(slew, load, length, "gained");
+            }
+        }
+    }
 }
 
 /// Per point and edge, the tables of the state with the largest delay, each
@@ -1254,6 +1294,9 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
     }
 
     // Unseen points: slowest direct fresh, aged and predicted delays
+    if results.iter().any(|r| r.unseen.len() != results[0].unseen.len()) {
+        fail!("{} {}: the side states list different numbers of unseen points", plan.cell.name, plan.label);
+    }
     let mut unseen = Vec::new();
     for (k, point) in results[0].unseen.iter().enumerate() {
         let points: Vec<&UnseenPoint> = results.iter().map(|r| &r.unseen[k]).collect();
@@ -1264,6 +1307,7 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
         merged.fresh_ps = points.iter().map(|p| p.fresh_ps).fold(f64::MIN, f64::max);
         merged.aged_ps = points.iter().map(|p| p.aged_ps).fold(f64::MIN, f64::max);
         merged.predicted_ps = points.iter().map(|p| p.predicted_ps).fold(f64::MIN, f64::max);
+        merged.aged = points.iter().all(|p| p.aged);
         merged.read = None;
         unseen.push(merged);
     }
@@ -1400,7 +1444,7 @@ pub fn table_rows(result: &CellResult, cell: &str) -> String {
     text
 }
 
-pub fn report(result: &CellResult, cell: &str, library: &str, cases: &[Case]) -> String {
+pub fn report(result: &CellResult, cell: &str, library: &str, cases: &[Case], profile: Option<&str>) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "cell            {}", cell);
     let _ = writeln!(text, "library         {}", library);
@@ -1442,28 +1486,36 @@ pub fn report(result: &CellResult, cell: &str, library: &str, cases: &[Case]) ->
         }
         let lengths: Vec<String> = arc.table_lengths.iter().map(|l| l.to_string()).collect();
         let _ = writeln!(text, "table_lengths   {} {} um", arc.label, lengths.join(" "));
-        let wired = arc.unseen.iter().filter(|p| p.wire_um > 0.0).count();
+        let scored: Vec<&UnseenPoint> = arc.unseen.iter().filter(|p| !p.aged).collect();
+        let wired = scored.iter().filter(|p| p.wire_um > 0.0).count();
         let _ = writeln!(
             text,
-            "unseen_points   {} {} with no wire and {} wired, each edge counted; {} miss the prediction and {} a read",
+            "unseen_points   {} {} with no wire and {} wired, each edge counted, beside {} aged points of the fit; {} miss the prediction and {} a read",
             arc.label,
-            arc.unseen.len() - wired,
+            scored.len() - wired,
             wired,
-            arc.unseen.iter().filter(|p| p.prediction_misses()).count(),
-            arc.unseen.iter().filter(|p| p.read_misses()).count()
+            arc.unseen.len() - scored.len(),
+            scored.iter().filter(|p| p.prediction_misses()).count(),
+            scored.iter().filter(|p| p.read_misses()).count()
         );
         text.push_str(&verify::unseen_table(&arc.unseen));
         for case in cases.iter().filter(|c| c.cell == cell && c.arc == arc.label) {
-            let point = arc.unseen.iter().find(|p| p.group == case.name && p.edge.name() == case.edge);
-            match (point, case.direct_derate) {
-                (Some(p), Some(draw)) => {
-                    let _ = writeln!(text, "case            {} {}: direct derate {:.5} against {:.5} from the draw ({:+.5})", arc.label, case.name, p.direct_derate(), draw, p.direct_derate() - draw);
+            let point = arc.unseen.iter().find(|p| p.edge.name() == case.edge && p.slew_ps == case.slew_ps && p.load_ff == case.load_ff && p.wire_um == case.wire_um);
+            let Some(p) = point else {
+                let _ = writeln!(text, "case            {} {}: not in the verification set", arc.label, case.name);
+                continue;
+            };
+            let result = match (p.aged, p.misses()) {
+                (true, _) => "an aged point of the fit",
+                (false, false) => "ok",
+                (false, true) => "miss",
+            };
+            match case.direct_derate {
+                Some(draw) if Some(case.profile.as_str()) == profile => {
+                    let _ = writeln!(text, "case            {} {}: {}, direct derate {:.5} against {:.5} from the draw ({:+.5})", arc.label, case.name, result, p.direct_derate(), draw, p.direct_derate() - draw);
                 }
-                (Some(p), None) => {
-                    let _ = writeln!(text, "case            {} {}: direct derate {:.5}", arc.label, case.name, p.direct_derate());
-                }
-                (None, _) => {
-                    let _ = writeln!(text, "case            {} {}: aged at the last stage, so not scored", arc.label, case.name);
+                _ => {
+                    let _ = writeln!(text, "case            {} {}: {}, direct derate {:.5}", arc.label, case.name, result, p.direct_derate());
                 }
             }
         }
@@ -1541,7 +1593,7 @@ mod tests {
     const LENGTHS: [f64; 5] = [0.0, 25.0, 50.0, 100.0, 200.0];
 
     fn case(name: &str, slew: f64, load: f64, wire: f64) -> Case {
-        Case { name: name.into(), cell: "X".into(), arc: "D->Q".into(), edge: "rise".into(), slew_ps: slew, load_ff: load, wire_um: wire, direct_derate: None }
+        Case { name: name.into(), cell: "X".into(), arc: "D->Q".into(), edge: "rise".into(), slew_ps: slew, load_ff: load, wire_um: wire, direct_derate: None, profile: "eol_bti".into() }
     }
 
     /// Every interval of every axis holds a point of the set, on both load
@@ -1617,6 +1669,7 @@ mod tests {
             load_ff: 46.08,
             wire_um: wire,
             group: "wire".into(),
+            aged: false,
             fresh_ps: 100.0,
             aged_ps: 110.0,
             predicted_ps: predicted,
@@ -1627,16 +1680,44 @@ mod tests {
     /// A read miss alone between two lengths adds the middle length; a
     /// prediction miss, a read miss on a length and a read that passes add none.
     #[test]
-    fn lengths_added_only_for_read_misses_between_lengths() {
+    fn lengths_gained_only_for_read_misses_between_lengths() {
         let lengths = LENGTHS.to_vec();
-        assert_eq!(added_lengths(&[read_point(12.5, 110.0, 1.115)], &lengths), vec![12.5]);
-        assert_eq!(added_lengths(&[read_point(53.5, 110.0, 1.085), read_point(60.0, 110.0, 1.115)], &lengths), vec![75.0]);
-        assert_eq!(added_lengths(&[read_point(150.0, 110.0, 1.115), read_point(12.5, 110.0, 1.115)], &lengths), vec![12.5, 150.0]);
-        assert!(added_lengths(&[read_point(12.5, 112.0, 1.115)], &lengths).is_empty());
-        assert!(added_lengths(&[read_point(25.0, 110.0, 1.115)], &lengths).is_empty());
-        assert!(added_lengths(&[read_point(12.5, 110.0, 1.105)], &lengths).is_empty());
+        let gained = |points: &[UnseenPoint]| gains(points, &lengths).iter().map(|g| g.length).collect::<Vec<f64>>();
+        assert_eq!(gained(&[read_point(12.5, 110.0, 1.115)]), vec![12.5]);
+        assert_eq!(gained(&[read_point(53.5, 110.0, 1.085), read_point(60.0, 110.0, 1.115)]), vec![75.0]);
+        assert_eq!(gained(&[read_point(150.0, 110.0, 1.115), read_point(12.5, 110.0, 1.115)]), vec![12.5, 150.0]);
+        assert!(gained(&[read_point(12.5, 112.0, 1.115)]).is_empty());
+        assert!(gained(&[read_point(25.0, 110.0, 1.115)]).is_empty());
+        assert!(gained(&[read_point(12.5, 110.0, 1.105)]).is_empty());
         let lumped = UnseenPoint { read: Some(TableRead { derate: 1.115, liberty: Some((100.0, 110.0)) }), ..read_point(0.0, 110.0, 1.115) };
-        assert!(added_lengths(&[lumped], &lengths).is_empty());
+        assert!(gained(&[lumped]).is_empty());
+
+        // one gain per interval, with every place whose read missed in it
+        let mut other = read_point(140.0, 110.0, 1.115);
+        other.slew_ps = 80.0;
+        let list = gains(&[read_point(125.0, 110.0, 1.115), other, read_point(175.0, 110.0, 1.115)], &lengths);
+        assert_eq!(list, vec![Gain { length: 150.0, low: 100.0, high: 200.0, at: vec![(20.0, 46.08), (80.0, 46.08)] }]);
+    }
+
+    /// A gained length splits its interval in two, and the set gains a point
+    /// in each half at the wire group's places and at the missed ones.
+    #[test]
+    fn gained_length_keeps_every_interval_in_the_set() {
+        let mut set = verification_set(&SLEWS, &LOADS, &LENGTHS, &[]).unwrap();
+        let gain = Gain { length: 150.0, low: 100.0, high: 200.0, at: vec![(10.0, 46.08)] };
+        set.add_gained(&SLEWS, &LOADS, &gain);
+        let mut lengths = LENGTHS.to_vec();
+        lengths.push(150.0);
+        lengths.sort_by(|a, b| a.total_cmp(b));
+        for pair in lengths.windows(2) {
+            assert!(set.wired.iter().any(|(_, _, l, _)| pair[0] < *l && *l < pair[1]), "{:?}", pair);
+        }
+        for length in [125.0, 175.0] {
+            assert!(set.wired.contains(&(10.0, 46.08, length, "gained".to_string())));
+            assert!(set.wired.contains(&(5.0, LOADS[1], length, "gained".to_string())));
+            assert!(set.wired.contains(&(40.0, LOADS[5], length, "gained".to_string())));
+        }
+        assert_eq!(set.wired.iter().filter(|(_, _, _, g)| g == "gained").count(), 10);
     }
 
     #[test]
@@ -1792,6 +1873,7 @@ mod tests {
             load_ff: 1.5,
             wire_um: 0.0,
             group: "centre".into(),
+            aged: false,
             fresh_ps: unseen_fresh,
             aged_ps: unseen_fresh * derate,
             predicted_ps: unseen_fresh * derate,
@@ -1833,6 +1915,27 @@ mod tests {
             assert_eq!(merged.wire_terms[0], (Edge::Rise, 31.0));
             assert_eq!(merged.aged.as_ref().unwrap().cell_rise.values[1][1], 29.0 * 1.16);
         }
+
+        // a point that one state ages and the other predicts
+        let mut aged = data();
+        aged.unseen[0].aged = true;
+        aged.unseen[0].predicted_ps = aged.unseen[0].aged_ps;
+        let mut off = scan();
+        off.unseen[0].predicted_ps = 36.0;
+        for results in [vec![aged.clone(), off.clone()], vec![off.clone(), aged.clone()]] {
+            let merged = merge_states(&plan, &states, results, Some(&profile)).unwrap();
+            let point = &merged.unseen[0];
+            assert!(!point.aged && point.predicted_ps == 36.0 && (point.aged_ps - 34.8).abs() < 1e-9);
+            assert!(merged.unseen_misses.iter().any(|m| m.contains("prediction delay error +1.2000 ps")), "{:?}", merged.unseen_misses);
+        }
+        let mut both = scan();
+        both.unseen[0].aged = true;
+        assert!(merge_states(&plan, &states, vec![aged.clone(), both], Some(&profile)).unwrap().unseen[0].aged);
+
+        // a state with a point the other lacks
+        let mut longer = scan();
+        longer.unseen.push(longer.unseen[0].clone());
+        assert!(merge_states(&plan, &states, vec![data(), longer], Some(&profile)).unwrap_err().0.contains("different numbers"));
 
         // unseen points of the states at different places
         let mut moved = scan();

@@ -190,13 +190,20 @@ fn write(path: &Path, text: &str) -> Result<()> {
     fs::write(path, text).map_err(|e| Error(format!("{}: {}", path.display(), e)))
 }
 
-/// Named cases of every case file given. A missing or garbled file fails.
-fn load_cases(cli: &Cli) -> Result<Vec<verify::Case>> {
+/// Named cases of every case file given, each checked against the file of
+/// its cell beside the one being built. A missing or garbled file, a cell
+/// with no file there or an arc that the cell lacks fails.
+fn load_cases(cli: &Cli, cell_path: &Path) -> Result<Vec<verify::Case>> {
+    let folder = cell_path.parent().unwrap_or(Path::new("."));
     let mut cases: Vec<verify::Case> = Vec::new();
     for path in &cli.cases {
         for case in verify::read_cases(&read(path)?).map_err(|e| Error(format!("{}: {}", path.display(), e)))? {
             if cases.iter().any(|c| c.name == case.name) {
                 fail!("{}: case {} is given in another case file too", path.display(), case.name);
+            }
+            let cell = CellDef::load(&folder.join(format!("{}.toml", case.cell))).map_err(|e| Error(format!("{}: case {}: {}", path.display(), case.name, e)))?;
+            if !cell.arc.iter().any(|a| a.label() == case.arc) {
+                fail!("{}: case {}: {} has no arc {}", path.display(), case.name, cell.name, case.arc);
             }
             cases.push(case);
         }
@@ -222,7 +229,7 @@ fn cell_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: Option<
         None => None,
     };
     let wire = WireModel::load(&cli.wire)?;
-    let cases = load_cases(cli)?;
+    let cases = load_cases(cli, cell_path)?;
     let setup = Setup::new(corner, &cli.build, cli.jobs)?;
     let result = flow::characterise(&setup, &cell, &wire, profile.as_ref(), Some(&cases))?;
     let library = library_name(corner, profile.as_ref());
@@ -255,7 +262,7 @@ fn cell_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: Option<
         write(&cli.build.join("derate").join(&library).join(format!("{}.csv", cell.name)), &derate::write(&kept))?;
         write(&cli.build.join("tables").join(&library).join(format!("{}.csv", cell.name)), &derate::write(&every))?;
     }
-    let report = flow::report(&result, &cell.name, &library, &cases);
+    let report = flow::report(&result, &cell.name, &library, &cases, profile.as_ref().map(|p| p.name.as_str()));
     write(&cli.build.join("report").join(&library).join(format!("{}.txt", cell.name)), &report)?;
     print!("{}", report);
     Ok(())
@@ -435,7 +442,7 @@ fn unseen_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: &Path
     let cell = CellDef::load(cell_path)?;
     let profile = Profile::load(profile_path)?;
     let wire = WireModel::load(&cli.wire)?;
-    let cases = load_cases(cli)?;
+    let cases = load_cases(cli, cell_path)?;
     let setup = Setup::new(corner, &cli.build, cli.jobs)?;
     let result = flow::characterise(&setup, &cell, &wire, Some(&profile), Some(&cases))?;
     let keys = pending_keys(pending)?;
@@ -469,7 +476,7 @@ fn alpha_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: &Path)
         fail!("alpha check needs a profile with a shift, because alpha from the two paths divides by the aged resistance change");
     }
     let wire = WireModel::load(&cli.wire)?;
-    let cases = load_cases(cli)?;
+    let cases = load_cases(cli, cell_path)?;
     let setup = Setup::new(corner, &cli.build, cli.jobs)?;
     let result = flow::characterise(&setup, &cell, &wire, Some(&profile), Some(&cases))?;
     let mut text = String::from("arc        edge  wire_um  worst_error  slew_ps  load_ff  alpha_closed  alpha_paths\n");

@@ -476,6 +476,9 @@ pub struct UnseenPoint {
     pub wire_um: f64,
     /// Part of the verification set, or the name of a case
     pub group: String,
+    /// An aged point of the fit at the last stage, whose prediction is
+    /// its own direct run and which is not scored
+    pub aged: bool,
     pub fresh_ps: f64,
     pub aged_ps: f64,
     pub predicted_ps: f64,
@@ -600,6 +603,7 @@ pub fn unseen_table(points: &[UnseenPoint]) -> String {
     // points
     for p in points {
         let result = match (p.prediction_misses(), p.read_misses()) {
+            (false, false) if p.aged => "aged",
             (false, false) => "ok",
             (true, false) => "miss prediction",
             (false, true) => "miss read",
@@ -738,20 +742,24 @@ pub struct Case {
     pub wire_um: f64,
     /// Direct derate of the draw's own decks, where it gave one
     pub direct_derate: Option<f64>,
+    /// Profile of the draw, from the file
+    #[serde(skip_deserializing, default)]
+    pub profile: String,
 }
 
 #[derive(serde::Deserialize)]
 #[serde(deny_unknown_fields)]
 struct CaseFile {
     source: String,
+    profile: String,
     case: Vec<Case>,
 }
 
 /// Cases of one file. Every field is checked, and a name may be used once.
 pub fn read_cases(text: &str) -> Result<Vec<Case>> {
     let file: CaseFile = toml::from_str(text).map_err(|e| Error(format!("case file: {}", e.message())))?;
-    if file.source.trim().is_empty() {
-        fail!("case file: source is empty");
+    if file.source.trim().is_empty() || file.profile.trim().is_empty() {
+        fail!("case file: source or profile is empty");
     }
     if file.case.is_empty() {
         fail!("case file holds no case");
@@ -784,7 +792,7 @@ pub fn read_cases(text: &str) -> Result<Vec<Case>> {
             }
         }
     }
-    Ok(file.case)
+    Ok(file.case.into_iter().map(|case| Case { profile: file.profile.clone(), ..case }).collect())
 }
 
 #[cfg(test)]
@@ -802,6 +810,7 @@ mod unseen_tests {
             load_ff: 3.1,
             wire_um: 0.0,
             group: "centre".into(),
+            aged: false,
             fresh_ps: fresh,
             aged_ps: aged,
             predicted_ps: predicted,
@@ -900,8 +909,9 @@ mod unseen_tests {
         assert!(!read.prediction_misses() && read.read_misses());
         assert_eq!(prediction_misses(&[prediction.clone(), read.clone()]).len(), 1);
         assert_eq!(read_misses(&[prediction.clone(), read.clone()]).len(), 1);
-        let text = unseen_table(&[prediction, read]);
-        assert!(text.contains(" miss prediction\n") && text.contains(" miss read\n"), "{}", text);
+        let aged = UnseenPoint { aged: true, ..exact(Edge::Rise, 100.0, 110.0, 110.0) };
+        let text = unseen_table(&[prediction, read, aged]);
+        assert!(text.contains(" miss prediction\n") && text.contains(" miss read\n") && text.contains(" aged\n"), "{}", text);
     }
 
     #[test]
@@ -964,7 +974,7 @@ mod unseen_tests {
         assert!(text.contains("rise worst Liberty read  +0.00000"), "{}", text);
     }
 
-    const CASES: &str = "source = \"a draw off every fixed list\"\n\n\
+    const CASES: &str = "source = \"a draw off every fixed list\"\nprofile = \"eol_bti\"\n\n\
 [[case]]\nname = \"one\"\ncell = \"DHLx2_ASAP7_75t_R\"\narc = \"D->Q\"\nedge = \"rise\"\nslew_ps = 20.0\nload_ff = 46.08\nwire_um = 25.0\ndirect_derate = 1.1454\n\n\
 [[case]]\nname = \"two\"\ncell = \"DHLx2_ASAP7_75t_R\"\narc = \"D->Q\"\nedge = \"fall\"\nslew_ps = 80.0\nload_ff = 92.16\nwire_um = 0.0\n";
 
@@ -974,6 +984,7 @@ mod unseen_tests {
         assert_eq!(cases.len(), 2);
         assert_eq!(cases[0].direct_derate, Some(1.1454));
         assert_eq!((cases[1].name.as_str(), cases[1].direct_derate), ("two", None));
+        assert!(cases.iter().all(|c| c.profile == "eol_bti"));
     }
 
     #[test]
@@ -988,6 +999,8 @@ mod unseen_tests {
         assert!(read_cases(&CASES.replace("slew_ps = 80.0\n", "")).is_err());
         assert!(read_cases(&CASES.replace("wire_um = 0.0", "wire_um = 0.0\nload = 1.0")).is_err());
         assert!(read_cases(&CASES.replace("direct_derate = 1.1454", "direct_derate = 0.0")).is_err());
-        assert!(read_cases("source = \"x\"\n").is_err());
+        assert!(read_cases("source = \"x\"\nprofile = \"eol_bti\"\n").is_err());
+        assert!(read_cases(&CASES.replace("profile = \"eol_bti\"\n", "")).is_err());
+        assert!(read_cases(&CASES.replace("wire_um = 0.0", "wire_um = 0.0\nprofile = \"eol_bti\"")).is_err());
     }
 }

@@ -78,8 +78,9 @@ fn gated_clock_gate_pass_fails_with_its_own_message() {
     let _ = fs::remove_dir_all(&build);
 }
 
-/// A case file of named points that is missing or garbled, or that names an
-/// arc the cell lacks, stops the build before anything is written.
+/// A case file of named points that is missing or garbled, or that names a
+/// cell with no file or an arc the cell lacks, stops the build before
+/// anything is written.
 fn case_refused(file: &str, words: &str) {
     let build = scratch(&format!("cases-{}", file.replace('/', "-")));
     let (ok, stderr) = cravel(
@@ -98,4 +99,5 @@ fn missing_or_garbled_case_file_is_refused() {
     case_refused("tests/cases/verification/bad/garbled.toml", "garbled.toml: case file");
     case_refused("tests/cases/verification/bad/negative_load.toml", "must be positive");
     case_refused("tests/cases/verification/bad/unknown_arc.toml", "DFFHQNx1_ASAP7_75t_R has no arc D->QN");
+    case_refused("tests/cases/verification/bad/unknown_cell.toml", "case misspelled_cell: cells/DFFHQNx1_ASAP7_75t_r.toml");
 }

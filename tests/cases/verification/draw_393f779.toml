@@ -4,7 +4,8 @@
 # random points, the last six grid points of the derate table whose aged
 # values were predicted. direct_derate is the draw's own, where it gave one.
 
-source = "draw off every fixed list, CI build of 393f779, eol_bti"
+source  = "draw off every fixed list, CI build of 393f779"
+profile = "eol_bti"
 
 [[case]]
 name          = "dhlx2_clkq_rise_9ps_27ff_54um"

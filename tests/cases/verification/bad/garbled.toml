@@ -1,6 +1,7 @@
 # A case file whose second table header is not closed
 
-source = "garbled on purpose"
+source  = "garbled on purpose"
+profile = "eol_bti"
 
 [[case]]
 name    = "first"

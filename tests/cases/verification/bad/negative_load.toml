@@ -1,6 +1,7 @@
 # A case whose load is negative
 
-source = "a load below zero"
+source  = "a load below zero"
+profile = "eol_bti"
 
 [[case]]
 name    = "negative_load"

@@ -1,6 +1,7 @@
 # A case on an arc that DFFHQNx1_ASAP7_75t_R does not have
 
-source = "an arc the cell lacks"
+source  = "an arc the cell lacks"
+profile = "eol_bti"
 
 [[case]]
 name    = "no_such_arc"
