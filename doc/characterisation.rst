@@ -221,8 +221,9 @@ Wire checks            unseen points, alpha, wire model, wire path and rebuild  
 =====================  ==========================================================  ===========
 
 An arc whose aged delay falls below its fresh delay at any point of its table,
-with both shifts positive, or that misses at an unseen point, is left out of
-the aged library and the derate table and written to
+with both shifts positive, or that misses at an unseen point of the
+verification set, by its prediction or by a read of its written tables, is
+left out of the aged library and the derate table and written to
 ``build/misses/<library>/<cell>.txt`` with its measured error. The derate is
 never clipped. A cell with no arc left is left out whole.
 
@@ -230,9 +231,10 @@ never clipped. A cell with no arc left is left out whole.
 ==================
 
 The figures below come from ``make all`` on a clean clone of commit
-8cddaff, run on 8 cores of the development machine from an empty cache,
-with ``signoff`` version 1.6c. The simulated figures do not depend on the
-number of cores. Times are given in section 4.4 with the run that made each.
+a98d907, run on 6 cores of the development machine from an empty cache,
+with ``signoff`` version 1.6c, except where a section names another run.
+The simulated figures do not depend on the number of cores. Times are given
+in section 4.4 with the run that made each.
 
 4.1 Accuracy
 ------------
@@ -240,25 +242,26 @@ number of cores. Times are given in section 4.4 with the run that made each.
 The table gives the accuracy of each cell against ``signoff``, fresh and
 under the ``eol_bti`` profile (PMOS 50 mV, NMOS 25 mV). The worst arc error
 is the largest of ``signoff``'s comparisons on and between grid points, with
-its bound of 5 % or 2 ps. Both full runs, ``cravel-full`` and
-``cravel-aged-full``, end in SIGNOFF PASS with all six cells in the
-library.
+its bound of 5 % or 2 ps. ``cravel-full`` ends in SIGNOFF PASS with all six
+cells. ``cravel-aged-full`` ends in SIGNOFF OPEN, because SDFHx2, DHLx2 and
+ICGx1 are left out of the aged library (section 4.2) and stand on the
+pending list as absent. Every cell that it holds passes.
 
 ====================  ====================================  ====================================
 Cell                  Fresh worst arc error                 Aged worst arc error
 ====================  ====================================  ====================================
-DFFHQNx1_ASAP7_75t_R  -1.85 % (-0.43 ps), CLK->QN fall      -0.77 % (-0.19 ps), CLK->QN rise
+DFFHQNx1_ASAP7_75t_R  -1.84 % (-0.43 ps), CLK->QN fall      -0.76 % (-0.19 ps), CLK->QN rise
                       transition between points             transition between points
-DFFHQNx3_ASAP7_75t_L  -0.97 % (-0.25 ps), CLK->QN fall      -1.50 % (-0.45 ps), CLK->QN fall
+DFFHQNx3_ASAP7_75t_L  -0.97 % (-0.25 ps), CLK->QN fall      -1.49 % (-0.45 ps), CLK->QN fall
                       transition between points             transition at (40 ps, 2.88 fF)
-SDFHx2_ASAP7_75t_R    -1.17 % (-0.29 ps), CLK->QN fall      -0.77 % (-2.84 ps), CLK->QN rise
-                      transition at (10 ps, 1.44 fF)        transition between points
-DHLx2_ASAP7_75t_R     -1.91 % (-0.87 ps), D->Q rise delay   +1.61 % (+0.24 ps), D->Q fall
-                      between points                        transition at (80 ps, 1.44 fF)
-DLLx1_ASAP7_75t_SL    -2.26 % (-0.44 ps), D->Q fall         -2.26 % (-0.40 ps), D->Q fall
+SDFHx2_ASAP7_75t_R    -1.21 % (-0.30 ps), CLK->QN fall      left out
+                      transition at (10 ps, 1.44 fF)
+DHLx2_ASAP7_75t_R     -1.91 % (-0.87 ps), D->Q rise delay   left out
+                      between points
+DLLx1_ASAP7_75t_SL    -2.26 % (-0.44 ps), D->Q fall         -1.99 % (-0.35 ps), D->Q fall
                       transition between points             transition between points
-ICGx1_ASAP7_75t_R     -0.52 % (-0.43 ps), CLK->GCLK fall    -1.93 % (-0.31 ps), CLK->GCLK fall
-                      delay between points                  transition between points
+ICGx1_ASAP7_75t_R     -0.53 % (-0.44 ps), CLK->GCLK fall    left out
+                      delay between points
 ====================  ====================================  ====================================
 
 The median error of the fresh tables against the kit's tables is 3.00 %
@@ -298,7 +301,7 @@ Arc                Aged points   Delay,      Prediction  Table read  Liberty    
                                  bound
 =================  ============  ==========  ==========  ==========  ==========  ===========
 DFFHQNx1 CLK->QN   L1 12, W1 6   10.0 %      +0.0059     +0.0057     +0.0057     kept
-DFFHQNx3 CLK->QN   L2 16, W0 2   15.8 %      +0.0082     +0.0090     -0.0082     kept, gains
+DFFHQNx3 CLK->QN   L2 16, W0 2   16.3 %      +0.0085     +0.0094     -0.0082     kept, gains
                                                                                  150 um
 SDFHx2 CLK->QN     L1 12, W2 12  22.3 %      -0.0128     -0.0120     +0.0060     left out
 DHLx2 CLK->Q       L1 12, W2 12  29.4 %      -0.0167     -0.0163     +0.0078     left out
@@ -341,9 +344,10 @@ arc left is listed as absent from the aged library, so both aged
 
 Every wired read miss above came with a prediction miss at the same point,
 so no length was added on its account. DFFHQNx3 had a read miss alone at
-(10 ps, 92.16 fF, 150 um), 1.0439 read against a direct 1.0330 with the
-prediction within 0.0082, and its derate table gained 150 um, after which
-the read there is the prediction.
+(10 ps, 92.16 fF, 150 um) and at (240 ps, 69 fF, 150 um), 1.0439 read
+against a direct 1.0330 at the first with the prediction within 0.0082.
+Its derate table gained 150 um, and the set gained 12 points at 125 and
+175 um, where the table reads within 0.0094 of the direct derate.
 
 The eleven named cases of the draw at 393f779 are all in the set of DHLx2.
 The table gives the project's own direct derate beside the draw's, for the
@@ -420,36 +424,66 @@ two. The fixed step of section 2.1 was kept. A truncation-error step with no
 breakpoints needed reltol 1e-5 to stay within the bound and was no faster
 than today's step.
 
-The wall times below come from two runs on the development machine:
-``make all`` on 8 cores from a clean clone of commit 8cddaff with an empty
-cache, and ``.ci/run`` on a clean clone of commit 0b6abb3 restricted to
-2 cores with an empty HOME. The two commits simulate the same passes. The
+The wall times below come from two runs on the development machine, both
+on clean clones of commit a98d907 with an empty cache and an empty HOME, at
+the same time: ``make all`` on 6 cores, and ``.ci/run`` on the other 2. The
 ``make all`` time includes the cargo build, the capacitance and gate-offset
 checks of the six cells and both ``signoff`` runs. The target of 10 minutes
-for the six-cell library with one profile on 8 cores is not met, and SDFHx2
-alone, whose netlist is the largest, takes two fifths of the worker time of
-the fresh passes. The stages of the CI run are listed in the wire document.
+for the six-cell library with one profile on 8 cores was not measured on
+8 cores, and the run on 6 cores took 13.5 minutes.
 
 ==============================================  ===============================
 Item                                            Value
 ==============================================  ===============================
-``make all``, 8 cores, six cells                25 min 16 s
+``make all``, 6 cores, six cells                13 min 32 s
 Fresh passes simulated by ``make all``          2313
-Aged and unseen passes simulated by it          440
-``.ci/run``, 2 cores, with 7 fault copies       42 min 50 s
-CI passes in ``make libs``                      1391 in 1476 s
+Aged and verification passes simulated by it    1373
+``.ci/run``, 2 cores, with 7 fault copies       20 min 28 s
+CI passes in ``make libs``                      1821 in 720 s
+CI passes of the ``both_50mv`` case             473
+CI passes of the fault copies                   206
 ==============================================  ===============================
 
-The plan counted about 1,750 passes and 25 minutes for the CI sample at
-1.7 s a pass (finding R15). Recounted from the run above, the sample
-simulates 1391 passes in ``make libs``, fewer than counted because the two
-latch arcs share their passes, at 2.1 s a pass and worker, so the stage
-still takes 25 minutes. ICGx1 alone simulates 709 of them, because it runs
-every point once per side state and its aged set grows to the last lumped
-stage. The checks and both ``signoff`` runs add 15 minutes, of which the 7
-fault copies take 8.6 minutes, since each builds DFFHQNx1 alone. That leaves about
-17 minutes of the 60-minute budget. One more profile in CI would add the
-aged and unseen passes of the three cells (236 under ``eol_bti``, about
-4 minutes on 2 cores) and its ``signoff`` corner, so CI can carry one profile
-beyond ``eol_bti`` and not two. The six-cell library is built only by
-``make all``.
+The bench table above and the earlier CI run at 0b6abb3 (1391 passes in
+``make libs`` in 1476 s, 42 min 50 s in all) came from an earlier session
+on a machine of the same kind. In the CI run of this work a pass took
+0.41 to 1.11 s of script time on a worker, against about 2.1 s then, so the
+two runs differ by machine as well as by passes, and neither commit was run
+again on the other's machine.
+
+The verification set of the wire document, section 2.1, costs 96 aged
+passes for each carried side state and profile on a 7 x 7 grid (51 points
+with no wire and 45 wired), of which the grid points that the last lumped
+stage ages serve the fit too, and 49 fresh passes off the fresh tables,
+which every profile shares. The first list that it replaces cost 19 aged
+and 13 fresh passes. The plan's draft counted about 40 runs per carried
+state (finding R23), and the recount is given below from the runs above.
+
+=====================================  ============================================
+Where the set is paid                  Passes, measured
+=====================================  ============================================
+``make libs`` of the CI sample         1821, against 1391 with the first list;
+                                       the two side states of ICGx1 pay it twice
+``both_50mv`` case in ``make checks``  473 (115 on DFFHQNx1, 128 on DHLx2 and 230
+                                       on ICGx1)
+Fault copies                           206, two builds of DFFHQNx1 under the
+                                       wrong sign; the five other copies simulate
+                                       no timing pass
+``make all``, six cells                1373 aged and verification passes, against
+                                       440 with the first list
+=====================================  ============================================
+
+The gate-offset and alpha fault entries no longer build the library,
+because their checks run their own passes or need one cell, and the
+zero-shift check runs without the set, whose points it does not need to
+show a derate of exactly 1. The CI run simulates 2500 passes in
+``make libs``, the profile case and the fault copies, and took 20.5 minutes
+on 2 cores, which leaves 39.5 minutes of the 60-minute budget on this
+machine. At the pass
+time of the earlier run, 2.1 s a worker, the same passes would take about
+44 minutes of simulation, beside the 4 minutes of the cargo build, the
+tests and ``signoff``. One more profile in CI would add its aged and
+verification passes of the three cells (666 under ``eol_bti``), about 4.5
+minutes here and 12 minutes at the earlier pass time, so CI can still carry
+one profile beyond ``eol_bti`` and not two. The six-cell library is built
+only by ``make all``.

@@ -26,7 +26,9 @@ through the surrogate and kept the plan's fixed step after a trial of a
 cheaper one, and one more fresh reviewer, given the requirements, the plan
 and that change, found the cases in rows N1 to N8. Rows R20, R21 and R23
 come from the plan's own review of the verification set and its budget, and
-cover the work that built the set.
+cover the work that built the set. That work as built was reviewed once
+more by one fresh reviewer, given the requirements, the plan and the
+change, who found the cases in rows U1 to U7.
 
 .. list-table::
    :header-rows: 1
@@ -480,3 +482,61 @@ cover the work that built the set.
      - Held. A clean clone, as in CI, simulates every pass anyway, and a
        pass is never read from a stale template.
      - None.
+   * - U1
+     - Two side states that stop at different lumped stages made the merge,
+       and with it the build of the cell, fail: each state dropped the
+       points aged at its own last stage, and the merge pairs points by
+       position. A set built on the 46.08 fF grid kept 88 points at stage 1
+       and 80 at stage 2.
+     - medium
+     - Fixed. A point that a stage ages stays in the list with its direct
+       run as its prediction, marked as aged and not scored, so every state
+       lists the same points. Lists of different lengths fail the merge.
+     - ``flow`` unit test ``merge_states_in_both_orders``, with a point aged
+       in one state only, in both orders.
+   * - U2
+     - A gained wire length left both of its new intervals without a point
+       of the set, so the read there was never scored. On DFFHQNx3 at
+       10 ps and 92.16 fF the derate table reads +0.0094 off at 125 um,
+       while the largest read error reported was +0.0082.
+     - medium
+     - Fixed. The set gains the centres of both new intervals, at the wire
+       group's places and at the places whose read missed.
+     - ``flow`` unit test ``gained_length_keeps_every_interval_in_the_set``;
+       ``make all``, where DFFHQNx3 reads within 0.0094 at 125 and 175 um.
+   * - U3
+     - A case whose cell name matched no cell (``DFFHQNx1_ASAP7_75t_r``) was
+       dropped without a word, and the build passed.
+     - medium
+     - Fixed. Every case is checked against the cell file of its name
+       beside the one being built, and against that cell's arcs.
+     - ``tests/cell_files.rs`` ``missing_or_garbled_case_file_is_refused``
+       with ``tests/cases/verification/bad/unknown_cell.toml``.
+   * - U4
+     - Two cases at one place: the second was reported as aged at the last
+       stage, because a case was found by the group name that the first
+       case had taken.
+     - low
+     - Fixed. A case is found by its place and edge.
+     - ``flow`` unit test ``report_finds_each_case_by_its_place``.
+   * - U5
+     - Several pending rows gave the places of the misses too narrowly (a
+       miss at 26.86 fF, at 77.66 fF or at 75 um left out of the range).
+     - low
+     - Fixed. The rows were restated from the cell reports.
+     - ``signoff/pending``.
+   * - U6
+     - Section 3 of the wire document still gave the first list's figures,
+       and said that every arc meets its bounds under ``both_50mv``.
+     - low
+     - Fixed. Sections 3.1, 3.2 and 3.5 give the figures of the runs of this
+       work.
+     - Wire document, section 3.
+   * - U7
+     - The report compared a case's direct derate with the draw's under any
+       profile, so a ``both_50mv`` run printed a difference of +0.067.
+     - low
+     - Fixed. A case file states the draw's profile, and the comparison is
+       printed under that profile alone.
+     - ``verify`` unit tests ``cases_read`` and ``garbled_cases_fail``;
+       ``flow`` unit test ``report_finds_each_case_by_its_place``.

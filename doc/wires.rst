@@ -213,7 +213,7 @@ Liberty     at no wire, the aged over the fresh Liberty table, each      none
 A case file holds the points that a draw of random points off every fixed
 list found missing, with the profile of the draw, and each point with its
 cell, arc, edge, slew, load, wire length and, where the draw gave one, its
-own direct derate. A point is verified under every profile. A file that is
+own direct derate. Its points join the set under every profile. A file that is
 missing, that does not parse, that holds a value out of range or a name
 twice, or that names a cell with no cell file or an arc its cell lacks,
 stops the build before anything is written. Under the draw's profile the
@@ -223,7 +223,7 @@ report of each cell gives the project's direct derate beside the draw's.
 ==================
 
 The figures of sections 3.1 and 3.2 come from ``make all`` on a clean clone
-of commit 8fe2367, run on 6 cores of the development machine, and those of
+of commit a98d907, run on 6 cores of the development machine, and those of
 sections 3.3 and 3.4 from ``make libs`` and ``make checks`` on commit
 7eb1ee7, run on 8 cores. The simulated figures do not depend on the number
 of cores. The figures of the other cells are given in the characterisation
@@ -315,18 +315,22 @@ caught by the alpha check alone.
 -----------------
 
 The profile ``both_50mv`` (both shifts 50 mV) is built in CI as a test case
-for every cell of the sample. The worst errors over the unseen points are
-listed below, and every arc meets its bounds. The ICGx1 row comes from
-``.ci/run`` on commit 0b6abb3, and the same run gave the other rows again.
+for every cell of the sample, with the verification set of section 2.1. The
+worst prediction and table-read errors over the set are listed below, from
+``.ci/run`` on a clean clone of commit a98d907. DFFHQNx1 meets every bound
+after lumped stage 3. Both DHLx2 arcs miss at the wire group's places at
+46.08 fF below 100 um, as under ``eol_bti`` but on both edges, and ICGx1
+misses with no wire on the rise edge at large slews. All three arcs are
+left out under this profile and stand on the pending list.
 
-=====================  ======================================  ======================================
-Arc                    Worst surrogate derate error            Derate table at the unseen points
-=====================  ======================================  ======================================
-DFFHQNx1 CLK->QN       -0.0064 (fall, 10 ps, 46.08 fF, 75 um)  +0.0067 (fall, 240 ps, 34.6 fF, 150 um)
-DHLx2 CLK->Q           -0.0073 (rise, 10 ps, 92.16 fF, 75 um)  +0.0091 (rise, 240 ps, 69 fF, 150 um)
-DHLx2 D->Q             +0.0086 (rise, 240 ps, 69 fF, 0 um)     +0.0095 (rise, 240 ps, 69 fF, 150 um)
-ICGx1 CLK->GCLK        +0.0079 (rise, 80 ps, 11.52 fF, 0 um)   +0.0089 (rise, 240 ps, 34.6 fF, 0 um)
-=====================  ======================================  ======================================
+================  ===========================================  ==========================================  ========
+Arc               Worst prediction derate error                Worst table read                            Result
+================  ===========================================  ==========================================  ========
+DFFHQNx1 CLK->QN  -0.0066 (fall, 10 ps, 46.08 fF, 75 um)       -0.0062 (fall, 226.274 ps, 2.036 fF, 0 um)  kept
+DHLx2 CLK->Q      -0.0225 (fall, 5 ps, 46.08 fF, 37.5 um)      -0.0222 (fall, 5 ps, 46.08 fF, 25 um)       left out
+DHLx2 D->Q        -0.0237 (fall, 5 ps, 46.08 fF, 37.5 um)      -0.0236 (fall, 5 ps, 46.08 fF, 25 um)       left out
+ICGx1 CLK->GCLK   +0.0120 (rise, 113.137 ps, 16.292 fF, 0 um)  -0.0123 (rise, 226.274 ps, 2.036 fF, 0 um)  left out
+================  ===========================================  ==========================================  ========
 
 The same shifts are what the PMOS-to-NMOS fault writes, so that fault is
 caught by the gate-offset check alone.
@@ -334,30 +338,33 @@ caught by the gate-offset check alone.
 3.6 Time
 --------
 
-The stages of ``.ci/run`` on a clean clone of commit 0b6abb3, on 2 cores
-with an empty HOME, are listed below. Other work ran on the remaining cores
-of the machine for part of the run, so the times are on the high side.
+The stages of ``.ci/run`` on a clean clone of commit a98d907, on 2 cores
+with an empty HOME, are listed below. ``make all`` ran on the other six
+cores of the machine for the first 14 minutes of the run.
 
 =================  ==========  ==================================================
 Stage              Time        Work
 =================  ==========  ==================================================
-``make unit``      158 s       cargo build, 213 unit tests and 3 tests of the
+``make unit``      64 s        cargo build, 224 unit tests and 4 tests of the
                                binary
-``make libs``      1476 s      289 fresh passes on DFFHQNx1 and on DHLx2 and 577
-                               on ICGx1 (two side states), then 50, 54 and 132
-                               aged and unseen passes, 1391 in all
-``make checks``    389 s       every check, with the passes of the
-                               ``both_50mv`` case per cell and the aged passes
-                               of the zero-shift check
-``make signoff``   546 s       both runs, of which 518 s for 7 fault copies
+``make libs``      720 s       289 fresh passes on DFFHQNx1 and on DHLx2 and 577
+                               on ICGx1 (two side states), then 156, 182 and 328
+                               aged and verification passes, 1821 in all
+``make checks``    224 s       every check, with the 473 passes of the
+                               ``both_50mv`` case and the aged passes of the
+                               zero-shift check
+``make signoff``   220 s       both runs, of which 210 s for 7 fault copies
 ``make pending``   0 s         the pending list printed and read
-Whole run          2570 s      42 min 50 s
+Whole run          1228 s      20 min 28 s
 =================  ==========  ==================================================
 
 The fault copies are the three wrong-sign entries, the PMOS-to-NMOS entry on
 the gate-offset check, the C_W / 2 entry on the alpha check and two
-wire-resistance entries. Each gate-offset or alpha fault rebuilds the crate
-and DFFHQNx1 under one profile, and simulates the aged and unseen passes
-again. The wire-resistance fault rebuilds only the crate and runs the wire
-checks, which simulate the four bare ladders and one wired pass of each cell
-again.
+wire-resistance entries. The gate-offset entries build nothing, because the
+check runs its own passes through the cache and simulates only its aged
+ones again. The alpha entry runs the alpha check on DFFHQNx1 alone, whose
+passes the patch does not change. The wrong-sign entries on the invariant
+and on the library build DFFHQNx1 under the patched sign, 103 aged and
+verification passes each. The wire-resistance fault rebuilds only the crate
+and runs the wire checks, which simulate the four bare ladders and one
+wired pass of each cell again.

@@ -1824,6 +1824,30 @@ mod tests {
         }
     }
 
+    /// Two cases at one place are both found there, each on its own edge,
+    /// and the draw's derate is compared only under the draw's profile.
+    #[test]
+    fn report_finds_each_case_by_its_place() {
+        let mut arc = state_result([30.0, 30.0], 1.1, 30.0, "");
+        arc.label = "D->Q".into();
+        let point = UnseenPoint { read: Some(TableRead { derate: 1.1, liberty: Some((30.0, 33.0)) }), ..arc.unseen[0].clone() };
+        arc.unseen = vec![
+            UnseenPoint { arc: "D->Q".into(), group: "probe_rise".into(), ..point.clone() },
+            UnseenPoint { arc: "D->Q".into(), group: "probe_rise".into(), edge: Edge::Fall, aged: true, ..point.clone() },
+        ];
+        let cell = CellModel { name: "X".into(), area: 1.0, pins: Vec::new(), storage: None, arcs: Vec::new(), attributes: Vec::new() };
+        let result = CellResult { fresh: cell, aged: None, arcs: vec![arc], passes: 0, simulated: 0, cached: 0, scripts: Vec::new() };
+        let rise = Case { edge: "rise".into(), direct_derate: Some(1.09), ..case("probe_rise", 20.0, 1.5, 0.0) };
+        let fall = Case { edge: "fall".into(), ..case("probe_fall", 20.0, 1.5, 0.0) };
+        let text = report(&result, "X", "cravel_tt_eol_bti", &[rise.clone(), fall.clone()], Some("eol_bti"));
+        assert!(text.contains("case            D->Q probe_rise: ok, direct derate 1.10000 against 1.09000 from the draw (+0.01000)"), "{}", text);
+        assert!(text.contains("case            D->Q probe_fall: an aged point of the fit, direct derate 1.10000"), "{}", text);
+        let text = report(&result, "X", "cravel_tt_both_50mv", &[rise], Some("both_50mv"));
+        assert!(text.contains("probe_rise: ok, direct derate 1.10000\n"), "{}", text);
+        let far = case("far", 21.0, 1.5, 0.0);
+        assert!(report(&result, "X", "cravel_tt_eol_bti", &[far], Some("eol_bti")).contains("far: not in the verification set"));
+    }
+
     #[test]
     fn state_spread_names_the_slower_state_in_both_orders() {
         let states = vec![BTreeMap::from([("SE".to_string(), 0u8)]), BTreeMap::from([("SE".to_string(), 1u8)])];

@@ -45,14 +45,21 @@ fn files_under(dir: &Path) -> Vec<PathBuf> {
     found
 }
 
-fn refused(case: &str, key: &str) {
-    let build = scratch(case);
-    let cell = format!("tests/cases/cells/{}.toml", case);
-    let (ok, stderr) = cravel(&build.join("build"), &["cell", "--cell", &cell, "--corner", "tt", "--profile", "profiles/eol_bti.toml"]);
-    assert!(!ok, "{} was accepted", case);
-    assert!(stderr.contains(key), "{}: message does not name {}: {}", case, key, stderr);
-    assert!(files_under(&build).is_empty(), "{} wrote {:?}", case, files_under(&build));
+/// Runs an aged cell build that must be refused with a message holding
+/// `words`, and checks that nothing was written.
+fn build_refused(name: &str, leading: &[&str], cell: &str, words: &str) {
+    let build = scratch(name);
+    let mut args: Vec<&str> = leading.to_vec();
+    args.extend(["cell", "--cell", cell, "--corner", "tt", "--profile", "profiles/eol_bti.toml"]);
+    let (ok, stderr) = cravel(&build.join("build"), &args);
+    assert!(!ok, "{} was accepted", name);
+    assert!(stderr.contains(words), "{}: message does not say '{}': {}", name, words, stderr);
+    assert!(files_under(&build).is_empty(), "{} wrote {:?}", name, files_under(&build));
     let _ = fs::remove_dir_all(&build);
+}
+
+fn refused(case: &str, key: &str) {
+    build_refused(case, &[], &format!("tests/cases/cells/{}.toml", case), key);
 }
 
 #[test]
@@ -82,15 +89,8 @@ fn gated_clock_gate_pass_fails_with_its_own_message() {
 /// cell with no file or an arc the cell lacks, stops the build before
 /// anything is written.
 fn case_refused(file: &str, words: &str) {
-    let build = scratch(&format!("cases-{}", file.replace('/', "-")));
-    let (ok, stderr) = cravel(
-        &build.join("build"),
-        &["--cases", file, "cell", "--cell", "cells/DFFHQNx1_ASAP7_75t_R.toml", "--corner", "tt", "--profile", "profiles/eol_bti.toml"],
-    );
-    assert!(!ok, "{} was accepted", file);
-    assert!(stderr.contains(words), "{}: message does not say '{}': {}", file, words, stderr);
-    assert!(files_under(&build).is_empty(), "{} wrote {:?}", file, files_under(&build));
-    let _ = fs::remove_dir_all(&build);
+    let name = format!("cases-{}", file.replace('/', "-"));
+    build_refused(&name, &["--cases", file], "cells/DFFHQNx1_ASAP7_75t_R.toml", words);
 }
 
 #[test]

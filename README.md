@@ -46,4 +46,4 @@ The repository holds the sources and inputs listed below.
 
 ## 4 Open items
 
-`signoff/pending` is the one list of figures and parts not met yet. CI prints it. No release is cut while it holds a row.
+`signoff/pending` is the one list of figures and parts not met yet. CI prints it. No release is cut while it holds a row. An arc that misses its bounds at the verification set is left out of the aged library and stands on the list with its measured error, and a cell with no arc left is listed as absent from that library. While such a row stands, the aged `signoff` runs end in SIGNOFF OPEN, and the aged library is not signed off.
