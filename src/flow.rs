@@ -326,6 +326,20 @@ fn log_centre(low: f64, high: f64) -> f64 {
     ((low * high).sqrt() * 1000.0).round() / 1000.0
 }
 
+/// Slews and loads of the wire group: the smallest and middle slew, on the
+/// second and second-largest load index, between the rows that the wire
+/// stages age.
+fn wire_places(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
+    let (n, m) = (slews.len(), loads.len());
+    let mut places = Vec::new();
+    for slew in [slews[0], slews[n / 2]] {
+        for load in [loads[1], loads[m - 2]] {
+            places.push((slew, load));
+        }
+    }
+    places
+}
+
 /// Verification set of one slew and load grid and one wire grid, derived
 /// from the index lines, with the named cases of the arc and the first
 /// list. Groups:
@@ -381,10 +395,8 @@ pub fn verification_set(slews: &[f64], loads: &[f64], lengths: &[f64], cases: &[
         wire_lengths.push(pair[1]);
     }
     for &length in &wire_lengths {
-        for slew in [slews[0], slews[n / 2]] {
-            for load in [loads[1], loads[m - 2]] {
-                set.add_wired(slew, load, length, "wire");
-            }
+        for (slew, load) in wire_places(slews, loads) {
+            set.add_wired(slew, load, length, "wire");
         }
     }
 
@@ -702,7 +714,7 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
         let mut extended = loads.clone();
         extended.push(2.0 * last);
         let label = arc.label();
-        let set = match verification {
+        let mut set = match verification {
             Some(cases) => {
                 let own: Vec<Case> = cases.iter().filter(|c| c.cell == cell.name && c.arc == label).cloned().collect();
                 verification_set(&slews, &loads, &model.lengths_um, &own)?
@@ -731,7 +743,6 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
         // A derate table whose read alone misses between two lengths gains
         // the length between them, at fresh passes, and the set gains the
         // centres of the two new intervals.
-        let mut set = set;
         let mut lengths = model.lengths_um.clone();
         let mut notes = Vec::new();
         let result = loop {
@@ -1195,13 +1206,7 @@ impl VerificationSet {
     /// centres, at the slews and loads of the wire group and of the points
     /// whose read missed.
     pub fn add_gained(&mut self, slews: &[f64], loads: &[f64], gain: &Gain) {
-        let (n, m) = (slews.len(), loads.len());
-        let mut places = Vec::new();
-        for slew in [slews[0], slews[n / 2]] {
-            for load in [loads[1], loads[m - 2]] {
-                places.push((slew, load));
-            }
-        }
+        let mut places = wire_places(slews, loads);
         places.extend(gain.at.iter().cloned());
         for length in [(gain.low + gain.length) / 2.0, (gain.length + gain.high) / 2.0] {
             for &(slew, load) in &places {

@@ -533,7 +533,7 @@ impl UnseenPoint {
         let Some(read) = self.read else {
             return true;
         };
-        if !self.usable() || !(read.derate.is_finite()) || (self.wire_um == 0.0 && read.liberty.is_none()) {
+        if !self.usable() || !read.derate.is_finite() || (self.wire_um == 0.0 && read.liberty.is_none()) {
             return true;
         }
         let over = |error: Option<f64>, bound: f64| error.is_some_and(|e| !(e.abs() <= bound));
@@ -705,20 +705,21 @@ pub fn read_misses(points: &[UnseenPoint]) -> Vec<String> {
             continue;
         };
         let mut parts = Vec::new();
-        parts.push(format!("derate table reads {:.5} against the direct {:.5} ({:+.5} against {})", read.derate, p.direct_derate(), read.derate - p.direct_derate(), DERATE_BOUND));
-        match read.liberty {
-            Some((fresh, aged)) => parts.push(format!(
+        let table_error = read.derate - p.direct_derate();
+        parts.push(format!("derate table reads {:.5} against the direct {:.5} ({:+.5} against {})", read.derate, p.direct_derate(), table_error, DERATE_BOUND));
+        match (read.liberty, p.liberty_delay_error_ps(), p.liberty_derate_error()) {
+            (Some((fresh, aged)), Some(delay_error), Some(derate_error)) => parts.push(format!(
                 "aged Liberty reads {:.3} ps against the direct {:.3} ps ({:+.3} ps against {:.3} ps) and a derate of {:.5} ({:+.5} against {})",
                 aged,
                 p.aged_ps,
-                aged - p.aged_ps,
+                delay_error,
                 p.delay_bound_ps(),
                 aged / fresh,
-                aged / fresh - p.direct_derate(),
+                derate_error,
                 DERATE_BOUND
             )),
-            None if p.wire_um == 0.0 => parts.push("the Liberty tables were not read".to_string()),
-            None => {}
+            _ if p.wire_um == 0.0 => parts.push("the Liberty tables were not read".to_string()),
+            _ => {}
         }
         lines.push(format!("{}: read {}", p.label(), parts.join(", ")));
     }
