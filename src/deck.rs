@@ -521,11 +521,15 @@ impl Pass {
                     hasher.update(format!("{:?}", timeline).as_bytes());
                 }
             }
-            Stimulus::Capacitance { slew_ps, .. } => {
-                hasher.update(format!("{:?}", capacitance_timeline(slew_ps / 0.8, CAPACITANCE_SETTLE_PS, deck.corner.vdd)).as_bytes());
+            Stimulus::Capacitance { .. } => {
+                if let Ok(timeline) = self.capacitance_timeline(deck.corner.vdd) {
+                    hasher.update(format!("{:?}", timeline).as_bytes());
+                }
             }
             Stimulus::CapacitanceRc { .. } => {
-                hasher.update(format!("{:?}|{}", capacitance_timeline(RC_STEP_PS, RC_WINDOW_PS, deck.corner.vdd), RC_DRIVE_KOHM).as_bytes());
+                if let Ok(timeline) = self.capacitance_timeline(deck.corner.vdd) {
+                    hasher.update(format!("{:?}|{}", timeline, RC_DRIVE_KOHM).as_bytes());
+                }
             }
             _ => {}
         }
@@ -539,6 +543,15 @@ impl Pass {
 
     pub fn is_fresh(&self) -> bool {
         self.offsets.is_none()
+    }
+
+    /// Times of a capacitance pass, by a ramp or by a step through the resistor.
+    pub fn capacitance_timeline(&self, vdd: f64) -> Result<CapacitanceTimeline> {
+        match &self.stimulus {
+            Stimulus::Capacitance { slew_ps, .. } => Ok(capacitance_timeline(slew_ps / 0.8, CAPACITANCE_SETTLE_PS, vdd)),
+            Stimulus::CapacitanceRc { .. } => Ok(capacitance_timeline(RC_STEP_PS, RC_WINDOW_PS, vdd)),
+            _ => fail!("{}: not a capacitance pass", self.label),
+        }
     }
 }
 
@@ -766,8 +779,8 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             ]);
             Ok(fill(GATE, &values))
         }
-        Stimulus::Capacitance { pin, state, slew_ps } => {
-            let timeline = capacitance_timeline(slew_ps / 0.8, CAPACITANCE_SETTLE_PS, vdd);
+        Stimulus::Capacitance { pin, state, .. } => {
+            let timeline = pass.capacitance_timeline(vdd)?;
             let mut waves = held(deck, state, timeline.stop);
             waves.insert(pin.clone(), timeline.pin.clone());
             let mut values = common(timeline.stop);
@@ -782,7 +795,7 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             Ok(fill(CAPACITANCE, &values))
         }
         Stimulus::CapacitanceRc { pin, state } => {
-            let timeline = capacitance_timeline(RC_STEP_PS, RC_WINDOW_PS, vdd);
+            let timeline = pass.capacitance_timeline(vdd)?;
             let mut waves = held(deck, state, timeline.stop);
             waves.insert(pin.clone(), timeline.pin.clone());
             let mut values = common(timeline.stop);
@@ -940,6 +953,29 @@ mod tests {
     }
 
     #[test]
+    fn capacitance_times_stay_as_hashed() {
+        let pass = |stimulus| Pass { deck: 0, label: "p".into(), stimulus, max_step_ps: 1.0, offsets: None };
+        let charge = pass(Stimulus::Capacitance { pin: "D".into(), state: BTreeMap::new(), slew_ps: 20.0 });
+        let resistor = pass(Stimulus::CapacitanceRc { pin: "D".into(), state: BTreeMap::new() });
+
+        // a change of either timeline changes the key of every cached capacitance pass
+        let levels = [0.0, 0.0, 0.7, 0.7, 0.0, 0.0, 0.7, 0.7, 0.0];
+        let timeline = |times: [f64; 5], pin: [f64; 9]| CapacitanceTimeline {
+            rise_start: times[0],
+            rise_end: times[1],
+            fall_start: times[2],
+            fall_end: times[3],
+            stop: times[4],
+            pin: pin.into_iter().zip(levels).collect(),
+        };
+        assert_eq!(charge.capacitance_timeline(0.7).unwrap(),   timeline([700.0, 875.0,  876.0,  1051.0, 1052.0], [0.0, 50.0, 75.0, 275.0, 300.0, 700.0, 725.0, 876.0,  901.0]));
+        assert_eq!(resistor.capacitance_timeline(0.7).unwrap(), timeline([652.0, 1053.0, 1054.0, 1455.0, 1456.0], [0.0, 50.0, 51.0, 251.0, 252.0, 652.0, 653.0, 1054.0, 1055.0]));
+
+        let flop = pass(Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE, state: BTreeMap::new() });
+        assert!(flop.capacitance_timeline(0.7).unwrap_err().0.contains("not a capacitance pass"));
+    }
+
+    #[test]
     fn number_text() {
         assert_eq!(num(5.76), "5.76");
         assert_eq!(num(320.0), "320");
@@ -1032,9 +1068,7 @@ mod tests {
 
     #[test]
     fn gate_script_holds_the_state_and_times_both_clock_edges() {
-        let cell = latch_cell(crate::cell::TEST_GATE);
-        let corner = crate::corner::by_name("tt").unwrap();
-        let deck = Deck::new("test", &cell, &corner, String::new(), "none.pm", Vec::new(), "test");
+        let deck = test_deck_of(crate::cell::TEST_GATE);
         let state = BTreeMap::from([("ENA".to_string(), 0u8), ("SE".to_string(), 1u8)]);
         let pass = Pass {
             deck: 0,
@@ -1050,7 +1084,7 @@ mod tests {
         assert!(script.contains("alter @vena[pwl] = [ 0p 0 "), "{}", script);
         assert!(script.contains("v(GCLK)") && !script.contains("{{"), "{}", script);
 
-        let t = gate_timeline(&cell, 20.0, 1.0, &WireLoad::NONE, 0.7).unwrap();
+        let t = gate_timeline(&deck.cell, 20.0, 1.0, &WireLoad::NONE, 0.7).unwrap();
         assert_eq!(level_at(&t.clock, t.rise_start), 0.0);
         assert_eq!(level_at(&t.clock, t.fall_start), 0.7);
         assert_eq!(level_at(&t.clock, t.stop), 0.0);

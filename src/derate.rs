@@ -53,10 +53,6 @@ impl DerateRow {
     }
 }
 
-fn edge_named(name: &str) -> Option<Edge> {
-    Edge::BOTH.into_iter().find(|e| e.name() == name)
-}
-
 // ----------------------------------------------------------------------------
 // Writing and reading
 // ----------------------------------------------------------------------------
@@ -159,7 +155,7 @@ pub fn read(text: &str) -> Result<Vec<DerateRow>> {
         if fields[0].is_empty() || fields[1].is_empty() {
             fail!("derate table line {}: no cell or arc name", number);
         }
-        let Some(edge) = edge_named(fields[2]) else {
+        let Some(edge) = Edge::from_name(fields[2]) else {
             fail!("derate table line {}: unknown edge '{}'", number, fields[2]);
         };
         if !SOURCES.contains(&fields[10]) {

@@ -18,7 +18,7 @@ use crate::model::{ArcTables, CellModel, Direction, Edge, Error, Pin, Result, St
 use crate::profile::Profile;
 use crate::run::{Outcome, Runner};
 use crate::surrogate::{ResidualPoint, WireRc};
-use crate::verify::{self, Case, TableRead, UnseenPoint};
+use crate::verify::{self, Case, MeasuredAlpha, TableRead, UnseenPoint};
 use crate::wire::WireModel;
 use crate::{lef, liberty, netlist, reference, surrogate};
 
@@ -519,18 +519,6 @@ impl AlphaCheck {
 pub fn worst_alpha(points: &[AlphaCheck]) -> Option<&AlphaCheck> {
     let key = |a: &AlphaCheck| if a.error().is_nan() { f64::INFINITY } else { a.error() };
     points.iter().max_by(|a, b| key(a).total_cmp(&key(b)))
-}
-
-/// Ratio of the wire-path to the logic-path slowdown as simulated at an
-/// aged wire point, beside alpha from its closed form.
-#[derive(Debug, Clone, PartialEq)]
-pub struct MeasuredAlpha {
-    pub edge: Edge,
-    pub slew_ps: f64,
-    pub load_ff: f64,
-    pub wire_um: f64,
-    pub measured: f64,
-    pub formula: f64,
 }
 
 #[derive(Debug, Clone)]

@@ -5,7 +5,7 @@
 use std::collections::BTreeMap;
 
 use crate::cell::Role;
-use crate::deck::{self, Deck, Pass, Stimulus, RC_STEP_PS};
+use crate::deck::{self, Deck, Pass, Stimulus};
 use crate::fail;
 use crate::model::{Edge, Error, Result};
 
@@ -173,10 +173,7 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
             Ok(Figures::Ladder { moment_ps: moment })
         }
         Stimulus::Capacitance { .. } | Stimulus::CapacitanceRc { .. } => {
-            let timeline = match &pass.stimulus {
-                Stimulus::Capacitance { slew_ps, .. } => deck::capacitance_timeline(slew_ps / 0.8, deck::CAPACITANCE_SETTLE_PS, vdd),
-                _ => deck::capacitance_timeline(RC_STEP_PS, deck::RC_WINDOW_PS, vdd),
-            };
+            let timeline = pass.capacitance_timeline(vdd)?;
             check_end(ps("tend")?, timeline.stop, label)?;
             check_level(volts("end_rise")?, vdd, vdd, label, "after the rising edge")?;
             check_level(volts("end_fall")?, 0.0, vdd, label, "after the falling edge")?;

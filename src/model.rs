@@ -51,6 +51,10 @@ impl Edge {
             Edge::Fall => "fall",
         }
     }
+
+    pub fn from_name(name: &str) -> Option<Edge> {
+        Edge::BOTH.into_iter().find(|e| e.name() == name)
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -194,4 +198,19 @@ pub struct CellModel {
     pub arcs: Vec<TimingArc>,
     /// Extra cell-level attributes, for example clock_gating_integrated_cell.
     pub attributes: Vec<(String, String)>,
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn edge_names_read_back() {
+        for edge in Edge::BOTH {
+            assert_eq!(Edge::from_name(edge.name()), Some(edge));
+        }
+        for garbled in ["Rise", "FALL", "rsie", "fall ", ""] {
+            assert_eq!(Edge::from_name(garbled), None, "{:?}", garbled);
+        }
+    }
 }

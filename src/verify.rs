@@ -27,10 +27,22 @@ pub fn ladder_agrees(moment_ps: f64, elmore_ps: f64) -> bool {
     ((moment_ps - elmore_ps) / elmore_ps).abs() <= LADDER_SHARE
 }
 
+/// Ratio of the wire-path to the logic-path slowdown as simulated at an
+/// aged wire point, beside alpha from its closed form.
+#[derive(Debug, Clone, PartialEq)]
+pub struct MeasuredAlpha {
+    pub edge: Edge,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub wire_um: f64,
+    pub measured: f64,
+    pub formula: f64,
+}
+
 /// Miss lines where the simulated ratio of wire-path to logic-path
 /// slowdown leaves (0, 1] or fails to fall as the wire grows, per edge,
 /// slew and load. Nothing is clipped.
-pub fn measured_alpha_misses(cell: &str, arc: &str, points: &[crate::flow::MeasuredAlpha]) -> Vec<String> {
+pub fn measured_alpha_misses(cell: &str, arc: &str, points: &[MeasuredAlpha]) -> Vec<String> {
     let mut lines = Vec::new();
     for point in points {
         if !(point.measured > 0.0 && point.measured <= 1.0) {
@@ -270,8 +282,8 @@ pub fn capacitance_agrees(charge_ff: f64, rc_ff: f64) -> Result<f64> {
 mod tests {
     use super::*;
 
-    fn measured(wire_um: f64, measured: f64) -> crate::flow::MeasuredAlpha {
-        crate::flow::MeasuredAlpha { edge: Edge::Fall, slew_ps: 5.0, load_ff: 0.72, wire_um, measured, formula: 0.9 }
+    fn measured(wire_um: f64, measured: f64) -> MeasuredAlpha {
+        MeasuredAlpha { edge: Edge::Fall, slew_ps: 5.0, load_ff: 0.72, wire_um, measured, formula: 0.9 }
     }
 
     #[test]
@@ -778,7 +790,7 @@ pub fn read_cases(text: &str) -> Result<Vec<Case>> {
         if case.cell.is_empty() || case.arc.is_empty() {
             fail!("case {}: no cell or arc", name);
         }
-        if !Edge::BOTH.iter().any(|e| e.name() == case.edge) {
+        if Edge::from_name(&case.edge).is_none() {
             fail!("case {}: edge '{}' is neither rise nor fall", name, case.edge);
         }
         if !(case.slew_ps > 0.0 && case.slew_ps.is_finite() && case.load_ff > 0.0 && case.load_ff.is_finite()) {
