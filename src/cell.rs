@@ -189,8 +189,66 @@ impl CellDef {
                     }
                 }
             }
+            if let Some(state) = self.allowed_states(arc)?.into_iter().find(|s| !arc.states().contains(s)) {
+                fail!("cell file: side_states of arc {} leave out {:?}, which the arc allows; every allowed state is screened", arc.label(), state);
+            }
         }
         Ok(())
+    }
+
+    /// Every side state that an arc allows. A gate arc allows each level of
+    /// its held pins under its `when`. A flop arc allows, for each data pin
+    /// that its listed states name, each level of the other held pins under
+    /// which that pin still sets the next state. Other arcs allow their
+    /// listed states.
+    pub fn allowed_states(&self, arc: &ArcDef) -> Result<Vec<BTreeMap<String, u8>>> {
+        let condition = |state: &BTreeMap<String, u8>| -> Result<bool> {
+            match &arc.when {
+                Some(when) => condition_holds(when, state),
+                None => Ok(true),
+            }
+        };
+        let next_state = self.storage.as_ref().and_then(|s| s.attributes.iter().find(|a| a[0] == "next_state")).map(|a| a[1].clone());
+        let mut allowed = Vec::new();
+        match arc.stimulus.as_str() {
+            "gate" if arc.when.is_some() => {
+                let held: Vec<String> = self.inputs().into_iter().map(|p| p.name.clone()).filter(|n| *n != arc.related_pin).collect();
+                for state in every_level(&held)? {
+                    if condition(&state)? {
+                        allowed.push(state);
+                    }
+                }
+            }
+            "flop" if next_state.is_some() => {
+                let next_state = next_state.unwrap_or_default();
+                let mut data_pins = Vec::new();
+                for state in arc.states() {
+                    let pin = self.data_pin(arc, &state)?;
+                    if !data_pins.contains(&pin) {
+                        data_pins.push(pin);
+                    }
+                }
+                for data in data_pins {
+                    let held: Vec<String> = self.inputs().into_iter().map(|p| p.name.clone()).filter(|n| *n != arc.related_pin && *n != data).collect();
+                    for state in every_level(&held)? {
+                        let mut levels = state.clone();
+                        let mut next = Vec::new();
+                        for level in [0, 1] {
+                            levels.insert(data.clone(), level);
+                            next.push(condition_holds(&next_state, &levels).map_err(|e| Error(format!("cell file: next_state: {}", e.0)))?);
+                        }
+                        if next[0] != next[1] && condition(&state)? {
+                            allowed.push(state);
+                        }
+                    }
+                }
+                if let Some(state) = arc.states().into_iter().find(|s| !allowed.contains(s)) {
+                    fail!("cell file: side_states of arc {}: in the state {:?} the data pin does not set the next state", arc.label(), state);
+                }
+            }
+            _ => allowed = arc.states(),
+        }
+        Ok(allowed)
     }
 
     /// Inputs that a side state leaves free, the arc's own related pin aside.
@@ -384,6 +442,16 @@ impl CellDef {
 // ----------------------------------------------------------------------------
 // Liberty conditions
 // ----------------------------------------------------------------------------
+
+/// Every combination of levels of the pins, the first pin slowest.
+fn every_level(pins: &[String]) -> Result<Vec<BTreeMap<String, u8>>> {
+    if pins.len() > 12 {
+        fail!("cell file: {} held pins are too many to list their states", pins.len());
+    }
+    Ok((0..1u32 << pins.len())
+        .map(|code| pins.iter().enumerate().map(|(k, pin)| (pin.clone(), ((code >> (pins.len() - 1 - k)) & 1) as u8)).collect())
+        .collect())
+}
 
 /// Value of a Liberty boolean expression (`!`, `*` or `&`, `+` or `|`, `^`,
 /// parentheses) with every pin it names taken from `levels`.
@@ -607,7 +675,7 @@ timing_type = "combinational"
 timing_sense = "positive_unate"
 when = "(ENA) + (!ENA * SE)"
 stimulus = "gate"
-side_states = [{ ENA = 1, SE = 0 }, { ENA = 0, SE = 1 }]
+side_states = [{ ENA = 1, SE = 0 }, { ENA = 0, SE = 1 }, { ENA = 1, SE = 1 }]
 "#;
 
 /// The test flop given a scan input, with one side state per data pin.
@@ -736,8 +804,28 @@ mod tests {
         assert!(err.0.contains("side_states") && err.0.contains("[D, SI] free"), "{}", err);
         let err = CellDef::read(&TEST_GATE.replace("{ ENA = 0, SE = 1 }", "{ ENA = 0 }")).unwrap_err();
         assert!(err.0.contains("side_states") && err.0.contains("[SE] free"), "{}", err);
-        let err = CellDef::read(&TEST_GATE.replace("side_states = [{ ENA = 1, SE = 0 }, { ENA = 0, SE = 1 }]\n", "")).unwrap_err();
+        let err = CellDef::read(&TEST_GATE.replace("side_states = [{ ENA = 1, SE = 0 }, { ENA = 0, SE = 1 }, { ENA = 1, SE = 1 }]\n", "")).unwrap_err();
         assert!(err.0.contains("no side_states"), "{}", err);
+    }
+
+    #[test]
+    fn every_allowed_state_must_be_listed() {
+        let err = CellDef::read(&TEST_GATE.replace(", { ENA = 1, SE = 1 }]", "]")).unwrap_err();
+        assert!(err.0.contains("leave out {\"ENA\": 1, \"SE\": 1}"), "{}", err);
+        let cell = CellDef::read(TEST_GATE).unwrap();
+        assert_eq!(cell.allowed_states(&cell.arc[0]).unwrap().len(), 3);
+
+        let storage = "[storage]\nkind = \"ff\"\nvariables = [\"IQN\", \"IQNN\"]\nattributes = [[\"clocked_on\", \"CLK\"], [\"next_state\", \"(!D * !SE) + (SE * !SI)\"]]\n";
+        let scan = test_scan_flop() + storage;
+        let err = CellDef::read(&scan).unwrap_err();
+        assert!(err.0.contains("leave out {\"SE\": 0, \"SI\": 1}"), "{}", err);
+        let four = scan.replace("{ SE = 1, D = 0 }]", "{ SE = 1, D = 0 }, { SE = 1, D = 1 }, { SE = 0, SI = 1 }]");
+        let cell = CellDef::read(&four).unwrap();
+        assert_eq!(cell.allowed_states(&cell.arc[0]).unwrap().len(), 4);
+        let err = CellDef::read(&four.replace("{ SE = 0, SI = 0 }", "{ SE = 1, SI = 0 }")).unwrap_err();
+        assert!(err.0.contains("does not set the next state"), "{}", err);
+        let err = CellDef::read(&four.replace("(SE * !SI)", "(SE * !nokit)")).unwrap_err();
+        assert!(err.0.contains("next_state") && err.0.contains("nokit"), "{}", err);
     }
 
     #[test]

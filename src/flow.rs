@@ -18,6 +18,7 @@ use crate::model::{ArcTables, CellModel, Direction, Edge, Error, Pin, Result, St
 use crate::profile::Profile;
 use crate::run::{Outcome, Runner};
 use crate::surrogate::{ResidualPoint, WireRc};
+use crate::screen;
 use crate::verify::{self, Case, MeasuredAlpha, TableRead, UnseenPoint};
 use crate::wire::WireModel;
 use crate::{lef, liberty, netlist, reference, surrogate};
@@ -253,6 +254,47 @@ pub fn arc_edge(cell: &CellDef, arc: usize, figures: &[Figures], edge: Edge) -> 
     measure::slowest(&states)
 }
 
+/// Screening points of an arc with several side states: fresh at the
+/// corners and the diagonal of the lumped grid and at the longest wire at
+/// the smallest slew and the largest load, and aged at the corners.
+pub fn screening_points(slews: &[f64], loads: &[f64], longest: f64, aged: bool) -> Vec<Point> {
+    let corners = surrogate::corner_points(slews.len(), loads.len());
+    let mut places = corners.clone();
+    for k in 0..slews.len().min(loads.len()) {
+        if !places.contains(&(k, k)) {
+            places.push((k, k));
+        }
+    }
+    let mut points: Vec<Point> = places.iter().map(|&(i, j)| Point::new(slews[i], loads[j], 0.0, false)).collect();
+    if let (Some(&slew), Some(&load)) = (slews.first(), loads.last()) {
+        if longest > 0.0 {
+            points.push(Point::new(slew, load, longest, false));
+        }
+    }
+    if aged {
+        points.extend(corners.iter().map(|&(i, j)| Point::new(slews[i], loads[j], 0.0, true)));
+    }
+    points
+}
+
+/// Report lines of a screening, one per allowed side state.
+fn screening_lines(states: &[BTreeMap<String, u8>], screening: &screen::Screening, labels: &[String]) -> Vec<String> {
+    let mut lines = Vec::new();
+    for (state, outcome) in states.iter().zip(&screening.states) {
+        let status = match outcome.carried {
+            Some(0) => format!("carried first, slowest at {} of {} screening figures", outcome.slowest_at, screening.figures),
+            Some(_) => "carried".to_string(),
+            None => "dropped".to_string(),
+        };
+        let excess = match outcome.excess {
+            Some(e) => format!(", largest excess {:+.3} ps over the other carried states, {}", e.ps, labels[e.figure]),
+            None => String::new(),
+        };
+        lines.push(format!("{:?} {}{}", state, status, excess));
+    }
+    lines
+}
+
 /// Points run again at half the step: the four corners of the table and the
 /// middle row and column, where the step first reaches its cap.
 pub fn half_step_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
@@ -457,33 +499,7 @@ impl Memo<'_> {
     }
 
     fn need(&mut self, points: &[Point]) -> Result<()> {
-        let mut wanted: Vec<Point> = Vec::new();
-        for point in points {
-            if !self.figures.contains_key(point) && !wanted.contains(point) {
-                wanted.push(*point);
-            }
-        }
-        if wanted.is_empty() {
-            return Ok(());
-        }
-        let mut passes = Vec::new();
-        let mut counts = Vec::new();
-        for point in &wanted {
-            let list = self.passes(point)?;
-            counts.push(list.len());
-            passes.extend(list);
-        }
-        let outcome = self.setup.runner.run(self.decks, &passes)?;
-        outcome_fold(&mut self.total, &outcome);
-        let mut start = 0;
-        for (point, count) in wanted.into_iter().zip(counts) {
-            let figures = &outcome.figures[start..start + count];
-            let rise = arc_edge(self.cell, self.arc, figures, Edge::Rise)?;
-            let fall = arc_edge(self.cell, self.arc, figures, Edge::Fall)?;
-            self.figures.insert(point, [rise, fall]);
-            start += count;
-        }
-        Ok(())
+        need_together(std::slice::from_mut(self), points)
     }
 
     fn edge(&self, point: &Point, edge: Edge) -> Result<measure::EdgeFigures> {
@@ -492,6 +508,44 @@ impl Memo<'_> {
             None => fail!("{}: point {} ps, {} fF, {} um was never run", self.cell.name, point.slew(), point.load(), point.length()),
         }
     }
+}
+
+/// Runs the points that each memo lacks as one batch, so the side states of
+/// an arc share the workers.
+fn need_together(memos: &mut [Memo], points: &[Point]) -> Result<()> {
+    let mut wanted: Vec<(usize, Point, usize)> = Vec::new();
+    let mut passes = Vec::new();
+    for (m, memo) in memos.iter().enumerate() {
+        let mut own: Vec<Point> = Vec::new();
+        for point in points {
+            if !memo.figures.contains_key(point) && !own.contains(point) {
+                own.push(*point);
+            }
+        }
+        for point in own {
+            let list = memo.passes(&point)?;
+            wanted.push((m, point, list.len()));
+            passes.extend(list);
+        }
+    }
+    let Some(first) = memos.first() else {
+        return Ok(());
+    };
+    if passes.is_empty() {
+        return Ok(());
+    }
+    let outcome = first.setup.runner.run(first.decks, &passes)?;
+    let mut start = 0;
+    for (m, point, count) in wanted {
+        let memo = &mut memos[m];
+        let figures = &outcome.figures[start..start + count];
+        let rise = arc_edge(memo.cell, memo.arc, figures, Edge::Rise)?;
+        let fall = arc_edge(memo.cell, memo.arc, figures, Edge::Fall)?;
+        memo.figures.insert(point, [rise, fall]);
+        start += count;
+    }
+    outcome_fold(&mut memos[0].total, &outcome);
+    Ok(())
 }
 
 // ----------------------------------------------------------------------------
@@ -546,6 +600,8 @@ pub struct ArcResult {
     pub misses: Vec<String>,
     /// Largest fresh delay difference between the side states of the arc.
     pub state_spread: Option<String>,
+    /// One line per side state that the arc allows, from its screening
+    pub screening: Vec<String>,
 }
 
 #[derive(Debug, Clone)]
@@ -710,11 +766,11 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
             None => VerificationSet::default(),
         };
 
-        // Each side state gets its own fresh table, aged points and
+        // Each carried side state gets its own fresh table, aged points and
         // prediction, and the slowest state is taken only at the end, because
         // the slowest fresh state need not be the slowest aged one.
-        let states = if arc.stimulus == "latch" { 1 } else { arc.states().len() };
-        let mut memos: Vec<Memo> = (0..states)
+        let listed = if arc.stimulus == "latch" { vec![BTreeMap::new()] } else { arc.states() };
+        let mut memos: Vec<Memo> = (0..listed.len())
             .map(|state| Memo {
                 setup,
                 decks: &decks,
@@ -722,11 +778,48 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
                 arc: index,
                 model,
                 offsets: offsets.clone(),
-                state: (states > 1).then_some(state),
+                state: (listed.len() > 1).then_some(state),
                 figures: BTreeMap::new(),
                 total: (0, 0, Vec::new()),
             })
             .collect();
+        let mut carried_states = listed.clone();
+        let mut screening_report = Vec::new();
+        if listed.len() > 1 {
+            let longest = model.lengths_um.iter().cloned().fold(0.0, f64::max);
+            let points = screening_points(&slews, &loads, longest, profile.is_some());
+            need_together(&mut memos, &points)?;
+            let mut labels = Vec::new();
+            for point in &points {
+                for edge in Edge::BOTH {
+                    let state = if point.aged { "aged" } else { "fresh" };
+                    labels.push(format!("{} {} at {} ps, {} fF, {} um", state, edge.name(), point.slew(), point.load(), point.length()));
+                }
+            }
+            let mut delays = Vec::new();
+            for memo in &memos {
+                let mut row = Vec::new();
+                for point in &points {
+                    for edge in Edge::BOTH {
+                        row.push(delay(memo, point, edge)?);
+                    }
+                }
+                delays.push(row);
+            }
+            let screening = screen::screen(&delays)?;
+            screening_report = screening_lines(&listed, &screening, &labels);
+            let mut kept: Vec<(usize, Memo)> = Vec::new();
+            for (k, memo) in memos.into_iter().enumerate() {
+                if screening.carried.contains(&k) {
+                    kept.push((k, memo));
+                } else {
+                    outcome_fold(&mut total, &Outcome { figures: Vec::new(), simulated: memo.total.0, cached: memo.total.1, scripts: memo.total.2.clone() });
+                }
+            }
+            kept.sort_by_key(|(k, _)| screening.carried.iter().position(|c| c == k));
+            carried_states = kept.iter().map(|(k, _)| listed[*k].clone()).collect();
+            memos = kept.into_iter().map(|(_, memo)| memo).collect();
+        }
 
         // A derate table whose read alone misses between two lengths gains
         // the length between them, at fresh passes, and the set gains the
@@ -739,7 +832,8 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
             for memo in memos.iter_mut() {
                 per_state.push(characterise_arc(&plan, memo, profile)?);
             }
-            let mut result = if states == 1 { per_state.remove(0) } else { merge_states(&plan, &arc.states(), per_state, profile)? };
+            let mut result = if per_state.len() == 1 { per_state.remove(0) } else { merge_states(&plan, &carried_states, per_state, profile)? };
+            result.screening = screening_report.clone();
             if profile.is_none() || verification.is_none() {
                 break result;
             }
@@ -933,6 +1027,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
             unseen_misses: Vec::new(),
             misses: Vec::new(),
             state_spread: None,
+            screening: Vec::new(),
         });
     };
     // A point that the stage ages keeps its direct run as its prediction,
@@ -1135,6 +1230,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         unseen_misses,
         misses,
         state_spread: None,
+        screening: Vec::new(),
     })
 }
 
@@ -1344,6 +1440,7 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
         unseen_misses,
         misses,
         state_spread: Some(spread),
+        screening: Vec::new(),
     })
 }
 
@@ -1455,6 +1552,9 @@ pub fn report(result: &CellResult, cell: &str, library: &str, cases: &[Case], pr
     for arc in &result.arcs {
         for (edge, term) in &arc.wire_terms {
             let _ = writeln!(text, "wire_term       {} {} {:.3} ps at {} um", arc.label, edge.name(), term, WIRE_PATH_UM);
+        }
+        for line in &arc.screening {
+            let _ = writeln!(text, "side_state      {} {}", arc.label, line);
         }
         if let Some(spread) = &arc.state_spread {
             let _ = writeln!(text, "side_states     {} largest fresh difference {}", arc.label, spread);
@@ -1814,6 +1914,7 @@ mod tests {
             unseen_misses: Vec::new(),
             misses: Vec::new(),
             state_spread: None,
+            screening: Vec::new(),
         }
     }
 
@@ -1853,11 +1954,39 @@ mod tests {
     }
 
     #[test]
+    fn screening_points_cover_corners_diagonal_and_longest_wire() {
+        let slews = [5.0, 10.0, 20.0];
+        let loads = [1.0, 2.0, 4.0, 8.0];
+        let points = screening_points(&slews, &loads, 200.0, true);
+        let fresh: Vec<(f64, f64, f64)> = points.iter().filter(|p| !p.aged).map(|p| (p.slew(), p.load(), p.length())).collect();
+        for place in [(5.0, 1.0, 0.0), (5.0, 8.0, 0.0), (20.0, 1.0, 0.0), (20.0, 8.0, 0.0), (10.0, 2.0, 0.0), (20.0, 4.0, 0.0), (5.0, 8.0, 200.0)] {
+            assert!(fresh.contains(&place), "{:?} missing from {:?}", place, fresh);
+        }
+        assert_eq!(fresh.len(), 7);
+        let aged: Vec<(f64, f64)> = points.iter().filter(|p| p.aged).map(|p| (p.slew(), p.load())).collect();
+        assert_eq!(aged, [(5.0, 1.0), (5.0, 8.0), (20.0, 1.0), (20.0, 8.0)]);
+        assert_eq!(screening_points(&slews, &loads, 200.0, false).len(), 7);
+    }
+
+    #[test]
+    fn screening_lines_name_every_state() {
+        let states = vec![BTreeMap::from([("SE".to_string(), 0u8)]), BTreeMap::from([("SE".to_string(), 1u8)]), BTreeMap::from([("SE".to_string(), 2u8)])];
+        let screening = screen::screen(&[vec![20.0, 30.0], vec![20.5, 29.0], vec![19.0, 29.5]]).unwrap();
+        let labels = vec!["fresh rise at 5 ps".to_string(), "fresh fall at 5 ps".to_string()];
+        let lines = screening_lines(&states, &screening, &labels);
+        assert_eq!(lines.len(), 3);
+        assert!(lines[0].starts_with("{\"SE\": 0} carried first, slowest at 1 of 2") && lines[0].contains("+1.000 ps over the other carried states, fresh fall"), "{}", lines[0]);
+        assert!(lines[1].contains("carried, largest excess +0.500 ps over the other carried states, fresh rise at 5 ps"), "{}", lines[1]);
+        assert!(lines[2].contains("dropped, largest excess -0.500 ps"), "{}", lines[2]);
+    }
+
+    #[test]
     fn gate_passes_one_per_enabling_state() {
         let (cell, deck) = test_pass_deck(crate::cell::TEST_GATE);
         let passes = timing_passes(0, &cell, 0, 20.0, 1.44, WireLoad::NONE, 1.0, None);
-        assert_eq!(passes.len(), 2);
+        assert_eq!(passes.len(), 3);
         assert!(matches!(&passes[1].stimulus, Stimulus::Gate { state, .. } if state.get("SE") == Some(&1)));
+        assert!(matches!(&passes[2].stimulus, Stimulus::Gate { state, .. } if state.get("ENA") == Some(&1) && state.get("SE") == Some(&1)));
         assert_ne!(passes[0].hash(&deck), passes[1].hash(&deck));
     }
 

@@ -16,6 +16,7 @@ pub mod netlist;
 pub mod profile;
 pub mod reference;
 pub mod run;
+pub mod screen;
 pub mod setrc;
 pub mod surrogate;
 pub mod verify;
