@@ -42,8 +42,8 @@ unseen-point check are described in the wire document.
 Inputs are straight ramps between the rails whose 10 to 90 % time equals the
 slew index. A flip-flop pass starts with ``uic`` and applies three clock rises.
 The first stores the data level that gives a high output, the second launches
-the falling output and the third the rising one. The data pin changes 50 ps
-after each clock fall with a 20 ps ramp, at least 150 ps before the next clock
+the falling output and the third the rising one. The data pin changes 30 ps
+after each clock fall with a 20 ps ramp, at least 100 ps before the next clock
 rise. The time values used by every pass are listed below.
 
 ============================  =============================================
@@ -98,9 +98,9 @@ Step  Stimulus                                     Measured
 1     clock opens with D low, output settles low   nothing
 2     D rises at the slew index                    D->Q rise
 3     D falls at the slew index                    D->Q fall
-4     clock closes on D low, then D rises 50 ps    nothing, output held low
+4     clock closes on D low, then D rises 30 ps    nothing, output held low
       after the closing ramp with a 20 ps ramp
-5     clock opens at least 150 ps after D          CLK->Q rise
+5     clock opens at least 100 ps after D          CLK->Q rise
 6     clock closes on D high, then D falls         nothing, output held high
 7     clock opens                                  CLK->Q fall
 ====  ===========================================  =========================
@@ -108,7 +108,7 @@ Step  Stimulus                                     Measured
 Each step lasts one edge window. Before a pass is written, its timeline is
 checked: each D->Q window must lie wholly in the transparent phase, each
 CLK->Q window must start on an edge that opens the latch with a stored state
-opposite to D, and D must hold from 150 ps before that edge to the end of the
+opposite to D, and D must hold from 100 ps before that edge to the end of the
 window. A cell file whose clock arc is not timed on the opening edge
 (``rising_edge`` for DHLx2, ``falling_edge`` for DLLx1), or whose D->Q side
 state does not hold the clock at the transparent level, is refused. The
@@ -117,31 +117,44 @@ an output that followed D through a latch meant to be opaque fails the pass.
 
 Side states are levels held on the inputs that the stimulus does not drive.
 Each state of a flip-flop arc must hold every input except the clock and one
-data pin, and that pin carries the data of the state's pass.
-SDFHx2_ASAP7_75t_R is measured with SE = 0 and SI = 0 (data from D) and with
-SE = 1 and D = 0 (data from SI). One pass is run per state, and each state
+data pin, and that pin carries the data of the state's pass. The cell file
+must list every state that the arc allows, or it is refused before anything
+is run. A clock-gate arc allows each level of its held pins under its
+``when``. A flip-flop arc allows, for each data pin that its states name,
+each level of the other held pins under which that pin still sets
+``next_state``. SDFHx2_ASAP7_75t_R therefore lists four states, data from D
+with SE = 0 and SI low or high, and data from SI with SE = 1 and D low or
+high. ICGx1_ASAP7_75t_R lists its three enabling states (ENA = 1 with SE = 0
+or 1, and ENA = 0 with SE = 1). A state that leaves an input free, or names
+a pin the cell lacks, or in which the data pin does not set the next state,
+is refused with a message naming ``side_states``.
+
+Every listed state is screened before the method runs. It is simulated fresh
+at the four corners and the diagonal of the lumped grid and at the longest
+wire at the smallest slew and the largest load, and aged at the four
+corners, which gives 28 delays per state on a 7 x 7 grid with both edges.
+The state with the largest delay at the most of these is carried first. A
+further state is carried only where, at some screening delay, it is slower
+than every carried state by more than 0.1 ps, the half-step tolerance, and
+the state with the largest excess is taken first. Each carried state then
 goes through the whole method on its own: fresh table, half-step check, aged
 points with their escalation, wire points and unseen points. The written
-fresh and aged tables then take, at each point and edge, the state with the
-larger delay together with that state's own transition, and the derate is
-the slower aged delay over the slower fresh delay. The slowest state is taken
-this late because the slowest fresh state need not be the slowest aged one.
-The cell report gives the largest fresh delay difference between the states.
-The unselected data pin is held low, and the states with it high are not
-measured (section 4.3).
-A state that leaves an input free, or that names a pin the cell lacks, is
-refused with a message naming ``side_states`` before anything is written.
+fresh and aged tables take, at each point and edge, the carried state with
+the larger delay together with that state's own transition, and the derate
+is the slower aged delay over the slower fresh delay. The slowest state is
+taken this late because the slowest fresh state need not be the slowest aged
+one. The cell report lists every state with its largest excess over the
+other carried states (``side_state`` lines). The screening passes of a
+carried state are points of its fresh table or its first aged stage, so they
+are run once.
 
 A clock-gate pass holds the enable and test pins at one enabling state from
-the start. The clock stays low for 200 ps, so that the enable latch loads the
+the start. The clock stays low for 150 ps, so that the enable latch loads the
 state, and then rises and falls once. The rising and the falling gated clock
-are measured on those two clock edges. ICGx1_ASAP7_75t_R is measured with
-ENA = 1 and SE = 0 and with ENA = 0 and SE = 1, one pass per state, and its
-two states are merged as above. Its timing group carries the condition of
-the platform's enabled arcs, ``(ENA) + (!ENA * SE)``, which also allows
-ENA = 1 with SE = 1, which is not measured (section 4.3). A state that closes the gate
-(ENA = 0 and SE = 0) leaves the gated clock low through the high phase of the
-clock, and its pass fails with its own message.
+are measured on those two clock edges. Its timing group carries the
+condition of the platform's enabled arcs, ``(ENA) + (!ENA * SE)``. A state
+that closes the gate (ENA = 0 and SE = 0) leaves the gated clock low through
+the high phase of the clock, and its pass fails with its own message.
 
 The platform Liberty splits CLK->GCLK into a conditional fall group for the
 enabling states, a conditional fall group for ENA = 0 and SE = 0 and an

@@ -247,6 +247,17 @@ pub fn timing_passes(deck: usize, cell: &CellDef, arc: usize, slew: f64, load: f
         .collect()
 }
 
+/// Maximum step of a point's passes. A fixed step sets every time point, so
+/// the half-step twin halves it and nothing else.
+fn point_step(cell: &CellDef, point: &Point, wire: &WireLoad) -> f64 {
+    let step = deck::max_step_ps(cell, point.load(), wire);
+    if point.half {
+        step / 2.0
+    } else {
+        step
+    }
+}
+
 /// Figures of one arc's edge over its passes: the slowest side state.
 pub fn arc_edge(cell: &CellDef, arc: usize, figures: &[Figures], edge: Edge) -> Result<measure::EdgeFigures> {
     let role = cell.role(arc);
@@ -476,10 +487,7 @@ struct Memo<'a> {
 impl Memo<'_> {
     fn passes(&self, point: &Point) -> Result<Vec<Pass>> {
         let wire = wire_load(self.model, point.length());
-        let mut step = deck::max_step_ps(self.cell, point.load(), &wire);
-        if point.half {
-            step /= 2.0;
-        }
+        let step = point_step(self.cell, point, &wire);
         let offsets = if point.aged {
             match &self.offsets {
                 Some(o) => Some(o.clone()),
@@ -1827,6 +1835,28 @@ mod tests {
         let corner = crate::corner::by_name("tt").unwrap();
         let deck = Deck::new("test", &cell, &corner, String::new(), "none.pm", Vec::new(), "test");
         (cell, deck)
+    }
+
+    #[test]
+    fn half_step_twin_halves_the_fixed_step_alone() {
+        let (cell, deck) = test_pass_deck(crate::cell::TEST_CELL);
+        let point = Point::new(20.0, 1.44, 0.0, false);
+        let normal = point_step(&cell, &point, &WireLoad::NONE);
+        let half = point_step(&cell, &point.half_step(), &WireLoad::NONE);
+        assert_eq!(half, normal / 2.0);
+        let script = |step: f64| {
+            let pass = timing_passes(0, &cell, 0, 20.0, 1.44, WireLoad::NONE, step, None).remove(0);
+            deck::control_script(&deck, &[(&pass, "h".to_string())]).unwrap()
+        };
+        let (coarse, fine) = (script(normal), script(half));
+        let tran = |text: &str| -> Vec<String> { text.lines().find(|l| l.starts_with("tran ")).unwrap().split_whitespace().map(String::from).collect() };
+        let (a, b) = (tran(&coarse), tran(&fine));
+        assert_eq!(a[1], format!("{}p", deck::num(normal)));
+        assert_eq!(a[4], format!("{}p", deck::num(normal)));
+        assert_eq!((b[1].as_str(), b[4].as_str()), (format!("{}p", deck::num(half)).as_str(), format!("{}p", deck::num(half)).as_str()));
+        assert_eq!((&a[2], &a[3], &a[5]), (&b[2], &b[3], &b[5]));
+        let others = |text: &str| -> Vec<String> { text.lines().filter(|l| !l.starts_with("tran ")).map(String::from).collect() };
+        assert_eq!(others(&coarse), others(&fine));
     }
 
     #[test]
