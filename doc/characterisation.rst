@@ -390,113 +390,155 @@ stage 3, which ages every slew at the largest load.
 4.3 Side states
 ---------------
 
-The largest fresh delay difference between the measured side states is
-0.058 ps (0.10 %) on SDFHx2, at the fall edge at (5 ps, 1.44 fF), where data
-from D is the slower, and 0.001 ps on ICGx1. The states that are allowed but
-not measured were run by ``cravel bench`` at the seven points of the grid
-diagonal: all four states of SDFHx2 (either data pin with the other held low
-or high) lie within 0.119 ps (0.04 %) of each other on delay, and the three
-enabling states of ICGx1 within 0.002 ps.
+The screening of ``make all`` on commit e1b70f7 under ``eol_bti`` is listed
+below, as the largest excess of each state over the other carried states at
+the 28 screening delays. One state is carried on each arc, so each arc runs
+the method once.
+
+==================  ======================  ==================================================
+Cell                State                   Outcome
+==================  ======================  ==================================================
+ICGx1_ASAP7_75t_R   ENA = 1, SE = 0         carried, slowest at 19 of 28 delays
+ICGx1_ASAP7_75t_R   ENA = 0, SE = 1         dropped, +0.000 ps (fresh fall, 5 ps, 0.72 fF)
+ICGx1_ASAP7_75t_R   ENA = 1, SE = 1         dropped, +0.001 ps (fresh rise, 5 ps, 46.08 fF,
+                                            200 um)
+SDFHx2_ASAP7_75t_R  SE = 0, SI = 1          carried, slowest at 12 of 28 delays
+SDFHx2_ASAP7_75t_R  SE = 0, SI = 0          dropped, +0.009 ps (aged fall, 320 ps, 92.16 fF)
+SDFHx2_ASAP7_75t_R  SE = 1, D = 0           dropped, -0.016 ps (fresh fall, 320 ps, 92.16 fF)
+SDFHx2_ASAP7_75t_R  SE = 1, D = 1           dropped, +0.001 ps (fresh rise, 5 ps, 1.44 fF)
+==================  ======================  ==================================================
+
+Data from D with SI high, a state that was never measured before, is the
+slowest state of SDFHx2. With it and the shorter gaps of section 4.4, the
+written SDFHx2 tables moved by up to 0.080 ps (CLK->QN fall at 5 ps and
+1.44 fF, 0.65 of the half-step tolerance), of which the gaps alone made
+0.050 ps in their trial. Before the screening, the largest
+fresh difference between the two measured states was 0.058 ps on SDFHx2
+and 0.001 ps on ICGx1.
 
 4.4 Cost
 --------
 
 Seconds per pass from ``cravel bench`` (the command of ``make bench``), one
-worker, seven points of the grid diagonal with no wire, are listed below,
-with the mean of the fresh table in the ``make all`` run, where 8 ngspice
-processes share the machine.
-Each bench ran on a core of its own, beside other benches and ``.ci/run``
-on the other cores. The four cells with one pass per point ran on commit
-0b6abb3, and SDFHx2 and ICGx1 on commit 8cddaff, whose bench divides the
-time of a point by its two passes.
+worker, seven points of the grid diagonal with no wire, are listed below for
+commit f9bf3e2 (before the screening and the shorter gaps) and commit
+e1b70f7 (after). Each cell's two benches ran in one paired run, in turn, one
+warm-up and five counted runs of each, on a core of their own, while
+``.ci/run`` held two other cores. The seconds per pass are the bench's own
+figure, the median of the five runs. The ratio is that of the whole-process
+wall time, after over before, median (least to largest). The bench runs every
+listed side state at each point, so SDFHx2 and ICGx1 run more passes per point
+after the change, and their ratio per pass is given beside it.
 
-====================  ==========  ==========  ====================
-Cell                  Mean        Worst       Fresh table, 8 workers
-====================  ==========  ==========  ====================
-DFFHQNx1_ASAP7_75t_R  2.23 s      3.91 s      3.29 s
-DFFHQNx3_ASAP7_75t_L  2.15 s      3.32 s      3.76 s
-SDFHx2_ASAP7_75t_R    3.33 s      5.82 s      5.69 s
-DHLx2_ASAP7_75t_R     1.92 s      4.28 s      3.98 s
-DLLx1_ASAP7_75t_SL    1.72 s      2.63 s      2.15 s
-ICGx1_ASAP7_75t_R     1.04 s      1.81 s      1.29 s
-====================  ==========  ==========  ====================
+====================  ==========  ==========  ========================  ===========  ==============
+Cell                  Before      After       Wall ratio                Passes a     Ratio per
+                                                                        point        pass
+====================  ==========  ==========  ========================  ===========  ==============
+DFFHQNx1_ASAP7_75t_R  0.669 s     0.630 s     0.941 (0.924 to 0.991)    1 and 1      0.941
+DFFHQNx3_ASAP7_75t_L  0.688 s     0.648 s     0.943 (0.930 to 0.948)    1 and 1      0.943
+SDFHx2_ASAP7_75t_R    0.987 s     0.914 s     1.834 (1.818 to 1.869)    2 and 4      0.917
+DHLx2_ASAP7_75t_R     0.711 s     0.695 s     0.976 (0.968 to 0.991)    1 and 1      0.976
+DLLx1_ASAP7_75t_SL    0.536 s     0.508 s     0.953 (0.926 to 0.959)    1 and 1      0.953
+ICGx1_ASAP7_75t_R     0.318 s     0.299 s     1.405 (1.374 to 1.419)    2 and 3      0.937
+====================  ==========  ==========  ========================  ===========  ==============
 
-The target of 1 s per pass is not met. ICGx1 comes closest, because its
-pass holds one clock cycle. A cheaper step control was tried on the decks
-of commit a11422e for DFFHQNx1, DHLx2 and DLLx1, and is not kept in the
-repository: the
-step left to ngspice's truncation-error control (20 ps cap, chgtol cut to
-1e-18 C so that the control acts on the fin charges at all), with forced
-breakpoints every three edge steps over each measured edge. Every figure
-stayed within 0.79 of the half-step bound against a run at a quarter of
-today's step, and the bench fell to 1.56, 1.57 and 1.59 s per pass against
-2.17, 2.26 and 2.86 s for today's step on the same machine. The fresh
-library of DLLx1 then failed, because five of its passes at 160 ps stopped
-with "timestep too small" on the clock node, and a 10 ps cap still failed
-two. The fixed step of section 2.1 was kept. A truncation-error step with no
-breakpoints needed reltol 1e-5 to stay within the bound and was no faster
-than today's step.
+Every cell meets the target of 1 s per pass on this machine. The earlier
+bench of this section, 1.0 to 3.3 s per pass on commits 0b6abb3 and
+8cddaff, came from an earlier session on a machine of the same kind, and the
+same commits were not run again here.
 
-The wall times below come from two runs on the development machine, both
-on clean clones of commit a98d907 with an empty cache and an empty HOME, at
-the same time: ``make all`` on 6 cores, and ``.ci/run`` on the other 2. The
-``make all`` time includes the cargo build, the capacitance and gate-offset
-checks of the six cells and both ``signoff`` runs. The target of 10 minutes
-for the six-cell library with one profile on 8 cores was not measured on
-8 cores, and the run on 6 cores took 13.5 minutes.
+Three cheaper controls were tried on clones of f9bf3e2 and built the six
+fresh libraries with an empty cache, each at 4 workers, and are listed
+below. The difference is the largest over delay and transition, both edges
+and every arc, at the 17 points of the half-step check of each fresh table
+(corners, middle row, middle column), against the fresh tables of
+``make all`` on commit a98d907, as a fraction of the 0.1 ps or 0.2 %
+tolerance. The ratio is that of the paired bench, as above, with three or
+five counted runs.
+
+==============================================  ===============  ===============  =================
+Control                                         Fresh libraries  Difference       Bench ratio
+==============================================  ===============  ===============  =================
+Truncation-error control, Gear, 20 ps cap,      3 of 6           0.90             0.90 to 1.31,
+breakpoints every three edge steps, inputs                                        4.58 on SDFHx2
+without the series resistor
+Settle time 5 t, setup gap 100 ps, data delay   6 of 6           2.67 (ICGx1)     0.86 to 0.97
+30 ps, fixed step
+Setup gap 100 ps, data delay 30 ps, fixed step  6 of 6           0.41             0.91 to 1.05
+==============================================  ===============  ===============  =================
+
+The truncation-error control failed the half-step check on DFFHQNx3 (CLK->QN
+fall transition at 320 ps and 11.52 fF, 46.795 against 46.691 ps) and DHLx2
+(CLK->Q fall transition at 10 ps and 11.52 fF, 47.679 against 47.518 ps), and
+two SDFHx2 passes stopped with "timestep too small", one of them at 10 ps,
+2.88 fF and 50 um. Its second run divided reltol and chgtol by ten and
+halved the cap and the breakpoint spacing (finding R22). The breakpoints came
+from a counted pulse source per measured edge, because ngspice-45 refuses an
+``alter`` of a PWL wave of 500 points or more. With the trapezoidal rule,
+three DLLx1 passes at 160 ps stopped with "timestep too small" at the same
+times with and without the 1 mohm series resistor, so the resistor is not
+the cause. Only the node that ngspice names moved, from the pin to the next
+node of the cell's extracted clock net. Gear integration built DLLx1 with
+and without the resistor and gave the same tables. A breakpoint after every
+step restarts the integration at a tenth of the spacing, so the control
+costs about four steps per spacing and saves nothing over the fixed step.
+
+The shorter settle time passed every check but moved the ICGx1 fall delay at
+(5 ps, 46.08 fF) by 0.894 ps, because its drive value of 3 kohm lies below
+its slope of 4.04 kohm (section 2.1), so 5 estimated time constants leave
+the gated clock further from its rail before the fall. The half-step check
+does not see this, because it is not a step error, and the settle time was
+kept at 6 t. The shorter gaps alone were kept, because they are the fastest
+control that builds every fresh table and meets the half-step check. The
+fresh tables of ``make all`` on commit e1b70f7 differ from those of commit
+a98d907 at the half-step points by the figures below, which include the
+screening of section 4.3.
+
+====================  =====================================================  ==========
+Cell                  Largest difference                                     Of the
+                                                                             tolerance
+====================  =====================================================  ==========
+DFFHQNx1_ASAP7_75t_R  0.023 ps, CLK->QN fall transition, 20 ps, 5.76 fF      0.21
+DFFHQNx3_ASAP7_75t_L  0.007 ps, CLK->QN fall delay, 5 ps, 1.44 fF            0.06
+SDFHx2_ASAP7_75t_R    0.080 ps, CLK->QN fall delay, 5 ps, 1.44 fF            0.65
+DHLx2_ASAP7_75t_R     0.004 ps, CLK->Q rise delay, 5 ps, 1.44 fF             0.04
+DLLx1_ASAP7_75t_SL    0.012 ps, CLK->Q fall delay, 5 ps, 5.76 fF             0.12
+ICGx1_ASAP7_75t_R     0.149 ps, CLK->GCLK rise delay, 5 ps, 46.08 fF         0.38
+====================  =====================================================  ==========
+
+The wall times below come from two runs on clean clones with an empty cache
+and an empty HOME: ``make all`` on commit e1b70f7 on all 8 cores, and then
+``.ci/run`` on commit e1b70f7 on 2 cores while the benches above held two
+others. The ``make all`` time includes the cargo build, the capacitance and
+gate-offset checks of the six cells and both ``signoff`` runs.
 
 ==============================================  ===============================
 Item                                            Value
 ==============================================  ===============================
-``make all``, 6 cores, six cells                13 min 32 s
-Fresh passes simulated by ``make all``          2313
-Aged and verification passes simulated by it    1373
-``.ci/run``, 2 cores, with 7 fault copies       20 min 28 s
-CI passes in ``make libs``                      1821 in 720 s
-CI passes of the ``both_50mv`` case             473
-CI passes of the fault copies                   206
+``make all``, 8 cores, six cells, ``eol_bti``   8 min 50 s
+Fresh passes simulated by ``make all``          1793, against 2313 at a98d907
+Aged and verification passes simulated by it    1067, against 1373 at a98d907
+``.ci/run``, 2 cores                            17 min 20 s
+Its stages: unit, libs, checks, signoff         73, 577, 196 and 194 s
 ==============================================  ===============================
 
-The bench table above and the earlier CI run at 0b6abb3 (1391 passes in
-``make libs`` in 1476 s, 42 min 50 s in all) came from an earlier session
-on a machine of the same kind. In the CI run of this work a pass took
-0.41 to 1.11 s of script time on a worker, against about 2.1 s then, so the
-two runs differ by machine as well as by passes, and neither commit was run
-again on the other's machine.
+The six-cell library with one profile meets the 10-minute target on 8
+cores. The screening carries one state on ICGx1 and on SDFHx2, where both
+measured states ran the whole method before. ICGx1 now counts 312 fresh
+passes and 484 in its aged build (its fresh passes included), against 577
+and 905 at a98d907, and SDFHx2 325 and 499 against 580 and 904.
 
 The verification set of the wire document, section 2.1, costs 96 aged
 passes for each carried side state and profile on a 7 x 7 grid (51 points
 with no wire and 45 wired), of which the grid points that the last lumped
 stage ages serve the fit too, and 49 fresh passes off the fresh tables,
-which every profile shares. The first list that it replaces cost 19 aged
-and 13 fresh passes. The plan's draft counted about 40 runs per carried
-state (finding R23), and the recount is given below from the runs above.
-
-=====================================  ============================================
-Where the set is paid                  Passes, measured
-=====================================  ============================================
-``make libs`` of the CI sample         1821, against 1391 with the first list;
-                                       the two side states of ICGx1 pay it twice
-``both_50mv`` case in ``make checks``  473 (115 on DFFHQNx1, 128 on DHLx2 and 230
-                                       on ICGx1)
-Fault copies                           206, two builds of DFFHQNx1 under the
-                                       wrong sign; the five other copies simulate
-                                       no timing pass
-``make all``, six cells                1373 aged and verification passes, against
-                                       440 with the first list
-=====================================  ============================================
-
-The gate-offset and alpha fault entries no longer build the library,
-because their checks run their own passes or need one cell, and the
-zero-shift check runs without the set, whose points it does not need to
-show a derate of exactly 1. The CI run simulates 2500 passes in
-``make libs``, the profile case and the fault copies, and took 20.5 minutes
-on 2 cores, which leaves 39.5 minutes of the 60-minute budget on this
-machine. At the pass
-time of the earlier run, 2.1 s a worker, the same passes would take about
-44 minutes of simulation, beside the 4 minutes of the cargo build, the
-tests and ``signoff``. One more profile in CI would add its aged and
-verification passes of the three cells (666 under ``eol_bti``), about 4.5
-minutes here and 12 minutes at the earlier pass time, so CI can still carry
-one profile beyond ``eol_bti`` and not two. The six-cell library is built
-only by ``make all``.
+which every profile shares. The plan's draft counted about 40 runs per
+carried state (finding R23). With one carried state per arc, the CI run
+simulates 1972 passes (1400 in ``make libs``, 366 for the profile case and
+206 in the fault copies, against 1821, 473 and 206 at a98d907), and took
+17 min 20 s on 2 cores. One more profile in CI would add the
+aged and verification passes of its three cells, 510 under ``eol_bti``,
+or about 4 minutes on 2 cores at the pass times of this run, so
+CI can carry one profile beyond ``eol_bti`` within the 35-minute target.
+The constraints of the next release are not built yet, and their cost is
+not counted here. The six-cell library is built only by ``make all``.

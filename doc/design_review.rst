@@ -24,9 +24,10 @@ changes, found the cases in rows L1 to L7. The work that added the clock
 gate, the scan flip-flop and the LVT flip-flop carried each side state
 through the surrogate and kept the plan's fixed step after a trial of a
 cheaper one, and one more fresh reviewer, given the requirements, the plan
-and that change, found the cases in rows N1 to N8. Rows R20, R21 and R23
-come from the plan's own review of the verification set and its budget, and
-cover the work that built the set. That work as built was reviewed once
+and that change, found the cases in rows N1 to N8. Rows R20 to R23 come
+from the plan's own review of the verification set, the step control and
+the budget, and cover the work that built the set and screened the side
+states. That work as built was reviewed once
 more by one fresh reviewer, given the requirements, the plan and the
 change, who found the cases in rows U1 to U7.
 
@@ -284,6 +285,18 @@ change, who found the cases in rows U1 to U7.
        ``derate`` unit test ``garbled_table_fails`` on the wire grid lines.
        DFFHQNx3 gained 150 um in ``make all`` (read 1.0439 against 1.0330
        at 10 ps, 92.16 fF and 150 um with the prediction within 0.0082).
+   * - R22
+     - Under a truncation-error step control the half-step check halved
+       only the 20 ps cap, which sets no step over an edge, so the two runs
+       would agree whatever reltol and chgtol were.
+     - high
+     - The second run tightens whatever sets the step. The fixed step was
+       kept, and its twin halves the maximum step and nothing else. The
+       truncation-error control was tried again with the cap and breakpoint
+       spacing halved and reltol and chgtol cut to a tenth in its twin, and
+       failed on three of six cells (characterisation document, section
+       4.4).
+     - ``flow`` unit test ``half_step_twin_halves_the_fixed_step_alone``.
    * - R23
      - The draft counted about 40 verification runs per carried state where
        the set needs about 85, and left out that the profile case and every

@@ -338,24 +338,25 @@ caught by the gate-offset check alone.
 3.6 Time
 --------
 
-The stages of ``.ci/run`` on a clean clone of commit a98d907, on 2 cores
-with an empty HOME, are listed below. ``make all`` ran on the other six
-cores of the machine for the first 14 minutes of the run.
+The stages of ``.ci/run`` on a clean clone of commit e1b70f7, on 2 cores
+with an empty HOME, are listed below. Paired benches ran on two other cores
+of the machine for the first 12 minutes of the run.
 
 =================  ==========  ==================================================
 Stage              Time        Work
 =================  ==========  ==================================================
-``make unit``      64 s        cargo build, 224 unit tests and 4 tests of the
+``make unit``      73 s        cargo build, 237 unit tests and 4 tests of the
                                binary
-``make libs``      720 s       289 fresh passes on DFFHQNx1 and on DHLx2 and 577
-                               on ICGx1 (two side states), then 156, 182 and 328
-                               aged and verification passes, 1821 in all
-``make checks``    224 s       every check, with the 473 passes of the
+``make libs``      577 s       289 fresh passes on DFFHQNx1 and on DHLx2 and 312
+                               on ICGx1 (one carried state of three), then 156,
+                               182 and 172 aged and verification passes, 1400
+                               in all
+``make checks``    196 s       every check, with the 366 passes of the
                                ``both_50mv`` case and the aged passes of the
                                zero-shift check
-``make signoff``   220 s       both runs, of which 210 s for 7 fault copies
+``make signoff``   194 s       both runs, of which 186 s for 7 fault copies
 ``make pending``   0 s         the pending list printed and read
-Whole run          1228 s      20 min 28 s
+Whole run          1040 s      17 min 20 s
 =================  ==========  ==================================================
 
 The fault copies are the three wrong-sign entries, the PMOS-to-NMOS entry on
