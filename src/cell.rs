@@ -210,8 +210,8 @@ impl CellDef {
         };
         let next_state = self.storage.as_ref().and_then(|s| s.attributes.iter().find(|a| a[0] == "next_state")).map(|a| a[1].clone());
         let mut allowed = Vec::new();
-        match arc.stimulus.as_str() {
-            "gate" if arc.when.is_some() => {
+        match (arc.stimulus.as_str(), &next_state) {
+            ("gate", _) if arc.when.is_some() => {
                 let held: Vec<String> = self.inputs().into_iter().map(|p| p.name.clone()).filter(|n| *n != arc.related_pin).collect();
                 for state in every_level(&held)? {
                     if condition(&state)? {
@@ -219,8 +219,7 @@ impl CellDef {
                     }
                 }
             }
-            "flop" if next_state.is_some() => {
-                let next_state = next_state.unwrap_or_default();
+            ("flop", Some(next_state)) => {
                 let mut data_pins = Vec::new();
                 for state in arc.states() {
                     let pin = self.data_pin(arc, &state)?;
@@ -235,7 +234,7 @@ impl CellDef {
                         let mut next = Vec::new();
                         for level in [0, 1] {
                             levels.insert(data.clone(), level);
-                            next.push(condition_holds(&next_state, &levels).map_err(|e| Error(format!("cell file: next_state: {}", e.0)))?);
+                            next.push(condition_holds(next_state, &levels).map_err(|e| Error(format!("cell file: next_state: {}", e.0)))?);
                         }
                         if next[0] != next[1] && condition(&state)? {
                             allowed.push(state);
