@@ -151,8 +151,9 @@ impl Setup {
 // ----------------------------------------------------------------------------
 
 /// Aged wire lengths. The longest wire is one of them, because a residual
-/// held past 100 um missed the derate bound on the 92.16 fF grid.
-pub const AGED_WIRE_UM: [f64; 2] = [100.0, 200.0];
+/// held past 100 um missed the derate bound on the 92.16 fF grid, and the
+/// shorter one sits where the residual bends.
+pub const AGED_WIRE_UM: [f64; 2] = [50.0, 200.0];
 
 /// One simulated point of an arc: slew, load, wire length, state and step.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
@@ -610,6 +611,8 @@ pub struct ArcResult {
     pub state_spread: Option<String>,
     /// One line per side state that the arc allows, from its screening
     pub screening: Vec<String>,
+    /// Driver resistances at the wire-path point, by two points and fitted
+    pub drivers: Vec<String>,
 }
 
 #[derive(Debug, Clone)]
@@ -1036,6 +1039,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
             misses: Vec::new(),
             state_spread: None,
             screening: Vec::new(),
+            drivers: Vec::new(),
         });
     };
     // A point that the stage ages keeps its direct run as its prediction,
@@ -1140,6 +1144,22 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         fall_transition: narrow(&aged_extended.fall_transition, loads.len()),
     };
 
+    // Two-point and fitted drivers at the wire-path point
+    let mut drivers = Vec::new();
+    let path_wire = wire_load(memo.model, WIRE_PATH_UM);
+    let path_load = wire_path.load() + path_wire.capacitance_ff;
+    for edge in Edge::BOTH {
+        let mut figures = Vec::new();
+        for table in [fresh_extended.delay(edge), aged_extended.delay(edge)] {
+            figures.push(surrogate::driver(table, wire_path.slew(), path_load)?.req_kohm);
+            figures.push(surrogate::driver_fitted(table, wire_path.slew(), path_load)?.req_kohm);
+        }
+        drivers.push(format!(
+            "{} at {} ps and {:.3} fF: Req {:.3} kohm by two loads and {:.3} fitted, Req' {:.3} and {:.3}",
+            edge.name(), wire_path.slew(), path_load, figures[0], figures[1], figures[2], figures[3]
+        ));
+    }
+
     // Derate rows, alpha and its second derivation
     let mut derate = Vec::new();
     let mut alpha = Vec::new();
@@ -1239,6 +1259,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         misses,
         state_spread: None,
         screening: Vec::new(),
+        drivers,
     })
 }
 
@@ -1449,6 +1470,7 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
         misses,
         state_spread: Some(spread),
         screening: Vec::new(),
+        drivers: results.iter().enumerate().flat_map(|(k, r)| r.drivers.iter().map(move |line| format!("{}: {}", name(k), line))).collect(),
     })
 }
 
@@ -1575,6 +1597,9 @@ pub fn report(result: &CellResult, cell: &str, library: &str, cases: &[Case], pr
         for line in &arc.stages {
             let _ = writeln!(text, "escalation      {} {}", arc.label, line);
         }
+        for line in &arc.drivers {
+            let _ = writeln!(text, "driver          {} {}", arc.label, line);
+        }
         if let Some(worst) = worst_alpha(&arc.alpha) {
             let _ = writeln!(text, "alpha_check     {} worst {:.3e} at {} {} ps, {} fF, {} um", arc.label, worst.error(), worst.edge.name(), worst.slew_ps, worst.load_ff, worst.wire_um);
         }
@@ -1661,9 +1686,9 @@ mod tests {
     }
 
     #[test]
-    fn first_list_is_never_aged() {
+    fn first_list_is_never_aged_before_the_last_stage() {
         let doubled: Vec<f64> = LOADS.iter().map(|c| 2.0 * c).collect();
-        let aged = surrogate::lumped_stage(7, 7, surrogate::LUMPED_STAGES - 1).unwrap();
+        let aged = surrogate::lumped_stage(7, 7, surrogate::LUMPED_STAGES - 2).unwrap();
         for loads in [LOADS.to_vec(), doubled] {
             let (lumped, wired) = first_list(&SLEWS, &loads).unwrap();
             assert_eq!((lumped.len(), wired.len()), (6, 13));
@@ -1945,6 +1970,7 @@ mod tests {
             misses: Vec::new(),
             state_spread: None,
             screening: Vec::new(),
+            drivers: Vec::new(),
         }
     }
 

@@ -4,6 +4,8 @@
 
 use std::collections::BTreeMap;
 
+use nalgebra::{DMatrix, DVector};
+
 use crate::fail;
 use crate::model::{Result, Table};
 
@@ -94,7 +96,7 @@ fn linear(axis: &[f64], values: &[f64], x: f64) -> Result<f64> {
 // Aged points
 // ----------------------------------------------------------------------------
 
-pub const LUMPED_STAGES: usize = 4;
+pub const LUMPED_STAGES: usize = 5;
 pub const WIRE_STAGES: usize = 3;
 
 /// Aged points of a table, as grid positions (slew index, load index).
@@ -150,6 +152,15 @@ pub fn lumped_stage(slews: usize, loads: usize, stage: usize) -> Result<Vec<(usi
         for i in 0..slews {
             add(&mut points, (i, 0));
             add(&mut points, (i, last_load));
+        }
+    }
+
+    // Second and second-to-last load columns, where the ratio still bends
+    // at large slews
+    if stage >= 4 {
+        for i in 0..slews {
+            add(&mut points, (i, 1.min(last_load)));
+            add(&mut points, (i, last_load.saturating_sub(1)));
         }
     }
     Ok(points)
@@ -280,10 +291,8 @@ pub struct Driver {
     pub intrinsic_ps: f64,
 }
 
-/// Driver line through the delays at the two table loads around `load`,
-/// each taken linearly in slew. A load past the last index uses the last
-/// interval, as does the table lookup.
-pub fn driver(table: &Table, slew: f64, load: f64) -> Result<Driver> {
+/// Slew row, share towards the next row and load interval of a driver.
+fn driver_place(table: &Table, slew: f64, load: f64) -> Result<(usize, f64, usize)> {
     if table.values.len() != table.index_1.len() || table.values.iter().any(|row| row.len() != table.index_2.len()) {
         fail!("table shape does not match its axes");
     }
@@ -292,6 +301,14 @@ pub fn driver(table: &Table, slew: f64, load: f64) -> Result<Driver> {
     }
     let (i, u) = locate(&table.index_1, slew)?;
     let (j, _) = locate(&table.index_2, load)?;
+    Ok((i, u, j))
+}
+
+/// Driver line through the delays at the two table loads around `load`,
+/// each taken linearly in slew. A load past the last index uses the last
+/// interval, as does the table lookup.
+pub fn driver(table: &Table, slew: f64, load: f64) -> Result<Driver> {
+    let (i, u, j) = driver_place(table, slew, load)?;
     let delay = |column: usize| blend(table.values[i][column], table.values[i + 1][column], u);
 
     let low_load = table.index_2[j];
@@ -300,6 +317,42 @@ pub fn driver(table: &Table, slew: f64, load: f64) -> Result<Driver> {
         fail!("driver resistance at {} ps and {} fF is {} kohm, not positive", slew, load, req);
     }
     Ok(Driver { req_kohm: req, intrinsic_ps: delay(j) - req * low_load })
+}
+
+/// Least-squares line of delay against load, as (slope, intercept).
+pub fn fit_line(loads: &[f64], delays: &[f64]) -> Result<(f64, f64)> {
+    if loads.len() != delays.len() {
+        fail!("{} loads for {} delays", loads.len(), delays.len());
+    }
+    if loads.len() < 2 {
+        fail!("a driver line needs two loads or more, not {}", loads.len());
+    }
+    if loads.iter().chain(delays).any(|v| !v.is_finite()) {
+        fail!("a driver line needs finite loads and delays");
+    }
+    let design = DMatrix::from_fn(loads.len(), 2, |row, column| if column == 0 { loads[row] } else { 1.0 });
+    let target = DVector::from_column_slice(delays);
+    let normal = design.transpose() * &design;
+    let Some(inverse) = normal.try_inverse() else {
+        fail!("a driver line needs two different loads");
+    };
+    let solution = inverse * design.transpose() * target;
+    Ok((solution[0], solution[1]))
+}
+
+/// Driver fitted over the neighbouring loads of each slew row: the load
+/// interval around `load` and one load past each end where the table has
+/// one, then taken linearly in slew.
+pub fn driver_fitted(table: &Table, slew: f64, load: f64) -> Result<Driver> {
+    let (i, u, j) = driver_place(table, slew, load)?;
+    let columns = j.saturating_sub(1)..(j + 3).min(table.index_2.len());
+    let loads = &table.index_2[columns.clone()];
+    let (low, high) = (fit_line(loads, &table.values[i][columns.clone()])?, fit_line(loads, &table.values[i + 1][columns])?);
+    let req = blend(low.0, high.0, u);
+    if !(req > 0.0 && req.is_finite()) {
+        fail!("fitted driver resistance at {} ps and {} fF is {} kohm, not positive", slew, load, req);
+    }
+    Ok(Driver { req_kohm: req, intrinsic_ps: blend(low.1, high.1, u) })
 }
 
 // ----------------------------------------------------------------------------
@@ -393,10 +446,21 @@ fn distinct(values: impl Iterator<Item = f64>) -> Result<Vec<f64>> {
     Ok(axis)
 }
 
-/// Residual at a slew, load and wire length. It is zero at zero length,
-/// linear in length between the given lengths and held past the longest. In
-/// log slew and log load it is linear between the given values and held at
-/// the end values outside them.
+/// Residual in wire length: straight from zero to the shorter aged length,
+/// straight on to the longer one, and held past it.
+pub fn length_residual(lengths: &[f64], values: &[f64], length: f64) -> Result<f64> {
+    let ([short, long], [at_short, at_long]) = (lengths, values) else {
+        fail!("the residual in length needs two aged lengths, not {}", lengths.len());
+    };
+    if !(*short > 0.0 && long > short && long.is_finite()) {
+        fail!("the residual in length needs two different positive lengths, not {} and {} um", short, long);
+    }
+    Ok(held(&[0.0, *short, *long], &[0.0, *at_short, *at_long], length))
+}
+
+/// Residual at a slew, load and wire length. In length it runs through zero
+/// and the two aged lengths. In log slew and log load it is linear between
+/// the given values and held at the end values outside them.
 pub fn residual(points: &[ResidualPoint], slew: f64, load: f64, length: f64) -> Result<f64> {
     if points.is_empty() {
         return Ok(0.0);
@@ -436,18 +500,11 @@ pub fn residual(points: &[ResidualPoint], slew: f64, load: f64, length: f64) -> 
     }
 
     // Length, then log load, then log slew
-    let length_axis: Vec<f64> = std::iter::once(0.0).chain(lengths.iter().copied()).collect();
     let log_loads: Vec<f64> = loads.iter().map(|c| c.ln()).collect();
     let log_slews: Vec<f64> = slews.iter().map(|s| s.ln()).collect();
     let mut by_slew = Vec::with_capacity(slews.len());
     for plane in &grid {
-        let by_load: Vec<f64> = plane
-            .iter()
-            .map(|row| {
-                let values: Vec<f64> = std::iter::once(0.0).chain(row.iter().copied()).collect();
-                held(&length_axis, &values, length)
-            })
-            .collect();
+        let by_load = plane.iter().map(|row| length_residual(&lengths, row, length)).collect::<Result<Vec<f64>>>()?;
         by_slew.push(held(&log_loads, &by_load, load.ln()));
     }
     Ok(held(&log_slews, &by_slew, slew.ln()))
@@ -725,7 +782,7 @@ mod tests {
     #[test]
     fn lumped_stage_counts() {
         let counts: Vec<usize> = (0..LUMPED_STAGES).map(|stage| lumped_stage(7, 7, stage).unwrap().len()).collect();
-        assert_eq!(counts, vec![4, 9, 13, 21]);
+        assert_eq!(counts, vec![4, 9, 13, 21, 35]);
         assert!(lumped_stage(7, 7, LUMPED_STAGES).is_err());
     }
 
@@ -742,11 +799,18 @@ mod tests {
         }
         assert_eq!(lumped_stage(7, 7, 0).unwrap(), corner_points(7, 7));
         assert_eq!(lumped_stage(7, 7, 1).unwrap()[4..], [(0, 3), (3, 0), (3, 3), (3, 6), (6, 3)]);
-        let full = lumped_stage(7, 7, 3).unwrap();
+        let ends = lumped_stage(7, 7, 3).unwrap();
         for i in 0..7 {
             for j in [0, 3, 6] {
+                assert!(ends.contains(&(i, j)));
+            }
+        }
+        let full = lumped_stage(7, 7, 4).unwrap();
+        for i in 0..7 {
+            for j in [0, 1, 3, 5, 6] {
                 assert!(full.contains(&(i, j)));
             }
+            assert!(!full.contains(&(i, 2)) && !full.contains(&(i, 4)));
         }
     }
 
@@ -914,11 +978,53 @@ mod tests {
         assert!(predict_wire(20.0, &flat, &fresh, &wire(25.0), 5.76).is_err());
     }
 
+    #[test]
+    fn fitted_line_exact_on_a_straight_line() {
+        let (slope, intercept) = fit_line(&[1.0, 2.0, 4.0, 8.0], &[13.0, 16.0, 22.0, 34.0]).unwrap();
+        assert!((slope - 3.0).abs() < 1e-12 && (intercept - 10.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn fitted_line_by_hand_on_three_points() {
+        // mean load 7/3, mean delay 26/3, Sxx 14/3, Sxy 31/3
+        let (slope, intercept) = fit_line(&[1.0, 2.0, 4.0], &[5.0, 9.0, 12.0]).unwrap();
+        assert!((slope - 31.0 / 14.0).abs() < 1e-12 && (intercept - 3.5).abs() < 1e-12);
+    }
+
+    #[test]
+    fn fitted_line_needs_two_loads() {
+        let err = fit_line(&[2.0], &[9.0]).unwrap_err();
+        assert!(err.0.contains("two loads or more, not 1"), "{}", err);
+        assert!(fit_line(&[], &[]).is_err());
+        assert!(fit_line(&[2.0, 2.0], &[9.0, 10.0]).is_err());
+        assert!(fit_line(&[1.0, 2.0], &[9.0]).is_err());
+        assert!(fit_line(&[1.0, 2.0], &[9.0, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn fitted_driver_over_neighbouring_loads() {
+        // row 5 ps: 10, 14, 20 at 1, 2, 4 fF, slope 23/7 and intercept 7
+        let row = driver_fitted(&table(), 5.0, 1.5).unwrap();
+        assert!((row.req_kohm - 23.0 / 7.0).abs() < 1e-12 && (row.intrinsic_ps - 7.0).abs() < 1e-12);
+
+        // straight rows give the two-point driver
+        let straight = Table {
+            index_1: vec![5.0, 10.0, 20.0],
+            index_2: vec![1.0, 2.0, 4.0, 8.0],
+            values: vec![vec![12.0, 14.0, 18.0, 26.0], vec![15.0, 18.0, 24.0, 36.0], vec![21.0, 25.0, 33.0, 49.0]],
+        };
+        for (slew, load) in [(7.0, 1.5), (12.0, 3.0), (18.0, 6.0)] {
+            let fitted = driver_fitted(&straight, slew, load).unwrap();
+            let secant = driver(&straight, slew, load).unwrap();
+            assert!((fitted.req_kohm - secant.req_kohm).abs() < 1e-12 && (fitted.intrinsic_ps - secant.intrinsic_ps).abs() < 1e-12);
+        }
+    }
+
     // ------------------------------------------------------------------------
     // Wire residual
     // ------------------------------------------------------------------------
 
-    /// Two slews by three loads at 25 and 100 um.
+    /// Two slews by three loads at 50 and 200 um.
     fn residual_points() -> Vec<ResidualPoint> {
         let values = [
             (10.0, 0.72, 0.4, 1.3),
@@ -930,8 +1036,8 @@ mod tests {
         ];
         let mut points = Vec::new();
         for (slew, load, short, long) in values {
-            points.push(ResidualPoint { slew, load, length: 25.0, value: short });
-            points.push(ResidualPoint { slew, load, length: 100.0, value: long });
+            points.push(ResidualPoint { slew, load, length: 50.0, value: short });
+            points.push(ResidualPoint { slew, load, length: 200.0, value: long });
         }
         points
     }
@@ -943,35 +1049,50 @@ mod tests {
         for (slew, load) in [(10.0, 0.72), (20.0, 2.88), (320.0, 92.16)] {
             assert_eq!(residual(&points, slew, load, 0.0).unwrap(), 0.0);
         }
+        assert_eq!(length_residual(&[50.0, 200.0], &[0.7, 2.2], 0.0).unwrap(), 0.0);
     }
 
     #[test]
     fn residual_exact_at_points() {
         let points = residual_points();
         for p in &points {
-            assert_eq!(residual(&points, p.slew, p.load, p.length).unwrap(), p.value);
+            assert!((residual(&points, p.slew, p.load, p.length).unwrap() - p.value).abs() < 1e-12);
         }
     }
 
     #[test]
     fn residual_in_length() {
+        // 0.7 at 50 um and 2.2 at 200 um, straight from zero
         let points = residual_points();
-        assert!((residual(&points, 10.0, 5.76, 12.5).unwrap() - 0.35).abs() < 1e-12);
-        assert!((residual(&points, 10.0, 5.76, 62.5).unwrap() - 1.45).abs() < 1e-12);
-        assert_eq!(residual(&points, 10.0, 5.76, 150.0).unwrap(), 2.2);
-        assert_eq!(residual(&points, 80.0, 46.08, 400.0).unwrap(), 2.8);
+        for (length, hand) in [(12.5, 0.175), (25.0, 0.35), (100.0, 1.2), (150.0, 1.7), (200.0, 2.2), (400.0, 2.2)] {
+            assert!((residual(&points, 10.0, 5.76, length).unwrap() - hand).abs() < 1e-12, "{} um", length);
+        }
+        assert!((residual(&points, 80.0, 46.08, 400.0).unwrap() - 2.8).abs() < 1e-12);
+        assert!((length_residual(&[25.0, 100.0], &[1.0, 2.5], 60.0).unwrap() - 1.7).abs() < 1e-12);
+    }
+
+    #[test]
+    fn residual_needs_two_different_lengths() {
+        let err = length_residual(&[100.0], &[1.0], 50.0).unwrap_err();
+        assert!(err.0.contains("two aged lengths, not 1"), "{}", err);
+        let err = length_residual(&[100.0, 100.0], &[1.0, 1.2], 50.0).unwrap_err();
+        assert!(err.0.contains("two different positive lengths"), "{}", err);
+        let err = length_residual(&[25.0, 50.0, 100.0], &[0.1, 0.2, 0.3], 50.0).unwrap_err();
+        assert!(err.0.contains("not 3"), "{}", err);
+        let one: Vec<ResidualPoint> = residual_points().into_iter().filter(|p| p.length == 200.0).collect();
+        assert!(residual(&one, 10.0, 5.76, 100.0).is_err());
     }
 
     #[test]
     fn residual_constant_with_one_slew_and_load() {
         let points = vec![
-            ResidualPoint { slew: 40.0, load: 5.76, length: 25.0, value: 0.6 },
-            ResidualPoint { slew: 40.0, load: 5.76, length: 100.0, value: 1.8 },
+            ResidualPoint { slew: 40.0, load: 5.76, length: 50.0, value: 0.6 },
+            ResidualPoint { slew: 40.0, load: 5.76, length: 200.0, value: 1.8 },
         ];
         for (slew, load) in [(5.0, 0.72), (40.0, 5.76), (320.0, 92.16)] {
-            assert_eq!(residual(&points, slew, load, 25.0).unwrap(), 0.6);
-            assert!((residual(&points, slew, load, 50.0).unwrap() - 1.0).abs() < 1e-12);
-            assert_eq!(residual(&points, slew, load, 200.0).unwrap(), 1.8);
+            assert!((residual(&points, slew, load, 50.0).unwrap() - 0.6).abs() < 1e-12);
+            assert!((residual(&points, slew, load, 100.0).unwrap() - 1.0).abs() < 1e-12);
+            assert!((residual(&points, slew, load, 200.0).unwrap() - 1.8).abs() < 1e-12);
         }
     }
 
@@ -979,25 +1100,25 @@ mod tests {
     fn residual_in_log_slew_and_load() {
         let points = residual_points();
 
-        // 20 ps is a third of the way from 10 to 80 ps in log slew, 2.88 fF two
-        // thirds from 0.72 to 5.76 fF, and 50 um a third from 25 to 100 um
-        let at = |short: f64, long: f64| short + (long - short) / 3.0;
-        let fast = at(0.4, 1.3) + 2.0 * (at(0.7, 2.2) - at(0.4, 1.3)) / 3.0;
-        let slow = at(-0.2, 0.5) + 2.0 * (at(0.3, 1.6) - at(-0.2, 0.5)) / 3.0;
-        let hand = fast + (slow - fast) / 3.0;
-        assert!((hand - 0.8555555555555555).abs() < 1e-12);
-        assert!((residual(&points, 20.0, 2.88, 50.0).unwrap() - hand).abs() < 1e-12);
+        // 20 ps is a third of the way from 10 to 80 ps in log slew, and
+        // 2.88 fF two thirds from 0.72 to 5.76 fF
+        let at = |fast_low: f64, fast_high: f64, slow_low: f64, slow_high: f64| {
+            let fast = fast_low + 2.0 * (fast_high - fast_low) / 3.0;
+            let slow = slow_low + 2.0 * (slow_high - slow_low) / 3.0;
+            fast + (slow - fast) / 3.0
+        };
+        let short = at(0.4, 0.7, -0.2, 0.3);
+        let long = at(1.3, 2.2, 0.5, 1.6);
+        assert!((short - 0.4444444444444444).abs() < 1e-12 && (long - 1.6777777777777778).abs() < 1e-12);
+        assert!((residual(&points, 20.0, 2.88, 50.0).unwrap() - short).abs() < 1e-12);
+        assert!((residual(&points, 20.0, 2.88, 200.0).unwrap() - long).abs() < 1e-12);
 
-        // 40 ps, 11.52 fF and 10 um, with the length share taken from zero
-        let fast: f64 = 0.4 * (0.7 + (1.1 - 0.7) / 3.0);
-        let slow = 0.4 * (0.3 + (0.9 - 0.3) / 3.0);
-        let hand = fast + 2.0 * (slow - fast) / 3.0;
-        assert!((hand - 0.24444444444444446).abs() < 1e-12);
-        assert!((residual(&points, 40.0, 11.52, 10.0).unwrap() - hand).abs() < 1e-12);
+        // at 100 um, a third of the way from 50 to 200 um
+        assert!((residual(&points, 20.0, 2.88, 100.0).unwrap() - 0.8555555555555556).abs() < 1e-12);
 
         // held outside the given slews and loads
-        assert_eq!(residual(&points, 5.0, 92.16, 100.0).unwrap(), 3.9);
-        assert!((residual(&points, 640.0, 0.5, 62.5).unwrap() - 0.15).abs() < 1e-12);
+        assert!((residual(&points, 5.0, 92.16, 200.0).unwrap() - 3.9).abs() < 1e-12);
+        assert!((residual(&points, 640.0, 0.5, 50.0).unwrap() + 0.2).abs() < 1e-12);
     }
 
     #[test]
@@ -1012,7 +1133,7 @@ mod tests {
         assert!(residual(&twice, 20.0, 2.88, 50.0).is_err());
 
         let mut zero = residual_points();
-        for p in zero.iter_mut().filter(|p| p.length == 25.0) {
+        for p in zero.iter_mut().filter(|p| p.length == 50.0) {
             p.length = 0.0;
         }
         assert!(residual(&zero, 20.0, 2.88, 50.0).is_err());
