@@ -328,7 +328,9 @@ pub fn half_step_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
 
 /// The first list of unseen points, per load grid: off the grid in both
 /// axes, in the last interval, and inner grid points, by index, that no
-/// escalation stage takes. Wire points sit at 75, 150 and 200 um.
+/// escalation stage before the last takes. The last lumped stage ages the
+/// point on the second load column, which the report then names as aged.
+/// Wire points sit at 75, 150 and 200 um.
 pub fn first_list(slews: &[f64], loads: &[f64]) -> Result<(Vec<(f64, f64)>, Vec<(f64, f64, f64)>)> {
     if slews.len() != 7 || loads.len() != 7 || slews[0] != 5.0 || slews[6] != 320.0 {
         fail!("no unseen points are listed for a grid of {} slews and {} loads", slews.len(), loads.len());
@@ -1689,12 +1691,15 @@ mod tests {
     fn first_list_is_never_aged_before_the_last_stage() {
         let doubled: Vec<f64> = LOADS.iter().map(|c| 2.0 * c).collect();
         let aged = surrogate::lumped_stage(7, 7, surrogate::LUMPED_STAGES - 2).unwrap();
+        let last = surrogate::lumped_stage(7, 7, surrogate::LUMPED_STAGES - 1).unwrap();
         for loads in [LOADS.to_vec(), doubled] {
             let (lumped, wired) = first_list(&SLEWS, &loads).unwrap();
             assert_eq!((lumped.len(), wired.len()), (6, 13));
             for (slew, load) in &lumped {
                 assert!(!aged.iter().any(|&(i, j)| SLEWS[i] == *slew && loads[j] == *load), "{} {}", slew, load);
             }
+            let taken: Vec<&(f64, f64)> = lumped.iter().filter(|(slew, load)| last.iter().any(|&(i, j)| SLEWS[i] == *slew && loads[j] == *load)).collect();
+            assert_eq!(taken, [&(SLEWS[1], loads[1])]);
             let wire_aged = surrogate::wire_stage(7, 7, surrogate::WIRE_STAGES - 1).unwrap();
             for (slew, load, length) in &wired {
                 let on_aged = wire_aged.iter().any(|&(i, j)| SLEWS[i] == *slew && loads[j] == *load);
