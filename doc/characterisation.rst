@@ -253,34 +253,35 @@ in section 4.4 with the run that made each.
 ------------
 
 The table gives the accuracy of each cell against ``signoff``, fresh and
-under the ``eol_bti`` profile (PMOS 50 mV, NMOS 25 mV). The worst arc error
+under the ``eol_bti`` profile (PMOS 50 mV, NMOS 25 mV), from ``make all`` on
+commit f4a67b9 with the pending list of commit 551e914. The worst arc error
 is the largest of ``signoff``'s comparisons on and between grid points, with
 its bound of 5 % or 2 ps. ``cravel-full`` ends in SIGNOFF PASS with all six
-cells. ``cravel-aged-full`` ends in SIGNOFF OPEN, because SDFHx2, DHLx2 and
-ICGx1 are left out of the aged library (section 4.2) and stand on the
-pending list as absent. Every cell that it holds passes.
+cells. ``cravel-aged-full`` ends in SIGNOFF OPEN, because ICGx1 is left out
+of the aged library (section 4.2) and stands on the pending list as absent.
+Every cell that it holds passes.
 
 ====================  ====================================  ====================================
 Cell                  Fresh worst arc error                 Aged worst arc error
 ====================  ====================================  ====================================
-DFFHQNx1_ASAP7_75t_R  -1.84 % (-0.43 ps), CLK->QN fall      -0.76 % (-0.19 ps), CLK->QN rise
+DFFHQNx1_ASAP7_75t_R  -1.85 % (-0.43 ps), CLK->QN fall      -0.81 % (-0.20 ps), CLK->QN rise
                       transition between points             transition between points
-DFFHQNx3_ASAP7_75t_L  -0.97 % (-0.25 ps), CLK->QN fall      -1.49 % (-0.45 ps), CLK->QN fall
+DFFHQNx3_ASAP7_75t_L  -0.96 % (-0.25 ps), CLK->QN fall      -1.49 % (-0.45 ps), CLK->QN fall
                       transition between points             transition at (40 ps, 2.88 fF)
-SDFHx2_ASAP7_75t_R    -1.21 % (-0.30 ps), CLK->QN fall      left out
-                      transition at (10 ps, 1.44 fF)
-DHLx2_ASAP7_75t_R     -1.91 % (-0.87 ps), D->Q rise delay   left out
-                      between points
-DLLx1_ASAP7_75t_SL    -2.26 % (-0.44 ps), D->Q fall         -1.99 % (-0.35 ps), D->Q fall
+SDFHx2_ASAP7_75t_R    -1.13 % (-0.28 ps), CLK->QN fall      -0.77 % (-2.81 ps), CLK->QN rise
+                      transition at (10 ps, 1.44 fF)        transition between points
+DHLx2_ASAP7_75t_R     -1.91 % (-0.87 ps), D->Q rise delay   -2.01 % (-0.92 ps), D->Q rise delay
+                      between points                        between points
+DLLx1_ASAP7_75t_SL    -2.26 % (-0.44 ps), D->Q fall         -1.97 % (-0.35 ps), D->Q fall
                       transition between points             transition between points
-ICGx1_ASAP7_75t_R     -0.53 % (-0.44 ps), CLK->GCLK fall    left out
+ICGx1_ASAP7_75t_R     -0.52 % (-0.43 ps), CLK->GCLK fall    left out
                       delay between points
 ====================  ====================================  ====================================
 
 The median error of the fresh tables against the kit's tables is 3.00 %
 over the 1470 entries of the full library, against a bound of 25 %, and
-3.63 % over the 686 entries of the CI sample (``.ci/run`` on the same
-commit). The medians per arc class are listed below,
+3.63 % over the 686 entries of the CI sample (``.ci/run`` on commit
+5a6b8f6). The medians per arc class are listed below,
 from the histograms that ``make signoff-full`` writes to
 ``build/full/report/histogram_tt.txt``. Every class is slower than the kit.
 The flip-flop class holds DFFHQNx1, DFFHQNx3 and SDFHx2, and the latch
@@ -289,8 +290,8 @@ classes hold DHLx2 and DLLx1.
 ================  ==========  ===============  ====================
 Arc class         Points      Median delay     Median transition
 ================  ==========  ===============  ====================
-CLK->QN           294 each    +5.05 %          +2.94 %
-CLK->Q            196 each    +3.06 %          +2.15 %
+CLK->QN           294 each    +5.06 %          +2.94 %
+CLK->Q            196 each    +3.08 %          +2.15 %
 D->Q              196 each    +2.77 %          +1.40 %
 CLK->GCLK         49 each     +3.66 %          +3.89 %
 ================  ==========  ===============  ====================
@@ -303,89 +304,90 @@ every pin, state and edge of the six cells (bound 2 %).
 ----------------------------------
 
 The aged method of every arc is proven at the verification set of the wire
-document, section 2.1, under ``eol_bti``. The table gives the aged points
-that each arc needed, and the worst errors of the three scores over its
-points. An arc with two side states escalates each state on its own, and
-its figures are per state. The two arcs of a latch share their passes.
+document, section 2.1, under ``eol_bti`` in ``make all`` on commit f4a67b9,
+and under the ``both_50mv`` case on the same build with the six cells built
+again. The tables give the aged points that each arc needed, against 245
+for a brute-force aged table, and the worst errors of the three scores over
+its points. One side state is carried on every arc (section 4.3), and the
+two arcs of a latch share their passes.
 
 =================  ============  ==========  ==========  ==========  ==========  ===========
-Arc                Aged points   Delay,      Prediction  Table read  Liberty     Result
+Arc, ``eol_bti``   Aged points   Delay,      Prediction  Table read  Liberty     Result
                    (stage)       share of    derate                  read
                                  bound
 =================  ============  ==========  ==========  ==========  ==========  ===========
 DFFHQNx1 CLK->QN   L1 12, W1 6   10.0 %      +0.0059     +0.0057     +0.0057     kept
-DFFHQNx3 CLK->QN   L2 16, W0 2   16.3 %      +0.0085     +0.0094     -0.0082     kept, gains
+DFFHQNx3 CLK->QN   L2 16, W0 2   15.6 %      +0.0081     +0.0094     -0.0082     kept, gains
                                                                                  150 um
-SDFHx2 CLK->QN     L1 12, W2 12  22.3 %      -0.0128     -0.0120     +0.0060     left out
-DHLx2 CLK->Q       L1 12, W2 12  29.4 %      -0.0167     -0.0163     +0.0078     left out
-DHLx2 D->Q         L3 28, W2 12  33.8 %      -0.0192     -0.0190     -0.0044     left out
-DLLx1 CLK->Q       L2 16, W0 2   11.5 %      +0.0064     +0.0063     +0.0060     kept
-DLLx1 D->Q         L3 28, W0 2   12.4 %      -0.0066     -0.0066     -0.0060     kept
-ICGx1 CLK->GCLK    L3 28, W1 6   15.7 %      -0.0104     -0.0137     -0.0101     left out
+SDFHx2 CLK->QN     L1 12, W1 6   10.5 %      -0.0062     +0.0060     +0.0060     kept
+DHLx2 CLK->Q       L1 12, W1 6   14.5 %      +0.0084     +0.0072     +0.0077     kept
+DHLx2 D->Q         L3 28, W1 6   13.6 %      -0.0079     -0.0077     -0.0044     kept
+DLLx1 CLK->Q       L2 16, W0 2   11.9 %      -0.0064     -0.0064     +0.0060     kept
+DLLx1 D->Q         L3 28, W0 2   13.1 %      -0.0070     -0.0069     -0.0060     kept
+ICGx1 CLK->GCLK    L4 42, W1 6   11.2 %      +0.0065     -0.0070     -0.0043     left out
+=================  ============  ==========  ==========  ==========  ==========  ===========
+
+=================  ============  ==========  ==========  ==========  ==========  ===========
+Arc,               Aged points   Delay,      Prediction  Table read  Liberty     Result
+``both_50mv``      (stage)       share of    derate                  read
+                                 bound
+=================  ============  ==========  ==========  ==========  ==========  ===========
+DFFHQNx1 CLK->QN   L3 28, W1 6   10.1 %      +0.0059     -0.0062     -0.0041     kept
+DFFHQNx3 CLK->QN   L2 16, W1 6   17.0 %      -0.0099     -0.0099     -0.0069     kept
+SDFHx2 CLK->QN     L3 28, W1 6   11.3 %      -0.0067     +0.0087     -0.0040     kept
+DHLx2 CLK->Q       L3 28, W1 6   16.1 %      -0.0094     -0.0094     -0.0037     kept
+DHLx2 D->Q         L3 28, W1 6   17.1 %      -0.0099     -0.0099     +0.0029     kept
+DLLx1 CLK->Q       L1 12, W0 2   16.8 %      -0.0096     -0.0083     -0.0089     kept
+DLLx1 D->Q         L4 42, W0 2   17.9 %      +0.0135     +0.0100     +0.0062     left out
+ICGx1 CLK->GCLK    L4 42, W1 6   13.2 %      +0.0075     +0.0083     +0.0043     kept
 =================  ============  ==========  ==========  ==========  ==========  ===========
 
 Every aged delay meets its bound of 5 % or 2 ps at every point, the largest
-error being a third of the bound. The derate misses, and the places where
-they lie, are listed below.
+error being 17.9 % of the bound, and every derate meets 0.01 at every scored
+point but the two DLLx1 D->Q points under ``both_50mv``. Two arcs are left
+out and stand on the pending list with their measured errors:
 
-=================  ==========================================================
-Arc                Misses
-=================  ==========================================================
-SDFHx2 CLK->QN     rise, 5 and 40 ps, 46.08 fF, 25 to 50 um: the prediction
-                   to -0.0128 and the table read to -0.0120
-DHLx2 CLK->Q       rise, 5 and 40 ps, 46.08 fF, 12.5 to 50 um, and two named
-                   cases (9.03 ps, 26.86 fF, 53.5 um and 10 ps, 46.08 fF,
-                   50 um): the prediction to -0.0167 and the table read to
-                   -0.0163
-DHLx2 D->Q         rise, 5 to 184 ps, 46.08 to 77.66 fF, 12.5 to 52 um, four
-                   of them named cases: the prediction to -0.0192 and the
-                   table read to -0.0190
-ICGx1 CLK->GCLK    fall, 226.274 ps, 2.036 fF, no wire: the prediction
-                   -0.0104 after lumped stage 3, and the reads there (table
-                   -0.0137, Liberty -0.0101); and the table read -0.0104 at
-                   113.137 ps, 2.036 fF
-=================  ==========================================================
+* ICGx1 CLK->GCLK under ``eol_bti``, because the simulated ratio of the
+  wire-path to the logic-path slowdown at its aged wire point of 5 ps,
+  0.72 fF and 50 um is 1.0383 on the rise edge, outside (0, 1] (wire
+  document, section 1.2). It was 0.9617 at 100 um with the earlier pair of
+  aged lengths. Every unseen point of the arc meets its bounds.
+* DLLx1 D->Q under ``both_50mv``, whose rise prediction misses with no wire
+  after lumped stage 4 at 226.274 ps, by +0.0135 at 1.018 fF and +0.0108 at
+  8.146 fF, interval centres between aged rows, where the ratio still bends
+  in log slew. Its table reads meet 0.01.
 
-The wire misses all lie on the rise edge at the second-largest load and at
-lengths up to 53.5 um, below the first aged length of 100 um. There the
-residual between 0 and 100 um is a straight line from zero, and the direct
-residual bends away from it. The ICGx1 miss lies in the last slew interval
-at the smallest loads, where the fall derate changes fastest. Each left-out
-arc stands on the pending list with its measured error, and a cell with no
-arc left is listed as absent from the aged library, so both aged
-``signoff`` runs end in SIGNOFF OPEN until these arcs pass.
-
-Every wired read miss above came with a prediction miss at the same point,
-so no length was added on its account. DFFHQNx3 had a read miss alone at
-(10 ps, 92.16 fF, 150 um) and at (240 ps, 69 fF, 150 um), 1.0439 read
-against a direct 1.0330 at the first with the prediction within 0.0082.
-Its derate table gained 150 um, and the set gained 12 points at 125 and
+While ICGx1 stands on the list, ``cravel-aged`` and ``cravel-aged-full`` end
+in SIGNOFF OPEN. DFFHQNx3 had a read miss alone between 100 and 200 um, so
+its derate table gained 150 um, and the set gained the points at 125 and
 175 um, where the table reads within 0.0094 of the direct derate.
 
 The eleven named cases of the draw at 393f779 are all in the set of DHLx2.
-The table gives the project's own direct derate beside the draw's, for the
-six cases where the draw gave one, and the result of each case.
+The table gives the project's own direct derate in ``make all`` on commit
+f4a67b9 beside the draw's, for the six cases where the draw gave one, and the
+result of each case. Eight of them missed with the earlier pair of aged
+lengths (up to -0.0190 on the prediction).
 
 ==================================  ===========  ===========  ===========================
 Case                                Project      Draw         Result
 ==================================  ===========  ===========  ===========================
-dhlx2_clkq_rise_9ps_27ff_54um       1.12720      1.1274       miss, prediction -0.0118
+dhlx2_clkq_rise_9ps_27ff_54um       1.12718      1.1274       ok
 dhlx2_dq_fall_184ps_78ff            1.13939      1.1394       ok
-dhlx2_dq_rise_184ps_78ff_44um       1.13501      1.1351       miss, prediction -0.0159
-dhlx2_dq_rise_16ps_46ff_52um        1.12019      1.1202       miss, prediction -0.0161
+dhlx2_dq_rise_184ps_78ff_44um       1.13501      1.1351       ok
+dhlx2_dq_rise_16ps_46ff_52um        1.12019      1.1202       ok
 dhlx2_dq_fall_73ps_60ff             1.11727      1.1173       ok
-dhlx2_dq_rise_20ps_46ff_25um        1.14545      1.1454       miss, prediction -0.0184
-dhlx2_dq_rise_5ps_46ff_25um         1.14561                   miss, prediction -0.0190
-dhlx2_clkq_rise_10ps_46ff_50um      1.12605                   miss, prediction -0.0151
-dhlx2_dq_fall_80ps_92ff                                       aged at L3, exact
-dhlx2_dq_fall_160ps_92ff                                      aged at L3, exact
+dhlx2_dq_rise_20ps_46ff_25um        1.14545      1.1454       ok
+dhlx2_dq_rise_5ps_46ff_25um         1.14561                   ok
+dhlx2_clkq_rise_10ps_46ff_50um      1.12604                   ok
+dhlx2_dq_fall_80ps_92ff             1.10800                   aged at L3, exact
+dhlx2_dq_fall_160ps_92ff            1.12704                   aged at L3, exact
 dhlx2_dq_fall_80ps_46ff             1.12700                   ok
 ==================================  ===========  ===========  ===========================
 
-The two sets of direct runs agree within 0.0002. The five misses of the
-draw with no wire, all on the D->Q fall edge, are gone, because the set now
-reaches the last two load columns and drives D->Q from lumped stage 2 to
-stage 3, which ages every slew at the largest load.
+The two sets of direct runs agree within 0.00022. No draw was made off the
+set of this commit, so the set and the escalation still read the same
+points, and a draw at the next review must score the new pair of lengths
+and stage L4.
 
 4.3 Side states
 ---------------
@@ -523,7 +525,12 @@ Its stages: unit, libs, checks, signoff         73, 577, 196 and 194 s
 ==============================================  ===============================
 
 The six-cell library with one profile meets the 10-minute target on 8
-cores. The screening carries one state on ICGx1 and on SDFHx2, where both
+cores. ``make all`` on commit f4a67b9, with the aged wire lengths and lumped
+stage L4 of the wire document, section 1.2, took 10 min 24 s on 8 cores
+while a cargo build and its unit tests held two of them for part of the
+run. It simulated 1793 fresh and 1056 aged and verification passes, so its
+work differs from that of e1b70f7 by less than 1 %, and it was not run again
+on a quiet machine. The screening carries one state on ICGx1 and on SDFHx2, where both
 measured states ran the whole method before. ICGx1 now counts 312 fresh
 passes and 484 in its aged build (its fresh passes included), against 577
 and 905 at a98d907, and SDFHx2 325 and 499 against 580 and 904.
