@@ -313,7 +313,7 @@ by another, who found the cases in rows Q1 to Q7.
    * - R24
      - The draft added aged wire points at 50 and 25 um after a short-wire
        miss, so DHLx2 would age at four lengths, against the specification's
-       two. With today's 100 and 200 um the straight residual from zero
+       two. With the earlier 100 and 200 um the straight residual from zero
        missed below 100 um (DHLx2 D->Q rise at 5 ps, 46.08 fF and 37.5 um:
        -0.0192).
      - medium
@@ -397,8 +397,9 @@ by another, who found the cases in rows Q1 to Q7.
      - An aged length at 200 um taken as a third length, after 25 and
        100 um, breaks the two wire lengths of the requirements.
      - medium
-     - The two aged lengths are 100 and 200 um from the first wire stage,
-       and the residual is linear in L between 0, 100 and 200 um.
+     - The two aged lengths were 100 and 200 um from the first wire stage,
+       with the residual linear in L between 0, 100 and 200 um, and are 50
+       and 200 um since row R24.
      - ``make check-unseen`` and ``make check-profile-cases`` on DFFHQNx1
        and DHLx2; DLLx1 in ``make all``.
    * - L2
