@@ -341,7 +341,7 @@ The simulated ratio includes the intrinsic delay of the clock-to-output path,
 which alpha leaves out, so the two are not expected to agree. The prediction
 uses alpha only with the delay less D0. Over the six cells the simulated
 ratio runs from 0.202 to 1.038. The largest, on the ICGx1 rise at 5 ps and
-0.72 fF and 50 um, lies outside (0, 1], because the 8.6 fF of the wire
+0.72 fF and 50 um, lies outside (0, 1], because the 8.7 fF of the wire
 slows the aged clock gate more, in share, than its 0.72 fF load alone does,
 and the arc is left out (characterisation document, section 4.2).
 
