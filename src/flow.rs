@@ -634,6 +634,12 @@ fn outcome_fold(total: &mut (usize, usize, Vec<(f64, usize)>), outcome: &Outcome
     total.2.extend(outcome.scripts.iter().cloned());
 }
 
+fn memo_fold(total: &mut (usize, usize, Vec<(f64, usize)>), memo: &Memo) {
+    total.0 += memo.total.0;
+    total.1 += memo.total.1;
+    total.2.extend(memo.total.2.iter().cloned());
+}
+
 // ----------------------------------------------------------------------------
 // Characterisation
 // ----------------------------------------------------------------------------
@@ -826,7 +832,7 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
                 if screening.carried.contains(&k) {
                     kept.push((k, memo));
                 } else {
-                    outcome_fold(&mut total, &Outcome { figures: Vec::new(), simulated: memo.total.0, cached: memo.total.1, scripts: memo.total.2.clone() });
+                    memo_fold(&mut total, &memo);
                 }
             }
             kept.sort_by_key(|(k, _)| screening.carried.iter().position(|c| c == k));
@@ -868,7 +874,7 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
             break result;
         };
         for memo in &memos {
-            outcome_fold(&mut total, &Outcome { figures: Vec::new(), simulated: memo.total.0, cached: memo.total.1, scripts: memo.total.2.clone() });
+            memo_fold(&mut total, memo);
         }
 
         let entry = max_load.entry(arc.pin.clone()).or_insert(last);

@@ -449,6 +449,9 @@ fn distinct(values: impl Iterator<Item = f64>) -> Result<Vec<f64>> {
 /// Residual in wire length: straight from zero to the shorter aged length,
 /// straight on to the longer one, and held past it.
 pub fn length_residual(lengths: &[f64], values: &[f64], length: f64) -> Result<f64> {
+    if lengths.len() != values.len() {
+        fail!("the residual in length has {} lengths for {} values", lengths.len(), values.len());
+    }
     let ([short, long], [at_short, at_long]) = (lengths, values) else {
         fail!("the residual in length needs two aged lengths, not {}", lengths.len());
     };
@@ -1079,6 +1082,8 @@ mod tests {
         assert!(err.0.contains("two different positive lengths"), "{}", err);
         let err = length_residual(&[25.0, 50.0, 100.0], &[0.1, 0.2, 0.3], 50.0).unwrap_err();
         assert!(err.0.contains("not 3"), "{}", err);
+        let err = length_residual(&[50.0, 200.0], &[0.1, 0.2, 0.3], 100.0).unwrap_err();
+        assert!(err.0.contains("2 lengths for 3 values"), "{}", err);
         let one: Vec<ResidualPoint> = residual_points().into_iter().filter(|p| p.length == 200.0).collect();
         assert!(residual(&one, 10.0, 5.76, 100.0).is_err());
     }
