@@ -24,17 +24,24 @@ AGED     := cravel_$(CORNER)_$(PROFILE)
 FRESH_CELLS := $(CELLS:%=$(BUILD)/lib/$(FRESH)/%.lib)
 AGED_CELLS  := $(CELLS:%=$(BUILD)/lib/$(AGED)/%.lib)
 REFERENCES  := $(CELLS:%=$(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp)
+AGED_MISSES := $(CELLS:%=$(BUILD)/misses/$(AGED)/%.txt)
 CHECKS      := check-gate-offset check-zero-shift check-capacitance check-invariant \
                check-unseen check-alpha check-wire-model check-wire-path check-rebuild \
-               check-profile-cases
+               check-profile-cases check-path
 CASES       := tests/cases/profiles/both_50mv.toml
+
+# Timed path: DFFHQNx1 CLK->QN over 100 um into DHLx2 D->Q, then 50 um
+PATH_CASE   := tests/cases/path/path.toml
+PATH_BUILD  := $(BUILD)/path
+STA         := sta -no_init -exit
+SDC         := $(BUILD)/sdc/$(AGED).sdc
 
 # The full library, built by `make all` before a release
 FULL_CELLS  := DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_L SDFHx2_ASAP7_75t_R DHLx2_ASAP7_75t_R \
                DLLx1_ASAP7_75t_SL ICGx1_ASAP7_75t_R
 FULL        := build/full
 
-.PHONY: all libs test unit checks $(CHECKS) signoff signoff-full pending bench samples clean
+.PHONY: all libs test unit checks $(CHECKS) misses signoff signoff-full pending bench samples clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -51,7 +58,7 @@ all:
 	$(MAKE) --no-print-directory signoff-full
 
 libs: $(BUILD)/lib/$(FRESH).lib $(BUILD)/lib/$(AGED).lib $(REFERENCES) \
-      $(BUILD)/derate/$(AGED).csv $(BUILD)/misses/$(AGED).txt
+      $(BUILD)/derate/$(AGED).csv $(BUILD)/misses/$(AGED).txt $(SDC)
 
 $(CRAVEL): $(SOURCES)
 	cargo build --release --quiet
@@ -66,8 +73,12 @@ $(BUILD)/lib/$(AGED)/%.lib $(BUILD)/derate/$(AGED)/%.csv $(BUILD)/misses/$(AGED)
 $(BUILD)/derate/$(AGED).csv: $(CELLS:%=$(BUILD)/derate/$(AGED)/%.csv)
 	$(RUN) merge-derate --output $@ $^
 
-$(BUILD)/misses/$(AGED).txt: $(CELLS:%=$(BUILD)/misses/$(AGED)/%.txt)
+$(BUILD)/misses/$(AGED).txt: $(AGED_MISSES)
 	cat $^ > $@
+
+# Cells left out of the aged library get a comment and no line
+$(SDC): $(BUILD)/derate/$(AGED).csv $(AGED_MISSES)
+	$(RUN) sdc --library $(AGED) --derate $< $(AGED_MISSES:%=--misses %) --output $@ $(CELLS)
 
 $(BUILD)/lib/$(FRESH).lib: $(FRESH_CELLS)
 	$(RUN) merge --library $(FRESH) --header-cell $(HEADER) --corner $(CORNER) --output $@ $^
@@ -82,7 +93,7 @@ $(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp: cells/%.toml profiles/$(PROFILE).t
 # Tests
 # ----------------------------------------------------------------------------
 
-STAGES   := unit libs checks signoff pending
+STAGES   := unit libs checks misses signoff pending
 
 test:
 	@for stage in $(STAGES); do \
@@ -146,6 +157,35 @@ check-profile-cases: $(CRAVEL)
 	      $(BUILD)/tables/cravel_$(CORNER)_$$(basename $$profile .toml)/$$cell.csv || exit 1; \
 	  done; \
 	done
+
+# The SDC is written again from the built derate table, so a change to its
+# writer is timed here without building any library again.
+check-path: $(CRAVEL)
+	mkdir -p $(PATH_BUILD)/$(FRESH) $(PATH_BUILD)/$(AGED) $(BUILD)/misses/$(FRESH) $(BUILD)/misses/$(AGED)
+	$(RUN) sdc --library $(AGED) --derate $(BUILD)/derate/$(AGED).csv $(AGED_MISSES:%=--misses %) \
+	  --output $(SDC) $(CELLS)
+	$(RUN) path write --path $(PATH_CASE) --output-dir $(PATH_BUILD)
+	$(RUN) path simulate --path $(PATH_CASE) --corner $(CORNER) --output $(PATH_BUILD)/$(FRESH)/ngspice.txt
+	$(RUN) path simulate --path $(PATH_CASE) --corner $(CORNER) --profile profiles/$(PROFILE).toml \
+	  --reference-dir $(BUILD)/reference/$(CORNER)_$(PROFILE) --output $(PATH_BUILD)/$(AGED)/ngspice.txt
+	export CRAVEL_VERILOG=tests/cases/path/path.v CRAVEL_DESIGN=path \
+	  CRAVEL_SPEF=$(PATH_BUILD)/path.spef CRAVEL_CONSTRAINTS=$(PATH_BUILD)/path.sdc; \
+	CRAVEL_LIBERTY=$(BUILD)/lib/$(FRESH).lib $(STA) sta/path.tcl > $(PATH_BUILD)/$(FRESH)/sta.txt 2>&1; \
+	CRAVEL_LIBERTY=$(BUILD)/lib/$(AGED).lib $(STA) sta/path.tcl > $(PATH_BUILD)/$(AGED)/sta.txt 2>&1; \
+	CRAVEL_LIBERTY=$(BUILD)/lib/$(FRESH).lib CRAVEL_DERATES=$(SDC) $(STA) sta/path.tcl > $(PATH_BUILD)/$(AGED)/sta_derated.txt 2>&1
+	$(RUN) check path --fresh-library $(FRESH) --aged-library $(AGED) --derate $(BUILD)/derate/$(AGED).csv \
+	  --fresh-sta $(PATH_BUILD)/$(FRESH)/sta.txt --aged-sta $(PATH_BUILD)/$(AGED)/sta.txt \
+	  --derated-sta $(PATH_BUILD)/$(AGED)/sta_derated.txt \
+	  --fresh-ngspice $(PATH_BUILD)/$(FRESH)/ngspice.txt --aged-ngspice $(PATH_BUILD)/$(AGED)/ngspice.txt \
+	  --output $(BUILD)/checks/path_$(AGED).txt \
+	  --fresh-misses $(BUILD)/misses/$(FRESH)/path.txt --aged-misses $(BUILD)/misses/$(AGED)/path.txt
+
+# The list of each library holds its cells' misses and its path misses.
+misses: $(CRAVEL)
+	for library in $(FRESH) $(AGED); do \
+	  cat $(BUILD)/misses/$$library/*.txt > $(BUILD)/misses/$$library.txt || exit 1; \
+	done
+	$(RUN) check misses --pending signoff/pending --corner $(CORNER) $(BUILD)/misses/$(FRESH).txt $(BUILD)/misses/$(AGED).txt
 
 # A second build of the same tree must find every pass in the cache.
 check-rebuild: libs

@@ -17,6 +17,8 @@ pub mod profile;
 pub mod reference;
 pub mod run;
 pub mod screen;
+pub mod sta;
+pub mod sdc;
 pub mod setrc;
 pub mod surrogate;
 pub mod verify;

@@ -16,7 +16,7 @@ use cravel::wire::WireModel;
 use cravel::flow::{self, Setup};
 use cravel::model::{Edge, Error, Result};
 use cravel::profile::Profile;
-use cravel::{fail, liberty, reference, setrc, verify};
+use cravel::{fail, liberty, reference, sdc, setrc, verify};
 
 #[derive(Parser)]
 #[command(name = "cravel", about = "Aged timing models for ASAP7 sequential cells")]
@@ -66,6 +66,21 @@ enum Command {
         #[arg(long)]
         output: PathBuf,
         files: Vec<PathBuf>,
+    },
+    /// Write one late and one early cell derate per cell of an aged library
+    Sdc {
+        #[arg(long)]
+        library: String,
+        /// Merged derate table of the library
+        #[arg(long)]
+        derate: PathBuf,
+        /// Misses of each cell of the library
+        #[arg(long)]
+        misses: Vec<PathBuf>,
+        #[arg(long)]
+        output: PathBuf,
+        /// Every cell built for the library, kept or left out
+        cells: Vec<String>,
     },
     /// Write the DELVTRAND reference netlist of a cell
     Reference {
@@ -124,6 +139,15 @@ enum Check {
         csv: PathBuf,
         #[arg(long)]
         output: PathBuf,
+    },
+    /// Every miss of a library's list stands on the pending list
+    Misses {
+        #[arg(long)]
+        pending: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// Merged misses, one file per library, named after it
+        files: Vec<PathBuf>,
     },
     /// Rows of the pending list are well formed and name no accuracy check
     Pending {
@@ -262,7 +286,18 @@ fn cell_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: Option<
         write(&cli.build.join("derate").join(&library).join(format!("{}.csv", cell.name)), &derate::write(&kept))?;
         write(&cli.build.join("tables").join(&library).join(format!("{}.csv", cell.name)), &derate::write(&every))?;
     }
-    let report = flow::report(&result, &cell.name, &library, &cases, profile.as_ref().map(|p| p.name.as_str()));
+    let mut report = flow::report(&result, &cell.name, &library, &cases, profile.as_ref().map(|p| p.name.as_str()));
+    if profile.is_some() && !kept.is_empty() {
+        let (least, greatest) = derate::spread(&kept, &cell.name)?;
+        let _ = writeln!(
+            report,
+            "derate_spread   least {:.5} at {}, largest {:.5} at {}; the SDC gives the cell these two figures",
+            least.derate(),
+            least.label(),
+            greatest.derate(),
+            greatest.label()
+        );
+    }
     write(&cli.build.join("report").join(&library).join(format!("{}.txt", cell.name)), &report)?;
     print!("{}", report);
     Ok(())
@@ -279,6 +314,24 @@ fn merge_derate_command(output: &Path, files: &[PathBuf]) -> Result<()> {
         rows.extend(derate::read(&text).map_err(|e| Error(format!("{}: {}", file.display(), e)))?);
     }
     write(output, &derate::write(&rows))
+}
+
+fn sdc_command(library: &str, derate_path: &Path, misses: &[PathBuf], output: &Path, cells: &[String]) -> Result<()> {
+    if cells.is_empty() {
+        fail!("sdc: no cells given for {}", library);
+    }
+    let text = read(derate_path)?;
+    let rows = if text.lines().filter(|l| !l.starts_with('#')).count() == 1 && text.contains(derate::HEADER) {
+        Vec::new()
+    } else {
+        derate::read(&text).map_err(|e| Error(format!("{}: {}", derate_path.display(), e)))?
+    };
+    let mut missed = Vec::new();
+    for file in misses {
+        missed.extend(sdc::missed_arcs(&read(file)?).map_err(|e| Error(format!("{}: {}", file.display(), e)))?);
+    }
+    let derates = sdc::cell_derates(&rows, cells)?;
+    write(output, &sdc::write(library, &derate_path.display().to_string(), cells, &derates, &missed)?)
 }
 
 fn merge_command(library: &str, header_cell: &Path, corner: &str, output: &Path, cells: &[PathBuf], build: &Path) -> Result<()> {
@@ -404,6 +457,35 @@ fn miss_key(line: &str, profile: &Profile) -> String {
     let cell = words.next().unwrap_or("");
     let arc = words.next().unwrap_or("");
     format!("misses:{}/{}/{}", cell, arc, profile.name)
+}
+
+fn misses_command(pending: &Path, corner: &str, files: &[PathBuf]) -> Result<()> {
+    if files.is_empty() {
+        fail!("misses check: no misses list given");
+    }
+    let keys = pending_keys(pending)?;
+    let fresh = format!("cravel_{}", corner);
+    let mut unlisted = Vec::new();
+    for file in files {
+        let library = file.file_stem().and_then(|s| s.to_str()).unwrap_or("");
+        let profile = if library == fresh {
+            None
+        } else {
+            match library.strip_prefix(&format!("{}_", fresh)) {
+                Some(name) if !name.is_empty() => Some(name),
+                _ => fail!("{}: not the misses list of a {} library", file.display(), corner),
+            }
+        };
+        let text = read(file)?;
+        println!("---- {} ({} lines)", file.display(), text.lines().filter(|l| !l.trim().is_empty()).count());
+        print!("{}", text);
+        unlisted.extend(verify::unlisted_misses(&text, profile, &keys));
+    }
+    if !unlisted.is_empty() {
+        fail!("misses check failed\n{}", unlisted.join("\n"));
+    }
+    println!("misses check passed: every miss stands on {}", pending.display());
+    Ok(())
 }
 
 fn invariant_command(profile_path: &Path, pending: &Path, dumps: &[PathBuf]) -> Result<()> {
@@ -696,6 +778,7 @@ fn main() -> ExitCode {
     let result = match &cli.command {
         Command::Cell { cell, corner, profile } => cell_command(&cli, cell, corner, profile.as_ref()),
         Command::Merge { library, header_cell, corner, output, cells } => merge_command(library, header_cell, corner, output, cells, &cli.build),
+        Command::Sdc { library, derate, misses, output, cells } => sdc_command(library, derate, misses, output, cells),
         Command::Reference { cell, profile, output } => reference_command(cell, profile, output),
         Command::MergeDerate { output, files } => merge_derate_command(output, files),
         Command::Bench { cell, corner } => bench_command(&cli, cell, corner),
@@ -709,6 +792,7 @@ fn main() -> ExitCode {
             Check::WireModel { setrc, corner, cell } => wire_model_command(&cli, setrc, corner, cell),
             Check::WirePath { cell, corner, setrc } => wire_path_command(&cli, cell, corner, setrc),
             Check::Histogram { csv, output } => histogram_command(csv, output),
+            Check::Misses { pending, corner, files } => misses_command(pending, corner, files),
             Check::Pending { pending } => read(pending).and_then(|t| verify::pending_rows(&t)).map(|rows| println!("{} open rows", rows.len())),
         },
     };

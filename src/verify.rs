@@ -198,6 +198,36 @@ pub fn pending_rows(text: &str) -> Result<Vec<(String, String)>> {
     Ok(rows)
 }
 
+/// Misses of one library that have no pending row. A cell or arc miss is
+/// keyed misses:CELL/ARC/PROFILE; a timed-path miss is an accuracy check and
+/// is returned whatever the list says, as is a line that names no arc.
+pub fn unlisted_misses(misses: &str, profile: Option<&str>, keys: &[String]) -> Vec<String> {
+    let mut unlisted = Vec::new();
+    for line in misses.lines().map(str::trim).filter(|l| !l.is_empty()) {
+        let mut words = line.split_whitespace();
+        let (first, second) = (words.next().unwrap_or(""), words.next().unwrap_or(""));
+        if first == "path" {
+            unlisted.push(format!("{} (a timed path may not stand on the pending list)", line));
+            continue;
+        }
+        let key = match profile {
+            Some(name) if second.contains("->") => format!("misses:{}/{}/{}", first, second, name),
+            Some(_) => {
+                unlisted.push(format!("{} (names no cell and arc)", line));
+                continue;
+            }
+            None => {
+                unlisted.push(format!("{} (a fresh library has no pending misses)", line));
+                continue;
+            }
+        };
+        if !keys.contains(&key) {
+            unlisted.push(format!("{} (no pending row {})", line, key));
+        }
+    }
+    unlisted
+}
+
 // ----------------------------------------------------------------------------
 // Error histograms against the kit
 // ----------------------------------------------------------------------------
@@ -371,6 +401,21 @@ mod tests {
         aged.fall_transition.values[1][1] += 1e-12;
         let err = zero_shift("x", &tables(10.0), &aged).unwrap_err();
         assert!(err.0.contains("fall transition"));
+    }
+
+    #[test]
+    fn misses_need_their_rows_and_a_path_never_stands() {
+        let keys = vec!["misses:ICGx1_ASAP7_75t_R/CLK->GCLK/eol_bti".to_string()];
+        let listed = "ICGx1_ASAP7_75t_R CLK->GCLK rise at 5 ps, 0.72 fF, 50 um: simulated alpha 1.03827 is outside (0, 1]\n\n";
+        assert!(unlisted_misses(listed, Some("eol_bti"), &keys).is_empty());
+        assert_eq!(unlisted_misses(listed, Some("both_50mv"), &keys).len(), 1);
+        assert_eq!(unlisted_misses(listed, None, &keys).len(), 1);
+        let other = "DHLx2_ASAP7_75t_R D->Q fall least derate 0.99 at 5 ps\n";
+        assert!(unlisted_misses(other, Some("eol_bti"), &keys)[0].contains("no pending row misses:DHLx2_ASAP7_75t_R/D->Q/eol_bti"));
+        let path = "path cravel_tt fall launch: OpenSTA 90 ps against ngspice 80 ps\n";
+        let path_key = vec!["misses:path/cravel_tt/fall".to_string()];
+        assert!(unlisted_misses(path, Some("eol_bti"), &path_key)[0].contains("may not stand"));
+        assert!(unlisted_misses("garbled\n", Some("eol_bti"), &keys)[0].contains("names no cell and arc"));
     }
 
     #[test]
