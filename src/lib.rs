@@ -19,5 +19,6 @@ pub mod run;
 pub mod screen;
 pub mod setrc;
 pub mod surrogate;
+pub mod tool_log;
 pub mod verify;
 pub mod wire;
