@@ -26,8 +26,17 @@ AGED_CELLS  := $(CELLS:%=$(BUILD)/lib/$(AGED)/%.lib)
 REFERENCES  := $(CELLS:%=$(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp)
 CHECKS      := check-gate-offset check-zero-shift check-capacitance check-invariant \
                check-unseen check-alpha check-wire-model check-wire-path check-rebuild \
-               check-profile-cases
+               check-profile-cases check-mapping
 CASES       := tests/cases/profiles/both_50mv.toml
+
+# Kit libraries given to abc at the corner of the written libraries. ABC drops
+# a first library of fewer than three cell classes when it merges them, so the
+# inverter library comes last.
+NLDM        := $(FLOW_HOME)/platforms/asap7/lib/NLDM
+KIT_CORNER  := $(shell echo $(CORNER) | tr a-z A-Z)
+KIT_LIBS    := asap7sc7p5t_AO_RVT_$(KIT_CORNER)_nldm_211120 asap7sc7p5t_OA_RVT_$(KIT_CORNER)_nldm_211120 \
+               asap7sc7p5t_SIMPLE_RVT_$(KIT_CORNER)_nldm_211120 asap7sc7p5t_INVBUF_RVT_$(KIT_CORNER)_nldm_220122
+KIT         := $(KIT_LIBS:%=$(BUILD)/mapping/kit/%.lib)
 
 # The full library, built by `make all` before a release
 FULL_CELLS  := DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_L SDFHx2_ASAP7_75t_R DHLx2_ASAP7_75t_R \
@@ -145,6 +154,26 @@ check-profile-cases: $(CRAVEL)
 	    $(RUN) check invariant --profile $$profile --pending signoff/pending \
 	      $(BUILD)/tables/cravel_$(CORNER)_$$(basename $$profile .toml)/$$cell.csv || exit 1; \
 	  done; \
+	done
+
+# The counter is mapped to each written library, and OpenSTA links the netlist
+# with the same libraries. A tool that fails still leaves its log to the check.
+check-mapping: $(CRAVEL)
+	mkdir -p $(BUILD)/mapping/kit
+	for name in $(KIT_LIBS); do \
+	  gunzip -c $(NLDM)/$$name.lib.gz > $(BUILD)/mapping/kit/$$name.lib || exit 1; \
+	done
+	for library in $(FRESH) $(AGED); do \
+	  folder=$(BUILD)/mapping/$$library; \
+	  rm -rf $$folder && mkdir -p $$folder || exit 1; \
+	  export DESIGN=tests/cases/counter/counter.v WRITTEN=$(BUILD)/lib/$$library.lib KIT="$(KIT)" NETLIST=$$folder/counter.v; \
+	  yosys -c synth/map.tcl > $$folder/yosys.log 2>&1; yosys_status=$$?; \
+	  sta -no_init -exit sta/mapped.tcl > $$folder/sta.log 2>&1; sta_status=$$?; \
+	  $(CRAVEL) check mapping --liberty $$WRITTEN $(KIT:%=--kit %) --yosys-log $$folder/yosys.log \
+	    --netlist $$NETLIST --sta-log $$folder/sta.log || exit 1; \
+	  if [ $$yosys_status -ne 0 ] || [ $$sta_status -ne 0 ]; then \
+	    echo "mapping check failed: $$library: yosys exit $$yosys_status, sta exit $$sta_status"; exit 1; \
+	  fi; \
 	done
 
 # A second build of the same tree must find every pass in the cache.

@@ -11,6 +11,7 @@ pub mod deck;
 pub mod derate;
 pub mod lef;
 pub mod liberty;
+pub mod mapping;
 pub mod measure;
 pub mod netlist;
 pub mod profile;

@@ -1795,6 +1795,41 @@ fn table_from(statement: &Statement, templates: Option<&[Template]>) -> Result<T
 }
 
 // ----------------------------------------------------------------------------
+// Cell list of any library
+// ----------------------------------------------------------------------------
+
+/// Storage group names that make a cell sequential
+const STORAGE_GROUPS: [&str; 5] = ["ff", "ff_bank", "latch", "latch_bank", "statetable"];
+
+/// Library name, and every cell with the name of its storage group (ff,
+/// latch, statetable) where it has one. Reads any Liberty library, the kit's
+/// included, whose one top statement is the library group.
+pub fn library_cells(text: &str) -> Result<(String, Vec<(String, Option<String>)>)> {
+    let source = Source::new(text);
+    let top = source.file()?;
+    let library = match top.as_slice() {
+        [library] if library.is_group("library") => library,
+        [] => fail!("no library group"),
+        _ => fail!("line {}: the library group must be the one top statement", top[0].line),
+    };
+    let name = library.group_name()?.to_string();
+
+    let mut cells = Vec::new();
+    for cell in library.body().iter().filter(|s| s.is_group("cell")) {
+        let storage = cell
+            .body()
+            .iter()
+            .find(|s| STORAGE_GROUPS.iter().any(|g| s.is_group(g)))
+            .map(|s| s.name.clone());
+        cells.push((cell.group_name()?.to_string(), storage));
+    }
+    if cells.is_empty() {
+        fail!("library `{name}` has no cell");
+    }
+    Ok((name, cells))
+}
+
+// ----------------------------------------------------------------------------
 // Header check
 // ----------------------------------------------------------------------------
 
@@ -2742,6 +2777,28 @@ mod tests {
             "        when : \"(!ENA * !SE)\";\n        sdf_edges : both_edges;",
             "sdf_edges",
         );
+    }
+
+    #[test]
+    fn library_cells_name_their_storage() {
+        let text = "library (kit) {\n  time_unit : \"1ps\";\n  cell (INVx1) {\n    pin (A) { direction : input; }\n  }\n  cell (DFF) {\n    ff (IQ,IQN) { clocked_on : \"CLK\"; next_state : \"D\"; }\n  }\n  cell (ICG) {\n    statetable (\"CLK ENA\", \"IQ\") { table : \"L L : - : L\"; }\n  }\n}\n";
+        let (name, cells) = library_cells(text).unwrap();
+        assert_eq!(name, "kit");
+        assert_eq!(
+            cells,
+            vec![
+                ("INVx1".to_string(), None),
+                ("DFF".to_string(), Some("ff".to_string())),
+                ("ICG".to_string(), Some("statetable".to_string())),
+            ]
+        );
+    }
+
+    #[test]
+    fn library_cells_refuse_a_file_without_cells() {
+        assert!(library_cells("").is_err());
+        assert!(library_cells("library (empty) {\n  time_unit : \"1ps\";\n}\n").is_err());
+        assert!(library_cells("cell (A) {\n}\n").is_err());
     }
 
     #[test]

@@ -16,6 +16,8 @@ use cravel::wire::WireModel;
 use cravel::flow::{self, Setup};
 use cravel::model::{Edge, Error, Result};
 use cravel::profile::Profile;
+use cravel::mapping::{self, Library};
+use cravel::tool_log::{self, Tool};
 use cravel::{fail, liberty, reference, setrc, verify};
 
 #[derive(Parser)]
@@ -176,6 +178,21 @@ enum Check {
         cell: PathBuf,
         #[arg(long, default_value = "tt")]
         corner: String,
+    },
+    /// Counter mapped to a written library: tool logs, netlist and cells used
+    Mapping {
+        /// Written library given to dfflibmap
+        #[arg(long)]
+        liberty: PathBuf,
+        /// Kit library given to abc, once per file
+        #[arg(long)]
+        kit: Vec<PathBuf>,
+        #[arg(long)]
+        yosys_log: PathBuf,
+        #[arg(long)]
+        netlist: PathBuf,
+        #[arg(long)]
+        sta_log: PathBuf,
     },
 }
 
@@ -659,6 +676,52 @@ fn capacitance_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> 
     Ok(())
 }
 
+fn mapping_command(liberty: &Path, kit: &[PathBuf], yosys_log: &Path, netlist: &Path, sta_log: &Path) -> Result<()> {
+    let located = |path: &Path, e: Error| format!("{}: {}", path.display(), e);
+    let mut problems = Vec::new();
+
+    // Tool logs
+    for (path, tool, end) in [(yosys_log, Tool::Yosys, mapping::YOSYS_END), (sta_log, Tool::Sta, mapping::STA_END)] {
+        match read(path) {
+            Ok(text) => {
+                if let Err(e) = tool_log::check_log(tool, &text, end) {
+                    problems.push(located(path, e));
+                }
+            }
+            Err(e) => problems.push(e.0),
+        }
+    }
+
+    // Libraries, written first
+    let mut libraries = Vec::new();
+    for path in std::iter::once(liberty).chain(kit.iter().map(PathBuf::as_path)) {
+        match read(path).map(|text| Library::read(&text).map_err(|e| located(path, e))) {
+            Ok(Ok(library)) => libraries.push(library),
+            Ok(Err(message)) => problems.push(message),
+            Err(e) => problems.push(e.0),
+        }
+    }
+
+    // Netlist and cells used
+    match read(netlist) {
+        Ok(text) => match mapping::read_netlist(&text) {
+            Ok(instances) if libraries.len() == kit.len() + 1 => match mapping::check(&libraries[0], &libraries[1..], &instances) {
+                Ok(usage) => print!("{}", mapping::usage_table(&usage)),
+                Err(e) => problems.push(located(netlist, e)),
+            },
+            Ok(_) => {}
+            Err(e) => problems.push(located(netlist, e)),
+        },
+        Err(e) => problems.push(e.0),
+    }
+
+    if !problems.is_empty() {
+        fail!("mapping check failed\n{}", problems.join("\n"));
+    }
+    println!("mapping check passed: {}", netlist.display());
+    Ok(())
+}
+
 fn bench_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> {
     let cell = CellDef::load(cell_path)?;
     let scratch = cli.build.join("bench");
@@ -709,6 +772,7 @@ fn main() -> ExitCode {
             Check::WireModel { setrc, corner, cell } => wire_model_command(&cli, setrc, corner, cell),
             Check::WirePath { cell, corner, setrc } => wire_path_command(&cli, cell, corner, setrc),
             Check::Histogram { csv, output } => histogram_command(csv, output),
+            Check::Mapping { liberty, kit, yosys_log, netlist, sta_log } => mapping_command(liberty, kit, yosys_log, netlist, sta_log),
             Check::Pending { pending } => read(pending).and_then(|t| verify::pending_rows(&t)).map(|rows| println!("{} open rows", rows.len())),
         },
     };
