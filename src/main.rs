@@ -19,7 +19,6 @@ use cravel::profile::Profile;
 use cravel::{fail, liberty, reference, sdc, setrc, verify};
 use cravel::mapping::{self, Library};
 use cravel::tool_log::{self, Tool};
-use cravel::{fail, liberty, reference, setrc, verify};
 
 #[derive(Parser)]
 #[command(name = "cravel", about = "Aged timing models for ASAP7 sequential cells")]
