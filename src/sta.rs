@@ -13,7 +13,7 @@ pub const HAND_SUM_PS: f64 = 0.1;
 
 /// Line that sta/path.tcl prints before each report and after the last one
 pub const SECTION: &str = "cravel path ";
-pub const END: &str = "cravel sta done";
+pub const END: &str = "path.tcl: end";
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct PathPoint {
@@ -73,68 +73,111 @@ fn number(text: &str, line: usize) -> Result<f64> {
     }
 }
 
-/// Reports of sta/path.tcl, one per output edge, in the order printed. A
-/// report with no path, a cut report or a log with no end line fails.
+/// One report_checks segment as printed: its pins, the time given to its
+/// startpoint when it starts at a latch, and its data arrival time.
+struct Segment {
+    points: Vec<PathPoint>,
+    given_ps: Option<f64>,
+    arrival_ps: f64,
+}
+
+fn read_segment(lines: &[&str], k: &mut usize, title: &str) -> Result<Segment> {
+    let mut points = Vec::new();
+    let mut given = None;
+    while *k < lines.len() && !lines[*k].trim().starts_with(SECTION) && lines[*k].trim() != END {
+        let line = lines[*k].trim();
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if line.ends_with("data arrival time") {
+            let arrival_ps = number(fields[0], *k + 1)?;
+            *k += 1;
+            return Ok(Segment { points, given_ps: given, arrival_ps });
+        }
+        if line.ends_with("time given to startpoint") {
+            given = Some(number(fields[1], *k + 1)?);
+        }
+        if let [incr, time, sense, pin, cell] = fields.as_slice() {
+            if *sense == "^" || *sense == "v" {
+                let Some(cell) = cell.strip_prefix('(').and_then(|c| c.strip_suffix(')')) else {
+                    fail!("report line {}: unparsed pin line: {}", *k + 1, line);
+                };
+                points.push(PathPoint {
+                    pin: pin.to_string(),
+                    cell: cell.to_string(),
+                    edge: if *sense == "^" { Edge::Rise } else { Edge::Fall },
+                    incr_ps: number(incr, *k + 1)?,
+                    time_ps: number(time, *k + 1)?,
+                });
+            }
+        }
+        *k += 1;
+    }
+    fail!("{} segment has no data arrival time", title)
+}
+
+/// Reports of sta/path.tcl, one per output edge, each joined from its launch
+/// segment (launching clock pin to the latch's D pin) and its latch segment
+/// (the time given at D, then on to the endpoint). A missing, doubled or cut
+/// segment fails, as does a log with no end line.
 pub fn read_paths(text: &str) -> Result<Vec<PathReport>> {
     let lines: Vec<&str> = text.lines().collect();
     if !lines.iter().any(|l| l.trim() == END) {
         fail!("OpenSTA log has no '{}' line: the run stopped early", END);
     }
-    let mut reports = Vec::new();
+    let mut segments: Vec<(Edge, String, Segment)> = Vec::new();
     let mut k = 0;
     while k < lines.len() {
         let Some(name) = lines[k].trim().strip_prefix(SECTION) else {
             k += 1;
             continue;
         };
-        let Some(edge) = Edge::from_name(name.trim()) else {
-            fail!("report line {}: unknown edge '{}'", k + 1, name);
+        let words: Vec<&str> = name.split_whitespace().collect();
+        let (edge, part) = match words.as_slice() {
+            [edge, part] if *part == "launch" || *part == "latch" => match Edge::from_name(edge) {
+                Some(edge) => (edge, part.to_string()),
+                None => fail!("report line {}: unknown edge '{}'", k + 1, edge),
+            },
+            _ => fail!("report line {}: unknown section '{}'", k + 1, name),
         };
+        let title = format!("{} {}", edge.name(), part);
         k += 1;
-        let mut points = Vec::new();
-        let mut arrival = None;
-        while k < lines.len() && !lines[k].trim().starts_with(SECTION) && lines[k].trim() != END {
-            let line = lines[k].trim();
-            let fields: Vec<&str> = line.split_whitespace().collect();
-            if line.ends_with("data arrival time") {
-                arrival = Some(number(fields[0], k + 1)?);
-                break;
-            }
-            if let [incr, time, sense, pin, cell] = fields.as_slice() {
-                if *sense == "^" || *sense == "v" {
-                    let Some(cell) = cell.strip_prefix('(').and_then(|c| c.strip_suffix(')')) else {
-                        fail!("report line {}: unparsed pin line: {}", k + 1, line);
-                    };
-                    points.push(PathPoint {
-                        pin: pin.to_string(),
-                        cell: cell.to_string(),
-                        edge: if *sense == "^" { Edge::Rise } else { Edge::Fall },
-                        incr_ps: number(incr, k + 1)?,
-                        time_ps: number(time, k + 1)?,
-                    });
-                }
-            }
-            k += 1;
-        }
-        let Some(arrival_ps) = arrival else {
-            fail!("{} report has no data arrival time", edge.name());
-        };
-        match points.last() {
-            None => fail!("{} report has no pins", edge.name()),
-            Some(last) if last.edge != edge => fail!("{} report ends on a {} edge", edge.name(), last.edge.name()),
-            Some(last) if (last.time_ps - arrival_ps).abs() > 1e-3 => {
-                fail!("{} report: arrival {} ps differs from its last pin at {} ps", edge.name(), arrival_ps, last.time_ps)
+        let segment = read_segment(&lines, &mut k, &title)?;
+        match segment.points.last() {
+            None => fail!("{} segment has no pins", title),
+            Some(last) if last.edge != edge => fail!("{} segment ends on a {} edge", title, last.edge.name()),
+            Some(last) if (last.time_ps - segment.arrival_ps).abs() > 1e-3 => {
+                fail!("{} segment: arrival {} ps differs from its last pin at {} ps", title, segment.arrival_ps, last.time_ps)
             }
             Some(_) => {}
         }
-        reports.push(PathReport { edge, points, arrival_ps });
-    }
-    for edge in Edge::BOTH {
-        match reports.iter().filter(|r| r.edge == edge).count() {
-            1 => {}
-            0 => fail!("OpenSTA log has no {} path", edge.name()),
-            n => fail!("OpenSTA log has {} {} paths", n, edge.name()),
+        if segments.iter().any(|(e, p, _)| *e == edge && *p == part) {
+            fail!("OpenSTA log has the {} segment twice", title);
         }
+        segments.push((edge, part, segment));
+    }
+
+    let mut reports = Vec::new();
+    for edge in Edge::BOTH {
+        let find = |part: &str| segments.iter().find(|(e, p, _)| *e == edge && p == part).map(|(_, _, s)| s);
+        let (Some(launch), Some(latch)) = (find("launch"), find("latch")) else {
+            fail!("OpenSTA log lacks a segment of the {} path", edge.name());
+        };
+        let joint = &launch.points[launch.points.len() - 1];
+        let Some(given) = latch.given_ps else {
+            fail!("{} latch segment has no time given to its startpoint", edge.name());
+        };
+        if latch.points[0].pin != joint.pin || (given - launch.arrival_ps).abs() > 1e-3 {
+            fail!(
+                "{} latch segment starts at {} with {} ps given, where the launch segment ends at {} at {} ps",
+                edge.name(),
+                latch.points[0].pin,
+                given,
+                joint.pin,
+                launch.arrival_ps
+            );
+        }
+        let mut points = launch.points.clone();
+        points.extend(latch.points[1..].iter().cloned());
+        reports.push(PathReport { edge, points, arrival_ps: latch.arrival_ps });
     }
     Ok(reports)
 }
@@ -244,22 +287,24 @@ mod tests {
     const FLOP: &str = "DFFHQNx1_ASAP7_75t_R";
     const LATCH: &str = "DHLx2_ASAP7_75t_R";
 
-    /// A report in the layout of report_checks -format full -fields {input_pins}
+    /// Two segments in the layout of report_checks -format full -fields {input_pins}
     fn report(edge: &str, cell_one: f64, net_one: f64, cell_two: f64, net_two: f64) -> String {
         let sense = if edge == "rise" { "^" } else { "v" };
-        let mut time = 0.0;
-        let mut rows = String::new();
-        for (incr, pin, cell) in [(0.0, "launch/CLK", FLOP), (cell_one, "launch/QN", FLOP), (net_one, "latch/D", LATCH), (cell_two, "latch/Q", LATCH), (net_two, "out", "out")] {
-            time += incr;
-            let mark = if pin == "launch/CLK" { "^" } else { sense };
-            rows.push_str(&format!("{:9.4} {:9.4} {} {} ({})\n", incr, time, mark, pin, cell));
-        }
+        let given = cell_one + net_one;
+        let arrival = given + cell_two + net_two;
         format!(
-            "cravel path {}\nStartpoint: launch (rising edge-triggered flip-flop clocked by clk)\n\n    Delay      Time   Description\n\
-             -------------------------------------------------------------\n   0.0000    0.0000   clock clk (rise edge)\n\
-             \x20  0.0000    0.0000   clock network delay (ideal)\n{}           {:.4}   data arrival time\n\n\
+            "cravel path {edge} launch\nStartpoint: launch (rising edge-triggered flip-flop clocked by clk)\n\n    Delay      Time   Description\n\
+             -------------------------------------------------------------\n\
+             \x20  0.0000    0.0000 ^ launch/CLK ({FLOP})\n{:9.4} {:9.4} {sense} launch/QN ({FLOP})\n{:9.4} {:9.4} {sense} latch/D ({LATCH})\n\
+             \x20          {:.4}   data arrival time\n(Path is unconstrained)\n\n\
+             cravel path {edge} latch\nStartpoint: latch (positive level-sensitive latch clocked by clk)\n\n\
+             \x20  0.0000    0.0000   clock clk (rise edge)\n   0.0000    0.0000   clock network delay (propagated)\n\
+             {:9.4} {:9.4}   time given to startpoint\n   0.0000 {:9.4} {sense} latch/D ({LATCH})\n\
+             {:9.4} {:9.4} {sense} latch/Q ({LATCH})\n{:9.4} {:9.4} {sense} out (out)\n           {:.4}   data arrival time\n\n\
              2000.0000 2000.0000   clock clk (rise edge)\n          1921.4102   slack (MET)\n\n",
-            edge, rows, time
+            cell_one, cell_one, net_one, given, given,
+            given, given, given,
+            cell_two, given + cell_two, net_two, arrival, arrival
         )
     }
 
@@ -288,15 +333,18 @@ mod tests {
     fn garbled_or_cut_logs_fail() {
         let good = clean_log();
         let cases = [
-            ("".to_string(), "no 'cravel sta done' line"),
-            (good.replace(END, ""), "no 'cravel sta done' line"),
-            (log(&report("rise", 46.0, 2.0, 32.0, 1.0), ""), "no fall path"),
-            (log(&report("rise", 46.0, 2.0, 32.0, 1.0), &report("rise", 46.0, 2.0, 32.0, 1.0)), "2 rise paths"),
-            (good.replacen("data arrival time", "", 1), "rise report has no data arrival time"),
+            ("".to_string(), "no 'path.tcl: end' line"),
+            (good.replace(END, ""), "no 'path.tcl: end' line"),
+            (log(&report("rise", 46.0, 2.0, 32.0, 1.0), ""), "lacks a segment of the fall path"),
+            (log(&report("rise", 46.0, 2.0, 32.0, 1.0), &report("rise", 46.0, 2.0, 32.0, 1.0)), "rise launch segment twice"),
+            (good.replacen("cravel path fall latch", "cravel path fall other", 1), "unknown section 'fall other'"),
+            (good.replacen("cravel path fall launch", "cravel path sideways launch", 1), "unknown edge 'sideways'"),
+            (good.replacen("data arrival time", "", 1), "rise launch segment has no data arrival time"),
             (good.replacen("46.0000   46.0000", "46.0x00   46.0000", 1), "unparsed number '46.0x00'"),
             (good.replacen("(DFFHQNx1_ASAP7_75t_R)", "DFFHQNx1_ASAP7_75t_R", 1), "unparsed pin line"),
-            (good.replacen("cravel path fall", "cravel path sideways", 1), "unknown edge 'sideways'"),
             (good.replacen("81.0000   data arrival", "82.0000   data arrival", 1), "arrival 82 ps differs"),
+            (good.replacen("48.0000   time given", "48.5000   time given", 1), "with 48.5 ps given, where the launch segment ends at latch/D at 48 ps"),
+            (good.replacen("time given to startpoint", "time", 1), "rise latch segment has no time given"),
         ];
         for (text, message) in cases {
             let error = read_paths(&text).unwrap_err();

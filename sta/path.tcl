@@ -24,14 +24,18 @@ if {[info exists ::env(CRAVEL_DERATES)] && $::env(CRAVEL_DERATES) ne ""} {
   read_sdc $::env(CRAVEL_DERATES)
 }
 
-# Every net must carry its SPEF parasitics
-report_parasitic_annotation
 
-# One path per output edge
+# One path per output edge, in two segments. The latch's enable is the
+# clock, so OpenSTA times D->Q by borrowing: the launch segment ends at the
+# latch's D pin, and the latch segment starts there with the time given.
+set latch_data [get_pins latch/D]
 foreach edge {rise fall} {
-  puts "cravel path $edge"
+  puts "cravel path $edge launch"
+  report_checks -unconstrained -${edge}_to $latch_data \
+    -format full -fields {input_pins} -digits 4
+  puts "cravel path $edge latch"
   report_checks -path_delay max -${edge}_to [get_ports out] \
     -format full -fields {input_pins} -digits 4
 }
 
-puts "cravel sta done"
+puts "path.tcl: end"

@@ -11,6 +11,7 @@ module path (clk, d, out);
 
   DFFHQNx1_ASAP7_75t_R launch (.CLK(clk), .D(d), .QN(launch_qn));
 
-  // Latch held transparent, so the path runs D->Q
-  DHLx2_ASAP7_75t_R    latch  (.CLK(1'b1), .D(launch_qn), .Q(out));
+  // The latch is open while clk is high, so the launched edge runs D->Q.
+  // A latch enable tied to 1'b1 would leave OpenSTA with no slew at Q.
+  DHLx2_ASAP7_75t_R    latch  (.CLK(clk), .D(launch_qn), .Q(out));
 endmodule
