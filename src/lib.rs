@@ -13,6 +13,7 @@ pub mod lef;
 pub mod liberty;
 pub mod measure;
 pub mod netlist;
+pub mod path;
 pub mod profile;
 pub mod reference;
 pub mod run;

@@ -16,7 +16,7 @@ use cravel::wire::WireModel;
 use cravel::flow::{self, Setup};
 use cravel::model::{Edge, Error, Result};
 use cravel::profile::Profile;
-use cravel::{fail, liberty, reference, setrc, verify};
+use cravel::{fail, liberty, path, reference, setrc, verify};
 
 #[derive(Parser)]
 #[command(name = "cravel", about = "Aged timing models for ASAP7 sequential cells")]
@@ -81,12 +81,50 @@ enum Command {
         #[command(subcommand)]
         check: Check,
     },
+    /// Timed path of a Verilog netlist: its parasitics, constraints and run
+    Path {
+        #[command(subcommand)]
+        action: PathAction,
+    },
     /// Time a fixed sample of passes, one script each, with no cache
     Bench {
         #[arg(long)]
         cell: PathBuf,
         #[arg(long, default_value = "tt")]
         corner: String,
+    },
+}
+
+#[derive(Subcommand)]
+enum PathAction {
+    /// Write the SPEF of the path's wires and its SDC
+    Write {
+        /// Path file naming the Verilog netlist, the wires and the load
+        #[arg(long)]
+        path: PathBuf,
+        /// Folder of path.spef and path.sdc
+        #[arg(long)]
+        output_dir: PathBuf,
+    },
+    /// One ngspice run of the path at transistor level, and its half-step twin
+    Simulate {
+        /// Path file naming the Verilog netlist, the wires and the load
+        #[arg(long)]
+        path: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// Ageing profile; the cells are then read from --reference-dir
+        #[arg(long, requires = "reference_dir")]
+        profile: Option<PathBuf>,
+        /// Folder of the DELVTRAND reference netlists of the profile
+        #[arg(long, requires = "profile")]
+        reference_dir: Option<PathBuf>,
+        /// Folder of the cell files
+        #[arg(long, default_value = "cells")]
+        cells: PathBuf,
+        /// Table of the measured delays
+        #[arg(long)]
+        output: PathBuf,
     },
 }
 
@@ -659,6 +697,54 @@ fn capacitance_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> 
     Ok(())
 }
 
+fn path_write_command(cli: &Cli, path_file: &Path, output_dir: &Path) -> Result<()> {
+    let timed = path::PathDef::load(path_file)?;
+    let wire = WireModel::load(&cli.wire)?;
+    let spef = output_dir.join("path.spef");
+    let sdc = output_dir.join("path.sdc");
+    write(&spef, &path::write_spef(&timed, &wire)?)?;
+    write(&sdc, &path::write_sdc(&timed))?;
+    println!("{} and {} written for {} nets", spef.display(), sdc.display(), timed.nets.len());
+    Ok(())
+}
+
+fn path_simulate_command(cli: &Cli, path_file: &Path, corner: &str, profile_path: Option<&PathBuf>, reference_dir: Option<&PathBuf>, cells: &Path, output: &Path) -> Result<()> {
+    let timed = path::PathDef::load(path_file)?;
+    let wire = WireModel::load(&cli.wire)?;
+    let profile = match profile_path {
+        Some(p) => Some(Profile::load(p)?),
+        None => None,
+    };
+    let library = library_name(corner, profile.as_ref());
+    let cell_files = path::load_cells(&timed, cells)?;
+    let vdd = cravel::corner::by_name(corner)?.vdd;
+    let plan = path::plan(&timed, &cell_files, &wire, vdd)?;
+    let aged = match (&profile, reference_dir) {
+        (Some(p), Some(folder)) => Some((p, folder.as_path())),
+        _ => None,
+    };
+    let netlists = path::cell_netlists(&plan.cells, aged)?;
+    let setting = path::run_setting(&library, corner, netlists)?;
+    let (normal, half) = path::simulate(&plan, &setting, &cli.build.join("run"), cli.jobs)?;
+
+    let text = path::write_ngspice_delays(&normal.rows, &library);
+    write(output, &text)?;
+    print!("{}", text);
+    for run in [&normal, &half] {
+        println!("ngspice {:.1} s at a {} ps maximum step ({})", run.seconds, deck::num(run.step_ps), run.folder.display());
+    }
+    let mut largest = (0.0, String::new());
+    for (a, b) in normal.rows.iter().zip(&half.rows) {
+        for ((column, x), (_, y)) in a.columns.iter().zip(&b.columns) {
+            if (x - y).abs() >= largest.0 {
+                largest = ((x - y).abs(), format!("{} of the {} launch", column, a.launch.name()));
+            }
+        }
+    }
+    println!("half-step check passed: largest difference {:.3} ps, {}", largest.0, largest.1);
+    Ok(())
+}
+
 fn bench_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> {
     let cell = CellDef::load(cell_path)?;
     let scratch = cli.build.join("bench");
@@ -699,6 +785,12 @@ fn main() -> ExitCode {
         Command::Reference { cell, profile, output } => reference_command(cell, profile, output),
         Command::MergeDerate { output, files } => merge_derate_command(output, files),
         Command::Bench { cell, corner } => bench_command(&cli, cell, corner),
+        Command::Path { action } => match action {
+            PathAction::Write { path, output_dir } => path_write_command(&cli, path, output_dir),
+            PathAction::Simulate { path, corner, profile, reference_dir, cells, output } => {
+                path_simulate_command(&cli, path, corner, profile.as_ref(), reference_dir.as_ref(), cells, output)
+            }
+        },
         Command::Check { check } => match check {
             Check::GateOffset { cell, corner, profile } => gate_offset_command(&cli, cell, corner, profile),
             Check::ZeroShift { cell, corner, profile } => zero_shift_command(&cli, cell, corner, profile),

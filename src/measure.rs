@@ -250,21 +250,21 @@ fn check_gate_open(raw: &Raw, vdd: f64, label: &str, state: &BTreeMap<String, u8
     Ok(())
 }
 
-fn check_end(tend_ps: f64, stop_ps: f64, label: &str) -> Result<()> {
+pub fn check_end(tend_ps: f64, stop_ps: f64, label: &str) -> Result<()> {
     if tend_ps < stop_ps - END_TOLERANCE_PS {
         fail!("{}: transient ended at {:.1} ps before its stop at {:.1} ps", label, tend_ps, stop_ps);
     }
     Ok(())
 }
 
-fn check_level(volts: f64, rail: f64, vdd: f64, label: &str, place: &str) -> Result<()> {
+pub fn check_level(volts: f64, rail: f64, vdd: f64, label: &str, place: &str) -> Result<()> {
     if (volts - rail).abs() > SETTLE_SHARE * vdd {
         fail!("{}: output not settled {}: {:.4} V against the {:.2} V rail", label, place, volts, rail);
     }
     Ok(())
 }
 
-fn check_span(value: f64, window: f64, label: &str, what: &str) -> Result<()> {
+pub fn check_span(value: f64, window: f64, label: &str, what: &str) -> Result<()> {
     if !(value > 0.0) || value >= window {
         fail!("{}: {} of {:.3} ps is outside (0, {:.1}) ps", label, what, value, window);
     }
