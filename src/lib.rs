@@ -14,6 +14,7 @@ pub mod liberty;
 pub mod mapping;
 pub mod measure;
 pub mod netlist;
+pub mod path;
 pub mod profile;
 pub mod reference;
 pub mod run;
