@@ -180,6 +180,34 @@ enum Check {
         #[arg(long)]
         output: PathBuf,
     },
+    /// Timed path: OpenSTA against ngspice, the derated path and its hand sum
+    Path {
+        #[arg(long)]
+        fresh_library: String,
+        #[arg(long)]
+        aged_library: String,
+        /// Merged derate table of the aged library, read for the hand sum
+        #[arg(long)]
+        derate: PathBuf,
+        /// OpenSTA logs of sta/path.tcl: fresh, aged, and fresh with the SDC
+        #[arg(long)]
+        fresh_sta: PathBuf,
+        #[arg(long)]
+        aged_sta: PathBuf,
+        #[arg(long)]
+        derated_sta: PathBuf,
+        #[arg(long)]
+        fresh_ngspice: PathBuf,
+        #[arg(long)]
+        aged_ngspice: PathBuf,
+        #[arg(long)]
+        output: PathBuf,
+        /// Path misses of each library, written before the check fails
+        #[arg(long)]
+        fresh_misses: PathBuf,
+        #[arg(long)]
+        aged_misses: PathBuf,
+    },
     /// Every miss of a library's list stands on the pending list
     Misses {
         #[arg(long)]
@@ -512,6 +540,95 @@ fn miss_key(line: &str, profile: &Profile) -> String {
     let cell = words.next().unwrap_or("");
     let arc = words.next().unwrap_or("");
     format!("misses:{}/{}/{}", cell, arc, profile.name)
+}
+
+/// Late derate of each cell, the largest over every row of its table, taken
+/// here from the table itself and not from the written SDC.
+fn late_derates(rows: &[derate::DerateRow]) -> Vec<(String, f64)> {
+    let mut late: Vec<(String, f64)> = Vec::new();
+    for row in rows {
+        match late.iter_mut().find(|(cell, _)| *cell == row.cell) {
+            Some((_, value)) => *value = value.max(row.derate()),
+            None => late.push((row.cell.clone(), row.derate())),
+        }
+    }
+    late
+}
+
+#[allow(clippy::too_many_arguments)]
+fn path_check_command(
+    fresh_library: &str,
+    aged_library: &str,
+    derate_path: &Path,
+    logs: [&Path; 3],
+    spice: [&Path; 2],
+    output: &Path,
+    misses: [&Path; 2],
+) -> Result<()> {
+    // OpenSTA logs, each clean and whole
+    let mut reports = Vec::new();
+    let mut problems = Vec::new();
+    for log in logs {
+        let text = read(log)?;
+        if let Err(e) = tool_log::check_log(Tool::Sta, &text, cravel::sta::END) {
+            problems.push(format!("{}: {}", log.display(), e));
+        }
+        reports.push(cravel::sta::read_paths(&text).map_err(|e| Error(format!("{}: {}", log.display(), e)))?);
+    }
+    if !problems.is_empty() {
+        fail!("path check failed: OpenSTA did not read the path cleanly\n{}", problems.join("\n"));
+    }
+
+    // ngspice delays
+    let mut delays = Vec::new();
+    for file in spice {
+        delays.push(path::read_ngspice_delays(&read(file)?).map_err(|e| Error(format!("{}: {}", file.display(), e)))?);
+    }
+    let spice_at = |k: usize, edge: Edge| -> Result<f64> {
+        match delays[k].iter().find(|d| d.launch == edge) {
+            Some(row) => row.value("clk_to_out"),
+            None => fail!("{}: no {} launch", spice[k].display(), edge.name()),
+        }
+    };
+
+    // Nets must carry the SPEF's delay
+    for report in reports.iter().flatten() {
+        for step in report.steps().iter().filter(|s| s.cell.is_none()) {
+            if !(step.delay_ps > 0.0) {
+                fail!("path check failed: the net into {} has no delay on the {} path, so its parasitics were not applied", step.to, report.edge.name());
+            }
+        }
+    }
+
+    let mut launches = Vec::new();
+    for edge in Edge::BOTH {
+        let pick = |k: usize| reports[k].iter().find(|r| r.edge == edge).cloned().expect("read_paths returns both edges");
+        launches.push(cravel::sta::Launch {
+            edge,
+            fresh: pick(0),
+            aged: pick(1),
+            derated: pick(2),
+            spice_fresh_ps: spice_at(0, edge)?,
+            spice_aged_ps: spice_at(1, edge)?,
+        });
+    }
+    let rows = derate::read(&read(derate_path)?).map_err(|e| Error(format!("{}: {}", derate_path.display(), e)))?;
+    let outcome = cravel::sta::check_launches(&launches, fresh_library, aged_library, &late_derates(&rows))?;
+
+    let mut text = outcome.lines.join("\n");
+    text.push('\n');
+    write(output, &text)?;
+    print!("{}", text);
+    for (library, file) in [(fresh_library, misses[0]), (aged_library, misses[1])] {
+        let mine: Vec<&String> = outcome.misses.iter().filter(|m| m.starts_with(&format!("path {} ", library))).collect();
+        let list: String = mine.iter().map(|m| format!("{}\n", m)).collect();
+        write(file, &list)?;
+    }
+    if !outcome.misses.is_empty() {
+        fail!("path check failed\n{}", outcome.misses.join("\n"));
+    }
+    println!("path check passed: both libraries within {:.0} % of ngspice on both launches", 100.0 * cravel::sta::PATH_BOUND);
+    Ok(())
 }
 
 fn misses_command(pending: &Path, corner: &str, files: &[PathBuf]) -> Result<()> {
@@ -947,6 +1064,27 @@ fn main() -> ExitCode {
             Check::WireModel { setrc, corner, cell } => wire_model_command(&cli, setrc, corner, cell),
             Check::WirePath { cell, corner, setrc } => wire_path_command(&cli, cell, corner, setrc),
             Check::Histogram { csv, output } => histogram_command(csv, output),
+            Check::Path {
+                fresh_library,
+                aged_library,
+                derate,
+                fresh_sta,
+                aged_sta,
+                derated_sta,
+                fresh_ngspice,
+                aged_ngspice,
+                output,
+                fresh_misses,
+                aged_misses,
+            } => path_check_command(
+                fresh_library,
+                aged_library,
+                derate,
+                [fresh_sta, aged_sta, derated_sta],
+                [fresh_ngspice, aged_ngspice],
+                output,
+                [fresh_misses, aged_misses],
+            ),
             Check::Misses { pending, corner, files } => misses_command(pending, corner, files),
             Check::Mapping { liberty, kit, yosys_log, netlist, sta_log } => mapping_command(liberty, kit, yosys_log, netlist, sta_log),
             Check::Pending { pending } => read(pending).and_then(|t| verify::pending_rows(&t)).map(|rows| println!("{} open rows", rows.len())),

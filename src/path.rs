@@ -800,12 +800,19 @@ pub fn plan(path: &PathDef, cells: &BTreeMap<String, CellDef>, wire: &WireModel,
         }
         let _ = writeln!(instances, "{} {}", line, cell.name);
 
-        // A latch on the path must be held transparent
+        // A latch on the path must be open while the launched edge passes:
+        // held at its transparent level, or open while the path clock is
+        // high, which lasts past the settled path in every cycle.
         if let Some(phases) = &cell.phases {
             if path.nets.iter().any(|n| n.sink.instance() == Some(&instance.name)) {
-                let held = instance.net(&phases.clock).and_then(constant);
-                if held != Some(phases.transparent) {
-                    fail!("latch {} must have {} tied to {} to be transparent", instance.name, phases.clock, phases.transparent);
+                let net = instance.net(&phases.clock);
+                let held = net.and_then(constant) == Some(phases.transparent);
+                let clocked = net == Some(path.clock.as_str()) && phases.transparent == 1;
+                if !held && !clocked {
+                    fail!(
+                        "latch {} must have {} tied to {} or on clock {}, to be open while the launched edge passes",
+                        instance.name, phases.clock, phases.transparent, path.clock
+                    );
                 }
             }
         }
@@ -1318,7 +1325,7 @@ mod tests {
         assert_eq!((path.clock_slew_ps, path.load_ff), (20.0, 2.88));
         assert_eq!(path.nets[0].driver, Terminal::Pin { instance: "launch".into(), pin: "QN".into() });
         assert_eq!(path.nets[1].sink, Terminal::Port("out".into()));
-        assert_eq!(path.verilog.instance("latch").unwrap().net("CLK"), Some("1'b1"));
+        assert_eq!(path.verilog.instance("latch").unwrap().net("CLK"), Some("clk"));
     }
 
     #[test]
@@ -1539,7 +1546,7 @@ mod tests {
         assert!(text.starts_with("* cravel timed path path"));
         assert!(!text.contains("{{"));
         assert!(text.contains("xlaunch VSS VDD clk d launch_qn DFFHQNx1_ASAP7_75t_R\n"));
-        assert!(text.contains("xlatch VSS VDD VDD latch_d latch_q DHLx2_ASAP7_75t_R\n"));
+        assert!(text.contains("xlatch VSS VDD clk latch_d latch_q DHLx2_ASAP7_75t_R\n"));
         assert!(text.contains("rlaunch_qn_1 launch_qn launch_qn_w1 8.078775000e1\n"));
         assert!(text.contains("claunch_qn_40 latch_d 0 4.333075000e-16\n"));
         assert!(text.contains("rout_40 out_w39 out 4.039387500e1\n"));
@@ -1551,9 +1558,13 @@ mod tests {
 
     #[test]
     fn opaque_latch_is_refused() {
-        let path = PathDef::read(PATH, &VERILOG.replace(".CLK(1'b1)", ".CLK(1'b0)")).unwrap();
-        let err = plan(&path, &cells(&path), &WireModel::read(SIGNAL).unwrap(), 0.7).unwrap_err();
-        assert!(err.0.contains("latch latch must have CLK tied to 1"), "{}", err);
+        for closed in [".CLK(1'b0)", ".CLK(d)"] {
+            let path = PathDef::read(PATH, &VERILOG.replace(".CLK(clk), .D(launch_qn)", &format!("{}, .D(launch_qn)", closed))).unwrap();
+            let err = plan(&path, &cells(&path), &WireModel::read(SIGNAL).unwrap(), 0.7).unwrap_err();
+            assert!(err.0.contains("latch latch must have CLK tied to 1 or on clock clk"), "{}", err);
+        }
+        let held = PathDef::read(PATH, &VERILOG.replace(".CLK(clk), .D(launch_qn)", ".CLK(1'b1), .D(launch_qn)")).unwrap();
+        assert!(plan(&held, &cells(&held), &WireModel::read(SIGNAL).unwrap(), 0.7).is_ok());
     }
 
     #[test]
