@@ -200,7 +200,7 @@ misses: $(CRAVEL)
 check-mapping: $(CRAVEL)
 	mkdir -p $(BUILD)/mapping/kit
 	for name in $(KIT_LIBS); do \
-	  gunzip -c $(NLDM)/$$name.lib.gz > $(BUILD)/mapping/kit/$$name.lib || exit 1; \
+	  gzip -dc $(NLDM)/$$name.lib.gz > $(BUILD)/mapping/kit/$$name.lib || exit 1; \
 	done
 	for library in $(FRESH) $(AGED); do \
 	  folder=$(BUILD)/mapping/$$library; \

@@ -113,8 +113,11 @@ by another, who found the cases in rows Q1 to Q7.
    * - R10
      - The SDC check compared a path ratio with a product of cell derates.
      - medium
-     - Hand sum k1 d1 + k2 d2 + d_net over the fresh path.
-     - Pending: ``output:sdc``, ``part:timed_path_bench``.
+     - Hand sum k1 d1 + k2 d2 + d_net over the fresh path, each k the
+       cell's largest derate read from the derate table, not from the SDC.
+     - ``sta`` unit test ``hand_sum_just_inside_and_just_past_its_bound``;
+       ``make check-path`` (0.0000 ps on both launches); fault
+       ``sdc_rise_only_path`` (-10.4 ps on the falling launch).
    * - R11
      - A second profile overwrote the reference netlists of the first.
      - medium
@@ -148,9 +151,11 @@ by another, who found the cases in rows Q1 to Q7.
      - One late cell derate per library cell without ``-rise`` or ``-fall``,
        the largest over both edges, and a path check that launches both
        edges.
-     - Held. OpenSTA 3.1 scaled both CLK->QN edges of DFFHQNx1 by the
-       ``-rise`` value (1.10), and an inverter's A fall -> Y rise by the
-       ``-fall`` value. Pending: ``output:sdc`` (the rule is in its row).
+     - OpenSTA 3.1 scaled both CLK->QN edges of DFFHQNx1 by the ``-rise``
+       value (1.10), and an inverter's A fall -> Y rise by the ``-fall``
+       value. ``sdc`` unit test
+       ``largest_and_least_over_both_edges_and_arcs_in_either_order``;
+       ``make check-path`` launches both edges.
    * - C2
      - ICGx1 and DHLx2 at 320 ps might age faster than fresh, so derate >= 1
        would fail on a clean build.
