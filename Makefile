@@ -191,9 +191,8 @@ check-path: $(CRAVEL)
 
 # The list of each library holds its cells' misses and its path misses.
 misses: $(CRAVEL)
-	for library in $(FRESH) $(AGED); do \
-	  cat $(BUILD)/misses/$$library/*.txt > $(BUILD)/misses/$$library.txt || exit 1; \
-	done
+	cat $(CELLS:%=$(BUILD)/misses/$(FRESH)/%.txt) $(BUILD)/misses/$(FRESH)/path.txt > $(BUILD)/misses/$(FRESH).txt
+	cat $(AGED_MISSES) $(BUILD)/misses/$(AGED)/path.txt > $(BUILD)/misses/$(AGED).txt
 	$(RUN) check misses --pending signoff/pending --corner $(CORNER) $(BUILD)/misses/$(FRESH).txt $(BUILD)/misses/$(AGED).txt
 # The counter is mapped to each written library, and OpenSTA links the netlist
 # with the same libraries. A tool that fails still leaves its log to the check.
