@@ -31,7 +31,10 @@ screened the side states and chose the two aged lengths. The verification
 set as built was reviewed once more by one fresh reviewer, given the
 requirements, the plan and the change, who found the cases in rows U1 to
 U7, and the change to two aged lengths at 50 and 200 um and lumped stage L4
-by another, who found the cases in rows Q1 to Q7.
+by another, who found the cases in rows Q1 to Q7. A change that would have
+taken the logic-path slowdown of W4 at the driver's total load was reviewed
+by one more fresh reviewer, given the requirements, the plan and the change,
+who rejected it with the cases in rows A1 to A3, so it was not made.
 
 .. list-table::
    :header-rows: 1
@@ -637,3 +640,32 @@ by another, who found the cases in rows Q1 to Q7.
      - The row names the build that made it. ``check-profile-cases`` stays
        on the CI sample, to keep CI within its budget.
      - ``signoff/pending``.
+   * - A1
+     - With the logic-path slowdown taken lumped at C_L + C_W, every one of
+       336 measured points lies in (0, 1] and falls with L under
+       ``eol_bti``, a wrong-sign profile and a swapped profile alike
+       (highest 0.997), so W4 could no longer see the ageing, and a wire
+       fault of R / 1000 passes on DFFHQNx1 and ICGx1.
+     - high
+     - Rejected. W4 stays at C_L, as the reference's equation 3 has it.
+       ICGx1 CLK->GCLK stays left out under ``eol_bti`` and listed. At C_L
+       its rise reads 1.047 to 1.002 from 12.5 to 75 um at 0.72 fF, and
+       1.0383 at the aged point of 50 um.
+     - ``verify`` unit test ``measured_alpha_in_range_and_falling``; row
+       ``misses:ICGx1_ASAP7_75t_R/CLK->GCLK/eol_bti``.
+   * - A2
+     - At total load the denominator moves with L, so "falls with L" stops
+       meaning anything: with R / 1000 the wire-path slowdown of ICGx1 rise
+       grows from 50 to 200 um while the ratio still falls.
+     - medium
+     - Rejected with A1.
+     - As A1.
+   * - A3
+     - Where the lumped aged point at the wire point's slew and load was
+       not simulated, the logic slowdown of W4 is read from the predicted
+       aged table and not from a direct pass.
+     - medium
+     - Open. The aged wire points sit at the smallest slew and the
+       smallest, middle and largest load, and the middle load is simulated
+       lumped only from the first escalation stage on.
+     - None yet.
