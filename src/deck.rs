@@ -246,19 +246,18 @@ fn check_waves(waves: &[&Wave], stop: f64, slew_ps: f64, load_ff: f64, wire: &Wi
     Ok(())
 }
 
-/// Every time comes from the cell file's drive value and the wire, never from
-/// an earlier result, so a pass hashes the same on a clean and a built tree.
-pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64) -> Result<FlopTimeline> {
-    let (ramp, segment) = edge_window(cell, slew_ps, load_ff, wire);
+/// Clock and data of three storing edges: the first stores the data of a
+/// rising output, the second launches the falling output and the third the
+/// rising one. Each clock high phase lasts `segment`, and the data moves
+/// after each falling clock edge. Returns the waves and the three rise times.
+pub fn storing_edges(arc: &ArcDef, ramp: f64, segment: f64, vdd: f64) -> Result<(Wave, Wave, Vec<f64>)> {
     let low = ramp + DATA_DELAY_PS + DATA_RAMP_PS + SETUP_GAP_PS;
-
-    let mut clock: Wave = vec![(0.0, 0.0)];
-    let mut data: Wave = Vec::new();
     let level = |bit: u8| if bit == 1 { vdd } else { 0.0 };
     let first = level(arc.data_for(Edge::Rise)?);
     let second = level(arc.data_for(Edge::Fall)?);
-    data.push((0.0, first));
 
+    let mut clock: Wave = vec![(0.0, 0.0)];
+    let mut data: Wave = vec![(0.0, first)];
     let mut rises = Vec::new();
     let mut t = START_PS;
     for cycle in 0..3 {
@@ -277,6 +276,14 @@ pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, w
         data.push((change + DATA_RAMP_PS, to));
         t = fall + low;
     }
+    Ok((clock, data, rises))
+}
+
+/// Every time comes from the cell file's drive value and the wire, never from
+/// an earlier result, so a pass hashes the same on a clean and a built tree.
+pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64) -> Result<FlopTimeline> {
+    let (ramp, segment) = edge_window(cell, slew_ps, load_ff, wire);
+    let (clock, data, rises) = storing_edges(arc, ramp, segment, vdd)?;
     let stop = rises[2] + segment;
     check_waves(&[&clock, &data], stop, slew_ps, load_ff, wire)?;
     Ok(FlopTimeline {

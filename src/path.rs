@@ -6,7 +6,6 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 use std::time::Instant;
 
 use serde::Deserialize;
@@ -581,31 +580,7 @@ pub struct PathTimeline {
 pub fn path_timeline(arc: &ArcDef, slew_ps: f64, settle_ps: f64, vdd: f64) -> Result<PathTimeline> {
     let ramp = slew_ps / 0.8;
     let segment = ramp + settle_ps;
-    let low = ramp + deck::DATA_DELAY_PS + deck::DATA_RAMP_PS + deck::SETUP_GAP_PS;
-    let level = |bit: u8| if bit == 1 { vdd } else { 0.0 };
-    let first = level(arc.data_for(Edge::Rise)?);
-    let second = level(arc.data_for(Edge::Fall)?);
-
-    let mut clock: Wave = vec![(0.0, 0.0)];
-    let mut data: Wave = vec![(0.0, first)];
-    let mut rises = Vec::new();
-    let mut t = deck::START_PS;
-    for cycle in 0..3 {
-        rises.push(t);
-        clock.push((t, 0.0));
-        clock.push((t + ramp, vdd));
-        if cycle == 2 {
-            break;
-        }
-        let fall = t + segment;
-        clock.push((fall, vdd));
-        clock.push((fall + ramp, 0.0));
-        let change = fall + ramp + deck::DATA_DELAY_PS;
-        let (from, to) = if cycle == 0 { (first, second) } else { (second, first) };
-        data.push((change, from));
-        data.push((change + deck::DATA_RAMP_PS, to));
-        t = fall + low;
-    }
+    let (clock, data, rises) = deck::storing_edges(arc, ramp, segment, vdd)?;
     let stop = rises[2] + segment;
 
     for wave in [&clock, &data] {
@@ -1178,20 +1153,8 @@ fn run_deck(folder: &Path, deck_text: &str, setting: &RunSetting) -> Result<(Raw
     for (file, text) in &setting.netlists {
         fs::write(folder.join(file), text)?;
     }
-    fs::write(folder.join(".spiceinit"), format!("set num_threads=1\nosdi {}\n", setting.osdi.display()))?;
-
-    let log_path = folder.join("ngspice.log");
-    let log = fs::File::create(&log_path)?;
     let start = Instant::now();
-    let status = Command::new("ngspice")
-        .args(["-b", "path.cir"])
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .stdin(Stdio::null())
-        .stdout(log.try_clone()?)
-        .stderr(log)
-        .status()
-        .map_err(|e| Error(format!("ngspice could not be started: {}", e)))?;
+    let status = crate::run::ngspice(folder, "path.cir", &setting.osdi)?;
     let seconds = start.elapsed().as_secs_f64();
     if !status.success() {
         fail!("ngspice exited with {} (log in {})", status, folder.display());

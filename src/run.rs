@@ -5,7 +5,7 @@
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+use std::process::{Command, ExitStatus, Stdio};
 use std::time::Instant;
 
 use rayon::prelude::*;
@@ -167,21 +167,7 @@ impl Runner {
         fs::create_dir_all(&folder)?;
         fs::write(folder.join("netlist.sp"), &deck.netlist)?;
         fs::write(folder.join("control.cir"), &script)?;
-        fs::write(
-            folder.join(".spiceinit"),
-            format!("set num_threads=1\nosdi {}\n", self.osdi.display()),
-        )?;
-
-        let log = fs::File::create(folder.join("ngspice.log"))?;
-        let status = Command::new("ngspice")
-            .args(["-b", "control.cir"])
-            .current_dir(&folder)
-            .env("OMP_NUM_THREADS", "1")
-            .stdin(Stdio::null())
-            .stdout(log.try_clone()?)
-            .stderr(log)
-            .status()
-            .map_err(|e| Error(format!("ngspice could not be started: {}", e)))?;
+        let status = ngspice(&folder, "control.cir", &self.osdi)?;
         if !status.success() {
             let labels: Vec<&str> = list.iter().map(|(p, _)| p.label.as_str()).collect();
             fail!("ngspice exited with {} on {} (log in {})", status, labels.join(", "), folder.display());
@@ -213,6 +199,22 @@ impl Runner {
     }
 }
 
+/// One batch ngspice process on one thread in `folder`, with its log in
+/// ngspice.log there.
+pub fn ngspice(folder: &Path, deck: &str, osdi: &Path) -> Result<ExitStatus> {
+    fs::write(folder.join(".spiceinit"), format!("set num_threads=1\nosdi {}\n", osdi.display()))?;
+    let log = fs::File::create(folder.join("ngspice.log"))?;
+    Command::new("ngspice")
+        .args(["-b", deck])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .stdout(log.try_clone()?)
+        .stderr(log)
+        .status()
+        .map_err(|e| Error(format!("ngspice could not be started: {}", e)))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -238,3 +240,4 @@ mod tests {
         let _ = fs::remove_dir_all(&folder);
     }
 }
+
