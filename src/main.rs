@@ -572,6 +572,7 @@ fn path_check_command(
         let text = read(log)?;
         if let Err(e) = tool_log::check_log(Tool::Sta, &text, cravel::sta::END) {
             problems.push(format!("{}: {}", log.display(), e));
+            continue;
         }
         reports.push(cravel::sta::read_paths(&text).map_err(|e| Error(format!("{}: {}", log.display(), e)))?);
     }
