@@ -207,9 +207,9 @@ Check                   Test                                                    
 SDC figures             ``sdc`` unit tests: largest and least in either order,  ``sdc_rise_only_path``
                         rounding, a left-out cell or arc, garbled SDC
 Path reading            ``sta`` unit tests: two segments joined, a cut,
-                        doubled or garbled report fails; ``tests/path_check.rs``:
-                        an OpenSTA warning, a missing or cut log, a derated
-                        path off its hand sum
+                        doubled or garbled report fails;
+                        ``tests/path_check.rs``: an OpenSTA warning, a
+                        missing or cut log, a derated path off its hand sum
 Path bounds             ``sta`` unit tests: 10 % just inside and just past in
                         both senses, derated path 0.01 ps either side of aged
                         ngspice, hand sum 0.0999 and 0.1001 ps
