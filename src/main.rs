@@ -294,7 +294,7 @@ fn write(path: &Path, text: &str) -> Result<()> {
     if let Some(parent) = path.parent() {
         fs::create_dir_all(parent)?;
     }
-    fs::write(path, text).map_err(|e| Error(format!("{}: {}", path.display(), e)))
+    cravel::run::write_atomic(path, text)
 }
 
 /// Named cases of every case file given, each checked against the file of
@@ -1010,7 +1010,7 @@ fn path_simulate_command(cli: &Cli, path_file: &Path, corner: &str, profile_path
 
 fn bench_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> {
     let cell = CellDef::load(cell_path)?;
-    let scratch = cli.build.join("bench");
+    let scratch = cli.build.join(format!("bench-{}", std::process::id()));
     if scratch.exists() {
         fs::remove_dir_all(&scratch)?;
     }

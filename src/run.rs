@@ -6,6 +6,7 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
 
 use rayon::prelude::*;
@@ -54,6 +55,29 @@ pub fn tool_identity(osdi: &Path) -> Result<String> {
     };
     let bytes = fs::read(osdi).map_err(|e| Error(format!("{}: {}", osdi.display(), e)))?;
     Ok(format!("{} osdi {}", version, deck::hex(&Sha256::digest(&bytes))))
+}
+
+// ----------------------------------------------------------------------------
+// Shared files
+// ----------------------------------------------------------------------------
+
+static WRITES: AtomicUsize = AtomicUsize::new(0);
+
+/// Writes `text` to a temporary file beside `path` and renames it into
+/// place. Another process that reads `path` at the same time finds either
+/// the old file, no file or the whole new one, never a part.
+pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    let Some(name) = path.file_name() else {
+        fail!("{}: not a file name", path.display());
+    };
+    let count = WRITES.fetch_add(1, Ordering::Relaxed);
+    let temporary = path.with_file_name(format!("{}.tmp.{}.{}", name.to_string_lossy(), std::process::id(), count));
+    let written = fs::write(&temporary, text).and_then(|_| fs::rename(&temporary, path));
+    if let Err(e) = written {
+        let _ = fs::remove_file(&temporary);
+        fail!("{}: {}", path.display(), e);
+    }
+    Ok(())
 }
 
 // ----------------------------------------------------------------------------
@@ -160,7 +184,10 @@ impl Runner {
     fn run_script(&self, deck: &Deck, list: &[(&Pass, String)]) -> Result<BTreeMap<String, Raw>> {
         let script = deck::control_script(deck, list)?;
         let name = deck::hex(&Sha256::digest(script.as_bytes()))[..16].to_string();
-        let folder = self.runs.join(format!("{}-{}", deck.name, name));
+
+        // The folder name carries the process id, because two builds of one
+        // cell write byte-identical scripts and a process removes only its own.
+        let folder = self.runs.join(format!("{}-{}-{}", deck.name, name, std::process::id()));
         if folder.exists() {
             fs::remove_dir_all(&folder)?;
         }
@@ -186,7 +213,7 @@ impl Runner {
             };
             match measure::figures(deck, pass, &raw) {
                 Ok(_) => {
-                    fs::write(self.cache.join(format!("{}.txt", hash)), measure::cache_text(hash, &raw))?;
+                    write_atomic(&self.cache.join(format!("{}.txt", hash)), &measure::cache_text(hash, &raw))?;
                     kept.insert(hash.clone(), raw);
                 }
                 Err(e) => errors.push(format!("{} (log in {})", e, folder.display())),
@@ -236,8 +263,71 @@ mod tests {
         };
         let err = runner.run(&[deck], &[pass]).unwrap_err();
         assert!(err.0.contains("ngspice exited") && err.0.contains("broken testcell pass"), "{}", err);
+        assert!(err.0.contains(&format!("-{})", std::process::id())), "run folder is not named by process: {}", err);
         assert_eq!(fs::read_dir(folder.join("cache")).unwrap().count(), 0);
         let _ = fs::remove_dir_all(&folder);
     }
-}
 
+    // Cache entries
+
+    const HASH: &str = "3f1c0a9be27d4465a0c1d2e3";
+
+    fn cache_runner(name: &str) -> (PathBuf, Runner) {
+        let folder = std::env::temp_dir().join(format!("cravel-cache-test-{}-{}", name, std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        fs::create_dir_all(folder.join("cache")).unwrap();
+        let runner = Runner { cache: folder.join("cache"), runs: folder.join("run"), jobs: 1, osdi: PathBuf::from("/nonexistent.osdi") };
+        (folder, runner)
+    }
+
+    fn entry() -> (Raw, String) {
+        let raw: Raw = [("tdelay_rise".to_string(), 3.125e-11), ("tend".to_string(), 1.5e-9), ("vq_end".to_string(), 7e-1)].into_iter().collect();
+        let text = measure::cache_text(HASH, &raw);
+        (raw, text)
+    }
+
+    #[test]
+    fn entry_is_renamed_into_place_with_its_text() {
+        let (folder, runner) = cache_runner("rename");
+        let (raw, text) = entry();
+        let path = runner.cache.join(format!("{}.txt", HASH));
+        write_atomic(&path, &text).unwrap();
+        write_atomic(&path, &text).unwrap();
+        assert_eq!(fs::read_to_string(&path).unwrap(), text);
+        let names: Vec<String> = fs::read_dir(&runner.cache).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
+        assert_eq!(names, vec![format!("{}.txt", HASH)]);
+        assert_eq!(runner.cached(HASH).unwrap(), Some(raw));
+        let _ = fs::remove_dir_all(&folder);
+    }
+
+    /// A writer that died before its rename leaves a whole entry under a
+    /// temporary name, and the pass must still count as missing.
+    #[test]
+    fn temporary_file_of_a_crashed_writer_is_never_read() {
+        let (folder, runner) = cache_runner("crashed");
+        let (_, text) = entry();
+        fs::write(runner.cache.join(format!("{}.txt.tmp.4242.0", HASH)), &text).unwrap();
+        fs::write(runner.cache.join(format!("{}.txt.tmp.4243.7", HASH)), &text[..text.len() / 2]).unwrap();
+        assert_eq!(runner.cached(HASH).unwrap(), None);
+        let _ = fs::remove_dir_all(&folder);
+    }
+
+    /// Every cut of an entry before its END line is refused, naming the file.
+    #[test]
+    fn partial_entry_under_its_final_name_is_refused() {
+        let (folder, runner) = cache_runner("partial");
+        let (raw, text) = entry();
+        let path = runner.cache.join(format!("{}.txt", HASH));
+        let whole = text.trim_end().len();
+        for cut in 0..whole {
+            fs::write(&path, &text[..cut]).unwrap();
+            match runner.cached(HASH) {
+                Err(e) => assert!(e.0.contains(&path.display().to_string()), "cut at {}: {}", cut, e),
+                Ok(found) => panic!("entry cut at {} of {} bytes was read as {:?}", cut, text.len(), found),
+            }
+        }
+        fs::write(&path, &text).unwrap();
+        assert_eq!(runner.cached(HASH).unwrap(), Some(raw));
+        let _ = fs::remove_dir_all(&folder);
+    }
+}
