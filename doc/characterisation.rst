@@ -25,6 +25,15 @@ Passes found in ``build/cache`` are not simulated again. The missing passes of
 a deck are written into control scripts of at most six passes each, and every
 script is one ngspice process with one thread in its own run folder.
 
+A run folder is named by its deck, the first 16 hex digits of its script's
+hash and the process id (``char-969187c500d9ed7c-21360``). Two builds of one
+cell, such as two profiles under ``make -j2``, write byte-identical scripts,
+and a process removes only the folders that carry its id. Cache entries and
+output files are written under a temporary name in their folder
+(``<hash>.txt.tmp.<pid>.<count>``) and then renamed, because another process
+can read them at any time. A temporary file left by a stopped process is
+never read and can be deleted.
+
 The fresh table is simulated at every slew and load of the platform's index
 lines for the arc, and at every wire length. The aged state is simulated at a
 few points, and each aged table is the fresh table times the aged-to-fresh
@@ -229,6 +238,10 @@ Derate invariant       every delay derate >= 1 when both shifts are positive,   
 Capacitance            ramp charge against the resistor-driven step                2 %
 Header                 written Liberty header against the platform header          equal
 Pending list           every row has a reason, and none names an accuracy check    exact
+Concurrent builds      two capacitance checks of DFFHQNx1 started at once in one   equal
+                       build folder with an empty cache pass with the same
+                       figures, and the cache then holds whole entries only
+                       (``tests/concurrent_builds.rs``)
 Wire checks            unseen points, alpha, wire model, wire path and rebuild     see the wire
                                                                                    document
 =====================  ==========================================================  ===========
