@@ -5,6 +5,10 @@
 SHELL    := /bin/bash
 CORNER   ?= tt
 PROFILE  ?= eol_bti
+PROFILES ?= $(PROFILE)
+# CI carries one profile beyond eol_bti, and `make all` every committed one
+CI_PROFILES   := eol_bti static_nbti
+FULL_PROFILES := eol_bti static_nbti duty_nbti
 CELLS    ?= DFFHQNx1_ASAP7_75t_R DHLx2_ASAP7_75t_R ICGx1_ASAP7_75t_R
 WIRE     ?= asap7_signal
 JOBS     ?= $(shell nproc)
@@ -27,7 +31,7 @@ REFERENCES  := $(CELLS:%=$(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp)
 AGED_MISSES := $(CELLS:%=$(BUILD)/misses/$(AGED)/%.txt)
 CHECKS      := check-gate-offset check-zero-shift check-capacitance check-invariant \
                check-unseen check-alpha check-wire-model check-wire-path check-rebuild \
-               check-profile-cases check-path check-mapping
+               check-profile-cases check-path check-mapping check-profiles check-concurrent
 CASES       := tests/cases/profiles/both_50mv.toml
 
 # Timed path: DFFHQNx1 CLK->QN over 100 um into DHLx2 D->Q, then 50 um
@@ -50,7 +54,7 @@ FULL_CELLS  := DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_L SDFHx2_ASAP7_75t_R DHLx
                DLLx1_ASAP7_75t_SL ICGx1_ASAP7_75t_R
 FULL        := build/full
 
-.PHONY: all libs test unit checks $(CHECKS) misses signoff signoff-full pending bench samples clean
+.PHONY: all libs aged test unit checks $(CHECKS) check-profiles misses signoff signoff-full pending bench samples clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -62,12 +66,18 @@ FULL        := build/full
 all:
 	mkdir -p $(FULL) build/cache
 	ln -sfn ../cache $(FULL)/cache
-	$(MAKE) --no-print-directory libs BUILD=$(FULL) CELLS="$(FULL_CELLS)"
+	$(MAKE) --no-print-directory libs BUILD=$(FULL) CELLS="$(FULL_CELLS)" PROFILES="$(FULL_PROFILES)"
 	$(MAKE) --no-print-directory check-capacitance check-gate-offset BUILD=$(FULL) CELLS="$(FULL_CELLS)"
 	$(MAKE) --no-print-directory signoff-full
 
-libs: $(BUILD)/lib/$(FRESH).lib $(BUILD)/lib/$(AGED).lib $(REFERENCES) \
-      $(BUILD)/derate/$(AGED).csv $(BUILD)/misses/$(AGED).txt $(SDC)
+# One aged library per profile, each with its own outputs, after the fresh
+# library, so that the profiles find every fresh pass in the cache.
+libs: $(PROFILES:%=aged-%)
+
+aged-%: $(BUILD)/lib/$(FRESH).lib
+	$(MAKE) --no-print-directory aged PROFILE=$*
+
+aged: $(BUILD)/lib/$(AGED).lib $(REFERENCES) $(BUILD)/derate/$(AGED).csv $(BUILD)/misses/$(AGED).txt $(SDC)
 
 $(CRAVEL): $(SOURCES)
 	cargo build --release --quiet
@@ -108,7 +118,7 @@ test:
 	@for stage in $(STAGES); do \
 	  start=$$(date +%s); \
 	  echo "==== make $$stage"; \
-	  $(MAKE) --no-print-directory $$stage || { echo "test: $$stage failed"; exit 1; }; \
+	  $(MAKE) --no-print-directory $$stage PROFILES="$(CI_PROFILES)" || { echo "test: $$stage failed"; exit 1; }; \
 	  echo "==== make $$stage took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	done; \
 	echo "test: $(words $(STAGES)) passed, 0 failed"
@@ -190,10 +200,12 @@ check-path: $(CRAVEL)
 	  --fresh-misses $(BUILD)/misses/$(FRESH)/path.txt --aged-misses $(BUILD)/misses/$(AGED)/path.txt
 
 # The list of each library holds its cells' misses and its path misses.
+# The path is timed on the first profile alone.
 misses: $(CRAVEL)
 	cat $(CELLS:%=$(BUILD)/misses/$(FRESH)/%.txt) $(BUILD)/misses/$(FRESH)/path.txt > $(BUILD)/misses/$(FRESH).txt
 	cat $(AGED_MISSES) $(BUILD)/misses/$(AGED)/path.txt > $(BUILD)/misses/$(AGED).txt
-	$(RUN) check misses --pending signoff/pending --corner $(CORNER) $(BUILD)/misses/$(FRESH).txt $(BUILD)/misses/$(AGED).txt
+	$(RUN) check misses --pending signoff/pending --corner $(CORNER) $(BUILD)/misses/$(FRESH).txt \
+	  $(PROFILES:%=$(BUILD)/misses/cravel_$(CORNER)_%.txt)
 # The counter is mapped to each written library, and OpenSTA links the netlist
 # with the same libraries. A tool that fails still leaves its log to the check.
 check-mapping: $(CRAVEL)
@@ -214,10 +226,46 @@ check-mapping: $(CRAVEL)
 	  fi; \
 	done
 
+# The outputs of the first profile must not change when the second is built
+# again, because each profile has folders and names of its own.
+check-profiles: libs
+	@[ -n "$(word 2,$(PROFILES))" ] || { echo "profile check failed: PROFILES names one profile"; exit 1; }
+	mkdir -p $(BUILD)/checks
+	first=cravel_$(CORNER)_$(firstword $(PROFILES)); \
+	find $(BUILD)/lib/$$first.lib $(BUILD)/lib/$$first $(BUILD)/derate/$$first.csv $(BUILD)/derate/$$first \
+	  $(BUILD)/sdc/$$first.sdc $(BUILD)/misses/$$first $(BUILD)/tables/$$first $(BUILD)/report/$$first \
+	  $(BUILD)/reference/$(CORNER)_$(firstword $(PROFILES)) -type f | sort | xargs sha256sum > $(BUILD)/checks/first_profile.sha256
+	$(MAKE) --no-print-directory -B aged PROFILE=$(word 2,$(PROFILES))
+	sha256sum --check --quiet $(BUILD)/checks/first_profile.sha256 || { echo "profile check failed: building $(word 2,$(PROFILES)) changed outputs of $(firstword $(PROFILES))"; exit 1; }
+	@echo "profile check passed: $$(wc -l < $(BUILD)/checks/first_profile.sha256) outputs of $(firstword $(PROFILES)) unchanged by $(word 2,$(PROFILES))"
+
+# Two cell processes of one cell at once, sharing a copy of the cache and the
+# run folder, simulate the same aged passes and must write equal outputs.
+CONCURRENT := $(BUILD)/concurrent
+check-concurrent: $(CRAVEL)
+	rm -rf $(CONCURRENT) && mkdir -p $(CONCURRENT)/run $(CONCURRENT)/one $(CONCURRENT)/two
+	cp -r $(BUILD)/cache $(CONCURRENT)/cache
+	for side in one two; do ln -s ../cache $(CONCURRENT)/$$side/cache && ln -s ../run $(CONCURRENT)/$$side/run || exit 1; done
+	for side in one two; do \
+	  $(CRAVEL) --build $(CONCURRENT)/$$side -j 1 --wire $(WIRES) $(POINTS:%=--cases %) cell \
+	    --cell cells/$(firstword $(CELLS)).toml --corner $(CORNER) --profile tests/cases/profiles/concurrent.toml \
+	    > $(CONCURRENT)/$$side.log 2>&1 & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	[ $$status -eq 0 ] || { tail -5 $(CONCURRENT)/one.log $(CONCURRENT)/two.log; echo "concurrent check failed: a process failed"; exit 1; }
+	for output in lib/cravel_$(CORNER)_concurrent tables/cravel_$(CORNER)_concurrent derate/cravel_$(CORNER)_concurrent; do \
+	  diff -r $(CONCURRENT)/one/$$output $(CONCURRENT)/two/$$output > /dev/null || { echo "concurrent check failed: $$output differs"; exit 1; }; \
+	done
+	@one=$$(awk '$$1 == "simulated" {print $$2}' $(CONCURRENT)/one/report/cravel_$(CORNER)_concurrent/$(firstword $(CELLS)).txt); \
+	two=$$(awk '$$1 == "simulated" {print $$2}' $(CONCURRENT)/two/report/cravel_$(CORNER)_concurrent/$(firstword $(CELLS)).txt); \
+	[ "$$one" -gt 0 ] && [ "$$two" -gt 0 ] || { echo "concurrent check failed: a process simulated nothing ($$one, $$two)"; exit 1; }; \
+	echo "concurrent check passed: both processes simulated ($$one and $$two passes) and wrote equal outputs"
+	rm -rf $(CONCURRENT)
+
 # A second build of the same tree must find every pass in the cache.
 check-rebuild: libs
 	$(MAKE) --no-print-directory -B libs
-	for report in $(CELLS:%=$(BUILD)/report/$(FRESH)/%.txt) $(CELLS:%=$(BUILD)/report/$(AGED)/%.txt); do \
+	for report in $(foreach library,$(FRESH) $(PROFILES:%=cravel_$(CORNER)_%),$(CELLS:%=$(BUILD)/report/$(library)/%.txt)); do \
 	  grep -q '^simulated  *0$$' $$report || { echo "rebuild check failed: $$report simulated passes again"; exit 1; }; \
 	done
 	@echo "rebuild check passed: the second build simulated no pass"
@@ -247,7 +295,7 @@ bench: $(CRAVEL)
 
 samples: libs
 	mkdir -p lib
-	cp $(BUILD)/lib/$(FRESH).lib $(BUILD)/lib/$(AGED).lib lib/
+	cp $(BUILD)/lib/$(FRESH).lib $(PROFILES:%=$(BUILD)/lib/cravel_$(CORNER)_%.lib) lib/
 
 clean:
 	rm -rf $(BUILD)

@@ -125,8 +125,9 @@ who rejected it with the cases in rows A1 to A3, so it was not made.
      - A second profile overwrote the reference netlists of the first.
      - medium
      - Library name, reference path and ``signoff`` corner carry the profile.
-     - ``build/reference/tt_eol_bti/``, corner ``tt_eol_bti``. A build of two
-       profiles is not tested yet.
+     - ``make check-profiles``: the outputs of ``eol_bti`` (library, cells,
+       derate table, SDC, misses, tables, reports and reference netlists)
+       keep their checksums while ``static_nbti`` is built again.
    * - R12
      - A fitted factor on the aged resistance broke the L = 0 limit.
      - high
@@ -261,6 +262,30 @@ who rejected it with the cases in rows A1 to A3, so it was not made.
        only.
      - ``make check-rebuild``: ``make -B libs`` after the clean build of CI
        simulates no pass.
+   * - R18
+     - The ``duty`` closed form divides by zero at d = 1 with te = 0, and at
+       d = 0.9 it gives 1.12 times the stress value. The ``static`` form
+       gives a few per cent of its ten-year shift at t = 0.
+     - medium
+     - At d = 1 the stress equation is used, and at every d the shift is
+       capped at the stress value of the same t, with the report naming
+       which applied. The static form's value at t = 0 is subtracted and
+       reported (3.6 % of the ten-year shift in ``static_nbti``).
+     - ``profile`` unit tests ``duty_never_above_stress`` (d = 0, 0.9, 0.99
+       and 1), ``stress_returns_initial_shift_at_t0``,
+       ``static_hand_calculation`` and ``cycle_check_bound``.
+   * - R19
+     - Two ``cravel`` processes of one cell under ``make -j`` shared run
+       folders, and a cache entry written in place could be read half
+       written.
+     - medium
+     - Run folders carry the process id, and every cache entry and output
+       is written under a temporary name and renamed into place.
+     - ``tests/concurrent_builds.rs``: two processes of one cell simulate
+       the same capacitance passes at once from an empty shared cache and
+       print equal figures; ``run`` unit tests
+       ``temporary_file_of_a_crashed_writer_is_never_read`` and
+       ``partial_entry_under_its_final_name_is_refused``.
    * - R20
      - The first list of unseen points never reached the load rows between
        the aged wire rows, the last two load columns at 80 to 160 ps, or 25

@@ -15,7 +15,7 @@ use cravel::derate;
 use cravel::wire::WireModel;
 use cravel::flow::{self, Setup};
 use cravel::model::{Edge, Error, Result};
-use cravel::profile::Profile;
+use cravel::profile::{Evaluation, Profile};
 use cravel::{fail, liberty, path, reference, sdc, setrc, verify};
 use cravel::mapping::{self, Library};
 use cravel::tool_log::{self, Tool};
@@ -331,10 +331,11 @@ pub fn library_name(corner: &str, profile: Option<&Profile>) -> String {
 
 fn cell_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: Option<&PathBuf>) -> Result<()> {
     let cell = CellDef::load(cell_path)?;
-    let profile = match profile_path {
-        Some(p) => Some(Profile::load(p)?),
+    let evaluation = match profile_path {
+        Some(p) => Some(Evaluation::load(p)?),
         None => None,
     };
+    let profile = evaluation.as_ref().map(|e| e.profile.clone());
     let wire = WireModel::load(&cli.wire)?;
     let cases = load_cases(cli, cell_path)?;
     let setup = Setup::new(corner, &cli.build, cli.jobs)?;
@@ -370,6 +371,9 @@ fn cell_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: Option<
         write(&cli.build.join("tables").join(&library).join(format!("{}.csv", cell.name)), &derate::write(&every))?;
     }
     let mut report = flow::report(&result, &cell.name, &library, &cases, profile.as_ref().map(|p| p.name.as_str()));
+    if let Some(evaluation) = &evaluation {
+        report.push_str(&evaluation.report());
+    }
     if profile.is_some() && !kept.is_empty() {
         let (least, greatest) = derate::spread(&kept, &cell.name)?;
         let _ = writeln!(

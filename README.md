@@ -8,12 +8,12 @@ The two commands below do all the work on a fresh machine of the project's kind.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the crate and the full library of the default profile in `build/full` (fresh `lib/cravel_tt.lib`, aged `lib/cravel_tt_eol_bti.lib`, the derate table `derate/cravel_tt_eol_bti.csv`, the SDC `sdc/cravel_tt_eol_bti.sdc` and the misses `misses/cravel_tt_eol_bti.txt`), runs the capacitance and gate-offset checks on its six cells, then runs `signoff` on it (`make signoff-full`) |
+| `make` | builds the crate and the full library in `build/full`: the fresh `lib/cravel_tt.lib`, and for each committed profile (`eol_bti`, `static_nbti`, `duty_nbti`) the aged `lib/cravel_tt_<profile>.lib`, the derate table `derate/cravel_tt_<profile>.csv`, the SDC `sdc/cravel_tt_<profile>.sdc` and the misses `misses/cravel_tt_<profile>.txt`; then it runs the capacitance and gate-offset checks on its six cells and `signoff` on every library (`make signoff-full`) |
 | `make test` | unit tests, the project's checks, both `signoff` runs whole on the CI sample, and the pending list |
 
 The full library holds the six cells DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_L, SDFHx2_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_SL and ICGx1_ASAP7_75t_R, and is built before a release. CI builds the sample DFFHQNx1_ASAP7_75t_R, DHLx2_ASAP7_75t_R and ICGx1_ASAP7_75t_R in `build/`, which covers the flip-flop, latch and clock-gate stimuli and both load grids. Both builds share the pass cache `build/cache`, so passes simulated for one are not simulated again for the other.
 
-`.ci/run` runs `make test`, which calls its stages (unit, libs, checks, misses, signoff, pending) one by one and prints the time of each. The unit stage is `cargo test --release`, which also runs the tests in `tests/*.rs` against the built binary. `make checks` runs the project's own checks, which are listed in `doc/characterisation.rst`, `doc/wires.rst` and `doc/outputs.rst`. `make misses` prints the misses list of each library and fails on a miss that does not stand on the pending list. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
+`make libs PROFILES="eol_bti static_nbti"` builds one aged library per profile beside the fresh one, and `make libs PROFILE=duty_nbti` one profile alone. The profiles and their forms are described in `doc/profiles.rst`. `.ci/run` runs `make test`, which calls its stages (unit, libs, checks, misses, signoff, pending) one by one on the profiles `eol_bti` and `static_nbti` and prints the time of each. The unit stage is `cargo test --release`, which also runs the tests in `tests/*.rs` against the built binary. `make checks` runs the project's own checks, which are listed in `doc/characterisation.rst`, `doc/wires.rst`, `doc/outputs.rst` and `doc/profiles.rst`. `make misses` prints the misses list of each library and fails on a miss that does not stand on the pending list. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
 
 ## 2 Tools
 
@@ -26,7 +26,7 @@ The tools below must be on the PATH. None of them is installed from a registry, 
 | `signoff` | sign-off of the written libraries |
 | OpenSTA (`sta`), Yosys | reading the written Liberty, SPEF and SDC files, the timed path and the mapping of a small counter (`make check-path`, `make check-mapping`), and the Liberty reading of `signoff` |
 
-`signoff` is the project's sign-off. A library is signed off only when the last line of `signoff run` reads SIGNOFF PASS. The configurations are `signoff/cravel.toml` (fresh library against the kit netlists and tables) and `signoff/cravel-aged.toml` (aged library against the DELVTRAND reference netlists of its profile) for the CI sample, and `signoff/cravel-full.toml` and `signoff/cravel-aged-full.toml` for the full library. Each includes a locked limits file that must not be edited.
+`signoff` is the project's sign-off. A library is signed off only when the last line of `signoff run` reads SIGNOFF PASS. The configurations are `signoff/cravel.toml` (fresh library against the kit netlists and tables) and `signoff/cravel-aged.toml` (each aged library against the DELVTRAND reference netlists of its profile, one corner `tt_<profile>` per profile) for the CI sample, and `signoff/cravel-full.toml` and `signoff/cravel-aged-full.toml` for the full library. Each includes a locked limits file that must not be edited.
 
 The kit is read from `$PDK_ROOT/asap7` and the platform from `$FLOW_HOME/platforms/asap7`. Nothing under either is copied into the repository.
 
