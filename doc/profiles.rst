@@ -155,42 +155,44 @@ Check                   Method
 6 Measured figures
 ==================
 
-The shifts and derate spreads of the CI cells per profile, from
-``make libs`` in a clone of commit 9f33d63 with the profile code of this
-part, are listed below. ICGx1_ASAP7_75t_R is left out under every profile,
-because its simulated ratio of the wire-path to the logic-path slowdown at
-(5 ps, 0.72 fF, 50 um) lies above 1 (1.0383, 1.0296 and 1.0213), and stands
-on the pending list.
+The derate spreads of the six cells per profile, from ``make all`` on
+commit cadca06 (8 cores, of which 2 held another build), are listed below.
+ICGx1_ASAP7_75t_R is left out under every profile, because its simulated
+ratio of the wire-path to the logic-path slowdown at (5 ps, 0.72 fF, 50 um)
+lies above 1 (1.0383, 1.0296 and 1.0213), and stands on the pending list.
+Every other cell is in all three libraries.
 
-===============  ======================  =========  =========
-Profile          Cell                    Least      Largest
-===============  ======================  =========  =========
-``eol_bti``      DFFHQNx1_ASAP7_75t_R    1.04344    1.19344
-``eol_bti``      DHLx2_ASAP7_75t_R       1.01789    1.33981
-``static_nbti``  DFFHQNx1_ASAP7_75t_R    1.03377    1.14994
-``static_nbti``  DHLx2_ASAP7_75t_R       1.01388    1.26564
-``duty_nbti``    DFFHQNx1_ASAP7_75t_R    1.02732    1.10879
-``duty_nbti``    DHLx2_ASAP7_75t_R       1.01449    1.19451
-===============  ======================  =========  =========
+======================  ===================  ===================  ===================
+Cell                    ``eol_bti``          ``static_nbti``      ``duty_nbti``
+======================  ===================  ===================  ===================
+DFFHQNx1_ASAP7_75t_R    1.04344 to 1.19344   1.03377 to 1.14994   1.02732 to 1.10879
+DFFHQNx3_ASAP7_75t_L    1.02365 to 1.14819   1.01839 to 1.11503   1.01342 to 1.08431
+SDFHx2_ASAP7_75t_R      1.02810 to 1.19367   1.02814 to 1.14983   1.02129 to 1.10889
+DHLx2_ASAP7_75t_R       1.01789 to 1.33981   1.01388 to 1.26564   1.01449 to 1.19451
+DLLx1_ASAP7_75t_SL      1.01773 to 1.22692   1.01395 to 1.17884   1.01028 to 1.13243
+======================  ===================  ===================  ===================
 
 An extra profile costs only its aged passes, because every fresh pass is in
-the cache. The aged passes of each extra profile, simulated on a tree where
-``eol_bti`` was built, are listed below against the 245 passes of a
-brute-force aged table of one arc with wires. The wall times were taken with
-4 ngspice jobs while another build held 2 of the 8 cores.
+the cache. The aged passes that ``make all`` simulated for each extra profile
+are listed below against the 245 passes of a brute-force aged table of one
+arc with wires. DHLx2 has two arcs, which share their passes.
 
-===============  ======================  ===========  ===========
-Profile          Cell (arcs)             Aged passes  Per arc
-===============  ======================  ===========  ===========
-``static_nbti``  DFFHQNx1_ASAP7_75t_R    107          107
-                 (1)
-``static_nbti``  DHLx2_ASAP7_75t_R (2)   122          61
-``static_nbti``  ICGx1_ASAP7_75t_R (1)   123          123
-``duty_nbti``    DFFHQNx1_ASAP7_75t_R    103          103
-                 (1)
-``duty_nbti``    DHLx2_ASAP7_75t_R (2)   110          55
-``duty_nbti``    ICGx1_ASAP7_75t_R (1)   111          111
-===============  ======================  ===========  ===========
+======================  ===============  ===============
+Cell                    ``static_nbti``  ``duty_nbti``
+======================  ===============  ===============
+DFFHQNx1_ASAP7_75t_R    107              103
+DFFHQNx3_ASAP7_75t_L    103              103
+SDFHx2_ASAP7_75t_R      115              114
+DHLx2_ASAP7_75t_R       122              110
+DLLx1_ASAP7_75t_SL      103              103
+ICGx1_ASAP7_75t_R       123              111
+======================  ===============  ===============
 
-``make libs PROFILE=static_nbti`` took 90 s and ``PROFILE=duty_nbti`` 72 s on
-that tree, for the three CI cells.
+On a tree where ``eol_bti`` was built, ``make libs PROFILE=static_nbti`` took
+90 s and ``PROFILE=duty_nbti`` 72 s for the three CI cells, with 4 ngspice
+jobs while another build held 2 of the 8 cores. ``make all`` with the three
+profiles took 12 min 28 s on 6 cores. The cache held the passes of the CI
+cells, so it simulated the fresh and ``eol_bti`` passes of DFFHQNx3, DLLx1
+and SDFHx2 (285, 285 and 315 fresh, 219, 160 and 168 aged) beside the two
+extra profiles of every cell. It ends in SIGNOFF PASS for the fresh library
+and SIGNOFF OPEN for the aged ones, on the three ICGx1 rows alone.
