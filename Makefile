@@ -207,16 +207,18 @@ misses: $(CRAVEL)
 	$(RUN) check misses --pending signoff/pending --corner $(CORNER) $(BUILD)/misses/$(FRESH).txt \
 	  $(PROFILES:%=$(BUILD)/misses/cravel_$(CORNER)_%.txt)
 # The counter is mapped to each written library, and OpenSTA links the netlist
-# with the same libraries. A tool that fails still leaves its log to the check.
+# with the same libraries and reads the SDC of each aged one. A tool that
+# fails still leaves its log to the check.
 check-mapping: $(CRAVEL)
 	mkdir -p $(BUILD)/mapping/kit
 	for name in $(KIT_LIBS); do \
 	  gzip -dc $(NLDM)/$$name.lib.gz > $(BUILD)/mapping/kit/$$name.lib || exit 1; \
 	done
-	for library in $(FRESH) $(AGED); do \
+	for library in $(FRESH) $(PROFILES:%=cravel_$(CORNER)_%); do \
 	  folder=$(BUILD)/mapping/$$library; \
 	  rm -rf $$folder && mkdir -p $$folder || exit 1; \
-	  export DESIGN=tests/cases/counter/counter.v WRITTEN=$(BUILD)/lib/$$library.lib KIT="$(KIT)" NETLIST=$$folder/counter.v; \
+	  derates=$(BUILD)/sdc/$$library.sdc; [ $$library = $(FRESH) ] && derates=; \
+	  export DESIGN=tests/cases/counter/counter.v WRITTEN=$(BUILD)/lib/$$library.lib KIT="$(KIT)" NETLIST=$$folder/counter.v DERATES=$$derates; \
 	  yosys -c synth/map.tcl > $$folder/yosys.log 2>&1; yosys_status=$$?; \
 	  sta -no_init -exit sta/mapped.tcl > $$folder/sta.log 2>&1; sta_status=$$?; \
 	  $(CRAVEL) check mapping --liberty $$WRITTEN $(KIT:%=--kit %) --yosys-log $$folder/yosys.log \

@@ -158,7 +158,8 @@ with each written library. Yosys runs ``synth/map.tcl``: ``dfflibmap`` takes
 the flip-flop and the latch from the written library, and ``abc`` maps the
 logic to the kit's RVT libraries AO, OA, SIMPLE and INVBUF of the same
 corner. OpenSTA then links the mapped netlist with the same libraries
-(``sta/mapped.tcl``). The check fails on any warning or error in either log,
+and reads the SDC of each aged library (``sta/mapped.tcl``), so that the
+SDC of every profile is read, not only the one of the timed path. The check fails on any warning or error in either log,
 on a log without its last line, on any internal cell left in the netlist,
 and unless every flip-flop and latch is a cell of the written library.
 

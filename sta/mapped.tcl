@@ -21,4 +21,9 @@ foreach library $::env(KIT) {
 read_verilog $::env(NETLIST)
 link_design counter
 
+# Cell derates of an aged library
+if {$::env(DERATES) ne ""} {
+  read_sdc $::env(DERATES)
+}
+
 puts "mapped.tcl: end"
