@@ -54,7 +54,7 @@ FULL_CELLS  := DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_L SDFHx2_ASAP7_75t_R DHLx
                DLLx1_ASAP7_75t_SL ICGx1_ASAP7_75t_R
 FULL        := build/full
 
-.PHONY: all libs aged test unit checks $(CHECKS) check-profiles misses signoff signoff-full pending bench samples clean
+.PHONY: all libs aged test unit checks $(CHECKS) misses signoff signoff-full pending bench samples clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -206,6 +206,7 @@ misses: $(CRAVEL)
 	cat $(AGED_MISSES) $(BUILD)/misses/$(AGED)/path.txt > $(BUILD)/misses/$(AGED).txt
 	$(RUN) check misses --pending signoff/pending --corner $(CORNER) $(BUILD)/misses/$(FRESH).txt \
 	  $(PROFILES:%=$(BUILD)/misses/cravel_$(CORNER)_%.txt)
+
 # The counter is mapped to each written library, and OpenSTA links the netlist
 # with the same libraries and reads the SDC of each aged one. A tool that
 # fails still leaves its log to the check.
