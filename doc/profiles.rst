@@ -196,3 +196,19 @@ cells, so it simulated the fresh and ``eol_bti`` passes of DFFHQNx3, DLLx1
 and SDFHx2 (285, 285 and 315 fresh, 219, 160 and 168 aged) beside the two
 extra profiles of every cell. It ends in SIGNOFF PASS for the fresh library
 and SIGNOFF OPEN for the aged ones, on the three ICGx1 rows alone.
+
+CI carries ``static_nbti`` beside ``eol_bti``. ``.ci/run`` on a clean clone of
+commit cadca06, on 2 cores while ``make all`` held the other 6, took
+26 min 47 s, against 21 min 11 s with ``eol_bti`` alone on commit 9f33d63.
+Its stages are listed below.
+
+==================  ===============  ===============
+Stage               cadca06 (s)      9f33d63 (s)
+==================  ===============  ===============
+``make unit``       148              116
+``make libs``       840              630
+``make checks``     329              255
+``make misses``     0                0
+``make signoff``    290              270
+``make pending``    0                0
+==================  ===============  ===============
