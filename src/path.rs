@@ -997,6 +997,12 @@ pub fn figures(plan: &PathPlan, raw: &Raw, vdd: f64, label: &str) -> Result<Vec<
 
 /// Every figure at the normal step against the same at half the step.
 pub fn half_step_check(normal: &[PathDelay], half: &[PathDelay], step_ps: f64, label: &str) -> Result<()> {
+    let shape = |rows: &[PathDelay]| -> Vec<(Edge, Vec<String>)> {
+        rows.iter().map(|r| (r.launch, r.columns.iter().map(|(c, _)| c.clone()).collect())).collect()
+    };
+    if normal.is_empty() || shape(normal) != shape(half) {
+        fail!("{}: the half-step run does not give the same launches and figures as the normal run", label);
+    }
     let mut misses = Vec::new();
     for (a, b) in normal.iter().zip(half) {
         for ((column, x), (_, y)) in a.columns.iter().zip(&b.columns) {
@@ -1616,6 +1622,14 @@ mod tests {
         finer[1].columns[3].1 += 0.011;
         let err = half_step_check(&rows, &finer, 2.5, "p").unwrap_err();
         assert!(err.0.contains("clk_to_out of the fall launch is 40.000 ps at a 2.5 ps step against 40.110 ps at 1.25 ps"), "{}", err);
+
+        // a run that lost a launch or a figure is never a pass
+        let message = "does not give the same launches and figures";
+        assert!(half_step_check(&rows, &rows[..1], 2.5, "p").unwrap_err().0.contains(message));
+        let mut short = rows.clone();
+        short[0].columns.pop();
+        assert!(half_step_check(&rows, &short, 2.5, "p").unwrap_err().0.contains(message));
+        assert!(half_step_check(&[], &[], 2.5, "p").unwrap_err().0.contains(message));
     }
 
     // result table
