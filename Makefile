@@ -68,6 +68,7 @@ all:
 	ln -sfn ../cache $(FULL)/cache
 	$(MAKE) --no-print-directory libs BUILD=$(FULL) CELLS="$(FULL_CELLS)" PROFILES="$(FULL_PROFILES)"
 	$(MAKE) --no-print-directory check-capacitance check-gate-offset BUILD=$(FULL) CELLS="$(FULL_CELLS)"
+	$(MAKE) --no-print-directory check-profile-cases BUILD=$(FULL) CELLS="$(FULL_CELLS)"
 	$(MAKE) --no-print-directory signoff-full
 
 # One aged library per profile, each with its own outputs, after the fresh

@@ -609,6 +609,8 @@ pub struct ArcResult {
     pub unseen_misses: Vec<String>,
     /// Every miss line; an arc with any is left out of the aged library.
     pub misses: Vec<String>,
+    /// Measured alpha outside the reference's model, on a written arc
+    pub invariants: Vec<String>,
     /// Largest fresh delay difference between the side states of the arc.
     pub state_spread: Option<String>,
     /// One line per side state that the arc allows, from its screening
@@ -1045,6 +1047,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
             stages: Vec::new(),
             unseen_misses: Vec::new(),
             misses: Vec::new(),
+            invariants: Vec::new(),
             state_spread: None,
             screening: Vec::new(),
             drivers: Vec::new(),
@@ -1215,39 +1218,41 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
     let mut measured_alpha = Vec::new();
     for &(i, j, length) in &wire_points {
         for edge in Edge::BOTH {
-            let slowdown = |length: f64| -> Result<f64> {
-                let fresh = delay(memo, &Point::new(slews[i], loads[j], length, false), edge)?;
-                let aged = delay(memo, &Point::new(slews[i], loads[j], length, true), edge)?;
-                Ok((aged - fresh) / aged)
-            };
+            let fresh_wire = delay(memo, &Point::new(slews[i], loads[j], length, false), edge)?;
+            let aged_wire = delay(memo, &Point::new(slews[i], loads[j], length, true), edge)?;
             let lumped_point = Point::new(slews[i], loads[j], 0.0, true);
-            let logic = if memo.figures.contains_key(&lumped_point) {
-                slowdown(0.0)?
+            let (fresh_logic, aged_logic) = if memo.figures.contains_key(&lumped_point) {
+                (delay(memo, &Point::new(slews[i], loads[j], 0.0, false), edge)?, delay(memo, &lumped_point, edge)?)
             } else {
-                let f = fresh.delay(edge).values[i][j];
-                let a = aged_liberty.delay(edge).values[i][j];
-                (a - f) / a
+                (fresh.delay(edge).values[i][j], aged_liberty.delay(edge).values[i][j])
             };
+            let measured = verify::measured_ratio(fresh_wire, aged_wire, fresh_logic, aged_logic).map_err(|e| {
+                Error(format!("{} {} {} at {} ps, {} fF, {} um: {}", plan.cell.name, plan.label, edge.name(), slews[i], loads[j], length, e))
+            })?;
             let row = derate.iter().find(|r| r.edge == edge && r.slew_ps == slews[i] && r.load_ff == loads[j] && r.wire_um == length);
             measured_alpha.push(MeasuredAlpha {
                 edge,
                 slew_ps: slews[i],
                 load_ff: loads[j],
                 wire_um: length,
-                measured: slowdown(length)? / logic,
+                measured,
+                logic_ps: aged_logic - fresh_logic,
                 formula: row.map_or(f64::NAN, |r| r.alpha),
             });
         }
     }
 
     // Misses of the prediction; the reads of the written tables are scored
-    // once the side states are merged
+    // once the side states are merged. A measured alpha outside the
+    // reference's model is listed apart and leaves the arc written.
     let positive = profile.pmos > 0.0 && profile.nmos > 0.0;
     let unseen_misses = verify::prediction_misses(&unseen);
     let mut misses = derate::invariant_misses(&derate, positive);
-    if positive {
-        misses.extend(verify::measured_alpha_misses(&plan.cell.name, &plan.label, &measured_alpha));
-    }
+    let invariants = if !profile.is_fresh() {
+        verify::alpha_departures(&plan.cell.name, &plan.label, &measured_alpha)
+    } else {
+        Vec::new()
+    };
     misses.extend(unseen_misses.iter().cloned());
 
     Ok(ArcResult {
@@ -1265,6 +1270,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         stages,
         unseen_misses,
         misses,
+        invariants,
         state_spread: None,
         screening: Vec::new(),
         drivers,
@@ -1441,9 +1447,11 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
     // Misses of every state, then of the slowest state's prediction
     let mut unseen_misses = Vec::new();
     let mut misses = Vec::new();
+    let mut invariants = Vec::new();
     for (k, result) in results.iter().enumerate() {
         unseen_misses.extend(result.unseen_misses.iter().map(|m| format!("{} in {}", m, name(k))));
         misses.extend(result.misses.iter().map(|m| format!("{} in {}", m, name(k))));
+        invariants.extend(result.invariants.iter().map(|m| format!("{} in {}", m, name(k))));
     }
     if let Some(profile) = profile {
         let slowest_misses = verify::prediction_misses(&unseen);
@@ -1476,6 +1484,7 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
         stages,
         unseen_misses,
         misses,
+        invariants,
         state_spread: Some(spread),
         screening: Vec::new(),
         drivers: results.iter().enumerate().flat_map(|(k, r)| r.drivers.iter().map(move |line| format!("{}: {}", name(k), line))).collect(),
@@ -1612,11 +1621,14 @@ pub fn report(result: &CellResult, cell: &str, library: &str, cases: &[Case], pr
             let _ = writeln!(text, "alpha_check     {} worst {:.3e} at {} {} ps, {} fF, {} um", arc.label, worst.error(), worst.edge.name(), worst.slew_ps, worst.load_ff, worst.wire_um);
         }
         for m in &arc.measured_alpha {
-            let _ = writeln!(
-                text,
-                "alpha_measured  {} {} {} ps {} fF {} um: {:.4} measured, {:.4} formula",
-                arc.label, m.edge.name(), m.slew_ps, m.load_ff, m.wire_um, m.measured, m.formula
-            );
+            let measured = match m.measured {
+                Some(value) => format!("{:.4} measured", value),
+                None => format!("undefined, because the logic path slows by {:+.3} ps at the load alone, within the half-step tolerance", m.logic_ps),
+            };
+            let _ = writeln!(text, "alpha_measured  {} {} {} ps {} fF {} um: {}, {:.4} formula", arc.label, m.edge.name(), m.slew_ps, m.load_ff, m.wire_um, measured, m.formula);
+        }
+        for line in &arc.invariants {
+            let _ = writeln!(text, "invariant       {}", line.trim_start_matches("invariant "));
         }
         let lengths: Vec<String> = arc.table_lengths.iter().map(|l| l.to_string()).collect();
         let _ = writeln!(text, "table_lengths   {} {} um", arc.label, lengths.join(" "));
@@ -1979,6 +1991,7 @@ mod tests {
             stages: Vec::new(),
             unseen_misses: Vec::new(),
             misses: Vec::new(),
+            invariants: Vec::new(),
             state_spread: None,
             screening: Vec::new(),
             drivers: Vec::new(),

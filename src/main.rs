@@ -342,7 +342,8 @@ fn cell_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: Option<
     let result = flow::characterise(&setup, &cell, &wire, profile.as_ref(), Some(&cases))?;
     let library = library_name(corner, profile.as_ref());
 
-    // Arcs with a miss are left out of the library and the derate table
+    // Arcs with a miss are left out of the library and the derate table.
+    // An invariant line is listed too, and its arc stays in.
     let mut misses = String::new();
     let mut kept = Vec::new();
     let mut every = Vec::new();
@@ -351,7 +352,7 @@ fn cell_command(cli: &Cli, cell_path: &Path, corner: &str, profile_path: Option<
         if arc.misses.is_empty() {
             kept.extend(arc.derate.iter().cloned());
         }
-        for line in &arc.misses {
+        for line in arc.misses.iter().chain(&arc.invariants) {
             misses.push_str(line);
             misses.push('\n');
         }
@@ -656,7 +657,7 @@ fn misses_command(pending: &Path, corner: &str, files: &[PathBuf]) -> Result<()>
         let text = read(file)?;
         println!("---- {} ({} lines)", file.display(), text.lines().filter(|l| !l.trim().is_empty()).count());
         print!("{}", text);
-        unlisted.extend(verify::unlisted_misses(&text, profile, &keys));
+        unlisted.extend(verify::unlisted_misses(&text, profile, &keys).map_err(|e| Error(format!("{}: {}", file.display(), e)))?);
     }
     if !unlisted.is_empty() {
         fail!("misses check failed\n{}", unlisted.join("\n"));

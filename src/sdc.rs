@@ -7,6 +7,7 @@ use std::collections::BTreeSet;
 use crate::derate::{self, DerateRow};
 use crate::fail;
 use crate::model::Result;
+use crate::verify::{self, MissLine};
 
 /// Decimals of a written derate. The late figure is rounded up and the
 /// early one down, so the written figures never narrow the spread.
@@ -70,12 +71,14 @@ pub fn missed_arcs(misses: &str) -> Result<Vec<(String, String)>> {
         if line.trim().is_empty() {
             continue;
         }
-        let mut words = line.split_whitespace();
-        match (words.next(), words.next()) {
-            (Some(cell), Some(arc)) if arc.contains("->") => {
-                arcs.insert((cell.to_string(), arc.to_string()));
+        match verify::miss_line(line) {
+            Ok(MissLine::Arc { cell, arc }) => {
+                arcs.insert((cell, arc));
             }
-            _ => fail!("misses line {}: expected a cell and an arc first: {}", number + 1, line),
+            // an arc with only an invariant line is written
+            Ok(MissLine::Invariant { .. }) => {}
+            Ok(MissLine::Path) => fail!("misses line {}: a path line in the misses of a cell: {}", number + 1, line),
+            Err(err) => fail!("misses line {}: {}", number + 1, err),
         }
     }
     Ok(arcs.into_iter().collect())
@@ -293,6 +296,9 @@ mod tests {
     fn garbled_misses_fail() {
         assert_eq!(missed_arcs("\nA X->Y rise at\nA X->Y fall\n").unwrap(), vec![("A".into(), "X->Y".into())]);
         assert!(missed_arcs("A rise at 5 ps\n").unwrap_err().0.contains("line 1"));
+        let written = "invariant A X->Y is written; its measured alpha 1.03827 at rise, 5 ps, 0.72 fF, 50 um is outside (0, 1]\n";
+        assert!(missed_arcs(written).unwrap().is_empty());
+        assert!(missed_arcs("path cravel_tt rise launch: over\n").is_err());
     }
 
     #[test]

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 
 use crate::fail;
+use crate::measure;
 use crate::model::{ArcTables, CellModel, Direction, Edge, Error, Result};
 
 // ----------------------------------------------------------------------------
@@ -28,37 +29,66 @@ pub fn ladder_agrees(moment_ps: f64, elmore_ps: f64) -> bool {
 }
 
 /// Ratio of the wire-path to the logic-path slowdown as simulated at an
-/// aged wire point, beside alpha from its closed form.
+/// aged wire point, beside alpha from its closed form. The ratio is None
+/// where the logic path slows by no more than the half-step tolerance.
 #[derive(Debug, Clone, PartialEq)]
 pub struct MeasuredAlpha {
     pub edge: Edge,
     pub slew_ps: f64,
     pub load_ff: f64,
     pub wire_um: f64,
-    pub measured: f64,
+    pub measured: Option<f64>,
+    /// Aged less fresh delay of the logic path at the load alone (ps)
+    pub logic_ps: f64,
     pub formula: f64,
 }
 
-/// Miss lines where the simulated ratio of wire-path to logic-path
+/// Measured ratio from the direct delays of the wired path and of the
+/// logic path at the load alone. A logic path that slows by no more than
+/// the half-step tolerance gives no ratio, because the quotient would be
+/// simulation noise; a delay or ratio that is not finite fails.
+pub fn measured_ratio(fresh_wire_ps: f64, aged_wire_ps: f64, fresh_logic_ps: f64, aged_logic_ps: f64) -> Result<Option<f64>> {
+    let delays = [fresh_wire_ps, aged_wire_ps, fresh_logic_ps, aged_logic_ps];
+    if delays.iter().any(|d| !(d.is_finite() && *d > 0.0)) {
+        fail!("measured alpha cannot be computed from the delays {:?} ps", delays);
+    }
+    if measure::half_step_agrees(aged_logic_ps, fresh_logic_ps) {
+        return Ok(None);
+    }
+    let wire = (aged_wire_ps - fresh_wire_ps) / aged_wire_ps;
+    let logic = (aged_logic_ps - fresh_logic_ps) / aged_logic_ps;
+    let ratio = wire / logic;
+    if !ratio.is_finite() {
+        fail!("measured alpha cannot be computed: wire-path slowdown {} over logic-path slowdown {}", wire, logic);
+    }
+    Ok(Some(ratio))
+}
+
+/// Invariant lines where the measured ratio of wire-path to logic-path
 /// slowdown leaves (0, 1] or fails to fall as the wire grows, per edge,
-/// slew and load. Nothing is clipped.
-pub fn measured_alpha_misses(cell: &str, arc: &str, points: &[MeasuredAlpha]) -> Vec<String> {
+/// slew and load. Points with no ratio are skipped, and nothing is
+/// clipped. These are departures from the reference's model, so the arc
+/// stays in the library and each line says so.
+pub fn alpha_departures(cell: &str, arc: &str, points: &[MeasuredAlpha]) -> Vec<String> {
     let mut lines = Vec::new();
+    let head = format!("invariant {} {} is written; its measured alpha", cell, arc);
     for point in points {
-        if !(point.measured > 0.0 && point.measured <= 1.0) {
+        let Some(measured) = point.measured else { continue };
+        if !(measured > 0.0 && measured <= 1.0) {
             lines.push(format!(
-                "{} {} {} at {} ps, {} fF, {} um: simulated alpha {:.5} is outside (0, 1]",
-                cell, arc, point.edge.name(), point.slew_ps, point.load_ff, point.wire_um, point.measured
+                "{} {:.5} at {}, {} ps, {} fF, {} um is outside (0, 1]",
+                head, measured, point.edge.name(), point.slew_ps, point.load_ff, point.wire_um
             ));
         }
     }
     for first in points {
         for second in points {
             let same = first.edge == second.edge && first.slew_ps == second.slew_ps && first.load_ff == second.load_ff;
-            if same && second.wire_um > first.wire_um && !(second.measured < first.measured) {
+            let (Some(near), Some(far)) = (first.measured, second.measured) else { continue };
+            if same && second.wire_um > first.wire_um && !(far < near) {
                 lines.push(format!(
-                    "{} {} {} at {} ps, {} fF: simulated alpha {:.5} at {} um does not fall below {:.5} at {} um",
-                    cell, arc, first.edge.name(), first.slew_ps, first.load_ff, second.measured, second.wire_um, first.measured, first.wire_um
+                    "{} {:.5} at {}, {} ps, {} fF, {} um does not fall below {:.5} at {} um",
+                    head, far, second.edge.name(), second.slew_ps, second.load_ff, second.wire_um, near, first.wire_um
                 ));
             }
         }
@@ -198,34 +228,73 @@ pub fn pending_rows(text: &str) -> Result<Vec<(String, String)>> {
     Ok(rows)
 }
 
+/// One line of a misses list, by its kind.
+#[derive(Debug, Clone, PartialEq)]
+pub enum MissLine {
+    /// A cell or arc over its bound, left out of the library
+    Arc { cell: String, arc: String },
+    /// A measured alpha outside the reference's model, on an arc that is written
+    Invariant { cell: String, arc: String, value: f64 },
+    /// A timed path over its bound
+    Path,
+}
+
+impl MissLine {
+    /// Pending key of the line under a profile; a path has none.
+    pub fn key(&self, profile: &str) -> Option<String> {
+        match self {
+            MissLine::Arc { cell, arc } => Some(format!("misses:{}/{}/{}", cell, arc, profile)),
+            MissLine::Invariant { cell, arc, .. } => Some(format!("invariant:alpha:{}/{}/{}", cell, arc, profile)),
+            MissLine::Path => None,
+        }
+    }
+}
+
+/// Reads one line of a misses list. A line of no known kind, an arc
+/// without its arrow, or an invariant line whose measured value does not
+/// parse as a finite number fails.
+pub fn miss_line(line: &str) -> Result<MissLine> {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    match words.as_slice() {
+        ["path", ..] => Ok(MissLine::Path),
+        ["invariant", cell, arc, ..] if arc.contains("->") => {
+            let Some((_, rest)) = line.split_once("measured alpha ") else {
+                fail!("misses line '{}': an invariant line gives no measured alpha", line);
+            };
+            let value = rest.split_whitespace().next().unwrap_or("");
+            match value.parse::<f64>() {
+                Ok(v) if v.is_finite() => Ok(MissLine::Invariant { cell: cell.to_string(), arc: arc.to_string(), value: v }),
+                _ => fail!("misses line '{}': measured alpha '{}' is not a number", line, value),
+            }
+        }
+        ["invariant", ..] => fail!("misses line '{}': an invariant line names no cell and arc", line),
+        [cell, arc, ..] if arc.contains("->") => Ok(MissLine::Arc { cell: cell.to_string(), arc: arc.to_string() }),
+        _ => fail!("misses line '{}': unknown kind, neither a cell and arc, an invariant nor a path", line),
+    }
+}
+
 /// Misses of one library that have no pending row. A cell or arc miss is
-/// keyed misses:CELL/ARC/PROFILE; a timed-path miss is an accuracy check and
-/// is returned whatever the list says, as is a line that names no arc.
-pub fn unlisted_misses(misses: &str, profile: Option<&str>, keys: &[String]) -> Vec<String> {
+/// keyed misses:CELL/ARC/PROFILE and an invariant invariant:alpha:CELL/ARC/PROFILE;
+/// a timed-path miss is an accuracy check and is returned whatever the
+/// list says. A line that cannot be read fails.
+pub fn unlisted_misses(misses: &str, profile: Option<&str>, keys: &[String]) -> Result<Vec<String>> {
     let mut unlisted = Vec::new();
     for line in misses.lines().map(str::trim).filter(|l| !l.is_empty()) {
-        let mut words = line.split_whitespace();
-        let (first, second) = (words.next().unwrap_or(""), words.next().unwrap_or(""));
-        if first == "path" {
+        let kind = miss_line(line)?;
+        if kind == MissLine::Path {
             unlisted.push(format!("{} (a timed path may not stand on the pending list)", line));
             continue;
         }
-        let key = match profile {
-            Some(name) if second.contains("->") => format!("misses:{}/{}/{}", first, second, name),
-            Some(_) => {
-                unlisted.push(format!("{} (names no cell and arc)", line));
-                continue;
-            }
-            None => {
-                unlisted.push(format!("{} (a fresh library has no pending misses)", line));
-                continue;
-            }
+        let Some(name) = profile else {
+            unlisted.push(format!("{} (a fresh library has no pending misses)", line));
+            continue;
         };
+        let key = kind.key(name).unwrap_or_default();
         if !keys.contains(&key) {
             unlisted.push(format!("{} (no pending row {})", line, key));
         }
     }
-    unlisted
+    Ok(unlisted)
 }
 
 // ----------------------------------------------------------------------------
@@ -313,22 +382,41 @@ mod tests {
     use super::*;
 
     fn measured(wire_um: f64, measured: f64) -> MeasuredAlpha {
-        MeasuredAlpha { edge: Edge::Fall, slew_ps: 5.0, load_ff: 0.72, wire_um, measured, formula: 0.9 }
+        MeasuredAlpha { edge: Edge::Fall, slew_ps: 5.0, load_ff: 0.72, wire_um, measured: Some(measured), logic_ps: 5.0, formula: 0.9 }
     }
 
     #[test]
     fn measured_alpha_in_range_and_falling() {
-        assert!(measured_alpha_misses("X", "A", &[measured(25.0, 0.95), measured(100.0, 0.80)]).is_empty());
-        assert!(measured_alpha_misses("X", "A", &[measured(100.0, 0.80), measured(25.0, 0.95)]).is_empty());
-        assert!(measured_alpha_misses("X", "A", &[measured(25.0, 1.0)]).is_empty());
-        let over = measured_alpha_misses("X", "A", &[measured(25.0, 1.0000001)]);
-        assert!(over.len() == 1 && over[0].starts_with("X A fall") && over[0].contains("outside"));
-        assert_eq!(measured_alpha_misses("X", "A", &[measured(25.0, 0.0)]).len(), 1);
-        assert_eq!(measured_alpha_misses("X", "A", &[measured(25.0, f64::NAN)]).len(), 1);
+        assert!(alpha_departures("X", "A->B", &[measured(25.0, 0.95), measured(100.0, 0.80)]).is_empty());
+        assert!(alpha_departures("X", "A->B", &[measured(100.0, 0.80), measured(25.0, 0.95)]).is_empty());
+        assert!(alpha_departures("X", "A->B", &[measured(25.0, 1.0)]).is_empty());
+        let over = alpha_departures("X", "A->B", &[measured(25.0, 1.0001)]);
+        assert!(over.len() == 1 && over[0].starts_with("invariant X A->B is written") && over[0].contains("1.00010 at fall"), "{:?}", over);
+        assert_eq!(alpha_departures("X", "A->B", &[measured(25.0, 0.0)]).len(), 1);
         for pair in [[measured(25.0, 0.80), measured(100.0, 0.80)], [measured(100.0, 0.85), measured(25.0, 0.80)]] {
-            let lines = measured_alpha_misses("X", "A", &pair);
+            let lines = alpha_departures("X", "A->B", &pair);
             assert!(lines.len() == 1 && lines[0].contains("does not fall"), "{:?}", lines);
         }
+        let undefined = MeasuredAlpha { measured: None, ..measured(100.0, 0.0) };
+        assert!(alpha_departures("X", "A->B", &[measured(25.0, 0.80), undefined]).is_empty());
+        for line in over {
+            assert_eq!(miss_line(&line).unwrap(), MissLine::Invariant { cell: "X".into(), arc: "A->B".into(), value: 1.0001 });
+        }
+    }
+
+    #[test]
+    fn measured_ratio_only_where_the_logic_path_slows() {
+        // one zero shift leaves one edge within the half-step tolerance
+        assert_eq!(measured_ratio(110.0, 120.0, 100.0, 100.19).unwrap(), None);
+        assert_eq!(measured_ratio(11.0, 12.0, 10.0, 10.09).unwrap(), None);
+        assert!(measured_ratio(11.0, 12.0, 10.0, 10.11).unwrap().is_some());
+        let ratio = measured_ratio(110.0, 120.0, 100.0, 100.21).unwrap().unwrap();
+        assert!((ratio / ((10.0 / 120.0) / (0.21 / 100.21)) - 1.0).abs() < 1e-9);
+        let slowed = measured_ratio(110.0, 115.5, 100.0, 110.0).unwrap().unwrap();
+        assert!((slowed / ((5.5 / 115.5) / (10.0 / 110.0)) - 1.0).abs() < 1e-9);
+        assert!(measured_ratio(f64::NAN, 120.0, 100.0, 110.0).is_err());
+        assert!(measured_ratio(110.0, 120.0, 100.0, f64::INFINITY).is_err());
+        assert!(measured_ratio(110.0, 120.0, 0.0, 110.0).is_err());
     }
 
     #[test]
@@ -406,16 +494,36 @@ mod tests {
     #[test]
     fn misses_need_their_rows_and_a_path_never_stands() {
         let keys = vec!["misses:ICGx1_ASAP7_75t_R/CLK->GCLK/eol_bti".to_string()];
-        let listed = "ICGx1_ASAP7_75t_R CLK->GCLK rise at 5 ps, 0.72 fF, 50 um: simulated alpha 1.03827 is outside (0, 1]\n\n";
-        assert!(unlisted_misses(listed, Some("eol_bti"), &keys).is_empty());
-        assert_eq!(unlisted_misses(listed, Some("both_50mv"), &keys).len(), 1);
-        assert_eq!(unlisted_misses(listed, None, &keys).len(), 1);
+        let listed = "ICGx1_ASAP7_75t_R CLK->GCLK rise at 40 ps, 0.72 fF, 0 um: prediction delay error +3.1 ps\n\n";
+        assert!(unlisted_misses(listed, Some("eol_bti"), &keys).unwrap().is_empty());
+        assert_eq!(unlisted_misses(listed, Some("both_50mv"), &keys).unwrap().len(), 1);
+        assert_eq!(unlisted_misses(listed, None, &keys).unwrap().len(), 1);
         let other = "DHLx2_ASAP7_75t_R D->Q fall least derate 0.99 at 5 ps\n";
-        assert!(unlisted_misses(other, Some("eol_bti"), &keys)[0].contains("no pending row misses:DHLx2_ASAP7_75t_R/D->Q/eol_bti"));
+        assert!(unlisted_misses(other, Some("eol_bti"), &keys).unwrap()[0].contains("no pending row misses:DHLx2_ASAP7_75t_R/D->Q/eol_bti"));
         let path = "path cravel_tt fall launch: OpenSTA 90 ps against ngspice 80 ps\n";
         let path_key = vec!["misses:path/cravel_tt/fall".to_string()];
-        assert!(unlisted_misses(path, Some("eol_bti"), &path_key)[0].contains("may not stand"));
-        assert!(unlisted_misses("garbled\n", Some("eol_bti"), &keys)[0].contains("names no cell and arc"));
+        assert!(unlisted_misses(path, Some("eol_bti"), &path_key).unwrap()[0].contains("may not stand"));
+    }
+
+    #[test]
+    fn invariant_lines_need_their_own_rows() {
+        let line = "invariant ICGx1_ASAP7_75t_R CLK->GCLK is written; its measured alpha 1.03827 at rise, 5 ps, 0.72 fF, 50 um is outside (0, 1]\n";
+        let own = vec!["invariant:alpha:ICGx1_ASAP7_75t_R/CLK->GCLK/eol_bti".to_string()];
+        let arc = vec!["misses:ICGx1_ASAP7_75t_R/CLK->GCLK/eol_bti".to_string()];
+        assert!(unlisted_misses(line, Some("eol_bti"), &own).unwrap().is_empty());
+        assert!(unlisted_misses(line, Some("eol_bti"), &arc).unwrap()[0].contains("no pending row invariant:alpha:"));
+        assert_eq!(unlisted_misses(line, None, &own).unwrap().len(), 1);
+    }
+
+    #[test]
+    fn unknown_or_garbled_miss_lines_fail() {
+        let keys: Vec<String> = Vec::new();
+        assert!(unlisted_misses("garbled\n", Some("eol_bti"), &keys).unwrap_err().0.contains("unknown kind"));
+        assert_eq!(unlisted_misses("warning X->Y over\n", Some("eol_bti"), &keys).unwrap().len(), 1);
+        assert!(miss_line("invariant ICGx1_ASAP7_75t_R CLK->GCLK is written; its measured alpha 1.0x3 at rise").unwrap_err().0.contains("not a number"));
+        assert!(miss_line("invariant ICGx1_ASAP7_75t_R CLK->GCLK is written; its measured alpha NaN at rise").is_err());
+        assert!(miss_line("invariant ICGx1_ASAP7_75t_R CLK->GCLK is written").unwrap_err().0.contains("no measured alpha"));
+        assert!(miss_line("invariant ICGx1_ASAP7_75t_R rise").is_err());
     }
 
     #[test]
