@@ -1248,11 +1248,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
     let positive = profile.pmos > 0.0 && profile.nmos > 0.0;
     let unseen_misses = verify::prediction_misses(&unseen);
     let mut misses = derate::invariant_misses(&derate, positive);
-    let invariants = if !profile.is_fresh() {
-        verify::alpha_departures(&plan.cell.name, &plan.label, &measured_alpha)
-    } else {
-        Vec::new()
-    };
+    let invariants = verify::alpha_departures(&plan.cell.name, &plan.label, profile, &measured_alpha);
     misses.extend(unseen_misses.iter().cloned());
 
     Ok(ArcResult {

@@ -5,6 +5,7 @@
 use crate::fail;
 use crate::measure;
 use crate::model::{ArcTables, CellModel, Direction, Edge, Error, Result};
+use crate::profile::Profile;
 
 // ----------------------------------------------------------------------------
 // Bounds
@@ -69,8 +70,11 @@ pub fn measured_ratio(fresh_wire_ps: f64, aged_wire_ps: f64, fresh_logic_ps: f64
 /// slew and load. Points with no ratio are skipped, and nothing is
 /// clipped. These are departures from the reference's model, so the arc
 /// stays in the library and each line says so.
-pub fn alpha_departures(cell: &str, arc: &str, points: &[MeasuredAlpha]) -> Vec<String> {
+pub fn alpha_departures(cell: &str, arc: &str, profile: &Profile, points: &[MeasuredAlpha]) -> Vec<String> {
     let mut lines = Vec::new();
+    if profile.is_fresh() {
+        return lines;
+    }
     let head = format!("invariant {} {} is written; its measured alpha", cell, arc);
     for point in points {
         let Some(measured) = point.measured else { continue };
@@ -381,27 +385,43 @@ pub fn capacitance_agrees(charge_ff: f64, rc_ff: f64) -> Result<f64> {
 mod tests {
     use super::*;
 
+    fn eol() -> Profile {
+        Profile { name: "eol_bti".into(), pmos: 0.05, nmos: 0.025 }
+    }
+
     fn measured(wire_um: f64, measured: f64) -> MeasuredAlpha {
         MeasuredAlpha { edge: Edge::Fall, slew_ps: 5.0, load_ff: 0.72, wire_um, measured: Some(measured), logic_ps: 5.0, formula: 0.9 }
     }
 
     #[test]
     fn measured_alpha_in_range_and_falling() {
-        assert!(alpha_departures("X", "A->B", &[measured(25.0, 0.95), measured(100.0, 0.80)]).is_empty());
-        assert!(alpha_departures("X", "A->B", &[measured(100.0, 0.80), measured(25.0, 0.95)]).is_empty());
-        assert!(alpha_departures("X", "A->B", &[measured(25.0, 1.0)]).is_empty());
-        let over = alpha_departures("X", "A->B", &[measured(25.0, 1.0001)]);
+        assert!(alpha_departures("X", "A->B", &eol(), &[measured(25.0, 0.95), measured(100.0, 0.80)]).is_empty());
+        assert!(alpha_departures("X", "A->B", &eol(), &[measured(100.0, 0.80), measured(25.0, 0.95)]).is_empty());
+        assert!(alpha_departures("X", "A->B", &eol(), &[measured(25.0, 1.0)]).is_empty());
+        let over = alpha_departures("X", "A->B", &eol(), &[measured(25.0, 1.0001)]);
         assert!(over.len() == 1 && over[0].starts_with("invariant X A->B is written") && over[0].contains("1.00010 at fall"), "{:?}", over);
-        assert_eq!(alpha_departures("X", "A->B", &[measured(25.0, 0.0)]).len(), 1);
+        assert_eq!(alpha_departures("X", "A->B", &eol(), &[measured(25.0, 0.0)]).len(), 1);
         for pair in [[measured(25.0, 0.80), measured(100.0, 0.80)], [measured(100.0, 0.85), measured(25.0, 0.80)]] {
-            let lines = alpha_departures("X", "A->B", &pair);
+            let lines = alpha_departures("X", "A->B", &eol(), &pair);
             assert!(lines.len() == 1 && lines[0].contains("does not fall"), "{:?}", lines);
         }
         let undefined = MeasuredAlpha { measured: None, ..measured(100.0, 0.0) };
-        assert!(alpha_departures("X", "A->B", &[measured(25.0, 0.80), undefined]).is_empty());
+        assert!(alpha_departures("X", "A->B", &eol(), &[measured(25.0, 0.80), undefined]).is_empty());
         for line in over {
             assert_eq!(miss_line(&line).unwrap(), MissLine::Invariant { cell: "X".into(), arc: "A->B".into(), value: 1.0001 });
         }
+    }
+
+    #[test]
+    fn one_zero_shift_checks_the_edge_that_slows() {
+        let pmos_only = Profile { name: "pmos".into(), pmos: 0.05, nmos: 0.0 };
+        let zero = Profile { name: "zero".into(), pmos: 0.0, nmos: 0.0 };
+        let rise = MeasuredAlpha { edge: Edge::Rise, ..measured(50.0, 1.2) };
+        let fall = MeasuredAlpha { measured: measured_ratio(110.0, 110.5, 100.0, 100.05).unwrap(), ..measured(50.0, 0.0) };
+        assert_eq!(fall.measured, None);
+        let lines = alpha_departures("X", "A->B", &pmos_only, &[rise.clone(), fall.clone()]);
+        assert!(lines.len() == 1 && lines[0].contains("at rise"), "{:?}", lines);
+        assert!(alpha_departures("X", "A->B", &zero, &[rise, fall]).is_empty());
     }
 
     #[test]
