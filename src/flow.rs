@@ -886,6 +886,7 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
             timing_sense: arc.timing_sense.clone(),
             when: arc.when.clone(),
             sdf_cond: arc.sdf_cond.clone(),
+            template: liberty::delay_template_name(&result.fresh.cell_rise),
             tables: tables.clone(),
         };
         timing_arcs.push(timing(&result.fresh));

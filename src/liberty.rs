@@ -1022,8 +1022,8 @@ fn unit_text(unit: &Unit) -> String {
     format!("{}{}", exact(unit.0), unit.1)
 }
 
-/// Name of the delay template written into every table of `write_cell`.
-/// The header must declare it with the variables input_net_transition and
+/// Name of the delay template of a table on the platform grid. The header
+/// must declare it with the variables input_net_transition and
 /// total_output_net_capacitance, as delay_template_7x7 of the platform does.
 pub fn delay_template_name(table: &Table) -> String {
     format!(
@@ -1122,12 +1122,9 @@ pub fn write_header(library_name: &str, header: &Header) -> String {
     out
 }
 
-fn write_table(out: &mut String, name: &str, table: &Table) {
+fn write_table(out: &mut String, name: &str, template: &str, table: &Table) {
     let pad = "        ";
-    out.push_str(&format!(
-        "{pad}{name} ({}) {{\n",
-        delay_template_name(table)
-    ));
+    out.push_str(&format!("{pad}{name} ({template}) {{\n"));
     out.push_str(&format!(
         "{pad}  index_1 (\"{}\");\n",
         joined(&table.index_1, rounded)
@@ -1257,10 +1254,10 @@ pub fn write_cell(cell: &CellModel) -> String {
             if let Some(condition) = &arc.sdf_cond {
                 line(&mut out, format!("        sdf_cond : \"{condition}\";"));
             }
-            write_table(&mut out, "cell_rise", &arc.tables.cell_rise);
-            write_table(&mut out, "rise_transition", &arc.tables.rise_transition);
-            write_table(&mut out, "cell_fall", &arc.tables.cell_fall);
-            write_table(&mut out, "fall_transition", &arc.tables.fall_transition);
+            write_table(&mut out, "cell_rise", &arc.template, &arc.tables.cell_rise);
+            write_table(&mut out, "rise_transition", &arc.template, &arc.tables.rise_transition);
+            write_table(&mut out, "cell_fall", &arc.template, &arc.tables.cell_fall);
+            write_table(&mut out, "fall_transition", &arc.template, &arc.tables.fall_transition);
             line(&mut out, "      }".to_string());
         }
         line(&mut out, "    }".to_string());
@@ -1648,6 +1645,7 @@ fn arc_from(
         statement.line
     ));
     let mut tables: Vec<(&str, Table)> = Vec::new();
+    let mut template: Option<&str> = None;
 
     for item in statement.body() {
         match &item.kind {
@@ -1671,6 +1669,16 @@ fn arc_from(
                         item.name,
                         fields.owner
                     );
+                }
+                let name = item.group_name()?;
+                match template {
+                    Some(first) if first != name => fail!(
+                        "line {}: `{}` names template `{name}`, and an earlier table of {} names `{first}`",
+                        item.line,
+                        item.name,
+                        fields.owner
+                    ),
+                    _ => template = Some(name),
                 }
                 tables.push((&item.name, table_from(item, templates)?));
             }
@@ -1703,6 +1711,7 @@ fn arc_from(
         timing_sense: fields.text("timing_sense")?.to_string(),
         when: filled(&fields, "when")?,
         sdf_cond: filled(&fields, "sdf_cond")?,
+        template: template.unwrap_or_default().to_string(),
         tables: arc_tables,
     })
 }
@@ -2321,6 +2330,7 @@ mod tests {
             timing_sense: timing_sense.to_string(),
             when: None,
             sdf_cond: None,
+            template: "delay_template_3x3".to_string(),
             tables: ArcTables {
                 cell_rise: table(seed),
                 cell_fall: table(seed + 1.1),
@@ -2467,6 +2477,7 @@ mod tests {
                     (&y.related_pin, &y.pin, &y.timing_type, &y.timing_sense)
                 );
                 assert_eq!((&x.when, &x.sdf_cond), (&y.when, &y.sdf_cond), "{what}");
+                assert_eq!(x.template, y.template, "{what}");
                 for edge in Edge::BOTH {
                     assert_table(x.tables.delay(edge), y.tables.delay(edge), &what);
                     assert_table(x.tables.transition(edge), y.tables.transition(edge), &what);
@@ -2493,11 +2504,52 @@ mod tests {
     #[test]
     fn undeclared_template_fails() {
         let mut cells = models();
-        let narrow = Table::filled(&[4.0, 16.0], &[1.5, 6.0, 24.0], 1.0);
-        cells[0].arcs[0].tables.cell_fall = narrow;
+        cells[0].arcs[0].template = "delay_template_2x3".to_string();
         let text = write_library("aged_small", &small(), &[write_cell(&cells[0])]);
         let err = read_cells(&text).unwrap_err();
         assert!(err.0.contains("delay_template_2x3"), "{err}");
+    }
+
+    /// A table with a gained slew or load keeps the template of the grid,
+    /// whose index lines it overrides, so the header stays the platform's.
+    #[test]
+    fn gained_index_keeps_the_grid_template() {
+        let gained_slew = |table: &Table| {
+            let mut out = table.clone();
+            out.index_1.insert(2, 32.0);
+            let row: Vec<f64> = out.values[1].iter().zip(&out.values[2]).map(|(a, b)| 0.4 * a + 0.6 * b + 0.25).collect();
+            out.values.insert(2, row);
+            out
+        };
+        let gained_load = |table: &Table| {
+            let mut out = table.clone();
+            out.index_2.insert(1, 3.0);
+            for row in out.values.iter_mut() {
+                let value = 0.7 * row[0] + 0.3 * row[1] - 0.125;
+                row.insert(1, value);
+            }
+            out
+        };
+        for gain in [&gained_slew as &dyn Fn(&Table) -> Table, &gained_load] {
+            let mut cells = models();
+            let tables = &mut cells[0].arcs[0].tables;
+            for table in [&mut tables.cell_rise, &mut tables.cell_fall, &mut tables.rise_transition, &mut tables.fall_transition] {
+                *table = gain(table);
+            }
+            let text = write_library("aged_small", &small(), &[write_cell(&cells[0])]);
+            assert_eq!(text.matches("(delay_template_3x3) {").count(), 4 + 1, "{text}");
+            assert!(!text.contains("delay_template_4x3") && !text.contains("delay_template_3x4"));
+            assert_cells(&read_cells(&text).unwrap(), &cells[..1]);
+            header_matches(&small(), &read_header(&text).unwrap()).unwrap();
+        }
+    }
+
+    #[test]
+    fn tables_of_one_arc_naming_two_templates_fail() {
+        let text = write_library("aged_small", &small(), &[write_cell(&models()[0])]);
+        let mixed = text.replacen("cell_fall (delay_template_3x3)", "cell_fall (constraint_template_3x3)", 1);
+        let err = read_cells(&mixed).unwrap_err();
+        assert!(err.0.contains("names template `constraint_template_3x3`"), "{err}");
     }
 
     #[test]

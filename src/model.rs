@@ -172,6 +172,10 @@ pub struct TimingArc {
     pub when: Option<String>,
     /// The same condition in SDF syntax, for example "(ENA) | (~ENA & SE)".
     pub sdf_cond: Option<String>,
+    /// Template that every table of the arc names. A table with an index
+    /// gained off the platform grid keeps the template of that grid, and its
+    /// own index lines override the template's.
+    pub template: String,
     pub tables: ArcTables,
 }
 

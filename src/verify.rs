@@ -469,7 +469,7 @@ X,CLK-QN,rising_edge,fall_transition,0 0,50,40\n";
             area: 1.0,
             pins: vec![Pin { name: "QN".into(), direction: Direction::Output, clock: false, clock_gate: None, function: None, state_function: None, internal_node: None, capacitance: None, max_capacitance: max }],
             storage: None,
-            arcs: vec![TimingArc { related_pin: "CLK".into(), pin: "QN".into(), timing_type: "rising_edge".into(), timing_sense: "non_unate".into(), when: None, sdf_cond: None, tables: t }],
+            arcs: vec![TimingArc { related_pin: "CLK".into(), pin: "QN".into(), timing_type: "rising_edge".into(), timing_sense: "non_unate".into(), when: None, sdf_cond: None, template: "delay_template_2x2".into(), tables: t }],
             attributes: Vec::new(),
         }
     }
