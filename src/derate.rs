@@ -295,9 +295,34 @@ pub fn invariant_misses(rows: &[DerateRow], shifts_positive: bool) -> Vec<String
     lines
 }
 
+/// Derates of one arc and edge, `values[i][j][k]` at `slews[i]`, `loads[j]`
+/// and `wires[k]`. The axes are those of the rows, gained indices included.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DerateGrid {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub wires: Vec<f64>,
+    pub values: Vec<Vec<Vec<f64>>>,
+}
+
+impl DerateGrid {
+    /// Slew by load plane at one wire length of the grid.
+    pub fn plane(&self, wire: f64) -> Option<Vec<Vec<f64>>> {
+        let k = self.wires.iter().position(|&w| w == wire)?;
+        Some(self.values.iter().map(|by_load| by_load.iter().map(|by_wire| by_wire[k]).collect()).collect())
+    }
+}
+
 /// Derate of one arc and edge looked up in its table at any slew, load and
 /// wire length, linear in each, as a user of the table reads it.
 pub fn lookup(rows: &[DerateRow], cell: &str, arc: &str, edge: Edge, slew: f64, load: f64, wire: f64) -> Result<f64> {
+    let table = grid(rows, cell, arc, edge)?;
+    surrogate::trilinear(&table.slews, &table.loads, &table.wires, &table.values, slew, load, wire)
+}
+
+/// Grid of one arc and edge. Every slew, load and length of its rows must
+/// meet every other in exactly one row.
+pub fn grid(rows: &[DerateRow], cell: &str, arc: &str, edge: Edge) -> Result<DerateGrid> {
     let mine: Vec<&DerateRow> = rows.iter().filter(|r| r.cell == cell && r.arc == arc && r.edge == edge).collect();
     let axis = |value: fn(&DerateRow) -> f64| {
         let mut out: Vec<f64> = mine.iter().map(|r| value(r)).collect();
@@ -321,7 +346,7 @@ pub fn lookup(rows: &[DerateRow], cell: &str, arc: &str, edge: Edge, slew: f64, 
     if mine.len() != slews.len() * loads.len() * wires.len() || values.iter().flatten().flatten().any(|v| !v.is_finite()) {
         fail!("derate table of {} {} {} is not a full grid", cell, arc, edge.name());
     }
-    surrogate::trilinear(&slews, &loads, &wires, &values, slew, load, wire)
+    Ok(DerateGrid { slews, loads, wires, values })
 }
 
 
@@ -579,5 +604,37 @@ mod tests {
         let mut gap = rows.clone();
         gap.remove(5);
         assert!(lookup(&gap, "X", "CLK->QN", Edge::Fall, 15.0, 1.5, 25.0).is_err());
+    }
+
+    /// A gained slew row off the formula by a bump, as a row that bends
+    /// away from its neighbours, is read in both intervals it makes.
+    #[test]
+    fn lookup_with_a_gained_row() {
+        let hand = |s: f64, c: f64, w: f64| 1.0 + s / 1000.0 + c / 100.0 + w / 10000.0 + s * c * w / 1e6;
+        let (gained, bump) = (28.284, 0.003);
+        let mut rows = grid_rows();
+        for c in [1.0, 2.0, 4.0] {
+            for w in [0.0, 50.0, 100.0] {
+                let mut row = rows[0].clone();
+                (row.slew_ps, row.load_ff, row.wire_um) = (gained, c, w);
+                row.aged_ps = 100.0 * (hand(gained, c, w) + bump);
+                rows.push(row);
+            }
+        }
+        let share = |s: f64| if s <= gained { (s - 20.0) / (gained - 20.0) } else { (40.0 - s) / (40.0 - gained) };
+        for (s, c, w) in [(24.0, 1.5, 25.0), (35.0, 3.0, 75.0), (gained, 2.5, 60.0), (15.0, 3.0, 80.0)] {
+            let expected = hand(s, c, w) + if s > 20.0 { bump * share(s) } else { 0.0 };
+            let value = lookup(&rows, "X", "CLK->QN", Edge::Fall, s, c, w).unwrap();
+            assert!((value - expected).abs() < 1e-12, "{} {} {}: {} against {}", s, c, w, value, expected);
+        }
+        let table = grid(&rows, "X", "CLK->QN", Edge::Fall).unwrap();
+        assert_eq!(table.slews, [10.0, 20.0, gained, 40.0]);
+        assert!((table.plane(50.0).unwrap()[2][1] - hand(gained, 2.0, 50.0) - bump).abs() < 1e-12);
+        assert!(table.plane(25.0).is_none());
+
+        // a gained row that lacks one load is not a full grid
+        let mut short = rows.clone();
+        short.pop();
+        assert!(lookup(&short, "X", "CLK->QN", Edge::Fall, 24.0, 1.5, 25.0).unwrap_err().0.contains("not a full grid"));
     }
 }

@@ -597,6 +597,13 @@ pub struct ArcResult {
     pub wire_points: Vec<(usize, usize, f64)>,
     /// Wire lengths of the derate table, the wire file's and any gained.
     pub table_lengths: Vec<f64>,
+    /// Slews and loads of the derate table and the aged Liberty off the grid
+    pub gained: GainedIndices,
+    /// Fresh tables on the grid of `aged`, with the slews and loads that the
+    /// aged Liberty gained; the fresh library keeps the grid of `fresh`.
+    pub fresh_gained: ArcTables,
+    /// Ratio of the aged points per edge, one entry per carried side state
+    pub ratios: Vec<LumpedRatio>,
     pub derate: Vec<DerateRow>,
     pub unseen: Vec<UnseenPoint>,
     pub alpha: Vec<AlphaCheck>,
@@ -689,7 +696,21 @@ fn delay(memo: &Memo, point: &Point, edge: Edge) -> Result<f64> {
 
 /// Aged lumped tables on a grid, from the aged points' ratios.
 fn aged_tables(memo: &Memo, fresh: &ArcTables, points: &[(usize, usize)]) -> Result<ArcTables> {
-    let mut by_table: BTreeMap<&str, Vec<((usize, usize), f64)>> = BTreeMap::new();
+    let by_table = aged_figures(memo, fresh, points)?;
+    Ok(ArcTables {
+        cell_rise: surrogate::aged_table(&fresh.cell_rise, &by_table["cell_rise"])?,
+        cell_fall: surrogate::aged_table(&fresh.cell_fall, &by_table["cell_fall"])?,
+        rise_transition: surrogate::aged_table(&fresh.rise_transition, &by_table["rise_transition"])?,
+        fall_transition: surrogate::aged_table(&fresh.fall_transition, &by_table["fall_transition"])?,
+    })
+}
+
+/// Aged values at the aged points, by Liberty table name
+type AgedFigures = BTreeMap<&'static str, Vec<((usize, usize), f64)>>;
+
+/// Aged delays and transitions at the aged points, by Liberty table name.
+fn aged_figures(memo: &Memo, fresh: &ArcTables, points: &[(usize, usize)]) -> Result<AgedFigures> {
+    let mut by_table = AgedFigures::new();
     for &(i, j) in points {
         let point = Point::new(fresh.cell_rise.index_1[i], fresh.cell_rise.index_2[j], 0.0, true);
         for edge in Edge::BOTH {
@@ -702,12 +723,40 @@ fn aged_tables(memo: &Memo, fresh: &ArcTables, points: &[(usize, usize)]) -> Res
             by_table.entry(transition_key).or_default().push(((i, j), e.transition_ps));
         }
     }
-    Ok(ArcTables {
-        cell_rise: surrogate::aged_table(&fresh.cell_rise, &by_table["cell_rise"])?,
-        cell_fall: surrogate::aged_table(&fresh.cell_fall, &by_table["cell_fall"])?,
-        rise_transition: surrogate::aged_table(&fresh.rise_transition, &by_table["rise_transition"])?,
-        fall_transition: surrogate::aged_table(&fresh.fall_transition, &by_table["fall_transition"])?,
-    })
+    Ok(by_table)
+}
+
+/// Liberty table names of an edge, delay first.
+fn table_names(edge: Edge) -> [&'static str; 2] {
+    match edge {
+        Edge::Rise => ["cell_rise", "rise_transition"],
+        Edge::Fall => ["cell_fall", "fall_transition"],
+    }
+}
+
+/// One fresh and one aged Liberty table on the given axes. Grid points are
+/// taken from the method's own tables, and a gained point from its fresh
+/// pass times the ratio of the aged points there.
+#[allow(clippy::too_many_arguments)]
+fn gained_table(memo: &Memo, fresh: &Table, aged: &Table, aged_values: &[((usize, usize), f64)], edge: Edge, transition: bool, slews: &[f64], loads: &[f64]) -> Result<(Table, Table)> {
+    let mut fresh_out = Table::filled(slews, loads, 0.0);
+    let mut aged_out = Table::filled(slews, loads, 0.0);
+    for (i, &slew) in slews.iter().enumerate() {
+        for (j, &load) in loads.iter().enumerate() {
+            let place = (fresh.index_1.iter().position(|&s| s == slew), fresh.index_2.iter().position(|&c| c == load));
+            let (f, a) = match place {
+                (Some(row), Some(column)) => (fresh.values[row][column], aged.values[row][column]),
+                _ => {
+                    let figures = memo.edge(&Point::new(slew, load, 0.0, false), edge)?;
+                    let f = if transition { figures.transition_ps } else { figures.delay_ps };
+                    (f, f * surrogate::ratio_at(fresh, aged_values, slew, load)?)
+                }
+            };
+            fresh_out.values[i][j] = f;
+            aged_out.values[i][j] = a;
+        }
+    }
+    Ok((fresh_out, aged_out))
 }
 
 /// Aged delay ratios of one edge at the aged points, for lookups off the grid.
@@ -746,11 +795,18 @@ struct ArcPlan<'a> {
     extended: Vec<f64>,
     /// Wire lengths of the fresh tables and the derate table
     lengths: Vec<f64>,
+    /// Slews and loads of the derate table and the aged Liberty beyond the
+    /// grid, which the aged method never ages
+    gained: GainedIndices,
     set: VerificationSet,
 }
 
 /// Wire lengths that a derate table may gain beyond the wire file's grid.
 pub const MAX_ADDED_LENGTHS: usize = 2;
+
+/// Slews, and apart from them loads, that a derate table may gain beyond
+/// the Liberty grid.
+pub const MAX_ADDED_INDICES: usize = 2;
 
 /// Characterises one cell. With `verification` the aged method is proven on
 /// the verification set, with the named cases given. Without it, as for the
@@ -840,13 +896,24 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
             memos = kept.into_iter().map(|(_, memo)| memo).collect();
         }
 
-        // A derate table whose read alone misses between two lengths gains
-        // the length between them, at fresh passes, and the set gains the
-        // centres of the two new intervals.
+        // A derate table whose read alone misses gains, at fresh passes, the
+        // length between two lengths, or with no wire the slew or load at
+        // the log centre of its interval, and the set gains the centres of
+        // the two new intervals.
         let mut lengths = model.lengths_um.clone();
+        let mut indices = GainedIndices::default();
         let mut notes = Vec::new();
         let result = loop {
-            let plan = ArcPlan { cell, label: label.clone(), slews: slews.clone(), loads: loads.clone(), extended: extended.clone(), lengths: lengths.clone(), set: set.clone() };
+            let plan = ArcPlan {
+                cell,
+                label: label.clone(),
+                slews: slews.clone(),
+                loads: loads.clone(),
+                extended: extended.clone(),
+                lengths: lengths.clone(),
+                gained: indices.clone(),
+                set: set.clone(),
+            };
             let mut per_state = Vec::new();
             for memo in memos.iter_mut() {
                 per_state.push(characterise_arc(&plan, memo, profile)?);
@@ -857,19 +924,21 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
                 break result;
             }
             read_tables(&mut result)?;
-            let gained = gains(&result.unseen, &lengths);
-            if !gained.is_empty() && lengths.len() + gained.len() <= model.lengths_um.len() + MAX_ADDED_LENGTHS {
-                for gain in &gained {
+            if let Some((new_lengths, new_indices, next)) = plan_gains(&result, &lengths, model.lengths_um.len(), &indices)? {
+                for gain in &new_lengths {
                     notes.push(format!("derate table gains {} um, because its read alone misses between {} and {} um", gain.length, gain.low, gain.high));
                     set.add_gained(&slews, &loads, gain);
                     lengths.push(gain.length);
                 }
                 lengths.sort_by(|a, b| a.total_cmp(b));
+                for gain in &new_indices {
+                    notes.push(gain.note());
+                    set.add_gained_index(gain);
+                }
+                indices = next;
                 continue;
             }
-            let read = verify::read_misses(&result.unseen);
-            result.unseen_misses.extend(read.iter().cloned());
-            result.misses.extend(read);
+            list_read_misses(&mut result);
             result.stages.extend(notes);
             break result;
         };
@@ -969,6 +1038,17 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
             }
         }
     }
+    let table_slews = with_gained(slews, &plan.gained.slews);
+    let table_loads = with_gained(loads, &plan.gained.loads);
+    for &length in &plan.lengths {
+        for &slew in &table_slews {
+            for &load in &table_loads {
+                if !slews.contains(&slew) || !loads.contains(&load) {
+                    points.push(Point::new(slew, load, length, false));
+                }
+            }
+        }
+    }
     let mut checked = Vec::new();
     for (i, j) in half_step_points(slews.len(), loads.len()) {
         checked.push(Point::new(slews[i], loads[j], 0.0, false));
@@ -1020,10 +1100,6 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
 
     let fresh_extended = table_of(memo, slews, extended, 0.0, false)?;
     let fresh = table_of(memo, slews, loads, 0.0, false)?;
-    let mut fresh_wired = Vec::new();
-    for &length in plan.lengths.iter().filter(|&&l| l > 0.0) {
-        fresh_wired.push((length, table_of(memo, slews, loads, length, false)?));
-    }
     let mut wire_terms = Vec::new();
     for edge in Edge::BOTH {
         let e = memo.edge(&wire_path, edge)?;
@@ -1033,11 +1109,14 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
     let Some(profile) = profile else {
         return Ok(ArcResult {
             label: plan.label.clone(),
-            fresh,
+            fresh: fresh.clone(),
             aged: None,
             aged_points: Vec::new(),
             wire_points: Vec::new(),
             table_lengths: plan.lengths.clone(),
+            gained: plan.gained.clone(),
+            fresh_gained: fresh,
+            ratios: Vec::new(),
             derate: Vec::new(),
             unseen: Vec::new(),
             alpha: Vec::new(),
@@ -1145,13 +1224,34 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
     };
     unseen.extend(wired);
 
-    // Aged Liberty tables on the Liberty grid
+    // Aged tables of the method on the Liberty grid
     let aged_liberty = ArcTables {
         cell_rise: narrow(&aged_extended.cell_rise, loads.len()),
         cell_fall: narrow(&aged_extended.cell_fall, loads.len()),
         rise_transition: narrow(&aged_extended.rise_transition, loads.len()),
         fall_transition: narrow(&aged_extended.fall_transition, loads.len()),
     };
+
+    // Written tables, with the slews and loads that the Liberty gained
+    let figures = aged_figures(memo, &fresh_extended, &aged_points)?;
+    let liberty_slews = with_gained(slews, &plan.gained.liberty_slews);
+    let liberty_loads = with_gained(loads, &plan.gained.liberty_loads);
+    let mut written: BTreeMap<&str, (Table, Table)> = BTreeMap::new();
+    for edge in Edge::BOTH {
+        let [delay_name, transition_name] = table_names(edge);
+        let delays = gained_table(memo, fresh_extended.delay(edge), aged_extended.delay(edge), &figures[delay_name], edge, false, &liberty_slews, &liberty_loads)?;
+        let transitions = gained_table(memo, fresh_extended.transition(edge), aged_extended.transition(edge), &figures[transition_name], edge, true, &liberty_slews, &liberty_loads)?;
+        written.insert(delay_name, delays);
+        written.insert(transition_name, transitions);
+    }
+    let written_tables = |aged: bool| {
+        let pick = |name: &str| if aged { written[name].1.clone() } else { written[name].0.clone() };
+        ArcTables { cell_rise: pick("cell_rise"), cell_fall: pick("cell_fall"), rise_transition: pick("rise_transition"), fall_transition: pick("fall_transition") }
+    };
+    let ratios: Vec<LumpedRatio> = Edge::BOTH
+        .into_iter()
+        .map(|edge| LumpedRatio { edge, fresh: fresh_extended.delay(edge).clone(), aged: figures[table_names(edge)[0]].clone() })
+        .collect();
 
     // Two-point and fitted drivers at the wire-path point
     let mut drivers = Vec::new();
@@ -1185,24 +1285,32 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         source: if simulated { "simulated" } else { "predicted" }.to_string(),
     };
     for edge in Edge::BOTH {
-        for (i, &slew) in slews.iter().enumerate() {
-            for (j, &load) in loads.iter().enumerate() {
-                let d = fresh.delay(edge).values[i][j];
-                derate.push(row(edge, slew, load, 0.0, d, aged_liberty.delay(edge).values[i][j], 1.0, aged_points.contains(&(i, j))));
-                for (length, tables) in &fresh_wired {
-                    let wire = wire_load(memo.model, *length);
-                    let d = tables.delay(edge).values[i][j];
+        for &slew in &table_slews {
+            for &load in &table_loads {
+                // A gained slew or load is aged as the points between aged
+                // points are: fresh times the ratio, or with a wire the wire
+                // prediction plus the residual.
+                let place = slews.iter().position(|&s| s == slew).zip(loads.iter().position(|&c| c == load));
+                let d = delay(memo, &Point::new(slew, load, 0.0, false), edge)?;
+                let (aged_ps, simulated) = match place {
+                    Some((i, j)) => (aged_liberty.delay(edge).values[i][j], aged_points.contains(&(i, j))),
+                    None => (d * surrogate::ratio_at(fresh_extended.delay(edge), &figures[table_names(edge)[0]], slew, load)?, false),
+                };
+                derate.push(row(edge, slew, load, 0.0, d, aged_ps, 1.0, simulated));
+                for &length in plan.lengths.iter().filter(|&&l| l > 0.0) {
+                    let wire = wire_load(memo.model, length);
+                    let d = delay(memo, &Point::new(slew, load, length, false), edge)?;
                     let estimate = wire_prediction(fresh_extended.delay(edge), aged_extended.delay(edge), d, slew, load, &wire)?;
                     let prediction = estimate.prediction;
-                    let residual = surrogate::residual(&residual_points[&edge], slew, load, *length)?;
-                    let simulated = wire_points.contains(&(i, j, *length));
-                    derate.push(row(edge, slew, load, *length, d, prediction.aged_ps + residual, prediction.alpha, simulated));
+                    let residual = surrogate::residual(&residual_points[&edge], slew, load, length)?;
+                    let simulated = place.is_some_and(|(i, j)| wire_points.contains(&(i, j, length)));
+                    derate.push(row(edge, slew, load, length, d, prediction.aged_ps + residual, prediction.alpha, simulated));
                     if profile.pmos > 0.0 || profile.nmos > 0.0 {
                         alpha.push(AlphaCheck {
                             edge,
                             slew_ps: slew,
                             load_ff: load,
-                            wire_um: *length,
+                            wire_um: length,
                             closed: prediction.alpha,
                             from_paths: surrogate::alpha_from_paths(estimate.fresh.req_kohm, estimate.aged.req_kohm, &estimate.rc, load)?,
                         });
@@ -1254,10 +1362,13 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
     Ok(ArcResult {
         label: plan.label.clone(),
         fresh,
-        aged: Some(aged_liberty),
+        aged: Some(written_tables(true)),
         aged_points,
         wire_points,
         table_lengths: plan.lengths.clone(),
+        gained: plan.gained.clone(),
+        fresh_gained: written_tables(false),
+        ratios,
         derate,
         unseen,
         alpha,
@@ -1336,6 +1447,264 @@ impl VerificationSet {
             }
         }
     }
+
+    /// Points that prove the two intervals a gained slew or load makes:
+    /// their log centres, at the other coordinate of each point whose read
+    /// missed, with no wire.
+    pub fn add_gained_index(&mut self, gain: &IndexGain) {
+        for &other in &gain.at {
+            for centre in [log_centre(gain.low, gain.index), log_centre(gain.index, gain.high)] {
+                match gain.axis {
+                    Axis::Slew => self.add_lumped(centre, other, "gained"),
+                    Axis::Load => self.add_lumped(other, centre, "gained"),
+                }
+            }
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Gained slews and loads
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Axis {
+    Slew,
+    Load,
+}
+
+impl Axis {
+    pub fn name(self) -> &'static str {
+        match self {
+            Axis::Slew => "slew",
+            Axis::Load => "load",
+        }
+    }
+
+    pub fn unit(self) -> &'static str {
+        match self {
+            Axis::Slew => "ps",
+            Axis::Load => "fF",
+        }
+    }
+}
+
+/// Slews and loads that an arc's derate table holds beyond the Liberty
+/// grid, and those of them that its aged Liberty tables hold too. Each list
+/// is sorted.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct GainedIndices {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub liberty_slews: Vec<f64>,
+    pub liberty_loads: Vec<f64>,
+}
+
+impl GainedIndices {
+    pub fn is_empty(&self) -> bool {
+        self.slews.is_empty() && self.loads.is_empty()
+    }
+
+    /// The indices with the gains added, or None when an axis would hold
+    /// more than `MAX_ADDED_INDICES`.
+    pub fn with(&self, gains: &[IndexGain]) -> Option<GainedIndices> {
+        let mut next = self.clone();
+        for gain in gains {
+            let (table, liberty) = match gain.axis {
+                Axis::Slew => (&mut next.slews, &mut next.liberty_slews),
+                Axis::Load => (&mut next.loads, &mut next.liberty_loads),
+            };
+            if !table.contains(&gain.index) {
+                table.push(gain.index);
+            }
+            if gain.liberty && !liberty.contains(&gain.index) {
+                liberty.push(gain.index);
+            }
+        }
+        if next.slews.len() > MAX_ADDED_INDICES || next.loads.len() > MAX_ADDED_INDICES {
+            return None;
+        }
+        for list in [&mut next.slews, &mut next.loads, &mut next.liberty_slews, &mut next.liberty_loads] {
+            list.sort_by(|a, b| a.total_cmp(b));
+        }
+        Some(next)
+    }
+}
+
+/// A grid axis with its gained indices, sorted.
+fn with_gained(axis: &[f64], gained: &[f64]) -> Vec<f64> {
+    let mut out = axis.to_vec();
+    out.extend(gained.iter().filter(|x| !axis.contains(x)));
+    out.sort_by(|a, b| a.total_cmp(b));
+    out
+}
+
+/// Fresh lumped delays of one edge, on the grid with its extra load column,
+/// and the aged delays at the aged points, from which the method's
+/// aged-to-fresh ratio is read at any slew and load.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LumpedRatio {
+    pub edge: Edge,
+    pub fresh: Table,
+    pub aged: Vec<((usize, usize), f64)>,
+}
+
+impl LumpedRatio {
+    pub fn at(&self, slew: f64, load: f64) -> Result<f64> {
+        surrogate::ratio_at(&self.fresh, &self.aged, slew, load)
+    }
+}
+
+/// Largest ratio of one edge over the carried side states.
+fn ratio_of(ratios: &[LumpedRatio], edge: Edge, slew: f64, load: f64) -> Result<f64> {
+    let mut largest: Option<f64> = None;
+    for ratio in ratios.iter().filter(|r| r.edge == edge) {
+        let value = ratio.at(slew, load)?;
+        largest = Some(largest.map_or(value, |l| l.max(value)));
+    }
+    match largest {
+        Some(value) => Ok(value),
+        None => fail!("no aged ratio of the {} edge to read at {} ps, {} fF", edge.name(), slew, load),
+    }
+}
+
+/// A slew or load that the derate table gains at the log centre of the
+/// interval from `low` to `high`, with the other coordinate of each point
+/// whose read alone missed in it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct IndexGain {
+    pub axis: Axis,
+    pub index: f64,
+    pub low: f64,
+    pub high: f64,
+    pub at: Vec<f64>,
+    /// The aged Liberty read missed at one of the points, so the aged
+    /// Liberty gains the index too
+    pub liberty: bool,
+    /// The first point that missed, its read and the candidate reads
+    pub reason: String,
+}
+
+impl IndexGain {
+    /// Report line of the gain.
+    pub fn note(&self) -> String {
+        let liberty = if self.liberty { ", and the aged Liberty gains it too, because its read misses there" } else { "" };
+        format!(
+            "derate table gains the {} {} {}, because its read alone misses between {} and {} {} with no wire: {}{}",
+            self.axis.name(), self.index, self.axis.unit(), self.low, self.high, self.axis.unit(), self.reason, liberty
+        )
+    }
+}
+
+/// Interval of a sorted axis that holds x strictly inside it.
+fn interval(axis: &[f64], x: f64) -> Option<(f64, f64)> {
+    axis.windows(2).find(|w| w[0] < x && x < w[1]).map(|w| (w[0], w[1]))
+}
+
+/// Derate table read at L = 0 at one point, with a slew row or a load
+/// column added that holds the method's ratio.
+#[allow(clippy::too_many_arguments)]
+fn read_with(slews: &[f64], loads: &[f64], plane: &[Vec<f64>], axis: Axis, index: f64, ratio: impl Fn(f64, f64) -> Result<f64>, slew: f64, load: f64) -> Result<f64> {
+    let (mut slews, mut loads, mut values) = (slews.to_vec(), loads.to_vec(), plane.to_vec());
+    match axis {
+        Axis::Slew => {
+            let at = slews.partition_point(|&s| s < index);
+            let row = loads.iter().map(|&c| ratio(index, c)).collect::<Result<Vec<f64>>>()?;
+            slews.insert(at, index);
+            values.insert(at, row);
+        }
+        Axis::Load => {
+            let at = loads.partition_point(|&c| c < index);
+            for (row, &s) in values.iter_mut().zip(&slews) {
+                row.insert(at, ratio(s, index)?);
+            }
+            loads.insert(at, index);
+        }
+    }
+    surrogate::bilinear(&slews, &loads, &values, slew, load)
+}
+
+/// Slews and loads that the derate table gains for the points with no wire
+/// whose read misses while their prediction meets its bounds. A point on a
+/// slew of the table gains the load at the log centre of its load interval,
+/// and a point on a load the slew. A point off both is read first with
+/// each candidate. At L = 0 the new row or column holds exactly the
+/// method's ratio there, so each candidate read is the read that the table
+/// will give, and the axis whose read lies nearer the direct derate is
+/// taken, the load on a tie. A point on both, or outside the table, gains
+/// nothing.
+pub fn index_gains(points: &[UnseenPoint], rows: &[DerateRow], ratios: &[LumpedRatio]) -> Result<Vec<IndexGain>> {
+    let mut out: Vec<IndexGain> = Vec::new();
+    for point in points.iter().filter(|p| p.wire_um == 0.0 && p.read.is_some() && p.read_misses() && !p.prediction_misses()) {
+        let grid = derate::grid(rows, &point.cell, &point.arc, point.edge)?;
+        let Some(plane) = grid.plane(0.0) else {
+            fail!("derate table of {} {} has no rows at 0 um", point.cell, point.arc);
+        };
+        let (slew, load) = (point.slew_ps, point.load_ff);
+        let direct = point.direct_derate();
+        let read = derate::lookup(rows, &point.cell, &point.arc, point.edge, slew, load, 0.0)?;
+        let ratio = |s: f64, c: f64| ratio_of(ratios, point.edge, s, c);
+        let place = format!("{} at {} ps, {} fF reads {:.5} against the direct {:.5} ({:+.5})", point.edge.name(), slew, load, read, direct, read - direct);
+        let slew_interval = (!grid.slews.contains(&slew)).then(|| interval(&grid.slews, slew)).flatten();
+        let load_interval = (!grid.loads.contains(&load)).then(|| interval(&grid.loads, load)).flatten();
+        let (axis, (low, high), reason) = match (slew_interval, load_interval) {
+            (None, None) => continue,
+            (Some(pair), None) if grid.loads.contains(&load) => (Axis::Slew, pair, place),
+            (None, Some(pair)) if grid.slews.contains(&slew) => (Axis::Load, pair, place),
+            (Some(slews), Some(loads)) => {
+                let by_slew = read_with(&grid.slews, &grid.loads, &plane, Axis::Slew, log_centre(slews.0, slews.1), ratio, slew, load)?;
+                let by_load = read_with(&grid.slews, &grid.loads, &plane, Axis::Load, log_centre(loads.0, loads.1), ratio, slew, load)?;
+                let reason = format!("{}, and would read {:.5} with the slew and {:.5} with the load", place, by_slew, by_load);
+                if (by_slew - direct).abs() < (by_load - direct).abs() {
+                    (Axis::Slew, slews, reason)
+                } else {
+                    (Axis::Load, loads, reason)
+                }
+            }
+            _ => continue,
+        };
+        let index = log_centre(low, high);
+        if !(low < index && index < high) {
+            continue;
+        }
+        let other = if axis == Axis::Slew { load } else { slew };
+        let liberty = point.liberty_misses();
+        match out.iter_mut().find(|g| g.axis == axis && g.index == index) {
+            Some(gain) => {
+                if !gain.at.contains(&other) {
+                    gain.at.push(other);
+                }
+                gain.liberty |= liberty;
+            }
+            None => out.push(IndexGain { axis, index, low, high, at: vec![other], liberty, reason }),
+        }
+    }
+    out.sort_by(|a, b| (a.axis as u8).cmp(&(b.axis as u8)).then(a.index.total_cmp(&b.index)));
+    Ok(out)
+}
+
+/// Lists every read miss that no further gain can mend, so the arc is left
+/// out.
+fn list_read_misses(result: &mut ArcResult) {
+    let read = verify::read_misses(&result.unseen);
+    result.unseen_misses.extend(read.iter().cloned());
+    result.misses.extend(read);
+}
+
+/// Lengths and indices that an arc gains once its tables are read, with
+/// the indices that it then holds, or None when it gains nothing more:
+/// no read alone misses, or a gain would pass its limit, and the arc's read
+/// misses are then listed.
+fn plan_gains(result: &ArcResult, lengths: &[f64], wire_grid: usize, gained: &GainedIndices) -> Result<Option<(Vec<Gain>, Vec<IndexGain>, GainedIndices)>> {
+    let new_lengths = gains(&result.unseen, lengths);
+    let new_indices = index_gains(&result.unseen, &result.derate, &result.ratios)?;
+    if new_lengths.is_empty() && new_indices.is_empty() {
+        return Ok(None);
+    }
+    if lengths.len() + new_lengths.len() > wire_grid + MAX_ADDED_LENGTHS {
+        return Ok(None);
+    }
+    Ok(gained.with(&new_indices).map(|next| (new_lengths, new_indices, next)))
 }
 
 /// Per point and edge, the tables of the state with the largest delay, each
@@ -1397,6 +1766,7 @@ fn state_spread(states: &[BTreeMap<String, u8>], results: &[ArcResult]) -> Strin
 /// tables, derate rows and unseen points, with every state's own misses.
 fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<ArcResult>, profile: Option<&Profile>) -> Result<ArcResult> {
     let fresh = slowest_tables(&results.iter().map(|r| &r.fresh).collect::<Vec<_>>())?;
+    let fresh_gained = slowest_tables(&results.iter().map(|r| &r.fresh_gained).collect::<Vec<_>>())?;
     let aged = match results.iter().map(|r| r.aged.as_ref()).collect::<Option<Vec<_>>>() {
         Some(tables) if profile.is_some() => Some(slowest_tables(&tables)?),
         _ => None,
@@ -1469,6 +1839,9 @@ fn merge_states(plan: &ArcPlan, states: &[BTreeMap<String, u8>], results: Vec<Ar
         aged_points: results.iter().flat_map(|r| r.aged_points.iter().cloned()).collect(),
         wire_points: results.iter().flat_map(|r| r.wire_points.iter().cloned()).collect(),
         table_lengths: plan.lengths.clone(),
+        gained: plan.gained.clone(),
+        fresh_gained,
+        ratios: results.iter().flat_map(|r| r.ratios.iter().cloned()).collect(),
         derate,
         unseen,
         alpha: results.iter().flat_map(|r| r.alpha.iter().cloned()).collect(),
@@ -1546,16 +1919,18 @@ pub fn capacitance_passes(cell: &CellDef, deck: usize) -> Vec<(String, Pass)> {
 pub fn table_rows(result: &CellResult, cell: &str) -> String {
     let mut text = String::from("cell\tarc\tedge\tquantity\tslew_ps\tload_ff\tfresh_ps\taged_ps\taged_source\n");
     for arc in &result.arcs {
+        let grid = &arc.fresh;
         for edge in Edge::BOTH {
             for (quantity, fresh, aged) in [
-                ("delay", arc.fresh.delay(edge), arc.aged.as_ref().map(|a| a.delay(edge))),
-                ("transition", arc.fresh.transition(edge), arc.aged.as_ref().map(|a| a.transition(edge))),
+                ("delay", arc.fresh_gained.delay(edge), arc.aged.as_ref().map(|a| a.delay(edge))),
+                ("transition", arc.fresh_gained.transition(edge), arc.aged.as_ref().map(|a| a.transition(edge))),
             ] {
                 for (i, slew) in fresh.index_1.iter().enumerate() {
                     for (j, load) in fresh.index_2.iter().enumerate() {
                         let (aged_value, source) = match aged {
                             Some(t) => {
-                                let direct = arc.aged_points.contains(&(i, j));
+                                let place = grid.cell_rise.index_1.iter().position(|s| s == slew).zip(grid.cell_rise.index_2.iter().position(|c| c == load));
+                                let direct = place.is_some_and(|point| arc.aged_points.contains(&point));
                                 (format!("{:.6}", t.values[i][j]), if direct { "simulated" } else { "predicted" })
                             }
                             None => ("-".to_string(), "-"),
@@ -1621,6 +1996,22 @@ pub fn report(result: &CellResult, cell: &str, library: &str, cases: &[Case], pr
         }
         let lengths: Vec<String> = arc.table_lengths.iter().map(|l| l.to_string()).collect();
         let _ = writeln!(text, "table_lengths   {} {} um", arc.label, lengths.join(" "));
+        if !arc.gained.is_empty() {
+            let list = |values: &[f64], unit: &str| match values {
+                [] => "none".to_string(),
+                _ => format!("{} {}", values.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(" "), unit),
+            };
+            let gained = &arc.gained;
+            let _ = writeln!(
+                text,
+                "table_indices   {} gained by the derate table: slews {}, loads {}; by the aged Liberty: slews {}, loads {}",
+                arc.label,
+                list(&gained.slews, "ps"),
+                list(&gained.loads, "fF"),
+                list(&gained.liberty_slews, "ps"),
+                list(&gained.liberty_loads, "fF")
+            );
+        }
         let scored: Vec<&UnseenPoint> = arc.unseen.iter().filter(|p| !p.aged).collect();
         let wired = scored.iter().filter(|p| p.wire_um > 0.0).count();
         let _ = writeln!(
@@ -1858,6 +2249,251 @@ mod tests {
         assert_eq!(set.wired.iter().filter(|(_, _, _, g)| g == "gained").count(), 10);
     }
 
+    const GAIN_SLEWS: [f64; 3] = [10.0, 20.0, 40.0];
+    const GAIN_LOADS: [f64; 3] = [1.0, 2.0, 4.0];
+
+    /// Ratio of four aged corners, bilinear in log slew and log load. The
+    /// ratios at (10 ps, 1 fF), (10 ps, 4 fF), (40 ps, 1 fF) and
+    /// (40 ps, 4 fF) are given, and no two fresh delays are equal.
+    fn corner_ratio(corners: [f64; 4]) -> LumpedRatio {
+        let fresh = Table { index_1: GAIN_SLEWS.to_vec(), index_2: GAIN_LOADS.to_vec(), values: vec![vec![20.0, 24.0, 31.0], vec![23.0, 27.5, 35.0], vec![29.0, 34.0, 43.0]] };
+        let aged = [(0, 0), (0, 2), (2, 0), (2, 2)].into_iter().zip(corners).map(|((i, j), r)| ((i, j), fresh.values[i][j] * r)).collect();
+        LumpedRatio { edge: Edge::Fall, fresh, aged }
+    }
+
+    /// Ratio whose change along load is the larger
+    fn by_load() -> LumpedRatio {
+        corner_ratio([1.10, 1.30, 1.16, 1.44])
+    }
+
+    /// Ratio whose change along slew is the larger
+    fn by_slew() -> LumpedRatio {
+        corner_ratio([1.10, 1.16, 1.30, 1.44])
+    }
+
+    /// Derate rows at 0 and 100 um on the given axes, holding the ratio at
+    /// L = 0 as the method writes it.
+    fn ratio_rows(ratio: &LumpedRatio, slews: &[f64], loads: &[f64]) -> Vec<DerateRow> {
+        let mut rows = Vec::new();
+        for &slew in slews {
+            for &load in loads {
+                for (wire_um, share) in [(0.0, 1.0), (100.0, 0.97)] {
+                    rows.push(DerateRow {
+                        cell: "X".into(),
+                        arc: "CLK->QN".into(),
+                        edge: Edge::Fall,
+                        slew_ps: slew,
+                        load_ff: load,
+                        wire_um,
+                        fresh_ps: 50.0,
+                        aged_ps: 50.0 * ratio.at(slew, load).unwrap() * share,
+                        alpha: share,
+                        source: "predicted".into(),
+                    });
+                }
+            }
+        }
+        rows
+    }
+
+    /// A point with no wire whose direct derate lies `offset` above the
+    /// method's ratio there, with the derate table read from the rows and
+    /// an exact Liberty read.
+    fn gain_point(ratio: &LumpedRatio, rows: &[DerateRow], slew: f64, load: f64, offset: f64) -> UnseenPoint {
+        let predicted = ratio.at(slew, load).unwrap();
+        let derate = derate::lookup(rows, "X", "CLK->QN", Edge::Fall, slew, load, 0.0).unwrap();
+        let direct = predicted + offset;
+        UnseenPoint {
+            cell: "X".into(),
+            arc: "CLK->QN".into(),
+            edge: Edge::Fall,
+            slew_ps: slew,
+            load_ff: load,
+            wire_um: 0.0,
+            group: "centre".into(),
+            aged: false,
+            fresh_ps: 50.0,
+            aged_ps: 50.0 * direct,
+            predicted_ps: 50.0 * predicted,
+            read: Some(TableRead { derate, liberty: Some((50.0, 50.0 * direct)) }),
+        }
+    }
+
+    fn missed_alone(point: &UnseenPoint) -> bool {
+        point.read_misses() && !point.prediction_misses()
+    }
+
+    /// On a grid slew only a load can mend the read, and on a grid load
+    /// only a slew. Two points in one interval make one gain.
+    #[test]
+    fn read_miss_with_no_wire_gains_the_other_axis() {
+        let ratio = by_load();
+        let rows = ratio_rows(&ratio, &GAIN_SLEWS, &GAIN_LOADS);
+        let point = gain_point(&ratio, &rows, 20.0, 1.414, 0.004);
+        assert!(missed_alone(&point), "{:?}", point.table_error());
+        let mut other = gain_point(&ratio, &rows, 40.0, 1.414, 0.004);
+        other.read = Some(TableRead { derate: other.direct_derate() + 0.011, ..other.read.unwrap() });
+        let gained = index_gains(&[point.clone(), other], &rows, &[ratio.clone()]).unwrap();
+        assert_eq!(gained.len(), 1, "{:?}", gained);
+        assert_eq!((gained[0].axis, gained[0].index, gained[0].low, gained[0].high), (Axis::Load, 1.414, 1.0, 2.0));
+        assert_eq!((gained[0].at.as_slice(), gained[0].liberty), ([20.0, 40.0].as_slice(), false));
+        assert!(gained[0].note().starts_with("derate table gains the load 1.414 fF, because its read alone misses between 1 and 2 fF with no wire: fall at 20 ps, 1.414 fF reads"), "{}", gained[0].note());
+
+        let ratio = by_slew();
+        let rows = ratio_rows(&ratio, &GAIN_SLEWS, &GAIN_LOADS);
+        let point = gain_point(&ratio, &rows, 14.142, 2.0, 0.004);
+        assert!(missed_alone(&point));
+        let gained = index_gains(&[point.clone()], &rows, &[ratio.clone()]).unwrap();
+        assert_eq!(gained.len(), 1);
+        assert_eq!((gained[0].axis, gained[0].index, gained[0].low, gained[0].high, gained[0].at.as_slice()), (Axis::Slew, 14.142, 10.0, 20.0, [2.0].as_slice()));
+
+        // a Liberty read that misses too takes the aged Liberty along
+        let mut liberty = point.clone();
+        liberty.read = Some(TableRead { liberty: Some((50.0, 50.0 * point.direct_derate() + 3.0)), ..point.read.unwrap() });
+        assert!(liberty.liberty_misses());
+        assert!(index_gains(&[liberty], &rows, &[ratio.clone()]).unwrap()[0].liberty);
+
+        // a prediction miss, a wired point, a point on both axes and a read
+        // that meets its bound gain nothing
+        let mut predicted = point.clone();
+        predicted.predicted_ps -= 1.0;
+        let mut wired = point.clone();
+        wired.wire_um = 25.0;
+        let on_grid = UnseenPoint { read: Some(TableRead { derate: 1.2, liberty: Some((50.0, 60.0)) }), ..gain_point(&ratio, &rows, 20.0, 2.0, 0.0) };
+        let met = gain_point(&ratio, &rows, 14.142, 2.0, -0.006);
+        assert!(!met.read_misses());
+        assert!(index_gains(&[predicted, wired, on_grid, met], &rows, &[ratio]).unwrap().is_empty());
+    }
+
+    /// Off the grid in both axes, each candidate is read first, and the
+    /// axis whose read lies nearer the direct derate is taken. That read is
+    /// the one the table gives once it holds the gained index.
+    #[test]
+    fn read_miss_off_both_axes_takes_the_nearer_candidate() {
+        for (ratio, axis) in [(by_load(), Axis::Load), (by_slew(), Axis::Slew)] {
+            let rows = ratio_rows(&ratio, &GAIN_SLEWS, &GAIN_LOADS);
+            let point = gain_point(&ratio, &rows, 14.142, 1.414, 0.004);
+            assert!(missed_alone(&point), "{:?}", point.table_error());
+            let gained = index_gains(&[point.clone()], &rows, &[ratio.clone()]).unwrap();
+            assert_eq!(gained.len(), 1);
+            assert_eq!((gained[0].axis, gained[0].at.as_slice()), (axis, [if axis == Axis::Slew { 1.414 } else { 14.142 }].as_slice()));
+
+            let read_after = |axis: Axis| {
+                let (slews, loads) = match axis {
+                    Axis::Slew => (vec![10.0, 14.142, 20.0, 40.0], GAIN_LOADS.to_vec()),
+                    Axis::Load => (GAIN_SLEWS.to_vec(), vec![1.0, 1.414, 2.0, 4.0]),
+                };
+                derate::lookup(&ratio_rows(&ratio, &slews, &loads), "X", "CLK->QN", Edge::Fall, 14.142, 1.414, 0.0).unwrap()
+            };
+            let (slew_read, load_read) = (read_after(Axis::Slew), read_after(Axis::Load));
+            assert!(gained[0].reason.ends_with(&format!("would read {:.5} with the slew and {:.5} with the load", slew_read, load_read)), "{}", gained[0].reason);
+            let (taken, left) = if axis == Axis::Slew { (slew_read, load_read) } else { (load_read, slew_read) };
+            let direct = point.direct_derate();
+            assert!((taken - direct).abs() < (left - direct).abs() && (taken - direct).abs() < verify::DERATE_BOUND, "{} {} {}", taken, left, direct);
+        }
+    }
+
+    /// A third slew gained by one arc passes the limit, so the arc gains
+    /// nothing more and its read miss is listed; a load still fits.
+    #[test]
+    fn third_gain_on_one_axis_lists_the_arc() {
+        let ratio = by_slew();
+        let slews = [10.0, 14.142, 20.0, 28.284, 40.0];
+        let rows = ratio_rows(&ratio, &slews, &GAIN_LOADS);
+        let point = gain_point(&ratio, &rows, 33.636, 2.0, 0.009);
+        assert!(missed_alone(&point), "{:?}", point.table_error());
+        let mut result = result_with(tables_with(30.0, 7.0));
+        result.derate = rows;
+        result.ratios = vec![ratio];
+        result.unseen = vec![point];
+        let two = GainedIndices { slews: vec![14.142, 28.284], ..GainedIndices::default() };
+        let one = GainedIndices { slews: vec![14.142], ..GainedIndices::default() };
+
+        let (lengths, indices, next) = plan_gains(&result, &[0.0, 100.0], 2, &one).unwrap().unwrap();
+        assert!(lengths.is_empty());
+        assert_eq!((indices[0].axis, indices[0].index), (Axis::Slew, 33.636));
+        assert_eq!(next.slews, [14.142, 33.636]);
+
+        assert!(plan_gains(&result, &[0.0, 100.0], 2, &two).unwrap().is_none());
+        list_read_misses(&mut result);
+        assert_eq!(result.misses.len(), 1);
+        assert!(result.misses[0].contains("X CLK->QN fall at 33.636 ps, 2 fF, 0 um (centre): read derate table reads"), "{}", result.misses[0]);
+
+        let load = IndexGain { axis: Axis::Load, index: 1.414, low: 1.0, high: 2.0, at: vec![33.636], liberty: true, reason: String::new() };
+        let next = two.with(&[load]).unwrap();
+        assert_eq!((next.loads.as_slice(), next.liberty_loads.as_slice()), ([1.414].as_slice(), [1.414].as_slice()));
+        assert!(next.with(&[IndexGain { index: 2.828, low: 2.0, high: 4.0, ..indices[0].clone() }]).is_none());
+    }
+
+    /// A Liberty table with a gained slew keeps every grid value and takes
+    /// the gained row from its fresh figures times the ratio there. The
+    /// memo is filled by hand, so nothing is simulated.
+    #[test]
+    fn gained_liberty_row_from_fresh_figures_and_ratio() {
+        let (cell, deck) = test_pass_deck(crate::cell::TEST_CELL);
+        let decks = vec![deck];
+        let model = WireModel::read(include_str!("../wires/asap7_signal.toml")).unwrap();
+        let setup = Setup {
+            pdk_root: PathBuf::from("/none"),
+            flow_home: PathBuf::from("/none"),
+            corner: crate::corner::by_name("tt").unwrap(),
+            runner: Runner { cache: PathBuf::from("/none"), runs: PathBuf::from("/none"), jobs: 1, osdi: PathBuf::from("/none") },
+        };
+        let mut memo = Memo { setup: &setup, decks: &decks, cell: &cell, arc: 0, model: &model, offsets: None, state: None, figures: BTreeMap::new(), total: (0, 0, Vec::new()) };
+        let edge = |delay_ps: f64, transition_ps: f64| measure::EdgeFigures { delay_ps, transition_ps, near_delay_ps: delay_ps };
+        for (k, load) in GAIN_LOADS.into_iter().enumerate() {
+            memo.figures.insert(Point::new(14.142, load, 0.0, false), [edge(21.0 + k as f64, 9.0), edge(21.5 + 3.0 * k as f64, 8.0 + k as f64)]);
+        }
+
+        let ratio = by_load();
+        let fresh = ratio.fresh.clone();
+        let aged = surrogate::aged_table(&fresh, &ratio.aged).unwrap();
+        let slews = [10.0, 14.142, 20.0, 40.0];
+        let (fresh_out, aged_out) = gained_table(&memo, &fresh, &aged, &ratio.aged, Edge::Fall, false, &slews, &GAIN_LOADS).unwrap();
+        assert_eq!((fresh_out.index_1.as_slice(), fresh_out.index_2.as_slice()), (slews.as_slice(), GAIN_LOADS.as_slice()));
+        for (row, i) in [(0, 0), (2, 1), (3, 2)] {
+            assert_eq!((&fresh_out.values[row], &aged_out.values[row]), (&fresh.values[i], &aged.values[i]));
+        }
+        for (j, load) in GAIN_LOADS.into_iter().enumerate() {
+            let fresh_here = 21.5 + 3.0 * j as f64;
+            assert_eq!(fresh_out.values[1][j], fresh_here);
+            assert!((aged_out.values[1][j] - fresh_here * ratio.at(14.142, load).unwrap()).abs() < 1e-12);
+        }
+        let (transitions, _) = gained_table(&memo, &fresh, &aged, &ratio.aged, Edge::Fall, true, &slews, &GAIN_LOADS).unwrap();
+        assert_eq!(transitions.values[1], [8.0, 9.0, 10.0]);
+
+        // a gained point that was never run fails
+        assert!(gained_table(&memo, &fresh, &aged, &ratio.aged, Edge::Fall, false, &[10.0, 28.284, 40.0], &GAIN_LOADS).is_err());
+
+        // the table dump follows the aged grid, and a gained row is predicted
+        let mut arc = result_with(ArcTables { cell_rise: fresh.clone(), cell_fall: fresh.clone(), rise_transition: fresh.clone(), fall_transition: fresh.clone() });
+        arc.aged_points = vec![(0, 0)];
+        arc.fresh_gained = ArcTables { cell_rise: fresh_out.clone(), cell_fall: fresh_out.clone(), rise_transition: fresh_out.clone(), fall_transition: fresh_out.clone() };
+        arc.aged = Some(ArcTables { cell_rise: aged_out.clone(), cell_fall: aged_out.clone(), rise_transition: aged_out.clone(), fall_transition: aged_out });
+        let cell_model = CellModel { name: "X".into(), area: 1.0, pins: Vec::new(), storage: None, arcs: Vec::new(), attributes: Vec::new() };
+        let result = CellResult { fresh: cell_model, aged: None, arcs: vec![arc], passes: 0, simulated: 0, cached: 0, scripts: Vec::new() };
+        let dump = table_rows(&result, "X");
+        assert_eq!(dump.lines().count(), 1 + 4 * 4 * 3);
+        assert!(dump.contains("X\tCLK->QN\trise\tdelay\t10\t1\t20.000000\t22.000000\tsimulated\n"), "{}", dump);
+        assert!(dump.contains("X\tCLK->QN\trise\tdelay\t14.142\t2\t24.500000\t"), "{}", dump);
+        assert!(!dump.lines().any(|l| l.contains("\t14.142\t") && l.ends_with("simulated")));
+    }
+
+    /// A gained slew splits its interval, and the set gains both centres at
+    /// each load whose read missed, with no wire.
+    #[test]
+    fn gained_index_adds_both_centres() {
+        let mut set = VerificationSet::default();
+        let gain = IndexGain { axis: Axis::Slew, index: 226.274, low: 160.0, high: 320.0, at: vec![2.036, 8.146], liberty: false, reason: String::new() };
+        set.add_gained_index(&gain);
+        let expected = [(190.273, 2.036), (269.087, 2.036), (190.273, 8.146), (269.087, 8.146)];
+        assert_eq!(set.lumped.iter().map(|(s, c, _)| (*s, *c)).collect::<Vec<_>>(), expected);
+        assert!(set.lumped.iter().all(|(_, _, g)| g == "gained") && set.wired.is_empty());
+        let load = IndexGain { axis: Axis::Load, index: 2.036, low: 1.44, high: 2.88, at: vec![226.274], ..gain };
+        set.add_gained_index(&load);
+        assert!(set.lumped.contains(&(226.274, 1.712, "gained".to_string())) && set.lumped.contains(&(226.274, 2.422, "gained".to_string())));
+    }
+
     #[test]
     fn wire_loads_from_the_wire_file() {
         let model = WireModel::read(include_str!("../wires/asap7_signal.toml")).unwrap();
@@ -1967,11 +2603,14 @@ mod tests {
     fn result_with(tables: ArcTables) -> ArcResult {
         ArcResult {
             label: "CLK->QN".into(),
-            fresh: tables,
+            fresh: tables.clone(),
             aged: None,
             aged_points: Vec::new(),
             wire_points: Vec::new(),
             table_lengths: vec![0.0, 100.0],
+            gained: GainedIndices::default(),
+            fresh_gained: tables,
+            ratios: Vec::new(),
             derate: Vec::new(),
             unseen: Vec::new(),
             alpha: Vec::new(),
@@ -2107,7 +2746,7 @@ mod tests {
     #[test]
     fn merge_states_in_both_orders() {
         let cell = CellDef::read(crate::cell::TEST_CELL).unwrap();
-        let plan = ArcPlan { cell: &cell, label: "CLK->QN".into(), slews: Vec::new(), loads: Vec::new(), extended: Vec::new(), lengths: vec![0.0, 100.0], set: VerificationSet::default() };
+        let plan = ArcPlan { cell: &cell, label: "CLK->QN".into(), slews: Vec::new(), loads: Vec::new(), extended: Vec::new(), lengths: vec![0.0, 100.0], gained: GainedIndices::default(), set: VerificationSet::default() };
         let profile = Profile { name: "t".into(), pmos: 0.05, nmos: 0.025 };
         let states = vec![BTreeMap::from([("SE".to_string(), 0u8)]), BTreeMap::from([("SE".to_string(), 1u8)])];
         let data = || state_result([30.0, 30.0], 1.1, 30.0, "");

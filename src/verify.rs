@@ -593,10 +593,13 @@ impl UnseenPoint {
         if !self.usable() || !read.derate.is_finite() || (self.wire_um == 0.0 && read.liberty.is_none()) {
             return true;
         }
+        self.table_error().is_some_and(|e| !(e.abs() <= DERATE_BOUND)) || self.liberty_misses()
+    }
+
+    /// The aged Liberty read at the point misses the delay or the derate bound.
+    pub fn liberty_misses(&self) -> bool {
         let over = |error: Option<f64>, bound: f64| error.is_some_and(|e| !(e.abs() <= bound));
-        over(self.table_error(), DERATE_BOUND)
-            || over(self.liberty_delay_error_ps(), self.delay_bound_ps())
-            || over(self.liberty_derate_error(), DERATE_BOUND)
+        over(self.liberty_delay_error_ps(), self.delay_bound_ps()) || over(self.liberty_derate_error(), DERATE_BOUND)
     }
 
     pub fn misses(&self) -> bool {
