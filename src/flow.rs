@@ -1588,9 +1588,9 @@ pub struct IndexGain {
 impl IndexGain {
     /// Report line of the gain.
     pub fn note(&self) -> String {
-        let liberty = if self.liberty { ", and the aged Liberty gains it too, because its read misses there" } else { "" };
+        let liberty = if self.liberty { ", so the aged Liberty gains it too" } else { "" };
         format!(
-            "derate table gains the {} {} {}, because its read alone misses between {} and {} {} with no wire: {}{}",
+            "derate table gains the {} {} {} between {} and {} {}, because a read with no wire misses alone at {}{}",
             self.axis.name(), self.index, self.axis.unit(), self.low, self.high, self.axis.unit(), self.reason, liberty
         )
     }
@@ -1644,7 +1644,10 @@ pub fn index_gains(points: &[UnseenPoint], rows: &[DerateRow], ratios: &[LumpedR
         let direct = point.direct_derate();
         let read = derate::lookup(rows, &point.cell, &point.arc, point.edge, slew, load, 0.0)?;
         let ratio = |s: f64, c: f64| ratio_of(ratios, point.edge, s, c);
-        let place = format!("{} at {} ps, {} fF reads {:.5} against the direct {:.5} ({:+.5})", point.edge.name(), slew, load, read, direct, read - direct);
+        let place = format!(
+            "{} {} ps, {} fF: the derate table reads {:.5} against the direct {:.5} ({:+.5})",
+            point.edge.name(), slew, load, read, direct, read - direct
+        );
         let slew_interval = (!grid.slews.contains(&slew)).then(|| interval(&grid.slews, slew)).flatten();
         let load_interval = (!grid.loads.contains(&load)).then(|| interval(&grid.loads, load)).flatten();
         let (axis, (low, high), reason) = match (slew_interval, load_interval) {
@@ -1669,6 +1672,13 @@ pub fn index_gains(points: &[UnseenPoint], rows: &[DerateRow], ratios: &[LumpedR
         }
         let other = if axis == Axis::Slew { load } else { slew };
         let liberty = point.liberty_misses();
+        let reason = match point.read.and_then(|r| r.liberty) {
+            Some((fresh, aged)) if liberty => format!(
+                "{}; the aged Liberty reads {:.3} ps against the direct {:.3} ps and a derate of {:.5} ({:+.5})",
+                reason, aged, point.aged_ps, aged / fresh, aged / fresh - direct
+            ),
+            _ => reason,
+        };
         match out.iter_mut().find(|g| g.axis == axis && g.index == index) {
             Some(gain) => {
                 if !gain.at.contains(&other) {
@@ -2337,7 +2347,7 @@ mod tests {
         assert_eq!(gained.len(), 1, "{:?}", gained);
         assert_eq!((gained[0].axis, gained[0].index, gained[0].low, gained[0].high), (Axis::Load, 1.414, 1.0, 2.0));
         assert_eq!((gained[0].at.as_slice(), gained[0].liberty), ([20.0, 40.0].as_slice(), false));
-        assert!(gained[0].note().starts_with("derate table gains the load 1.414 fF, because its read alone misses between 1 and 2 fF with no wire: fall at 20 ps, 1.414 fF reads"), "{}", gained[0].note());
+        assert!(gained[0].note().starts_with("derate table gains the load 1.414 fF between 1 and 2 fF, because a read with no wire misses alone at fall 20 ps, 1.414 fF: the derate table reads"), "{}", gained[0].note());
 
         let ratio = by_slew();
         let rows = ratio_rows(&ratio, &GAIN_SLEWS, &GAIN_LOADS);
@@ -2351,7 +2361,8 @@ mod tests {
         let mut liberty = point.clone();
         liberty.read = Some(TableRead { liberty: Some((50.0, 50.0 * point.direct_derate() + 3.0)), ..point.read.unwrap() });
         assert!(liberty.liberty_misses());
-        assert!(index_gains(&[liberty], &rows, &[ratio.clone()]).unwrap()[0].liberty);
+        let gain = &index_gains(&[liberty], &rows, &[ratio.clone()]).unwrap()[0];
+        assert!(gain.liberty && gain.note().contains("; the aged Liberty reads ") && gain.note().ends_with(", so the aged Liberty gains it too"), "{}", gain.note());
 
         // a prediction miss, a wired point, a point on both axes and a read
         // that meets its bound gain nothing
