@@ -1651,17 +1651,16 @@ pub fn index_gains(points: &[UnseenPoint], rows: &[DerateRow], ratios: &[LumpedR
         let slew_interval = (!grid.slews.contains(&slew)).then(|| interval(&grid.slews, slew)).flatten();
         let load_interval = (!grid.loads.contains(&load)).then(|| interval(&grid.loads, load)).flatten();
         let (axis, (low, high), reason) = match (slew_interval, load_interval) {
-            (None, None) => continue,
             (Some(pair), None) if grid.loads.contains(&load) => (Axis::Slew, pair, place),
             (None, Some(pair)) if grid.slews.contains(&slew) => (Axis::Load, pair, place),
-            (Some(slews), Some(loads)) => {
-                let by_slew = read_with(&grid.slews, &grid.loads, &plane, Axis::Slew, log_centre(slews.0, slews.1), ratio, slew, load)?;
-                let by_load = read_with(&grid.slews, &grid.loads, &plane, Axis::Load, log_centre(loads.0, loads.1), ratio, slew, load)?;
+            (Some(slew_pair), Some(load_pair)) => {
+                let by_slew = read_with(&grid.slews, &grid.loads, &plane, Axis::Slew, log_centre(slew_pair.0, slew_pair.1), ratio, slew, load)?;
+                let by_load = read_with(&grid.slews, &grid.loads, &plane, Axis::Load, log_centre(load_pair.0, load_pair.1), ratio, slew, load)?;
                 let reason = format!("{}, and would read {:.5} with the slew and {:.5} with the load", place, by_slew, by_load);
                 if (by_slew - direct).abs() < (by_load - direct).abs() {
-                    (Axis::Slew, slews, reason)
+                    (Axis::Slew, slew_pair, reason)
                 } else {
-                    (Axis::Load, loads, reason)
+                    (Axis::Load, load_pair, reason)
                 }
             }
             _ => continue,
