@@ -145,6 +145,37 @@ holds a point, and the arc is run and read again. An arc gains at most two
 lengths, and its wire grid is written in the header of the derate table
 (``# wire grid <cell> <arc>: 0 25 50 100 200 um``).
 
+A read that misses alone with no wire comes from the spacing of the slews
+or loads instead, which no length can mend. The derate table then gains
+the slew or the load at the log centre of the interval that holds the
+point. A point on a slew of the table gains a load, and a point on a load
+gains a slew. For a point off both, the table is read first with each
+candidate, and the axis whose read lies nearer the direct derate is taken
+(the load on a tie). Both reads are known before any pass, because at
+L = 0 the new row or column holds exactly the method's ratio, which the
+aged points give at any slew and load, so each candidate read is the read
+that the table will give. The new row or column is simulated fresh at
+every load or slew and every length of the derate table, and takes the
+method's aged value: the fresh delay times the ratio at L = 0, and the wire
+prediction plus the residual with a wire. The aged points, the stages and
+the residual stay on the Liberty grid, so no aged point moves. The
+verification set gains the log centres of the two new intervals, at the
+other coordinate of the point and with no wire. An arc gains at most two
+slews and two loads. Each gain is an ``escalation`` line of the cell report,
+with the read at the point and both candidate reads, and a
+``table_indices`` line lists the indices that the arc holds.
+
+Where the aged Liberty read misses at such a point too, the aged Liberty
+tables of the arc gain the same index, with the fresh value from the same
+passes and the method's aged value, while the fresh library keeps its
+grid. Such a table still names ``delay_template_7x7`` and gives its own
+index lines, which override the template's, so the written header stays
+equal to the platform's. OpenSTA 3.1 reads it with no warning and takes
+each value from the table's own index (``tests/liberty_gained.rs``). Note
+that the Liberty derate divides the aged read by the read of the fresh
+library, whose interpolation error then no longer cancels, so a gained
+Liberty index can move that derate away from the direct one (section 3.7).
+
 An arc that still misses after the last stage, or whose read still misses,
 is left out of the aged library and of the derate table, and its errors go
 to ``build/misses/<library>/<cell>.txt`` and the merged
@@ -216,7 +247,9 @@ case       every point of the case files that the Makefile names           as gi
            (``POINTS``), named by its case
 gained     the centres of the two intervals that a gained wire length      8, and 2
            makes, at the wire group's places and at the places             for each
-           that missed                                                     missed
+           that missed, and the log centres of the two intervals that a    missed;
+           gained slew or load makes, at the other coordinate of each      2 for each
+           point that missed, with no wire                                 missed
 =========  ==============================================================  ========
 
 A point that two groups share is run once, under the first name given to
@@ -250,9 +283,10 @@ Score       Compared with the direct aged delay or derate                Drives
 Prediction  the method's aged delay at the point itself: the fresh       the escalation
             direct delay times the interpolated ratio, or with a wire
             the wire prediction plus the residual
-Table read  the derate table read trilinearly in slew, load and length   a gained length
-Liberty     at no wire, the aged over the fresh Liberty table, each      none
-            read bilinearly as OpenSTA reads them, and the aged read
+Table read  the derate table read trilinearly in slew, load and length   a gained length,
+                                                                         slew or load
+Liberty     at no wire, the aged over the fresh Liberty table, each      a gained Liberty
+            read bilinearly as OpenSTA reads them, and the aged read     slew or load
             alone against the delay bound
 ==========  ===========================================================  =================
 
@@ -429,3 +463,47 @@ and on the library build DFFHQNx1 under the patched sign, 103 aged and
 verification passes each. The wire-resistance fault rebuilds only the crate
 and runs the wire checks, which simulate the four bare ladders and one
 wired pass of each cell again.
+
+3.7 Gained slew
+---------------
+
+The figures below come from
+``make libs CELLS=ICGx1_ASAP7_75t_R PROFILES="eol_bti static_nbti" JOBS=3``
+on commit d15388c, with the pass cache of a build of commit 6ad5cc7. Under
+``static_nbti`` the derate table of ICGx1 CLK->GCLK read 1.24342 on the fall
+edge at 226.274 ps, 2.036 fF and no wire, against the direct 1.25402
+(-0.0106), while the method's prediction there missed by -0.0083 only. The
+point lies off the grid in both axes. Its candidate reads were 1.24773 with
+the slew 226.274 ps and 1.24146 with the load 2.036 fF, so the table gained
+the slew, and its read after the gain is the candidate read. The table
+gives the errors against the direct derate on the fall edge at the gained
+slew and at the two new centres, each with no wire.
+
+=====================  =============  ==========  ===========  ===========
+Point                  Direct         Prediction  Table read   Table read
+                       derate                     before       after
+=====================  =============  ==========  ===========  ===========
+226.274 ps, 2.036 fF   1.25402        -0.00826    -0.01060     -0.00629
+190.273 ps, 2.036 fF   1.24098        -0.00776    not in set   -0.00690
+269.087 ps, 2.036 fF   1.26685        -0.00855    not in set   -0.00763
+=====================  =============  ==========  ===========  ===========
+
+After the gain the arc meets every bound at its 76 scored points with no wire
+and 90 wired, each edge counted. The worst table read is -0.0082 (fall,
+113.137 ps, 2.036 fF) and the worst Liberty read -0.0080 (fall, 226.274 ps,
+2.036 fF). The aged Liberty read at the point had met its bounds before the
+gain, so the Liberty kept its grid. The gain adds 39 passes to the 484 of the
+cell (523 in the report of that run): 37 fresh, for the new slew at the
+7 loads and 5 lengths and for the two centres, and 2 aged, for the two
+centres. The arc is still left out of the aged library, under both profiles,
+because the simulated alpha ratio at 5 ps, 0.72 fF and 50 um lies above 1
+(1.0296 under ``static_nbti`` and 1.0383 under ``eol_bti``, section 3.3).
+Under ``eol_bti`` no read missed, and nothing was gained.
+
+The Liberty gain was not reached in that run. A trial on a copy of commit
+8d703ab, with every gain taken into the aged Liberty and no miss listed,
+wrote ICGx1 tables of 8 slews and 9 loads that the merge step, OpenSTA and
+Yosys read with no warning. There the aged Liberty read came within 0.29 ps
+of the direct delay at every point of the gained rows, but its derate over
+the 7 x 7 fresh library missed by up to +0.0176 (rise, 226.274 ps, 1.018 fF),
+against -0.0004 at the same point before the gain.
