@@ -597,7 +597,7 @@ X,CLK-QN,rising_edge,fall_transition,0 0,50,40\n";
             area: 1.0,
             pins: vec![Pin { name: "QN".into(), direction: Direction::Output, clock: false, clock_gate: None, function: None, state_function: None, internal_node: None, capacitance: None, max_capacitance: max }],
             storage: None,
-            arcs: vec![TimingArc { related_pin: "CLK".into(), pin: "QN".into(), timing_type: "rising_edge".into(), timing_sense: "non_unate".into(), when: None, sdf_cond: None, tables: t }],
+            arcs: vec![TimingArc { related_pin: "CLK".into(), pin: "QN".into(), timing_type: "rising_edge".into(), timing_sense: "non_unate".into(), when: None, sdf_cond: None, template: "delay_template_2x2".into(), tables: t }],
             attributes: Vec::new(),
         }
     }
@@ -721,10 +721,13 @@ impl UnseenPoint {
         if !self.usable() || !read.derate.is_finite() || (self.wire_um == 0.0 && read.liberty.is_none()) {
             return true;
         }
+        self.table_error().is_some_and(|e| !(e.abs() <= DERATE_BOUND)) || self.liberty_misses()
+    }
+
+    /// The aged Liberty read at the point misses the delay or the derate bound.
+    pub fn liberty_misses(&self) -> bool {
         let over = |error: Option<f64>, bound: f64| error.is_some_and(|e| !(e.abs() <= bound));
-        over(self.table_error(), DERATE_BOUND)
-            || over(self.liberty_delay_error_ps(), self.delay_bound_ps())
-            || over(self.liberty_derate_error(), DERATE_BOUND)
+        over(self.liberty_delay_error_ps(), self.delay_bound_ps()) || over(self.liberty_derate_error(), DERATE_BOUND)
     }
 
     pub fn misses(&self) -> bool {
