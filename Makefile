@@ -29,7 +29,7 @@ FRESH_CELLS := $(CELLS:%=$(BUILD)/lib/$(FRESH)/%.lib)
 AGED_CELLS  := $(CELLS:%=$(BUILD)/lib/$(AGED)/%.lib)
 REFERENCES  := $(CELLS:%=$(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp)
 AGED_MISSES := $(CELLS:%=$(BUILD)/misses/$(AGED)/%.txt)
-CHECKS      := check-gate-offset check-zero-shift check-capacitance check-invariant \
+CHECKS      := check-gate-offset check-zero-shift check-capacitance check-settle check-invariant \
                check-unseen check-alpha check-wire-model check-wire-path check-rebuild \
                check-profile-cases check-path check-mapping check-profiles check-concurrent
 CASES       := tests/cases/profiles/both_50mv.toml
@@ -67,7 +67,7 @@ all:
 	mkdir -p $(FULL) build/cache
 	ln -sfn ../cache $(FULL)/cache
 	$(MAKE) --no-print-directory libs BUILD=$(FULL) CELLS="$(FULL_CELLS)" PROFILES="$(FULL_PROFILES)"
-	$(MAKE) --no-print-directory check-capacitance check-gate-offset BUILD=$(FULL) CELLS="$(FULL_CELLS)"
+	$(MAKE) --no-print-directory check-capacitance check-gate-offset check-settle BUILD=$(FULL) CELLS="$(FULL_CELLS)"
 	$(MAKE) --no-print-directory signoff-full
 
 # One aged library per profile, each with its own outputs, after the fresh
@@ -142,6 +142,12 @@ check-zero-shift: $(CRAVEL)
 check-capacitance: $(CRAVEL)
 	for cell in $(CELLS); do \
 	  $(RUN) check capacitance --cell cells/$$cell.toml --corner $(CORNER) || exit 1; \
+	done
+
+# The fresh corners and middle of every table, at twice the settle time
+check-settle: $(CRAVEL)
+	for cell in $(CELLS); do \
+	  $(RUN) check settle --cell cells/$$cell.toml --corner $(CORNER) || exit 1; \
 	done
 
 check-invariant: $(CELLS:%=$(BUILD)/lib/$(AGED)/%.lib)

@@ -32,6 +32,7 @@ pub const MIN_STEP_PS: f64 = 0.5;
 pub const STEPS_PER_EDGE: f64 = 40.0;
 pub const WINDOW_LIMIT_PS: f64 = 50_000.0;
 pub const SETTLE_TAU: f64 = 6.0;
+pub const SETTLE_TWIN: f64 = 2.0;
 pub const START_PS: f64 = 50.0;
 pub const DATA_RAMP_PS: f64 = 20.0;
 pub const DATA_DELAY_PS: f64 = 30.0;
@@ -190,6 +191,9 @@ pub struct Pass {
     pub label: String,
     pub stimulus: Stimulus,
     pub max_step_ps: f64,
+    /// Multiple of the settle time after each input ramp, 1 but in the
+    /// settle twin. It reaches the hash through the timeline alone.
+    pub settle: f64,
     /// None for a fresh pass, which carries no offsets in its hash.
     pub offsets: Option<Vec<(String, f64)>>,
 }
@@ -223,24 +227,28 @@ pub struct FlopTimeline {
     pub data: Wave,
 }
 
-/// Input ramp and edge window of a timing pass, in ps.
-fn edge_window(cell: &CellDef, slew_ps: f64, load_ff: f64, wire: &WireLoad) -> (f64, f64) {
+/// Input ramp and edge window of a timing pass, in ps. The settle twin
+/// stretches only the part after the ramp.
+fn edge_window(cell: &CellDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, settle: f64) -> (f64, f64) {
     let ramp = slew_ps / 0.8;
     let tau = wire.time_constant_ps(cell.drive_kohm, load_ff);
-    (ramp, ramp + cell.intrinsic_ps + SETTLE_TAU * tau)
+    (ramp, ramp + settle * (cell.intrinsic_ps + SETTLE_TAU * tau))
 }
 
-/// Time points of every wave in order, and the pass within its length limit.
-fn check_waves(waves: &[&Wave], stop: f64, slew_ps: f64, load_ff: f64, wire: &WireLoad) -> Result<()> {
+/// Time points of every wave in order, and the pass within its length
+/// limit, which grows with the settle time so that the twin of a long pass
+/// still runs.
+fn check_waves(waves: &[&Wave], stop: f64, slew_ps: f64, load_ff: f64, wire: &WireLoad, settle: f64) -> Result<()> {
     for wave in waves {
         if wave.windows(2).any(|pair| !(pair[1].0 > pair[0].0)) {
             fail!("stimulus at {} ps and {} fF has time points out of order", slew_ps, load_ff);
         }
     }
-    if stop > WINDOW_LIMIT_PS {
+    let limit = WINDOW_LIMIT_PS * settle;
+    if stop > limit {
         fail!(
-            "window of {:.0} ps at {} ps, {} fF and {} um exceeds the 50 ns limit",
-            stop, slew_ps, load_ff, wire.length_um
+            "window of {:.0} ps at {} ps, {} fF and {} um exceeds the {:.0} ns limit",
+            stop, slew_ps, load_ff, wire.length_um, limit / 1000.0
         );
     }
     Ok(())
@@ -281,11 +289,11 @@ pub fn storing_edges(arc: &ArcDef, ramp: f64, segment: f64, vdd: f64) -> Result<
 
 /// Every time comes from the cell file's drive value and the wire, never from
 /// an earlier result, so a pass hashes the same on a clean and a built tree.
-pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64) -> Result<FlopTimeline> {
-    let (ramp, segment) = edge_window(cell, slew_ps, load_ff, wire);
+pub fn flop_timeline(cell: &CellDef, arc: &ArcDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64, settle: f64) -> Result<FlopTimeline> {
+    let (ramp, segment) = edge_window(cell, slew_ps, load_ff, wire, settle);
     let (clock, data, rises) = storing_edges(arc, ramp, segment, vdd)?;
     let stop = rises[2] + segment;
-    check_waves(&[&clock, &data], stop, slew_ps, load_ff, wire)?;
+    check_waves(&[&clock, &data], stop, slew_ps, load_ff, wire, settle)?;
     Ok(FlopTimeline {
         ramp,
         segment,
@@ -313,13 +321,13 @@ pub struct GateTimeline {
     pub clock: Wave,
 }
 
-pub fn gate_timeline(cell: &CellDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64) -> Result<GateTimeline> {
-    let (ramp, segment) = edge_window(cell, slew_ps, load_ff, wire);
+pub fn gate_timeline(cell: &CellDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64, settle: f64) -> Result<GateTimeline> {
+    let (ramp, segment) = edge_window(cell, slew_ps, load_ff, wire, settle);
     let rise = START_PS + SETUP_GAP_PS;
     let fall = rise + segment;
     let stop = fall + segment;
     let clock: Wave = vec![(0.0, 0.0), (rise, 0.0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0.0)];
-    check_waves(&[&clock], stop, slew_ps, load_ff, wire)?;
+    check_waves(&[&clock], stop, slew_ps, load_ff, wire, settle)?;
     Ok(GateTimeline { ramp, segment, rise_start: rise, rise_end: fall - 1.0, fall_start: fall, fall_end: stop - 1.0, stop, clock })
 }
 
@@ -341,11 +349,11 @@ pub struct LatchTimeline {
     pub data: Wave,
 }
 
-pub fn latch_timeline(cell: &CellDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64) -> Result<LatchTimeline> {
+pub fn latch_timeline(cell: &CellDef, slew_ps: f64, load_ff: f64, wire: &WireLoad, vdd: f64, settle: f64) -> Result<LatchTimeline> {
     let Some(phases) = &cell.phases else {
         fail!("{}: a latch pass needs the cell's phases", cell.name);
     };
-    let (ramp, segment) = edge_window(cell, slew_ps, load_ff, wire);
+    let (ramp, segment) = edge_window(cell, slew_ps, load_ff, wire, settle);
     let open = if phases.transparent == 1 { vdd } else { 0.0 };
     let shut = vdd - open;
 
@@ -375,7 +383,7 @@ pub fn latch_timeline(cell: &CellDef, slew_ps: f64, load_ff: f64, wire: &WireLoa
         t = edge + segment;
     }
     let stop = t;
-    check_waves(&[&clock, &data], stop, slew_ps, load_ff, wire)?;
+    check_waves(&[&clock, &data], stop, slew_ps, load_ff, wire, settle)?;
     let timeline = LatchTimeline {
         ramp,
         segment,
@@ -514,17 +522,17 @@ impl Pass {
         hasher.update(format!("{:?}|{}", self.stimulus, self.max_step_ps).as_bytes());
         match &self.stimulus {
             Stimulus::Flop { arc, slew_ps, load_ff, wire, .. } => {
-                if let Ok(timeline) = flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, wire, deck.corner.vdd) {
+                if let Ok(timeline) = flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, wire, deck.corner.vdd, self.settle) {
                     hasher.update(format!("{:?}", timeline).as_bytes());
                 }
             }
             Stimulus::Latch { slew_ps, load_ff, wire } => {
-                if let Ok(timeline) = latch_timeline(&deck.cell, *slew_ps, *load_ff, wire, deck.corner.vdd) {
+                if let Ok(timeline) = latch_timeline(&deck.cell, *slew_ps, *load_ff, wire, deck.corner.vdd, self.settle) {
                     hasher.update(format!("{:?}", timeline).as_bytes());
                 }
             }
             Stimulus::Gate { slew_ps, load_ff, wire, .. } => {
-                if let Ok(timeline) = gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, deck.corner.vdd) {
+                if let Ok(timeline) = gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, deck.corner.vdd, self.settle) {
                     hasher.update(format!("{:?}", timeline).as_bytes());
                 }
             }
@@ -722,7 +730,7 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
         Stimulus::Flop { arc, slew_ps, load_ff, wire, state } => {
             let arc_def = &deck.cell.arc[*arc];
             let data_pin = deck.cell.data_pin(arc_def, state)?;
-            let timeline = flop_timeline(&deck.cell, arc_def, *slew_ps, *load_ff, wire, vdd)?;
+            let timeline = flop_timeline(&deck.cell, arc_def, *slew_ps, *load_ff, wire, vdd, pass.settle)?;
             let mut waves = held(deck, state, timeline.stop);
             waves.insert(arc_def.related_pin.clone(), timeline.clock.clone());
             waves.insert(data_pin, timeline.data.clone());
@@ -743,7 +751,7 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             let Some(phases) = &deck.cell.phases else {
                 fail!("{}: a latch pass needs the cell's phases", pass.label);
             };
-            let timeline = latch_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd)?;
+            let timeline = latch_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd, pass.settle)?;
             let mut waves = held(deck, &BTreeMap::new(), timeline.stop);
             waves.insert(phases.clock.clone(), timeline.clock.clone());
             waves.insert(phases.data.clone(), timeline.data.clone());
@@ -770,7 +778,7 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             let Some(clock) = deck.cell.pin.iter().find(|p| p.clock_gate.as_deref() == Some("clock")) else {
                 fail!("{}: a gate pass needs the cell's clock_gate clock pin", pass.label);
             };
-            let timeline = gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd)?;
+            let timeline = gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd, pass.settle)?;
             let mut waves = held(deck, state, timeline.stop);
             waves.insert(clock.name.clone(), timeline.clock.clone());
             let mut values = common(timeline.stop);
@@ -868,7 +876,7 @@ mod tests {
     #[test]
     fn flop_timeline_orders_edges() {
         let deck = test_deck("");
-        let t = flop_timeline(&deck.cell, &deck.cell.arc[0], 20.0, 5.76, &WireLoad::NONE, 0.7).unwrap();
+        let t = flop_timeline(&deck.cell, &deck.cell.arc[0], 20.0, 5.76, &WireLoad::NONE, 0.7, 1.0).unwrap();
         assert!(t.fall_start < t.fall_end && t.fall_end < t.rise_start && t.rise_start < t.rise_end);
         // the data pin settles well before each measured clock edge
         let last_data_change = t.data.iter().map(|p| p.0).filter(|&x| x < t.rise_start).fold(0.0, f64::max);
@@ -881,7 +889,7 @@ mod tests {
     fn data_changes_after_the_clock_fall_ends() {
         let deck = test_deck("");
         for slew in [5.0, 320.0] {
-            let t = flop_timeline(&deck.cell, &deck.cell.arc[0], slew, 46.08, &WireLoad::NONE, 0.7).unwrap();
+            let t = flop_timeline(&deck.cell, &deck.cell.arc[0], slew, 46.08, &WireLoad::NONE, 0.7, 1.0).unwrap();
             // clock falls end at points 4 and 8, data ramps start at points 1 and 3
             assert!(t.data[1].0 >= t.clock[4].0 + DATA_DELAY_PS - 1e-9);
             assert!(t.data[3].0 >= t.clock[8].0 + DATA_DELAY_PS - 1e-9);
@@ -905,12 +913,61 @@ mod tests {
         let tau = wire.time_constant_ps(5.0, 0.72);
         let hand = 5.0 * (0.173323 * 200.0 + 0.72) + 0.0323151 * 200.0 * (0.173323 * 100.0 + 0.72);
         assert!((tau - hand).abs() < 1e-9 && (tau - 293.5).abs() < 1.0, "{}", tau);
-        let bare = flop_timeline(&deck.cell, &deck.cell.arc[0], 20.0, 0.72, &WireLoad::NONE, 0.7).unwrap();
-        let wired = flop_timeline(&deck.cell, &deck.cell.arc[0], 20.0, 0.72, &wire, 0.7).unwrap();
+        let bare = flop_timeline(&deck.cell, &deck.cell.arc[0], 20.0, 0.72, &WireLoad::NONE, 0.7, 1.0).unwrap();
+        let wired = flop_timeline(&deck.cell, &deck.cell.arc[0], 20.0, 0.72, &wire, 0.7, 1.0).unwrap();
         assert!((wired.segment - bare.segment - SETTLE_TAU * (tau - 5.0 * 0.72)).abs() < 1e-9);
         assert_eq!(max_step_ps(&deck.cell, 0.72, &WireLoad::NONE), MIN_STEP_PS);
         assert_eq!(max_step_ps(&deck.cell, 0.72, &wire), MAX_STEP_PS);
         assert!((max_step_ps(&deck.cell, 0.72, &wire_of(25.0)) - (2.2 * 5.0 * (0.72 + 0.173323 * 25.0) + 10.0) / 40.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn settle_twin_doubles_the_window_after_the_ramp() {
+        let flop = test_deck("");
+        let gate = test_deck_of(crate::cell::TEST_GATE);
+        let latch = latch_cell(crate::cell::TEST_LATCH);
+        let wire = wire_of(100.0);
+        let windows = |settle: f64| {
+            let f = flop_timeline(&flop.cell, &flop.cell.arc[0], 40.0, 5.76, &wire, 0.7, settle).unwrap();
+            let g = gate_timeline(&gate.cell, 40.0, 5.76, &wire, 0.7, settle).unwrap();
+            let l = latch_timeline(&latch, 40.0, 5.76, &wire, 0.7, settle).unwrap();
+            [(f.ramp, f.segment), (g.ramp, g.segment), (l.ramp, l.segment)]
+        };
+        let cells = [&flop.cell, &gate.cell, &latch];
+        for (k, ((ramp, segment), (twin_ramp, twin_segment))) in windows(1.0).into_iter().zip(windows(SETTLE_TWIN)).enumerate() {
+            let settle = cells[k].intrinsic_ps + SETTLE_TAU * wire.time_constant_ps(cells[k].drive_kohm, 5.76);
+            assert_eq!((ramp, twin_ramp), (50.0, 50.0));
+            assert!((segment - ramp - settle).abs() < 1e-9);
+            assert!((twin_segment - twin_ramp - 2.0 * settle).abs() < 1e-9);
+        }
+
+        // the twin of a pass near the limit still runs, under its own limit
+        let normal = latch_timeline(&latch, 320.0, 92.16, &wire_of(200.0), 0.7, 1.0).unwrap();
+        assert!(normal.stop > WINDOW_LIMIT_PS / 2.0, "{}", normal.stop);
+        latch_timeline(&latch, 320.0, 92.16, &wire_of(200.0), 0.7, SETTLE_TWIN).unwrap();
+    }
+
+    #[test]
+    fn settle_twin_hashes_apart_and_normal_passes_keep_their_hash() {
+        let flop = test_deck("x");
+        let gate = test_deck_of(crate::cell::TEST_GATE);
+        let latch = test_deck_of(crate::cell::TEST_LATCH);
+        let state = BTreeMap::from([("ENA".to_string(), 1u8), ("SE".to_string(), 0u8)]);
+        let pass = |stimulus| Pass { deck: 0, label: "p".into(), stimulus, max_step_ps: 0.75, settle: 1.0, offsets: None };
+        let passes = [
+            (pass(Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 5.76, wire: wire_of(100.0), state: BTreeMap::new() }), &flop),
+            (pass(Stimulus::Latch { slew_ps: 320.0, load_ff: 1.44, wire: WireLoad::NONE }), &latch),
+            (pass(Stimulus::Gate { slew_ps: 5.0, load_ff: 46.08, wire: wire_of(100.0), state }), &gate),
+        ];
+
+        // Hashes from before the twin existed. A change here would send
+        // every cached pass back to ngspice.
+        let before = ["66a30b1cb12a60340b930f35", "cc60358ef7719c31cf20e998", "e66b26bbd8b013485cbb2228"];
+        for ((normal, deck), hash) in passes.iter().zip(before) {
+            assert_eq!(normal.hash(deck), hash);
+            let twin = Pass { settle: SETTLE_TWIN, ..normal.clone() };
+            assert_ne!(twin.hash(deck), hash);
+        }
     }
 
     #[test]
@@ -921,6 +978,7 @@ mod tests {
             label: "p".into(),
             stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: wire_of(100.0), state: BTreeMap::new() },
             max_step_ps: 1.0,
+            settle: 1.0,
             offsets: None,
         };
         let script = control_script(&deck, &[(&pass, "h".to_string())]).unwrap();
@@ -936,7 +994,7 @@ mod tests {
     #[test]
     fn window_limit_fails_with_its_own_message() {
         let deck = test_deck("");
-        let err = flop_timeline(&deck.cell, &deck.cell.arc[0], 320.0, 2000.0, &WireLoad::NONE, 0.7).unwrap_err();
+        let err = flop_timeline(&deck.cell, &deck.cell.arc[0], 320.0, 2000.0, &WireLoad::NONE, 0.7, 1.0).unwrap_err();
         assert!(err.0.contains("50 ns"));
     }
 
@@ -948,6 +1006,7 @@ mod tests {
             label: "p".into(),
             stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE, state: BTreeMap::new() },
             max_step_ps: 1.0,
+            settle: 1.0,
             offsets,
         };
         let fresh = pass(None).hash(&deck);
@@ -961,7 +1020,7 @@ mod tests {
 
     #[test]
     fn capacitance_times_stay_as_hashed() {
-        let pass = |stimulus| Pass { deck: 0, label: "p".into(), stimulus, max_step_ps: 1.0, offsets: None };
+        let pass = |stimulus| Pass { deck: 0, label: "p".into(), stimulus, max_step_ps: 1.0, settle: 1.0, offsets: None };
         let charge = pass(Stimulus::Capacitance { pin: "D".into(), state: BTreeMap::new(), slew_ps: 20.0 });
         let resistor = pass(Stimulus::CapacitanceRc { pin: "D".into(), state: BTreeMap::new() });
 
@@ -1009,7 +1068,7 @@ mod tests {
         for (text, open) in [(crate::cell::TEST_LATCH.to_string(), 0.7), (crate::cell::test_low_latch(), 0.0)] {
             let cell = latch_cell(&text);
             for (slew, load, wire) in [(5.0, 46.08, wire_of(200.0)), (320.0, 0.72, WireLoad::NONE), (20.0, 1.44, wire_of(100.0)), (40.0, 92.16, wire_of(25.0))] {
-                let t = latch_timeline(&cell, slew, load, &wire, 0.7).unwrap();
+                let t = latch_timeline(&cell, slew, load, &wire, 0.7, 1.0).unwrap();
                 assert!(t.data_rise.1 < t.data_fall.0 && t.data_fall.1 < t.clock_rise.0 && t.clock_rise.1 < t.clock_fall.0);
                 assert!(t.clock_fall.1 < t.stop);
                 assert_eq!(level_at(&t.clock, t.data_rise.0), open);
@@ -1024,7 +1083,7 @@ mod tests {
     #[test]
     fn latch_stimulus_in_the_wrong_phase_fails() {
         let high = latch_cell(crate::cell::TEST_LATCH);
-        let t = latch_timeline(&high, 20.0, 5.76, &WireLoad::NONE, 0.7).unwrap();
+        let t = latch_timeline(&high, 20.0, 5.76, &WireLoad::NONE, 0.7, 1.0).unwrap();
         check_phases(&t, 1, 0.7).unwrap();
 
         // the same waves read as a low-transparent latch
@@ -1065,6 +1124,7 @@ mod tests {
             label: "p".into(),
             stimulus: Stimulus::Latch { slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE },
             max_step_ps: 1.0,
+            settle: 1.0,
             offsets: None,
         };
         let script = control_script(&deck, &[(&pass, "h".to_string())]).unwrap();
@@ -1082,6 +1142,7 @@ mod tests {
             label: "p".into(),
             stimulus: Stimulus::Gate { slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE, state },
             max_step_ps: 1.0,
+            settle: 1.0,
             offsets: None,
         };
         let script = control_script(&deck, &[(&pass, "h".to_string())]).unwrap();
@@ -1091,7 +1152,7 @@ mod tests {
         assert!(script.contains("alter @vena[pwl] = [ 0p 0 "), "{}", script);
         assert!(script.contains("v(GCLK)") && !script.contains("{{"), "{}", script);
 
-        let t = gate_timeline(&deck.cell, 20.0, 1.0, &WireLoad::NONE, 0.7).unwrap();
+        let t = gate_timeline(&deck.cell, 20.0, 1.0, &WireLoad::NONE, 0.7, 1.0).unwrap();
         assert_eq!(level_at(&t.clock, t.rise_start), 0.0);
         assert_eq!(level_at(&t.clock, t.fall_start), 0.7);
         assert_eq!(level_at(&t.clock, t.stop), 0.0);

@@ -21,7 +21,7 @@ use crate::surrogate::{ResidualPoint, WireRc};
 use crate::screen;
 use crate::verify::{self, Case, MeasuredAlpha, TableRead, UnseenPoint};
 use crate::wire::WireModel;
-use crate::{lef, liberty, netlist, reference, surrogate};
+use crate::{lef, liberty, netlist, reference, settle, surrogate};
 
 // ----------------------------------------------------------------------------
 // Setup
@@ -155,7 +155,8 @@ impl Setup {
 /// shorter one sits where the residual bends.
 pub const AGED_WIRE_UM: [f64; 2] = [50.0, 200.0];
 
-/// One simulated point of an arc: slew, load, wire length, state and step.
+/// One simulated point of an arc: slew, load, wire length, state, step and
+/// settle time.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub struct Point {
     slew: u64,
@@ -163,15 +164,20 @@ pub struct Point {
     length: u64,
     aged: bool,
     half: bool,
+    long: bool,
 }
 
 impl Point {
     pub fn new(slew: f64, load: f64, length: f64, aged: bool) -> Point {
-        Point { slew: slew.to_bits(), load: load.to_bits(), length: length.to_bits(), aged, half: false }
+        Point { slew: slew.to_bits(), load: load.to_bits(), length: length.to_bits(), aged, half: false, long: false }
     }
 
     pub fn half_step(self) -> Point {
         Point { half: true, ..self }
+    }
+
+    pub fn long_settle(self) -> Point {
+        Point { long: true, ..self }
     }
 
     pub fn slew(&self) -> f64 {
@@ -226,6 +232,7 @@ pub fn timing_passes(deck: usize, cell: &CellDef, arc: usize, slew: f64, load: f
             label: label(String::new()),
             stimulus: Stimulus::Latch { slew_ps: slew, load_ff: load, wire },
             max_step_ps: step,
+            settle: 1.0,
             offsets,
         }];
     }
@@ -243,6 +250,7 @@ pub fn timing_passes(deck: usize, cell: &CellDef, arc: usize, slew: f64, load: f
                 Stimulus::Flop { arc, slew_ps: slew, load_ff: load, wire, state }
             },
             max_step_ps: step,
+            settle: 1.0,
             offsets: offsets.clone(),
         })
         .collect()
@@ -256,6 +264,16 @@ fn point_step(cell: &CellDef, point: &Point, wire: &WireLoad) -> f64 {
         step / 2.0
     } else {
         step
+    }
+}
+
+/// Settle multiple of a point's passes. The twin stretches every window
+/// after its input ramp and keeps the step.
+fn point_settle(point: &Point) -> f64 {
+    if point.long {
+        deck::SETTLE_TWIN
+    } else {
+        1.0
     }
 }
 
@@ -500,6 +518,13 @@ impl Memo<'_> {
             None
         };
         let mut passes = timing_passes(0, self.cell, self.arc, point.slew(), point.load(), wire, step, offsets);
+        let settle = point_settle(point);
+        if settle != 1.0 {
+            for pass in passes.iter_mut() {
+                pass.settle = settle;
+                pass.label.push_str(&format!(" settle {}x", settle));
+            }
+        }
         if let Some(state) = self.state {
             if state >= passes.len() {
                 fail!("{}: side state {} of arc {} does not exist", self.cell.name, state, self.cell.arc[self.arc].label());
@@ -1527,12 +1552,82 @@ pub fn capacitance_passes(cell: &CellDef, deck: usize) -> Vec<(String, Pass)> {
                     label: format!("{} capacitance {} {:?}", cell.name, pin.name, state),
                     stimulus: Stimulus::Capacitance { pin: pin.name.clone(), state, slew_ps: deck::CAPACITANCE_SLEW_PS },
                     max_step_ps: 1.0,
+                    settle: 1.0,
                     offsets: None,
                 },
             ));
         }
     }
     passes
+}
+
+// ----------------------------------------------------------------------------
+// Settle-window check
+// ----------------------------------------------------------------------------
+
+/// Points of the settle-window check on one table: the corners and the middle.
+pub fn settle_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
+    let mut points = surrogate::corner_points(slews, loads);
+    points.push((slews / 2, loads / 2));
+    points
+}
+
+/// Fresh runs of every arc and listed side state at the settle points of
+/// the lumped table and of each wired one, at the normal settle time and at
+/// twice it. Both arcs of a latch read the same passes.
+pub fn settle_runs(setup: &Setup, cell: &CellDef, model: &WireModel) -> Result<settle::SettleRuns> {
+    let decks = vec![setup.characterisation_deck(cell)?];
+    let mut result = settle::SettleRuns::default();
+    for (index, arc) in cell.arc.iter().enumerate() {
+        let (slews, loads) = setup.grid(cell, index)?;
+        let mut points = Vec::new();
+        for &length in &model.lengths_um {
+            for (i, j) in settle_points(slews.len(), loads.len()) {
+                points.push(Point::new(slews[i], loads[j], length, false));
+            }
+        }
+        let mut wanted = points.clone();
+        wanted.extend(points.iter().map(|p| p.long_settle()));
+
+        // One memo per listed state, or one for the single pass of a latch
+        let listed = arc.states();
+        let names: Vec<String> = if arc.stimulus == "latch" || listed.len() == 1 {
+            vec![listed.iter().map(settle::state_name).collect::<Vec<_>>().join(" ")]
+        } else {
+            listed.iter().map(settle::state_name).collect()
+        };
+        let mut memos: Vec<Memo> = (0..names.len())
+            .map(|state| Memo {
+                setup,
+                decks: &decks,
+                cell,
+                arc: index,
+                model,
+                offsets: None,
+                state: (names.len() > 1).then_some(state),
+                figures: BTreeMap::new(),
+                total: (0, 0, Vec::new()),
+            })
+            .collect();
+        need_together(&mut memos, &wanted)?;
+
+        for (memo, name) in memos.iter().zip(&names) {
+            result.simulated += memo.total.0;
+            result.cached += memo.total.1;
+            for point in &points {
+                result.runs.push(settle::SettleRun {
+                    arc: arc.label(),
+                    state: name.clone(),
+                    slew_ps: point.slew(),
+                    load_ff: point.load(),
+                    length_um: point.length(),
+                    normal: memo.figures.get(point).copied(),
+                    twin: memo.figures.get(&point.long_settle()).copied(),
+                });
+            }
+        }
+    }
+    Ok(result)
 }
 
 // ----------------------------------------------------------------------------
@@ -1893,6 +1988,17 @@ mod tests {
         assert_eq!((&a[2], &a[3], &a[5]), (&b[2], &b[3], &b[5]));
         let others = |text: &str| -> Vec<String> { text.lines().filter(|l| !l.starts_with("tran ")).map(String::from).collect() };
         assert_eq!(others(&coarse), others(&fine));
+    }
+
+    #[test]
+    fn settle_twin_keeps_the_step() {
+        let (cell, _) = test_pass_deck(crate::cell::TEST_CELL);
+        let point = Point::new(20.0, 1.44, 0.0, false);
+        let twin = point.long_settle();
+        assert_ne!(point, twin);
+        assert_eq!(point_step(&cell, &twin, &WireLoad::NONE), point_step(&cell, &point, &WireLoad::NONE));
+        assert_eq!((point_settle(&point), point_settle(&twin)), (1.0, deck::SETTLE_TWIN));
+        assert_eq!(settle_points(7, 7), vec![(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]);
     }
 
     #[test]

@@ -22,6 +22,7 @@ pub mod screen;
 pub mod sta;
 pub mod sdc;
 pub mod setrc;
+pub mod settle;
 pub mod surrogate;
 pub mod tool_log;
 pub mod verify;

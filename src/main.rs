@@ -16,7 +16,7 @@ use cravel::wire::WireModel;
 use cravel::flow::{self, Setup};
 use cravel::model::{Edge, Error, Result};
 use cravel::profile::{Evaluation, Profile};
-use cravel::{fail, liberty, path, reference, sdc, setrc, verify};
+use cravel::{fail, liberty, path, reference, sdc, setrc, settle, verify};
 use cravel::mapping::{self, Library};
 use cravel::tool_log::{self, Tool};
 
@@ -264,6 +264,13 @@ enum Check {
     },
     /// Input capacitance by charge against a resistor-driven step
     Capacitance {
+        #[arg(long)]
+        cell: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+    },
+    /// Fresh corners and middle of every table against twice the settle time
+    Settle {
         #[arg(long)]
         cell: PathBuf,
         #[arg(long, default_value = "tt")]
@@ -807,6 +814,7 @@ fn wire_model_command(cli: &Cli, setrc: &Path, corner: &str, cell_path: &Path) -
             label: format!("bare ladder {} um", l),
             stimulus: Stimulus::Ladder { wire: flow::wire_load(&wire, l) },
             max_step_ps: deck::ladder_step_ps(&flow::wire_load(&wire, l)),
+            settle: 1.0,
             offsets: None,
         })
         .collect();
@@ -894,6 +902,7 @@ fn capacitance_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> 
                 label: format!("{} RC capacitance {} {:?}", cell.name, pin, state),
                 stimulus: Stimulus::CapacitanceRc { pin: pin.clone(), state: state.clone() },
                 max_step_ps: deck::RC_MAX_STEP_PS,
+                settle: 1.0,
                 offsets: None,
             });
         }
@@ -915,6 +924,24 @@ fn capacitance_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> 
         fail!("{}", errors.join("\n"));
     }
     println!("capacitance check passed");
+    Ok(())
+}
+
+fn settle_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> {
+    let cell = CellDef::load(cell_path)?;
+    let wire = WireModel::load(&cli.wire)?;
+    let setup = Setup::new(corner, &cli.build, cli.jobs)?;
+    let runs = flow::settle_runs(&setup, &cell, &wire).map_err(|e| Error(format!("settle-window check failed\n{}", e)))?;
+    let result = settle::check(&cell.name, &runs.runs);
+
+    // The file is written before the verdict, so a failed check leaves it too
+    let mut text = format!(
+        "cell {} at {}, {} points, {} passes simulated and {} cached\n",
+        cell.name, corner, runs.runs.len(), runs.simulated, runs.cached
+    );
+    text.push_str(&result.text());
+    write(&cli.build.join("checks").join(format!("settle_{}.txt", cell.name)), &text)?;
+    println!("{}", result.verdict()?);
     Ok(())
 }
 
@@ -1064,6 +1091,7 @@ fn main() -> ExitCode {
             Check::ZeroShift { cell, corner, profile } => zero_shift_command(&cli, cell, corner, profile),
             Check::Invariant { profile, pending, dumps } => invariant_command(profile, pending, dumps),
             Check::Capacitance { cell, corner } => capacitance_command(&cli, cell, corner),
+            Check::Settle { cell, corner } => settle_command(&cli, cell, corner),
             Check::Unseen { cell, corner, profile, pending } => unseen_command(&cli, cell, corner, profile, pending),
             Check::Alpha { cell, corner, profile } => alpha_command(&cli, cell, corner, profile),
             Check::WireModel { setrc, corner, cell } => wire_model_command(&cli, setrc, corner, cell),

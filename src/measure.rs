@@ -138,14 +138,14 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
     let volts = |name: &str| value(raw, name, label);
     match &pass.stimulus {
         Stimulus::Flop { arc, slew_ps, load_ff, wire, .. } => {
-            let timeline = deck::flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, wire, vdd)?;
+            let timeline = deck::flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, wire, vdd, pass.settle)?;
             check_end(ps("tend")?, timeline.stop, label)?;
             let fall = edge_figures(raw, vdd, label, "", "clk", Edge::Fall, timeline.segment)?;
             let rise = edge_figures(raw, vdd, label, "", "clk", Edge::Rise, timeline.segment)?;
             Ok(Figures::Flop { rise, fall })
         }
         Stimulus::Gate { slew_ps, load_ff, wire, state } => {
-            let timeline = deck::gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd)?;
+            let timeline = deck::gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd, pass.settle)?;
             check_end(ps("tend")?, timeline.stop, label)?;
             check_gate_open(raw, vdd, label, state)?;
             let rise = edge_figures(raw, vdd, label, "", "clk", Edge::Rise, timeline.segment)?;
@@ -153,7 +153,7 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
             Ok(Figures::Flop { rise, fall })
         }
         Stimulus::Latch { slew_ps, load_ff, wire } => {
-            let timeline = deck::latch_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd)?;
+            let timeline = deck::latch_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd, pass.settle)?;
             check_end(ps("tend")?, timeline.stop, label)?;
             Ok(Figures::Latch {
                 data_rise: edge_figures(raw, vdd, label, "data_", "in", Edge::Rise, timeline.segment)?,
@@ -292,7 +292,7 @@ mod tests {
 
     fn flop_raw(deck: &Deck, pass: &Pass) -> Raw {
         let Stimulus::Flop { arc, slew_ps, load_ff, wire, .. } = pass.stimulus.clone() else { unreachable!() };
-        let t = deck::flop_timeline(&deck.cell, &deck.cell.arc[arc], slew_ps, load_ff, &wire, 0.7).unwrap();
+        let t = deck::flop_timeline(&deck.cell, &deck.cell.arc[arc], slew_ps, load_ff, &wire, 0.7, 1.0).unwrap();
         let mut raw = Raw::new();
         let s = 1e-12;
         let clock = |start: f64| (start + t.ramp / 2.0) * s;
@@ -320,6 +320,7 @@ mod tests {
             label: "testcell fresh 20 ps".into(),
             stimulus: Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: deck::WireLoad::NONE, state: BTreeMap::new() },
             max_step_ps: 1.0,
+            settle: 1.0,
             offsets: None,
         }
     }
@@ -344,9 +345,10 @@ mod tests {
             label: "gate fresh 20 ps".into(),
             stimulus: Stimulus::Gate { slew_ps: 20.0, load_ff: 1.0, wire: deck::WireLoad::NONE, state },
             max_step_ps: 1.0,
+            settle: 1.0,
             offsets: None,
         };
-        let t = deck::gate_timeline(&deck.cell, 20.0, 1.0, &deck::WireLoad::NONE, 0.7).unwrap();
+        let t = deck::gate_timeline(&deck.cell, 20.0, 1.0, &deck::WireLoad::NONE, 0.7, 1.0).unwrap();
         let mut raw = Raw::new();
         raw.insert("tend".into(), t.stop * 1e-12);
         raw.insert("clk_rise".into(), (t.rise_start + 12.5) * 1e-12);
@@ -456,6 +458,7 @@ mod tests {
             label: "latch fresh 20 ps".into(),
             stimulus: Stimulus::Latch { slew_ps: 20.0, load_ff: 1.0, wire: deck::WireLoad::NONE },
             max_step_ps: 1.0,
+            settle: 1.0,
             offsets: None,
         }
     }
@@ -463,7 +466,7 @@ mod tests {
     /// Each edge's input crosses mid-ramp; the output follows after a
     /// delay of its own (data rise 21, data fall 22, clock rise 31, clock fall 32).
     fn latch_raw(deck: &Deck) -> Raw {
-        let t = deck::latch_timeline(&deck.cell, 20.0, 1.0, &deck::WireLoad::NONE, 0.7).unwrap();
+        let t = deck::latch_timeline(&deck.cell, 20.0, 1.0, &deck::WireLoad::NONE, 0.7, 1.0).unwrap();
         let s = 1e-12;
         let mut raw = Raw::new();
         raw.insert("tend".into(), t.stop * s);

@@ -259,6 +259,7 @@ mod tests {
             label: "broken testcell pass".into(),
             stimulus: Stimulus::Flop { arc: 0, slew_ps: 5.0, load_ff: 0.72, wire: crate::deck::WireLoad::NONE, state: Default::default() },
             max_step_ps: 1.0,
+            settle: 1.0,
             offsets: None,
         };
         let err = runner.run(&[deck], &[pass]).unwrap_err();
