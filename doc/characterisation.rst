@@ -79,15 +79,16 @@ DFFHQNx3_ASAP7_75t_L  2 kohm      1.14 kohm
 SDFHx2_ASAP7_75t_R    3 kohm      2.03 kohm
 DHLx2_ASAP7_75t_R     4 kohm      2.04 kohm
 DLLx1_ASAP7_75t_SL    3 kohm      2.94 kohm
-ICGx1_ASAP7_75t_R     3 kohm      4.04 kohm
+ICGx1_ASAP7_75t_R     5 kohm      4.04 kohm
 ====================  ==========  ==========
 
 A larger value lengthens the window and coarsens the step. DLLx1 first had
 5 kohm, which set a 2.5 ps step at (5 ps, 0.72 fF, 50 um), and D->Q rise then
 missed the half-step check by 0.116 ps. ICGx1 first had 4 kohm, and its
 CLK->GCLK fall at the same point missed by 0.117 ps (46.115 ps against
-46.232 ps at half step). Its 3 kohm lies below its slope, and
-every one of its windows still met the settle checks of section 2.2.
+46.232 ps at half step). It then had 3 kohm, below its slope, and failed the
+settle-window check of section 2.2. It now has 5 kohm, which meets both
+checks, although its half-step margin at that point is small (section 2.2).
 
 The maximum step follows the output edge because a fixed 5 ps step failed the
 half-step check at (5 ps, 0.72 fF) by 0.21 ps, a 2.5 ps step failed it on
@@ -190,6 +191,97 @@ Corners, middle row and middle column of the lumped table,  0.1 ps or 0.2 %
 and the corners of every wired table, against a half step
 ==========================================================  ===================
 
+The drive value of the cell file only estimates t. A window that ends
+before the output has settled moves the delay of the next edge, and the
+half-step run cannot see this, because it is not a step error. The
+settle-window check (``cravel check settle``, run by ``make check-settle``)
+therefore runs a twin of each pass with the part of every edge window after
+the input ramp doubled, to ramp + 2 x (150 ps + 6 t), with the same ramp
+and step and a pass length limit of 100 ns. The twin's timeline is part of its hash,
+so the normal passes keep their cache entries. For every arc and every
+listed side state, the four corners and the middle point of the lumped
+table and of the table at each wire length are run both ways, and the delay
+and transition of both edges must agree within the half-step tolerance. A
+run that gives no figures fails the check. Every figure is written to
+``build/checks/settle_<cell>.txt`` with its difference and its share of the
+tolerance. CI runs the check on its three cells, and ``make all`` on the
+six.
+
+The worst figure of each cell is listed below, from ``make check-settle
+BUILD=build/full JOBS=3`` with the six cells on commit e379d67. The
+difference is the normal run less the twin. Every figure of the five other
+cells came from runs on commit ead61aa with the same drive values, and the
+command on e379d67 read them from the cache.
+
+====================  =================================================  ==========  ==========
+Cell                  Worst figure                                       Difference  Of the
+                                                                                     tolerance
+====================  =================================================  ==========  ==========
+DFFHQNx1_ASAP7_75t_R  CLK->QN fall delay, 5 ps, 46.08 fF, 200 um         -0.090 ps   0.09
+DFFHQNx3_ASAP7_75t_L  CLK->QN fall delay, 5 ps, 92.16 fF, 200 um         -0.256 ps   0.20
+SDFHx2_ASAP7_75t_R    CLK->QN fall delay, SE = 1 and D = 0, 5 ps,        -0.227 ps   0.17
+                      92.16 fF, 200 um
+DHLx2_ASAP7_75t_R     D->Q fall delay, 5 ps, 1.44 fF, 50 um              +0.063 ps   0.58
+DLLx1_ASAP7_75t_SL    D->Q fall delay, 5 ps, 46.08 fF, 25 um             -0.150 ps   0.49
+ICGx1_ASAP7_75t_R     CLK->GCLK fall delay, ENA = 1 and SE = 1, 5 ps,    -0.169 ps   0.18
+                      46.08 fF, 200 um
+====================  =================================================  ==========  ==========
+
+With 3 kohm, on commit ead61aa, ICGx1 failed the check at 9 figures: the
+CLK->GCLK fall delay at 5 ps and 46.08 fF with no wire, 25 um and 50 um, in
+each of its three states. The worst was -0.507 ps at 25 um (189.104 ps
+against 189.611 ps), 1.34 of the tolerance. The normal window ended before
+the rising gated clock had settled, so its fall started further from the
+rail. The drive value was raised to 5 kohm, the fresh CLK->GCLK rise driver
+of 4.045 kohm (``driver`` line of its ``cravel_tt_eol_bti`` report on
+commit 6ad5cc7) rounded up. This changes every pass of the cell, so ICGx1
+was built again with ``make libs CELLS=ICGx1_ASAP7_75t_R PROFILES=eol_bti
+BUILD=build/full JOBS=3`` on commit e379d67, and its half-step check
+passed. The larger drive value also sets the 2.5 ps cap at (5 ps, 0.72 fF,
+50 um), where the rise delay of that build meets the half step at 0.94 of
+the tolerance (52.877 ps against 52.977 ps). The changes to the ICGx1 tables
+against the 3 kohm build of the same command on commit ead61aa are listed
+below.
+
+====================================  ==========================================
+Table                                 Largest change
+====================================  ==========================================
+Fresh, no wire                        +0.438 ps, fall delay, 5 ps, 46.08 fF
+                                      (1.31 of the tolerance)
+Fresh, with wire                      +0.569 ps, fall delay, 10 ps, 46.08 fF,
+                                      200 um
+Aged under ``eol_bti``, no wire       +1.131 ps, fall delay, 5 ps, 46.08 fF
+Derate under ``eol_bti``              +0.0039, fall, 5 ps, 46.08 fF, no wire
+====================================  ==========================================
+
+Three points of the fresh lumped table moved by more than the half-step
+tolerance, the fall delay at 46.08 fF from 5 to 20 ps. The simulated alpha
+of the aged wire point (5 ps, 0.72 fF, 50 um) is 1.03637 on the rise edge
+under ``eol_bti``, against 1.03827 with 3 kohm, so ICGx1 is still left out
+of that aged library. Built the same way under ``static_nbti``, it is
+1.02646 against the 1.0296 of the pending list, and the derate table read at
+(226.274 ps, 2.036 fF) still misses by -0.01058. ICGx1 was not built again
+under ``duty_nbti``, and the other five cells were not built again, because
+their passes did not change.
+
+The first run of the check on each cell simulated every twin and the
+normal passes of the states that the screening drops, and found the other
+normal passes in the cache. These runs were made on commit ead61aa, and for
+ICGx1 at 5 kohm on e379d67, with three workers on a machine shared with
+other runs (load average about 9 on 8 cores). Their wall times are listed
+below.
+
+====================  ==========
+Cell                  Wall time
+====================  ==========
+DFFHQNx1_ASAP7_75t_R  77 s
+DFFHQNx3_ASAP7_75t_L  86 s
+SDFHx2_ASAP7_75t_R    575 s
+DHLx2_ASAP7_75t_R     76 s
+DLLx1_ASAP7_75t_SL    68 s
+ICGx1_ASAP7_75t_R     104 s
+====================  ==========
+
 2.3 Input capacitance
 ---------------------
 
@@ -242,6 +334,8 @@ Concurrent builds      two capacitance checks of DFFHQNx1 started at once in one
                        build folder with an empty cache pass with the same
                        figures, and the cache then holds whole entries only
                        (``tests/concurrent_builds.rs``)
+Settle window          corners and middle of every fresh table against a twin      half-step
+                       with twice the settle time (section 2.2)                    tolerance
 Wire checks            unseen points, alpha, wire model, wire path and rebuild     see the wire
                                                                                    document
 =====================  ==========================================================  ===========
