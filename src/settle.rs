@@ -171,7 +171,7 @@ impl SettleCheck {
             fail!("settle-window check failed\n{}: no figure was compared", self.cell);
         };
         Ok(format!(
-            "settle-window check passed: {}, {} figures within 0.1 ps or 0.2 % of twice the settle time, worst {:.2} of the tolerance ({:+.3} ps, {})",
+            "settle-window check passed: {}, {} figures within 0.1 ps or 0.2 % of their twins at twice the settle time, worst {:.2} of the tolerance ({:+.3} ps, {})",
             self.cell,
             self.rows.len(),
             worst.share(),
