@@ -593,11 +593,12 @@ step restarts the integration at a tenth of the spacing, so the control
 costs about four steps per spacing and saves nothing over the fixed step.
 
 The shorter settle time passed every check but moved the ICGx1 fall delay at
-(5 ps, 46.08 fF) by 0.894 ps, because its drive value of 3 kohm lies below
-its slope of 4.04 kohm (section 2.1), so 5 estimated time constants leave
-the gated clock further from its rail before the fall. The half-step check
-does not see this, because it is not a step error, and the settle time was
-kept at 6 t. The shorter gaps alone were kept, because they are the fastest
+(5 ps, 46.08 fF) by 0.894 ps, because its drive value, then 3 kohm, lay
+below its slope of 4.04 kohm (section 2.1), so 5 estimated time constants
+leave the gated clock further from its rail before the fall. The half-step
+check does not see this, because it is not a step error, and the settle
+time was kept at 6 t. The settle-window check of section 2.2 later found
+6 t short on ICGx1 too. The shorter gaps alone were kept, because they are the fastest
 control that builds every fresh table and meets the half-step check. The
 fresh tables of ``make all`` on commit e1b70f7 differ from those of commit
 a98d907 at the half-step points by the figures below, which include the
