@@ -34,7 +34,12 @@ U7, and the change to two aged lengths at 50 and 200 um and lumped stage L4
 by another, who found the cases in rows Q1 to Q7. A change that would have
 taken the logic-path slowdown of W4 at the driver's total load was reviewed
 by one more fresh reviewer, given the requirements, the plan and the change,
-who rejected it with the cases in rows A1 to A3, so it was not made.
+who rejected it with the cases in rows A1 to A3, so it was not made. Rows S3
+to S5 come from the plan's own review of the alpha rule, and cover the work
+that lists a measured alpha outside the reference's model as an invariant of
+a written arc and gains a slew or load where a read with no wire misses.
+Rows S1 and S2 of that review concern the constraints, which are not built
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -662,9 +667,10 @@ who rejected it with the cases in rows A1 to A3, so it was not made.
      - No make target builds DLLx1 under ``both_50mv``, so its pending row
        can be neither reproduced nor cleared by a target.
      - low
-     - The row names the build that made it. ``check-profile-cases`` stays
-       on the CI sample, to keep CI within its budget.
-     - ``signoff/pending``.
+     - Fixed. ``make all`` runs ``check-profile-cases`` on the six cells,
+       and the row names that build. CI keeps the case on its sample, to
+       stay within its budget.
+     - ``make all``; ``signoff/pending``.
    * - A1
      - With the logic-path slowdown taken lumped at C_L + C_W, every one of
        336 measured points lies in (0, 1] and falls with L under
@@ -673,11 +679,11 @@ who rejected it with the cases in rows A1 to A3, so it was not made.
        fault of R / 1000 passes on DFFHQNx1 and ICGx1.
      - high
      - Rejected. W4 stays at C_L, as the reference's equation 3 has it.
-       ICGx1 CLK->GCLK stays left out under ``eol_bti`` and listed. At C_L
-       its rise reads 1.047 to 1.002 from 12.5 to 75 um at 0.72 fF, and
-       1.0383 at the aged point of 50 um.
+       At C_L the ICGx1 CLK->GCLK rise reads 1.047 to 1.002 from 12.5 to
+       75 um at 0.72 fF, and 1.0383 at the aged point of 50 um. That ratio
+       is now an invariant of a written arc (S3).
      - ``verify`` unit test ``measured_alpha_in_range_and_falling``; row
-       ``misses:ICGx1_ASAP7_75t_R/CLK->GCLK/eol_bti``.
+       ``invariant:alpha:ICGx1_ASAP7_75t_R/CLK->GCLK/eol_bti``.
    * - A2
      - At total load the denominator moves with L, so "falls with L" stops
        meaning anything: with R / 1000 the wire-path slowdown of ICGx1 rise
@@ -694,3 +700,45 @@ who rejected it with the cases in rows A1 to A3, so it was not made.
        smallest, middle and largest load, and the middle load is simulated
        lumped only from the first escalation stage on.
      - None yet.
+   * - S3
+     - With the measured alpha among the misses and the arc written too, the
+       misses file would say that ICGx1 CLK->GCLK is over its bound while
+       the library holds it.
+     - medium
+     - Fixed. A measured alpha outside (0, 1], or one that does not fall
+       with L, is an ``invariant`` line in the cell report and the misses
+       file that says the arc is written, with a pending key of its own,
+       ``invariant:alpha:<cell>/<arc>/<profile>``. It does not leave the arc
+       out, and its row blocks a release.
+     - ``verify`` unit tests ``measured_alpha_in_range_and_falling``,
+       ``invariant_lines_need_their_own_rows`` and
+       ``unknown_or_garbled_miss_lines_fail``; ``sdc`` unit test
+       ``garbled_misses_fail``; ``tests/misses_check.rs``; ICGx1 in both
+       CI aged libraries under its invariant rows.
+   * - S4
+     - ICGx1 under ``static_nbti``: the derate table read at (226.274 ps,
+       2.036 fF, no wire) missed by -0.0106 while every prediction met its
+       bounds, and no wire length can mend a read at L = 0.
+     - medium
+     - Fixed. A read with no wire that misses alone adds the slew or load at
+       the log centre of its interval to the derate table, at fresh passes
+       and the method's aged value, and the set gains the centres of the
+       two new intervals. An aged Liberty read that misses at L = 0 adds the
+       same index to the aged Liberty. At most two per arc and axis. ICGx1
+       gains 226.274 ps, and its read there is -0.0070.
+     - ``flow`` unit tests ``read_miss_with_no_wire_gains_the_other_axis``,
+       ``read_miss_off_both_axes_takes_the_nearer_candidate``,
+       ``third_gain_on_one_axis_lists_the_arc`` and
+       ``gained_index_adds_both_centres``; ``tests/liberty_gained.rs``
+       (OpenSTA reads a gained index with no warning); ICGx1 in
+       ``cravel_tt_static_nbti``.
+   * - S5
+     - The measured alpha was checked only when both shifts are positive, so
+       a profile with one zero shift listed no ratio at all, even a NaN.
+     - medium
+     - Fixed. The ratio is checked under every profile with a shift, on
+       every edge whose logic path slows by more than the half-step
+       tolerance. Below it the report gives the ratio as undefined with
+       that reason, and a ratio that cannot be computed fails the build.
+     - ``verify`` unit tests ``one_zero_shift_checks_the_edge_that_slows``
+       and ``measured_ratio_only_where_the_logic_path_slows``.

@@ -47,7 +47,9 @@ left out of a kept cell is named in a comment above the cell's lines.
 
 One figure per cell is pessimistic. Each cell report gives the cell's spread
 on a ``derate_spread`` line, and the spreads of the CI sample under
-``eol_bti`` (``make libs`` on commit fb66977) are listed below.
+``eol_bti`` are listed below, from ``make libs`` on commit fb66977 for
+DFFHQNx1 and DHLx2 and on commit d3033d4 for ICGx1, whose drive value
+changed there.
 
 ======================  ============  =================================  ============  =================================
 Cell                    Early         at                                 Late          at
@@ -56,7 +58,8 @@ DFFHQNx1_ASAP7_75t_R    1.043435      CLK->QN fall, 5 ps, 46.08 fF,      1.19344
                                       200 um                                           no wire
 DHLx2_ASAP7_75t_R       1.017885      D->Q fall, 5 ps, 92.16 fF,         1.339809      D->Q fall, 320 ps, 1.44 fF,
                                       200 um                                           no wire
-ICGx1_ASAP7_75t_R       no line       left out under ``eol_bti``         no line
+ICGx1_ASAP7_75t_R       1.029365      CLK->GCLK fall, 5 ps, 46.08 fF,    1.397176      CLK->GCLK fall, 320 ps, 0.72 fF,
+                                      200 um                                           no wire
 ======================  ============  =================================  ============  =================================
 
 3 Timed path
@@ -191,11 +194,27 @@ asap7sc7p5t_INVBUF_RVT_TT               INVx1_ASAP7_75t_R       5
 =============
 
 ``make misses`` joins the misses of every cell of a library and its path
-misses into ``build/misses/<library>.txt`` and prints it. Each line names the
-cell and arc, or the path and launch, with the measured error and its bound.
-A cell or arc line must stand on ``signoff/pending`` under
-``misses:CELL/ARC/PROFILE``, and a path line may never stand there, because
-the timed path is an accuracy check. Either fails the stage.
+misses into ``build/misses/<library>.txt`` and prints it. Each line is of one
+of the three kinds below, with the measured figure and its bound. A line of
+any other form, or an invariant line whose measured value does not read as a
+number, fails the stage, and so does a line without its pending row.
+
+==========  ====================================  ==========================================
+Kind        Line starts with                      Pending key
+==========  ====================================  ==========================================
+Arc         the cell and the arc, which is left   ``misses:CELL/ARC/PROFILE``
+            out of the library
+Invariant   ``invariant``, the cell and the arc,  ``invariant:alpha:CELL/ARC/PROFILE``
+            which is written
+Path        ``path``, the library and the launch  none, because the timed path is an
+                                                  accuracy check
+==========  ====================================  ==========================================
+
+An invariant line gives a measured alpha outside (0, 1], or one that does
+not fall as the wire grows. It departs from the model of the reference on
+interconnect length, not from the accuracy of the written tables, so the arc
+stays in the library and in the SDC, and the line says so. Its row stands on
+the pending list like any other, so no release is cut while it stands.
 
 6 Checks
 ========
@@ -219,8 +238,13 @@ ngspice path            ``path`` unit tests and ``tests/path.rs``: the 50 um
 Tool logs               ``tool_log`` unit tests: a warning or error of either
                         tool, a missing last line, an empty log
 Mapping                 ``mapping`` unit tests and ``tests/mapping_check.rs``
-Misses                  ``verify`` unit test
-                        ``misses_need_their_rows_and_a_path_never_stands``
+Misses                  ``verify`` unit tests
+                        ``misses_need_their_rows_and_a_path_never_stands``,
+                        ``invariant_lines_need_their_own_rows`` and
+                        ``unknown_or_garbled_miss_lines_fail``;
+                        ``tests/misses_check.rs``: listed lines pass, an
+                        invariant or a miss without its row, an unknown
+                        kind, a garbled value and a missing list fail
 ======================  ======================================================  ========================
 
 The fault ``sdc_rise_only_path`` makes the SDC writer take each cell's
