@@ -361,12 +361,12 @@ in section 4.4 with the run that made each.
 
 The table gives the accuracy of each cell against ``signoff``, fresh and
 under the ``eol_bti`` profile (PMOS 50 mV, NMOS 25 mV), from ``make all`` on
-commit f4a67b9 with the pending list of commit 551e914. The worst arc error
-is the largest of ``signoff``'s comparisons on and between grid points, with
-its bound of 5 % or 2 ps. ``cravel-full`` ends in SIGNOFF PASS with all six
-cells. ``cravel-aged-full`` ends in SIGNOFF OPEN, because ICGx1 is left out
-of the aged library (section 4.2) and stands on the pending list as absent.
-Every cell that it holds passes.
+commit f4a67b9 with the pending list of commit 551e914, and for ICGx1 from
+``make all`` on commit 9f8854f, where its drive value changed. The worst arc
+error is the largest of ``signoff``'s comparisons on and between grid
+points, with its bound of 5 % or 2 ps. On commit 9f8854f both
+``cravel-full`` and ``cravel-aged-full`` end in SIGNOFF PASS with all six
+cells.
 
 ====================  ====================================  ====================================
 Cell                  Fresh worst arc error                 Aged worst arc error
@@ -381,8 +381,8 @@ DHLx2_ASAP7_75t_R     -1.91 % (-0.87 ps), D->Q rise delay   -2.01 % (-0.92 ps), 
                       between points                        between points
 DLLx1_ASAP7_75t_SL    -2.26 % (-0.44 ps), D->Q fall         -1.97 % (-0.35 ps), D->Q fall
                       transition between points             transition between points
-ICGx1_ASAP7_75t_R     -0.52 % (-0.43 ps), CLK->GCLK fall    left out
-                      delay between points
+ICGx1_ASAP7_75t_R     -0.50 % (-0.42 ps), CLK->GCLK fall    -1.98 % (-0.32 ps), CLK->GCLK fall
+                      delay between points                  transition between points
 ====================  ====================================  ====================================
 
 The median error of the fresh tables against the kit's tables is 3.00 %
@@ -413,7 +413,8 @@ every pin, state and edge of the six cells (bound 2 %).
 The aged method of every arc is proven at the verification set of the wire
 document, section 2.1, under ``eol_bti`` in ``make all`` on commit f4a67b9,
 and under the ``both_50mv`` case on the same build with the six cells built
-again. The tables give the aged points that each arc needed, against 245
+again. ICGx1 comes from ``make all`` on commit 9f8854f under both, because
+its drive value changed there. The tables give the aged points that each arc needed, against 245
 for a brute-force aged table, and the worst errors of the three scores over
 its points. One side state is carried on every arc (section 4.3), and the
 two arcs of a latch share their passes.
@@ -431,7 +432,7 @@ DHLx2 CLK->Q       L1 12, W1 6   14.5 %      +0.0084     +0.0072     +0.0077    
 DHLx2 D->Q         L3 28, W1 6   13.6 %      -0.0079     -0.0077     -0.0044     kept
 DLLx1 CLK->Q       L2 16, W0 2   11.9 %      -0.0064     -0.0064     +0.0060     kept
 DLLx1 D->Q         L3 28, W0 2   13.1 %      -0.0070     -0.0069     -0.0060     kept
-ICGx1 CLK->GCLK    L4 42, W1 6   11.2 %      +0.0065     -0.0070     -0.0043     left out
+ICGx1 CLK->GCLK    L4 42, W1 6   11.3 %      +0.0065     -0.0070     -0.0043     kept
 =================  ============  ==========  ==========  ==========  ==========  ===========
 
 =================  ============  ==========  ==========  ==========  ==========  ===========
@@ -446,26 +447,31 @@ DHLx2 CLK->Q       L3 28, W1 6   16.1 %      -0.0094     -0.0094     -0.0037    
 DHLx2 D->Q         L3 28, W1 6   17.1 %      -0.0099     -0.0099     +0.0029     kept
 DLLx1 CLK->Q       L1 12, W0 2   16.8 %      -0.0096     -0.0083     -0.0089     kept
 DLLx1 D->Q         L4 42, W0 2   17.9 %      +0.0135     +0.0100     +0.0062     left out
-ICGx1 CLK->GCLK    L4 42, W1 6   13.2 %      +0.0075     +0.0083     +0.0043     kept
+ICGx1 CLK->GCLK    L4 42, W1 6   12.2 %      +0.0070     +0.0086     +0.0043     kept
 =================  ============  ==========  ==========  ==========  ==========  ===========
 
 Every aged delay meets its bound of 5 % or 2 ps at every point, the largest
 error being 17.9 % of the bound, and every derate meets 0.01 at every scored
-point but the two DLLx1 D->Q points under ``both_50mv``. Two arcs are left
-out and stand on the pending list with their measured errors:
+point but the two DLLx1 D->Q points under ``both_50mv``. One arc is left
+out and stands on the pending list with its measured error:
 
-* ICGx1 CLK->GCLK under ``eol_bti``, because the simulated ratio of the
-  wire-path to the logic-path slowdown at its aged wire point of 5 ps,
-  0.72 fF and 50 um is 1.0383 on the rise edge, outside (0, 1] (wire
-  document, section 1.2). It was 0.9617 at 100 um with the earlier pair of
-  aged lengths. Every unseen point of the arc meets its bounds.
 * DLLx1 D->Q under ``both_50mv``, whose rise prediction misses with no wire
   after lumped stage 4 at 226.274 ps, by +0.0135 at 1.018 fF and +0.0108 at
   8.146 fF, interval centres between aged rows, where the ratio still bends
-  in log slew. Its table reads meet 0.01.
+  in log slew. Its table reads meet 0.01. A further lumped stage cannot
+  mend it, because every slew of the loads on both sides of those points is
+  aged already (L3 and L4), and a gained index of the derate table takes the
+  method's own aged value, which is what misses.
 
-While ICGx1 stands on the list, ``cravel-aged`` and ``cravel-aged-full`` end
-in SIGNOFF OPEN. DFFHQNx3 had a read miss alone between 100 and 200 um, so
+ICGx1 CLK->GCLK meets every bound under every profile, and is written. Its
+measured alpha at 5 ps, 0.72 fF and 50 um lies above 1 (wire document,
+section 3.3) and stands on the pending list as an invariant of a written
+arc. Under ``static_nbti`` its derate table read with no wire at
+226.274 ps and 2.036 fF misses alone, by -0.0106, so the table gains the
+slew 226.274 ps (wire document, section 3.7) and then reads -0.0063 there.
+
+Both ``cravel-aged`` and ``cravel-aged-full`` end in SIGNOFF PASS. DFFHQNx3
+had a read miss alone between 100 and 200 um, so
 its derate table gained 150 um, and the set gained the points at 125 and
 175 um, where the table reads within 0.0094 of the direct derate.
 

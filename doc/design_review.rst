@@ -725,7 +725,7 @@ yet.
        and the method's aged value, and the set gains the centres of the
        two new intervals. An aged Liberty read that misses at L = 0 adds the
        same index to the aged Liberty. At most two per arc and axis. ICGx1
-       gains 226.274 ps, and its read there is -0.0070.
+       gains 226.274 ps, and its read there is -0.0063.
      - ``flow`` unit tests ``read_miss_with_no_wire_gains_the_other_axis``,
        ``read_miss_off_both_axes_takes_the_nearer_candidate``,
        ``third_gain_on_one_axis_lists_the_arc`` and

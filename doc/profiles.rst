@@ -155,12 +155,13 @@ Check                   Method
 6 Measured figures
 ==================
 
-The derate spreads of the six cells per profile, from ``make all`` on
-commit cadca06 (8 cores, of which 2 held another build), are listed below.
-ICGx1_ASAP7_75t_R is left out under every profile, because its simulated
-ratio of the wire-path to the logic-path slowdown at (5 ps, 0.72 fF, 50 um)
-lies above 1 (1.0383, 1.0296 and 1.0213), and stands on the pending list.
-Every other cell is in all three libraries.
+The derate spreads of the six cells per profile are listed below, from
+``make all`` on commit cadca06 (8 cores, of which 2 held another build) for
+five cells, and on commit 9f8854f for ICGx1_ASAP7_75t_R, whose drive value
+changed there. Every cell is in all three libraries. The measured alpha of
+ICGx1 at (5 ps, 0.72 fF, 50 um) lies above 1 on the rise under every
+profile (1.0364, 1.0265 and 1.0177), and stands on the pending list as an
+invariant of a written arc.
 
 ======================  ===================  ===================  ===================
 Cell                    ``eol_bti``          ``static_nbti``      ``duty_nbti``
@@ -170,6 +171,7 @@ DFFHQNx3_ASAP7_75t_L    1.02365 to 1.14819   1.01839 to 1.11503   1.01342 to 1.0
 SDFHx2_ASAP7_75t_R      1.02810 to 1.19367   1.02814 to 1.14983   1.02129 to 1.10889
 DHLx2_ASAP7_75t_R       1.01789 to 1.33981   1.01388 to 1.26564   1.01449 to 1.19451
 DLLx1_ASAP7_75t_SL      1.01773 to 1.22692   1.01395 to 1.17884   1.01028 to 1.13243
+ICGx1_ASAP7_75t_R       1.02937 to 1.39718   1.02288 to 1.30650   1.01952 to 1.22176
 ======================  ===================  ===================  ===================
 
 An extra profile costs only its aged passes, because every fresh pass is in
@@ -194,8 +196,10 @@ jobs while another build held 2 of the 8 cores. ``make all`` with the three
 profiles took 12 min 28 s on 6 cores. The cache held the passes of the CI
 cells, so it simulated the fresh and ``eol_bti`` passes of DFFHQNx3, DLLx1
 and SDFHx2 (285, 285 and 315 fresh, 219, 160 and 168 aged) beside the two
-extra profiles of every cell. It ends in SIGNOFF PASS for the fresh library
-and SIGNOFF OPEN for the aged ones, on the three ICGx1 rows alone.
+extra profiles of every cell. It ended in SIGNOFF PASS for the fresh library
+and SIGNOFF OPEN for the aged ones, on the three ICGx1 rows alone. On commit
+9f8854f, with ICGx1 written under its invariant rows, ``make all`` ends in
+SIGNOFF PASS for both.
 
 CI carries ``static_nbti`` beside ``eol_bti``. ``.ci/run`` on a clean clone of
 commit cadca06, on 2 cores while ``make all`` held the other 6, took

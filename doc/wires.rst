@@ -358,26 +358,74 @@ off the fresh tables, which every profile shares.
 ---------
 
 Alpha from its closed form agrees with the ratio of the two path slowdowns to
-4e-16 at worst. The table gives the ratio of the simulated wire-path and
-logic-path slowdowns, (d' - d) / d' with the wire over the same without it,
-at the aged wire points of 5 ps and 0.72 fF, beside alpha.
+4e-16 at worst. The measured alpha is the ratio of the simulated wire-path
+and logic-path slowdowns, (d' - d) / d' with the wire over the same at the
+load alone, as the reference's equations 2 and 3 take them. The table gives
+it at every aged wire point of every arc under ``eol_bti``, beside alpha by
+its closed form at the same point, from ``make all`` on commit 9f8854f. The
+measured alpha of an edge whose logic path slows by no more than the
+half-step tolerance is reported as undefined, and none is here.
 
-=====  =======  ==========  =======
-Edge   Length   Simulated   Alpha
-=====  =======  ==========  =======
-rise   50 um    0.926       0.851
-rise   200 um   0.723       0.592
-fall   50 um    0.796       0.823
-fall   200 um   0.474       0.528
-=====  =======  ==========  =======
+==================  =========  ========  ==========  ==========  ==========  ==========
+Arc                 Load       Length    Rise        Rise        Fall        Fall
+                    (fF)       (um)      measured    formula     measured    formula
+==================  =========  ========  ==========  ==========  ==========  ==========
+DFFHQNx1 CLK->QN    0.72       50        0.9258      0.8509      0.7964      0.8231
+DFFHQNx1 CLK->QN    0.72       200       0.7232      0.5916      0.4743      0.5275
+DFFHQNx1 CLK->QN    5.76       50        0.9388      0.8094      0.8328      0.7689
+DFFHQNx1 CLK->QN    5.76       200       0.7116      0.5640      0.4941      0.4992
+DFFHQNx1 CLK->QN    46.08      50        0.8930      0.7625      0.8680      0.7118
+DFFHQNx1 CLK->QN    46.08      200       0.5681      0.4848      0.4478      0.4199
+DFFHQNx3 CLK->QN    1.44       50        0.9669      0.6811      0.9599      0.6837
+DFFHQNx3 CLK->QN    1.44       200       0.5153      0.2880      0.4832      0.2592
+SDFHx2 CLK->QN      1.44       50        0.9065      0.7607      0.8590      0.7484
+SDFHx2 CLK->QN      1.44       200       0.5905      0.4192      0.4836      0.3654
+SDFHx2 CLK->QN      11.52      50        0.8917      0.6697      0.8611      0.6294
+SDFHx2 CLK->QN      11.52      200       0.5294      0.3723      0.4451      0.3153
+SDFHx2 CLK->QN      92.16      50        0.7691      0.6076      0.7467      0.5440
+SDFHx2 CLK->QN      92.16      200       0.3045      0.3003      0.2747      0.2484
+DHLx2 CLK->Q        1.44       50        0.9380      0.7309      0.8124      0.6957
+DHLx2 CLK->Q        1.44       200       0.5826      0.4167      0.3802      0.3558
+DHLx2 CLK->Q        11.52      50        0.8791      0.6562      0.8088      0.5998
+DHLx2 CLK->Q        11.52      200       0.4861      0.3730      0.3522      0.3127
+DHLx2 CLK->Q        92.16      50        0.7408      0.6080      0.6843      0.5433
+DHLx2 CLK->Q        92.16      200       0.2698      0.3006      0.2141      0.2480
+DHLx2 D->Q          1.44       50        0.9646      0.7311      0.7647      0.6950
+DHLx2 D->Q          1.44       200       0.5835      0.4167      0.3327      0.3562
+DHLx2 D->Q          11.52      50        0.8627      0.6558      0.7839      0.6010
+DHLx2 D->Q          11.52      200       0.4577      0.3733      0.3222      0.3125
+DHLx2 D->Q          92.16      50        0.7265      0.6080      0.6729      0.5434
+DHLx2 D->Q          92.16      200       0.2516      0.3006      0.2023      0.2480
+DLLx1 CLK->Q        0.72       50        0.8485      0.7891      0.7135      0.7556
+DLLx1 CLK->Q        0.72       200       0.5202      0.4944      0.3171      0.4434
+DLLx1 D->Q          0.72       50        0.9100      0.7887      0.6348      0.7563
+DLLx1 D->Q          0.72       200       0.5738      0.4947      0.2626      0.4428
+ICGx1 CLK->GCLK     0.72       50        1.0364      0.8454      0.6545      0.8084
+ICGx1 CLK->GCLK     0.72       200       0.7889      0.5909      0.3801      0.5268
+ICGx1 CLK->GCLK     5.76       50        0.9321      0.8086      0.8000      0.7643
+ICGx1 CLK->GCLK     5.76       200       0.6812      0.5633      0.4601      0.4985
+ICGx1 CLK->GCLK     46.08      50        0.8726      0.7621      0.8432      0.7115
+ICGx1 CLK->GCLK     46.08      200       0.5273      0.4842      0.3804      0.4196
+==================  =========  ========  ==========  ==========  ==========  ==========
 
-The simulated ratio includes the intrinsic delay of the clock-to-output path,
-which alpha leaves out, so the two are not expected to agree. The prediction
-uses alpha only with the delay less D0. Over the six cells the simulated
-ratio runs from 0.202 to 1.038. The largest, on the ICGx1 rise at 5 ps and
-0.72 fF and 50 um, lies outside (0, 1], because the 8.7 fF of the wire
-slows the aged clock gate more, in share, than its 0.72 fF load alone does,
-and the arc is left out (characterisation document, section 4.2).
+The two are not expected to agree. The closed form describes a driver that
+is a resistance alone, while every arc here has an intrinsic delay from its
+internal stages, which sits in both simulated slowdowns and ages by another
+share than the output stage. Where the load and the wire are small, that
+intrinsic delay is most of the bare path, and the measured ratio sits above
+the formula, by up to 0.29 on the DFFHQNx3 rise at 1.44 fF and 50 um. At 92.16 fF and
+200 um, where the wire and load carry the path, the two come within 0.05.
+The fall at the smallest load sits below the formula on DFFHQNx1, DLLx1
+and ICGx1, by up to 0.18 (DLLx1 D->Q at 200 um).
+
+One point lies outside (0, 1]: the ICGx1 rise at 5 ps, 0.72 fF and 50 um,
+at 1.0364 (1.0265 under ``static_nbti`` and 1.0177 under ``duty_nbti``).
+There the 8.7 fF of the wire slows the aged clock gate more, in share, than
+its 0.72 fF load alone does, as a cell whose internal stages age less than
+its output stage can. That is a departure from the reference's model and not an
+error of the written tables, whose every unseen point meets its bounds, so
+the arc is written and the figure stands on the pending list under
+``invariant:alpha:ICGx1_ASAP7_75t_R/CLK->GCLK/<profile>``.
 
 3.4 Wire checks
 ---------------
@@ -403,7 +451,8 @@ included.
 
 The profile ``both_50mv`` (both shifts 50 mV) is built in CI as a test case
 for every cell of the sample, with the verification set of section 2.1, and
-was built for the six cells on the ``make all`` build above. The worst
+was built for the six cells on the ``make all`` build above (ICGx1 on commit
+9f8854f). The worst
 prediction and table-read errors over the set are listed below. Every arc
 meets its bounds but DLLx1 D->Q, which misses with no wire after lumped
 stage 4 and stands on the pending list. With the earlier pair of aged
@@ -420,14 +469,15 @@ DHLx2 CLK->Q      -0.0094 (fall, 5 ps, 46.08 fF, 25 um)        -0.0094 (fall, 5 
 DHLx2 D->Q        -0.0099 (fall, 5 ps, 46.08 fF, 25 um)        -0.0099 (fall, 5 ps, 46.08 fF, 25 um)        kept
 DLLx1 CLK->Q      -0.0096 (fall, 113.137 ps, 2.036 fF, 0 um)   -0.0083 (fall, 113.137 ps, 2.036 fF, 0 um)   kept
 DLLx1 D->Q        +0.0135 (rise, 226.274 ps, 1.018 fF, 0 um)   +0.0100 (rise, 226.274 ps, 16.292 fF, 0 um)  left out
-ICGx1 CLK->GCLK   +0.0075 (fall, 5 ps, 23.04 fF, 50 um)        +0.0083 (rise, 40 ps, 1.44 fF, 12.5 um)      kept
+ICGx1 CLK->GCLK   +0.0070 (fall, 5 ps, 23.04 fF, 50 um)        +0.0086 (rise, 40 ps, 1.44 fF, 12.5 um)      kept
 ================  ===========================================  ===========================================  ========
 
 The same shifts are what the PMOS-to-NMOS fault writes, so that fault is
 caught by the gate-offset check alone. The wired DHLx2 and DFFHQNx3 points
-at 25 um come close to the bound (-0.0099). No make target builds DLLx1
-under this profile, because ``check-profile-cases`` runs on the CI sample
-alone, so its pending row names the build above.
+at 25 um come close to the bound (-0.0099). ``make all`` runs
+``check-profile-cases`` on the six cells, and on commit 9f8854f it found
+DLLx1 D->Q missing by the same +0.0135 and +0.0108, and ICGx1, whose drive
+value changed there, at the figures of its row.
 
 3.6 Time
 --------
@@ -467,14 +517,12 @@ wired pass of each cell again.
 3.7 Gained slew
 ---------------
 
-The figures below come from
-``make libs CELLS=ICGx1_ASAP7_75t_R PROFILES="eol_bti static_nbti" JOBS=3``
-on commit d15388c, with the pass cache of a build of commit 6ad5cc7. Under
-``static_nbti`` the derate table of ICGx1 CLK->GCLK read 1.24342 on the fall
-edge at 226.274 ps, 2.036 fF and no wire, against the direct 1.25402
-(-0.0106), while the method's prediction there missed by -0.0083 only. The
-point lies off the grid in both axes. Its candidate reads were 1.24773 with
-the slew 226.274 ps and 1.24146 with the load 2.036 fF, so the table gained
+The figures below come from ``make all`` on commit 9f8854f. Under
+``static_nbti`` the derate table of ICGx1 CLK->GCLK read 1.24343 on the fall
+edge at 226.274 ps, 2.036 fF and no wire, against the direct 1.25401
+(-0.0106), while the method's prediction there missed by -0.0082 only. The
+point lies off the grid in both axes. Its candidate reads were 1.24774 with
+the slew 226.274 ps and 1.24147 with the load 2.036 fF, so the table gained
 the slew, and its read after the gain is the candidate read. The table
 gives the errors against the direct derate on the fall edge at the gained
 slew and at the two new centres, each with no wire.
@@ -483,22 +531,22 @@ slew and at the two new centres, each with no wire.
 Point                  Direct         Prediction  Table read   Table read
                        derate                     before       after
 =====================  =============  ==========  ===========  ===========
-226.274 ps, 2.036 fF   1.25402        -0.00826    -0.01060     -0.00629
-190.273 ps, 2.036 fF   1.24098        -0.00776    not in set   -0.00690
-269.087 ps, 2.036 fF   1.26685        -0.00855    not in set   -0.00763
+226.274 ps, 2.036 fF   1.25401        -0.00824    -0.01058     -0.00627
+190.273 ps, 2.036 fF   1.24096        -0.00773    not in set   -0.00687
+269.087 ps, 2.036 fF   1.26683        -0.00853    not in set   -0.00761
 =====================  =============  ==========  ===========  ===========
 
 After the gain the arc meets every bound at its 76 scored points with no wire
 and 90 wired, each edge counted. The worst table read is -0.0082 (fall,
-113.137 ps, 2.036 fF) and the worst Liberty read -0.0080 (fall, 226.274 ps,
+113.137 ps, 2.036 fF) and the worst Liberty read -0.0079 (fall, 226.274 ps,
 2.036 fF). The aged Liberty read at the point had met its bounds before the
 gain, so the Liberty kept its grid. The gain adds 39 passes to the 484 of the
-cell (523 in the report of that run): 37 fresh, for the new slew at the
-7 loads and 5 lengths and for the two centres, and 2 aged, for the two
-centres. The arc is still left out of the aged library, under both profiles,
-because the simulated alpha ratio at 5 ps, 0.72 fF and 50 um lies above 1
-(1.0296 under ``static_nbti`` and 1.0383 under ``eol_bti``, section 3.3).
-Under ``eol_bti`` no read missed, and nothing was gained.
+cell (523 in its report): 37 fresh, for the new slew at the 7 loads and
+5 lengths and for the two centres, and 2 aged, for the two centres. The arc
+is written under both CI profiles. Under ``eol_bti`` and ``duty_nbti`` no
+read missed, and nothing was gained. The same figures at the earlier drive
+value of 3 kohm (``make libs`` on commit d15388c) differed by 0.00003 at
+most.
 
 The Liberty gain was not reached in that run. A trial on a copy of commit
 8d703ab, with every gain taken into the aged Liberty and no miss listed,

@@ -8,12 +8,12 @@ The two commands below do all the work on a fresh machine of the project's kind.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the crate and the full library in `build/full`: the fresh `lib/cravel_tt.lib`, and for each committed profile (`eol_bti`, `static_nbti`, `duty_nbti`) the aged `lib/cravel_tt_<profile>.lib`, the derate table `derate/cravel_tt_<profile>.csv`, the SDC `sdc/cravel_tt_<profile>.sdc` and the misses `misses/cravel_tt_<profile>.txt`; then it runs the capacitance and gate-offset checks on its six cells and `signoff` on every library (`make signoff-full`) |
+| `make` | builds the crate and the full library in `build/full`: the fresh `lib/cravel_tt.lib`, and for each committed profile (`eol_bti`, `static_nbti`, `duty_nbti`) the aged `lib/cravel_tt_<profile>.lib`, the derate table `derate/cravel_tt_<profile>.csv`, the SDC `sdc/cravel_tt_<profile>.sdc` and the misses `misses/cravel_tt_<profile>.txt`; then it runs the capacitance, gate-offset and settle-window checks and the `both_50mv` profile case on its six cells, and `signoff` on every library (`make signoff-full`) |
 | `make test` | unit tests, the project's checks, both `signoff` runs whole on the CI sample, and the pending list |
 
 The full library holds the six cells DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_L, SDFHx2_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_SL and ICGx1_ASAP7_75t_R, and is built before a release. CI builds the sample DFFHQNx1_ASAP7_75t_R, DHLx2_ASAP7_75t_R and ICGx1_ASAP7_75t_R in `build/`, which covers the flip-flop, latch and clock-gate stimuli and both load grids. Both builds share the pass cache `build/cache`, so passes simulated for one are not simulated again for the other.
 
-`make libs PROFILES="eol_bti static_nbti"` builds one aged library per profile beside the fresh one, and `make libs PROFILE=duty_nbti` one profile alone. The profiles and their forms are described in `doc/profiles.rst`. `.ci/run` runs `make test`, which calls its stages (unit, libs, checks, misses, signoff, pending) one by one on the profiles `eol_bti` and `static_nbti` and prints the time of each. The unit stage is `cargo test --release`, which also runs the tests in `tests/*.rs` against the built binary. `make checks` runs the project's own checks, which are listed in `doc/characterisation.rst`, `doc/wires.rst`, `doc/outputs.rst` and `doc/profiles.rst`. `make misses` prints the misses list of each library and fails on a miss that does not stand on the pending list. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
+`make libs PROFILES="eol_bti static_nbti"` builds one aged library per profile beside the fresh one, and `make libs PROFILE=duty_nbti` one profile alone. The profiles and their forms are described in `doc/profiles.rst`. `.ci/run` runs `make test`, which calls its stages (unit, libs, checks, misses, signoff, pending) one by one on the profiles `eol_bti` and `static_nbti` and prints the time of each. The unit stage is `cargo test --release`, which also runs the tests in `tests/*.rs` against the built binary. `make checks` runs the project's own checks, which are listed in `doc/characterisation.rst`, `doc/wires.rst`, `doc/outputs.rst` and `doc/profiles.rst`. `make misses` prints the misses list of each library and fails on a miss that does not stand on the pending list. A misses line names an arc left out of the library, an invariant of a written arc (a measured alpha outside the reference's model), or a timed path, as `doc/outputs.rst` describes. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
 
 ## 2 Tools
 
@@ -47,4 +47,4 @@ The repository holds the sources and inputs listed below.
 
 ## 4 Open items
 
-`signoff/pending` is the one list of figures and parts not met yet. CI prints it. No release is cut while it holds a row. An arc that misses its bounds at the verification set is left out of the aged library and stands on the list with its measured error, and a cell with no arc left is listed as absent from that library. While such a row stands, the aged `signoff` runs end in SIGNOFF OPEN, and the aged library is not signed off.
+`signoff/pending` is the one list of figures and parts not met yet. CI prints it. No release is cut while it holds a row. An arc that misses its bounds at the verification set is left out of the aged library and stands on the list with its measured error, and a cell with no arc left is listed as absent from that library. While such a row stands, the aged `signoff` runs end in SIGNOFF OPEN, and the aged library is not signed off. A measured alpha outside (0, 1] leaves its arc in the library and stands on the list under `invariant:alpha:<cell>/<arc>/<profile>`; `signoff` does not read that row, so the runs can end in SIGNOFF PASS while it stands, but no release is cut.
