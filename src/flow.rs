@@ -505,7 +505,24 @@ struct Memo<'a> {
     total: (usize, usize, Vec<(f64, usize)>),
 }
 
-impl Memo<'_> {
+impl<'a> Memo<'a> {
+    /// One memo per side state, or a single one that runs every state.
+    fn per_state(setup: &'a Setup, decks: &'a [Deck], cell: &'a CellDef, arc: usize, model: &'a WireModel, offsets: Option<Vec<(String, f64)>>, states: usize) -> Vec<Memo<'a>> {
+        (0..states)
+            .map(|state| Memo {
+                setup,
+                decks,
+                cell,
+                arc,
+                model,
+                offsets: offsets.clone(),
+                state: (states > 1).then_some(state),
+                figures: BTreeMap::new(),
+                total: (0, 0, Vec::new()),
+            })
+            .collect()
+    }
+
     fn passes(&self, point: &Point) -> Result<Vec<Pass>> {
         let wire = wire_load(self.model, point.length());
         let step = point_step(self.cell, point, &wire);
@@ -872,19 +889,7 @@ pub fn characterise(setup: &Setup, cell: &CellDef, model: &WireModel, profile: O
         // prediction, and the slowest state is taken only at the end, because
         // the slowest fresh state need not be the slowest aged one.
         let listed = if arc.stimulus == "latch" { vec![BTreeMap::new()] } else { arc.states() };
-        let mut memos: Vec<Memo> = (0..listed.len())
-            .map(|state| Memo {
-                setup,
-                decks: &decks,
-                cell,
-                arc: index,
-                model,
-                offsets: offsets.clone(),
-                state: (listed.len() > 1).then_some(state),
-                figures: BTreeMap::new(),
-                total: (0, 0, Vec::new()),
-            })
-            .collect();
+        let mut memos = Memo::per_state(setup, &decks, cell, index, model, offsets.clone(), listed.len());
         let mut carried_states = listed.clone();
         let mut screening_report = Vec::new();
         if listed.len() > 1 {
@@ -1984,19 +1989,7 @@ pub fn settle_runs(setup: &Setup, cell: &CellDef, model: &WireModel) -> Result<s
         } else {
             listed.iter().map(settle::state_name).collect()
         };
-        let mut memos: Vec<Memo> = (0..names.len())
-            .map(|state| Memo {
-                setup,
-                decks: &decks,
-                cell,
-                arc: index,
-                model,
-                offsets: None,
-                state: (names.len() > 1).then_some(state),
-                figures: BTreeMap::new(),
-                total: (0, 0, Vec::new()),
-            })
-            .collect();
+        let mut memos = Memo::per_state(setup, &decks, cell, index, model, None, names.len());
         need_together(&mut memos, &wanted)?;
 
         for (memo, name) in memos.iter().zip(&names) {
@@ -2540,7 +2533,7 @@ mod tests {
 
     /// A Liberty table with a gained slew keeps every grid value and takes
     /// the gained row from its fresh figures times the ratio there. The
-    /// memo is filled by hand, so nothing is simulated.
+    /// memo's figures are set in the test, so nothing is simulated.
     #[test]
     fn gained_liberty_row_from_fresh_figures_and_ratio() {
         let (cell, deck) = test_pass_deck(crate::cell::TEST_CELL);

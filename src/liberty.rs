@@ -1704,6 +1704,10 @@ fn arc_from(
         fall_transition: take("fall_transition")?,
     };
 
+    let Some(template) = template else {
+        fail!("{} names no table template", fields.owner);
+    };
+
     Ok(TimingArc {
         related_pin: fields.text("related_pin")?.to_string(),
         pin: pin.to_string(),
@@ -1711,7 +1715,7 @@ fn arc_from(
         timing_sense: fields.text("timing_sense")?.to_string(),
         when: filled(&fields, "when")?,
         sdf_cond: filled(&fields, "sdf_cond")?,
-        template: template.unwrap_or_default().to_string(),
+        template: template.to_string(),
         tables: arc_tables,
     })
 }

@@ -67,9 +67,10 @@ pub fn measured_ratio(fresh_wire_ps: f64, aged_wire_ps: f64, fresh_logic_ps: f64
 
 /// Invariant lines where the measured ratio of wire-path to logic-path
 /// slowdown leaves (0, 1] or fails to fall as the wire grows, per edge,
-/// slew and load. Points with no ratio are skipped, and nothing is
-/// clipped. These are departures from the reference's model, so the arc
-/// stays in the library and each line says so.
+/// slew and load. A point with no ratio gives no line, because the
+/// report already gives it as undefined, and nothing is clipped. These
+/// are departures from the reference's model, so the arc stays in the
+/// library and each line says so.
 pub fn alpha_departures(cell: &str, arc: &str, profile: &Profile, points: &[MeasuredAlpha]) -> Vec<String> {
     let mut lines = Vec::new();
     if profile.is_fresh() {
@@ -285,17 +286,11 @@ pub fn unlisted_misses(misses: &str, profile: Option<&str>, keys: &[String]) -> 
     let mut unlisted = Vec::new();
     for line in misses.lines().map(str::trim).filter(|l| !l.is_empty()) {
         let kind = miss_line(line)?;
-        if kind == MissLine::Path {
-            unlisted.push(format!("{} (a timed path may not stand on the pending list)", line));
-            continue;
-        }
-        let Some(name) = profile else {
-            unlisted.push(format!("{} (a fresh library has no pending misses)", line));
-            continue;
-        };
-        let key = kind.key(name).unwrap_or_default();
-        if !keys.contains(&key) {
-            unlisted.push(format!("{} (no pending row {})", line, key));
+        match (profile.and_then(|name| kind.key(name)), profile) {
+            _ if kind == MissLine::Path => unlisted.push(format!("{} (a timed path may not stand on the pending list)", line)),
+            (_, None) => unlisted.push(format!("{} (a fresh library has no pending misses)", line)),
+            (Some(key), Some(_)) if !keys.contains(&key) => unlisted.push(format!("{} (no pending row {})", line, key)),
+            _ => {}
         }
     }
     Ok(unlisted)
