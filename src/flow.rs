@@ -1592,6 +1592,9 @@ fn ratio_of(ratios: &[LumpedRatio], edge: Edge, slew: f64, load: f64) -> Result<
     let mut largest: Option<f64> = None;
     for ratio in ratios.iter().filter(|r| r.edge == edge) {
         let value = ratio.at(slew, load)?;
+        if !value.is_finite() {
+            fail!("aged ratio of the {} edge at {} ps, {} fF is {}", edge.name(), slew, load, value);
+        }
         largest = Some(largest.map_or(value, |l| l.max(value)));
     }
     match largest {
@@ -2374,6 +2377,19 @@ mod tests {
     /// Ratio whose change along slew is the larger
     fn by_slew() -> LumpedRatio {
         corner_ratio([1.10, 1.16, 1.30, 1.44])
+    }
+
+    #[test]
+    fn largest_ratio_over_the_side_states_in_both_orders() {
+        let (low, high) = (by_load(), by_slew());
+        let slower = high.at(20.0, 1.414).unwrap();
+        assert!(slower > low.at(20.0, 1.414).unwrap());
+        assert_eq!(ratio_of(&[low.clone(), high.clone()], Edge::Fall, 20.0, 1.414).unwrap(), slower);
+        assert_eq!(ratio_of(&[high, low.clone()], Edge::Fall, 20.0, 1.414).unwrap(), slower);
+        assert!(ratio_of(&[low.clone()], Edge::Rise, 20.0, 1.414).is_err());
+        let mut broken = low.clone();
+        broken.aged[0].1 = f64::NAN;
+        assert!(ratio_of(&[low, broken], Edge::Fall, 20.0, 1.414).is_err());
     }
 
     /// Derate rows at 0 and 100 um on the given axes, holding the ratio at

@@ -230,6 +230,17 @@ mod tests {
     }
 
     #[test]
+    fn worst_in_both_orders() {
+        let small = SettleRun { slew_ps: 10.0, ..run(Some(figures(20.02, 10.0)), Some(figures(20.0, 10.0))) };
+        let large = SettleRun { slew_ps: 20.0, ..run(Some(figures(20.07, 10.0)), Some(figures(20.0, 10.0))) };
+        for runs in [[small.clone(), large.clone()], [large, small]] {
+            let worst = check("X", &runs).worst().cloned().unwrap();
+            assert_eq!(worst.slew_ps, 20.0);
+            assert!((worst.difference_ps() - 0.07).abs() < 1e-9);
+        }
+    }
+
+    #[test]
     fn file_holds_every_figure_and_the_worst() {
         let result = check("X", &[run(Some(figures(20.05, 10.0)), Some(figures(20.0, 10.02)))]);
         let text = result.text();
