@@ -739,8 +739,7 @@ fn delay(memo: &Memo, point: &Point, edge: Edge) -> Result<f64> {
 }
 
 /// Aged lumped tables on a grid, from the aged points' ratios.
-fn aged_tables(memo: &Memo, fresh: &ArcTables, points: &[(usize, usize)]) -> Result<ArcTables> {
-    let by_table = aged_figures(memo, fresh, points)?;
+fn aged_tables(fresh: &ArcTables, by_table: &AgedFigures) -> Result<ArcTables> {
     Ok(ArcTables {
         cell_rise: surrogate::aged_table(&fresh.cell_rise, &by_table["cell_rise"])?,
         cell_fall: surrogate::aged_table(&fresh.cell_fall, &by_table["cell_fall"])?,
@@ -801,16 +800,6 @@ fn gained_table(memo: &Memo, fresh: &Table, aged: &Table, aged_values: &[((usize
         }
     }
     Ok((fresh_out, aged_out))
-}
-
-/// Aged delay ratios of one edge at the aged points, for lookups off the grid.
-fn aged_ratios(memo: &Memo, fresh: &Table, points: &[(usize, usize)], edge: Edge) -> Result<Vec<((usize, usize), f64)>> {
-    let mut out = Vec::new();
-    for &(i, j) in points {
-        let point = Point::new(fresh.index_1[i], fresh.index_2[j], 0.0, true);
-        out.push(((i, j), memo.edge(&point, edge)?.delay_ps));
-    }
-    Ok(out)
 }
 
 /// Wire prediction of one edge at a slew, load and wire, before the
@@ -1189,11 +1178,8 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         let set = lumped_set(stage)?;
         let wanted: Vec<Point> = set.iter().map(|&(i, j)| Point::new(slews[i], extended[j], 0.0, true)).collect();
         memo.need(&wanted)?;
-        let tables = aged_tables(memo, &fresh_extended, &set)?;
-        let mut ratios = BTreeMap::new();
-        for edge in Edge::BOTH {
-            ratios.insert(edge, aged_ratios(memo, fresh_extended.delay(edge), &set, edge)?);
-        }
+        let figures = aged_figures(memo, &fresh_extended, &set)?;
+        let tables = aged_tables(&fresh_extended, &figures)?;
         let mut found = Vec::new();
         for (slew, load, group) in &plan.set.lumped {
             let aged_here = set.iter().any(|&(i, j)| slews[i] == *slew && extended[j] == *load);
@@ -1203,7 +1189,7 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
                 let predicted = if aged_here {
                     None
                 } else {
-                    Some(direct_fresh * surrogate::ratio_at(fresh_extended.delay(edge), &ratios[&edge], *slew, *load)?)
+                    Some(direct_fresh * surrogate::ratio_at(fresh_extended.delay(edge), &figures[table_names(edge)[0]], *slew, *load)?)
                 };
                 found.push(unseen_point(*slew, *load, 0.0, group, edge, direct_fresh, direct_aged, predicted));
             }
