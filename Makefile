@@ -20,6 +20,13 @@ WIRES    := wires/$(WIRE).toml
 # Named unseen points, added to the verification set of their cell and arc
 POINTS   := tests/cases/verification/draw_393f779.toml
 RUN      := $(CRAVEL) --build $(BUILD) -j $(JOBS) --wire $(WIRES) $(POINTS:%=--cases %)
+
+# Cells run side by side in lanes with the workers split between them, so
+# that the cores left idle at the tail of one cell serve another.
+LANES     = $(shell n=$(words $(CELLS)); j=$(JOBS); echo $$(( n < j ? n : j )))
+LANE_JOBS = $(shell echo $$(( $(JOBS) / $(LANES) )))
+LANE_RUN  = $(CRAVEL) --build $(BUILD) -j $(LANE_JOBS) --wire $(WIRES) $(POINTS:%=--cases %)
+EACH_CELL = printf '%s\n' $(CELLS) | xargs -P $(LANES) -I @
 SOURCES  := Cargo.toml $(wildcard src/*.rs) $(wildcard decks/*.cir)
 HEADER   := cells/$(firstword $(CELLS)).toml
 
@@ -29,7 +36,7 @@ FRESH_CELLS := $(CELLS:%=$(BUILD)/lib/$(FRESH)/%.lib)
 AGED_CELLS  := $(CELLS:%=$(BUILD)/lib/$(AGED)/%.lib)
 REFERENCES  := $(CELLS:%=$(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp)
 AGED_MISSES := $(CELLS:%=$(BUILD)/misses/$(AGED)/%.txt)
-CHECKS      := check-gate-offset check-zero-shift check-capacitance check-settle check-invariant \
+CHECKS      := check-control check-gate-offset check-zero-shift check-capacitance check-settle check-invariant \
                check-unseen check-alpha check-wire-model check-wire-path check-rebuild \
                check-profile-cases check-path check-mapping check-profiles check-concurrent
 CASES       := tests/cases/profiles/both_50mv.toml
@@ -67,13 +74,16 @@ all:
 	mkdir -p $(FULL) build/cache
 	ln -sfn ../cache $(FULL)/cache
 	$(MAKE) --no-print-directory libs BUILD=$(FULL) CELLS="$(FULL_CELLS)" PROFILES="$(FULL_PROFILES)"
-	$(MAKE) --no-print-directory check-capacitance check-gate-offset check-settle BUILD=$(FULL) CELLS="$(FULL_CELLS)"
+	$(MAKE) --no-print-directory check-control check-capacitance check-gate-offset check-settle BUILD=$(FULL) CELLS="$(FULL_CELLS)"
 	$(MAKE) --no-print-directory check-profile-cases BUILD=$(FULL) CELLS="$(FULL_CELLS)"
 	$(MAKE) --no-print-directory signoff-full
 
 # One aged library per profile, each with its own outputs, after the fresh
 # library, so that the profiles find every fresh pass in the cache.
-libs: $(PROFILES:%=aged-%)
+libs: $(CRAVEL)
+	$(MAKE) --no-print-directory -j$(LANES) lanes JOBS=$(LANE_JOBS)
+
+lanes: $(PROFILES:%=aged-%)
 
 aged-%: $(BUILD)/lib/$(FRESH).lib
 	$(MAKE) --no-print-directory aged PROFILE=$*
@@ -129,59 +139,49 @@ unit:
 
 checks: $(CHECKS)
 
+# Fresh tables against the fixed-step reference at the half-step points
+check-control: $(FRESH_CELLS)
+	for cell in $(CELLS); do \
+	  $(CRAVEL) check control --reference tests/cases/control/$$cell.tsv --built $(BUILD)/tables/$(FRESH)/$$cell.tsv || exit 1; \
+	done
+
 # Each check runs its own passes through the cache, so none rebuilds a library.
 check-gate-offset: $(CRAVEL)
-	for cell in $(CELLS); do \
-	  $(RUN) check gate-offset --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml || exit 1; \
-	done
+	$(EACH_CELL) $(LANE_RUN) check gate-offset --cell cells/@.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml
 
 check-zero-shift: $(CRAVEL)
-	for cell in $(CELLS); do \
-	  $(RUN) check zero-shift --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/zero.toml || exit 1; \
-	done
+	$(EACH_CELL) $(LANE_RUN) check zero-shift --cell cells/@.toml --corner $(CORNER) --profile profiles/zero.toml
 
 check-capacitance: $(CRAVEL)
-	for cell in $(CELLS); do \
-	  $(RUN) check capacitance --cell cells/$$cell.toml --corner $(CORNER) || exit 1; \
-	done
+	$(EACH_CELL) $(LANE_RUN) check capacitance --cell cells/@.toml --corner $(CORNER)
 
 # The fresh corners and middle of every table, at twice the settle time
 check-settle: $(CRAVEL)
-	for cell in $(CELLS); do \
-	  $(RUN) check settle --cell cells/$$cell.toml --corner $(CORNER) || exit 1; \
-	done
+	$(EACH_CELL) $(LANE_RUN) check settle --cell cells/@.toml --corner $(CORNER)
 
 check-invariant: $(CELLS:%=$(BUILD)/lib/$(AGED)/%.lib)
 	$(RUN) check invariant --profile profiles/$(PROFILE).toml --pending signoff/pending $(CELLS:%=$(BUILD)/tables/$(AGED)/%.csv)
 
 check-unseen: $(CRAVEL)
-	for cell in $(CELLS); do \
-	  $(RUN) check unseen --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml --pending signoff/pending || exit 1; \
-	done
+	$(EACH_CELL) $(LANE_RUN) check unseen --cell cells/@.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml --pending signoff/pending
 
 check-alpha: $(CRAVEL)
-	for cell in $(CELLS); do \
-	  $(RUN) check alpha --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml || exit 1; \
-	done
+	$(EACH_CELL) $(LANE_RUN) check alpha --cell cells/@.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml
 
 check-wire-model: $(CRAVEL)
 	$(RUN) check wire-model --setrc $(SETRC) --corner $(CORNER) --cell cells/$(firstword $(CELLS)).toml
 
 check-wire-path: $(CRAVEL)
-	for cell in $(CELLS); do \
-	  $(RUN) check wire-path --cell cells/$$cell.toml --corner $(CORNER) --setrc $(SETRC) || exit 1; \
-	done
+	$(EACH_CELL) $(LANE_RUN) check wire-path --cell cells/@.toml --corner $(CORNER) --setrc $(SETRC)
 
 # Profiles written as test cases: each cell is built with each, and a miss
 # must stand on the pending list.
 check-profile-cases: $(CRAVEL)
 	for profile in $(CASES); do \
-	  for cell in $(CELLS); do \
-	    $(RUN) cell --cell cells/$$cell.toml --corner $(CORNER) --profile $$profile > /dev/null || exit 1; \
-	    $(RUN) check unseen --cell cells/$$cell.toml --corner $(CORNER) --profile $$profile --pending signoff/pending || exit 1; \
-	    $(RUN) check invariant --profile $$profile --pending signoff/pending \
-	      $(BUILD)/tables/cravel_$(CORNER)_$$(basename $$profile .toml)/$$cell.csv || exit 1; \
-	  done; \
+	  $(EACH_CELL) sh -c '$(LANE_RUN) cell --cell cells/@.toml --corner $(CORNER) --profile '$$profile' > /dev/null && \
+	    $(LANE_RUN) check unseen --cell cells/@.toml --corner $(CORNER) --profile '$$profile' --pending signoff/pending && \
+	    $(LANE_RUN) check invariant --profile '$$profile' --pending signoff/pending \
+	      $(BUILD)/tables/cravel_$(CORNER)_'$$(basename $$profile .toml)'/@.csv' || exit 1; \
 	done
 
 # The SDC is written again from the built derate table, so a change to its

@@ -47,6 +47,18 @@ pub const CAPACITANCE_LEAD_PS: f64 = 400.0;
 pub const RC_MAX_STEP_PS: f64 = 0.25;
 pub const LADDER_SECTIONS: usize = 40;
 
+// Step pacers
+pub const EDGE_PERIOD_STEPS: f64 = 3.0;
+pub const INPUT_PERIOD_PS: f64 = 10.0;
+pub const INPUT_TAIL_PS: f64 = 50.0;
+pub const FAST_RAMP_PS: f64 = 40.0;
+pub const SLOW_RAMP_STEPS: f64 = 40.0;
+pub const OPEN_STEPS: f64 = 8.0;
+pub const EDGE_TAU: f64 = 3.0;
+pub const EDGE_LEAD: f64 = 0.25;
+pub const SETTLED: f64 = 0.95;
+pub const CORNER_GAP_PS: f64 = 0.01;
+
 // ----------------------------------------------------------------------------
 // Gate offsets
 // ----------------------------------------------------------------------------
@@ -115,6 +127,7 @@ impl Deck {
             hasher.update([0u8]);
         }
         hasher.update(format!("{} {} {}", corner.vdd, corner.temperature, model_card).as_bytes());
+        hasher.update(pacing_identity().as_bytes());
         Deck {
             name: name.to_string(),
             kind: if name == "ladder" { DeckKind::Ladder } else { DeckKind::Cell },
@@ -455,6 +468,178 @@ pub fn check_phases(t: &LatchTimeline, transparent: u8, vdd: f64) -> Result<()> 
     Ok(())
 }
 
+// ----------------------------------------------------------------------------
+// Step control
+// ----------------------------------------------------------------------------
+
+/// Windows of a timing pass in ps, the edge windows by the output edge they
+/// launch. Inside an edge window ngspice steps at about three quarters of the
+/// pass's edge step until the far end of the wire has settled within 5 % of
+/// its new rail, around every input ramp at about 2.5 ps, and elsewhere up to
+/// OPEN_STEPS edge steps.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Pacing {
+    pub rising: Vec<(f64, f64)>,
+    pub falling: Vec<(f64, f64)>,
+    pub inputs: Vec<(f64, f64)>,
+    pub slow_inputs: Vec<(f64, f64)>,
+    /// Longest slow input ramp, which sets the slow input pacer's step
+    pub slow_ramp: f64,
+}
+
+impl Pacing {
+    fn new(edges: &[(Edge, (f64, f64))], waves: &BTreeMap<String, Wave>) -> Pacing {
+        let of = |wanted: Edge| edges.iter().filter(|(edge, _)| *edge == wanted).map(|(_, window)| *window).collect();
+        let (inputs, slow_inputs, slow_ramp) = input_windows(waves);
+        Pacing { rising: of(Edge::Rise), falling: of(Edge::Fall), inputs, slow_inputs, slow_ramp }
+    }
+
+    /// Period of the slow input pacer, which steps at a quarter of it.
+    fn slow_period(&self) -> f64 {
+        4.0 * (self.slow_ramp / SLOW_RAMP_STEPS).max(INPUT_PERIOD_PS / 4.0)
+    }
+}
+
+/// Constants of the step control, part of every deck's identity.
+fn pacing_identity() -> String {
+    format!(
+        "pacing {} {} {} {} {} {} {} {} {} {}",
+        EDGE_PERIOD_STEPS, INPUT_PERIOD_PS, INPUT_TAIL_PS, FAST_RAMP_PS, SLOW_RAMP_STEPS, OPEN_STEPS, EDGE_TAU, EDGE_LEAD, SETTLED, CORNER_GAP_PS
+    )
+}
+
+/// Measured edge from a quarter of its input ramp to a bound on its last
+/// output crossing, never past the end of its own measure window.
+fn paced_edge(cell: &CellDef, start: f64, end: f64, ramp: f64, load_ff: f64, wire: &WireLoad) -> (f64, f64) {
+    let tau = wire.time_constant_ps(cell.drive_kohm, load_ff);
+    (start + EDGE_LEAD * ramp, (start + ramp + cell.intrinsic_ps + EDGE_TAU * tau).min(end))
+}
+
+impl FlopTimeline {
+    /// Edge windows in the order the edges are measured: fall, then rise.
+    pub fn paced(&self, cell: &CellDef, load_ff: f64, wire: &WireLoad) -> Vec<(Edge, (f64, f64))> {
+        vec![
+            (Edge::Fall, paced_edge(cell, self.fall_start, self.fall_end, self.ramp, load_ff, wire)),
+            (Edge::Rise, paced_edge(cell, self.rise_start, self.rise_end, self.ramp, load_ff, wire)),
+        ]
+    }
+}
+
+impl GateTimeline {
+    /// Edge windows in the order the edges are measured: rise, then fall.
+    pub fn paced(&self, cell: &CellDef, load_ff: f64, wire: &WireLoad) -> Vec<(Edge, (f64, f64))> {
+        vec![
+            (Edge::Rise, paced_edge(cell, self.rise_start, self.rise_end, self.ramp, load_ff, wire)),
+            (Edge::Fall, paced_edge(cell, self.fall_start, self.fall_end, self.ramp, load_ff, wire)),
+        ]
+    }
+}
+
+impl LatchTimeline {
+    /// Edge windows of the data rise and fall, then the clock rise and fall,
+    /// each by the output edge it launches.
+    pub fn paced(&self, cell: &CellDef, load_ff: f64, wire: &WireLoad) -> Vec<(Edge, (f64, f64))> {
+        [(Edge::Rise, self.data_rise), (Edge::Fall, self.data_fall), (Edge::Rise, self.clock_rise), (Edge::Fall, self.clock_fall)]
+            .iter()
+            .map(|(edge, (start, end))| (*edge, paced_edge(cell, *start, *end, self.ramp, load_ff, wire)))
+            .collect()
+    }
+}
+
+/// Every change of level in the input waves with its tail, the fast ramps
+/// apart from the slow ones, and the longest slow ramp.
+fn input_windows(waves: &BTreeMap<String, Wave>) -> (Vec<(f64, f64)>, Vec<(f64, f64)>, f64) {
+    let (mut fast, mut slow, mut longest) = (Vec::new(), Vec::new(), 0.0_f64);
+    for wave in waves.values() {
+        for pair in wave.windows(2) {
+            if same_level(pair[0].1, pair[1].1) {
+                continue;
+            }
+            let ramp = pair[1].0 - pair[0].0;
+            let window = (pair[0].0, pair[1].0 + INPUT_TAIL_PS);
+            if ramp <= FAST_RAMP_PS {
+                fast.push(window);
+            } else {
+                slow.push(window);
+                longest = longest.max(ramp);
+            }
+        }
+    }
+    (fast, slow, longest)
+}
+
+/// Envelope of a pacer: 1 inside the windows, ramping up over the step
+/// before each and down over the step after it. Windows closer than three
+/// steps merge. A corner within CORNER_GAP_PS of an input corner moves a
+/// quarter step later, because two breakpoints a fraction of a femtosecond
+/// apart stopped ngspice with 'timestep too small'.
+pub fn envelope(windows: &[(f64, f64)], step: f64, corners: &[f64], stop: f64) -> Wave {
+    let mut sorted = windows.to_vec();
+    sorted.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let mut merged: Vec<(f64, f64)> = Vec::new();
+    for (start, end) in sorted {
+        match merged.last_mut() {
+            Some(last) if start - 2.0 * step <= last.1 + 3.0 * step => last.1 = last.1.max(end),
+            _ => merged.push((start, end)),
+        }
+    }
+
+    let clear = |t: f64| if corners.iter().any(|c| (c - t).abs() < CORNER_GAP_PS) { t + step / 4.0 } else { t };
+    let mut wave: Wave = vec![(0.0, 0.0)];
+    for (start, end) in merged {
+        let up = clear(start - 2.0 * step);
+        if up <= 0.0 {
+            wave = vec![(0.0, 1.0)];
+        } else {
+            wave.push((up, 0.0));
+            wave.push((clear(start - step), 1.0));
+        }
+        if end + step >= stop {
+            wave.push((stop, 1.0));
+            return wave;
+        }
+        wave.push((clear(end), 1.0));
+        wave.push((clear(end + step), 0.0));
+    }
+    wave.push((stop, 0.0));
+    wave
+}
+
+/// Edge pacer amplitude: the rising envelope while the far end is below 95 %
+/// of VDD, plus the falling one while it is above 5 %, each switched by a
+/// tanh over about 20 mV.
+fn edge_envelope(vdd: f64) -> String {
+    let far = format!("v(w{})", LADDER_SECTIONS);
+    format!(
+        "(v(pace_rising)*(0.5+0.5*tanh(100*({}-{}))) + v(pace_falling)*(0.5+0.5*tanh(100*({}-{}))))",
+        num(SETTLED * vdd), far, far, num((1.0 - SETTLED) * vdd)
+    )
+}
+
+/// Alters that place the pacers of one pass. A pass with no pacing gets
+/// flat envelopes, so its step is the tran cap alone.
+fn pacer_alters(pacing: Option<&Pacing>, step: f64, waves: &BTreeMap<String, Wave>, stop: f64) -> String {
+    let corners: Vec<f64> = waves.values().flatten().map(|p| p.0).collect();
+    let flat: Wave = vec![(0.0, 0.0), (stop, 0.0)];
+    let [rising, falling, inputs, slow] = match pacing {
+        Some(p) => [&p.rising, &p.falling, &p.inputs, &p.slow_inputs].map(|windows| envelope(windows, step, &corners, stop)),
+        None => [flat.clone(), flat.clone(), flat.clone(), flat],
+    };
+    let slow_period = pacing.map_or(INPUT_PERIOD_PS, Pacing::slow_period);
+    format!(
+        "alter @vpace_rising[pwl] = {}\nalter @vpace_falling[pwl] = {}\nalter @vpace_edge_period[dc] = {}\n\
+         alter @vpace_input[pwl] = {}\nalter @vpace_input_period[dc] = {}\n\
+         alter @vpace_slow[pwl] = {}\nalter @vpace_slow_period[dc] = {}",
+        pwl(&rising),
+        pwl(&falling),
+        num(EDGE_PERIOD_STEPS * step),
+        pwl(&inputs),
+        num(INPUT_PERIOD_PS),
+        pwl(&slow),
+        num(slow_period)
+    )
+}
+
 /// Maximum step of a bare-ladder pass. The moment of a 25 um ladder came out
 /// 0.5 % short at a 0.5 ps step, because its Elmore delay is only 1.8 ps.
 pub fn ladder_step_ps(wire: &WireLoad) -> f64 {
@@ -647,6 +832,7 @@ pub fn control_script(deck: &Deck, passes: &[(&Pass, String)]) -> Result<String>
             ("ports", deck.cell.ports.join(" ")),
             ("ladder", ladder.trim_end().to_string()),
             ("far", format!("w{}", LADDER_SECTIONS)),
+            ("edge_envelope", edge_envelope(deck.corner.vdd)),
             ("passes", bodies.trim_end().to_string()),
         ],
     ))
@@ -704,6 +890,12 @@ fn common_alters(deck: &Deck, pass: &Pass, waves: &BTreeMap<String, Wave>, load_
     Ok(text.trim_end().to_string())
 }
 
+/// Stimulus, load and offset alters of a pass, then its pacers.
+fn paced_alters(deck: &Deck, pass: &Pass, waves: &BTreeMap<String, Wave>, load_ff: f64, wire: &WireLoad, pacing: Option<&Pacing>, stop: f64) -> Result<String> {
+    let common = common_alters(deck, pass, waves, load_ff, wire, None)?;
+    Ok(format!("{}\n{}", common, pacer_alters(pacing, pass.max_step_ps, waves, stop)))
+}
+
 fn held(deck: &Deck, state: &BTreeMap<String, u8>, stop: f64) -> BTreeMap<String, Wave> {
     let mut waves = BTreeMap::new();
     for pin in deck.cell.inputs() {
@@ -715,11 +907,11 @@ fn held(deck: &Deck, state: &BTreeMap<String, u8>, stop: f64) -> BTreeMap<String
 
 fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
     let vdd = deck.corner.vdd;
-    let common = |stop: f64| {
+    let common = |stop: f64, cap: f64| {
         vec![
             ("hash", hash.to_string()),
             ("print_step", num(pass.max_step_ps)),
-            ("max_step", num(pass.max_step_ps)),
+            ("max_step", num(cap)),
             ("stop", num(stop)),
             ("half", num(vdd / 2.0)),
             ("low", num(vdd * 0.1)),
@@ -734,9 +926,10 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             let mut waves = held(deck, state, timeline.stop);
             waves.insert(arc_def.related_pin.clone(), timeline.clock.clone());
             waves.insert(data_pin, timeline.data.clone());
-            let mut values = common(timeline.stop);
+            let pacing = Pacing::new(&timeline.paced(&deck.cell, *load_ff, wire), &waves);
+            let mut values = common(timeline.stop, OPEN_STEPS * pass.max_step_ps);
             values.extend([
-                ("alters", common_alters(deck, pass, &waves, *load_ff, wire, None)?),
+                ("alters", paced_alters(deck, pass, &waves, *load_ff, wire, Some(&pacing), timeline.stop)?),
                 ("clock", arc_def.related_pin.clone()),
                 ("pin", arc_def.pin.clone()),
                 ("output", format!("w{}", LADDER_SECTIONS)),
@@ -755,9 +948,10 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             let mut waves = held(deck, &BTreeMap::new(), timeline.stop);
             waves.insert(phases.clock.clone(), timeline.clock.clone());
             waves.insert(phases.data.clone(), timeline.data.clone());
-            let mut values = common(timeline.stop);
+            let pacing = Pacing::new(&timeline.paced(&deck.cell, *load_ff, wire), &waves);
+            let mut values = common(timeline.stop, OPEN_STEPS * pass.max_step_ps);
             values.extend([
-                ("alters", common_alters(deck, pass, &waves, *load_ff, wire, None)?),
+                ("alters", paced_alters(deck, pass, &waves, *load_ff, wire, Some(&pacing), timeline.stop)?),
                 ("clock", phases.clock.clone()),
                 ("data", phases.data.clone()),
                 ("open", if phases.transparent == 1 { "rise" } else { "fall" }.to_string()),
@@ -781,9 +975,10 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             let timeline = gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd, pass.settle)?;
             let mut waves = held(deck, state, timeline.stop);
             waves.insert(clock.name.clone(), timeline.clock.clone());
-            let mut values = common(timeline.stop);
+            let pacing = Pacing::new(&timeline.paced(&deck.cell, *load_ff, wire), &waves);
+            let mut values = common(timeline.stop, OPEN_STEPS * pass.max_step_ps);
             values.extend([
-                ("alters", common_alters(deck, pass, &waves, *load_ff, wire, None)?),
+                ("alters", paced_alters(deck, pass, &waves, *load_ff, wire, Some(&pacing), timeline.stop)?),
                 ("clock", clock.name.clone()),
                 ("pin", output_pin(deck)?),
                 ("output", format!("w{}", LADDER_SECTIONS)),
@@ -798,9 +993,9 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             let timeline = pass.capacitance_timeline(vdd)?;
             let mut waves = held(deck, state, timeline.stop);
             waves.insert(pin.clone(), timeline.pin.clone());
-            let mut values = common(timeline.stop);
+            let mut values = common(timeline.stop, pass.max_step_ps);
             values.extend([
-                ("alters", common_alters(deck, pass, &waves, 1.0, &WireLoad::NONE, None)?),
+                ("alters", paced_alters(deck, pass, &waves, 1.0, &WireLoad::NONE, None, timeline.stop)?),
                 ("pin", pin.to_lowercase()),
                 ("rise_start", num(timeline.rise_start)),
                 ("rise_end", num(timeline.rise_end)),
@@ -813,9 +1008,9 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             let timeline = pass.capacitance_timeline(vdd)?;
             let mut waves = held(deck, state, timeline.stop);
             waves.insert(pin.clone(), timeline.pin.clone());
-            let mut values = common(timeline.stop);
+            let mut values = common(timeline.stop, pass.max_step_ps);
             values.extend([
-                ("alters", common_alters(deck, pass, &waves, 1.0, &WireLoad::NONE, Some(pin))?),
+                ("alters", common_alters(deck, pass, &waves, 1.0, &WireLoad::NONE, Some(pin))? + "\n" + &pacer_alters(None, pass.max_step_ps, &waves, timeline.stop)),
                 ("pin", pin.clone()),
                 ("rise_start", num(timeline.rise_start)),
                 ("rise_end", num(timeline.rise_end)),
@@ -831,7 +1026,7 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
                 let _ = writeln!(lines, "alter rl{} {:.9e}", k, wire.section_ohms);
                 let _ = writeln!(lines, "alter cl{} {:.9e}", k, wire.section_farads);
             }
-            let mut values = common(stop);
+            let mut values = common(stop, pass.max_step_ps);
             values.extend([
                 ("alters", lines.trim_end().to_string()),
                 ("step", pwl(&vec![(0.0, 0.0), (start, 0.0), (start + RC_STEP_PS, vdd)])),
@@ -960,14 +1155,47 @@ mod tests {
             (pass(Stimulus::Gate { slew_ps: 5.0, load_ff: 46.08, wire: wire_of(100.0), state }), &gate),
         ];
 
-        // Hashes from before the twin existed. A change here would send
-        // every cached pass back to ngspice.
-        let before = ["66a30b1cb12a60340b930f35", "cc60358ef7719c31cf20e998", "e66b26bbd8b013485cbb2228"];
+        // Hashes of the paced step control. A change here sends every cached
+        // pass back to ngspice.
+        let before = ["17635b8e1fba1e58ca77fc8a", "f7f605ab8cf4b49098a01a3f", "1dbe4e47f51fdaf93bf95017"];
         for ((normal, deck), hash) in passes.iter().zip(before) {
             assert_eq!(normal.hash(deck), hash);
             let twin = Pass { settle: SETTLE_TWIN, ..normal.clone() };
             assert_ne!(twin.hash(deck), hash);
         }
+    }
+
+    #[test]
+    fn envelope_merges_close_windows_and_clears_input_corners() {
+        let step = 2.0;
+        let wave = envelope(&[(100.0, 200.0), (300.0, 400.0), (205.0, 250.0)], step, &[], 1000.0);
+        assert_eq!(wave, vec![(0.0, 0.0), (96.0, 0.0), (98.0, 1.0), (250.0, 1.0), (252.0, 0.0), (296.0, 0.0), (298.0, 1.0), (400.0, 1.0), (402.0, 0.0), (1000.0, 0.0)]);
+
+        // a corner on an input corner moves a quarter step later
+        let wave = envelope(&[(100.0, 200.0)], step, &[96.0, 200.005], 1000.0);
+        assert_eq!(wave[1], (96.5, 0.0));
+        assert_eq!(wave[3], (200.5, 1.0));
+
+        // a window that reaches the stop holds to it
+        let wave = envelope(&[(100.0, 999.0)], step, &[], 1000.0);
+        assert_eq!(wave.last(), Some(&(1000.0, 1.0)));
+        assert!(wave.windows(2).all(|p| p[1].0 > p[0].0));
+    }
+
+    #[test]
+    fn paced_windows_cover_each_measured_edge() {
+        let deck = test_deck("");
+        let wire = wire_of(100.0);
+        let t = flop_timeline(&deck.cell, &deck.cell.arc[0], 320.0, 46.08, &wire, 0.7, 1.0).unwrap();
+        let paced = t.paced(&deck.cell, 46.08, &wire);
+        assert_eq!(paced.iter().map(|p| p.0).collect::<Vec<_>>(), vec![Edge::Fall, Edge::Rise]);
+        for ((_, (start, end)), (from, to)) in paced.iter().zip([(t.fall_start, t.fall_end), (t.rise_start, t.rise_end)]) {
+            assert_eq!(*start, from + EDGE_LEAD * t.ramp);
+            assert!(*end <= to && *end > from + t.ramp);
+        }
+        let script = control_script(&deck, &[(&Pass { deck: 0, label: "p".into(), stimulus: Stimulus::Flop { arc: 0, slew_ps: 320.0, load_ff: 46.08, wire, state: BTreeMap::new() }, max_step_ps: 2.5, settle: 1.0, offsets: None }, "h".to_string())]).unwrap();
+        assert!(script.contains(&format!("tran 2.5p {}p 0 20p uic", num(t.stop))), "{}", script);
+        assert!(script.contains("alter @vpace_edge_period[dc] = 7.5"));
     }
 
     #[test]

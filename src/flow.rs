@@ -2619,7 +2619,7 @@ mod tests {
     }
 
     #[test]
-    fn half_step_twin_halves_the_fixed_step_alone() {
+    fn half_step_twin_halves_the_step_alone() {
         let (cell, deck) = test_pass_deck(crate::cell::TEST_CELL);
         let point = Point::new(20.0, 1.44, 0.0, false);
         let normal = point_step(&cell, &point, &WireLoad::NONE);
@@ -2633,10 +2633,13 @@ mod tests {
         let tran = |text: &str| -> Vec<String> { text.lines().find(|l| l.starts_with("tran ")).unwrap().split_whitespace().map(String::from).collect() };
         let (a, b) = (tran(&coarse), tran(&fine));
         assert_eq!(a[1], format!("{}p", deck::num(normal)));
-        assert_eq!(a[4], format!("{}p", deck::num(normal)));
-        assert_eq!((b[1].as_str(), b[4].as_str()), (format!("{}p", deck::num(half)).as_str(), format!("{}p", deck::num(half)).as_str()));
+        assert_eq!(a[4], format!("{}p", deck::num(deck::OPEN_STEPS * normal)));
+        assert_eq!((b[1].as_str(), b[4].as_str()), (format!("{}p", deck::num(half)).as_str(), format!("{}p", deck::num(deck::OPEN_STEPS * half)).as_str()));
         assert_eq!((&a[2], &a[3], &a[5]), (&b[2], &b[3], &b[5]));
-        let others = |text: &str| -> Vec<String> { text.lines().filter(|l| !l.starts_with("tran ")).map(String::from).collect() };
+        let period = |text: &str| text.lines().find(|l| l.starts_with("alter @vpace_edge_period")).unwrap().to_string();
+        assert_eq!(period(&coarse), format!("alter @vpace_edge_period[dc] = {}", deck::num(deck::EDGE_PERIOD_STEPS * normal)));
+        assert_eq!(period(&fine), format!("alter @vpace_edge_period[dc] = {}", deck::num(deck::EDGE_PERIOD_STEPS * half)));
+        let others = |text: &str| -> Vec<String> { text.lines().filter(|l| !l.starts_with("tran ") && !l.starts_with("alter @vpace_")).map(String::from).collect() };
         assert_eq!(others(&coarse), others(&fine));
     }
 

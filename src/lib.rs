@@ -2,6 +2,7 @@
 // lib.rs : the cravel crate
 // ----------------------------------------------------------------------------
 
+pub mod agreement;
 pub mod model;
 
 pub mod cell;

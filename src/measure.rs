@@ -140,26 +140,29 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
         Stimulus::Flop { arc, slew_ps, load_ff, wire, .. } => {
             let timeline = deck::flop_timeline(&deck.cell, &deck.cell.arc[*arc], *slew_ps, *load_ff, wire, vdd, pass.settle)?;
             check_end(ps("tend")?, timeline.stop, label)?;
-            let fall = edge_figures(raw, vdd, label, "", "clk", Edge::Fall, timeline.segment)?;
-            let rise = edge_figures(raw, vdd, label, "", "clk", Edge::Rise, timeline.segment)?;
+            let paced = timeline.paced(&deck.cell, *load_ff, wire);
+            let fall = edge_figures(raw, vdd, label, "", "clk", Edge::Fall, timeline.segment, paced[0].1)?;
+            let rise = edge_figures(raw, vdd, label, "", "clk", Edge::Rise, timeline.segment, paced[1].1)?;
             Ok(Figures::Flop { rise, fall })
         }
         Stimulus::Gate { slew_ps, load_ff, wire, state } => {
             let timeline = deck::gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd, pass.settle)?;
             check_end(ps("tend")?, timeline.stop, label)?;
             check_gate_open(raw, vdd, label, state)?;
-            let rise = edge_figures(raw, vdd, label, "", "clk", Edge::Rise, timeline.segment)?;
-            let fall = edge_figures(raw, vdd, label, "", "clk", Edge::Fall, timeline.segment)?;
+            let paced = timeline.paced(&deck.cell, *load_ff, wire);
+            let rise = edge_figures(raw, vdd, label, "", "clk", Edge::Rise, timeline.segment, paced[0].1)?;
+            let fall = edge_figures(raw, vdd, label, "", "clk", Edge::Fall, timeline.segment, paced[1].1)?;
             Ok(Figures::Flop { rise, fall })
         }
         Stimulus::Latch { slew_ps, load_ff, wire } => {
             let timeline = deck::latch_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd, pass.settle)?;
             check_end(ps("tend")?, timeline.stop, label)?;
+            let paced = timeline.paced(&deck.cell, *load_ff, wire);
             Ok(Figures::Latch {
-                data_rise: edge_figures(raw, vdd, label, "data_", "in", Edge::Rise, timeline.segment)?,
-                data_fall: edge_figures(raw, vdd, label, "data_", "in", Edge::Fall, timeline.segment)?,
-                clock_rise: edge_figures(raw, vdd, label, "clock_", "in", Edge::Rise, timeline.segment)?,
-                clock_fall: edge_figures(raw, vdd, label, "clock_", "in", Edge::Fall, timeline.segment)?,
+                data_rise: edge_figures(raw, vdd, label, "data_", "in", Edge::Rise, timeline.segment, paced[0].1)?,
+                data_fall: edge_figures(raw, vdd, label, "data_", "in", Edge::Fall, timeline.segment, paced[1].1)?,
+                clock_rise: edge_figures(raw, vdd, label, "clock_", "in", Edge::Rise, timeline.segment, paced[2].1)?,
+                clock_fall: edge_figures(raw, vdd, label, "clock_", "in", Edge::Fall, timeline.segment, paced[3].1)?,
             })
         }
         Stimulus::Ladder { wire } => {
@@ -191,8 +194,9 @@ pub fn figures(deck: &Deck, pass: &Pass, raw: &Raw) -> Result<Figures> {
 
 /// Delay and transition of one output edge, after its settle checks. The
 /// measures are named `<prefix><quantity>_<edge>`, the input crossing
-/// `<prefix><input>_<edge>`.
-fn edge_figures(raw: &Raw, vdd: f64, label: &str, prefix: &str, input: &str, edge: Edge, segment: f64) -> Result<EdgeFigures> {
+/// `<prefix><input>_<edge>`. Every crossing must lie inside the edge's paced
+/// window, where the step is fine.
+fn edge_figures(raw: &Raw, vdd: f64, label: &str, prefix: &str, input: &str, edge: Edge, segment: f64, window: (f64, f64)) -> Result<EdgeFigures> {
     let name = edge.name();
     let ps = |quantity: &str| value(raw, &format!("{}{}_{}", prefix, quantity, name), label).map(|v| v * 1e12);
     let volts = |quantity: &str| value(raw, &format!("{}{}_{}", prefix, quantity, name), label);
@@ -208,6 +212,9 @@ fn edge_figures(raw: &Raw, vdd: f64, label: &str, prefix: &str, input: &str, edg
     let near50 = ps("near50")?;
     let out10 = ps("out10")?;
     let out90 = ps("out90")?;
+    for (quantity, t) in [(input, start), ("out50", out50), ("near50", near50), ("out10", out10), ("out90", out90)] {
+        check_paced(t, window, label, &format!("{} {}", what, quantity))?;
+    }
     let delay = out50 - start;
     let transition = match edge {
         Edge::Rise => out90 - out10,
@@ -246,6 +253,17 @@ fn check_gate_open(raw: &Raw, vdd: f64, label: &str, state: &BTreeMap<String, u8
     let high = raw.get("end_rise").is_some_and(|v| *v > vdd / 2.0);
     if !rose && !high {
         fail!("{}: the gated clock shows no edge while the clock is high, so the state {:?} closes the gate", label, state);
+    }
+    Ok(())
+}
+
+/// A crossing outside its edge's paced window was measured at the open step.
+pub fn check_paced(t: f64, window: (f64, f64), label: &str, what: &str) -> Result<()> {
+    if !(t >= window.0 && t <= window.1) {
+        fail!(
+            "{}: the {} crossing at {:.3} ps lies outside its paced window from {:.3} to {:.3} ps",
+            label, what, t, window.0, window.1
+        );
     }
     Ok(())
 }
