@@ -54,7 +54,7 @@ FULL_CELLS  := DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_L SDFHx2_ASAP7_75t_R DHLx
                DLLx1_ASAP7_75t_SL ICGx1_ASAP7_75t_R
 FULL        := build/full
 
-.PHONY: all libs aged test unit checks $(CHECKS) misses signoff signoff-full pending bench samples clean
+.PHONY: all libs aged test unit checks $(CHECKS) misses signoff signoff-full passes pending bench samples clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -113,13 +113,20 @@ $(BUILD)/reference/$(CORNER)_$(PROFILE)/%.sp: cells/%.toml profiles/$(PROFILE).t
 # Tests
 # ----------------------------------------------------------------------------
 
-STAGES   := unit libs checks misses signoff pending
+STAGES   := unit libs checks misses signoff passes pending
+
+# Every simulated pass adds a line to the ledger. The path is absolute so
+# that the fault copies of signoff, built under /var/tmp, reach it too.
+LEDGER   := $(abspath $(BUILD)/ledger)
+PASSES   := tests/cases/ci/passes.tsv
 
 test:
+	@rm -rf $(LEDGER) && mkdir -p $(LEDGER)
 	@for stage in $(STAGES); do \
 	  start=$$(date +%s); \
 	  echo "==== make $$stage"; \
-	  $(MAKE) --no-print-directory $$stage PROFILES="$(CI_PROFILES)" || { echo "test: $$stage failed"; exit 1; }; \
+	  CRAVEL_LEDGER=$(LEDGER) CRAVEL_STAGE=$$stage \
+	    $(MAKE) --no-print-directory $$stage PROFILES="$(CI_PROFILES)" || { echo "test: $$stage failed"; exit 1; }; \
 	  echo "==== make $$stage took $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	done; \
 	echo "test: $(words $(STAGES)) passed, 0 failed"
@@ -290,6 +297,9 @@ signoff-full:
 	$(CRAVEL) check histogram --csv build/signoff/cravel-full/models/reference.$(CORNER).csv \
 	  --output $(FULL)/report/histogram_$(CORNER).txt
 	signoff run signoff/cravel-aged-full.toml
+
+passes: $(CRAVEL)
+	$(CRAVEL) check passes --ledger $(LEDGER) --list $(PASSES)
 
 pending: $(CRAVEL)
 	@echo "---- signoff/pending ----"

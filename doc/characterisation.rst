@@ -336,6 +336,9 @@ Settle window          corners and middle of every fresh table against a twin   
                        with twice the settle time (section 2.2)                    tolerance
 Wire checks            unseen points, alpha, wire model, wire path and rebuild     see the wire
                                                                                    document
+Pass list              passes simulated by ``make test`` per stage and purpose,    not above
+                       against ``tests/cases/ci/passes.tsv`` (README, section      the list
+                       1.1)
 =====================  ==========================================================  ===========
 
 An arc whose aged delay falls below its fresh delay at any point of its table,

@@ -9,6 +9,7 @@ pub mod corner;
 pub mod flow;
 pub mod deck;
 pub mod derate;
+pub mod ledger;
 pub mod lef;
 pub mod liberty;
 pub mod mapping;

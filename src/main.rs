@@ -7,7 +7,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use clap::{Parser, Subcommand};
+use clap::{ArgGroup, ArgMatches, CommandFactory, FromArgMatches, Parser, Subcommand};
 
 use cravel::cell::CellDef;
 use cravel::deck::{self, Pass, Stimulus, WireLoad};
@@ -16,7 +16,7 @@ use cravel::wire::WireModel;
 use cravel::flow::{self, Setup};
 use cravel::model::{Edge, Error, Result};
 use cravel::profile::{Evaluation, Profile};
-use cravel::{fail, liberty, path, reference, sdc, setrc, settle, verify};
+use cravel::{fail, ledger, liberty, path, reference, sdc, setrc, settle, verify};
 use cravel::mapping::{self, Library};
 use cravel::tool_log::{self, Tool};
 
@@ -275,6 +275,19 @@ enum Check {
         cell: PathBuf,
         #[arg(long, default_value = "tt")]
         corner: String,
+    },
+    /// Passes simulated per CI stage and purpose against the committed list
+    #[command(group(ArgGroup::new("against").required(true).multiple(true).args(["list", "write"])))]
+    Passes {
+        /// Folder of the ledger files, one per process
+        #[arg(long)]
+        ledger: PathBuf,
+        /// Committed list of passes per stage and purpose
+        #[arg(long)]
+        list: Option<PathBuf>,
+        /// List file to write from the ledger
+        #[arg(long)]
+        write: Option<PathBuf>,
     },
     /// Counter mapped to a written library: tool logs, netlist and cells used
     Mapping {
@@ -1040,6 +1053,43 @@ fn path_simulate_command(cli: &Cli, path_file: &Path, corner: &str, profile_path
     Ok(())
 }
 
+fn passes_command(folder: &Path, list_path: Option<&PathBuf>, output: Option<&PathBuf>) -> Result<()> {
+    let tallies = ledger::read_folder(folder)?;
+    let list = match list_path {
+        Some(path) => Some(ledger::read_list(&read(path)?).map_err(|e| Error(format!("{}: {}", path.display(), e)))?),
+        None => None,
+    };
+    print!("{}", ledger::table(&tallies, list.as_ref()));
+    if let Some(path) = output {
+        write(path, &ledger::write_list(&tallies, folder))?;
+        println!("{} written", path.display());
+    }
+    let (Some(list), Some(path)) = (&list, list_path) else {
+        return Ok(());
+    };
+    let (notes, failures) = ledger::compare(&tallies, list);
+    for note in &notes {
+        println!("note: {}", note);
+    }
+    if !failures.is_empty() {
+        fail!("pass check failed against {}\n{}", path.display(), failures.join("\n"));
+    }
+    let total: usize = tallies.values().map(|t| t.passes).sum();
+    println!("pass check passed: {} passes, none over {}", total, path.display());
+    Ok(())
+}
+
+/// Subcommand words of a command line, as `check settle`.
+fn command_name(matches: &ArgMatches) -> String {
+    let mut words = Vec::new();
+    let mut current = matches;
+    while let Some((name, inner)) = current.subcommand() {
+        words.push(name);
+        current = inner;
+    }
+    words.join(" ")
+}
+
 fn bench_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> {
     let cell = CellDef::load(cell_path)?;
     let scratch = cli.build.join(format!("bench-{}", std::process::id()));
@@ -1073,30 +1123,42 @@ fn bench_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> {
 }
 
 fn main() -> ExitCode {
-    let cli = Cli::parse();
-    let result = match &cli.command {
-        Command::Cell { cell, corner, profile } => cell_command(&cli, cell, corner, profile.as_ref()),
+    let matches = Cli::command().get_matches();
+    let cli = Cli::from_arg_matches(&matches).unwrap_or_else(|e| e.exit());
+    let result = ledger::open(&command_name(&matches)).and_then(|_| run(&cli));
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("cravel: {}", e);
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run(cli: &Cli) -> Result<()> {
+    match &cli.command {
+        Command::Cell { cell, corner, profile } => cell_command(cli, cell, corner, profile.as_ref()),
         Command::Merge { library, header_cell, corner, output, cells } => merge_command(library, header_cell, corner, output, cells, &cli.build),
         Command::Sdc { library, derate, misses, output, cells } => sdc_command(library, derate, misses, output, cells),
         Command::Reference { cell, profile, output } => reference_command(cell, profile, output),
         Command::MergeDerate { output, files } => merge_derate_command(output, files),
-        Command::Bench { cell, corner } => bench_command(&cli, cell, corner),
+        Command::Bench { cell, corner } => bench_command(cli, cell, corner),
         Command::Path { action } => match action {
-            PathAction::Write { path, output_dir } => path_write_command(&cli, path, output_dir),
+            PathAction::Write { path, output_dir } => path_write_command(cli, path, output_dir),
             PathAction::Simulate { path, corner, profile, reference_dir, cells, output } => {
-                path_simulate_command(&cli, path, corner, profile.as_ref(), reference_dir.as_ref(), cells, output)
+                path_simulate_command(cli, path, corner, profile.as_ref(), reference_dir.as_ref(), cells, output)
             }
         },
         Command::Check { check } => match check {
-            Check::GateOffset { cell, corner, profile } => gate_offset_command(&cli, cell, corner, profile),
-            Check::ZeroShift { cell, corner, profile } => zero_shift_command(&cli, cell, corner, profile),
+            Check::GateOffset { cell, corner, profile } => gate_offset_command(cli, cell, corner, profile),
+            Check::ZeroShift { cell, corner, profile } => zero_shift_command(cli, cell, corner, profile),
             Check::Invariant { profile, pending, dumps } => invariant_command(profile, pending, dumps),
-            Check::Capacitance { cell, corner } => capacitance_command(&cli, cell, corner),
-            Check::Settle { cell, corner } => settle_command(&cli, cell, corner),
-            Check::Unseen { cell, corner, profile, pending } => unseen_command(&cli, cell, corner, profile, pending),
-            Check::Alpha { cell, corner, profile } => alpha_command(&cli, cell, corner, profile),
-            Check::WireModel { setrc, corner, cell } => wire_model_command(&cli, setrc, corner, cell),
-            Check::WirePath { cell, corner, setrc } => wire_path_command(&cli, cell, corner, setrc),
+            Check::Capacitance { cell, corner } => capacitance_command(cli, cell, corner),
+            Check::Settle { cell, corner } => settle_command(cli, cell, corner),
+            Check::Unseen { cell, corner, profile, pending } => unseen_command(cli, cell, corner, profile, pending),
+            Check::Alpha { cell, corner, profile } => alpha_command(cli, cell, corner, profile),
+            Check::WireModel { setrc, corner, cell } => wire_model_command(cli, setrc, corner, cell),
+            Check::WirePath { cell, corner, setrc } => wire_path_command(cli, cell, corner, setrc),
             Check::Histogram { csv, output } => histogram_command(csv, output),
             Check::Path {
                 fresh_library,
@@ -1122,13 +1184,7 @@ fn main() -> ExitCode {
             Check::Misses { pending, corner, files } => misses_command(pending, corner, files),
             Check::Mapping { liberty, kit, yosys_log, netlist, sta_log } => mapping_command(liberty, kit, yosys_log, netlist, sta_log),
             Check::Pending { pending } => read(pending).and_then(|t| verify::pending_rows(&t)).map(|rows| println!("{} open rows", rows.len())),
+            Check::Passes { ledger, list, write } => passes_command(ledger, list.as_ref(), write.as_ref()),
         },
-    };
-    match result {
-        Ok(()) => ExitCode::SUCCESS,
-        Err(e) => {
-            eprintln!("cravel: {}", e);
-            ExitCode::FAILURE
-        }
     }
 }

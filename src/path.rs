@@ -9,6 +9,7 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use serde::Deserialize;
+use sha2::{Digest, Sha256};
 
 use crate::cell::{ArcDef, CellDef};
 use crate::corner::{self, Corner};
@@ -1150,7 +1151,7 @@ pub fn cell_netlists(cells: &[CellDef], aged: Option<(&Profile, &Path)>) -> Resu
 
 /// One ngspice process with one thread in its own run folder. Returns the
 /// measures and the wall time in seconds.
-fn run_deck(folder: &Path, deck_text: &str, setting: &RunSetting) -> Result<(Raw, f64)> {
+fn run_deck(folder: &Path, design: &str, deck_text: &str, setting: &RunSetting) -> Result<(Raw, f64)> {
     if folder.exists() {
         fs::remove_dir_all(folder)?;
     }
@@ -1162,6 +1163,8 @@ fn run_deck(folder: &Path, deck_text: &str, setting: &RunSetting) -> Result<(Raw
     let start = Instant::now();
     let status = crate::run::ngspice(folder, "path.cir", &setting.osdi)?;
     let seconds = start.elapsed().as_secs_f64();
+    let hash = deck::hex(&Sha256::digest(deck_text.as_bytes()))[..24].to_string();
+    crate::ledger::record(design, &[("path", &hash)], seconds)?;
     if !status.success() {
         fail!("ngspice exited with {} (log in {})", status, folder.display());
     }
@@ -1192,7 +1195,7 @@ pub struct PathRun {
 
 fn checked_run(plan: &PathPlan, setting: &RunSetting, step_ps: f64, folder: PathBuf) -> Result<PathRun> {
     let label = format!("{} {} at a {} ps step", plan.design, setting.library, deck::num(step_ps));
-    let (raw, seconds) = run_deck(&folder, &render(plan, setting, step_ps), setting)?;
+    let (raw, seconds) = run_deck(&folder, &plan.design, &render(plan, setting, step_ps), setting)?;
     let rows = figures(plan, &raw, setting.corner.vdd, &label).map_err(|e| Error(format!("{} (log in {})", e, folder.display())))?;
     let errors = log_errors(&folder)?;
     if !errors.is_empty() {

@@ -14,6 +14,7 @@ use sha2::{Digest, Sha256};
 
 use crate::deck::{self, Deck, Pass};
 use crate::fail;
+use crate::ledger;
 use crate::measure::{self, Figures, Raw};
 use crate::model::{Error, Result};
 
@@ -194,7 +195,10 @@ impl Runner {
         fs::create_dir_all(&folder)?;
         fs::write(folder.join("netlist.sp"), &deck.netlist)?;
         fs::write(folder.join("control.cir"), &script)?;
+        let start = Instant::now();
         let status = ngspice(&folder, "control.cir", &self.osdi)?;
+        let kinds: Vec<(&str, &str)> = list.iter().map(|(pass, hash)| (ledger::kind(deck, pass), hash.as_str())).collect();
+        ledger::record(&deck.cell.name, &kinds, start.elapsed().as_secs_f64())?;
         if !status.success() {
             let labels: Vec<&str> = list.iter().map(|(p, _)| p.label.as_str()).collect();
             fail!("ngspice exited with {} on {} (log in {})", status, labels.join(", "), folder.display());

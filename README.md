@@ -13,7 +13,35 @@ The two commands below do all the work on a fresh machine of the project's kind.
 
 The full library holds the six cells DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_L, SDFHx2_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_SL and ICGx1_ASAP7_75t_R, and is built before a release. CI builds the sample DFFHQNx1_ASAP7_75t_R, DHLx2_ASAP7_75t_R and ICGx1_ASAP7_75t_R in `build/`, which covers the flip-flop, latch and clock-gate stimuli and both load grids. Both builds share the pass cache `build/cache`, so passes simulated for one are not simulated again for the other.
 
-`make libs PROFILES="eol_bti static_nbti"` builds one aged library per profile beside the fresh one, and `make libs PROFILE=duty_nbti` one profile alone. The profiles and their forms are described in `doc/profiles.rst`. `.ci/run` runs `make test`, which calls its stages (unit, libs, checks, misses, signoff, pending) one by one on the profiles `eol_bti` and `static_nbti` and prints the time of each. The unit stage is `cargo test --release`, which also runs the tests in `tests/*.rs` against the built binary. `make checks` runs the project's own checks, which are listed in `doc/characterisation.rst`, `doc/wires.rst`, `doc/outputs.rst` and `doc/profiles.rst`. `make misses` prints the misses list of each library and fails on a miss that does not stand on the pending list. A misses line names an arc left out of the library, an invariant of a written arc (a measured alpha outside the reference's model), or a timed path, as `doc/outputs.rst` describes. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
+`make libs PROFILES="eol_bti static_nbti"` builds one aged library per profile beside the fresh one, and `make libs PROFILE=duty_nbti` one profile alone. The profiles and their forms are described in `doc/profiles.rst`. `.ci/run` runs `make test`, which calls its stages (unit, libs, checks, misses, signoff, passes, pending) one by one on the profiles `eol_bti` and `static_nbti` and prints the time of each. The unit stage is `cargo test --release`, which also runs the tests in `tests/*.rs` against the built binary. `make checks` runs the project's own checks, which are listed in `doc/characterisation.rst`, `doc/wires.rst`, `doc/outputs.rst` and `doc/profiles.rst`. `make misses` prints the misses list of each library and fails on a miss that does not stand on the pending list. A misses line names an arc left out of the library, an invariant of a written arc (a measured alpha outside the reference's model), or a timed path, as `doc/outputs.rst` describes. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
+
+### 1.1 Pass ledger
+
+CI must finish in 60 minutes on 2 cores, where one pass costs 1 to 3 s, so every pass that `make test` simulates is recorded in a ledger. When `CRAVEL_LEDGER` names a folder, each cravel process appends a line to `<folder>/<pid>.tsv` for every pass that ngspice runs, and none for a pass found in the cache. The lines of one script are appended in one write when it finishes, so concurrent processes never interleave them. `make test` empties `build/ledger` first and names each stage in `CRAVEL_STAGE`. A process given a ledger without a stage fails at start. The ledger path is absolute, so the fault copies that `signoff` builds under `/var/tmp` add to the same ledger when the environment reaches them.
+
+A ledger line holds the tab-separated fields below.
+
+| Field | Contents |
+|---|---|
+| stage | `CRAVEL_STAGE` |
+| purpose | cravel subcommand and kind of pass (`check settle fresh`, `cell aged`) |
+| cell | cell of the deck, or the design of a timed path |
+| seconds | ngspice wall time of the script divided by its pass count |
+| hash | pass hash, or the hash of the path deck |
+
+The kind is taken from the pass and its deck, as listed below.
+
+| Kind | Pass |
+|---|---|
+| `fresh` | timing pass without gate offsets |
+| `aged` | timing pass with gate offsets |
+| `reference` | timing pass on a DELVTRAND reference netlist (gate-offset check) |
+| `capacitance` | charge drawn by an input over a ramp |
+| `rc-capacitance` | input driven by a step through a resistor |
+| `ladder` | bare wire ladder |
+| `path` | transistor-level run of the timed path |
+
+The `passes` stage runs `cravel check passes --ledger build/ledger --list tests/cases/ci/passes.tsv`. It prints the passes and ngspice seconds of every stage and purpose with a total per stage, and fails when a stage and purpose simulated more passes than the list allows or is not listed. A count below the list is printed as a note. A garbled line in the ledger or the list fails with its file and line. An empty or missing ledger folder fails too. A change that adds passes must write the list again from a full `make test` with `cravel check passes --ledger build/ledger --write tests/cases/ci/passes.tsv`, and update the stage totals of the unit test `committed_list_stage_totals` in `src/ledger.rs`.
 
 ## 2 Tools
 
@@ -46,5 +74,7 @@ The repository holds the sources and inputs listed below.
 | `doc/` | datasheet, measured figures and the design review |
 
 ## 4 Open items
+
+The committed pass list holds only the 14 passes of one capacitance check of ICGx1_ASAP7_75t_R, so the `passes` stage of `make test` fails until the list is written from a full CI run.
 
 `signoff/pending` is the one list of figures and parts not met yet. CI prints it. No release is cut while it holds a row. An arc that misses its bounds at the verification set is left out of the aged library and stands on the list with its measured error, and a cell with no arc left is listed as absent from that library. While such a row stands, the aged `signoff` runs end in SIGNOFF OPEN, and the aged library is not signed off. A measured alpha outside (0, 1] leaves its arc in the library and stands on the list under `invariant:alpha:<cell>/<arc>/<profile>`; `signoff` does not read that row, so the runs can end in SIGNOFF PASS while it stands, but no release is cut.
