@@ -440,6 +440,16 @@ mod tests {
     }
 
     #[test]
+    fn crossing_inside_its_paced_window() {
+        assert!(check_paced(300.0, (100.0, 300.0), "p", "fall out50").is_ok());
+        assert!(check_paced(100.0, (100.0, 300.0), "p", "fall out50").is_ok());
+        let err = check_paced(300.001, (100.0, 300.0), "p", "fall out10").unwrap_err();
+        assert!(err.0.contains("fall out10 crossing at 300.001 ps lies outside its paced window"), "{}", err);
+        assert!(check_paced(99.999, (100.0, 300.0), "p", "fall clk").is_err());
+        assert!(check_paced(f64::NAN, (100.0, 300.0), "p", "fall out90").is_err());
+    }
+
+    #[test]
     fn half_step_bound_either_side() {
         assert!(half_step_agrees(100.0, 100.2));
         assert!(!half_step_agrees(100.0, 100.21));
