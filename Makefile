@@ -146,10 +146,16 @@ unit:
 
 checks: $(CHECKS)
 
-# Fresh tables against the fixed-step reference at the half-step points
-check-control: $(FRESH_CELLS)
+# Fresh tables against the fixed-step reference at the half-step points,
+# and on the CI cells the fresh wired and simulated aged figures of eol_bti
+CONTROL_AGED := DFFHQNx1_ASAP7_75t_R DHLx2_ASAP7_75t_R ICGx1_ASAP7_75t_R
+check-control: $(FRESH_CELLS) $(CONTROL_AGED:%=$(BUILD)/derate/cravel_$(CORNER)_eol_bti/%.csv)
 	for cell in $(CELLS); do \
 	  $(CRAVEL) check control --reference tests/cases/control/$$cell.tsv --built $(BUILD)/tables/$(FRESH)/$$cell.tsv || exit 1; \
+	done
+	for cell in $(CONTROL_AGED); do \
+	  $(CRAVEL) check control --derate --reference tests/cases/control/$${cell}_eol_bti.tsv \
+	    --built $(BUILD)/derate/cravel_$(CORNER)_eol_bti/$$cell.csv || exit 1; \
 	done
 
 # Each check runs its own passes through the cache, so none rebuilds a library.

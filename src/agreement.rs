@@ -102,6 +102,53 @@ pub fn half_step_rows(rows: &[Figure]) -> Vec<Figure> {
     picked
 }
 
+/// Fresh figures of every wire length and the simulated aged figures of a
+/// derate table, keyed by their wire length and kind in the quantity.
+pub fn derate_figures(text: &str, name: &str) -> Result<Vec<Figure>> {
+    const COLUMNS: [&str; 11] = ["cell", "arc", "edge", "slew_ps", "load_ff", "wire_um", "fresh_ps", "aged_ps", "derate", "alpha", "aged_source"];
+    let mut lines = text.lines().enumerate().filter(|(_, l)| !l.starts_with('#') && !l.trim().is_empty());
+    match lines.next() {
+        Some((_, header)) if header.split(',').eq(COLUMNS) => {}
+        Some((number, _)) => fail!("{} line {}: not the derate header", name, number + 1),
+        None => fail!("{}: no derate header", name),
+    }
+    let mut rows = Vec::new();
+    for (number, line) in lines {
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != COLUMNS.len() {
+            fail!("{} line {}: {} fields, not {}", name, number + 1, fields.len(), COLUMNS.len());
+        }
+        let value = |k: usize| -> Result<f64> {
+            match fields[k].parse::<f64>() {
+                Ok(v) if v.is_finite() => Ok(v),
+                _ => fail!("{} line {}: {} '{}' is not a number", name, number + 1, COLUMNS[k], fields[k]),
+            }
+        };
+        let key = |kind: &str| (fields[0].to_string(), fields[1].to_string(), fields[2].to_string(), format!("{} delay at {} um", kind, fields[5]));
+        let (slew_ps, load_ff) = (value(3)?, value(4)?);
+        value(5)?;
+        rows.push(Figure { key: key("fresh"), slew_ps, load_ff, value_ps: value(6)? });
+        match fields[10] {
+            "simulated" => rows.push(Figure { key: key("aged"), slew_ps, load_ff, value_ps: value(7)? }),
+            "predicted" => {}
+            other => fail!("{} line {}: aged source '{}' is neither simulated nor predicted", name, number + 1, other),
+        }
+    }
+    if rows.is_empty() {
+        fail!("{}: no derate rows", name);
+    }
+    Ok(rows)
+}
+
+/// Reference rows of a derate table: the fresh figures at the half-step
+/// points of each wire length, and every simulated aged figure.
+pub fn derate_reference_rows(rows: &[Figure]) -> Vec<Figure> {
+    let fresh: Vec<Figure> = rows.iter().filter(|r| r.key.3.starts_with("fresh")).cloned().collect();
+    let mut picked = half_step_rows(&fresh);
+    picked.extend(rows.iter().filter(|r| r.key.3.starts_with("aged")).cloned());
+    picked
+}
+
 // ----------------------------------------------------------------------------
 // Comparison
 // ----------------------------------------------------------------------------
@@ -112,16 +159,30 @@ pub fn share(value: f64, reference: f64) -> f64 {
 }
 
 /// Every reference row against the built row of the same table and point.
-/// A reference row with no built row fails. Returns the differences, the
-/// largest first.
+/// A reference row with no built row fails, but an aged row, which the
+/// escalation of either build may not have simulated, is compared only
+/// where both have it, and at least one aged row of each table must be.
+/// Returns the differences, the largest first.
 pub fn compare(built: &[Figure], reference: &[Figure]) -> Result<Vec<Difference>> {
     let mut differences = Vec::new();
+    let mut aged_tables: BTreeMap<&(String, String, String, String), usize> = BTreeMap::new();
     for expected in reference {
-        let Some(found) = built.iter().find(|r| r.key == expected.key && r.slew_ps == expected.slew_ps && r.load_ff == expected.load_ff) else {
+        let found = built.iter().find(|r| r.key == expected.key && r.slew_ps == expected.slew_ps && r.load_ff == expected.load_ff);
+        if expected.key.3.starts_with("aged") {
+            let count = aged_tables.entry(&expected.key).or_default();
+            match found {
+                Some(_) => *count += 1,
+                None => continue,
+            }
+        }
+        let Some(found) = found else {
             let (cell, arc, edge, quantity) = &expected.key;
             fail!("no built figure for {} {} {} {} at {} ps, {} fF", cell, arc, edge, quantity, expected.slew_ps, expected.load_ff);
         };
         differences.push(Difference { figure: found.clone(), reference_ps: expected.value_ps, share: share(found.value_ps, expected.value_ps) });
+    }
+    if let Some(((cell, arc, edge, quantity), _)) = aged_tables.iter().find(|(_, count)| **count == 0) {
+        fail!("no aged figure of {} {} {} {} was simulated in both builds", cell, arc, edge, quantity);
     }
     differences.sort_by(|a, b| b.share.total_cmp(&a.share));
     Ok(differences)
@@ -139,10 +200,10 @@ pub fn verdict(differences: &[Difference]) -> Result<String> {
     Ok(format!("control check passed: {} figures, largest {}", differences.len(), largest.line()))
 }
 
-/// The half-step rows of a table dump as a reference file, with its header.
+/// Reference rows as a file in the table-dump form, with a comment line.
 pub fn reference_text(rows: &[Figure], comment: &str) -> String {
     let mut text = format!("# {}\n{}\n", comment, HEADER.join("\t"));
-    for row in half_step_rows(rows) {
+    for row in rows {
         let (cell, arc, edge, quantity) = &row.key;
         text.push_str(&format!("{}\t{}\t{}\t{}\t{}\t{}\t{:.6}\t-\t-\n", cell, arc, edge, quantity, row.slew_ps, row.load_ff, row.value_ps));
     }
@@ -223,9 +284,45 @@ mod tests {
         assert!(check(&base.replacen("\t-\t-\n", "\t-\n", 1), &base).unwrap_err().0.contains("fields"));
     }
 
+    fn derate(aged: &[(f64, f64, f64)]) -> String {
+        let mut text = String::from("# test\ncell,arc,edge,slew_ps,load_ff,wire_um,fresh_ps,aged_ps,derate,alpha,aged_source\n");
+        for wire in [0.0, 50.0] {
+            for slew in SLEWS {
+                for load in LOADS {
+                    let fresh = 40.0 + slew / 4.0 + 3.0 * load + wire;
+                    let simulated = aged.iter().find(|a| a.0 == slew && a.1 == load && wire == 0.0);
+                    let (value, source) = match simulated {
+                        Some(a) => (a.2, "simulated"),
+                        None => (fresh * 1.1, "predicted"),
+                    };
+                    text.push_str(&format!("C,CLK->Q,rise,{},{},{},{:.6},{:.6},1.1,1,{}\n", slew, load, wire, fresh, value, source));
+                }
+            }
+        }
+        text
+    }
+
+    #[test]
+    fn derate_rows_compare_fresh_wire_tables_and_shared_aged_points() {
+        let reference = derate_reference_rows(&derate_figures(&derate(&[(5.0, 0.72, 50.0), (80.0, 11.52, 100.0)]), "r").unwrap());
+        assert_eq!(reference.iter().filter(|r| r.key.3.starts_with("fresh")).count(), 2 * 13);
+        assert_eq!(reference.iter().filter(|r| r.key.3.starts_with("aged")).count(), 2);
+
+        // an aged point just past the bound fails, one the built build did not simulate is left out
+        let check = |aged: &[(f64, f64, f64)]| verdict(&compare(&derate_figures(&derate(aged), "b").unwrap(), &reference)?);
+        assert!(check(&[(5.0, 0.72, 50.099), (80.0, 11.52, 100.199)]).is_ok());
+        assert!(check(&[(5.0, 0.72, 50.0), (80.0, 11.52, 100.201)]).is_err());
+        assert!(check(&[(5.0, 0.72, 50.0)]).is_ok());
+        assert!(check(&[(10.0, 1.44, 50.0)]).unwrap_err().0.contains("no aged figure"));
+
+        // a garbled source fails
+        let garbled = derate(&[]).replacen(",predicted", ",guessed", 1);
+        assert!(derate_figures(&garbled, "g").unwrap_err().0.contains("neither simulated nor predicted"));
+    }
+
     #[test]
     fn reference_text_reads_back() {
-        let rows = figures(&table(|_, _| 0.0), "t").unwrap();
+        let rows = half_step_rows(&figures(&table(|_, _| 0.0), "t").unwrap());
         let text = reference_text(&rows, "generated for a test");
         let back = figures(&text, "back").unwrap();
         assert_eq!(back.len(), 13);

@@ -50,9 +50,9 @@ pub const LADDER_SECTIONS: usize = 40;
 // Step pacers
 pub const EDGE_PERIOD_STEPS: f64 = 3.0;
 pub const INPUT_PERIOD_PS: f64 = 10.0;
-pub const INPUT_TAIL_PS: f64 = 50.0;
+pub const INPUT_TAIL_PS: f64 = 25.0;
 pub const FAST_RAMP_PS: f64 = 40.0;
-pub const SLOW_RAMP_STEPS: f64 = 40.0;
+pub const SLOW_RAMP_STEPS: f64 = 20.0;
 pub const OPEN_STEPS: f64 = 8.0;
 pub const EDGE_TAU: f64 = 3.0;
 pub const EDGE_LEAD: f64 = 0.25;

@@ -186,8 +186,9 @@ pub fn read_list(text: &str) -> Result<BTreeMap<Key, usize>> {
 // Check
 // ----------------------------------------------------------------------------
 
-/// Notes for counts below the list, and failures for counts above it or not
-/// on it.
+/// Notes for counts below the list, and failures for counts above it, not
+/// on it, or listed with no pass at all, which is what a stage or fault copy
+/// that lost the ledger leaves.
 pub fn compare(tallies: &BTreeMap<Key, Tally>, list: &BTreeMap<Key, usize>) -> (Vec<String>, Vec<String>) {
     let mut notes = Vec::new();
     let mut failures = Vec::new();
@@ -205,7 +206,7 @@ pub fn compare(tallies: &BTreeMap<Key, Tally>, list: &BTreeMap<Key, usize>) -> (
     }
     for ((stage, purpose), listed) in list {
         if !tallies.contains_key(&(stage.clone(), purpose.clone())) {
-            notes.push(format!("{} / {}: no passes, {} listed", stage, purpose, listed));
+            failures.push(format!("{} / {}: no passes, {} listed", stage, purpose, listed));
         }
     }
     (notes, failures)
@@ -359,6 +360,15 @@ mod tests {
         let (notes, failures) = compare(&tallies, &list);
         assert!(failures.is_empty());
         assert_eq!(notes, vec!["libs / cell fresh: 2 passes, below the 3 listed"]);
+    }
+
+    #[test]
+    fn listed_purpose_with_no_pass_fails() {
+        let tallies = count(&planted()).unwrap();
+        let mut list = planted_list();
+        list.insert(key("signoff", "check invariant aged"), 103);
+        let (_, failures) = compare(&tallies, &list);
+        assert_eq!(failures, vec!["signoff / check invariant aged: no passes, 103 listed"]);
     }
 
     #[test]
