@@ -1,6 +1,8 @@
 echo "CRAVEL BEGIN {{hash}}" >> results.txt
 destroy all
 {{alters}}
+delete all
+save i(v{{pin}}) v({{pin}})
 tran {{print_step}}p {{stop}}p 0 {{max_step}}p uic
 meas tran charge_rise integ i(v{{pin}}) from={{rise_start}}p to={{rise_end}}p
 meas tran charge_fall integ i(v{{pin}}) from={{fall_start}}p to={{fall_end}}p

@@ -1,6 +1,8 @@
 echo "CRAVEL BEGIN {{hash}}" >> results.txt
 destroy all
 {{alters}}
+delete all
+save v({{clock}}) v({{output}}) v({{pin}})
 tran {{print_step}}p {{stop}}p 0 {{max_step}}p uic
 meas tran clk_fall when v({{clock}})={{half}} rise=1 td={{fall_start}}p
 meas tran out50_fall when v({{output}})={{half}} fall=1 td={{fall_start}}p

@@ -1,6 +1,8 @@
 echo "CRAVEL BEGIN {{hash}}" >> results.txt
 destroy all
 {{alters}}
+delete all
+save v({{clock}}) v({{output}}) v({{pin}})
 tran {{print_step}}p {{stop}}p 0 {{max_step}}p uic
 meas tran clk_rise when v({{clock}})={{half}} rise=1 td={{rise_start}}p
 meas tran out50_rise when v({{output}})={{half}} rise=1 td={{rise_start}}p

@@ -2,6 +2,8 @@ echo "CRAVEL BEGIN {{hash}}" >> results.txt
 destroy all
 {{alters}}
 alter @vstep[pwl] = {{step}}
+delete all
+save v(l0) v({{far}})
 tran {{print_step}}p {{stop}}p 0 {{max_step}}p
 let lag = v(l0) - v({{far}})
 meas tran moment integ lag from=0 to={{stop}}p

@@ -1,6 +1,8 @@
 echo "CRAVEL BEGIN {{hash}}" >> results.txt
 destroy all
 {{alters}}
+delete all
+save v({{data}}) v({{clock}}) v({{output}}) v({{pin}})
 tran {{print_step}}p {{stop}}p 0 {{max_step}}p uic
 meas tran data_in_rise when v({{data}})={{half}} rise=1 td={{data_rise_start}}p
 meas tran data_out50_rise when v({{output}})={{half}} rise=1 td={{data_rise_start}}p

@@ -24,6 +24,8 @@ vvss VSS 0 0
 .control
 set noaskquit
 set numdgt=10
+delete all
+save {{saved}}
 tran {{step}}p {{stop}}p 0 {{step}}p uic
 {{measures}}
 let tend = time[length(time)-1]

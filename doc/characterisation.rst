@@ -25,6 +25,14 @@ Passes found in ``build/cache`` are not simulated again. The missing passes of
 a deck are written into control scripts of at most six passes each, and every
 script is one ngspice process with one thread in its own run folder.
 
+Each pass clears the save list with ``delete all`` and then saves the node
+voltages and source currents that its measures read, because a ``tran`` with
+no save line keeps every node of the netlist. Save lines add up in ngspice
+until ``delete all`` clears them. Before ngspice is started, the script is
+refused when a ``tran`` has no save line, or when a ``meas``, ``let`` or
+``print`` line reads a vector that the last ``tran`` did not keep. Node names
+are compared without regard to case, as in ngspice.
+
 A run folder is named by its deck, the first 16 hex digits of its script's
 hash and the process id (``char-969187c500d9ed7c-21360``). Two builds of one
 cell, such as two profiles under ``make -j2``, write byte-identical scripts,

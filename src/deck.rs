@@ -960,9 +960,9 @@ mod tests {
             (pass(Stimulus::Gate { slew_ps: 5.0, load_ff: 46.08, wire: wire_of(100.0), state }), &gate),
         ];
 
-        // Hashes from before the twin existed. A change here would send
-        // every cached pass back to ngspice.
-        let before = ["66a30b1cb12a60340b930f35", "cc60358ef7719c31cf20e998", "e66b26bbd8b013485cbb2228"];
+        // Hashes of the committed templates. A change here would send every
+        // cached pass back to ngspice.
+        let before = ["0c5c8075c6af88fc10270a97", "a2c471a5317cbe5ee67f06e8", "be57ad3a1984111ed726acc1"];
         for ((normal, deck), hash) in passes.iter().zip(before) {
             assert_eq!(normal.hash(deck), hash);
             let twin = Pass { settle: SETTLE_TWIN, ..normal.clone() };
@@ -1131,6 +1131,59 @@ mod tests {
         assert!(script.contains("meas tran clock_in_rise when v(CLK)=0.35 fall=1"), "{}", script);
         assert!(script.contains("meas tran data_in_fall when v(D)=0.35 fall=1"), "{}", script);
         assert!(script.contains("v(Q)") && !script.contains("{{"), "{}", script);
+    }
+
+    /// Vectors kept by each tran of a script, after the save check, and the
+    /// same script with each saved vector left out in turn, which must fail.
+    fn kept_vectors(script: &str) -> Vec<Vec<String>> {
+        let runs = crate::run::check_saves(script).unwrap_or_else(|e| panic!("{}\n{}", e, script));
+        for (number, line) in script.lines().enumerate().filter(|(_, l)| l.starts_with("save ")) {
+            for vector in line.split_whitespace().skip(1) {
+                let shorter = line.replace(&format!(" {}", vector), "");
+                let mut lines: Vec<&str> = script.lines().collect();
+                lines[number] = &shorter;
+                let text = lines.join("\n");
+                let err = crate::run::check_saves(&text).unwrap_err();
+                assert!(err.0.contains(&format!("reads {} in", vector)), "{}: {}", vector, err);
+            }
+        }
+        runs.into_iter().map(|run| run.into_iter().collect()).collect()
+    }
+
+    #[test]
+    fn every_script_kind_saves_what_its_measures_read() {
+        let pass = |stimulus| Pass { deck: 0, label: "p".into(), stimulus, max_step_ps: 1.0, settle: 1.0, offsets: None };
+        let names = |list: &[&str]| list.iter().map(|n| n.to_string()).collect::<Vec<String>>();
+
+        // Flop and both capacitance kinds in one script
+        let flop = test_deck("");
+        let passes = [
+            pass(Stimulus::Flop { arc: 0, slew_ps: 20.0, load_ff: 1.0, wire: wire_of(100.0), state: BTreeMap::new() }),
+            pass(Stimulus::Capacitance { pin: "D".into(), state: BTreeMap::new(), slew_ps: 20.0 }),
+            pass(Stimulus::CapacitanceRc { pin: "CLK".into(), state: BTreeMap::new() }),
+        ];
+        let list: Vec<(&Pass, String)> = passes.iter().enumerate().map(|(k, p)| (p, format!("h{}", k))).collect();
+        let script = control_script(&flop, &list).unwrap();
+        assert_eq!(
+            kept_vectors(&script),
+            [names(&["clk", "qn", "time", "w40"]), names(&["d", "time", "vd#branch"]), names(&["clk", "time", "vclk#branch"])]
+        );
+
+        // Latch, gate and bare ladder
+        let latch = test_deck_of(crate::cell::TEST_LATCH);
+        let script = control_script(&latch, &[(&pass(Stimulus::Latch { slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE }), "h".into())]).unwrap();
+        assert_eq!(kept_vectors(&script), [names(&["clk", "d", "q", "time", "w40"])]);
+
+        let gate = test_deck_of(crate::cell::TEST_GATE);
+        let state = BTreeMap::from([("ENA".to_string(), 1u8), ("SE".to_string(), 0u8)]);
+        let script = control_script(&gate, &[(&pass(Stimulus::Gate { slew_ps: 20.0, load_ff: 1.0, wire: WireLoad::NONE, state }), "h".into())]).unwrap();
+        assert_eq!(kept_vectors(&script), [names(&["clk", "gclk", "time", "w40"])]);
+
+        let cell = CellDef::read(crate::cell::TEST_CELL).unwrap();
+        let corner = crate::corner::by_name("tt").unwrap();
+        let ladder = Deck::new("ladder", &cell, &corner, String::new(), "none.pm", Vec::new(), "test");
+        let script = control_script(&ladder, &[(&pass(Stimulus::Ladder { wire: wire_of(25.0) }), "h".into())]).unwrap();
+        assert_eq!(kept_vectors(&script), [names(&["l0", "l40", "time"])]);
     }
 
     #[test]

@@ -908,6 +908,16 @@ pub fn render(plan: &PathPlan, setting: &RunSetting, step_ps: f64) -> String {
         }
     }
     let prints: Vec<String> = names.iter().map(|n| format!("print {} >> results.txt", n)).collect();
+
+    // Nodes the measures read, each saved once
+    let mut saved: Vec<String> = Vec::new();
+    for node in std::iter::once(&plan.clock_node).chain(plan.probes.iter().map(|p| &p.node)) {
+        let vector = format!("v({})", node);
+        if !saved.contains(&vector) {
+            saved.push(vector);
+        }
+    }
+
     let includes: Vec<String> = setting.netlists.iter().map(|(file, _)| format!(".include \"{}\"", file)).collect();
     fill(
         DECK,
@@ -925,6 +935,7 @@ pub fn render(plan: &PathPlan, setting: &RunSetting, step_ps: f64) -> String {
             ("ladders", plan.ladders.clone()),
             ("loads", plan.loads.clone()),
             ("stop", deck::num(plan.timeline.stop)),
+            ("saved", saved.join(" ")),
             ("measures", measures.trim_end().to_string()),
             ("prints", prints.join("\n")),
         ],
@@ -1523,6 +1534,12 @@ mod tests {
         assert!(text.contains("tran 1.25p "));
         assert!(text.contains("meas tran t_latch_q_fall when v(latch_q)=0.35 fall=1 td="));
         assert!(text.contains("meas tran t90_out_rise when v(out)=0.63 rise=1 td="));
+
+        // the run keeps the clock and the probed nodes alone
+        assert!(text.contains("delete all\nsave v(clk) v(launch_qn) v(latch_d) v(latch_q) v(out)\ntran 1.25p "), "{}", text);
+        let runs = crate::run::check_saves(&text).unwrap();
+        let kept: Vec<Vec<&str>> = runs.iter().map(|run| run.iter().map(String::as_str).collect()).collect();
+        assert_eq!(kept, [["clk", "latch_d", "latch_q", "launch_qn", "out", "time"]]);
     }
 
     #[test]

@@ -2,7 +2,7 @@
 // run.rs : pass cache and ngspice workers
 // ----------------------------------------------------------------------------
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
@@ -226,9 +226,272 @@ impl Runner {
     }
 }
 
+// ----------------------------------------------------------------------------
+// Saved vectors
+// ----------------------------------------------------------------------------
+
+/// Words of meas, let and print lines that name no vector
+const KEYWORDS: &[&str] = &[
+    "when", "find", "at", "integ", "integral", "deriv", "derivative", "avg", "rms", "min", "max", "pp",
+    "min_at", "max_at", "trig", "targ", "val", "td", "rise", "fall", "cross", "last", "from", "to",
+    "param", "par", "goal", "weight", "minval", "col", "line",
+];
+
+/// Vectors of the constants plot, which every plot can read
+const CONSTANTS: &[&str] = &["pi", "e", "c", "i", "kelvin", "echarge", "boltz", "planck", "yes", "no", "true", "false"];
+
+/// Analyses whose vectors the check does not follow
+const OTHER_ANALYSES: &[&str] = &["op", "dc", "ac", "noise", "pz", "sens", "tf", "disto", "run"];
+
+/// A vector read by a line, as written and by its ngspice name (`qn`,
+/// `vd#branch`). A bare read is a name outside `v()` and `i()`.
+struct Read {
+    written: String,
+    name: String,
+    bare: bool,
+}
+
+fn is_word(c: char) -> bool {
+    c.is_ascii_alphanumeric() || matches!(c, '_' | '#' | '.' | ':')
+}
+
+fn is_vector_name(name: &str) -> bool {
+    if let Some(device) = name.strip_prefix('@') {
+        return match device.strip_suffix(']').and_then(|d| d.split_once('[')) {
+            Some((instance, parameter)) => {
+                !instance.is_empty() && !parameter.is_empty() && instance.chars().chain(parameter.chars()).all(is_word)
+            }
+            None => false,
+        };
+    }
+    !name.is_empty() && !name.starts_with('#') && name.chars().all(is_word)
+}
+
+/// Vectors and bare names read by an expression. Numbers, with their
+/// exponents and scale suffixes, and function names are skipped.
+fn reads_of(expression: &str, line: &str) -> Result<Vec<Read>> {
+    let chars: Vec<char> = expression.chars().collect();
+    let mut reads = Vec::new();
+    let mut k = 0;
+    while k < chars.len() {
+        let c = chars[k];
+
+        // Numbers
+        if c.is_ascii_digit() || (c == '.' && chars.get(k + 1).is_some_and(|d| d.is_ascii_digit())) {
+            k += 1;
+            while k < chars.len()
+                && (chars[k].is_ascii_alphanumeric() || chars[k] == '.' || (matches!(chars[k], '+' | '-') && matches!(chars[k - 1], 'e' | 'E')))
+            {
+                k += 1;
+            }
+            continue;
+        }
+        if !(c.is_ascii_alphabetic() || c == '_' || c == '@') {
+            k += 1;
+            continue;
+        }
+
+        // Names, with the parameter of a device vector
+        let start = k;
+        k += 1;
+        while k < chars.len() && is_word(chars[k]) {
+            k += 1;
+        }
+        if c == '@' && chars.get(k) == Some(&'[') {
+            match chars[k..].iter().position(|&d| d == ']') {
+                Some(offset) => k += offset + 1,
+                None => fail!("control script has a garbled vector in '{}': a bracket is not closed", line),
+            }
+        }
+        let word: String = chars[start..k].iter().collect();
+        let mut next = k;
+        while chars.get(next).is_some_and(|d| d.is_whitespace()) {
+            next += 1;
+        }
+        if chars.get(next) != Some(&'(') {
+            reads.push(Read { written: word.clone(), name: word.to_lowercase(), bare: true });
+            continue;
+        }
+        let function = word.to_lowercase();
+        if function != "v" && function != "i" {
+            continue;
+        }
+
+        // Node voltages and source currents
+        let Some(offset) = chars[next..].iter().position(|&d| d == ')') else {
+            fail!("control script has a garbled vector in '{}': {}( has no closing parenthesis", line, word);
+        };
+        let close = next + offset;
+        let inner = chars[next + 1..close].iter().collect::<String>().to_lowercase();
+        let written: String = chars[start..=close].iter().collect();
+        let names: Vec<String> = if function == "v" {
+            inner.split(',').map(|node| node.trim().to_string()).collect()
+        } else {
+            vec![format!("{}#branch", inner.trim())]
+        };
+        for name in names {
+            if !is_vector_name(&name) {
+                fail!("control script has a garbled vector {} in '{}'", written, line);
+            }
+            if name != "0" {
+                reads.push(Read { written: written.clone(), name, bare: false });
+            }
+        }
+        k = close + 1;
+    }
+    Ok(reads)
+}
+
+/// Vectors named by the arguments of a save line, by their ngspice names.
+fn saved_by(arguments: &str, line: &str) -> Result<Vec<String>> {
+    let mut tokens = Vec::new();
+    let mut token = String::new();
+    let mut depth = 0i32;
+    for c in arguments.chars() {
+        match c {
+            '(' => depth += 1,
+            ')' => depth -= 1,
+            _ => {}
+        }
+        if depth < 0 {
+            fail!("control script has a garbled save line '{}': a parenthesis closes before it opens", line);
+        }
+        if c.is_whitespace() && depth == 0 {
+            if !token.is_empty() {
+                tokens.push(std::mem::take(&mut token));
+            }
+        } else {
+            token.push(c);
+        }
+    }
+    if depth != 0 {
+        fail!("control script has a garbled save line '{}': a parenthesis is not closed", line);
+    }
+    if !token.is_empty() {
+        tokens.push(token);
+    }
+    if tokens.is_empty() {
+        fail!("control script has a save line that names no vector");
+    }
+
+    let mut names = Vec::new();
+    for token in tokens {
+        let lower = token.to_lowercase();
+        if matches!(lower.as_str(), "all" | "allv" | "alli") {
+            fail!("control script saves every vector in '{}'", line);
+        }
+        let inner = |prefix: &str| lower.strip_prefix(prefix).and_then(|rest| rest.strip_suffix(')')).map(|name| name.trim().to_string());
+        let name = match (inner("v("), inner("i(")) {
+            (Some(node), _) => node,
+            (_, Some(source)) => format!("{}#branch", source),
+            _ => lower.clone(),
+        };
+        if !is_vector_name(&name) {
+            fail!("control script has a garbled save line '{}': {} is not a vector", line, token);
+        }
+        names.push(name);
+    }
+    Ok(names)
+}
+
+fn check_reads(expression: &str, line: &str, kept: &BTreeSet<String>, defined: &BTreeSet<String>) -> Result<()> {
+    for read in reads_of(expression, line)? {
+        let name = read.name.as_str();
+        if kept.contains(name) {
+            continue;
+        }
+        if !read.bare {
+            fail!("control script reads {} in '{}', which no save line holds", read.written, line);
+        }
+        if !defined.contains(name) && !KEYWORDS.contains(&name) && !CONSTANTS.contains(&name) {
+            fail!("control script reads {} in '{}', which no save line holds and no meas or let defines", read.written, line);
+        }
+    }
+    Ok(())
+}
+
+/// Vectors kept by each tran of a control script, `time` among them. A save
+/// line adds to the list until a delete clears it, and a tran with no list
+/// keeps every node, which fails here. Every meas, let and print line must
+/// read only what the last tran kept, or a name that an earlier meas or let
+/// of the same tran defined. Names compare in lower case, as in ngspice.
+pub fn check_saves(text: &str) -> Result<Vec<BTreeSet<String>>> {
+    let mut blocks = 0;
+    let mut inside = false;
+    let mut saves: BTreeSet<String> = BTreeSet::new();
+    let mut kept: BTreeSet<String> = BTreeSet::new();
+    let mut defined: BTreeSet<String> = BTreeSet::new();
+    let mut runs = Vec::new();
+    for line in text.lines().map(str::trim) {
+        let lower = line.to_lowercase();
+        if lower.starts_with(".control") {
+            blocks += 1;
+            inside = true;
+            continue;
+        }
+        if lower.starts_with(".endc") {
+            inside = false;
+            continue;
+        }
+        if !inside || line.starts_with('*') {
+            continue;
+        }
+        let (command, rest) = line.split_once(char::is_whitespace).unwrap_or((line, ""));
+        let rest = rest.trim();
+        match command.to_lowercase().as_str() {
+            "delete" => saves.clear(),
+            "save" => saves.extend(saved_by(rest, line)?),
+            "destroy" => {
+                kept.clear();
+                defined.clear();
+            }
+            "tran" => {
+                if saves.is_empty() {
+                    fail!("control script runs '{}' with no save line, so ngspice would keep every node", line);
+                }
+                kept = saves.clone();
+                kept.insert("time".to_string());
+                defined.clear();
+                runs.push(kept.clone());
+            }
+            "meas" | "measure" => {
+                let words: Vec<&str> = rest.split_whitespace().collect();
+                if words.len() < 3 {
+                    fail!("control script has a garbled meas line '{}'", line);
+                }
+                check_reads(&words[2..].join(" "), line, &kept, &defined)?;
+                defined.insert(words[1].to_lowercase());
+            }
+            "let" => {
+                let Some((name, expression)) = rest.split_once('=') else {
+                    fail!("control script has a garbled let line '{}'", line);
+                };
+                check_reads(expression, line, &kept, &defined)?;
+                defined.insert(name.split('[').next().unwrap_or_default().trim().to_lowercase());
+            }
+            "print" => check_reads(rest.split('>').next().unwrap_or_default(), line, &kept, &defined)?,
+            other if OTHER_ANALYSES.contains(&other) => {
+                fail!("control script runs '{}', but the save check follows tran alone", line);
+            }
+            _ => {}
+        }
+    }
+    if blocks == 0 {
+        fail!("control script has no .control block");
+    }
+    Ok(runs)
+}
+
+// ----------------------------------------------------------------------------
+// ngspice
+// ----------------------------------------------------------------------------
+
 /// One batch ngspice process on one thread in `folder`, with its log in
-/// ngspice.log there.
+/// ngspice.log there. The deck must pass the save check first.
 pub fn ngspice(folder: &Path, deck: &str, osdi: &Path) -> Result<ExitStatus> {
+    let path = folder.join(deck);
+    let text = fs::read_to_string(&path).map_err(|e| Error(format!("{}: {}", path.display(), e)))?;
+    check_saves(&text).map_err(|e| Error(format!("{}: {}", path.display(), e)))?;
     fs::write(folder.join(".spiceinit"), format!("set num_threads=1\nosdi {}\n", osdi.display()))?;
     let log = fs::File::create(folder.join("ngspice.log"))?;
     Command::new("ngspice")
@@ -266,6 +529,104 @@ mod tests {
         assert!(err.0.contains("ngspice exited") && err.0.contains("broken testcell pass"), "{}", err);
         assert!(err.0.contains(&format!("-{})", std::process::id())), "run folder is not named by process: {}", err);
         assert_eq!(fs::read_dir(folder.join("cache")).unwrap().count(), 0);
+        let _ = fs::remove_dir_all(&folder);
+    }
+
+    // Saved vectors
+
+    /// A deck of two passes over an RC ladder (IN, MID, OUT).
+    fn script(first: &str, second: &str) -> String {
+        format!(
+            "* saves\nvin IN 0 pwl(0 0 1n 0.7)\nr1 IN MID 1k\nc1 MID 0 1p\nr2 MID OUT 1k\nc2 OUT 0 1p\n\
+             .control\nset noaskquit\n{}\n{}\nquit\n.endc\n.end\n",
+            first, second
+        )
+    }
+
+    const FIRST: &str = "delete all\nsave v(MID) i(vin)\ntran 10p 2n\nmeas tran mid_end find v(MID) at=2n\n\
+                         meas tran charge integ i(vin) from=0 to=2n\nlet tend = time[length(time)-1]\nprint mid_end charge tend";
+
+    #[test]
+    fn unsaved_vector_fails_naming_it() {
+        let text = script(FIRST, "delete all\nsave v(MID)\ntran 10p 2n\nmeas tran out50_fall when v(QN)=0.35 fall=1 td=100p");
+        let err = check_saves(&text).unwrap_err();
+        assert!(err.0.contains("reads v(QN) in 'meas tran out50_fall when v(QN)=0.35 fall=1 td=100p', which no save line holds"), "{}", err);
+    }
+
+    #[test]
+    fn saved_vector_passes_in_any_case() {
+        let text = script(FIRST, "delete all\nsave v(mid) v(qn)\ntran 10p 2n\nmeas tran out50_fall when v(QN)=0.35 fall=1 td=100p\nprint out50_fall");
+        let runs = check_saves(&text).unwrap();
+        let names = |list: &[&str]| list.iter().map(|n| n.to_string()).collect::<BTreeSet<String>>();
+        assert_eq!(runs, vec![names(&["mid", "time", "vin#branch"]), names(&["mid", "qn", "time"])]);
+    }
+
+    #[test]
+    fn delete_all_clears_the_saves_of_the_pass_before() {
+        let text = script(FIRST, "delete all\nsave v(OUT)\ntran 10p 2n\nmeas tran q integ i(vin) from=0 to=2n");
+        let err = check_saves(&text).unwrap_err();
+        assert!(err.0.contains("reads i(vin) in 'meas tran q integ i(vin)"), "{}", err);
+
+        // without the delete the saves add up
+        check_saves(&script(FIRST, "save v(OUT)\ntran 10p 2n\nmeas tran q integ i(vin) from=0 to=2n")).unwrap();
+    }
+
+    #[test]
+    fn tran_with_no_save_fails() {
+        let err = check_saves(&script(FIRST, "delete all\ntran 10p 2n")).unwrap_err();
+        assert!(err.0.contains("runs 'tran 10p 2n' with no save line"), "{}", err);
+        let err = check_saves(&script("tran 10p 2n", "")).unwrap_err();
+        assert!(err.0.contains("with no save line"), "{}", err);
+    }
+
+    #[test]
+    fn garbled_save_fails() {
+        for (line, message) in [
+            ("save v(", "'save v(': a parenthesis is not closed"),
+            ("save v(MID))", "closes before it opens"),
+            ("save", "names no vector"),
+            ("save v(a,b)", "v(a,b) is not a vector"),
+            ("save all", "saves every vector"),
+        ] {
+            let err = check_saves(&script(&FIRST.replace("save v(MID) i(vin)", line), "")).unwrap_err();
+            assert!(err.0.contains(message), "{}: {}", line, err);
+        }
+        let err = check_saves(&script(&FIRST.replace("find v(MID)", "find v(MID"), "")).unwrap_err();
+        assert!(err.0.contains("v( has no closing parenthesis"), "{}", err);
+    }
+
+    #[test]
+    fn undefined_bare_name_fails() {
+        let err = check_saves(&script(FIRST, "print lag")).unwrap_err();
+        assert!(err.0.contains("reads lag in 'print lag', which no save line holds and no meas or let defines"), "{}", err);
+        check_saves(&script(FIRST, "let lag = v(mid) - 0.35\nmeas tran moment integ lag from=0 to=2n\nprint moment")).unwrap();
+    }
+
+    /// ngspice keeps in each plot exactly the vectors the check expects. The
+    /// saves add up from one run to the next, and a delete clears them.
+    #[test]
+    fn ngspice_keeps_what_the_check_expects() {
+        let folder = std::env::temp_dir().join(format!("cravel-save-test-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        fs::create_dir_all(&folder).unwrap();
+        let second = "save v(OUT)\ntran 10p 2n\ndisplay > second.txt\nmeas tran out_end find v(out) at=2n\nprint out_end > results.txt";
+        let text = script(&FIRST.replace("tran 10p 2n", "tran 10p 2n\ndisplay > first.txt"), &format!("{}\ndelete all\nsave v(out)\ntran 10p 2n\ndisplay > third.txt", second));
+        fs::write(folder.join("control.cir"), &text).unwrap();
+        let expected = check_saves(&text).unwrap();
+        let status = ngspice(&folder, "control.cir", Path::new("/nonexistent.osdi")).unwrap();
+        assert!(status.success());
+
+        // vector lines of display read "    name : kind, ..."
+        let kept: Vec<BTreeSet<String>> = ["first", "second", "third"]
+            .iter()
+            .map(|name| {
+                let listing = fs::read_to_string(folder.join(format!("{}.txt", name))).unwrap();
+                listing.lines().filter(|l| l.starts_with(' ') && l.contains(" : ")).map(|l| l.split_whitespace().next().unwrap().to_string()).collect()
+            })
+            .collect();
+        assert_eq!(kept, expected);
+        assert!(kept[1].contains("mid") && !kept[2].contains("mid"), "{:?}", kept);
+        assert!(fs::read_to_string(folder.join("results.txt")).unwrap().contains("out_end"));
         let _ = fs::remove_dir_all(&folder);
     }
 
