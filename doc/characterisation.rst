@@ -69,8 +69,8 @@ Quantity                      Value
 Edge window                   ramp + 150 ps + 6 t
 Time constant t               R_drive (C_W + C_L) + R_W (C_W / 2 + C_L)
 Pass length limit             50 ns
-Maximum time step             (2.2 x R_drive x (C_L + C_W) + 10 ps) / 40,
-                              0.5 to 2.5 ps
+Edge step h                   (2.2 x R_drive x (C_L + C_W) + 10 ps) / 40,
+                              0.5 to 2.5 ps, paced as in section 2.4
 Delay                         50 % of VDD on input and output
 Transition                    10 to 90 % of VDD
 ============================  =============================================
@@ -316,6 +316,62 @@ the largest difference over the six cells is 0.8 %. An estimate from the 50 % de
 the same RC step was also tried, and it read 0.336 fF for CLK against 0.470 fF
 by charge, because the gate capacitance is not constant over the swing. That
 estimate was therefore not used as the second method.
+
+2.4 Step control
+----------------
+
+A timing pass steps finely only where its figures are made. Each control
+script holds three step pacers, each a pair of isolated 1 pF capacitors
+driven by B-sources that follow 10 V plus a sine and a cosine of a period
+set on a DC source, times a PWL envelope. The truncation error of these
+capacitors holds the ngspice step to about a quarter of the period while
+the envelope is 1, and the transistor and parasitic charges of the cell set
+no step, because they lie below ``chgtol``. Outside every window the step
+grows to the cap of the ``tran`` line. ``trtol`` is 3, because at its
+default of 7 about one paced step in four was rejected and taken again.
+
+===============  ================================================  =====================
+Pacer            Window                                            Step
+===============  ================================================  =====================
+Edge             each measured edge, from a quarter of its input   0.75 h (period 3 h)
+                 ramp until the far end of the wire is within
+                 5 % of its new rail
+Input            every input ramp of 40 ps or less, from its       2.5 ps
+                 start to 25 ps after its end
+Slow input       every longer input ramp, the same way             ramp / 80, at least
+                                                                   2.5 ps
+Cap              everywhere else                                   8 h
+===============  ================================================  =====================
+
+The edge envelope is switched off by a tanh of the far-end voltage, so the
+window follows the edge itself. It is also bounded in time by the input
+ramp, the cell's intrinsic time and three time constants t of section 2.1,
+and never runs past the edge's own measure window. Every measured crossing
+(input, output 50 %, 10 % and 90 %, output pin 50 %) must lie inside that
+bound, or the pass fails naming the crossing. The input pacers keep ngspice
+converging. With no pacer, steps of 5 ps across a 20 ps data ramp and of
+20 ps across a 200 ps clock ramp stopped it with "timestep too small" at
+the clock node, and so did 20 ps steps across the 400 ps clock ramp of
+DHLx2 at 320 ps. The slow pacer's step is a quarter of that. The same happened when an envelope corner fell a
+fraction of a femtosecond from an input corner. A corner within 0.01 ps of
+an input corner is therefore moved a quarter step later. The half-step twin
+of section 2.2 halves h, so the edge step and the cap, and leaves the input
+pacers, which serve convergence only. The capacitance, ladder and path
+decks keep the fixed step.
+
+The control is checked against the fixed step of commit 3c6de31 by
+``cravel check control`` (``make check-control``). The fresh table of each
+cell at the half-step points of section 2.2 must lie within the half-step
+tolerance of the committed reference (``tests/cases/control/<cell>.tsv``).
+On the three CI cells, the fresh delays of every wire length at the same
+points and the simulated aged delays under ``eol_bti`` (the corners, the
+escalated points and the wire points) are checked the same way against the
+derate tables of the ``.ci/run`` build of 3c6de31
+(``tests/cases/control/<cell>_eol_bti.tsv``), wherever both builds
+simulated the aged point. CI runs the check on its three cells and ``make
+all`` on six.
+
+CONTROL_TABLE
 
 3 Checks
 ========
@@ -616,8 +672,9 @@ below its slope of 4.04 kohm (section 2.1), so 5 estimated time constants
 leave the gated clock further from its rail before the fall. The half-step
 check does not see this, because it is not a step error, and the settle
 time was kept at 6 t. The settle-window check of section 2.2 later found
-6 t short on ICGx1 too. The shorter gaps alone were kept, because they are the fastest
-control that builds every fresh table and meets the half-step check. The
+6 t short on ICGx1 too. The shorter gaps alone were kept, because they were the fastest
+control then tried that builds every fresh table and meets the half-step
+check. The paced control of section 2.4 later replaced the fixed step. The
 fresh tables of ``make all`` on commit e1b70f7 differ from those of commit
 a98d907 at the half-step points by the figures below, which include the
 screening of section 4.3.
@@ -675,3 +732,22 @@ or about 4 minutes on 2 cores at the pass times of this run, so
 CI can carry one profile beyond ``eol_bti`` within the 35-minute target.
 The constraints of the next release are not built yet, and their cost is
 not counted here. The six-cell library is built only by ``make all``.
+
+4.5 Pass cost and the CI budget
+-------------------------------
+
+Machines of the project's kind differ about threefold in pass time, and CI
+runs on whichever machine a landing gets. Every CI time in this document is
+therefore given with the ``make bench`` figure of DFFHQNx1_ASAP7_75t_R on
+the machine that ran it, and scaled to the slower kind, where the fixed-step
+control of commit 6ad5cc7 benched at 2.08 s a pass. The scale is 2.08 s over
+the bench of 6ad5cc7 on the same machine, because the bench of a later
+control measures a cheaper pass and would inflate the scaled time. While the
+scaled 2-core figure exceeds 60 minutes, ``signoff/pending`` holds the row
+``budget:ci`` with the scaled minutes and the run that made them.
+
+BENCH_TABLE
+
+CI_TABLE
+
+PASS_TABLE

@@ -39,7 +39,10 @@ to S5 come from the plan's own review of the alpha rule, and cover the work
 that lists a measured alpha outside the reference's model as an invariant of
 a written arc and gains a slew or load where a read with no wire misses.
 Rows S1 and S2 of that review concern the constraints, which are not built
-yet.
+yet. The paced step control, the saved vectors, the pass ledger and the
+budget rule change the plan's section 9, and one more fresh reviewer, given
+the requirements, the plan and that change, found the cases in rows P1 to
+P8.
 
 .. list-table::
    :header-rows: 1
@@ -742,3 +745,73 @@ yet.
        that reason, and a ratio that cannot be computed fails the build.
      - ``verify`` unit tests ``one_zero_shift_checks_the_edge_that_slows``
        and ``measured_ratio_only_where_the_logic_path_slows``.
+   * - P1
+     - The time bound of an edge window may close before the output edge
+       ends: the ICGx1 CLK->GCLK rise at (5 ps, 46.08 fF) crosses 90 % at
+       529 ps when aged, past a bound taken with a 3 kohm drive.
+     - high
+     - None needed as built. The drive value of ICGx1 is 5 kohm, so the
+       bound there is 847 ps, and the far-end switch closes the window
+       first. A crossing past the bound fails its pass by name, so an early
+       close cannot pass unseen.
+     - ``measure`` unit test ``crossing_inside_its_paced_window``;
+       ``make all`` under every profile with no crossing outside its window.
+   * - P2
+     - The comparison with the fixed step covered the fresh tables with no
+       wire alone, so a fault common to the method and the direct aged runs
+       under the new control would cancel in the derate check.
+     - high
+     - Fixed. ``check-control`` also compares the fresh delays of every
+       wire length at the half-step points and every aged delay simulated
+       under ``eol_bti`` by both builds with the ``.ci/run`` build of
+       3c6de31, on the three CI cells.
+     - ``agreement`` unit test
+       ``derate_rows_compare_fresh_wire_tables_and_shared_aged_points``;
+       ``make check-control`` in CI.
+   * - P3
+     - A CI time scaled by the machine's bench of the new control would be
+       inflated about twofold, because that bench measures a cheaper pass
+       than the 2.08 s of the fixed step.
+     - high
+     - Fixed. The scale is 2.08 s over the bench of 6ad5cc7 on the same
+       machine.
+     - Characterisation document, section 4.5.
+   * - P4
+     - The constraint probes of the next release were priced at the fast
+       machine's pass time, and their step control is not stated.
+     - medium
+     - Open, for the constraint issues. Their probes are counted in the
+       ledger, and their cost enters the scaled CI time.
+     - None yet.
+   * - P5
+     - The pass check failed only on counts above the list, so a stage or
+       fault copy that lost the ledger passed.
+     - medium
+     - Fixed. A listed stage and purpose with no pass fails, and
+       ``make test`` empties the ledger first. A count below the list stays
+       a note, because the two processes of ``check-concurrent`` race for
+       the same passes.
+     - ``ledger`` unit test ``listed_purpose_with_no_pass_fails``.
+   * - P6
+     - With JOBS = 2 and three lanes, JOBS / LANES would be zero, which
+       rayon reads as its default thread count.
+     - medium
+     - None needed as built. LANES is the smaller of the cell count and
+       JOBS, so each lane has at least one worker.
+     - ``Makefile`` (LANES, LANE_JOBS); the ``.ci/run`` log shows one worker
+       per lane.
+   * - P7
+     - The half-step twin does not halve the input pacers.
+     - low
+     - Kept and stated in the characterisation document, section 2.4. The
+       input pacers serve convergence, and every measured crossing must lie
+       in an edge window, whose step the twin halves.
+     - ``flow`` unit test ``half_step_twin_halves_the_step_alone``.
+   * - P8
+     - The pass hash might miss the new inputs of the step control.
+     - low
+     - None needed as built. ``intrinsic_ps`` enters through the timeline,
+       the pacer constants through the deck identity and ``trtol`` through
+       the template text.
+     - ``deck`` unit test
+       ``settle_twin_hashes_apart_and_normal_passes_keep_their_hash``.

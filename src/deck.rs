@@ -52,7 +52,7 @@ pub const EDGE_PERIOD_STEPS: f64 = 3.0;
 pub const INPUT_PERIOD_PS: f64 = 10.0;
 pub const INPUT_TAIL_PS: f64 = 25.0;
 pub const FAST_RAMP_PS: f64 = 40.0;
-pub const SLOW_RAMP_STEPS: f64 = 20.0;
+pub const SLOW_RAMP_STEPS: f64 = 80.0;
 pub const OPEN_STEPS: f64 = 8.0;
 pub const EDGE_TAU: f64 = 3.0;
 pub const EDGE_LEAD: f64 = 0.25;
@@ -1157,7 +1157,7 @@ mod tests {
 
         // Hashes of the paced step control and the saved vectors. A change
         // here sends every cached pass back to ngspice.
-        let before = ["53a03d58b2741d72d958f9f7", "f018cb3f8195f9c331a2ff99", "c35d60d3a93e3696d55e1116"];
+        let before = ["d15894130168142b18173859", "aefab7b5119cccba5e04f99b", "f65fc8e1e3cab86db06cd6f1"];
         for ((normal, deck), hash) in passes.iter().zip(before) {
             assert_eq!(normal.hash(deck), hash);
             let twin = Pass { settle: SETTLE_TWIN, ..normal.clone() };
