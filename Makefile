@@ -20,13 +20,6 @@ WIRES    := wires/$(WIRE).toml
 # Named unseen points, added to the verification set of their cell and arc
 POINTS   := tests/cases/verification/draw_393f779.toml
 RUN      := $(CRAVEL) --build $(BUILD) -j $(JOBS) --wire $(WIRES) $(POINTS:%=--cases %)
-
-# Cells run side by side in lanes with the workers split between them, so
-# that the cores left idle at the tail of one cell serve another.
-LANES     = $(shell n=$(words $(CELLS)); j=$(JOBS); echo $$(( n < j ? n : j )))
-LANE_JOBS = $(shell echo $$(( $(JOBS) / $(LANES) )))
-LANE_RUN  = $(CRAVEL) --build $(BUILD) -j $(LANE_JOBS) --wire $(WIRES) $(POINTS:%=--cases %)
-EACH_CELL = printf '%s\n' $(CELLS) | xargs -P $(LANES) -I @
 SOURCES  := Cargo.toml $(wildcard src/*.rs) $(wildcard decks/*.cir)
 HEADER   := cells/$(firstword $(CELLS)).toml
 
@@ -61,7 +54,7 @@ FULL_CELLS  := DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_L SDFHx2_ASAP7_75t_R DHLx
                DLLx1_ASAP7_75t_SL ICGx1_ASAP7_75t_R
 FULL        := build/full
 
-.PHONY: all libs lanes aged test unit checks $(CHECKS) misses signoff signoff-full passes pending bench samples clean
+.PHONY: all libs aged test unit checks $(CHECKS) misses signoff signoff-full passes pending bench samples clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -80,10 +73,7 @@ all:
 
 # One aged library per profile, each with its own outputs, after the fresh
 # library, so that the profiles find every fresh pass in the cache.
-libs: $(CRAVEL)
-	$(MAKE) --no-print-directory -j$(LANES) lanes JOBS=$(LANE_JOBS)
-
-lanes: $(PROFILES:%=aged-%)
+libs: $(PROFILES:%=aged-%)
 
 aged-%: $(BUILD)/lib/$(FRESH).lib
 	$(MAKE) --no-print-directory aged PROFILE=$*
@@ -160,41 +150,57 @@ check-control: $(FRESH_CELLS) $(CONTROL_AGED:%=$(BUILD)/derate/cravel_$(CORNER)_
 
 # Each check runs its own passes through the cache, so none rebuilds a library.
 check-gate-offset: $(CRAVEL)
-	$(EACH_CELL) $(LANE_RUN) check gate-offset --cell cells/@.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml
+	for cell in $(CELLS); do \
+	  $(RUN) check gate-offset --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml || exit 1; \
+	done
 
 check-zero-shift: $(CRAVEL)
-	$(EACH_CELL) $(LANE_RUN) check zero-shift --cell cells/@.toml --corner $(CORNER) --profile profiles/zero.toml
+	for cell in $(CELLS); do \
+	  $(RUN) check zero-shift --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/zero.toml || exit 1; \
+	done
 
 check-capacitance: $(CRAVEL)
-	$(EACH_CELL) $(LANE_RUN) check capacitance --cell cells/@.toml --corner $(CORNER)
+	for cell in $(CELLS); do \
+	  $(RUN) check capacitance --cell cells/$$cell.toml --corner $(CORNER) || exit 1; \
+	done
 
 # The fresh corners and middle of every table, at twice the settle time
 check-settle: $(CRAVEL)
-	$(EACH_CELL) $(LANE_RUN) check settle --cell cells/@.toml --corner $(CORNER)
+	for cell in $(CELLS); do \
+	  $(RUN) check settle --cell cells/$$cell.toml --corner $(CORNER) || exit 1; \
+	done
 
 check-invariant: $(CELLS:%=$(BUILD)/lib/$(AGED)/%.lib)
 	$(RUN) check invariant --profile profiles/$(PROFILE).toml --pending signoff/pending $(CELLS:%=$(BUILD)/tables/$(AGED)/%.csv)
 
 check-unseen: $(CRAVEL)
-	$(EACH_CELL) $(LANE_RUN) check unseen --cell cells/@.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml --pending signoff/pending
+	for cell in $(CELLS); do \
+	  $(RUN) check unseen --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml --pending signoff/pending || exit 1; \
+	done
 
 check-alpha: $(CRAVEL)
-	$(EACH_CELL) $(LANE_RUN) check alpha --cell cells/@.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml
+	for cell in $(CELLS); do \
+	  $(RUN) check alpha --cell cells/$$cell.toml --corner $(CORNER) --profile profiles/$(PROFILE).toml || exit 1; \
+	done
 
 check-wire-model: $(CRAVEL)
 	$(RUN) check wire-model --setrc $(SETRC) --corner $(CORNER) --cell cells/$(firstword $(CELLS)).toml
 
 check-wire-path: $(CRAVEL)
-	$(EACH_CELL) $(LANE_RUN) check wire-path --cell cells/@.toml --corner $(CORNER) --setrc $(SETRC)
+	for cell in $(CELLS); do \
+	  $(RUN) check wire-path --cell cells/$$cell.toml --corner $(CORNER) --setrc $(SETRC) || exit 1; \
+	done
 
 # Profiles written as test cases: each cell is built with each, and a miss
 # must stand on the pending list.
 check-profile-cases: $(CRAVEL)
 	for profile in $(CASES); do \
-	  $(EACH_CELL) sh -c '$(LANE_RUN) cell --cell cells/@.toml --corner $(CORNER) --profile '$$profile' > /dev/null && \
-	    $(LANE_RUN) check unseen --cell cells/@.toml --corner $(CORNER) --profile '$$profile' --pending signoff/pending && \
-	    $(LANE_RUN) check invariant --profile '$$profile' --pending signoff/pending \
-	      $(BUILD)/tables/cravel_$(CORNER)_'$$(basename $$profile .toml)'/@.csv' || exit 1; \
+	  for cell in $(CELLS); do \
+	    $(RUN) cell --cell cells/$$cell.toml --corner $(CORNER) --profile $$profile > /dev/null || exit 1; \
+	    $(RUN) check unseen --cell cells/$$cell.toml --corner $(CORNER) --profile $$profile --pending signoff/pending || exit 1; \
+	    $(RUN) check invariant --profile $$profile --pending signoff/pending \
+	      $(BUILD)/tables/cravel_$(CORNER)_$$(basename $$profile .toml)/$$cell.csv || exit 1; \
+	  done; \
 	done
 
 # The SDC is written again from the built derate table, so a change to its

@@ -270,6 +270,27 @@ under ``eol_bti``, against 1.03827 with 3 kohm, and 1.02646 under
 of the written arc (section 4.2). ``make all`` on commit 9f8854f ran the
 check on the six cells again and gave the figures of the table above.
 
+With the paced control of section 2.4, on the constants of commit 9f12067
+(``make check-settle`` on the six cells, 6 workers, empty cache), the worst
+figures are listed below. Most of the DHLx2 figure was there before: the
+D->Q delays of its transparent phase come out about 0.06 ps shorter than
+their twins at every wire length, and the paced step adds about 0.04 ps to
+the worst of them.
+
+====================  =================================================  ==========  ==========
+Cell                  Worst figure                                       Difference  Of the
+                                                                                     tolerance
+====================  =================================================  ==========  ==========
+DFFHQNx1_ASAP7_75t_R  CLK->QN fall delay, 5 ps, 0.72 fF, 50 um           -0.019 ps   0.10
+DFFHQNx3_ASAP7_75t_L  CLK->QN fall delay, 5 ps, 92.16 fF, 200 um         -0.248 ps   0.20
+SDFHx2_ASAP7_75t_R    CLK->QN fall delay, SE = 0 and SI = 0, 5 ps,       -0.234 ps   0.17
+                      92.16 fF, 200 um
+DHLx2_ASAP7_75t_R     D->Q rise delay, 5 ps, 1.44 fF, 50 um              -0.099 ps   0.96
+DLLx1_ASAP7_75t_SL    D->Q fall delay, 5 ps, 46.08 fF, 200 um            -0.338 ps   0.38
+ICGx1_ASAP7_75t_R     CLK->GCLK fall delay, ENA = 1 and SE = 1, 5 ps,    -0.136 ps   0.14
+                      46.08 fF, 200 um
+====================  =================================================  ==========  ==========
+
 The first run of the check on each cell simulated every twin and the
 normal passes of the states that the screening drops, and found the other
 normal passes in the cache. These runs were made on commit ead61aa, and for
@@ -371,7 +392,64 @@ derate tables of the ``.ci/run`` build of 3c6de31
 simulated the aged point. CI runs the check on its three cells and ``make
 all`` on six.
 
-CONTROL_TABLE
+The controls below were tried first on 15 six-pass scripts of the CI cells
+(90 passes, taken from the run folders of the fixed-step build of commit
+3c6de31), run again by ngspice three at a time with only the control
+changed. The difference is the largest over delay and transition, both
+edges, as a share of the half-step tolerance against the same scripts at
+the fixed step. The time is the ngspice wall time per pass of each batch,
+on a machine shared with other runs, so only the ratio to the batch with
+the saved vectors alone (2.2 s a pass) is meaningful. A lost figure is a
+pass that stopped with "timestep too small".
+
+===============================================  ============  ==========  ==============
+Control                                          Difference    Time        Lost figures
+===============================================  ============  ==========  ==============
+Saved vectors alone                              0             1.00        none
+Cap 2 h, ``trtol`` 1                             2.93          0.51        36
+Cap 4 h, ``trtol`` 1 or 0.5                      14.9          0.34        56 and 58
+Cap 4 h, ``chgtol`` 1e-18                        6.70          0.39        none
+Cap 8 h, ``chgtol`` 1e-18, ``trtol`` 0.1         2.11          0.90        none
+Pacers on measured edges and every input ramp,   0.67          0.55        none
+period 3 h, cap 8 h, ``trtol`` 3
+===============================================  ============  ==========  ==============
+
+The truncation error of the cell's own charges does not follow its edges,
+because ``trtol`` changed nothing at the default ``chgtol`` and a
+``chgtol`` small enough to make it work still left errors of two to seven
+times the tolerance. The pacers gave the step its place, and their windows
+then moved from the measured crossings of the reference runs, which the
+trial used, to the bounds and the far-end switch above. An edge period of
+4 h failed the flow's own half-step check on DHLx2 (D->Q rise delay at
+5 ps and 11.52 fF, 49.146 ps against 49.290 ps at half step), and a slow
+pacer of ramp / 20 stopped ngspice on DHLx2 at 320 ps, with a cap of 8 h
+and, in a second build, 16 h. A cap of 16 h was not tried apart from it.
+
+The fresh tables of the six cells built with the paced control (a build
+of the six fresh libraries on the constants of commit 9f12067, 6 workers,
+empty cache) are compared with the reference below, at the 17 half-step
+points of each table, delay and transition, both edges and every arc. The
+same build met the flow's own half-step check on every table.
+
+====================  ===================================================  ==========
+Cell                  Largest difference                                   Of the
+                                                                           tolerance
+====================  ===================================================  ==========
+DFFHQNx1_ASAP7_75t_R  -0.034 ps, CLK->QN fall transition, 5 ps, 5.76 fF    0.31
+DFFHQNx3_ASAP7_75t_L  -0.029 ps, CLK->QN fall transition, 160 ps,          0.29
+                      11.52 fF
+SDFHx2_ASAP7_75t_R    +0.049 ps, CLK->QN rise delay, 5 ps, 11.52 fF        0.28
+DHLx2_ASAP7_75t_R     -0.068 ps, D->Q fall transition, 160 ps, 11.52 fF    0.68
+DLLx1_ASAP7_75t_SL    -0.090 ps, D->Q rise delay, 5 ps, 46.08 fF           0.30
+ICGx1_ASAP7_75t_R     -0.031 ps, CLK->GCLK fall transition, 320 ps,        0.31
+                      5.76 fF
+====================  ===================================================  ==========
+
+An earlier build with 50 ps input tails and a slow pacer of ramp / 40 gave
+0.29 to 0.73 of the tolerance, and no figure of any of the 49 points of
+each table was outside it.
+
+DERATE_TABLE
 
 3 Checks
 ========

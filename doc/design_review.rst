@@ -796,10 +796,11 @@ P8.
      - With JOBS = 2 and three lanes, JOBS / LANES would be zero, which
        rayon reads as its default thread count.
      - medium
-     - None needed as built. LANES is the smaller of the cell count and
-       JOBS, so each lane has at least one worker.
-     - ``Makefile`` (LANES, LANE_JOBS); the ``.ci/run`` log shows one worker
-       per lane.
+     - Moot. The lanes are taken out, because with one worker per lane the
+       third CI cell ran alone on one of the two cores (characterisation
+       document, section 4.5). Cells run one after another with every
+       worker, as before.
+     - None.
    * - P7
      - The half-step twin does not halve the input pacers.
      - low

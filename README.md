@@ -13,7 +13,7 @@ The two commands below do all the work on a fresh machine of the project's kind.
 
 The full library holds the six cells DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_L, SDFHx2_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_SL and ICGx1_ASAP7_75t_R, and is built before a release. CI builds the sample DFFHQNx1_ASAP7_75t_R, DHLx2_ASAP7_75t_R and ICGx1_ASAP7_75t_R in `build/`, which covers the flip-flop, latch and clock-gate stimuli and both load grids. Both builds share the pass cache `build/cache`, so passes simulated for one are not simulated again for the other.
 
-`make libs PROFILES="eol_bti static_nbti"` builds one aged library per profile beside the fresh one, and `make libs PROFILE=duty_nbti` one profile alone. The profiles and their forms are described in `doc/profiles.rst`. `.ci/run` runs `make test`, which calls its stages (unit, libs, checks, misses, signoff, passes, pending) one by one on the profiles `eol_bti` and `static_nbti` and prints the time of each. The unit stage is `cargo test --release`, which also runs the tests in `tests/*.rs` against the built binary. `make checks` runs the project's own checks, which are listed in `doc/characterisation.rst`, `doc/wires.rst`, `doc/outputs.rst` and `doc/profiles.rst`. `make misses` prints the misses list of each library and fails on a miss that does not stand on the pending list. A misses line names an arc left out of the library, an invariant of a written arc (a measured alpha outside the reference's model), or a timed path, as `doc/outputs.rst` describes. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`. The cells of one stage run side by side, at most one per core, with the workers split between them (`LANES` and `LANE_JOBS` in the Makefile).
+`make libs PROFILES="eol_bti static_nbti"` builds one aged library per profile beside the fresh one, and `make libs PROFILE=duty_nbti` one profile alone. The profiles and their forms are described in `doc/profiles.rst`. `.ci/run` runs `make test`, which calls its stages (unit, libs, checks, misses, signoff, passes, pending) one by one on the profiles `eol_bti` and `static_nbti` and prints the time of each. The unit stage is `cargo test --release`, which also runs the tests in `tests/*.rs` against the built binary. `make checks` runs the project's own checks, which are listed in `doc/characterisation.rst`, `doc/wires.rst`, `doc/outputs.rst` and `doc/profiles.rst`. `make misses` prints the misses list of each library and fails on a miss that does not stand on the pending list. A misses line names an arc left out of the library, an invariant of a written arc (a measured alpha outside the reference's model), or a timed path, as `doc/outputs.rst` describes. `make bench` times a fixed sample of passes, and `make samples` copies the built libraries into `lib/`.
 
 A timing pass steps finely only inside its measured edges and around its input ramps, as `doc/characterisation.rst` section 2.4 describes, and `make check-control` compares its fresh tables with those of the fixed step at the half-step points. Every CI time in the documents is given with the `make bench` figures of the machine that ran it and scaled to a DFFHQNx1 bench of 2.08 s a pass of the fixed step (section 4.5). While the scaled 2-core time exceeds 60 minutes, `signoff/pending` holds the row `budget:ci`.
 
