@@ -358,7 +358,9 @@ Edge             each measured edge, from a quarter of its input   0.75 h (perio
                  ramp until the far end of the wire is within
                  5 % of its new rail
 Input            every input ramp of 40 ps or less, from its       2.5 ps
-                 start to 25 ps after its end
+                 start to 50 ps after its end, and the start of
+                 the pass up to the cell's intrinsic time after
+                 its first input ramp
 Slow input       every longer input ramp, the same way             ramp / 80, at least
                                                                    2.5 ps
 Cap              everywhere else                                   8 h
@@ -373,7 +375,10 @@ bound, or the pass fails naming the crossing. The input pacers keep ngspice
 converging. With no pacer, steps of 5 ps across a 20 ps data ramp and of
 20 ps across a 200 ps clock ramp stopped it with "timestep too small" at
 the clock node, and so did 20 ps steps across the 400 ps clock ramp of
-DHLx2 at 320 ps. The slow pacer's step is a quarter of that. The same happened when an envelope corner fell a
+DHLx2 at 320 ps. The slow pacer's step is a quarter of that. With a 25 ps
+tail, aged DHLx2 passes stopped the same way some 40 ps after the first
+ramp of the pass, while the latch still settled from the ``uic`` start,
+which the start window now covers. The same happened when an envelope corner fell a
 fraction of a femtosecond from an input corner. A corner within 0.01 ps of
 an input corner is therefore moved a quarter step later. The half-step twin
 of section 2.2 halves h, so the edge step and the cap, and leaves the input

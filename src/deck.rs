@@ -50,7 +50,7 @@ pub const LADDER_SECTIONS: usize = 40;
 // Step pacers
 pub const EDGE_PERIOD_STEPS: f64 = 3.0;
 pub const INPUT_PERIOD_PS: f64 = 10.0;
-pub const INPUT_TAIL_PS: f64 = 25.0;
+pub const INPUT_TAIL_PS: f64 = 50.0;
 pub const FAST_RAMP_PS: f64 = 40.0;
 pub const SLOW_RAMP_STEPS: f64 = 80.0;
 pub const OPEN_STEPS: f64 = 8.0;
@@ -488,9 +488,20 @@ pub struct Pacing {
 }
 
 impl Pacing {
-    fn new(edges: &[(Edge, (f64, f64))], waves: &BTreeMap<String, Wave>) -> Pacing {
+    /// The input pacer also runs from the uic start to the cell's intrinsic
+    /// time after the end of the first input ramp. Aged DHLx2 passes stopped
+    /// with 'timestep too small' some 40 ps after a 25 ps tail of that ramp,
+    /// while the latch still settled from its start.
+    fn new(cell: &CellDef, edges: &[(Edge, (f64, f64))], waves: &BTreeMap<String, Wave>) -> Pacing {
         let of = |wanted: Edge| edges.iter().filter(|(edge, _)| *edge == wanted).map(|(_, window)| *window).collect();
-        let (inputs, slow_inputs, slow_ramp) = input_windows(waves);
+        let (mut inputs, slow_inputs, slow_ramp) = input_windows(waves);
+        let first = waves
+            .values()
+            .flat_map(|wave| wave.windows(2).filter(|pair| !same_level(pair[0].1, pair[1].1)).map(|pair| pair[1].0))
+            .fold(f64::INFINITY, f64::min);
+        if first.is_finite() {
+            inputs.push((0.0, first + cell.intrinsic_ps));
+        }
         Pacing { rising: of(Edge::Rise), falling: of(Edge::Fall), inputs, slow_inputs, slow_ramp }
     }
 
@@ -503,7 +514,7 @@ impl Pacing {
 /// Constants of the step control, part of every deck's identity.
 fn pacing_identity() -> String {
     format!(
-        "pacing {} {} {} {} {} {} {} {} {} {}",
+        "pacing {} {} {} {} {} {} {} {} {} {} start",
         EDGE_PERIOD_STEPS, INPUT_PERIOD_PS, INPUT_TAIL_PS, FAST_RAMP_PS, SLOW_RAMP_STEPS, OPEN_STEPS, EDGE_TAU, EDGE_LEAD, SETTLED, CORNER_GAP_PS
     )
 }
@@ -926,7 +937,7 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             let mut waves = held(deck, state, timeline.stop);
             waves.insert(arc_def.related_pin.clone(), timeline.clock.clone());
             waves.insert(data_pin, timeline.data.clone());
-            let pacing = Pacing::new(&timeline.paced(&deck.cell, *load_ff, wire), &waves);
+            let pacing = Pacing::new(&deck.cell, &timeline.paced(&deck.cell, *load_ff, wire), &waves);
             let mut values = common(timeline.stop, OPEN_STEPS * pass.max_step_ps);
             values.extend([
                 ("alters", paced_alters(deck, pass, &waves, *load_ff, wire, Some(&pacing), timeline.stop)?),
@@ -948,7 +959,7 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             let mut waves = held(deck, &BTreeMap::new(), timeline.stop);
             waves.insert(phases.clock.clone(), timeline.clock.clone());
             waves.insert(phases.data.clone(), timeline.data.clone());
-            let pacing = Pacing::new(&timeline.paced(&deck.cell, *load_ff, wire), &waves);
+            let pacing = Pacing::new(&deck.cell, &timeline.paced(&deck.cell, *load_ff, wire), &waves);
             let mut values = common(timeline.stop, OPEN_STEPS * pass.max_step_ps);
             values.extend([
                 ("alters", paced_alters(deck, pass, &waves, *load_ff, wire, Some(&pacing), timeline.stop)?),
@@ -975,7 +986,7 @@ fn pass_body(deck: &Deck, pass: &Pass, hash: &str) -> Result<String> {
             let timeline = gate_timeline(&deck.cell, *slew_ps, *load_ff, wire, vdd, pass.settle)?;
             let mut waves = held(deck, state, timeline.stop);
             waves.insert(clock.name.clone(), timeline.clock.clone());
-            let pacing = Pacing::new(&timeline.paced(&deck.cell, *load_ff, wire), &waves);
+            let pacing = Pacing::new(&deck.cell, &timeline.paced(&deck.cell, *load_ff, wire), &waves);
             let mut values = common(timeline.stop, OPEN_STEPS * pass.max_step_ps);
             values.extend([
                 ("alters", paced_alters(deck, pass, &waves, *load_ff, wire, Some(&pacing), timeline.stop)?),
@@ -1157,7 +1168,7 @@ mod tests {
 
         // Hashes of the paced step control and the saved vectors. A change
         // here sends every cached pass back to ngspice.
-        let before = ["d15894130168142b18173859", "aefab7b5119cccba5e04f99b", "f65fc8e1e3cab86db06cd6f1"];
+        let before = ["e968d44867455db73a6cce85", "a736ff39d48f034c8606f6d5", "945a177903e9b028aca22b8b"];
         for ((normal, deck), hash) in passes.iter().zip(before) {
             assert_eq!(normal.hash(deck), hash);
             let twin = Pass { settle: SETTLE_TWIN, ..normal.clone() };
@@ -1196,6 +1207,11 @@ mod tests {
         let script = control_script(&deck, &[(&Pass { deck: 0, label: "p".into(), stimulus: Stimulus::Flop { arc: 0, slew_ps: 320.0, load_ff: 46.08, wire, state: BTreeMap::new() }, max_step_ps: 2.5, settle: 1.0, offsets: None }, "h".to_string())]).unwrap();
         assert!(script.contains(&format!("tran 2.5p {}p 0 20p uic", num(t.stop))), "{}", script);
         assert!(script.contains("alter @vpace_edge_period[dc] = 7.5"));
+
+        // the input pacer runs from the uic start to the intrinsic time after the first ramp
+        let first_end = t.clock[2].0;
+        let start = format!("alter @vpace_input[pwl] = [ 0p 1 {}p 1 ", num(first_end + deck.cell.intrinsic_ps));
+        assert!(script.contains(&start), "{}", script.lines().find(|l| l.starts_with("alter @vpace_input[")).unwrap());
     }
 
     #[test]
