@@ -145,7 +145,7 @@ check-control: $(FRESH_CELLS) $(CONTROL_AGED:%=$(BUILD)/derate/cravel_$(CORNER)_
 	done
 	for cell in $(CONTROL_AGED); do \
 	  $(CRAVEL) check control --derate --reference tests/cases/control/$${cell}_eol_bti.tsv \
-	    --built $(BUILD)/derate/cravel_$(CORNER)_eol_bti/$$cell.csv || exit 1; \
+	    --misses tests/cases/control/misses_eol_bti.tsv --built $(BUILD)/derate/cravel_$(CORNER)_eol_bti/$$cell.csv || exit 1; \
 	done
 
 # Each check runs its own passes through the cache, so none rebuilds a library.

@@ -829,6 +829,17 @@ control measures a cheaper pass and would inflate the scaled time. While the
 scaled 2-core figure exceeds 60 minutes, ``signoff/pending`` holds the row
 ``budget:ci`` with the scaled minutes and the run that made them.
 
+The cells of one stage were also run side by side, one per core, with the
+workers split between them. In a 2-core ``.ci/run`` of commit 9f12067 the
+two lanes built the fresh DFFHQNx1 and DHLx2 tables with one worker each,
+at 1.53 and 1.74 s a pass over 289 passes, and ICGx1 then ran alone on one
+core while the other waited for the fresh library. From those pass times
+the fresh stage takes about 13 minutes that way and about 10 minutes with
+the cells one after another on two workers, because three cells do not
+divide between two lanes. The lanes were taken out. A worker pool shared
+across cells, such as a client of make's jobserver, would remove both
+tails and is left open.
+
 BENCH_TABLE
 
 CI_TABLE

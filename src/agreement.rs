@@ -188,16 +188,74 @@ pub fn compare(built: &[Figure], reference: &[Figure]) -> Result<Vec<Difference>
     Ok(differences)
 }
 
-/// Verdict over the differences: every one within the tolerance.
-pub fn verdict(differences: &[Difference]) -> Result<String> {
+/// A figure whose reference, not the build, is known to miss, with the
+/// second simulation that shows it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ListedMiss {
+    pub key: (String, String, String, String),
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub reason: String,
+}
+
+/// Listed misses: cell, arc, edge, quantity, slew, load and reason, tab
+/// separated. Lines starting with '#' are comments.
+pub fn listed_misses(text: &str, name: &str) -> Result<Vec<ListedMiss>> {
+    let mut misses = Vec::new();
+    for (number, line) in text.lines().enumerate().filter(|(_, l)| !l.starts_with('#') && !l.trim().is_empty()) {
+        let fields: Vec<&str> = line.split('\t').collect();
+        let number_at = |k: usize| -> Result<f64> {
+            match fields.get(k).map(|f| f.parse::<f64>()) {
+                Some(Ok(v)) if v.is_finite() => Ok(v),
+                _ => fail!("{} line {}: field {} is not a number", name, number + 1, k + 1),
+            }
+        };
+        if fields.len() != 7 || fields[6].trim().is_empty() {
+            fail!("{} line {}: a listed miss needs cell, arc, edge, quantity, slew, load and a reason", name, number + 1);
+        }
+        misses.push(ListedMiss {
+            key: (fields[0].to_string(), fields[1].to_string(), fields[2].to_string(), fields[3].to_string()),
+            slew_ps: number_at(4)?,
+            load_ff: number_at(5)?,
+            reason: fields[6].to_string(),
+        });
+    }
+    Ok(misses)
+}
+
+/// Verdict over the differences: every one within the tolerance, but a
+/// listed miss is reported and passes. A listed miss that no longer misses,
+/// or that names no compared figure, fails, so the list stays true.
+pub fn verdict(differences: &[Difference], listed: &[ListedMiss]) -> Result<String> {
     let Some(largest) = differences.first() else {
         fail!("control check failed: nothing was compared");
     };
-    let over: Vec<String> = differences.iter().filter(|d| d.share > 1.0).map(Difference::line).collect();
-    if !over.is_empty() {
-        fail!("control check failed: {} figures outside the half-step tolerance\n{}", over.len(), over.join("\n"));
+    let is_listed = |d: &Difference| listed.iter().find(|m| m.key == d.figure.key && m.slew_ps == d.figure.slew_ps && m.load_ff == d.figure.load_ff);
+    let mut problems = Vec::new();
+    let mut notes = Vec::new();
+    for d in differences {
+        match (d.share > 1.0, is_listed(d)) {
+            (true, None) => problems.push(d.line()),
+            (true, Some(m)) => notes.push(format!("listed miss: {} ({})", d.line(), m.reason)),
+            (false, Some(_)) => problems.push(format!("listed miss within the tolerance, remove it: {}", d.line())),
+            (false, None) => {}
+        }
     }
-    Ok(format!("control check passed: {} figures, largest {}", differences.len(), largest.line()))
+    for m in listed {
+        if !differences.iter().any(|d| m.key == d.figure.key && m.slew_ps == d.figure.slew_ps && m.load_ff == d.figure.load_ff) {
+            let (cell, arc, edge, quantity) = &m.key;
+            problems.push(format!("listed miss {} {} {} {} at {} ps, {} fF was not compared", cell, arc, edge, quantity, m.slew_ps, m.load_ff));
+        }
+    }
+    if !problems.is_empty() {
+        fail!("control check failed: {} figures outside the half-step tolerance or listed wrongly\n{}", problems.len(), problems.join("\n"));
+    }
+    let largest = differences.iter().find(|d| is_listed(d).is_none()).unwrap_or(largest);
+    let mut text = format!("control check passed: {} figures, largest unlisted {}", differences.len(), largest.line());
+    for note in notes {
+        text.push_str(&format!("\n{}", note));
+    }
+    Ok(text)
 }
 
 /// Reference rows as a file in the table-dump form, with a comment line.
@@ -231,7 +289,7 @@ mod tests {
 
     fn check(built: &str, reference: &str) -> Result<String> {
         let reference = half_step_rows(&figures(reference, "reference")?);
-        verdict(&compare(&figures(built, "built")?, &reference)?)
+        verdict(&compare(&figures(built, "built")?, &reference)?, &[])
     }
 
     #[test]
@@ -309,7 +367,7 @@ mod tests {
         assert_eq!(reference.iter().filter(|r| r.key.3.starts_with("aged")).count(), 2);
 
         // an aged point just past the bound fails, one the built build did not simulate is left out
-        let check = |aged: &[(f64, f64, f64)]| verdict(&compare(&derate_figures(&derate(aged), "b").unwrap(), &reference)?);
+        let check = |aged: &[(f64, f64, f64)]| verdict(&compare(&derate_figures(&derate(aged), "b").unwrap(), &reference)?, &[]);
         assert!(check(&[(5.0, 0.72, 50.099), (80.0, 11.52, 100.199)]).is_ok());
         assert!(check(&[(5.0, 0.72, 50.0), (80.0, 11.52, 100.201)]).is_err());
         assert!(check(&[(5.0, 0.72, 50.0)]).is_ok());
@@ -321,11 +379,31 @@ mod tests {
     }
 
     #[test]
+    fn listed_miss_passes_only_while_it_misses() {
+        let reference = half_step_rows(&figures(&table(|_, _| 0.0), "r").unwrap());
+        let built = figures(&table(|s, l| if s == 80.0 && l == 11.52 { 0.25 } else { 0.0 }), "b").unwrap();
+        let differences = compare(&built, &reference).unwrap();
+        let listed = listed_misses("# test\nC\tCLK->Q\trise\tdelay\t80\t11.52\treference off by its own step\n", "l").unwrap();
+        let text = verdict(&differences, &listed).unwrap();
+        assert!(text.contains("listed miss: C CLK->Q rise delay at 80 ps, 11.52 fF"), "{}", text);
+
+        // a listed miss that is met, or names no compared figure, fails
+        let met = compare(&figures(&table(|_, _| 0.0), "b").unwrap(), &reference).unwrap();
+        assert!(verdict(&met, &listed).unwrap_err().0.contains("remove it"));
+        let elsewhere = listed_misses("C\tCLK->Q\trise\tdelay\t10\t1.44\tr\n", "l").unwrap();
+        assert!(verdict(&differences, &elsewhere).unwrap_err().0.contains("was not compared"));
+
+        // a line with no reason or a garbled number fails
+        assert!(listed_misses("C\tCLK->Q\trise\tdelay\t80\t11.52\t\n", "l").is_err());
+        assert!(listed_misses("C\tCLK->Q\trise\tdelay\tx\t11.52\tr\n", "l").unwrap_err().0.contains("field 5"));
+    }
+
+    #[test]
     fn reference_text_reads_back() {
         let rows = half_step_rows(&figures(&table(|_, _| 0.0), "t").unwrap());
         let text = reference_text(&rows, "generated for a test");
         let back = figures(&text, "back").unwrap();
         assert_eq!(back.len(), 13);
-        assert!(verdict(&compare(&rows, &back).unwrap()).is_ok());
+        assert!(verdict(&compare(&rows, &back).unwrap(), &[]).is_ok());
     }
 }

@@ -291,6 +291,9 @@ enum Check {
         /// length and the simulated aged figures
         #[arg(long)]
         derate: bool,
+        /// Figures whose reference is known to miss, reported but passed
+        #[arg(long)]
+        misses: Option<PathBuf>,
     },
     /// Passes simulated per CI stage and purpose against the committed list
     #[command(group(ArgGroup::new("against").required(true).multiple(true).args(["list", "write"])))]
@@ -975,7 +978,7 @@ fn settle_command(cli: &Cli, cell_path: &Path, corner: &str) -> Result<()> {
     Ok(())
 }
 
-fn control_command(reference: &Path, built: &Path, rewrite: bool, derate: bool) -> Result<()> {
+fn control_command(reference: &Path, built: &Path, rewrite: bool, derate: bool, misses: Option<&Path>) -> Result<()> {
     let name = built.display().to_string();
     let rows = if derate { agreement::derate_figures(&read(built)?, &name)? } else { agreement::figures(&read(built)?, &name)? };
     if rewrite {
@@ -985,7 +988,13 @@ fn control_command(reference: &Path, built: &Path, rewrite: bool, derate: bool) 
     }
     let expected = agreement::figures(&read(reference)?, &reference.display().to_string())?;
     let differences = agreement::compare(&rows, &expected)?;
-    println!("{}", agreement::verdict(&differences)?);
+    // One list serves every cell, so each run takes the lines of its own cells
+    let mut listed = match misses {
+        Some(path) => agreement::listed_misses(&read(path)?, &path.display().to_string())?,
+        None => Vec::new(),
+    };
+    listed.retain(|m| differences.iter().any(|d| d.figure.key.0 == m.key.0));
+    println!("{}", agreement::verdict(&differences, &listed)?);
     Ok(())
 }
 
@@ -1185,7 +1194,7 @@ fn run(cli: &Cli) -> Result<()> {
             Check::Invariant { profile, pending, dumps } => invariant_command(profile, pending, dumps),
             Check::Capacitance { cell, corner } => capacitance_command(cli, cell, corner),
             Check::Settle { cell, corner } => settle_command(cli, cell, corner),
-            Check::Control { reference, built, write: rewrite, derate } => control_command(reference, built, *rewrite, *derate),
+            Check::Control { reference, built, write: rewrite, derate, misses } => control_command(reference, built, *rewrite, *derate, misses.as_deref()),
             Check::Unseen { cell, corner, profile, pending } => unseen_command(cli, cell, corner, profile, pending),
             Check::Alpha { cell, corner, profile } => alpha_command(cli, cell, corner, profile),
             Check::WireModel { setrc, corner, cell } => wire_model_command(cli, setrc, corner, cell),
