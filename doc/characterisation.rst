@@ -270,25 +270,25 @@ under ``eol_bti``, against 1.03827 with 3 kohm, and 1.02646 under
 of the written arc (section 4.2). ``make all`` on commit 9f8854f ran the
 check on the six cells again and gave the figures of the table above.
 
-With the paced control of section 2.4, on the constants of commit 9f12067
-(``make check-settle`` on the six cells, 6 workers, empty cache), the worst
-figures are listed below. Most of the DHLx2 figure was there before: the
-D->Q delays of its transparent phase come out about 0.06 ps shorter than
-their twins at every wire length, and the paced step adds about 0.04 ps to
-the worst of them.
+With the paced control of section 2.4, ``make all`` on commit e0005cf
+(whose decks and pacer constants are those of the final commit) ran the
+check on the six cells, and the worst figures are listed below. Most of the
+DHLx2 figure was there before: the D->Q delays of its transparent phase come
+out about 0.06 ps shorter than their twins at every wire length, and the
+paced step adds about 0.04 ps to the worst of them.
 
 ====================  =================================================  ==========  ==========
 Cell                  Worst figure                                       Difference  Of the
                                                                                      tolerance
 ====================  =================================================  ==========  ==========
 DFFHQNx1_ASAP7_75t_R  CLK->QN fall delay, 5 ps, 0.72 fF, 50 um           -0.019 ps   0.10
-DFFHQNx3_ASAP7_75t_L  CLK->QN fall delay, 5 ps, 92.16 fF, 200 um         -0.248 ps   0.20
+DFFHQNx3_ASAP7_75t_L  CLK->QN fall delay, 5 ps, 92.16 fF, 200 um         -0.252 ps   0.20
 SDFHx2_ASAP7_75t_R    CLK->QN fall delay, SE = 0 and SI = 0, 5 ps,       -0.234 ps   0.17
                       92.16 fF, 200 um
-DHLx2_ASAP7_75t_R     D->Q rise delay, 5 ps, 1.44 fF, 50 um              -0.099 ps   0.96
-DLLx1_ASAP7_75t_SL    D->Q fall delay, 5 ps, 46.08 fF, 200 um            -0.338 ps   0.38
-ICGx1_ASAP7_75t_R     CLK->GCLK fall delay, ENA = 1 and SE = 1, 5 ps,    -0.136 ps   0.14
-                      46.08 fF, 200 um
+DHLx2_ASAP7_75t_R     D->Q rise delay, 5 ps, 1.44 fF, 50 um              -0.099 ps   0.97
+DLLx1_ASAP7_75t_SL    D->Q fall delay, 5 ps, 46.08 fF, 200 um            -0.337 ps   0.38
+ICGx1_ASAP7_75t_R     CLK->GCLK fall transition, ENA = 1 and SE = 1,     +0.018 ps   0.18
+                      40 ps, 5.76 fF, no wire
 ====================  =================================================  ==========  ==========
 
 The first run of the check on each cell simulated every twin and the
@@ -430,31 +430,55 @@ trial used, to the bounds and the far-end switch above. An edge period of
 pacer of ramp / 20 stopped ngspice on DHLx2 at 320 ps, with a cap of 8 h
 and, in a second build, 16 h. A cap of 16 h was not tried apart from it.
 
-The fresh tables of the six cells built with the paced control (a build
-of the six fresh libraries on the constants of commit 9f12067, 6 workers,
-empty cache) are compared with the reference below, at the 17 half-step
-points of each table, delay and transition, both edges and every arc. The
-same build met the flow's own half-step check on every table.
+The fresh tables of the six cells from ``make all`` on commit e0005cf
+(whose decks and pacer constants are those of the final commit) are compared with the reference below, at
+the 17 half-step points of each table, delay and transition, both edges
+and every arc. The same build met the flow's own half-step check on every
+table.
 
 ====================  ===================================================  ==========
 Cell                  Largest difference                                   Of the
                                                                            tolerance
 ====================  ===================================================  ==========
-DFFHQNx1_ASAP7_75t_R  -0.034 ps, CLK->QN fall transition, 5 ps, 5.76 fF    0.31
-DFFHQNx3_ASAP7_75t_L  -0.029 ps, CLK->QN fall transition, 160 ps,          0.29
-                      11.52 fF
-SDFHx2_ASAP7_75t_R    +0.049 ps, CLK->QN rise delay, 5 ps, 11.52 fF        0.28
-DHLx2_ASAP7_75t_R     -0.068 ps, D->Q fall transition, 160 ps, 11.52 fF    0.68
-DLLx1_ASAP7_75t_SL    -0.090 ps, D->Q rise delay, 5 ps, 46.08 fF           0.30
+DFFHQNx1_ASAP7_75t_R  -0.032 ps, CLK->QN fall transition, 5 ps, 5.76 fF    0.29
+DFFHQNx3_ASAP7_75t_L  -0.032 ps, CLK->QN rise transition, 20 ps, 11.52 fF  0.32
+SDFHx2_ASAP7_75t_R    -0.039 ps, CLK->QN fall transition, 20 ps, 11.52 fF  0.32
+DHLx2_ASAP7_75t_R     -0.073 ps, D->Q fall transition, 20 ps, 11.52 fF     0.73
+DLLx1_ASAP7_75t_SL    -0.091 ps, D->Q rise delay, 5 ps, 46.08 fF           0.30
 ICGx1_ASAP7_75t_R     -0.031 ps, CLK->GCLK fall transition, 320 ps,        0.31
                       5.76 fF
 ====================  ===================================================  ==========
 
-An earlier build with 50 ps input tails and a slow pacer of ramp / 40 gave
-0.29 to 0.73 of the tolerance, and no figure of any of the 49 points of
-each table was outside it.
+Earlier builds with other pacer constants gave 0.28 to 0.73, and in the
+first of them no figure of any of the 49 points of each table lay outside
+the tolerance.
 
-DERATE_TABLE
+The wired fresh and the simulated aged figures of the CI cells under
+``eol_bti``, from the same build, are compared below with the ``.ci/run``
+build of 3c6de31.
+
+====================  =======  ====================================================  ==========
+Cell                  Figures  Largest difference                                    Of the
+                                                                                     tolerance
+====================  =======  ====================================================  ==========
+DFFHQNx1_ASAP7_75t_R  200      +0.045 ps, CLK->QN rise, aged, 5 ps, 5.76 fF, no      0.25
+                               wire
+DHLx2_ASAP7_75t_R     424      +0.085 ps, D->Q rise, aged, 10 ps, 11.52 fF, no wire  0.74
+ICGx1_ASAP7_75t_R     252      +0.083 ps, CLK->GCLK fall, aged, 5 ps, 0.72 fF,       0.83
+                               50 um
+====================  =======  ====================================================  ==========
+
+One figure is a listed miss (``tests/cases/control/misses_eol_bti.tsv``):
+the aged ICGx1 CLK->GCLK rise at (5 ps, 0.72 fF, 50 um) reads 61.087 ps
+against 60.961 ps, 1.03 of the tolerance. The reference is the one that
+misses. Its own script from the 3c6de31 run, run again at its 2.5 ps step,
+at half of it and at a quarter, gave 60.961, 61.114 and 61.148 ps, so the
+fixed step lay 0.19 ps from the converged value there and the paced control
+lies 0.06 ps from it. The fall of the same pass lies 0.17 ps from its own
+quarter-step value at the fixed step (50.044 against 50.212 ps). The flow's
+half-step check covers the fresh tables only, and the fresh rise of this
+point met it at 0.94 of the tolerance (section 2.2). The check reports a
+listed miss and passes it while it misses, and fails it once it is met.
 
 3 Checks
 ========
@@ -830,18 +854,128 @@ scaled 2-core figure exceeds 60 minutes, ``signoff/pending`` holds the row
 ``budget:ci`` with the scaled minutes and the run that made them.
 
 The cells of one stage were also run side by side, one per core, with the
-workers split between them. In a 2-core ``.ci/run`` of commit 9f12067 the
-two lanes built the fresh DFFHQNx1 and DHLx2 tables with one worker each,
-at 1.53 and 1.74 s a pass over 289 passes, and ICGx1 then ran alone on one
-core while the other waited for the fresh library. From those pass times
-the fresh stage takes about 13 minutes that way and about 10 minutes with
-the cells one after another on two workers, because three cells do not
-divide between two lanes. The lanes were taken out. A worker pool shared
-across cells, such as a client of make's jobserver, would remove both
-tails and is left open.
+workers split between them (``make -j`` over the cells, one worker each). A
+2-core ``.ci/run`` of commit 9f12067 built the CI libraries that way in
+1158 s, and the same stage one cell after another with two workers took
+1399 s on commit e0005cf, on a machine less loaded by other runs. The lanes
+gain in the aged builds, whose escalation stages are small batches that
+leave one of two workers idle at their tails, and lose in the fresh builds,
+where the third cell ran alone on one core. They were nevertheless taken
+out, because two profiles of one cell then build at once and both simulate
+the fresh verification passes that every profile shares, so the number of
+passes in a stage would depend on timing and the pass list of section 4.6
+could not hold it. A worker pool shared across the processes of a stage,
+such as a client of make's jobserver, would keep both gains and is left
+open.
 
-BENCH_TABLE
+Time points and Newton iterations do not depend on the machine. ngspice's
+own counts (``rusage``) over the scripts of ``cravel bench`` are listed
+below per pass, for commit 6ad5cc7 and for the paced control of commit
+f81dde1, whose decks and pacer constants are those of the final commit.
 
-CI_TABLE
+====================  ===========  ===========  ===========  ===========  ==========
+Cell                  Time points  Time points  Iterations   Iterations   Ratio of
+                      6ad5cc7      paced        6ad5cc7      paced        iterations
+====================  ===========  ===========  ===========  ===========  ==========
+DFFHQNx1_ASAP7_75t_R  1565         974          3998         2811         0.70
+DFFHQNx3_ASAP7_75t_L  1539         932          3942         2678         0.68
+SDFHx2_ASAP7_75t_R    1607         1004         4175         3169         0.76
+DHLx2_ASAP7_75t_R     2615         1415         6266         4083         0.65
+DLLx1_ASAP7_75t_SL    2283         1421         5507         4653         0.84
+ICGx1_ASAP7_75t_R     856          535          2075         1514         0.73
+====================  ===========  ===========  ===========  ===========  ==========
 
-PASS_TABLE
+The saved vectors make each time point cheaper on top of this, because
+ngspice no longer stores every node of the netlist at every point. Each
+commit benches its own cell files, and the drive value of ICGx1 was 3 kohm
+at 6ad5cc7 and is 5 kohm now (section 2.1), which lengthens its windows and
+coarsens its edge step.
+
+``make bench`` of every cell was paired against commit 6ad5cc7 on one core
+of its own, one warm-up and three counted runs of each in turn, with the
+binary of commit e0005cf, while a 2-core ``.ci/run`` of the same commit held
+two other cores. The seconds per pass are the bench's own figure, the
+median of the three runs. The ratio is that of the whole-process wall time,
+paced over fixed, median (least to largest).
+
+====================  ==========  ==========  ========================  ==========
+Cell                  6ad5cc7     Paced       Wall ratio                Ratio per
+                                                                        pass
+====================  ==========  ==========  ========================  ==========
+DFFHQNx1_ASAP7_75t_R  1.538 s     1.095 s     0.754 (0.590 to 0.861)    0.712
+DFFHQNx3_ASAP7_75t_L  1.412 s     0.998 s     0.706 (0.634 to 0.727)    0.707
+SDFHx2_ASAP7_75t_R    2.740 s     2.013 s     0.766 (0.725 to 0.910)    0.735
+DHLx2_ASAP7_75t_R     1.409 s     1.134 s     0.685 (0.651 to 0.918)    0.805
+DLLx1_ASAP7_75t_SL    1.326 s     1.304 s     0.791 (0.727 to 0.994)    0.983
+ICGx1_ASAP7_75t_R     1.057 s     0.714 s     0.678 (0.643 to 0.754)    0.675
+====================  ==========  ==========  ========================  ==========
+
+The mean time per pass is 0.77 of that of 6ad5cc7 (1.210 against
+1.580 s), short of the half that was sought. An earlier pairing with the
+binary of commit f81dde1, which has the same decks and pacer constants,
+while ``make all`` held five other cores, gave wall ratios of 0.65
+to 0.78 and 1.08 on DLLx1. The figures swing more than the Newton
+iterations above, because the machine was shared, and DLLx1 gains least in
+both: its latch passes hold four measured edges and the longest input
+windows.
+
+The CI runs are listed below, each on a clean clone with an empty HOME and
+two cores, with the bench of 6ad5cc7 (DFFHQNx1_ASAP7_75t_R) measured on the
+same machine during or just after the run. The run of e0005cf shared the
+machine with ``make all`` on five other cores for its first 14 minutes, and
+its last stage read the placeholder pass list of that commit and failed, as
+it was meant to until the list was written from this run's ledger.
+
+==================  ==============  ==============================  =============  ==========
+Commit              2-core time     Stages: unit, libs, checks,     6ad5cc7        Scaled to
+                                    signoff (faults)                bench          2.08 s
+==================  ==============  ==============================  =============  ==========
+3c6de31, fixed      69 min 22 s     194, 1951, 1184, 833 (789) s    2.19 to        66 min
+step                                                                2.22 s
+e0005cf, paced      50 min 18 s     248, 1399, 734, 637 (605) s     1.538 s        68 min
+==================  ==============  ==============================  =============  ==========
+
+The bench of 3c6de31's run is its own, whose control is that of 6ad5cc7.
+The scaled time of e0005cf exceeds 60 minutes, so ``budget:ci`` stands on
+the pending list with it. The ledger of the same run shows that the two
+cores were busy for 93 % of the libraries stage and 86 % of the checks
+(2617 and 1255 ngspice seconds), so idle cores cost little, and the fault
+copies simulated 216 passes in 605 s.
+
+4.6 Pass list
+-------------
+
+Every pass that the 2-core ``.ci/run`` of commit e0005cf simulated is
+counted below by stage and purpose from its ledger, with the ngspice
+seconds. The committed list ``tests/cases/ci/passes.tsv`` holds these counts
+(the check stage's aged passes one higher, for the race of
+``check-concurrent``), and the ``passes`` stage fails on any count above it.
+The unit stage runs the integration tests, the checks stage's aged passes
+are those of the ``both_50mv`` profile case and the two ``check-concurrent``
+processes, and the signoff stage's are those of the fault copies, which
+found every fresh pass in their copied cache.
+
+=======  ================================  ======  ==============
+Stage    Purpose                           Passes  ngspice s
+=======  ================================  ======  ==============
+unit     bench fresh                       1       0.7
+unit     check capacitance                 8       19.4
+unit     check capacitance rc-capacitance  8       34.1
+unit     path simulate                     2       10.2
+libs     cell fresh                        1064    1652.6
+libs     cell aged                         711     946.4
+libs     cell capacitance                  15      17.7
+checks   cell aged                         578     816.9
+checks   check settle fresh                163     267.3
+checks   check zero-shift aged             32      53.5
+checks   check capacitance rc-capacitance  15      84.9
+checks   check gate-offset                 14      8.8
+checks   check wire-model ladder           4       0.6
+checks   check wire-path fresh             2       1.5
+checks   path simulate                     4       21.3
+signoff  cell aged                         206     271.1
+signoff  check gate-offset aged            1       0.5
+signoff  check wire-path fresh             1       1.3
+signoff  path simulate                     8       51.0
+Total                                      2837    4259.6
+=======  ================================  ======  ==============

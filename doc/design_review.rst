@@ -796,8 +796,9 @@ P8.
      - With JOBS = 2 and three lanes, JOBS / LANES would be zero, which
        rayon reads as its default thread count.
      - medium
-     - Moot. The lanes are taken out, because with one worker per lane the
-       third CI cell ran alone on one of the two cores (characterisation
+     - Moot. The lanes are taken out, because two profiles of one cell in
+       two lanes both simulate the fresh verification passes they share,
+       which makes the pass count depend on timing (characterisation
        document, section 4.5). Cells run one after another with every
        worker, as before.
      - None.

@@ -77,6 +77,4 @@ The repository holds the sources and inputs listed below.
 
 ## 4 Open items
 
-The committed pass list holds only the 14 passes of one capacitance check of ICGx1_ASAP7_75t_R, so the `passes` stage of `make test` fails until the list is written from a full CI run.
-
 `signoff/pending` is the one list of figures and parts not met yet. CI prints it. No release is cut while it holds a row. An arc that misses its bounds at the verification set is left out of the aged library and stands on the list with its measured error, and a cell with no arc left is listed as absent from that library. While such a row stands, the aged `signoff` runs end in SIGNOFF OPEN, and the aged library is not signed off. A measured alpha outside (0, 1] leaves its arc in the library and stands on the list under `invariant:alpha:<cell>/<arc>/<profile>`; `signoff` does not read that row, so the runs can end in SIGNOFF PASS while it stands, but no release is cut.
