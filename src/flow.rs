@@ -418,9 +418,10 @@ fn wire_places(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
 /// from the index lines, with the named cases of the arc and the first
 /// list. Groups:
 ///   centre  log centres of the slew and load intervals on both diagonals,
-///           and every centre in the last slew or load interval
-///   grid    every point of the middle row, the middle column and the last
-///           two load columns
+///           and every centre in the first or last load interval and in the
+///           last slew interval
+///   grid    every point of the middle row, the middle column and the first
+///           two and last two load columns
 ///   wire    every wire length and the centre of every length interval, at
 ///           the smallest and middle slew, on the second and the
 ///           second-largest load index
@@ -448,7 +449,10 @@ pub fn verification_set(slews: &[f64], loads: &[f64], lengths: &[f64], cases: &[
         set.add_lumped(slew_centres[i], load_centres[i], "centre");
         set.add_lumped(slew_centres[i], load_centres[last - i], "centre");
     }
+    // The ratio bends in slew at the smallest loads, so the first load
+    // interval and the first two load columns are scored at every slew.
     for i in 0..=last {
+        set.add_lumped(slew_centres[i], load_centres[0], "centre");
         set.add_lumped(slew_centres[i], load_centres[last], "centre");
         set.add_lumped(slew_centres[last], load_centres[i], "centre");
     }
@@ -456,7 +460,7 @@ pub fn verification_set(slews: &[f64], loads: &[f64], lengths: &[f64], cases: &[
     // Predicted grid points
     for (i, &slew) in slews.iter().enumerate() {
         for (j, &load) in loads.iter().enumerate() {
-            if i == n / 2 || j == m / 2 || j + 2 >= m {
+            if i == n / 2 || j == m / 2 || j <= 1 || j + 2 >= m {
                 set.add_lumped(slew, load, "grid");
             }
         }
@@ -2221,7 +2225,7 @@ mod tests {
 
     /// Every interval of every axis holds a point of the set, on both load
     /// grids, and the predicted grid points cover the middle row, the middle
-    /// column and the last two load columns.
+    /// column and the first two and last two load columns.
     #[test]
     fn verification_set_reaches_every_interval() {
         let doubled: Vec<f64> = LOADS.iter().map(|c| 2.0 * c).collect();
@@ -2234,6 +2238,7 @@ mod tests {
                 // the last interval of either axis with every interval of the other
                 assert!(set.lumped.iter().any(|(s, c, _)| inside(&SLEWS, k, *s) && inside(&loads, 5, *c)), "last load interval with slew interval {}", k);
                 assert!(set.lumped.iter().any(|(s, c, _)| inside(&SLEWS, 5, *s) && inside(&loads, k, *c)), "last slew interval with load interval {}", k);
+                assert!(set.lumped.iter().any(|(s, c, g)| g == "centre" && inside(&SLEWS, k, *s) && inside(&loads, 0, *c)), "first load interval with slew interval {}", k);
             }
             for k in 0..4 {
                 assert!(set.wired.iter().any(|(_, _, l, _)| inside(&LENGTHS, k, *l)), "length interval {}", k);
@@ -2242,7 +2247,7 @@ mod tests {
             for i in 0..7 {
                 for j in 0..7 {
                     let listed = set.lumped.iter().any(|(s, c, g)| g == "grid" && *s == SLEWS[i] && *c == loads[j]);
-                    assert_eq!(listed, i == 3 || j == 3 || j >= 5, "grid point {} {}", i, j);
+                    assert_eq!(listed, i == 3 || j == 3 || j <= 1 || j >= 5, "grid point {} {}", i, j);
                 }
             }
 
@@ -2262,6 +2267,7 @@ mod tests {
         let set = verification_set(&SLEWS, &LOADS, &LENGTHS, &[]).unwrap();
         assert!(set.lumped.iter().any(|(s, c, _)| *s == 7.071 && *c == 1.018));
         assert!(set.lumped.iter().any(|(s, c, _)| *s == 226.274 && *c == 1.018));
+        assert!(set.lumped.iter().any(|(s, c, _)| *s == 28.284 && *c == 1.018));
     }
 
     #[test]
