@@ -189,8 +189,11 @@ aged-to-fresh ratio still bends in log load at large slews, between the
 middle and the last load and between the first two loads (DLLx1 D->Q rise
 under ``both_50mv`` at 320 ps and 23.04 fF: +0.0208 after L3, and ICGx1 fall
 under ``eol_bti`` at 226.274 ps and 2.036 fF: -0.0104). It ages points of the
-first list and of the last two load columns of the set, which are then not
-scored, and the interval centres around them still are.
+first list and the second and second-to-last load columns of the set,
+which are then not scored, and the interval centres around them still are.
+The first two load columns and the first load interval are scored at every
+slew, because the ratio bends in log slew at the smallest loads, and a miss
+there drives the escalation to stage L3 or L4.
 
 2 Checks
 ========
@@ -234,12 +237,12 @@ below for a 7 x 7 grid and the wire grid 0, 25, 50, 100 and 200 um.
 =========  ==============================================================  ========
 Group      Points                                                          Count
 =========  ==============================================================  ========
-centre     log centre of slew interval i with load interval i and with     20
+centre     log centre of slew interval i with load interval i and with     24
            load interval 5 - i, and the centre of every slew interval
-           in the last load interval and of every load interval in the
-           last slew interval (intervals 0 to 5)
-grid       every grid point of the middle row (40 ps), the middle column   25
-           and the last two load columns
+           in the first and in the last load interval and of every load
+           interval in the last slew interval (intervals 0 to 5)
+grid       every grid point of the middle row (40 ps), the middle column,  37
+           the first two and the last two load columns
 wire       12.5, 25, 37.5, 50, 75, 100, 150 and 200 um, at the smallest    32
            and middle slew, on the second and second-largest load index
 first      the first list of unseen points (below)                         19

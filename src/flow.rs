@@ -420,8 +420,7 @@ fn wire_places(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
 ///   centre  log centres of the slew and load intervals on both diagonals,
 ///           and every centre in the first or last load interval and in the
 ///           last slew interval
-///   grid    every point of the middle row, the middle column and the first
-///           two and last two load columns
+///   grid    every grid point of the table
 ///   wire    every wire length and the centre of every length interval, at
 ///           the smallest and middle slew, on the second and the
 ///           second-largest load index
@@ -457,12 +456,10 @@ pub fn verification_set(slews: &[f64], loads: &[f64], lengths: &[f64], cases: &[
         set.add_lumped(slew_centres[last], load_centres[i], "centre");
     }
 
-    // Predicted grid points
-    for (i, &slew) in slews.iter().enumerate() {
-        for (j, &load) in loads.iter().enumerate() {
-            if i == n / 2 || j == m / 2 || j <= 1 || j + 2 >= m {
-                set.add_lumped(slew, load, "grid");
-            }
+    // Grid points, each scored while a stage does not age it
+    for &slew in slews {
+        for &load in loads {
+            set.add_lumped(slew, load, "grid");
         }
     }
 
@@ -2224,8 +2221,7 @@ mod tests {
     }
 
     /// Every interval of every axis holds a point of the set, on both load
-    /// grids, and the predicted grid points cover the middle row, the middle
-    /// column and the first two and last two load columns.
+    /// grids, and so does every grid point.
     #[test]
     fn verification_set_reaches_every_interval() {
         let doubled: Vec<f64> = LOADS.iter().map(|c| 2.0 * c).collect();
@@ -2247,7 +2243,7 @@ mod tests {
             for i in 0..7 {
                 for j in 0..7 {
                     let listed = set.lumped.iter().any(|(s, c, g)| g == "grid" && *s == SLEWS[i] && *c == loads[j]);
-                    assert_eq!(listed, i == 3 || j == 3 || j <= 1 || j >= 5, "grid point {} {}", i, j);
+                    assert!(listed, "grid point {} {}", i, j);
                 }
             }
 
