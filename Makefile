@@ -19,7 +19,8 @@ CRAVEL   := target/release/cravel
 WIRES    := wires/$(WIRE).toml
 # Named unseen points, added to the verification set of their cell and arc
 POINTS   := tests/cases/verification/draw_393f779.toml tests/cases/verification/predicted_eol_bti.toml \
-            tests/cases/verification/predicted_static_nbti.toml tests/cases/verification/predicted_duty_nbti.toml
+            tests/cases/verification/predicted_static_nbti.toml tests/cases/verification/predicted_duty_nbti.toml \
+            tests/cases/verification/probe_both_50mv.toml
 RUN      := $(CRAVEL) --build $(BUILD) -j $(JOBS) --wire $(WIRES) $(POINTS:%=--cases %)
 SOURCES  := Cargo.toml $(wildcard src/*.rs) $(wildcard decks/*.cir)
 HEADER   := cells/$(firstword $(CELLS)).toml
