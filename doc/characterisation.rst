@@ -586,96 +586,136 @@ every pin, state and edge of the six cells (bound 2 %).
 ----------------------------------
 
 The aged method of every arc is proven at the verification set of the wire
-document, section 2.1, under ``eol_bti`` in ``make all`` on commit f4a67b9,
-and under the ``both_50mv`` case on the same build with the six cells built
-again. ICGx1 comes from ``make all`` on commit 9f8854f under both, because
-its drive value changed there. The tables give the aged points that each arc needed, against 245
-for a brute-force aged table, and the worst errors of the three scores over
-its points. One side state is carried on every arc (section 4.3), and the
-two arcs of a latch share their passes.
+document, section 2.1, under each committed profile and under the
+``both_50mv`` case, in ``make all`` on commit 4e7c8db. The set holds every
+point of the 7 x 7 grid, so every value written there with no wire is
+either an aged point of the fit or scored. The tables give the aged points that each
+arc needed, against 245 for a brute-force aged table, and the worst errors
+of the three scores over its points. One side state is carried on every arc
+(section 4.3), and the two arcs of a latch share their passes.
 
 =================  ============  ==========  ==========  ==========  ==========  ===========
 Arc, ``eol_bti``   Aged points   Delay,      Prediction  Table read  Liberty     Result
                    (stage)       share of    derate                  read
                                  bound
 =================  ============  ==========  ==========  ==========  ==========  ===========
-DFFHQNx1 CLK->QN   L1 12, W1 6   10.0 %      +0.0059     +0.0057     +0.0057     kept
-DFFHQNx3 CLK->QN   L2 16, W0 2   15.6 %      +0.0081     +0.0094     -0.0082     kept, gains
-                                                                                 150 um
-SDFHx2 CLK->QN     L1 12, W1 6   10.5 %      -0.0062     +0.0060     +0.0060     kept
-DHLx2 CLK->Q       L1 12, W1 6   14.5 %      +0.0084     +0.0072     +0.0077     kept
-DHLx2 D->Q         L3 28, W1 6   13.6 %      -0.0079     -0.0077     -0.0044     kept
-DLLx1 CLK->Q       L2 16, W0 2   11.9 %      -0.0064     -0.0064     +0.0060     kept
-DLLx1 D->Q         L3 28, W0 2   13.1 %      -0.0070     -0.0069     -0.0060     kept
-ICGx1 CLK->GCLK    L4 42, W1 6   11.3 %      +0.0065     -0.0070     -0.0043     kept
+DFFHQNx1 CLK->QN   L1 12, W1 6   11.2 %      +0.0065     +0.0065     +0.0065     kept
+DFFHQNx3 CLK->QN   L2 16, W0 2   15.6 %      +0.0081     +0.0094     -0.0082     kept
+SDFHx2 CLK->QN     L1 12, W1 6   10.5 %      -0.0061     +0.0061     +0.0061     kept
+DHLx2 CLK->Q       L1 12, W1 6   14.9 %      +0.0086     +0.0079     +0.0080     kept
+DHLx2 D->Q         L3 28, W1 6   13.6 %      -0.0079     -0.0076     -0.0053     kept
+DLLx1 CLK->Q       L3 28, W0 2   13.0 %      -0.0070     -0.0066     -0.0055     kept
+DLLx1 D->Q         L3 28, W0 2   13.0 %      -0.0070     -0.0070     -0.0064     kept
+ICGx1 CLK->GCLK    L4 42, W1 6   11.3 %      +0.0065     +0.0092     -0.0056     kept
 =================  ============  ==========  ==========  ==========  ==========  ===========
 
 =================  ============  ==========  ==========  ==========  ==========  ===========
-Arc,               Aged points   Delay,      Prediction  Table read  Liberty     Result
-``both_50mv``      (stage)       share of    derate                  read
+Arc, ``static_nbti``  Aged points   Delay,      Prediction  Table read  Liberty     Result
+                   (stage)       share of    derate                  read
                                  bound
 =================  ============  ==========  ==========  ==========  ==========  ===========
-DFFHQNx1 CLK->QN   L3 28, W1 6   10.1 %      +0.0059     -0.0062     -0.0041     kept
-DFFHQNx3 CLK->QN   L2 16, W1 6   17.0 %      -0.0099     -0.0099     -0.0069     kept
-SDFHx2 CLK->QN     L3 28, W1 6   11.3 %      -0.0067     +0.0087     -0.0040     kept
-DHLx2 CLK->Q       L3 28, W1 6   16.1 %      -0.0094     -0.0094     -0.0037     kept
-DHLx2 D->Q         L3 28, W1 6   17.1 %      -0.0099     -0.0099     +0.0029     kept
-DLLx1 CLK->Q       L1 12, W0 2   16.8 %      -0.0096     -0.0083     -0.0089     kept
-DLLx1 D->Q         L4 42, W0 2   17.9 %      +0.0135     +0.0100     +0.0062     left out
-ICGx1 CLK->GCLK    L4 42, W1 6   12.2 %      +0.0070     +0.0086     +0.0043     kept
+DFFHQNx1 CLK->QN   L1 12, W1 6   8.1 %       +0.0045     +0.0045     +0.0045     kept
+DFFHQNx3 CLK->QN   L1 12, W0 2   15.1 %      -0.0084     -0.0084     -0.0084     kept
+SDFHx2 CLK->QN     L1 12, W0 2   16.5 %      -0.0091     +0.0087     -0.0045     kept
+DHLx2 CLK->Q       L1 12, W1 6   10.3 %      +0.0058     +0.0054     +0.0054     kept
+DHLx2 D->Q         L3 28, W1 6   10.7 %      -0.0060     -0.0062     -0.0042     kept
+DLLx1 CLK->Q       L1 12, W0 2   16.8 %      +0.0096     +0.0096     +0.0096     kept
+DLLx1 D->Q         L3 28, W0 2   10.2 %      -0.0054     -0.0054     -0.0049     kept
+ICGx1 CLK->GCLK    L3 28, W1 6   13.5 %      -0.0086     -0.0082     -0.0080     kept
+=================  ============  ==========  ==========  ==========  ==========  ===========
+
+=================  ============  ==========  ==========  ==========  ==========  ===========
+Arc, ``duty_nbti``  Aged points   Delay,      Prediction  Table read  Liberty     Result
+                   (stage)       share of    derate                  read
+                                 bound
+=================  ============  ==========  ==========  ==========  ==========  ===========
+DFFHQNx1 CLK->QN   L1 12, W0 2   15.8 %      -0.0085     -0.0079     +0.0029     kept
+DFFHQNx3 CLK->QN   L1 12, W0 2   11.8 %      -0.0064     -0.0064     -0.0064     kept
+SDFHx2 CLK->QN     L0 6, W0 2    17.6 %      +0.0097     +0.0097     +0.0097     kept
+DHLx2 CLK->Q       L1 12, W0 2   14.8 %      -0.0080     -0.0080     +0.0033     kept
+DHLx2 D->Q         L3 28, W0 2   17.5 %      -0.0095     -0.0095     -0.0032     kept
+DLLx1 CLK->Q       L1 12, W0 2   13.6 %      +0.0075     +0.0075     +0.0075     kept
+DLLx1 D->Q         L1 12, W0 2   12.4 %      -0.0092     -0.0092     -0.0092     kept
+ICGx1 CLK->GCLK    L3 28, W0 2   16.8 %      -0.0091     -0.0083     -0.0059     kept
+=================  ============  ==========  ==========  ==========  ==========  ===========
+
+=================  ============  ==========  ==========  ==========  ==========  ===========
+Arc, ``both_50mv``  Aged points   Delay,      Prediction  Table read  Liberty     Result
+                   (stage)       share of    derate                  read
+                                 bound
+=================  ============  ==========  ==========  ==========  ==========  ===========
+DFFHQNx1 CLK->QN   L3 28, W1 6   10.1 %      +0.0059     -0.0062     -0.0050     kept
+DFFHQNx3 CLK->QN   L3 28, W1 6   17.1 %      -0.0099     -0.0099     -0.0077     kept
+SDFHx2 CLK->QN     L3 28, W1 6   11.3 %      -0.0067     +0.0087     -0.0046     kept
+DHLx2 CLK->Q       L3 28, W1 6   16.0 %      -0.0093     -0.0093     -0.0056     kept
+DHLx2 D->Q         L3 28, W1 6   16.8 %      -0.0097     -0.0097     +0.0041     kept
+DLLx1 CLK->Q       L1 12, W0 2   16.7 %      -0.0095     -0.0094     -0.0094     kept
+DLLx1 D->Q         L4 42, W0 2   17.8 %      +0.0136     +0.0100     +0.0086     left out
+ICGx1 CLK->GCLK    L4 42, W1 6   11.8 %      +0.0070     +0.0071     -0.0059     kept
 =================  ============  ==========  ==========  ==========  ==========  ===========
 
 Every aged delay meets its bound of 5 % or 2 ps at every point, the largest
-error being 17.9 % of the bound, and every derate meets 0.01 at every scored
+error being 17.8 % of the bound, and every derate meets 0.01 at every scored
 point but the two DLLx1 D->Q points under ``both_50mv``. One arc is left
 out and stands on the pending list with its measured error:
 
 * DLLx1 D->Q under ``both_50mv``, whose rise prediction misses with no wire
-  after lumped stage 4 at 226.274 ps, by +0.0135 at 1.018 fF and +0.0108 at
+  after lumped stage 4 at 226.274 ps, by +0.0136 at 1.018 fF and +0.0108 at
   8.146 fF, interval centres between aged rows, where the ratio still bends
   in log slew. Its table reads meet 0.01. A further lumped stage cannot
   mend it, because every slew of the loads on both sides of those points is
   aged already (L3 and L4), and a gained index of the derate table takes the
   method's own aged value, which is what misses.
 
-ICGx1 CLK->GCLK meets every bound under every profile, and is written. Its
+ICGx1 CLK->GCLK meets every bound at every scored point under every
+profile, every grid point of its table included, and is written. Its
 measured alpha at 5 ps, 0.72 fF and 50 um lies above 1 (wire document,
 section 3.3) and stands on the pending list as an invariant of a written
 arc. Under ``static_nbti`` its derate table read with no wire at
 226.274 ps and 2.036 fF misses alone, by -0.0106, so the table gains the
-slew 226.274 ps (wire document, section 3.7) and then reads -0.0063 there.
+slew 226.274 ps (wire document, section 3.7).
 
-Both ``cravel-aged`` and ``cravel-aged-full`` end in SIGNOFF PASS. DFFHQNx3
-had a read miss alone between 100 and 200 um, so
-its derate table gained 150 um, and the set gained the points at 125 and
-175 um, where the table reads within 0.0094 of the direct derate.
+Both ``cravel-aged`` and ``cravel-aged-full`` end in SIGNOFF PASS. Under
+``eol_bti`` DFFHQNx3 had a read miss alone between 100 and 200 um, so its
+derate table gained 150 um, and the set gained the points at 125 and
+175 um, where the table reads within 0.0090 of the direct derate.
 
-The eleven named cases of the draw at 393f779 are all in the set of DHLx2.
-The table gives the project's own direct derate in ``make all`` on commit
-f4a67b9 beside the draw's, for the six cases where the draw gave one, and the
-result of each case. Eight of them missed with the earlier pair of aged
-lengths (up to -0.0190 on the prediction).
+The named cases are listed below with the project's direct derate under the
+profile of their file, beside the file's own where it gives one, and the
+result of each. The eleven cases of the draw at 393f779 are all in the set
+of DHLx2, and the ten cases of the predicted grid points lie in the first
+load column or the first load interval of their arcs. A scored case gives
+its prediction and table-read errors, and a case that its arc ages is exact.
 
-==================================  ===========  ===========  ===========================
-Case                                Project      Draw         Result
-==================================  ===========  ===========  ===========================
-dhlx2_clkq_rise_9ps_27ff_54um       1.12718      1.1274       ok
-dhlx2_dq_fall_184ps_78ff            1.13939      1.1394       ok
-dhlx2_dq_rise_184ps_78ff_44um       1.13501      1.1351       ok
-dhlx2_dq_rise_16ps_46ff_52um        1.12019      1.1202       ok
-dhlx2_dq_fall_73ps_60ff             1.11727      1.1173       ok
-dhlx2_dq_rise_20ps_46ff_25um        1.14545      1.1454       ok
-dhlx2_dq_rise_5ps_46ff_25um         1.14561                   ok
-dhlx2_clkq_rise_10ps_46ff_50um      1.12604                   ok
-dhlx2_dq_fall_80ps_92ff             1.10800                   aged at L3, exact
-dhlx2_dq_fall_160ps_92ff            1.12704                   aged at L3, exact
-dhlx2_dq_fall_80ps_46ff             1.12700                   ok
-==================================  ===========  ===========  ===========================
+==================================  ============  ===========  ===========  ===========================
+Case                                Profile       Project      File         Result
+==================================  ============  ===========  ===========  ===========================
+dhlx2_clkq_rise_9ps_27ff_54um       eol_bti       1.12727      1.1274       +0.0036, +0.0042
+dhlx2_dq_fall_184ps_78ff            eol_bti       1.13940      1.1394       +0.0017, +0.0019
+dhlx2_dq_rise_184ps_78ff_44um       eol_bti       1.13502      1.1351       -0.0016, -0.0005
+dhlx2_dq_rise_16ps_46ff_52um        eol_bti       1.12022      1.1202       +0.0027, +0.0033
+dhlx2_dq_fall_73ps_60ff             eol_bti       1.11730      1.1173       +0.0024, +0.0036
+dhlx2_dq_rise_20ps_46ff_25um        eol_bti       1.14543      1.1454       -0.0068, -0.0068
+dhlx2_dq_rise_5ps_46ff_25um         eol_bti       1.14559                   -0.0054, -0.0054
+dhlx2_clkq_rise_10ps_46ff_50um      eol_bti       1.12619                   +0.0032, +0.0032
+dhlx2_dq_fall_80ps_92ff             eol_bti       1.10803                   aged at L3, exact
+dhlx2_dq_fall_160ps_92ff            eol_bti       1.12705                   aged at L3, exact
+dhlx2_dq_fall_80ps_46ff             eol_bti       1.12702                   +0.0046, +0.0046
+dllx1_clkq_rise_160ps_072ff         eol_bti       1.18810                   aged at L3, exact
+dllx1_dq_rise_160ps_072ff           static_nbti   1.05266      1.0524       aged at L3, exact
+dllx1_clkq_rise_160ps_072ff_static  static_nbti   1.14729                   +0.0096, +0.0096
+icgx1_gclk_fall_20ps_072ff          duty_nbti     1.08136      1.0813       aged at L3, exact
+icgx1_gclk_fall_10ps_072ff          duty_nbti     1.07604                   aged at L3, exact
+icgx1_gclk_fall_20ps_144ff          duty_nbti     1.07602                   -0.0011, -0.0011
+icgx1_gclk_rise_20ps_072ff          duty_nbti     1.07998                   aged at L3, exact
+icgx1_gclk_fall_28ps_1ff            duty_nbti     1.08965                   +0.0021, +0.0005
+dhlx2_dq_fall_80ps_144ff            duty_nbti     1.12437      1.1245       aged at L3, exact
+dhlx2_dq_fall_160ps_144ff           duty_nbti     1.15565                   aged at L3, exact
+icgx1_gclk_rise_160ps_072ff_12um    both_50mv     1.35950      1.3595       -0.0025, -0.0025
+dllx1_dq_rise_160ps_072ff_12um      both_50mv     1.24273      1.2427       -0.0017, -0.0017
+==================================  ============  ===========  ===========  ===========================
 
-The two sets of direct runs agree within 0.00022. No draw was made off the
-set of this commit, so the set and the escalation still read the same
-points, and a draw at the next review must score the new pair of lengths
-and stage L4.
+The two sets of direct runs agree within 0.00026.
 
 4.3 Side states
 ---------------
@@ -825,11 +865,11 @@ measured states ran the whole method before. ICGx1 now counts 312 fresh
 passes and 484 in its aged build (its fresh passes included), against 577
 and 905 at a98d907, and SDFHx2 325 and 499 against 580 and 904.
 
-The verification set of the wire document, section 2.1, costs 96 aged
-passes for each carried side state and profile on a 7 x 7 grid (51 points
+The verification set of the wire document, section 2.1, costs 120 aged
+passes for each carried side state and profile on a 7 x 7 grid (75 points
 with no wire and 45 wired), of which the grid points that the last lumped
-stage ages serve the fit too, and 49 fresh passes off the fresh tables,
-which every profile shares. The plan's draft counted about 40 runs per
+stage ages serve the fit too, and 53 fresh passes off the fresh tables,
+which every profile shares. The named cases come on top. The plan's draft counted about 40 runs per
 carried state (finding R23). With one carried state per arc, the CI run
 simulates 1972 passes (1400 in ``make libs``, 366 for the profile case and
 206 in the fault copies, against 1821, 473 and 206 at a98d907), and took
@@ -920,11 +960,12 @@ both: its latch passes hold four measured edges and the longest input
 windows.
 
 The CI runs are listed below, each on a clean clone with an empty HOME and
-two cores, with the bench of 6ad5cc7 (DFFHQNx1_ASAP7_75t_R) measured on the
-same machine during or just after the run. The run of e0005cf shared the
-machine with ``make all`` on five other cores for its first 14 minutes, and
-its last stage read the placeholder pass list of that commit and failed, as
-it was meant to until the list was written from this run's ledger.
+two cores, with the bench of 6ad5cc7 (DFFHQNx1_ASAP7_75t_R) measured on
+one other core of the same machine every five minutes during the run. The
+run of e0005cf shared the machine with ``make all`` on five other cores for
+its first 14 minutes. The runs of e0005cf and 4e7c8db read a pass list
+older than their own, so their last stage failed as meant, and the list was
+written from their ledgers.
 
 ==================  ==============  ==============================  =============  ==========
 Commit              2-core time     Stages: unit, libs, checks,     6ad5cc7        Scaled to
@@ -933,49 +974,59 @@ Commit              2-core time     Stages: unit, libs, checks,     6ad5cc7     
 3c6de31, fixed      69 min 22 s     194, 1951, 1184, 833 (789) s    2.19 to        66 min
 step                                                                2.22 s
 e0005cf, paced      50 min 18 s     248, 1399, 734, 637 (605) s     1.538 s        68 min
+21356ba, paced      48 min 25 s     258, 1253, 700, 693 (654) s     1.896 s        53 min
+4e7c8db, every      24 min 9 s      103, 614, 361, 370 (352) s      0.756 s        66 min
+grid point scored
 ==================  ==============  ==============================  =============  ==========
 
 The bench of 3c6de31's run is its own, whose control is that of 6ad5cc7.
-The scaled time of e0005cf exceeds 60 minutes, so ``budget:ci`` stands on
-the pending list with it. The ledger of the same run shows that the two
-cores were busy for 93 % of the libraries stage and 86 % of the checks
-(2617 and 1255 ngspice seconds), so idle cores cost little, and the fault
-copies simulated 216 passes in 605 s.
+The bench of the last two runs is the mean of ten and of six runs, from
+1.49 to 2.26 s and from 0.588 to 1.124 s, so one machine moves by up to a
+factor of two within a run, and the scaled figure carries that spread. The
+set of 4e7c8db scores every grid point, which adds 336 passes to the 2837 of
+e0005cf (section 4.6), 12 % by count and 2016 ngspice seconds in all. The
+scaled time of 4e7c8db exceeds 60 minutes, so ``budget:ci`` stands on the
+pending list with it. In that run the two cores were busy for 96 % of the
+libraries stage and 88 % of the checks (1183 and 634 ngspice seconds), and
+the fault copies simulated 250 aged passes.
 
 4.6 Pass list
 -------------
 
-Every pass that the 2-core ``.ci/run`` of commit e0005cf simulated is
+Every pass that the 2-core ``.ci/run`` of commit 4e7c8db simulated is
 counted below by stage and purpose from its ledger, with the ngspice
 seconds. The committed list ``tests/cases/ci/passes.tsv`` holds these counts
 (the check stage's aged passes one higher, for the race of
 ``check-concurrent``), and the ``passes`` stage fails on any count above it.
 The unit stage runs the integration tests, the checks stage's aged passes
 are those of the ``both_50mv`` profile case and the two ``check-concurrent``
-processes, and the signoff stage's are those of the fault copies, which
-found every fresh pass in their copied cache.
+processes, and its fresh ones those of the 12.5 um length that ICGx1
+CLK->GCLK gains under ``both_50mv``, with the centres of its two new
+intervals. The signoff stage's are those of the
+fault copies, which found every fresh pass in their copied cache.
 
 =======  ================================  ======  ==============
 Stage    Purpose                           Passes  ngspice s
 =======  ================================  ======  ==============
-unit     bench fresh                       1       0.7
-unit     check capacitance                 8       19.4
-unit     check capacitance rc-capacitance  8       34.1
-unit     path simulate                     2       10.2
-libs     cell fresh                        1064    1652.6
-libs     cell aged                         711     946.4
-libs     cell capacitance                  15      17.7
-checks   cell aged                         578     816.9
-checks   check settle fresh                163     267.3
-checks   check zero-shift aged             32      53.5
-checks   check capacitance rc-capacitance  15      84.9
-checks   check gate-offset                 14      8.8
-checks   check wire-model ladder           4       0.6
-checks   check wire-path fresh             2       1.5
-checks   path simulate                     4       21.3
-signoff  cell aged                         206     271.1
-signoff  check gate-offset aged            1       0.5
-signoff  check wire-path fresh             1       1.3
-signoff  path simulate                     8       51.0
-Total                                      2837    4259.6
+unit     bench fresh                       1       0.2
+unit     check capacitance                 8       7.3
+unit     check capacitance rc-capacitance  8       11.1
+unit     path simulate                     2       3.3
+libs     cell fresh                        1078    750.3
+libs     cell aged                         826     425.0
+libs     cell capacitance                  15      8.0
+checks   cell aged                         683     434.9
+checks   cell fresh                        58      17.1
+checks   check settle fresh                163     112.4
+checks   check zero-shift aged             32      25.1
+checks   check capacitance rc-capacitance  15      33.0
+checks   check gate-offset                 14      3.4
+checks   check wire-model ladder           4       0.4
+checks   check wire-path fresh             2       0.8
+checks   path simulate                     4       7.1
+signoff  cell aged                         250     151.7
+signoff  check gate-offset aged            1       0.9
+signoff  check wire-path fresh             1       0.7
+signoff  path simulate                     8       23.7
+Total                                      3173    2016.4
 =======  ================================  ======  ==============

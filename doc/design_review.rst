@@ -42,7 +42,8 @@ Rows S1 and S2 of that review concern the constraints, which are not built
 yet. The paced step control, the saved vectors, the pass ledger and the
 budget rule change the plan's section 9, and one more fresh reviewer, given
 the requirements, the plan and that change, found the cases in rows P1 to
-P8.
+P8. Row G1 comes from one fresh reviewer of the change that scores the
+smallest load columns.
 
 .. list-table::
    :header-rows: 1
@@ -817,3 +818,9 @@ P8.
        the template text.
      - ``deck`` unit test
        ``settle_twin_hashes_apart_and_normal_passes_keep_their_hash``.
+   * - G1
+     - Predicted grid points of load columns 2 and 4 off the middle row
+       stayed unscored.
+     - medium
+     - The set scores every grid point.
+     - ``flow`` unit test ``verification_set_reaches_every_interval``.

@@ -189,11 +189,11 @@ aged-to-fresh ratio still bends in log load at large slews, between the
 middle and the last load and between the first two loads (DLLx1 D->Q rise
 under ``both_50mv`` at 320 ps and 23.04 fF: +0.0208 after L3, and ICGx1 fall
 under ``eol_bti`` at 226.274 ps and 2.036 fF: -0.0104). It ages points of the
-first list and the second and second-to-last load columns of the set,
-which are then not scored, and the interval centres around them still are.
-The first two load columns and the first load interval are scored at every
-slew, because the ratio bends in log slew at the smallest loads, and a miss
-there drives the escalation to stage L3 or L4.
+first list and of the grid group, which are then not scored, and the
+interval centres around them still are. Every grid point that no stage
+ages is scored, and so is the first load interval at every slew, because
+the ratio bends in log slew at the smallest loads, where a miss drives the
+escalation to stage L3 or L4.
 
 2 Checks
 ========
@@ -231,8 +231,9 @@ check-rebuild         ``make -B libs`` after a build simulates no pass     0 pas
 The aged tables and the derate table are proven at a fixed set of unseen
 points per arc, each simulated fresh and aged. The set is derived from the
 index lines of the arc's own grid and from the wire grid, so it reaches
-every interval of every axis on both load grids. Its groups are listed
-below for a 7 x 7 grid and the wire grid 0, 25, 50, 100 and 200 um.
+every interval of every axis and every grid point on both load grids. Its
+groups are listed below for a 7 x 7 grid and the wire grid 0, 25, 50, 100
+and 200 um.
 
 =========  ==============================================================  ========
 Group      Points                                                          Count
@@ -241,11 +242,11 @@ centre     log centre of slew interval i with load interval i and with     24
            load interval 5 - i, and the centre of every slew interval
            in the first and in the last load interval and of every load
            interval in the last slew interval (intervals 0 to 5)
-grid       every grid point of the middle row (40 ps), the middle column,  37
-           the first two and the last two load columns
+grid       every grid point of the table                                   49
 wire       12.5, 25, 37.5, 50, 75, 100, 150 and 200 um, at the smallest    32
            and middle slew, on the second and second-largest load index
-first      the first list of unseen points (below)                         19
+first      the first list of unseen points (below), whose four inner       15
+           grid points run in the grid group
 case       every point of the case files that the Makefile names           as given
            (``POINTS``), named by its case
 gained     the centres of the two intervals that a gained wire length      8, and 2
@@ -293,47 +294,72 @@ Liberty     at no wire, the aged over the fresh Liberty table, each      a gaine
             alone against the delay bound
 ==========  ===========================================================  =================
 
-A case file holds the points that a draw of random points off every fixed
-list found missing, with the profile of the draw, and each point with its
-cell, arc, edge, slew, load, wire length and, where the draw gave one, its
-own direct derate. Its points join the set under every profile. A file that is
+A case file holds points found missing off the fixed groups, by a draw of
+random points or by direct runs at written values that the set did not
+score, with the profile under which they missed, and each point with its
+cell, arc, edge, slew, load, wire length and, where those runs gave one,
+their direct derate. Its points join the set under every profile. A file that is
 missing, that does not parse, that holds a value out of range or a name
 twice, or that names a cell with no cell file or an arc its cell lacks,
-stops the build before anything is written. Under the draw's profile the
-report of each cell gives the project's direct derate beside the draw's.
+stops the build before anything is written. Under the file's profile the
+report of each cell gives the project's direct derate beside the file's.
 
 3 Measured figures
 ==================
 
-The figures of sections 3.1 to 3.3 come from ``make all`` on a clean clone
-of commit f4a67b9 with an empty cache, run on 8 cores, those of section 3.5
-from the same build run again under the ``both_50mv`` case, and those of
-section 3.4 from ``make libs`` and ``make checks`` on commit 7eb1ee7, run on
-8 cores. The simulated figures do not depend on the number of cores. The
-figures of the other cells are given in the characterisation document,
-section 4.2.
+The figures of sections 3.1, 3.2, 3.3 and 3.7 come from ``make all`` on
+commit 4e7c8db, run on 6 cores, which builds the six cells under
+``eol_bti``, ``static_nbti`` and ``duty_nbti``. Those of section 3.5 come
+from the ``check-profile-cases`` step of the same build, which builds the
+six cells under the ``both_50mv`` case. The figures of section 3.4 come from
+``make libs`` and ``make checks`` on commit 7eb1ee7, run on 8 cores, and
+section 3.6 refers to the characterisation document. The simulated
+figures do not depend on the number of cores. The figures of the other
+cells are given in the characterisation document, section 4.2.
 
 3.1 Surrogate at the verification set
 -------------------------------------
 
 The worst errors of DFFHQNx1_ASAP7_75t_R CLK->QN under the ``eol_bti``
 profile (PMOS 50 mV, NMOS 25 mV) over its verification set are listed
-below, 44 points with no wire and 45 wired at the last stage. The delay
-error is given as a share of its bound, the larger of 5 % and 2 ps.
+below. The last stages leave 66 points with no wire and 45 wired to be
+scored, each on both edges. The delay error is given as a share of its
+bound, the larger of 5 % and 2 ps.
 
 =====  =========================================  ==========================================
 Edge   Worst aged delay error                     Worst derate error
 =====  =========================================  ==========================================
-rise   +0.48 ps, 10.0 % of the bound,             +0.0059 at (113.137 ps, 2.036 fF, 0 um)
-       at (113.137 ps, 2.036 fF, 0 um)
-fall   +0.52 ps, 9.6 % of the bound,              -0.0055 at (14.142 ps, 2.036 fF, 0 um)
-       at (80 ps, 5.76 fF, 0 um)
+rise   +0.48 ps, 10.9 % of the bound,             +0.0064 at (113.137 ps, 1.018 fF, 0 um)
+       at (113.137 ps, 1.018 fF, 0 um)
+fall   +0.44 ps, 11.2 % of the bound,             +0.0065 at (80 ps, 0.72 fF, 0 um)
+       at (80 ps, 0.72 fF, 0 um)
 =====  =========================================  ==========================================
 
 The derate table read at the same points differs from the direct derate by
-0.0057 at most, and the aged over the fresh Liberty read by the same. Over
-the whole table the derate runs from 1.0434 (fall, 200 um) to 1.1934, and
-alpha from 0.420 at 200 um to 0.923 at 25 um.
+0.0065 at most, and the aged over the fresh Liberty read by the same, both
+at the grid point of the fall edge at 80 ps and 0.72 fF. Over the whole
+table the derate runs from 1.0434 (fall, 200 um) to 1.1934, and alpha from
+0.420 at 200 um to 0.923 at 25 um.
+
+The smallest load with a wire was scored once in a probe, ``make all`` on
+a copy of commit d1fd19a whose wire group also held 20 and 160 ps at the
+smallest load (0.72 fF, or 1.44 fF on the 92.16 fF grid) at all eight
+lengths from 12.5 to 200 um, 256 scores per profile over the eight arcs,
+each edge counted. Under the committed profiles none missed, and the lumped
+and wire stages were those of the committed build. The worst prediction
+derate error was +0.0089 (DLLx1 CLK->Q rise at 160 ps, 0.72 fF and 37.5 um,
+under ``static_nbti``), and the worst table read +0.0092 (ICGx1 CLK->GCLK
+fall at 160 ps, 0.72 fF and 12.5 um, under ``eol_bti``). Under
+``both_50mv`` the derate table read at 160 ps, 0.72 fF and 12.5 um, the mean
+of its 0 and 25 um rows, missed on the rise of ICGx1 CLK->GCLK (1.37211
+against the direct 1.35950, +0.0126) and of DLLx1 D->Q (1.25570 against
+1.24273, +0.0130). These two points are named cases of the set, so every
+build scores them, and under ``both_50mv`` both derate tables gain 12.5 um
+and then read within 0.0025 there. The other places of the probe are not in
+the committed set, because they would cost every arc and carried state
+16 more aged passes under each profile and 8 more fresh passes (at 12.5,
+37.5, 75 and 150 um, since the other lengths take their fresh delay from the
+wired table).
 
 3.2 Aged points
 ---------------
@@ -345,27 +371,39 @@ each edge counted.
 =====  ============  ======================  ======================================
 Stage  Aged points   Points missing          Worst derate error
 =====  ============  ======================  ======================================
-L0     6             24 of 98                +0.0213 (rise, 40 ps, 0.72 fF)
-L1     12            0 of 88                 +0.0059 (rise, 113.137 ps, 2.036 fF)
+L0     6             46 of 142               +0.0218 (rise, 56.569 ps, 1.018 fF)
+L1     12            0 of 132                +0.0065 (fall, 80 ps, 0.72 fF)
 W0     2             10 of 90                -0.0160 (rise, 10 ps, 46.08 fF, 75 um)
 W1     6             0 of 90                 +0.0052 (rise, 5 ps, 23.04 fF, 50 um)
 =====  ============  ======================  ======================================
 
 The arc therefore costs 18 aged passes per profile (12 lumped and 6 wired,
 each giving both output edges), against 245 for a brute-force aged table of
-7 slews, 7 loads and 5 lengths. The verification set runs 96 aged passes,
-of which the 7 that stage L1 ages serve the fit too, and 49 fresh passes
-off the fresh tables, which every profile shares.
+7 slews, 7 loads and 5 lengths.
+
+The verification set of the arc holds 120 points: 24 centres, 49 grid
+points, 32 wire points and the 15 points of the first list that the grid
+group does not hold. Each point is one aged pass per carried state and
+profile, which gives both edges, so the set runs 120 aged passes, of which
+the 9 grid points that stage L1 ages serve the fit too. A fresh pass is
+needed only off the fresh tables. The 49 grid points, the 16 wire points at
+25, 50, 100 and 200 um, and the two wired points of the first list at
+200 um on a grid slew and load (20 ps with 2.88 fF, 10 ps with 46.08 fF)
+take their fresh delay from the fresh lumped and wired tables. That leaves
+53 fresh passes, which every profile shares. The cell report under
+``eol_bti`` counts 471 passes, which are the 289 of the fresh library,
+these 53 fresh passes and 129 aged ones (18 for the fit and 111 for the
+set).
 
 3.3 Alpha
 ---------
 
 Alpha from its closed form agrees with the ratio of the two path slowdowns to
-4e-16 at worst. The measured alpha is the ratio of the simulated wire-path
+4.4e-16 at worst. The measured alpha is the ratio of the simulated wire-path
 and logic-path slowdowns, (d' - d) / d' with the wire over the same at the
 load alone, as the reference's equations 2 and 3 take them. The table gives
 it at every aged wire point of every arc under ``eol_bti``, beside alpha by
-its closed form at the same point, from ``make all`` on commit 9f8854f. The
+its closed form at the same point, from ``make all`` on commit 4e7c8db. The
 measured alpha of an edge whose logic path slows by no more than the
 half-step tolerance is reported as undefined, and none is here.
 
@@ -373,42 +411,42 @@ half-step tolerance is reported as undefined, and none is here.
 Arc                 Load       Length    Rise        Rise        Fall        Fall
                     (fF)       (um)      measured    formula     measured    formula
 ==================  =========  ========  ==========  ==========  ==========  ==========
-DFFHQNx1 CLK->QN    0.72       50        0.9258      0.8509      0.7964      0.8231
-DFFHQNx1 CLK->QN    0.72       200       0.7232      0.5916      0.4743      0.5275
-DFFHQNx1 CLK->QN    5.76       50        0.9388      0.8094      0.8328      0.7689
-DFFHQNx1 CLK->QN    5.76       200       0.7116      0.5640      0.4941      0.4992
-DFFHQNx1 CLK->QN    46.08      50        0.8930      0.7625      0.8680      0.7118
-DFFHQNx1 CLK->QN    46.08      200       0.5681      0.4848      0.4478      0.4199
-DFFHQNx3 CLK->QN    1.44       50        0.9669      0.6811      0.9599      0.6837
-DFFHQNx3 CLK->QN    1.44       200       0.5153      0.2880      0.4832      0.2592
-SDFHx2 CLK->QN      1.44       50        0.9065      0.7607      0.8590      0.7484
-SDFHx2 CLK->QN      1.44       200       0.5905      0.4192      0.4836      0.3654
-SDFHx2 CLK->QN      11.52      50        0.8917      0.6697      0.8611      0.6294
-SDFHx2 CLK->QN      11.52      200       0.5294      0.3723      0.4451      0.3153
-SDFHx2 CLK->QN      92.16      50        0.7691      0.6076      0.7467      0.5440
-SDFHx2 CLK->QN      92.16      200       0.3045      0.3003      0.2747      0.2484
-DHLx2 CLK->Q        1.44       50        0.9380      0.7309      0.8124      0.6957
-DHLx2 CLK->Q        1.44       200       0.5826      0.4167      0.3802      0.3558
-DHLx2 CLK->Q        11.52      50        0.8791      0.6562      0.8088      0.5998
-DHLx2 CLK->Q        11.52      200       0.4861      0.3730      0.3522      0.3127
-DHLx2 CLK->Q        92.16      50        0.7408      0.6080      0.6843      0.5433
-DHLx2 CLK->Q        92.16      200       0.2698      0.3006      0.2141      0.2480
-DHLx2 D->Q          1.44       50        0.9646      0.7311      0.7647      0.6950
-DHLx2 D->Q          1.44       200       0.5835      0.4167      0.3327      0.3562
-DHLx2 D->Q          11.52      50        0.8627      0.6558      0.7839      0.6010
-DHLx2 D->Q          11.52      200       0.4577      0.3733      0.3222      0.3125
-DHLx2 D->Q          92.16      50        0.7265      0.6080      0.6729      0.5434
-DHLx2 D->Q          92.16      200       0.2516      0.3006      0.2023      0.2480
-DLLx1 CLK->Q        0.72       50        0.8485      0.7891      0.7135      0.7556
-DLLx1 CLK->Q        0.72       200       0.5202      0.4944      0.3171      0.4434
-DLLx1 D->Q          0.72       50        0.9100      0.7887      0.6348      0.7563
-DLLx1 D->Q          0.72       200       0.5738      0.4947      0.2626      0.4428
-ICGx1 CLK->GCLK     0.72       50        1.0364      0.8454      0.6545      0.8084
-ICGx1 CLK->GCLK     0.72       200       0.7889      0.5909      0.3801      0.5268
-ICGx1 CLK->GCLK     5.76       50        0.9321      0.8086      0.8000      0.7643
-ICGx1 CLK->GCLK     5.76       200       0.6812      0.5633      0.4601      0.4985
-ICGx1 CLK->GCLK     46.08      50        0.8726      0.7621      0.8432      0.7115
-ICGx1 CLK->GCLK     46.08      200       0.5273      0.4842      0.3804      0.4196
+DFFHQNx1 CLK->QN    0.72       50        0.9263      0.8508      0.7965      0.8229
+DFFHQNx1 CLK->QN    0.72       200       0.7234      0.5916      0.4745      0.5274
+DFFHQNx1 CLK->QN    5.76       50        0.9386      0.8095      0.8323      0.7690
+DFFHQNx1 CLK->QN    5.76       200       0.7114      0.5640      0.4940      0.4992
+DFFHQNx1 CLK->QN    46.08      50        0.8931      0.7625      0.8683      0.7118
+DFFHQNx1 CLK->QN    46.08      200       0.5681      0.4848      0.4479      0.4200
+DFFHQNx3 CLK->QN    1.44       50        0.9676      0.6813      0.9605      0.6840
+DFFHQNx3 CLK->QN    1.44       200       0.5161      0.2880      0.4836      0.2593
+SDFHx2 CLK->QN      1.44       50        0.9068      0.7612      0.8595      0.7489
+SDFHx2 CLK->QN      1.44       200       0.5908      0.4194      0.4838      0.3656
+SDFHx2 CLK->QN      11.52      50        0.8915      0.6693      0.8616      0.6289
+SDFHx2 CLK->QN      11.52      200       0.5295      0.3722      0.4450      0.3153
+SDFHx2 CLK->QN      92.16      50        0.7692      0.6076      0.7467      0.5440
+SDFHx2 CLK->QN      92.16      200       0.3046      0.3003      0.2747      0.2484
+DHLx2 CLK->Q        1.44       50        0.9396      0.7309      0.8137      0.6958
+DHLx2 CLK->Q        1.44       200       0.5829      0.4168      0.3804      0.3559
+DHLx2 CLK->Q        11.52      50        0.8787      0.6563      0.8073      0.5996
+DHLx2 CLK->Q        11.52      200       0.4861      0.3730      0.3515      0.3127
+DHLx2 CLK->Q        92.16      50        0.7409      0.6080      0.6850      0.5433
+DHLx2 CLK->Q        92.16      200       0.2700      0.3006      0.2141      0.2480
+DHLx2 D->Q          1.44       50        0.9634      0.7311      0.7669      0.6944
+DHLx2 D->Q          1.44       200       0.5831      0.4167      0.3333      0.3563
+DHLx2 D->Q          11.52      50        0.8635      0.6557      0.7831      0.6008
+DHLx2 D->Q          11.52      200       0.4578      0.3734      0.3218      0.3125
+DHLx2 D->Q          92.16      50        0.7266      0.6080      0.6735      0.5434
+DHLx2 D->Q          92.16      200       0.2516      0.3006      0.2025      0.2480
+DLLx1 CLK->Q        0.72       50        0.8499      0.7892      0.7161      0.7558
+DLLx1 CLK->Q        0.72       200       0.5212      0.4945      0.3186      0.4435
+DLLx1 D->Q          0.72       50        0.9124      0.7891      0.6367      0.7563
+DLLx1 D->Q          0.72       200       0.5760      0.4946      0.2644      0.4430
+ICGx1 CLK->GCLK     0.72       50        1.0397      0.8458      0.6577      0.8087
+ICGx1 CLK->GCLK     0.72       200       0.7898      0.5909      0.3809      0.5269
+ICGx1 CLK->GCLK     5.76       50        0.9308      0.8086      0.7939      0.7642
+ICGx1 CLK->GCLK     5.76       200       0.6797      0.5633      0.4562      0.4986
+ICGx1 CLK->GCLK     46.08      50        0.8726      0.7620      0.8421      0.7115
+ICGx1 CLK->GCLK     46.08      200       0.5274      0.4842      0.3805      0.4196
 ==================  =========  ========  ==========  ==========  ==========  ==========
 
 The two are not expected to agree. The closed form describes a driver that
@@ -422,7 +460,7 @@ The fall at the smallest load sits below the formula on DFFHQNx1, DLLx1
 and ICGx1, by up to 0.18 (DLLx1 D->Q at 200 um).
 
 One point lies outside (0, 1]: the ICGx1 rise at 5 ps, 0.72 fF and 50 um,
-at 1.0364 (1.0265 under ``static_nbti`` and 1.0177 under ``duty_nbti``).
+at 1.0397 (1.0308 under ``static_nbti`` and 1.0219 under ``duty_nbti``).
 There the 8.7 fF of the wire slows the aged clock gate more, in share, than
 its 0.72 fF load alone does, as a cell whose internal stages age less than
 its output stage can. That is a departure from the reference's model and not an
@@ -454,13 +492,10 @@ included.
 
 The profile ``both_50mv`` (both shifts 50 mV) is built in CI as a test case
 for every cell of the sample, with the verification set of section 2.1, and
-was built for the six cells on the ``make all`` build above (ICGx1 on commit
-9f8854f). The worst
-prediction and table-read errors over the set are listed below. Every arc
-meets its bounds but DLLx1 D->Q, which misses with no wire after lumped
-stage 4 and stands on the pending list. With the earlier pair of aged
-lengths, both DHLx2 arcs, SDFHx2 and DFFHQNx3 missed at 46.08 fF below
-100 um (to -0.0237).
+``make all`` builds it for the six cells in its ``check-profile-cases``
+step. The worst prediction and table-read errors over the set are listed
+below. Every arc meets its bounds but DLLx1 D->Q, which misses with no wire
+after lumped stage 4 and stands on the pending list.
 
 ================  ===========================================  ===========================================  ========
 Arc               Worst prediction derate error                Worst table read                             Result
@@ -468,64 +503,34 @@ Arc               Worst prediction derate error                Worst table read 
 DFFHQNx1 CLK->QN  +0.0059 (fall, 5 ps, 23.04 fF, 50 um)        -0.0062 (fall, 226.274 ps, 2.036 fF, 0 um)   kept
 DFFHQNx3 CLK->QN  -0.0099 (fall, 40 ps, 46.08 fF, 25 um)       -0.0099 (fall, 40 ps, 46.08 fF, 25 um)       kept
 SDFHx2 CLK->QN    -0.0067 (fall, 40 ps, 46.08 fF, 25 um)       +0.0087 (fall, 10 ps, 92.16 fF, 150 um)      kept
-DHLx2 CLK->Q      -0.0094 (fall, 5 ps, 46.08 fF, 25 um)        -0.0094 (fall, 5 ps, 46.08 fF, 25 um)        kept
-DHLx2 D->Q        -0.0099 (fall, 5 ps, 46.08 fF, 25 um)        -0.0099 (fall, 5 ps, 46.08 fF, 25 um)        kept
-DLLx1 CLK->Q      -0.0096 (fall, 113.137 ps, 2.036 fF, 0 um)   -0.0083 (fall, 113.137 ps, 2.036 fF, 0 um)   kept
-DLLx1 D->Q        +0.0135 (rise, 226.274 ps, 1.018 fF, 0 um)   +0.0100 (rise, 226.274 ps, 16.292 fF, 0 um)  left out
-ICGx1 CLK->GCLK   +0.0070 (fall, 5 ps, 23.04 fF, 50 um)        +0.0086 (rise, 40 ps, 1.44 fF, 12.5 um)      kept
+DHLx2 CLK->Q      -0.0093 (fall, 5 ps, 46.08 fF, 25 um)        -0.0093 (fall, 5 ps, 46.08 fF, 25 um)        kept
+DHLx2 D->Q        -0.0097 (fall, 5 ps, 46.08 fF, 25 um)        -0.0097 (fall, 5 ps, 46.08 fF, 25 um)        kept
+DLLx1 CLK->Q      -0.0095 (fall, 113.137 ps, 2.036 fF, 0 um)   -0.0094 (fall, 80 ps, 1.44 fF, 0 um)         kept
+DLLx1 D->Q        +0.0136 (rise, 226.274 ps, 1.018 fF, 0 um)   +0.0100 (rise, 226.274 ps, 16.292 fF, 0 um)  left out
+ICGx1 CLK->GCLK   +0.0070 (rise, 28 ps, 1 fF, 0 um)            +0.0071 (rise, 40 ps, 1.44 fF, 6.25 um)      kept
 ================  ===========================================  ===========================================  ========
 
 The same shifts are what the PMOS-to-NMOS fault writes, so that fault is
 caught by the gate-offset check alone. The wired DHLx2 and DFFHQNx3 points
-at 25 um come close to the bound (-0.0099). ``make all`` runs
-``check-profile-cases`` on the six cells, and on commit 9f8854f it found
-DLLx1 D->Q missing by the same +0.0135 and +0.0108, and ICGx1, whose drive
-value changed there, at the figures of its row.
+at 25 um come close to the bound (to -0.0099). DLLx1 D->Q misses at two
+centres, both on the rise at 226.274 ps with no wire, by +0.0136 at
+1.018 fF and by +0.0108 at 8.146 fF.
 
 3.6 Time
 --------
 
-The stages of ``.ci/run`` on a clean clone of commit e1b70f7, on 2 cores
-with an empty HOME, are listed below. Paired benches ran on two other cores
-of the machine for the first 12 minutes of the run.
-
-=================  ==========  ==================================================
-Stage              Time        Work
-=================  ==========  ==================================================
-``make unit``      73 s        cargo build, 237 unit tests and 4 tests of the
-                               binary
-``make libs``      577 s       289 fresh passes on DFFHQNx1 and on DHLx2 and 312
-                               on ICGx1 (one carried state of three), then 156,
-                               182 and 172 aged and verification passes, 1400
-                               in all
-``make checks``    196 s       every check, with the 366 passes of the
-                               ``both_50mv`` case and the aged passes of the
-                               zero-shift check
-``make signoff``   194 s       both runs, of which 186 s for 7 fault copies
-``make pending``   0 s         the pending list printed and read
-Whole run          1040 s      17 min 20 s
-=================  ==========  ==================================================
-
-The fault copies are the three wrong-sign entries, the PMOS-to-NMOS entry on
-the gate-offset check, the C_W / 2 entry on the alpha check and two
-wire-resistance entries. The gate-offset entries build nothing, because the
-check runs its own passes through the cache and simulates only its aged
-ones again. The alpha entry runs the alpha check on DFFHQNx1 alone, whose
-passes the patch does not change. The wrong-sign entries on the invariant
-and on the library build DFFHQNx1 under the patched sign, 103 aged and
-verification passes each. The wire-resistance fault rebuilds only the crate
-and runs the wire checks, which simulate the four bare ladders and one
-wired pass of each cell again.
+The stages of ``.ci/run``, its bench figures and its passes by stage and
+purpose are given in the characterisation document, sections 4.5 and 4.6.
 
 3.7 Gained slew
 ---------------
 
-The figures below come from ``make all`` on commit 9f8854f. Under
-``static_nbti`` the derate table of ICGx1 CLK->GCLK read 1.24343 on the fall
-edge at 226.274 ps, 2.036 fF and no wire, against the direct 1.25401
-(-0.0106), while the method's prediction there missed by -0.0082 only. The
-point lies off the grid in both axes. Its candidate reads were 1.24774 with
-the slew 226.274 ps and 1.24147 with the load 2.036 fF, so the table gained
+The figures below come from ``make all`` on commit 4e7c8db. Under
+``static_nbti`` the derate table of ICGx1 CLK->GCLK read 1.24342 on the fall
+edge at 226.274 ps, 2.036 fF and no wire, against the direct 1.25402
+(-0.0106), while the method's prediction there missed by -0.0083 only. The
+point lies off the grid in both axes. Its candidate reads were 1.24773 with
+the slew 226.274 ps and 1.24146 with the load 2.036 fF, so the table gained
 the slew, and its read after the gain is the candidate read. The table
 gives the errors against the direct derate on the fall edge at the gained
 slew and at the two new centres, each with no wire.
@@ -534,21 +539,21 @@ slew and at the two new centres, each with no wire.
 Point                  Direct         Prediction  Table read   Table read
                        derate                     before       after
 =====================  =============  ==========  ===========  ===========
-226.274 ps, 2.036 fF   1.25401        -0.00824    -0.01058     -0.00627
-190.273 ps, 2.036 fF   1.24096        -0.00773    not in set   -0.00687
-269.087 ps, 2.036 fF   1.26683        -0.00853    not in set   -0.00761
+226.274 ps, 2.036 fF   1.25402        -0.00826    -0.01060     -0.00629
+190.273 ps, 2.036 fF   1.24098        -0.00775    not in set   -0.00690
+269.087 ps, 2.036 fF   1.26685        -0.00856    not in set   -0.00764
 =====================  =============  ==========  ===========  ===========
 
-After the gain the arc meets every bound at its 76 scored points with no wire
-and 90 wired, each edge counted. The worst table read is -0.0082 (fall,
-113.137 ps, 2.036 fF) and the worst Liberty read -0.0079 (fall, 226.274 ps,
-2.036 fF). The aged Liberty read at the point had met its bounds before the
-gain, so the Liberty kept its grid. The gain adds 39 passes to the 484 of the
-cell (523 in its report): 37 fresh, for the new slew at the 7 loads and
+After the gain the arc meets every bound at its 114 scored points with no
+wire and 92 wired, each edge counted. The worst table read is -0.0082 (fall,
+113.137 ps, 2.036 fF) and the worst Liberty read -0.0080 (fall, 320 ps,
+2.88 fF). The aged Liberty read at the point had met its bounds before the
+gain, so the Liberty kept its grid. The gain adds 39 passes to the 510 of the
+cell (549 in its report): 37 fresh, for the new slew at the 7 loads and
 5 lengths and for the two centres, and 2 aged, for the two centres. The arc
 is written under both CI profiles. Under ``eol_bti`` and ``duty_nbti`` no
 read missed, and nothing was gained. The same figures at the earlier drive
-value of 3 kohm (``make libs`` on commit d15388c) differed by 0.00003 at
+value of 3 kohm (``make libs`` on commit d15388c) differed by 0.00001 at
 most.
 
 The Liberty gain was not reached in that run. A trial on a copy of commit
