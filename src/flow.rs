@@ -449,7 +449,7 @@ pub fn verification_set(slews: &[f64], loads: &[f64], lengths: &[f64], cases: &[
         set.add_lumped(slew_centres[i], load_centres[last - i], "centre");
     }
     // The ratio bends in slew at the smallest loads, so the first load
-    // interval and the first two load columns are scored at every slew.
+    // interval is scored at every slew.
     for i in 0..=last {
         set.add_lumped(slew_centres[i], load_centres[0], "centre");
         set.add_lumped(slew_centres[i], load_centres[last], "centre");
