@@ -69,6 +69,7 @@ all:
 	mkdir -p $(FULL) build/cache
 	ln -sfn ../cache $(FULL)/cache
 	$(MAKE) --no-print-directory libs BUILD=$(FULL) CELLS="$(FULL_CELLS)" PROFILES="$(FULL_PROFILES)"
+	$(CRAVEL) check misses --pending signoff/pending --corner $(CORNER) $(FULL_PROFILES:%=$(FULL)/misses/cravel_$(CORNER)_%.txt)
 	$(MAKE) --no-print-directory check-control check-capacitance check-gate-offset check-settle BUILD=$(FULL) CELLS="$(FULL_CELLS)"
 	$(MAKE) --no-print-directory check-profile-cases BUILD=$(FULL) CELLS="$(FULL_CELLS)"
 	$(MAKE) --no-print-directory signoff-full

@@ -1340,9 +1340,15 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         }
     }
 
-    // Measured alpha at the aged wire points
+    // Measured alpha at the aged wire points, and at 25 um on the first
+    let mut alpha_points = wire_points.clone();
+    if plan.lengths.contains(&25.0) && !alpha_points.contains(&(0, 0, 25.0)) {
+        alpha_points.push((0, 0, 25.0));
+    }
+    let wanted: Vec<Point> = alpha_points.iter().map(|&(i, j, length)| Point::new(slews[i], loads[j], length, true)).collect();
+    memo.need(&wanted)?;
     let mut measured_alpha = Vec::new();
-    for &(i, j, length) in &wire_points {
+    for &(i, j, length) in &alpha_points {
         for edge in Edge::BOTH {
             let fresh_wire = delay(memo, &Point::new(slews[i], loads[j], length, false), edge)?;
             let aged_wire = delay(memo, &Point::new(slews[i], loads[j], length, true), edge)?;
