@@ -1340,15 +1340,12 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         }
     }
 
-    // Measured alpha at the aged wire points, and at 25 um on the first
-    let mut alpha_points = wire_points.clone();
-    if plan.lengths.contains(&25.0) && !alpha_points.contains(&(0, 0, 25.0)) {
-        alpha_points.push((0, 0, 25.0));
-    }
-    let wanted: Vec<Point> = alpha_points.iter().map(|&(i, j, length)| Point::new(slews[i], loads[j], length, true)).collect();
+    // Measured alpha at every written length of the aged wire places
+    let alpha_places = alpha_points(&wire_points, &plan.lengths);
+    let wanted: Vec<Point> = alpha_places.iter().map(|&(i, j, length)| Point::new(slews[i], loads[j], length, true)).collect();
     memo.need(&wanted)?;
     let mut measured_alpha = Vec::new();
-    for &(i, j, length) in &alpha_points {
+    for &(i, j, length) in &alpha_places {
         for edge in Edge::BOTH {
             let fresh_wire = delay(memo, &Point::new(slews[i], loads[j], length, false), edge)?;
             let aged_wire = delay(memo, &Point::new(slews[i], loads[j], length, true), edge)?;
@@ -1406,6 +1403,21 @@ fn characterise_arc(plan: &ArcPlan, memo: &mut Memo, profile: Option<&Profile>) 
         screening: Vec::new(),
         drivers,
     })
+}
+
+/// Places and lengths of the measured alpha: every length of the derate
+/// table's wire grid at each slew and load that the wire stages age, because
+/// the ratio is largest at the shortest wire, which no stage ages.
+pub fn alpha_points(wire_points: &[(usize, usize, f64)], lengths: &[f64]) -> Vec<(usize, usize, f64)> {
+    let mut points = Vec::new();
+    for &(i, j, _) in wire_points {
+        for &length in lengths.iter().filter(|&&l| l > 0.0) {
+            if !points.contains(&(i, j, length)) {
+                points.push((i, j, length));
+            }
+        }
+    }
+    points
 }
 
 /// Reads the written tables at every unseen point of an arc: the derate
@@ -2270,6 +2282,19 @@ mod tests {
         assert!(set.lumped.iter().any(|(s, c, _)| *s == 7.071 && *c == 1.018));
         assert!(set.lumped.iter().any(|(s, c, _)| *s == 226.274 && *c == 1.018));
         assert!(set.lumped.iter().any(|(s, c, _)| *s == 28.284 && *c == 1.018));
+    }
+
+    #[test]
+    fn measured_alpha_at_every_written_length_of_each_aged_place() {
+        let aged = [(0, 0, 50.0), (0, 0, 200.0), (0, 3, 50.0), (0, 3, 200.0)];
+        let points = alpha_points(&aged, &[0.0, 25.0, 50.0, 100.0, 150.0, 200.0]);
+        assert_eq!(points.len(), 10);
+        for length in [25.0, 50.0, 100.0, 150.0, 200.0] {
+            assert!(points.contains(&(0, 0, length)) && points.contains(&(0, 3, length)), "{} um", length);
+        }
+        assert!(!points.iter().any(|&(_, _, l)| l == 0.0));
+        assert_eq!(alpha_points(&[(6, 6, 200.0), (6, 6, 50.0)], &LENGTHS), vec![(6, 6, 25.0), (6, 6, 50.0), (6, 6, 100.0), (6, 6, 200.0)]);
+        assert!(alpha_points(&[], &LENGTHS).is_empty());
     }
 
     #[test]
