@@ -198,12 +198,14 @@ check-wire-path: $(CRAVEL)
 # must stand on the pending list.
 check-profile-cases: $(CRAVEL)
 	for profile in $(CASES); do \
+	  library=cravel_$(CORNER)_$$(basename $$profile .toml); \
 	  for cell in $(CELLS); do \
 	    $(RUN) cell --cell cells/$$cell.toml --corner $(CORNER) --profile $$profile > /dev/null || exit 1; \
 	    $(RUN) check unseen --cell cells/$$cell.toml --corner $(CORNER) --profile $$profile --pending signoff/pending || exit 1; \
-	    $(RUN) check invariant --profile $$profile --pending signoff/pending \
-	      $(BUILD)/tables/cravel_$(CORNER)_$$(basename $$profile .toml)/$$cell.csv || exit 1; \
+	    $(RUN) check invariant --profile $$profile --pending signoff/pending $(BUILD)/tables/$$library/$$cell.csv || exit 1; \
 	  done; \
+	  cat $(CELLS:%=$(BUILD)/misses/$$library/%.txt) > $(BUILD)/misses/$$library.txt || exit 1; \
+	  $(CRAVEL) check misses --pending signoff/pending --corner $(CORNER) $(BUILD)/misses/$$library.txt || exit 1; \
 	done
 
 # The SDC is written again from the built derate table, so a change to its

@@ -669,9 +669,9 @@ out and stands on the pending list with its measured error:
 
 ICGx1 CLK->GCLK meets every bound at every scored point under every
 profile, every grid point of its table included, and is written. Its
-measured alpha at 5 ps, 0.72 fF and 50 um lies above 1 (wire document,
-section 3.3) and stands on the pending list as an invariant of a written
-arc. Under ``static_nbti`` its derate table read with no wire at
+measured alpha at 5 ps and 0.72 fF lies above 1 at 25 and 50 um (wire
+document, section 3.3) and stands on the pending list as an invariant of a
+written arc, as that of DFFHQNx3 CLK->QN at 25 um does. Under ``static_nbti`` its derate table read with no wire at
 226.274 ps and 2.036 fF misses alone, by -0.0106, so the table gains the
 slew 226.274 ps (wire document, section 3.7).
 

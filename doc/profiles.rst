@@ -158,10 +158,12 @@ Check                   Method
 The derate spreads of the six cells per profile are listed below, from
 ``make all`` on commit cadca06 (8 cores, of which 2 held another build) for
 five cells, and on commit 9f8854f for ICGx1_ASAP7_75t_R, whose drive value
-changed there. Every cell is in all three libraries. The measured alpha of
-ICGx1 at (5 ps, 0.72 fF, 50 um) lies above 1 on the rise under every
-profile (1.0364, 1.0265 and 1.0177), and stands on the pending list as an
-invariant of a written arc.
+changed there. Every cell is in all three libraries. The measured alpha
+lies above 1 under every profile on two written arcs, both worst at 25 um
+(``make all`` on commit 4943ff0): ICGx1 CLK->GCLK on the rise at 5 ps and
+0.72 fF (1.0579, 1.0511 and 1.0442), and DFFHQNx3 CLK->QN on the rise at
+5 ps and 1.44 fF (1.0239, 1.0275 and 1.0308). Each stands on the pending
+list as an invariant of a written arc.
 
 ======================  ===================  ===================  ===================
 Cell                    ``eol_bti``          ``static_nbti``      ``duty_nbti``

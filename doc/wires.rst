@@ -307,9 +307,10 @@ report of each cell gives the project's direct derate beside the file's.
 3 Measured figures
 ==================
 
-The figures of sections 3.1, 3.2, 3.3 and 3.7 come from ``make all`` on
-commit 4e7c8db, run on 6 cores, which builds the six cells under
-``eol_bti``, ``static_nbti`` and ``duty_nbti``. Those of section 3.5 come
+The figures of sections 3.1, 3.2 and 3.7 come from ``make all`` on commit
+4e7c8db, run on 6 cores, which builds the six cells under ``eol_bti``,
+``static_nbti`` and ``duty_nbti``, and those of section 3.3 from the same on
+commit 4943ff0, which reads the measured alpha at every length. Those of section 3.5 come
 from the ``check-profile-cases`` step of the same build, which builds the
 six cells under the ``both_50mv`` case. The figures of section 3.4 come from
 ``make libs`` and ``make checks`` on commit 7eb1ee7, run on 8 cores, and
@@ -401,9 +402,16 @@ set).
 Alpha from its closed form agrees with the ratio of the two path slowdowns to
 4.4e-16 at worst. The measured alpha is the ratio of the simulated wire-path
 and logic-path slowdowns, (d' - d) / d' with the wire over the same at the
-load alone, as the reference's equations 2 and 3 take them. The table gives
-it at every aged wire point of every arc under ``eol_bti``, beside alpha by
-its closed form at the same point, from ``make all`` on commit 4e7c8db. The
+load alone, as the reference's equations 2 and 3 take them. It is read at
+every length of the derate table's wire grid (25, 50, 100 and 200 um, and a
+gained length such as 150 um on DFFHQNx3) at each slew and load that the wire
+stages age, with aged runs at the lengths that no stage ages. Every such
+ratio must lie in (0, 1] and fall as the wire grows. The table gives it at
+the first aged place of every arc (the smallest slew and load, stage W0)
+under ``eol_bti``, beside alpha by its closed form at the same point, from
+``make all`` on commit 4943ff0. At the other aged places (the middle and
+largest load at W1) it lies between 0.2025 (DHLx2 D->Q fall, 92.16 fF,
+200 um) and 0.9720 (ICGx1 rise, 5.76 fF, 25 um) and falls with length. The
 measured alpha of an edge whose logic path slows by no more than the
 half-step tolerance is reported as undefined, and none is here.
 
@@ -411,42 +419,39 @@ half-step tolerance is reported as undefined, and none is here.
 Arc                 Load       Length    Rise        Rise        Fall        Fall
                     (fF)       (um)      measured    formula     measured    formula
 ==================  =========  ========  ==========  ==========  ==========  ==========
+DFFHQNx1 CLK->QN    0.72       25        0.9564      0.9227      0.8813      0.9154
 DFFHQNx1 CLK->QN    0.72       50        0.9263      0.8508      0.7965      0.8229
+DFFHQNx1 CLK->QN    0.72       100       0.8656      0.7408      0.6680      0.6913
 DFFHQNx1 CLK->QN    0.72       200       0.7234      0.5916      0.4745      0.5274
-DFFHQNx1 CLK->QN    5.76       50        0.9386      0.8095      0.8323      0.7690
-DFFHQNx1 CLK->QN    5.76       200       0.7114      0.5640      0.4940      0.4992
-DFFHQNx1 CLK->QN    46.08      50        0.8931      0.7625      0.8683      0.7118
-DFFHQNx1 CLK->QN    46.08      200       0.5681      0.4848      0.4479      0.4200
+DFFHQNx3 CLK->QN    1.44       25        1.0239      0.7963      1.0186      0.7983
 DFFHQNx3 CLK->QN    1.44       50        0.9676      0.6813      0.9605      0.6840
+DFFHQNx3 CLK->QN    1.44       100       0.8131      0.4714      0.7999      0.4488
+DFFHQNx3 CLK->QN    1.44       150       0.6524      0.3476      0.6278      0.3156
 DFFHQNx3 CLK->QN    1.44       200       0.5161      0.2880      0.4836      0.2593
+SDFHx2 CLK->QN      1.44       25        0.9528      0.8535      0.9283      0.8450
 SDFHx2 CLK->QN      1.44       50        0.9068      0.7612      0.8595      0.7489
+SDFHx2 CLK->QN      1.44       100       0.8075      0.5962      0.7306      0.5528
 SDFHx2 CLK->QN      1.44       200       0.5908      0.4194      0.4838      0.3656
-SDFHx2 CLK->QN      11.52      50        0.8915      0.6693      0.8616      0.6289
-SDFHx2 CLK->QN      11.52      200       0.5295      0.3722      0.4450      0.3153
-SDFHx2 CLK->QN      92.16      50        0.7692      0.6076      0.7467      0.5440
-SDFHx2 CLK->QN      92.16      200       0.3046      0.3003      0.2747      0.2484
+DHLx2 CLK->Q        1.44       25        0.9773      0.8324      0.9016      0.8071
 DHLx2 CLK->Q        1.44       50        0.9396      0.7309      0.8137      0.6958
+DHLx2 CLK->Q        1.44       100       0.8297      0.5821      0.6464      0.5220
 DHLx2 CLK->Q        1.44       200       0.5829      0.4168      0.3804      0.3559
-DHLx2 CLK->Q        11.52      50        0.8787      0.6563      0.8073      0.5996
-DHLx2 CLK->Q        11.52      200       0.4861      0.3730      0.3515      0.3127
-DHLx2 CLK->Q        92.16      50        0.7409      0.6080      0.6850      0.5433
-DHLx2 CLK->Q        92.16      200       0.2700      0.3006      0.2141      0.2480
+DHLx2 D->Q          1.44       25        0.9981      0.8326      0.8661      0.8061
 DHLx2 D->Q          1.44       50        0.9634      0.7311      0.7669      0.6944
+DHLx2 D->Q          1.44       100       0.8464      0.5814      0.5889      0.5233
 DHLx2 D->Q          1.44       200       0.5831      0.4167      0.3333      0.3563
-DHLx2 D->Q          11.52      50        0.8635      0.6557      0.7831      0.6008
-DHLx2 D->Q          11.52      200       0.4578      0.3734      0.3218      0.3125
-DHLx2 D->Q          92.16      50        0.7266      0.6080      0.6735      0.5434
-DHLx2 D->Q          92.16      200       0.2516      0.3006      0.2025      0.2480
+DLLx1 CLK->Q        0.72       25        0.9277      0.8799      0.8430      0.8638
 DLLx1 CLK->Q        0.72       50        0.8499      0.7892      0.7161      0.7558
+DLLx1 CLK->Q        0.72       100       0.7210      0.6581      0.5354      0.6118
 DLLx1 CLK->Q        0.72       200       0.5212      0.4945      0.3186      0.4435
+DLLx1 D->Q          0.72       25        0.9732      0.8794      0.7754      0.8630
 DLLx1 D->Q          0.72       50        0.9124      0.7891      0.6367      0.7563
+DLLx1 D->Q          0.72       100       0.7864      0.6582      0.4566      0.6120
 DLLx1 D->Q          0.72       200       0.5760      0.4946      0.2644      0.4430
+ICGx1 CLK->GCLK     0.72       25        1.0579      0.9121      0.7540      0.8886
 ICGx1 CLK->GCLK     0.72       50        1.0397      0.8458      0.6577      0.8087
+ICGx1 CLK->GCLK     0.72       100       0.9631      0.7397      0.5431      0.6856
 ICGx1 CLK->GCLK     0.72       200       0.7898      0.5909      0.3809      0.5269
-ICGx1 CLK->GCLK     5.76       50        0.9308      0.8086      0.7939      0.7642
-ICGx1 CLK->GCLK     5.76       200       0.6797      0.5633      0.4562      0.4986
-ICGx1 CLK->GCLK     46.08      50        0.8726      0.7620      0.8421      0.7115
-ICGx1 CLK->GCLK     46.08      200       0.5274      0.4842      0.3805      0.4196
 ==================  =========  ========  ==========  ==========  ==========  ==========
 
 The two are not expected to agree. The closed form describes a driver that
@@ -454,19 +459,26 @@ is a resistance alone, while every arc here has an intrinsic delay from its
 internal stages, which sits in both simulated slowdowns and ages by another
 share than the output stage. Where the load and the wire are small, that
 intrinsic delay is most of the bare path, and the measured ratio sits above
-the formula, by up to 0.29 on the DFFHQNx3 rise at 1.44 fF and 50 um. At 92.16 fF and
-200 um, where the wire and load carry the path, the two come within 0.05.
-The fall at the smallest load sits below the formula on DFFHQNx1, DLLx1
-and ICGx1, by up to 0.18 (DLLx1 D->Q at 200 um).
+the formula, by up to 0.35 on the DFFHQNx3 fall at 1.44 fF and 100 um. At
+92.16 fF and 200 um, where the wire and load carry the path, the two come
+within 0.05. The fall at the smallest load sits below the formula on
+DFFHQNx1, DLLx1 and ICGx1, by up to 0.18 (DLLx1 D->Q at 200 um).
 
-One point lies outside (0, 1]: the ICGx1 rise at 5 ps, 0.72 fF and 50 um,
-at 1.0397 (1.0308 under ``static_nbti`` and 1.0219 under ``duty_nbti``).
-There the 8.7 fF of the wire slows the aged clock gate more, in share, than
-its 0.72 fF load alone does, as a cell whose internal stages age less than
-its output stage can. That is a departure from the reference's model and not an
-error of the written tables, whose every unseen point meets its bounds, so
-the arc is written and the figure stands on the pending list under
-``invariant:alpha:ICGx1_ASAP7_75t_R/CLK->GCLK/<profile>``.
+Two arcs lie outside (0, 1], both at the shortest wire:
+
+* ICGx1 CLK->GCLK rise at 5 ps and 0.72 fF, 1.0579 at 25 um and 1.0397 at
+  50 um (at 25 um 1.0511 under ``static_nbti`` and 1.0442 under
+  ``duty_nbti``).
+* DFFHQNx3 CLK->QN at 5 ps and 1.44 fF and 25 um, 1.0239 on the rise and
+  1.0186 on the fall (on the rise 1.0275 under ``static_nbti``, 1.0308 under
+  ``duty_nbti`` and 1.0302 under the ``both_50mv`` case).
+
+There the wire slows the aged cell more, in share, than its load alone
+does, as a cell whose internal stages age less than its output stage can.
+That is a departure from the reference's model and not an error of the
+written tables, whose every unseen point meets its bounds, so both arcs are
+written, and each stands on the pending list with its worst figure and
+length under ``invariant:alpha:<cell>/<arc>/<profile>``.
 
 3.4 Wire checks
 ---------------
