@@ -43,7 +43,8 @@ yet. The paced step control, the saved vectors, the pass ledger and the
 budget rule change the plan's section 9, and one more fresh reviewer, given
 the requirements, the plan and that change, found the cases in rows P1 to
 P8. Row G1 comes from one fresh reviewer of the change that scores the
-smallest load columns.
+smallest load columns, and row G2 from another of the change that reads the
+measured alpha at every written length.
 
 .. list-table::
    :header-rows: 1
@@ -824,3 +825,9 @@ smallest load columns.
      - medium
      - The set scores every grid point.
      - ``flow`` unit test ``verification_set_reaches_every_interval``.
+   * - G2
+     - A stale invariant row (1.0397 at 50 um, worst 1.0579 at 25 um) passed
+       the key-only misses check.
+     - medium
+     - The check compares the row's figure and length with the worst line.
+     - ``verify`` tests ``invariant_row_*``.

@@ -214,7 +214,11 @@ An invariant line gives a measured alpha outside (0, 1], or one that does
 not fall as the wire grows. It departs from the model of the reference on
 interconnect length, not from the accuracy of the written tables, so the arc
 stays in the library and in the SDC, and the line says so. Its row stands on
-the pending list like any other, so no release is cut while it stands.
+the pending list like any other, so no release is cut while it stands. The
+row gives the worst measured alpha of its cell, arc and profile with its
+wire length, and ``cravel check misses`` fails on a row whose figure differs
+from the worst line by more than the rounding of the two files (6e-5) or
+whose length differs.
 
 6 Checks
 ========

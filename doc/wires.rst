@@ -184,7 +184,9 @@ The simulated ratio of the wire-path to the logic-path slowdown at every aged
 wire point must lie in (0, 1] and fall with length, or the arc is listed in
 the same way. At most 54 aged passes are simulated per arc and profile for
 the fit (42 lumped and 12 wired), against 245 for a brute-force aged table,
-beside the passes of the verification set. Stage L4 was added because the
+beside the passes of the verification set. The measured alpha adds an aged
+wired run at each written length that no stage ages, at each aged place,
+which is 2 to 12 per arc on the standard wire grid. Stage L4 was added because the
 aged-to-fresh ratio still bends in log load at large slews, between the
 middle and the last load and between the first two loads (DLLx1 D->Q rise
 under ``both_50mv`` at 320 ps and 23.04 fF: +0.0208 after L3, and ICGx1 fall

@@ -2087,7 +2087,26 @@ pub fn report(result: &CellResult, cell: &str, library: &str, cases: &[Case], pr
             continue;
         }
         let summed = if arc.state_spread.is_some() { ", summed over the side states" } else { "" };
-        let _ = writeln!(text, "aged_points     {} {} lumped (with {} on the extra load column), {} wire{}", arc.label, arc.aged_points.len(), arc.aged_points.iter().filter(|(_, j)| *j == arc.fresh.cell_rise.index_2.len()).count(), arc.wire_points.len(), summed);
+
+        // Aged wired runs that the measured alpha adds beside the wire stages
+        let (slews, loads) = (&arc.fresh.cell_rise.index_1, &arc.fresh.cell_rise.index_2);
+        let mut alpha_runs: Vec<(f64, f64, f64)> = Vec::new();
+        for m in &arc.measured_alpha {
+            let staged = arc.wire_points.iter().any(|&(i, j, length)| slews[i] == m.slew_ps && loads[j] == m.load_ff && length == m.wire_um);
+            if !staged && !alpha_runs.contains(&(m.slew_ps, m.load_ff, m.wire_um)) {
+                alpha_runs.push((m.slew_ps, m.load_ff, m.wire_um));
+            }
+        }
+        let _ = writeln!(
+            text,
+            "aged_points     {} {} lumped (with {} on the extra load column), {} wire, and {} wired for the measured alpha{}",
+            arc.label,
+            arc.aged_points.len(),
+            arc.aged_points.iter().filter(|(_, j)| *j == loads.len()).count(),
+            arc.wire_points.len(),
+            alpha_runs.len(),
+            summed
+        );
         for line in &arc.stages {
             let _ = writeln!(text, "escalation      {} {}", arc.label, line);
         }

@@ -680,7 +680,8 @@ fn misses_command(pending: &Path, corner: &str, files: &[PathBuf]) -> Result<()>
     if files.is_empty() {
         fail!("misses check: no misses list given");
     }
-    let keys = pending_keys(pending)?;
+    let rows = verify::pending_rows(&read(pending)?)?;
+    let keys: Vec<String> = rows.iter().map(|(k, _)| k.clone()).collect();
     let fresh = format!("cravel_{}", corner);
     let mut unlisted = Vec::new();
     for file in files {
@@ -697,6 +698,9 @@ fn misses_command(pending: &Path, corner: &str, files: &[PathBuf]) -> Result<()>
         println!("---- {} ({} lines)", file.display(), text.lines().filter(|l| !l.trim().is_empty()).count());
         print!("{}", text);
         unlisted.extend(verify::unlisted_misses(&text, profile, &keys).map_err(|e| Error(format!("{}: {}", file.display(), e)))?);
+        if let Some(name) = profile {
+            unlisted.extend(verify::invariant_rows_off(&text, name, &rows).map_err(|e| Error(format!("{}: {}", file.display(), e)))?);
+        }
     }
     if !unlisted.is_empty() {
         fail!("misses check failed\n{}", unlisted.join("\n"));

@@ -296,6 +296,79 @@ pub fn unlisted_misses(misses: &str, profile: Option<&str>, keys: &[String]) -> 
     Ok(unlisted)
 }
 
+/// Largest gap between an invariant row's figure and the worst line of its
+/// key, from the five decimals of the line and the four of the row.
+pub const ROW_ROUNDING: f64 = 6e-5;
+
+/// Measured alpha and wire length of an invariant line.
+fn invariant_figure(line: &str) -> Result<(f64, f64)> {
+    let MissLine::Invariant { value, .. } = miss_line(line)? else {
+        fail!("misses line '{}': not an invariant line", line);
+    };
+    let length = line
+        .split(" um")
+        .next()
+        .and_then(|head| head.rsplit(", ").next())
+        .and_then(|word| word.trim().parse::<f64>().ok());
+    match length {
+        Some(l) if l.is_finite() && l > 0.0 => Ok((value, l)),
+        _ => fail!("misses line '{}': an invariant line gives no wire length", line),
+    }
+}
+
+/// Distance of a measured alpha outside (0, 1].
+fn outside(value: f64) -> f64 {
+    if value > 1.0 {
+        value - 1.0
+    } else if value <= 0.0 {
+        -value
+    } else {
+        0.0
+    }
+}
+
+/// Invariant rows of the pending list that do not give the worst measured
+/// alpha of their key and its length. The worst lies furthest outside
+/// (0, 1], or is the largest where none lies outside. A key with no row is
+/// left to `unlisted_misses`. A row that names no figure or length fails.
+pub fn invariant_rows_off(misses: &str, profile: &str, rows: &[(String, String)]) -> Result<Vec<String>> {
+    let mut worst: Vec<(String, f64, f64)> = Vec::new();
+    for line in misses.lines().map(str::trim).filter(|l| l.starts_with("invariant ")) {
+        let kind = miss_line(line)?;
+        let Some(key) = kind.key(profile) else { continue };
+        let (value, length) = invariant_figure(line)?;
+        match worst.iter_mut().find(|(k, _, _)| *k == key) {
+            Some(entry) => {
+                if (outside(value), value) > (outside(entry.1), entry.1) {
+                    *entry = (key, value, length);
+                }
+            }
+            None => worst.push((key, value, length)),
+        }
+    }
+    let mut off = Vec::new();
+    for (key, value, length) in worst {
+        let Some((_, reason)) = rows.iter().find(|(k, _)| *k == key) else { continue };
+        let figure = reason
+            .split_once("measured alpha ")
+            .and_then(|(_, rest)| rest.split_whitespace().next())
+            .and_then(|word| word.parse::<f64>().ok());
+        let stated = reason
+            .split(" um)")
+            .next()
+            .filter(|head| head.len() < reason.len())
+            .and_then(|head| head.rsplit(", ").next())
+            .and_then(|word| word.trim().parse::<f64>().ok());
+        let (Some(figure), Some(stated)) = (figure, stated) else {
+            fail!("pending row {}: gives no measured alpha and length", key);
+        };
+        if (figure - value).abs() > ROW_ROUNDING || stated != length {
+            off.push(format!("pending row {} gives {} at {} um, but the worst measured alpha is {:.5} at {} um", key, figure, stated, value, length));
+        }
+    }
+    Ok(off)
+}
+
 // ----------------------------------------------------------------------------
 // Error histograms against the kit
 // ----------------------------------------------------------------------------
@@ -539,6 +612,58 @@ mod tests {
         assert!(miss_line("invariant ICGx1_ASAP7_75t_R CLK->GCLK is written; its measured alpha NaN at rise").is_err());
         assert!(miss_line("invariant ICGx1_ASAP7_75t_R CLK->GCLK is written").unwrap_err().0.contains("no measured alpha"));
         assert!(miss_line("invariant ICGx1_ASAP7_75t_R rise").is_err());
+    }
+
+    const ICG_25: &str = "invariant ICGx1_ASAP7_75t_R CLK->GCLK is written; its measured alpha 1.05785 at rise, 5 ps, 0.72 fF, 25 um is outside (0, 1]";
+    const ICG_50: &str = "invariant ICGx1_ASAP7_75t_R CLK->GCLK is written; its measured alpha 1.03970 at rise, 5 ps, 0.72 fF, 50 um is outside (0, 1]";
+    const ICG_KEY: &str = "invariant:alpha:ICGx1_ASAP7_75t_R/CLK->GCLK/eol_bti";
+
+    fn icg_row(figure: &str, length: &str) -> Vec<(String, String)> {
+        vec![(ICG_KEY.to_string(), format!("measured alpha {} on the rise at (5 ps, 0.72 fF, {} um), outside (0, 1]; the arc is written", figure, length))]
+    }
+
+    #[test]
+    fn invariant_row_gives_the_worst_in_either_order() {
+        for misses in [format!("{}\n{}\n", ICG_25, ICG_50), format!("{}\n{}\n", ICG_50, ICG_25)] {
+            assert!(invariant_rows_off(&misses, "eol_bti", &icg_row("1.0579", "25")).unwrap().is_empty());
+            assert!(invariant_rows_off(&misses, "eol_bti", &icg_row("1.0578", "25")).unwrap().is_empty());
+            let stale = invariant_rows_off(&misses, "eol_bti", &icg_row("1.0397", "50")).unwrap();
+            assert!(stale.len() == 1 && stale[0].contains("worst measured alpha is 1.05785 at 25 um"), "{:?}", stale);
+        }
+    }
+
+    #[test]
+    fn invariant_row_figure_and_length_limits() {
+        let misses = format!("{}\n", ICG_25);
+        assert_eq!(invariant_rows_off(&misses, "eol_bti", &icg_row("1.0577", "25")).unwrap().len(), 1);
+        assert_eq!(invariant_rows_off(&misses, "eol_bti", &icg_row("1.0580", "25")).unwrap().len(), 1);
+        assert_eq!(invariant_rows_off(&misses, "eol_bti", &icg_row("1.0579", "50")).unwrap().len(), 1);
+        assert!(invariant_rows_off(&misses, "static_nbti", &icg_row("1.0000", "50")).unwrap().is_empty());
+    }
+
+    #[test]
+    fn invariant_worst_prefers_the_figure_outside() {
+        let falling = "invariant X A->B is written; its measured alpha 0.98000 at rise, 5 ps, 0.72 fF, 100 um does not fall below 0.97000 at 50 um";
+        let over = "invariant X A->B is written; its measured alpha 1.01000 at rise, 5 ps, 0.72 fF, 25 um is outside (0, 1]";
+        let row = |figure: &str, length: &str| vec![("invariant:alpha:X/A->B/eol_bti".to_string(), format!("measured alpha {} at (5 ps, 0.72 fF, {} um)", figure, length))];
+        for misses in [format!("{}\n{}\n", falling, over), format!("{}\n{}\n", over, falling)] {
+            assert!(invariant_rows_off(&misses, "eol_bti", &row("1.0100", "25")).unwrap().is_empty());
+            assert_eq!(invariant_rows_off(&misses, "eol_bti", &row("0.9800", "100")).unwrap().len(), 1);
+        }
+        let below = "invariant X A->B is written; its measured alpha -0.02000 at fall, 5 ps, 0.72 fF, 50 um is outside (0, 1]";
+        assert!(invariant_rows_off(&format!("{}\n{}\n", over, below), "eol_bti", &row("-0.0200", "50")).unwrap().is_empty());
+    }
+
+    #[test]
+    fn invariant_row_without_figure_or_garbled_line_fails() {
+        let misses = format!("{}\n", ICG_25);
+        let bare = vec![(ICG_KEY.to_string(), "listed by name".to_string())];
+        assert!(invariant_rows_off(&misses, "eol_bti", &bare).unwrap_err().0.contains("gives no measured alpha"));
+        let no_length = vec![(ICG_KEY.to_string(), "measured alpha 1.0579 on the rise".to_string())];
+        assert!(invariant_rows_off(&misses, "eol_bti", &no_length).is_err());
+        let garbled = ICG_25.replace(", 25 um", "");
+        assert!(invariant_rows_off(&garbled, "eol_bti", &icg_row("1.0579", "25")).unwrap_err().0.contains("no wire length"));
+        assert!(invariant_rows_off("invariant ICGx1_ASAP7_75t_R rise\n", "eol_bti", &icg_row("1.0579", "25")).is_err());
     }
 
     #[test]

@@ -8,7 +8,7 @@ use std::process::Command;
 
 const INVARIANT: &str = "invariant ICGx1_ASAP7_75t_R CLK->GCLK is written; its measured alpha 1.03827 at rise, 5 ps, 0.72 fF, 50 um is outside (0, 1]";
 const MISS: &str = "DLLx1_ASAP7_75t_SL D->Q rise at 226.274 ps, 1.018 fF, 0 um (centre): prediction delay error +1.2 ps";
-const ROWS: &str = "invariant:alpha:ICGx1_ASAP7_75t_R/CLK->GCLK/eol_bti  measured 1.0383 on the rise at 50 um\n\
+const ROWS: &str = "invariant:alpha:ICGx1_ASAP7_75t_R/CLK->GCLK/eol_bti  measured alpha 1.0383 on the rise at (5 ps, 0.72 fF, 50 um), outside (0, 1]\n\
                     misses:DLLx1_ASAP7_75t_SL/D->Q/eol_bti  left out: +0.0135 in derate\n";
 
 fn run(name: &str, pending: &str, aged: Option<&str>) -> (bool, String) {
@@ -44,6 +44,14 @@ fn an_invariant_without_its_own_row_fails() {
     let (passed, text) = run("invariant", &rows, Some(&format!("{}\n", INVARIANT)));
     assert!(!passed, "{}", text);
     assert!(text.contains("no pending row invariant:alpha:ICGx1_ASAP7_75t_R/CLK->GCLK/eol_bti"), "{}", text);
+}
+
+#[test]
+fn an_invariant_row_with_a_stale_figure_fails() {
+    let rows = ROWS.replace("1.0383", "1.0364");
+    let (passed, text) = run("stale", &rows, Some(&format!("{}\n", INVARIANT)));
+    assert!(!passed, "{}", text);
+    assert!(text.contains("gives 1.0364 at 50 um, but the worst measured alpha is 1.03827 at 50 um"), "{}", text);
 }
 
 #[test]

@@ -77,4 +77,4 @@ The repository holds the sources and inputs listed below.
 
 ## 4 Open items
 
-`signoff/pending` is the one list of figures and parts not met yet. CI prints it. No release is cut while it holds a row. An arc that misses its bounds at the verification set is left out of the aged library and stands on the list with its measured error, and a cell with no arc left is listed as absent from that library. While such a row stands, the aged `signoff` runs end in SIGNOFF OPEN, and the aged library is not signed off. A measured alpha outside (0, 1] leaves its arc in the library and stands on the list under `invariant:alpha:<cell>/<arc>/<profile>`, with the arc's worst figure and its length; `signoff` does not read that row, so the runs can end in SIGNOFF PASS while it stands, but no release is cut. The measured alpha is read at every length of the derate table's wire grid (25, 50, 100 and 200 um, and any length the table gains) at each slew and load that the wire stages age, and `make misses` in CI, `make all` on its six cells and `make check-profile-cases` on each profile case fail on a line that has no row. The list holds ICGx1 CLK->GCLK under every committed profile and DFFHQNx3 CLK->QN under every committed profile and `both_50mv`, each worst at 25 um.
+`signoff/pending` is the one list of figures and parts not met yet. CI prints it. No release is cut while it holds a row. An arc that misses its bounds at the verification set is left out of the aged library and stands on the list with its measured error, and a cell with no arc left is listed as absent from that library. While such a row stands, the aged `signoff` runs end in SIGNOFF OPEN, and the aged library is not signed off. A measured alpha outside (0, 1] leaves its arc in the library and stands on the list under `invariant:alpha:<cell>/<arc>/<profile>`, with the arc's worst figure and its length; `signoff` does not read that row, so the runs can end in SIGNOFF PASS while it stands, but no release is cut. The measured alpha is read at every length of the derate table's wire grid (25, 50, 100 and 200 um, and any length the table gains) at each slew and load that the wire stages age, and `make misses` in CI, `make all` on its six cells and `make check-profile-cases` on each profile case fail on a line that has no row, or on a row whose figure or length is not that of the worst line. The list holds ICGx1 CLK->GCLK under every committed profile and DFFHQNx3 CLK->QN under every committed profile and `both_50mv`, each worst at 25 um.
