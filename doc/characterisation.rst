@@ -963,9 +963,9 @@ The CI runs are listed below, each on a clean clone with an empty HOME and
 two cores, with the bench of 6ad5cc7 (DFFHQNx1_ASAP7_75t_R) measured on
 one other core of the same machine every five minutes during the run. The
 run of e0005cf shared the machine with ``make all`` on five other cores for
-its first 14 minutes. The runs of e0005cf and 4e7c8db read a pass list
-older than their own, so their last stage failed as meant, and the list was
-written from their ledgers.
+its first 14 minutes. The runs of e0005cf, 4e7c8db and 94e99c7 read a pass
+list older than their own, so their last stage failed as meant, and the list
+was written from their ledgers.
 
 ==================  ==============  ==============================  =============  ==========
 Commit              2-core time     Stages: unit, libs, checks,     6ad5cc7        Scaled to
@@ -977,27 +977,31 @@ e0005cf, paced      50 min 18 s     248, 1399, 734, 637 (605) s     1.538 s     
 21356ba, paced      48 min 25 s     258, 1253, 700, 693 (654) s     1.896 s        53 min
 4e7c8db, every      24 min 9 s      103, 614, 361, 370 (352) s      0.756 s        66 min
 grid point scored
+94e99c7, alpha at   23 min 8 s      130, 609, 326, 322 (304) s      0.728 s        66 min
+every length
 ==================  ==============  ==============================  =============  ==========
 
 The bench of 3c6de31's run is its own, whose control is that of 6ad5cc7.
-The bench of the last two runs is the mean of ten and of six runs, from
-1.49 to 2.26 s and from 0.588 to 1.124 s, so one machine moves by up to a
-factor of two within a run, and the scaled figure carries that spread. The
-set of 4e7c8db scores every grid point, which adds 336 passes to the 2837 of
-e0005cf (section 4.6), 12 % by count and 2016 ngspice seconds in all. The
-scaled time of 4e7c8db exceeds 60 minutes, so ``budget:ci`` stands on the
-pending list with it. In that run the two cores were busy for 96 % of the
-libraries stage and 88 % of the checks (1183 and 634 ngspice seconds), and
-the fault copies simulated 250 aged passes.
+The bench of the runs of 21356ba, 4e7c8db and 94e99c7 is the mean of ten,
+six and five runs, from 1.49 to 2.26 s, 0.588 to 1.124 s and 0.603 to
+0.840 s, so one machine moves by up to a factor of two within a run, and the
+scaled figure carries that spread. The set of 4e7c8db scores every grid
+point, which adds 336 passes to the 2837 of e0005cf, 12 % by count. The
+measured alpha of 94e99c7 at every written length adds 80 more, 3253 in all
+(section 4.6). The scaled time of 94e99c7 exceeds 60 minutes, so
+``budget:ci`` stands on the pending list with it. In that run the two cores
+were busy for 94 % of the libraries stage and 89 % of the checks (1148 and
+582 ngspice seconds), and the fault copies simulated 254 aged passes.
 
 4.6 Pass list
 -------------
 
-Every pass that the 2-core ``.ci/run`` of commit 4e7c8db simulated is
+Every pass that the 2-core ``.ci/run`` of commit 94e99c7 simulated is
 counted below by stage and purpose from its ledger, with the ngspice
-seconds. The committed list ``tests/cases/ci/passes.tsv`` holds these counts
-(the check stage's aged passes one higher, for the race of
-``check-concurrent``), and the ``passes`` stage fails on any count above it.
+seconds. The committed list ``tests/cases/ci/passes.tsv`` holds these counts,
+and the ``passes`` stage fails on any count above it. The two processes of
+``check-concurrent`` race for the same passes, and both simulated all 135 of
+theirs in that run, the most they can.
 The unit stage runs the integration tests, the checks stage's aged passes
 are those of the ``both_50mv`` profile case and the two ``check-concurrent``
 processes, and its fresh ones those of the 12.5 um length that ICGx1
@@ -1008,25 +1012,25 @@ fault copies, which found every fresh pass in their copied cache.
 =======  ================================  ======  ==============
 Stage    Purpose                           Passes  ngspice s
 =======  ================================  ======  ==============
-unit     bench fresh                       1       0.2
-unit     check capacitance                 8       7.3
-unit     check capacitance rc-capacitance  8       11.1
-unit     path simulate                     2       3.3
-libs     cell fresh                        1078    750.3
-libs     cell aged                         826     425.0
-libs     cell capacitance                  15      8.0
-checks   cell aged                         683     434.9
-checks   cell fresh                        58      17.1
-checks   check settle fresh                163     112.4
-checks   check zero-shift aged             32      25.1
-checks   check capacitance rc-capacitance  15      33.0
-checks   check gate-offset                 14      3.4
-checks   check wire-model ladder           4       0.4
-checks   check wire-path fresh             2       0.8
-checks   path simulate                     4       7.1
-signoff  cell aged                         250     151.7
-signoff  check gate-offset aged            1       0.9
-signoff  check wire-path fresh             1       0.7
-signoff  path simulate                     8       23.7
-Total                                      3173    2016.4
+unit     bench fresh                       1       0.3
+unit     check capacitance                 8       8.2
+unit     check capacitance rc-capacitance  8       12.5
+unit     path simulate                     2       3.5
+libs     cell fresh                        1078    644.4
+libs     cell aged                         862     497.1
+libs     cell capacitance                  15      6.7
+checks   cell aged                         717     393.8
+checks   cell fresh                        58      15.7
+checks   check settle fresh                163     104.3
+checks   check zero-shift aged             38      24.5
+checks   check capacitance rc-capacitance  15      31.6
+checks   check gate-offset                 14      4.1
+checks   check wire-model ladder           4       0.2
+checks   check wire-path fresh             2       0.5
+checks   path simulate                     4       6.9
+signoff  cell aged                         254     152.9
+signoff  check gate-offset aged            1       0.3
+signoff  check wire-path fresh             1       0.4
+signoff  path simulate                     8       15.4
+Total                                      3253    1923.3
 =======  ================================  ======  ==============

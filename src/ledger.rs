@@ -462,6 +462,6 @@ mod tests {
         for ((stage, _), passes) in &list {
             *totals.entry(stage.as_str()).or_default() += passes;
         }
-        assert_eq!(totals.into_iter().collect::<Vec<_>>(), vec![("checks", 976), ("libs", 1919), ("signoff", 260), ("unit", 19)]);
+        assert_eq!(totals.into_iter().collect::<Vec<_>>(), vec![("checks", 1015), ("libs", 1955), ("signoff", 264), ("unit", 19)]);
     }
 }
