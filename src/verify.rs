@@ -300,18 +300,15 @@ pub fn unlisted_misses(misses: &str, profile: Option<&str>, keys: &[String]) -> 
 /// key, from the five decimals of the line and the four of the row.
 pub const ROW_ROUNDING: f64 = 6e-5;
 
-/// Measured alpha and wire length of an invariant line.
-fn invariant_figure(line: &str) -> Result<(f64, f64)> {
-    let MissLine::Invariant { value, .. } = miss_line(line)? else {
-        fail!("misses line '{}': not an invariant line", line);
-    };
+/// Wire length of an invariant line, the first one it names.
+fn invariant_length(line: &str) -> Result<f64> {
     let length = line
         .split(" um")
         .next()
         .and_then(|head| head.rsplit(", ").next())
         .and_then(|word| word.trim().parse::<f64>().ok());
     match length {
-        Some(l) if l.is_finite() && l > 0.0 => Ok((value, l)),
+        Some(l) if l.is_finite() && l > 0.0 => Ok(l),
         _ => fail!("misses line '{}': an invariant line gives no wire length", line),
     }
 }
@@ -335,8 +332,8 @@ pub fn invariant_rows_off(misses: &str, profile: &str, rows: &[(String, String)]
     let mut worst: Vec<(String, f64, f64)> = Vec::new();
     for line in misses.lines().map(str::trim).filter(|l| l.starts_with("invariant ")) {
         let kind = miss_line(line)?;
-        let Some(key) = kind.key(profile) else { continue };
-        let (value, length) = invariant_figure(line)?;
+        let (Some(key), MissLine::Invariant { value, .. }) = (kind.key(profile), &kind) else { continue };
+        let (value, length) = (*value, invariant_length(line)?);
         match worst.iter_mut().find(|(k, _, _)| *k == key) {
             Some(entry) => {
                 if (outside(value), value) > (outside(entry.1), entry.1) {
